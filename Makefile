@@ -1,0 +1,64 @@
+# ==============================================================================
+# Makefile : build, lane run and tests of ludhalftapdriver
+# ==============================================================================
+
+PYTHON  ?= python3
+BUILD   := build
+CORNER  ?= typical
+JOBS    ?= 4
+
+.PHONY: all channel cpp lane unit test signoff plots clean
+
+all: channel cpp
+
+# ------------------------------------------------------------------------------
+# Sources to build products
+# ------------------------------------------------------------------------------
+
+channel: $(BUILD)/channel/channel.sp
+
+$(BUILD)/channel/channel.sp: channel/make_channel.py channel/channel.toml
+	@mkdir -p $(dir $@)
+	$(PYTHON) channel/make_channel.py channel/channel.toml $@
+
+cpp:
+	cmake -S . -B $(BUILD)/cpp -DCMAKE_BUILD_TYPE=Release > $(BUILD)/cmake.log
+	cmake --build $(BUILD)/cpp -j $(JOBS)
+
+# ------------------------------------------------------------------------------
+# Main job: the transistor lane at one corner
+# ------------------------------------------------------------------------------
+
+lane: all
+	signoff sim signoff/lane.toml lane --corner $(CORNER)
+	$(PYTHON) benches/lane/plot_eye.py $(BUILD)/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye.csv \
+		$(BUILD)/eye_$(CORNER).png
+
+# ------------------------------------------------------------------------------
+# Tests: unit tests, then sign-off of every configuration
+# ------------------------------------------------------------------------------
+
+unit: all
+	ctest --test-dir $(BUILD)/cpp --output-on-failure
+	$(PYTHON) tests/test_channel.py $(BUILD)/channel-test
+
+signoff: all
+	@set -e; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		echo "signoff run $$config"; \
+		signoff run $$config; \
+	done
+
+test: unit signoff
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Committed plots (need matplotlib)
+# ------------------------------------------------------------------------------
+
+plots: all
+	$(PYTHON) channel/plot_channel.py channel/channel.toml doc/img/channel_loss.png
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,647 @@
+// ==============================================================================
+// test_measure.cpp : known-answer tests of the measurement routines
+// ==============================================================================
+#include <algorithm>
+#include <cmath>
+#include <set>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "measure/edges.hpp"
+#include "measure/energy.hpp"
+#include "measure/eye.hpp"
+#include "measure/prbs.hpp"
+#include "measure/slicer.hpp"
+#include "measure/wrdata.hpp"
+#include "runner.hpp"
+#include "synthetic.hpp"
+
+using namespace measure;
+using testing::Notch;
+using testing::NrzShape;
+using testing::Runner;
+using testing::nrz_levels;
+using testing::nrz_waveform;
+
+namespace {
+
+const double ui = 100e-12;
+
+// ------------------------------------------------------------------------------
+// PRBS7
+// ------------------------------------------------------------------------------
+
+void test_prbs(Runner& runner)
+{
+    const std::vector<int> bits = prbs7(0x7F, 254);
+
+    std::string head;
+    for (std::size_t k = 0; k < 14; ++k)
+        head += static_cast<char>('0' + bits[k]);
+    runner.check(head == "00000010000011", "prbs7 first bits from seed 0x7F", head);
+
+    bool periodic = true;
+    for (std::size_t k = 0; k < 127; ++k)
+        periodic = periodic && bits[k] == bits[k + 127];
+    runner.check(periodic, "prbs7 repeats after 127 bits");
+
+    bool shorter = false;
+    for (std::size_t shift = 1; shift < 127; ++shift) {
+        bool same = true;
+        for (std::size_t k = 0; k < 127 && same; ++k)
+            same = bits[k] == bits[k + shift];
+        shorter = shorter || same;
+    }
+    runner.check(!shorter, "prbs7 has no shorter period");
+
+    const long ones = std::count(bits.begin(), bits.begin() + 127, 1);
+    runner.check(ones == 64, "prbs7 holds 64 ones a period", std::to_string(ones));
+
+    bool recurrence = true;
+    for (std::size_t n = 7; n < bits.size(); ++n)
+        recurrence = recurrence && bits[n] == (bits[n - 6] ^ bits[n - 7]);
+    runner.check(recurrence, "prbs7 follows b[n] = b[n-6] xor b[n-7]");
+
+    runner.fails("prbs7 rejects seed 0", [] { prbs7(0, 10); });
+    runner.fails("prbs7 rejects seed 128", [] { prbs7(128, 10); });
+}
+
+// ------------------------------------------------------------------------------
+// Waveforms and wrdata files
+// ------------------------------------------------------------------------------
+
+void test_waveform(Runner& runner)
+{
+    const Waveform wave{{0.0, 1.0, 3.0}, {0.0, 2.0, -2.0}};
+    runner.near(value_at(wave, 0.5), 1.0, 1e-12, "interpolation on the first segment");
+    runner.near(value_at(wave, 2.0), 0.0, 1e-12, "interpolation on an uneven segment");
+    runner.fails("value before the waveform", [&] { value_at(wave, -0.1); });
+    runner.fails("value after the waveform", [&] { value_at(wave, 3.1); });
+
+    runner.fails("time that decreases", [] { check_waveform({{0, 2, 1}, {0, 0, 0}}, "w"); });
+    runner.fails("unequal time and value counts", [] { check_waveform({{0, 1}, {0}}, "w"); });
+    runner.fails("single point", [] { check_waveform({{0}, {0}}, "w"); });
+    runner.fails("not a number", [] { check_waveform({{0, 1}, {0, std::nan("")}}, "w"); });
+
+    const Waveform p{{0.0, 1.0, 2.0}, {0.0, 1.0, 2.0}};
+    const Waveform n{{0.0, 2.0}, {1.0, 1.0}};
+    runner.near(value_at(difference(p, n), 1.5), 0.5, 1e-12, "difference on unequal grids");
+    runner.near(value_at(difference(n, p), 1.5), -0.5, 1e-12, "difference keeps its sign");
+}
+
+void test_wrdata(Runner& runner, const std::string& cases)
+{
+    runner.run("pairs file with header", [&] {
+        const auto table = read_wrdata(cases + "/pairs_header.txt", Layout::automatic, {});
+        runner.check(table.names == std::vector<std::string>{"v(outp)", "v(outn)"},
+                     "pairs header names");
+        runner.near(table.find("v(outn)").value[2], 1.1, 1e-12, "pairs value of the second vector");
+        runner.near(table.find("v(outp)").time[3], 3e-12, 1e-24, "pairs time column");
+    });
+    runner.run("single-scale file with header", [&] {
+        const auto table = read_wrdata(cases + "/single_header.txt", Layout::automatic, {});
+        runner.check(table.names.size() == 3 && table.names[2] == "i(vvcc)",
+                     "single-scale header names");
+        runner.near(table.find("i(vvcc)").value[1], -0.02, 1e-12, "single-scale third vector");
+    });
+    runner.run("pairs file named by the caller", [&] {
+        const auto table =
+            read_wrdata(cases + "/pairs_bare.txt", Layout::automatic, {"a", "b", "c"});
+        runner.near(table.find("c").value[0], -0.1, 1e-12, "caller names follow column order");
+    });
+    runner.run("single-scale file named by the caller", [&] {
+        const auto table =
+            read_wrdata(cases + "/pairs_bare.txt", Layout::single_scale, {"a", "b", "c", "d", "e"});
+        runner.near(table.find("b").value[0], 0.0, 1e-12, "single-scale reading of a bare file");
+    });
+
+    runner.fails("bare file without names", [&] {
+        read_wrdata(cases + "/pairs_bare.txt", Layout::automatic, {});
+    });
+    runner.fails("name count differs from vectors", [&] {
+        read_wrdata(cases + "/pairs_header.txt", Layout::automatic, {"only"});
+    });
+    runner.fails("layout differs from header", [&] {
+        read_wrdata(cases + "/pairs_header.txt", Layout::single_scale, {});
+    });
+    runner.fails("repeated vector name", [&] {
+        read_wrdata(cases + "/pairs_bare.txt", Layout::automatic, {"a", "b", "a"});
+    });
+    for (const char* name : {"garbled_line.txt", "missing_column.txt", "unequal_scale.txt",
+                             "decreasing_time.txt", "empty.txt", "header_only.txt",
+                             "not_a_number.txt", "no_such_file.txt"})
+        runner.fails(std::string("wrdata case ") + name, [&] {
+            read_wrdata(cases + "/" + name, Layout::automatic, {});
+        });
+    runner.fails("unknown vector name", [&] {
+        read_wrdata(cases + "/pairs_header.txt", Layout::automatic, {}).find("v(out)");
+    });
+}
+
+// ------------------------------------------------------------------------------
+// Edges and clock fit
+// ------------------------------------------------------------------------------
+
+void test_edges(Runner& runner)
+{
+    const Waveform wave{{0.0, 1e-9, 1.25e-9, 3e-9, 4e-9, 6e-9, 6.1e-9},
+                        {-1.0, -1.0, 3.0, 3.0, -1.0, -1.0, 0.5}};
+
+    const Edges at_zero = find_edges(wave, 0.0);
+    runner.check(at_zero.rising.size() == 2 && at_zero.falling.size() == 1,
+                 "edge counts at 0 V, rising and falling apart");
+    if (at_zero.rising.size() == 2 && at_zero.falling.size() == 1) {
+        runner.near(at_zero.rising[0], 1.0625e-9, 1e-18, "first rising edge");
+        runner.near(at_zero.rising[1], 6e-9 + 0.1e-9 / 1.5, 1e-18, "second rising edge");
+        runner.near(at_zero.falling[0], 3.75e-9, 1e-18, "falling edge");
+    }
+
+    const Edges at_one = find_edges(wave, 1.0);
+    runner.check(at_one.rising.size() == 1 && at_one.falling.size() == 1,
+                 "edge counts at 1 V threshold");
+    if (at_one.rising.size() == 1 && at_one.falling.size() == 1) {
+        runner.near(at_one.rising[0], 1.125e-9, 1e-18, "rising edge at 1 V");
+        runner.near(at_one.falling[0], 3.5e-9, 1e-18, "falling edge at 1 V");
+    }
+
+    const Waveform reference{{0.0, 6.1e-9}, {1.0, 1.0}};
+    const Edges differential = find_edges(wave, reference);
+    runner.check(differential.rising.size() == 1 && differential.falling.size() == 1 &&
+                     std::fabs(differential.rising[0] - 1.125e-9) < 1e-18 &&
+                     std::fabs(differential.falling[0] - 3.5e-9) < 1e-18,
+                 "differential edges of p minus n");
+    const Edges swapped = find_edges(reference, wave);
+    runner.check(swapped.rising.size() == 1 && swapped.falling.size() == 1 &&
+                     std::fabs(swapped.rising[0] - 3.5e-9) < 1e-18 &&
+                     std::fabs(swapped.falling[0] - 1.125e-9) < 1e-18,
+                 "swapped pair swaps rising and falling");
+
+    const Waveform glitch{{0, 1, 2, 3, 4}, {-1.0, 0.05, -0.05, 1.0, 1.0}};
+    const Edges plain = find_edges(glitch, 0.0);
+    runner.check(plain.rising.size() == 2 && plain.falling.size() == 1,
+                 "glitch gives three edges without hysteresis");
+    const Edges filtered = find_edges(glitch, 0.0, 0.2);
+    runner.check(filtered.rising.size() == 1 && filtered.falling.empty() &&
+                     std::fabs(filtered.rising[0] - 2.0 - 0.05 / 1.05) < 1e-12,
+                 "hysteresis keeps one edge at the last crossing");
+
+    const Waveform touching{{0, 1, 2, 3}, {-1.0, 0.0, -1.0, 1.0}};
+    const Edges touched = find_edges(touching, 0.0);
+    runner.check(touched.rising.size() == 1 && touched.falling.empty() &&
+                     std::fabs(touched.rising[0] - 2.5) < 1e-12,
+                 "sample that touches the threshold is no edge");
+
+    runner.fails("negative hysteresis", [&] { find_edges(wave, 0.0, -0.1); });
+
+    // ---- clock fit ----
+    auto edges_at = [](std::vector<double> offsets) {
+        Edges edges;
+        for (std::size_t k = 0; k < offsets.size(); ++k)
+            edges.rising.push_back((static_cast<double>(k) * 3.0 + offsets[k]) * ui + 1e-9);
+        return edges;
+    };
+    const ClockFit centred = fit_clock(edges_at({0.25, 0.3, 0.35}), ui, 1e-9);
+    runner.near(centred.phase_ui, 0.3, 1e-9, "clock phase of symmetric edges");
+    runner.near(centred.early_ui, -0.05, 1e-9, "earliest edge of symmetric edges");
+    runner.near(centred.late_ui, 0.05, 1e-9, "latest edge of symmetric edges");
+
+    const ClockFit early_first = fit_clock(edges_at({0.15, 0.3, 0.3, 0.3, 0.4}), ui, 1e-9);
+    const ClockFit early_last = fit_clock(edges_at({0.4, 0.3, 0.3, 0.3, 0.15}), ui, 1e-9);
+    runner.near(early_first.late_ui - early_first.early_ui, 0.25, 1e-9, "edge spread, early edge first");
+    runner.near(early_last.late_ui - early_last.early_ui, 0.25, 1e-9, "edge spread, early edge last");
+    runner.check(early_first.early_ui < -0.1 && early_last.early_ui < -0.1,
+                 "early outlier is early in both orders");
+
+    const ClockFit wrapped = fit_clock(edges_at({0.95, 0.05, 0.95, 0.05}), ui, 1e-9);
+    runner.check(std::min(wrapped.phase_ui, 1.0 - wrapped.phase_ui) < 1e-9,
+                 "clock phase wraps over the UI boundary");
+    runner.near(wrapped.late_ui - wrapped.early_ui, 0.1, 1e-9, "edge spread across the boundary");
+
+    runner.fails("clock fit without edges", [] { fit_clock(Edges{}, ui, 0.0); });
+    runner.fails("clock fit of evenly spread edges",
+                 [&] { fit_clock(edges_at({0.0, 0.25, 0.5, 0.75}), ui, 1e-9); });
+}
+
+// ------------------------------------------------------------------------------
+// Slicing and comparison
+// ------------------------------------------------------------------------------
+
+Waveform lane(const std::vector<int>& bits, NrzShape shape, double rise_ui = 0.4, double t0 = 0.0)
+{
+    return nrz_waveform(nrz_levels(bits, shape), t0, ui, rise_ui, 0.07);
+}
+
+SliceOptions slice_options(std::size_t startup)
+{
+    SliceOptions options;
+    options.ui = ui;
+    options.startup_bits = startup;
+    return options;
+}
+
+void test_slicer(Runner& runner)
+{
+    const std::vector<int> sent = prbs7(0x7F, 300);
+    const SliceOptions options = slice_options(40);
+    NrzShape shape;
+    shape.latency = 13;
+    shape.offset = 0.05;
+
+    runner.run("clean NRZ with offset", [&] {
+        const SliceResult result = compare_bits(lane(sent, shape), sent, options);
+        runner.check(result.latency_ui == 13, "latency of clean NRZ",
+                     std::to_string(result.latency_ui));
+        runner.check(result.bit_errors == 0, "no errors on clean NRZ",
+                     std::to_string(result.bit_errors));
+        runner.check(result.bits_compared == 260 && result.first_bit == 40,
+                     "every bit after start-up compared", std::to_string(result.bits_compared));
+    });
+
+    for (int latency : {0, 64})
+        runner.run("latency at window end " + std::to_string(latency), [&] {
+            NrzShape edge = shape;
+            edge.latency = latency;
+            const SliceResult result = compare_bits(lane(sent, edge), sent, options);
+            runner.check(result.latency_ui == latency && result.bit_errors == 0,
+                         "alignment found at latency " + std::to_string(latency));
+        });
+
+    runner.fails("latency outside the window", [&] {
+        NrzShape late = shape;
+        late.latency = 65;
+        compare_bits(lane(sent, late), sent, options);
+    });
+    runner.fails("inverted polarity", [&] {
+        NrzShape inverted = shape;
+        inverted.amplitude = -0.2;
+        compare_bits(lane(sent, inverted), sent, options);
+    });
+    runner.fails("offset larger than the swing", [&] {
+        NrzShape shifted = shape;
+        shifted.offset = 0.25;
+        compare_bits(lane(sent, shifted), sent, options);
+    });
+    runner.run("offset matched by the threshold", [&] {
+        NrzShape shifted = shape;
+        shifted.offset = 0.15;
+        SliceOptions moved = options;
+        moved.threshold = 0.15;
+        runner.check(compare_bits(lane(sent, shifted), sent, moved).bit_errors == 0,
+                     "threshold at the offset slices cleanly");
+    });
+    runner.fails("threshold above the swing", [&] {
+        SliceOptions high = options;
+        high.threshold = 0.3;
+        compare_bits(lane(sent, shape), sent, high);
+    });
+
+    // ---- counted errors ----
+    auto with_flips = [&](std::vector<std::size_t> positions) {
+        std::vector<int> line = sent;
+        for (std::size_t i : positions)
+            line[i] ^= 1;
+        return compare_bits(lane(line, shape), sent, options);
+    };
+    runner.run("errors at first and last compared bits", [&] {
+        const SliceResult result = with_flips({40, 299});
+        runner.check(result.bit_errors == 2 && result.latency_ui == 13,
+                     "two flipped bits give two errors", std::to_string(result.bit_errors));
+    });
+    runner.run("error in the last start-up bit", [&] {
+        const SliceResult result = with_flips({39});
+        runner.check(result.bit_errors == 0, "start-up bit is not compared",
+                     std::to_string(result.bit_errors));
+    });
+    runner.run("error in the middle", [&] {
+        const SliceResult result = with_flips({150, 151, 200});
+        runner.check(result.bit_errors == 3, "three flipped bits give three errors",
+                     std::to_string(result.bit_errors));
+    });
+
+    // ---- bits asked ----
+    runner.run("fewer bits asked than available", [&] {
+        SliceOptions asked = options;
+        asked.bits = 100;
+        const SliceResult result = compare_bits(lane(sent, shape), sent, asked);
+        runner.check(result.bits_compared == 100, "exactly the bits asked are compared");
+    });
+    runner.run("all available bits asked", [&] {
+        SliceOptions asked = options;
+        asked.bits = 260;
+        runner.check(compare_bits(lane(sent, shape), sent, asked).bits_compared == 260,
+                     "260 bits available and compared");
+    });
+    runner.fails("one bit more than available", [&] {
+        SliceOptions asked = options;
+        asked.bits = 261;
+        compare_bits(lane(sent, shape), sent, asked);
+    });
+    runner.fails("waveform cut short", [&] {
+        Waveform cut = lane(sent, shape);
+        const std::size_t keep = cut.time.size() / 4;
+        cut.time.resize(keep);
+        cut.value.resize(keep);
+        SliceOptions asked = options;
+        asked.bits = 254;
+        compare_bits(cut, sent, asked);
+    });
+
+    // ---- bad input ----
+    const Waveform clean = lane(sent, shape);
+    runner.fails("start-up covers every bit", [&] {
+        compare_bits(clean, sent, slice_options(300));
+    });
+    runner.fails("empty sent list", [&] { compare_bits(clean, {}, options); });
+    runner.fails("sent value other than 0 or 1", [&] {
+        std::vector<int> bad = sent;
+        bad[7] = 2;
+        compare_bits(clean, bad, options);
+    });
+    runner.fails("zero UI", [&] {
+        SliceOptions bad = options;
+        bad.ui = 0.0;
+        compare_bits(clean, sent, bad);
+    });
+    runner.fails("periodic pattern gives no single alignment", [&] {
+        std::vector<int> alternating(300);
+        for (std::size_t k = 0; k < alternating.size(); ++k)
+            alternating[k] = static_cast<int>(k % 2);
+        compare_bits(lane(alternating, shape), alternating, options);
+    });
+
+    runner.run("slice returns the line bits", [&] {
+        const std::vector<int> line = slice(clean, ui, 0.0, 0.5, 0.0);
+        bool same = line.size() >= 313;
+        for (std::size_t i = 0; same && i < sent.size(); ++i)
+            same = line[i + 13] == sent[i];
+        runner.check(same, "sliced bits equal the sent bits at the latency");
+    });
+
+    runner.run("best phase of a shifted eye", [&] {
+        const Waveform shifted = lane(sent, shape, 0.4, 0.3 * ui);
+        runner.near(best_phase(shifted, sent, options), 0.8, 0.01, "best phase 0.8 UI");
+    });
+}
+
+// ------------------------------------------------------------------------------
+// Eye
+// ------------------------------------------------------------------------------
+
+void test_eye(Runner& runner)
+{
+    const std::vector<int> sent = prbs7(0x7F, 300);
+    const SliceOptions options = slice_options(40);
+
+    runner.run("eye with offset and slow edges", [&] {
+        NrzShape shape;
+        shape.latency = 13;
+        shape.offset = 0.1;
+        const Eye eye = measure_eye(lane(sent, shape, 0.5), sent, options);
+        runner.near(eye.height * 1e3, 400.0, 1e-6, "eye height 2 x amplitude");
+        runner.near(eye.width_ui, 0.75, 1e-6, "eye width 1 - rise x offset / amplitude");
+        runner.near(eye.phase_ui, 0.5, 1e-6, "eye centred in the UI");
+        runner.near(std::min(eye.clock_phase_ui, 1.0 - eye.clock_phase_ui), 0.0, 0.002,
+                    "clock phase on the UI boundary");
+        runner.check(eye.first_bit == 40 && eye.bits == 260, "eye covers every compared bit");
+    });
+
+    runner.run("eye with post-cursor ISI", [&] {
+        NrzShape shape;
+        shape.latency = 13;
+        shape.amplitude = 0.15;
+        shape.post_cursor = 0.05;
+        const Eye eye = measure_eye(lane(sent, shape, 0.6), sent, options);
+        runner.near(eye.height * 1e3, 200.0, 1e-6, "ISI eye height 2 x (main - post)");
+        runner.near(eye.width_ui, 0.9, 1e-6, "ISI eye width");
+    });
+
+    runner.run("eye with negative post-cursor", [&] {
+        NrzShape shape;
+        shape.latency = 13;
+        shape.amplitude = 0.15;
+        shape.post_cursor = -0.05;
+        const Eye eye = measure_eye(lane(sent, shape, 0.6), sent, options);
+        runner.near(eye.height * 1e3, 200.0, 1e-6, "ISI of either sign closes the eye alike");
+    });
+
+    // ---- worst bit at either end ----
+    auto first_and_last = [&](int value) {
+        std::size_t first = 40;
+        while (sent[first] != value)
+            ++first;
+        std::size_t last = sent.size() - 1;
+        while (sent[last] != value)
+            --last;
+        return std::vector<std::size_t>{first, last};
+    };
+    NrzShape base;
+    base.latency = 13;
+    base.offset = 0.02;
+    for (int value : {1, 0}) {
+        const double level = value ? 0.05 + base.offset : -0.08 + base.offset;
+        const double want = value ? 250.0 : 280.0;
+        for (std::size_t position : first_and_last(value)) {
+            const std::string name = std::string(value ? "weak one" : "weak zero") + " at bit " +
+                                     std::to_string(position);
+            runner.run(name, [&] {
+                std::vector<double> levels = nrz_levels(sent, base);
+                levels[position + 13] = level;
+                const Eye eye = measure_eye(nrz_waveform(levels, 0.0, ui, 0.4, 0.07), sent, options);
+                runner.near(eye.height * 1e3, want, 1e-6, name + " sets the height");
+            });
+        }
+    }
+    runner.run("weak one inside start-up", [&] {
+        std::vector<double> levels = nrz_levels(sent, base);
+        std::size_t position = 39;
+        while (sent[position] != 1)
+            --position;
+        levels[position + 13] = 0.07;
+        const Eye eye = measure_eye(nrz_waveform(levels, 0.0, ui, 0.4, 0.07), sent, options);
+        runner.near(eye.height * 1e3, 400.0, 1e-6, "start-up bits stay out of the eye");
+    });
+
+    // ---- widest open region, notch before and after the centre ----
+    NrzShape notched;
+    notched.latency = 13;
+    notched.offset = 0.05;
+    std::size_t notch_bit = 120;
+    while (sent[notch_bit] != 1)
+        ++notch_bit;
+    for (double centre : {0.35, 0.65}) {
+        const std::string name = "notch at " + std::to_string(centre).substr(0, 4) + " UI";
+        runner.run(name, [&] {
+            const std::vector<Notch> notches{{notch_bit + 13, centre, 0.02, -0.15}};
+            const Waveform wave =
+                nrz_waveform(nrz_levels(sent, notched), 0.0, ui, 0.2, 0.07, notches);
+            const Eye eye = measure_eye(wave, sent, options);
+            const double want_centre = centre < 0.5 ? 0.66625 : 0.33375;
+            runner.near(eye.width_ui, 0.6175, 1e-6, name + ": width of the wider part");
+            runner.near(eye.phase_ui, want_centre, 1e-6, name + ": centre of the wider part");
+        });
+    }
+
+    runner.run("eye closed by one bit", [&] {
+        NrzShape shape;
+        shape.latency = 13;
+        std::vector<double> levels = nrz_levels(sent, shape);
+        // an isolated one, so no ramp of its own can lift it above 0 V
+        std::size_t position = 100;
+        while (!(sent[position - 1] == 0 && sent[position] == 1 && sent[position + 1] == 0))
+            ++position;
+        levels[position + 13] = -0.05;
+        const Waveform wave = nrz_waveform(levels, 0.0, ui, 0.4, 0.07);
+        const Eye eye = measure_eye(wave, sent, options);
+        runner.check(eye.width_ui == 0.0, "closed eye has no width", std::to_string(eye.width_ui));
+        runner.near(eye.height * 1e3, 150.0, 1e-6, "closed eye keeps its inner opening");
+        SliceOptions at_phase = options;
+        at_phase.phase = eye.phase_ui;
+        runner.check(compare_bits(wave, sent, at_phase).bit_errors == 1, "closing bit is an error");
+    });
+
+    // ---- fitted clock phase and latency ----
+    for (double t0_ui : {0.3, 0.7}) {
+        const std::string name = "eye with boundaries at " + std::to_string(t0_ui).substr(0, 3) + " UI";
+        runner.run(name, [&] {
+            NrzShape shape;
+            shape.latency = 13;
+            shape.offset = 0.05;
+            const Waveform wave = lane(sent, shape, 0.4, t0_ui * ui);
+            const Eye eye = measure_eye(wave, sent, options);
+            const double want = t0_ui + 0.5 - std::floor(t0_ui + 0.5);
+            runner.near(eye.clock_phase_ui, t0_ui, 0.002, name + ": clock phase");
+            runner.near(eye.phase_ui, want, 1e-6, name + ": eye phase");
+            runner.near(eye.width_ui, 0.9, 1e-6, name + ": width");
+            SliceOptions at_phase = options;
+            at_phase.phase = eye.phase_ui;
+            runner.check(compare_bits(wave, sent, at_phase).latency_ui == eye.latency_ui,
+                         name + ": latency agrees with the slicer");
+        });
+    }
+
+    // ---- margins and folded traces ----
+    NrzShape shape;
+    shape.latency = 13;
+    shape.offset = 0.1;
+    const Waveform wave = lane(sent, shape, 0.5);
+    runner.run("sampling margins", [&] {
+        const Eye eye = measure_eye(wave, sent, options);
+        const Margins centred = sampling_margins(eye, eye.phase_ui);
+        runner.near(centred.early_ui, 0.375, 1e-6, "early margin at the centre");
+        runner.near(centred.late_ui, 0.375, 1e-6, "late margin at the centre");
+        const Margins late = sampling_margins(eye, eye.phase_ui + 0.1);
+        runner.near(late.early_ui, 0.475, 1e-6, "early margin of a late phase");
+        runner.near(late.late_ui, 0.275, 1e-6, "late margin of a late phase");
+    });
+
+    runner.run("folded traces", [&] {
+        const Eye eye = measure_eye(wave, sent, options);
+        std::ostringstream text;
+        write_eye_csv(text, wave, sent, eye, options);
+        std::istringstream lines(text.str());
+        std::string line;
+        std::getline(lines, line);
+        runner.check(line == "bit,sent,offset_ui,value_v", "eye CSV header", line);
+
+        std::set<long> bits;
+        bool inside = true;
+        bool signs = true;
+        while (std::getline(lines, line)) {
+            std::istringstream row(line);
+            long bit = 0;
+            int level = 0;
+            double offset = 0.0;
+            double value = 0.0;
+            char comma = 0;
+            row >> bit >> comma >> level >> comma >> offset >> comma >> value;
+            bits.insert(bit);
+            inside = inside && offset >= -1.0 - 1e-9 && offset <= 1.0 + 1e-9;
+            if (std::fabs(offset) < 0.2)
+                signs = signs && (level == 1) == (value > 0.0);
+        }
+        runner.check(bits.size() == eye.bits, "one trace per compared bit");
+        runner.check(inside, "traces span -1 to +1 UI");
+        runner.check(signs, "trace centres agree with the sent bits");
+    });
+
+    runner.fails("flat signal has no eye", [&] {
+        const Waveform flat{{0.0, 40e-9}, {0.1, 0.1}};
+        measure_eye(flat, sent, options);
+    });
+    runner.fails("scan step out of range", [&] {
+        EyeOptions coarse;
+        coarse.step_ui = 0.5;
+        measure_eye(wave, sent, options, coarse);
+    });
+}
+
+// ------------------------------------------------------------------------------
+// Energy
+// ------------------------------------------------------------------------------
+
+void test_energy(Runner& runner)
+{
+    const Waveform vcc_current{{0.0, 20e-9}, {-0.115, -0.115}};
+    const Waveform vdd_current{{0.0, 5e-9, 20e-9}, {-0.015, -0.015, -0.015}};
+
+    runner.near(energy_per_bit({make_rail({{0.0, 20e-9}, {-0.02, -0.02}}, 2.5)}, 0.0, 100, ui) * 1e12,
+                5.0, 1e-9, "20 mA from 2.5 V is 5 pJ a bit");
+    runner.near(energy_per_bit({make_rail({{0.0, 20e-9}, {0.02, 0.02}}, 2.5)}, 0.0, 100, ui) * 1e12,
+                -5.0, 1e-9, "current into the source counts as negative energy");
+    runner.near(energy_per_bit({make_rail(vcc_current, 2.5), make_rail(vdd_current, 1.2)}, 1e-9,
+                               150, ui) * 1e12,
+                30.55, 1e-9, "two rails add");
+
+    // square wave, steps stored as repeated time points
+    Waveform square;
+    for (int k = 0; k < 20; ++k) {
+        const double level = k % 2 == 0 ? -0.01 : -0.03;
+        square.time.push_back(k * ui);
+        square.value.push_back(level);
+        square.time.push_back((k + 1) * ui);
+        square.value.push_back(level);
+    }
+    runner.near(energy_per_bit({make_rail(square, 2.5)}, 0.0, 3, ui) * 1e12, 2.5 * 50.0 / 3.0 * 0.1,
+                1e-9, "three bits of a square wave");
+    runner.near(energy_per_bit({make_rail(square, 2.5)}, ui, 3, ui) * 1e12, 2.5 * 70.0 / 3.0 * 0.1,
+                1e-9, "three bits of a square wave, one UI later");
+
+    const Rail ramp{{{0.0, ui}, {-0.01, -0.03}}, {{0.0, ui}, {2.4, 2.6}}};
+    runner.near(energy_per_bit({ramp}, 0.0, 1, ui) * 1e12, 0.0503333333333 * 100.0, 1e-9,
+                "product of voltage and current ramps");
+
+    const Waveform stop{{0.0, 40.4e-9}, {-0.02, -0.02}};
+    runner.run("window ending on the stop time", [&] {
+        runner.near(energy_per_bit({make_rail(stop, 2.5)}, 0.0, 404, ui) * 1e12, 5.0, 1e-9,
+                    "404 bits up to the stop time");
+    });
+
+    runner.fails("window past the data", [&] {
+        energy_per_bit({make_rail(vcc_current, 2.5)}, 0.0, 201, ui);
+    });
+    runner.fails("window before the data", [&] {
+        energy_per_bit({make_rail(vcc_current, 2.5)}, -1e-9, 10, ui);
+    });
+    runner.fails("no whole bit", [&] { energy_per_bit({make_rail(vcc_current, 2.5)}, 0.0, 0, ui); });
+    runner.fails("no rails", [] { energy_per_bit({}, 0.0, 10, ui); });
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc != 2) {
+        std::printf("usage: test_measure CASES_DIR\n0 passed, 1 failed\n");
+        return 1;
+    }
+    Runner runner;
+    test_prbs(runner);
+    test_waveform(runner);
+    test_wrdata(runner, argv[1]);
+    test_edges(runner);
+    test_slicer(runner);
+    test_eye(runner);
+    test_energy(runner);
+    return runner.finish();
+}
