@@ -28,7 +28,13 @@ bool parse_number(const std::string& token, double& value)
     errno = 0;
     char* end = nullptr;
     value = std::strtod(token.c_str(), &end);
-    return end != token.c_str() && *end == '\0' && errno != ERANGE && std::isfinite(value);
+    if (end == token.c_str() || *end != '\0' || !std::isfinite(value))
+        return false;
+
+    // ngspice prints subnormal values such as 1.4871376e-321; strtod flags
+    // their underflow with ERANGE, but the value is still a valid number.
+    const bool underflow = errno == ERANGE && std::fabs(value) < 1.0;
+    return errno != ERANGE || underflow;
 }
 
 bool all_numbers(const std::vector<std::string>& tokens)

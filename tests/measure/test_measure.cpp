@@ -116,6 +116,13 @@ void test_wrdata(Runner& runner, const std::string& cases)
         runner.near(table.find("b").value[0], 0.0, 1e-12, "single-scale reading of a bare file");
     });
 
+    runner.run("subnormal values as ngspice prints them", [&] {
+        const auto table = read_wrdata(cases + "/subnormal.txt", Layout::automatic, {});
+        runner.near(table.find("v(outp)").value[0], 0.0, 1e-300, "subnormal read as a tiny value");
+        runner.near(table.find("v(outn)").value[1], 0.0, 1e-300, "negative subnormal read");
+        runner.near(table.find("v(outp)").value[2], 0.4, 1e-12, "values after a subnormal");
+    });
+
     runner.fails("bare file without names", [&] {
         read_wrdata(cases + "/pairs_bare.txt", Layout::automatic, {});
     });
@@ -130,7 +137,7 @@ void test_wrdata(Runner& runner, const std::string& cases)
     });
     for (const char* name : {"garbled_line.txt", "missing_column.txt", "unequal_scale.txt",
                              "decreasing_time.txt", "empty.txt", "header_only.txt",
-                             "not_a_number.txt", "no_such_file.txt"})
+                             "not_a_number.txt", "overflow.txt", "no_such_file.txt"})
         runner.fails(std::string("wrdata case ") + name, [&] {
             read_wrdata(cases + "/" + name, Layout::automatic, {});
         });
