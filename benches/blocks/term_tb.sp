@@ -1,0 +1,181 @@
+term_tb : termination resistance, pad capacitance and return loss
+
+* ==============================================================================
+* term_tb.sp : termination and pad node, DC and AC
+* ==============================================================================
+
+vvcc   vcc 0 {vcc}
+vvss   vss 0 0
+vvdd   vdd 0 {vdd}
+
+* ---- bias ---------------------------------------------------------------------
+iref   vdd  ref 100u
+rref   ref  vbn 1k
+xmref  vbn  vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
+
+* ---- trim bits, VCCLOG levels -------------------------------------------------
+vt0    t0 0 0
+vt1    t1 0 0
+vt2    t2 0 0
+vt3    t3 0 0
+
+* ==============================================================================
+* Whole pad node
+* ==============================================================================
+
+* The five tap cells hang on the pads as in tap_array, with their DACs at full
+* scale and their data at the crossing, so each tap current splits between
+* the pads and both sit at the common mode of vcc - 0.5 V.
+xterm  pad_p pad_n t0 t1 t2 t3 vcc vss termination
+xpadp  pad_p vcc vss pad
+xpadn  pad_n vcc vss pad
+xwirep pad_p vss cparasitic c=30f
+xwiren pad_n vss cparasitic c=30f
+
+xtm1   tin tin tin tin ck_h ck_l pad_p pad_n tm1 vbn vcc vss tap_cell nx=1
+xtmh   tin tin tin tin ck_h ck_l pad_p pad_n tmh vbn vcc vss tap_cell nx=1
+xt0    tin tin tin tin ck_h ck_l pad_p pad_n t0c vbn vcc vss tap_cell nx=10
+xtph   tin tin tin tin ck_h ck_l pad_p pad_n tph vbn vcc vss tap_cell nx=6
+xtp1   tin tin tin tin ck_h ck_l pad_p pad_n tp1 vbn vcc vss tap_cell nx=2
+xdm1   tm1 vdd vdd vdd vdd vbn vdd vss tap_dac fs=10
+xdmh   tmh vdd vdd vdd vdd vbn vdd vss tap_dac fs=10
+xd0    t0c vdd vdd vdd vdd vbn vdd vss tap_dac fs=100
+xdph   tph vdd vdd vdd vdd vbn vdd vss tap_dac fs=60
+xdp1   tp1 vdd vdd vdd vdd vbn vdd vss tap_dac fs=20
+
+vtin   tin  0 {vcc-0.45}
+vckh   ck_h 0 {vcc-0.9}
+vckl   ck_l 0 {vcc-1.15}
+
+* A balanced current drive reads the differential impedance. It carries no
+* DC, so the junctions stay at their operating point.
+iacp   pad_p 0 dc 0 ac 0.5
+iacn   pad_n 0 dc 0 ac -0.5
+
+* ==============================================================================
+* Parts of the pad node, one at a time
+* ==============================================================================
+
+* Each part sits on its own node, held at vcc - 0.5 V by a bench current, and
+* a 1 A AC injection reads its admittance.
+xpadonly  npad vcc vss pad
+rpadonly  npad vcc 50
+ipadonly  npad 0 dc 10m
+iacpad    0 npad dc 0 ac 1
+
+xtermonly nterm ntermb t0 t1 t2 t3 vcc vss termination
+itermonly nterm 0 dc 10m
+itermb    ntermb 0 dc 10m
+iacterm   0 nterm dc 0 ac 1
+
+* Two main-tap cells put the same 40 Nx of collectors on a pad as the five taps.
+rtapp     ntap  vcc 50
+rtapn     ntapb vcc 50
+xc0a      tin tin tin tin ck_h ck_l ntap ntapb c0a vbn vcc vss tap_cell nx=10
+xc0b      tin tin tin tin ck_h ck_l ntap ntapb c0b vbn vcc vss tap_cell nx=10
+xd0a      c0a vdd vdd vdd vdd vbn vdd vss tap_dac fs=100
+xd0b      c0b vdd vdd vdd vdd vbn vdd vss tap_dac fs=100
+iactap    0 ntap dc 0 ac 1
+
+.control
+set num_threads=1
+
+* ---- resistance per pad over every code ---------------------------------------
+* A 1 mA step drawn from the termination gives its slope at the operating
+* point. The code nearest 50 ohm stands in for the calibrated one.
+op
+let vccv = v(vcc)
+set vccs = $&vccv
+set best = 0
+set bestdev = 100
+set code = 0
+while $code < 16
+  let c = $code
+  let b0 = c - 2 * floor(c / 2)
+  let b1 = floor(c / 2) - 2 * floor(c / 4)
+  let b2 = floor(c / 4) - 2 * floor(c / 8)
+  let b3 = floor(c / 8)
+  let v0 = b0 * $vccs
+  let v1 = b1 * $vccs
+  let v2 = b2 * $vccs
+  let v3 = b3 * $vccs
+  alter vt0 dc = $&v0
+  alter vt1 dc = $&v1
+  alter vt2 dc = $&v2
+  alter vt3 dc = $&v3
+  op
+  let vp = v(nterm)
+  set vbase = $&vp
+  alter itermonly dc = 11m
+  op
+  let r = ($vbase - v(nterm)) / 1m
+  alter itermonly dc = 10m
+  if $code = 0
+    echo "term_ohm_code0 = $&r"
+  end
+  if $code = 8
+    echo "term_ohm_code8 = $&r"
+  end
+  if $code = 15
+    echo "term_ohm_code15 = $&r"
+  end
+  let dev = abs(r - 50)
+  if dev < $bestdev
+    set bestdev = $&dev
+    set best = $code
+    set bestr = $&r
+  end
+  let next = $code + 1
+  set code = $&next
+end
+echo "term_code_best = $best"
+echo "term_ohm_best = $bestr"
+
+* ---- termination capacitance at codes 15 and 0 ----------------------------------
+alter vt0 dc = $vccs
+alter vt1 dc = $vccs
+alter vt2 dc = $vccs
+alter vt3 dc = $vccs
+ac lin 1 5g 5g
+let c = imag(1 / v(nterm)) / (2 * pi * frequency) * 1e15
+let cv = c
+echo "term_c_ff_code15 = $&cv"
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter vt3 dc = 0
+ac lin 1 5g 5g
+let c = imag(1 / v(nterm)) / (2 * pi * frequency) * 1e15
+let cv = c
+echo "term_c_ff_code0 = $&cv"
+
+* ---- whole pad node at the best code --------------------------------------------
+let c = $best
+let v0 = (c - 2 * floor(c / 2)) * $vccs
+let v1 = (floor(c / 2) - 2 * floor(c / 4)) * $vccs
+let v2 = (floor(c / 4) - 2 * floor(c / 8)) * $vccs
+let v3 = floor(c / 8) * $vccs
+alter vt0 dc = $&v0
+alter vt1 dc = $&v1
+alter vt2 dc = $&v2
+alter vt3 dc = $&v3
+op
+let vp = v(pad_p)
+echo "pad_v_common = $&vp"
+ac lin 10 0.5g 5g
+let zdiff = (v(pad_n) - v(pad_p)) / 0.5
+let cpad = 2 * imag(1 / zdiff) / (2 * pi * frequency) * 1e15
+let gamma = (zdiff - 100) / (zdiff + 100)
+let rl = -20 * log10(abs(gamma))
+let cparts_pad = imag(1 / v(npad)) / (2 * pi * frequency) * 1e15
+let cparts_term = imag(1 / v(nterm)) / (2 * pi * frequency) * 1e15
+let cparts_tap = imag(1 / v(ntap)) / (2 * pi * frequency) * 1e15
+meas ac pad_c_ff find cpad at=5g
+meas ac return_loss_5g_db find rl at=5g
+meas ac return_loss_min_db min rl
+meas ac pad_esd_c_ff find cparts_pad at=5g
+meas ac term_c_ff_best find cparts_term at=5g
+meas ac tap_collector_c_ff find cparts_tap at=5g
+.endc
+
+.end
