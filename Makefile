@@ -7,9 +7,18 @@ BUILD   := build
 CORNER  ?= typical
 JOBS    ?= 4
 
-.PHONY: all channel cpp lane unit test signoff plots clean
+.PHONY: all setup channel cpp lane unit test signoff plots clean
 
 all: channel cpp
+
+# ------------------------------------------------------------------------------
+# Packages the build and the plots use
+# ------------------------------------------------------------------------------
+
+setup:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make cmake g++ > /dev/null
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy matplotlib
 
 # ------------------------------------------------------------------------------
 # Sources to build products

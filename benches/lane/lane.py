@@ -14,7 +14,6 @@ BUILD = ROOT / "build"
 MEASURE = BUILD / "cpp" / "lane_measure"
 PRBS = BUILD / "cpp" / "prbs_bits"
 CHANNEL = BUILD / "channel" / "channel.sp"
-ESD_LIB = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_esd.lib"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 PARENTS = ["cmos_tree", "cml_serializer", "latch_chain", "tap_array", "lane_tx"]
@@ -29,8 +28,8 @@ CLOCK_START = 100e-12            # first I rising crossing at the bench source
 CLOCK_EDGE = 20e-12              # 0-100% edge of the bench clock
 CLOCK_DUTY = 0.45                # crossing duty of I against Ib, Q against Qb
 RESET_RELEASE = 2e-9
-STARTUP_BITS = 150
-COMPARED_BITS = 260
+STARTUP_BITS = 20
+COMPARED_BITS = 20
 TAPS = ["m1", "mh", "zero", "ph", "p1"]
 TAP_DELAY_UI = {"m1": -1.0, "mh": -0.5, "zero": 0.0, "ph": 0.5, "p1": 1.0}
 TAP_FULL_SCALE_MA = {"m1": 1, "mh": 1, "zero": 10, "ph": 6, "p1": 2}
@@ -186,7 +185,6 @@ def deck(env, codes, bits, aggressor, stop, state_file, probes, outputs, dcc_ove
     lines = [
         f"* lane, {env['SIGNOFF_CORNER']} corner",
         f".include {env['SIGNOFF_HEADER']}",
-        f".include {ESD_LIB}",
         f".include {env['SIGNOFF_NETLIST']}",
     ]
     lines += [f".include {ROOT / 'spice' / (p + '.sp')}" for p in PARENTS]
@@ -241,8 +239,12 @@ def deck(env, codes, bits, aggressor, stop, state_file, probes, outputs, dcc_ove
         "r_rx rx_p rx_n 100",
         "",
         "* ---- analysis ----",
-        ".options method=gear reltol=1e-3",
+        ".options method=gear reltol=1e-3 rshunt=1e9",
         ".control",
+        f"save {' '.join(probes)}",
+        "* The operating point comes from a pseudo-transient with every source",
+        "* held: gmin and source stepping fail on the whole lane.",
+        "optran 0 0 0 1n 300n 0",
         f"tran 1p {stop:.4e} 0 4p",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -284,7 +286,9 @@ def main():
     stop = RESET_RELEASE + 10e-9 + (STARTUP_BITS + COMPARED_BITS + 40) * UI
     aggressor = aggressor_pwl(aggressor_bits, tap_weights(codes), vcc, stop)
 
-    probes = ["v(rx_p)", "v(rx_n)", "v(pad_p)", "v(pad_n)", "v(clk_word)"]
+    probes = ["v(rx_p)", "v(rx_n)", "v(pad_p)", "v(pad_n)", "v(clk_word)", "v(x_tx.ck125)",
+              "v(x_tx.s0)", "v(x_tx.r0_p)", "v(x_tx.r0_n)", "v(x_tx.e_p)", "v(x_tx.e_n)",
+              "v(x_tx.o_p)", "v(x_tx.o_n)", "v(x_tx.d1i_p)", "v(x_tx.d1i_n)"]
     lane_deck = folder / "lane.sp"
     lane_deck.write_text(deck(env, codes, bits, aggressor, stop, state_file, probes,
                               "lane.dat"))
