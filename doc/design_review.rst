@@ -124,3 +124,79 @@ The first review found thirteen faults, listed in the following table.
      - Cosmetic
      - The range is measured on the waveform.
      - ``deemphasis_range`` (pending ``blocks_bench``).
+
+1.2 Cases of the second review
+------------------------------
+
+A second review worked six cases through the plan by reading alone. Each was
+then checked with the shortest run that shows it, listed in the following
+table with its outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - 1
+     - A deselected column's emitter node floats up and must be discharged
+       by the tap current, so the tap delay grows at small codes while the
+       spacing budget assumes full scale.
+     - Loses margin, can block the spacing rows
+     - Held. A 4% keep-alive on each column is in ``tap_cell``, but the
+       delay still moves 9 to 12 ps between code 1 and code 15, mostly
+       from the DAC output capacitance. Still open.
+     - ``tap_cell_tb`` at every corner (schematic); pending
+       ``review2_case1``. The spacing rows must report the worst spacing
+       over the presets and the smallest non-zero codes.
+   * - 2
+     - A duty error just beyond reach ends with the halves 1% apart and a
+       mean short of the end code, so no flag is raised.
+     - Blocks the time-out requirement
+     - Held for the plan. The rule is now: the flag is raised when either
+       half of a search ends at an end code, as well as on a large
+       difference or an end-code mean. Not built, since the logic is not.
+     - Pending ``review2_case2`` and ``logic``.
+   * - 3
+     - The eye rows can pass on schematic leaves while the drawn block's
+       parasitics close the eye, since no step puts the extracted block
+       into the lane.
+     - Blocks the eye rows' meaning
+     - Held. The drawn block will be one subcircuit holding both latch
+       chains, the pre-drivers of one tap and that tap's column pair, and
+       the lane bench will instantiate its extracted netlist and fail
+       without it.
+     - Pending ``review2_case3`` and ``drawn_block``.
+   * - 4
+     - Both 4:2 muxes on one 2.5 GHz phase change E and O together, while
+       the first chain latches need E within -50 to +50 ps and O within
+       +50 to +150 ps.
+     - Blocks correct tap edges
+     - Fixed. The even mux and its retimers run on the divider's i phase
+       and the odd ones on the inverted q phase, 100 ps later.
+       ``cml_core_tb`` puts E at -24 ps and O at +75 ps at typical, inside
+       their windows at every corner.
+     - ``cml_core_tb`` at every corner (schematic), and the lane at the
+       typical corner.
+   * - 5
+     - Moving the retimers with the phase register breaks the handover to
+       the muxes or to the chains.
+     - Corrupts data at non-default settings
+     - Fixed in structure. Retimers and muxes sit on fixed phases, and the
+       retime phase picks the 2.5 GHz phase that clocks the 1.25 GHz
+       divider, which moves the CMOS launch instead. The register itself
+       is not built.
+     - Pending ``review2_case5`` and ``retime_phase``.
+   * - 6
+     - The bit order between logic and tree is undefined, so both can pass
+       alone and reverse every word together.
+     - Corrupts data
+     - Fixed in the definition: ``ser_data[0]`` (tree input ``d0``) is sent
+       first, and the lower half of ``tx_data`` before the upper. The lane
+       bench sends its words bit 0 first and compares the line with that
+       serial order.
+     - The lane at the typical corner; words recorded from the Verilated
+       logic are pending (``review2_case6``).

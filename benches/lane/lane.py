@@ -9,6 +9,8 @@ import subprocess
 import sys
 import tomllib
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
 MEASURE = BUILD / "cpp" / "lane_measure"
@@ -28,8 +30,12 @@ CLOCK_START = 100e-12            # first I rising crossing at the bench source
 CLOCK_EDGE = 20e-12              # 0-100% edge of the bench clock
 CLOCK_DUTY = 0.45                # crossing duty of I against Ib, Q against Qb
 RESET_RELEASE = 2e-9
-STARTUP_BITS = 20
-COMPARED_BITS = 20
+STARTUP_BITS = 150
+COMPARED_BITS = 260
+LATENCY_ALLOWANCE = 9e-9         # word source to far end, 6.9 ns at typical
+LATENCY_WINDOW = (20, 140)       # UI; narrower than the 127-bit PRBS7 period
+ENERGY_START = 6e-9
+ENERGY_BITS = 64
 TAPS = ["m1", "mh", "zero", "ph", "p1"]
 TAP_DELAY_UI = {"m1": -1.0, "mh": -0.5, "zero": 0.0, "ph": 0.5, "p1": 1.0}
 TAP_FULL_SCALE_MA = {"m1": 1, "mh": 1, "zero": 10, "ph": 6, "p1": 2}
@@ -239,7 +245,7 @@ def deck(env, codes, bits, aggressor, stop, state_file, probes, outputs, dcc_ove
         "r_rx rx_p rx_n 100",
         "",
         "* ---- analysis ----",
-        ".options method=gear reltol=1e-3 rshunt=1e9",
+        ".options method=gear reltol=1e-3 rshunt=1e9 klu",
         ".control",
         f"save {' '.join(probes)}",
         "* The operating point comes from a pseudo-transient with every source",
@@ -267,6 +273,93 @@ def spiceinit(folder):
 # Runs
 # ------------------------------------------------------------------------------
 
+# ------------------------------------------------------------------------------
+# Figures from edge lists
+# ------------------------------------------------------------------------------
+
+def measure(arguments):
+    result = subprocess.run([str(MEASURE)] + arguments, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("lane_measure failed: " + result.stderr.strip())
+    return result.stdout
+
+
+def edges(data, positive, negative, folder, tag):
+    table = folder / f"edges_{tag}.csv"
+    measure(["--file", str(data), "--signal", positive, "--minus", negative, "--edges",
+             "--edge-csv", str(table)])
+    rising, falling = [], []
+    for line in table.read_text().splitlines()[1:]:
+        kind, time = line.split(",")
+        (rising if kind == "rising" else falling).append(float(time))
+    if not rising or not falling:
+        raise BenchError(f"no edges on {positive} - {negative}")
+    return np.array(rising), np.array(falling)
+
+
+def after(times, begin):
+    return times[times > begin]
+
+
+def spacing(clock_i, clock_q, begin):
+    # Adjacent tap spacing from the clock crossings: I up, Q up, I down, Q down.
+    marks = sorted([(t, "i+") for t in after(clock_i[0], begin)]
+                   + [(t, "q+") for t in after(clock_q[0], begin)]
+                   + [(t, "i-") for t in after(clock_i[1], begin)]
+                   + [(t, "q-") for t in after(clock_q[1], begin)])
+    order = {"i+": "q+", "q+": "i-", "i-": "q-", "q-": "i+"}
+    gaps = [b[0] - a[0] for a, b in zip(marks, marks[1:]) if order[a[1]] == b[1]]
+    if len(gaps) < 8:
+        raise BenchError("too few clock crossings for the tap spacing")
+    return 1e12 * min(gaps), 1e12 * max(gaps)
+
+
+def skew(clock_i, clock_q, begin):
+    rising_i, rising_q = after(clock_i[0], begin), after(clock_q[0], begin)
+    offsets = [q - rising_i[rising_i < q][-1] for q in rising_q if np.any(rising_i < q)]
+    return 1e12 * (np.mean(offsets) - CLOCK_PERIOD / 4)
+
+
+def window(data_edges, capture, begin):
+    # Shortest time from a data edge to the next capture edge, and from a capture
+    # edge to the next data edge.
+    setup, hold = [], []
+    for t in after(data_edges, begin):
+        later, earlier = capture[capture > t], capture[capture <= t]
+        if len(later) and len(earlier):
+            setup.append(later[0] - t)
+            hold.append(t - earlier[-1])
+    if not setup:
+        raise BenchError("no retimer input edges inside the run")
+    return 1e12 * min(setup), 1e12 * min(hold)
+
+
+def table(path):
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    values = np.loadtxt(path, skiprows=1)
+    return {name: values[:, k] for k, name in enumerate(names)}
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+TAP_CLOCK = {"m1": ("i", 1), "mh": ("q", 1), "zero": ("i", 0), "ph": ("q", 0), "p1": ("i", 1)}
+
+
+def lane_probes():
+    probes = ["v(rx_p)", "v(rx_n)", "v(pad_p)", "v(pad_n)", "v(clk_word)"]
+    probes += [f"v(x_tx.{n}_{s})" for n in ("ki", "kq", "d1i", "d1q") for s in "pn"]
+    probes += [f"v(x_tx.r{k}_{s})" for k in range(4) for s in "pn"]
+    for tap in TAPS:
+        short = "0" if tap == "zero" else tap
+        probes.append(f"v(x_tx.xtaps.tail_{short})")
+        for column in "eo":
+            probes += [f"v(x_tx.xtaps.y{column}{s}_{short})" for s in "pn"]
+    return probes
+
+
 def main():
     env = environment()
     folder = pathlib.Path(env["SIGNOFF_DIR"])
@@ -275,35 +368,103 @@ def main():
             raise BenchError(f"{needed} is missing: run make all first")
     codes = tomllib.loads((ROOT / "benches" / "lane" / "codes.toml").read_text())
     vcc = float(env["SIGNOFF_VCC"])
+    vdd = float(env["SIGNOFF_VDD"])
     spiceinit(folder)
 
     bits = prbs7(127 * 32, seed=0x7F)
     (folder / "sent.txt").write_text(" ".join(map(str, bits)) + "\n")
     state_file = folder / "words.in"
     write_state_file(state_file, bits)
-
     aggressor_bits = prbs7(127, seed=0x35)
-    stop = RESET_RELEASE + 10e-9 + (STARTUP_BITS + COMPARED_BITS + 40) * UI
+
+    # Data run at the preset codes, and a short run with every tap at full scale
+    # and the duty codes at mid scale, side by side.
+    stop = RESET_RELEASE + LATENCY_ALLOWANCE + (STARTUP_BITS + COMPARED_BITS + 10) * UI
     aggressor = aggressor_pwl(aggressor_bits, tap_weights(codes), vcc, stop)
+    (folder / "lane.sp").write_text(
+        deck(env, codes, bits, aggressor, stop, state_file, lane_probes(), "lane.dat"))
+    energy_stop = ENERGY_START + ENERGY_BITS * UI + 0.2e-9
+    energy_probes = ["i(v_vcc)", "i(v_vdd)"] + [f"v(x_tx.{n}_{s})" for n in ("ki", "kq")
+                                                for s in "pn"]
+    (folder / "energy.sp").write_text(
+        deck(env, codes, bits, aggressor, energy_stop, state_file, energy_probes,
+             "energy.dat", dcc_override=32, full_scale=True))
+    runs = [subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder,
+                             stdout=open(folder / (name + ".log"), "w"),
+                             stderr=subprocess.STDOUT) for name in ("lane", "energy")]
+    for name, process in zip(("lane", "energy"), runs):
+        if process.wait() != 0:
+            raise BenchError(f"ngspice {name}.sp exited {process.returncode}, see {name}.log")
+    report(folder, vcc, vdd)
 
-    probes = ["v(rx_p)", "v(rx_n)", "v(pad_p)", "v(pad_n)", "v(clk_word)", "v(x_tx.ck125)",
-              "v(x_tx.s0)", "v(x_tx.r0_p)", "v(x_tx.r0_n)", "v(x_tx.e_p)", "v(x_tx.e_n)",
-              "v(x_tx.o_p)", "v(x_tx.o_n)", "v(x_tx.d1i_p)", "v(x_tx.d1i_n)"]
-    lane_deck = folder / "lane.sp"
-    lane_deck.write_text(deck(env, codes, bits, aggressor, stop, state_file, probes,
-                              "lane.dat"))
-    run(["ngspice", "-b", str(lane_deck)], folder, folder / "lane.log")
 
-    result = subprocess.run(
-        [str(MEASURE), "lane", "--data", str(folder / "lane.dat"),
-         "--sent", str(folder / "sent.txt"), "--ui", str(UI),
-         "--startup-bits", str(STARTUP_BITS), "--bits", str(COMPARED_BITS),
-         "--start", f"{RESET_RELEASE:.4e}", "--positive", "v(rx_p)", "--negative", "v(rx_n)",
-         "--eye-csv", str(folder / "eye.csv")],
-        capture_output=True, text=True)
-    sys.stdout.write(result.stdout)
-    if result.returncode != 0:
-        raise BenchError("lane_measure failed: " + result.stderr.strip())
+def report(folder, vcc, vdd):
+    # Bits and eye at the far end
+    figures = measure(
+        ["--file", str(folder / "lane.dat"), "--signal", "v(rx_p)", "--minus", "v(rx_n)",
+         "--sent", str(folder / "sent.txt"), "--ui", str(UI), "--start", f"{RESET_RELEASE:.4e}",
+         "--startup", str(STARTUP_BITS), "--bits", str(COMPARED_BITS),
+         "--min-latency", str(LATENCY_WINDOW[0]), "--max-latency", str(LATENCY_WINDOW[1]),
+         "--eye-csv", str(folder / "eye.csv")])
+    energy = measure(
+        ["--file", str(folder / "energy.dat"), "--supply", f"i(v_vcc)={vcc}",
+         "--supply", f"i(v_vdd)={vdd}", "--ui", str(UI), "--energy-start", f"{ENERGY_START:.4e}",
+         "--energy-bits", str(ENERGY_BITS)])
+    sys.stdout.write(figures)
+    sys.stdout.write(energy)
+
+    # Review figures from the same transient
+    data = folder / "lane.dat"
+    begin = RESET_RELEASE + LATENCY_ALLOWANCE / 2
+    clock = {p: edges(data, f"v(x_tx.k{p}_p)", f"v(x_tx.k{p}_n)", folder, f"k{p}") for p in "iq"}
+    lowest, highest = spacing(clock["i"], clock["q"], begin)
+    print(f"tap_spacing_min_ps = {lowest:.2f}")
+    print(f"tap_spacing_max_ps = {highest:.2f}")
+    print(f"i_to_q_skew_ps = {skew(clock['i'], clock['q'], begin):.2f}")
+
+    energy_data = folder / "energy.dat"
+    mid = {p: edges(energy_data, f"v(x_tx.k{p}_p)", f"v(x_tx.k{p}_n)", folder, f"mid_k{p}")
+           for p in "iq"}
+    lowest, highest = spacing(mid["i"], mid["q"], ENERGY_START)
+    print(f"tap_spacing_mid_code_min_ps = {lowest:.2f}")
+    print(f"tap_spacing_mid_code_max_ps = {highest:.2f}")
+
+    # Retimers capture on the falling edge of their clock: even on d1i, odd on
+    # the inverted d1q.
+    even_capture = edges(data, "v(x_tx.d1i_p)", "v(x_tx.d1i_n)", folder, "ce")[1]
+    odd_capture = edges(data, "v(x_tx.d1q_p)", "v(x_tx.d1q_n)", folder, "co")[0]
+    setups, holds = [], []
+    for stream, capture in ((0, even_capture), (1, even_capture), (2, odd_capture),
+                            (3, odd_capture)):
+        rising, falling = edges(data, f"v(x_tx.r{stream}_p)", f"v(x_tx.r{stream}_n)", folder,
+                                f"r{stream}")
+        setup, hold = window(np.sort(np.concatenate([rising, falling])), capture, begin)
+        setups.append(setup)
+        holds.append(hold)
+    print(f"retimer_setup_ps = {min(setups):.1f}")
+    print(f"retimer_hold_ps = {min(holds):.1f}")
+
+    # DAC drains at the tap clock crossings, and data ahead of each selecting edge
+    waves = table(data)
+    time = waves["time"]
+    drains, settling = [], []
+    for tap in TAPS:
+        short = "0" if tap == "zero" else tap
+        phase, inverted = TAP_CLOCK[tap]
+        rising, falling = clock[phase]
+        crossings = after(np.concatenate([rising, falling]), begin)
+        tail = waves[f"v(x_tx.xtaps.tail_{short})"]
+        drains.append(np.min(np.interp(crossings, time, tail)))
+        for column, select in (("e", falling if inverted else rising),
+                               ("o", rising if inverted else falling)):
+            data_edges = np.sort(np.concatenate(edges(
+                data, f"v(x_tx.xtaps.y{column}p_{short})", f"v(x_tx.xtaps.y{column}n_{short})",
+                folder, f"y{column}_{short}")))
+            ahead = [t - data_edges[data_edges < t][-1] for t in after(select, begin)
+                     if np.any(data_edges < t)]
+            settling.append(min(ahead))
+    print(f"dac_drain_min_v = {min(drains):.3f}")
+    print(f"data_settling_min_ps = {1e12 * min(settling):.1f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,143 @@
+# ludhalftapdriver
+
+ludhalftapdriver is a 10 Gb/s NRZ current-mode transmitter lane on IHP
+SG13G2, for the host link of an accelerator chip. It drives a board trace to
+a processor's receiver. A five-tap FIR with taps half a UI apart (-1, -0.5, 0,
++0.5 and +1 UI) pre-distorts the data so that ISI is suppressed at the data
+centres and at the transition edges together. The CML runs on npn13G2 at
+vcc = 2.5 V and the CMOS on sg13_lv at vdd = 1.2 V. Clocking is half rate:
+the bench supplies 5 GHz quadrature pairs, and their quarter-period offset
+sets the 50 ps tap spacing.
+
+```
+32 b @ 312.5 MHz -> CMOS 2:1 tree (32:4) -> cmos_to_cml -> CML retimers @ 2.5 GHz
+  -> CML 4:2 -> E, O @ 5 Gb/s -> latch chains -> copies E(k), O(k), k = -2..+2
+  -> pre-drivers (sign) -> 5 tap cells (2:1 + DAC) -> pads (termination, ESD)
+  -> channel -> bench receiver
+I/Ib, Q/Qb 5 GHz (bench) -> clock buffers (DCC DAC) -> chains and taps
+  -> CML /2 -> 2.5 GHz (retimers, 4:2) -> CML /2 -> 1.25 GHz -> cml_to_cmos
+  -> CMOS /2 /2 -> 625 MHz, 312.5 MHz word clock
+```
+
+## 1 Results
+
+RESULTS_TABLE
+
+## 2 Getting started
+
+Two commands do all the set-up on a fresh machine and run the work. The
+first runs the main job, the lane at the typical corner: it prints the bits
+compared, the bit errors and the far-end eye, and writes the eye plot to
+`build/eye_typical.png`. The second installs what the tests use and passes
+them.
+
+```
+make setup lane
+bash .ci/run
+```
+
+`bash .ci/run` calls `make test`, which builds everything from source, runs
+the unit tests, runs `signoff run` on every configuration in `signoff/` and
+prints the pending list.
+
+## 3 Sign-off
+
+The project needs the sign-off command `signoff`, installed on the machine.
+It runs the benches at the typical, slow, fast and cold corners and holds
+each figure to the specification's limits in `signoff/lane.limits.toml`.
+Only a run whose last line is SIGNOFF PASS is signed off. A run that ends
+SIGNOFF OPEN has failed only on items in `signoff/pending`, each listed with
+its reason.
+
+SIGNOFF_STATUS
+
+## 4 Lane bench
+
+The lane bench (`benches/lane/lane.py`, command bench `lane` in
+`signoff/lane.toml`) simulates the whole transmitter on transistors at one
+corner, through pads, channel and aggressor, to the bench receiver. Every
+block of the data path is a transistor leaf under `spice/`, listed in the
+configuration so that `signoff` supplies its schematic, models and corner.
+The parents (`cmos_tree`, `cml_serializer`, `latch_chain`, `tap_array` and
+`lane_tx`) only wire leaves and add estimated wire loads, and the deck
+includes them.
+
+The bench sources are as follows.
+
+| Source | Form |
+|---|---|
+| Data | 32-bit PRBS7 words, `ser_data[0]` sent first, launched 250 ps after each rising edge of the lane's own word clock by a bench register, 60 ps edges, 200 ohm source |
+| Clock | I/Ib and Q/Qb at 5 GHz, two complementary pairs with 45% crossing duty, Q 50 ps behind I, 20 ps edges, 50 ohm per side |
+| Reference | 100 uA into `iref`, 1 Mohm source resistance |
+| Aggressor | another PRBS7 phase through the same five taps and swing, 50 ohm per side, into the channel's aggressor pair |
+| Receiver | 100 ohm differential termination at the far end; the slicer samples at the eye centre in `lane_measure` |
+
+The operating point is found by a pseudo-transient with every source held
+(`optran`), because gmin and source stepping fail on the whole lane. The run
+discards 150 start-up bits and then compares 260 bits with the sent
+sequence. A second, short run with every tap at full scale and both duty
+codes at mid scale gives the energy per bit (clock buffers included) and the
+uncorrected tap spacing. The two runs take one ngspice thread each.
+
+The codes are fixed in this first lane and come from `benches/lane/codes.toml`.
+
+| Code | Value | Origin |
+|---|---|---|
+| Taps -1, -0.5, 0, +0.5, +1 | -9, +15, +15, -11, -15 (of 15) | centre-and-edge preset, the widest peak-distortion eye of the analytic channel with its aggressor (`channel/choose_preset.py`) |
+| Termination trim | 9 | 50.4 ohm at the typical corner (`term_tb`) |
+| Duty correction, I and Q | 51 | the code giving 50% duty at the typical corner in a sweep of `clock_buffer_tb` |
+
+From the next part on these codes come from the logic running on the model.
+
+The 1.25 GHz divider is clocked from the 2.5 GHz phase 100 ps ahead of the
+even retimers' clock. That is the retime phase that puts the CMOS launch
+(about 0.5 ns at the typical corner) in the middle of the retimers' window.
+The launch moves from 352 to 752 ps over the corners, so one phase cannot
+serve every corner, and the lane is closed at the typical corner only.
+
+## 5 Blocks
+
+Every leaf block is one subcircuit file under `spice/`, with the reason for
+each size beside its device. The following table lists the leaves.
+
+| Block | Function | Rail |
+|---|---|---|
+| `cmos_mux21` | retimed 2:1 mux, a first and b second; three stages make 32:4 | vdd |
+| `cmos_div2` | divide-by-2 with asynchronous reset (1.25 GHz to 625 MHz to 312.5 MHz) | vdd |
+| `cml_to_cmos` | AC-coupled conversion of the 1.25 GHz CK-level clock to CMOS | vdd |
+| `cmos_to_cml` | 2.5 Gb/s CMOS stream to CML level, lv pair under hv cascodes | both |
+| `level_up` | static vdd-to-vcc level shifter for tap signs, trim and duty codes | both |
+| `bias` | 100 uA bench reference to the tail bias `vbn`, decoupled | vcc |
+| `cml_latch` | HBT latch, data pair on top, clock pair below, NMOS tail | vcc |
+| `cml_div2` | static HBT divide-by-2 with emitter-follower quadrature outputs | vcc |
+| `cml_mux21` | HBT 2:1 at 2.5 GHz, two make the 4:2 | vcc |
+| `clock_buffer` | one 5 GHz pair with a 6-bit duty DAC and emitter-follower outputs | vcc |
+| `tap_predriver` | sign select and level shift into one tap column | vcc |
+| `tap_dac` | 4-bit magnitude NMOS current DAC, scaled per tap | vdd codes |
+| `tap_cell` | two HBT columns (even, odd) on one clock pair, the final 2:1, with keep-alive | vcc |
+| `termination` | rppd 50 ohm per side with a 4-bit sg13_hv PMOS trim | vcc |
+| `pad` | ESD diodes of the kit and pad metal, 200 fF in all | vcc |
+
+The signal levels between blocks are given in the following table.
+
+| Level | High | Low | Use |
+|---|---|---|---|
+| CML | vcc | vcc - 0.3 V | data between CML blocks |
+| CK | about vcc - 1.0 V | high - 0.2 V | clocks into the lower pairs of latches, muxes, dividers and taps |
+| TAPIN | vcc - 0.35 V | vcc - 0.55 V | pre-driver outputs into the tap data pairs |
+| CMOS | vdd | 0 | CMOS tree and codes |
+| VCCLOG | vcc | 0 | `level_up` outputs on sg13_hv switch gates |
+
+Each block has its own bench under `benches/blocks/`, run with
+`signoff sim benches/blocks/GROUP.toml BENCH --corner CORNER` (groups `cmos`,
+`cml` and `tap`). These benches are design aids and are not part of CI.
+Failures met while designing are kept in `doc/notes/`, one note each, with
+cause and fix. The review findings and their coverage are in
+`doc/design_review.rst`.
+
+## 6 References
+
+The technique follows "A 10-Gb/s backplane transmitter with a FIR
+pre-emphasis equalizer to suppress ISI at data centers and transition edges
+simultaneously" (sections 2 and 4). The later edge-equalising mode follows "A
+Novel CMOS Edge Equalizer for 10-Gb/s Highly Lossy Backplane".
