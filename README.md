@@ -21,7 +21,43 @@ I/Ib, Q/Qb 5 GHz (bench) -> clock buffers (DCC DAC) -> chains and taps
 
 ## 1 Results
 
-RESULTS_TABLE
+The figures below come from the runs named beside them. Every figure is
+from transistor schematics in ngspice (no layout is drawn or extracted yet),
+except the channel figures, which are the channel model's own. The lane was
+run at the typical corner only; the other corners are run by `signoff run`
+in CI, and their rows stand in `signoff/pending`.
+
+| Figure | Value | Limit | Run | Source |
+|---|---|---|---|---|
+| PRBS7 bits compared after 150 start-up bits | 260 | at least 254 | lane, typical | schematic |
+| Bit errors, aggressor switching | 0 | 0 | lane, typical | schematic |
+| Far-end eye height | 101.2 mV | at least 50 mV at slow, drawn block extracted | lane, typical | schematic |
+| Far-end eye width | 0.818 UI | at least 0.6 UI at slow, drawn block extracted | lane, typical | schematic |
+| Energy per bit, every tap at full scale, clock buffers included | 37.45 pJ | at most 60 pJ | lane (full-scale run), typical | schematic |
+| Adjacent tap spacing at duty code 51, from the clock crossings at the taps | 48.9 to 51.9 ps | 44 to 56 ps after correction | lane, typical | schematic |
+| Adjacent tap spacing at the mid duty code 32 (review R8) | 37.8 to 62.7 ps | about 40 and 60 ps expected | lane (full-scale run), typical | schematic |
+| I-to-Q skew (review R6) | -0.36 ps | | lane, typical | schematic |
+| Retimers, shortest stream edge to capture edge (review R1) | 164.2 ps | | lane, typical | schematic |
+| Retimers, shortest capture edge to next stream edge (review R1) | 46.2 ps | | lane, typical | schematic |
+| Smallest tap DAC drain at the clock crossings (review R5) | 0.603 V | above 0.15 V at every corner | lane, typical | schematic |
+| Shortest time from a pre-driver output crossing to its selecting clock edge (review R9) | 35.2 ps | settled 15 ps ahead at slow | lane, typical | schematic |
+| Latency from the word source to the far end | 69 UI | | lane, typical | schematic |
+| Channel SDD21 at 5 GHz | -15.07 dB | -15 dB | `tests/test_channel.py` (ngspice .ac of the ladder) | channel model |
+| Channel FEXT at 5 GHz | -26.07 dB | -26 dB | `tests/test_channel.py` | channel model |
+| Pad return loss at 5 GHz, 392 fF pad node | 10.65 dB | at least 10 dB | `term_tb`, typical | schematic |
+| CMOS launch delay, 1.25 GHz crossing to `cmos_to_cml` output | 489 ps | 250 ps budgeted | `cmos_launch_tb`, typical | schematic |
+
+The channel's loss and crosstalk against frequency are plotted in
+`doc/img/channel_loss.png`, and the far-end eye of the lane run in
+`doc/img/eye_typical.png`. The lane's eye height and width are held by the
+specification at the slow corner with the drawn block extracted; the typical
+figures above are not that row's figure.
+
+Two steps of the first lane were not taken as planned. The lane was not
+first closed on behavioural stand-ins; each block was instead brought up in
+its own bench under `benches/blocks/` with bench sources in place of its
+neighbours, and the lane was then run with every block as transistors.
+The block benches were run at every corner, the lane at the typical corner.
 
 ## 2 Getting started
 
@@ -49,7 +85,10 @@ Only a run whose last line is SIGNOFF PASS is signed off. A run that ends
 SIGNOFF OPEN has failed only on items in `signoff/pending`, each listed with
 its reason.
 
-SIGNOFF_STATUS
+CI runs `signoff run signoff/lane.toml`, which ends SIGNOFF OPEN while
+items stand in `signoff/pending`. At this stage the PRBS rows at the typical
+corner and the energy row are met on transistor schematics; the rest of the
+specification is listed there with the reason for each.
 
 ## 4 Lane bench
 
