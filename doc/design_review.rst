@@ -179,8 +179,9 @@ table with its outcome.
        and the odd ones on the inverted q phase, 100 ps later.
        ``cml_core_tb`` puts E at -24 ps and O at +75 ps at typical, inside
        their windows at every corner.
-     - ``cml_core_tb`` at every corner (schematic), and the lane at the
-       typical corner.
+     - ``cml_core_tb`` at every corner (schematic), and the project's row
+       ``first_latch_margin`` (at least 10 ps from each end of the first
+       chain latch's opaque half), printed by the lane at every corner.
    * - 5
      - Moving the retimers with the phase register breaks the handover to
        the muxes or to the chains.

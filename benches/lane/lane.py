@@ -334,6 +334,26 @@ def window(data_edges, capture, begin):
     return 1e12 * min(setup), 1e12 * min(hold)
 
 
+def opaque_margin(changes, closing, opening, begin):
+    # A stream must change while its first chain latch is opaque (clock low),
+    # so every copy down the chain moves on a clock edge. The margin is the
+    # distance to the nearer end of that interval, negative when the change
+    # falls while the latch is transparent.
+    margins = []
+    for t in after(changes, begin):
+        closed, opened, next_open = closing[closing <= t], opening[opening <= t], opening[opening > t]
+        next_close = closing[closing > t]
+        if not len(closed) or not len(next_open) or not len(next_close):
+            continue
+        if len(opened) and opened[-1] > closed[-1]:
+            margins.append(-min(t - opened[-1], next_close[0] - t))
+        else:
+            margins.append(min(t - closed[-1], next_open[0] - t))
+    if not margins:
+        raise BenchError("no stream edges at the first chain latches inside the run")
+    return 1e12 * min(margins)
+
+
 def table(path):
     lines = path.read_text().splitlines()
     names = lines[0].split()
@@ -352,6 +372,7 @@ def lane_probes():
     probes = ["v(rx_p)", "v(rx_n)", "v(pad_p)", "v(pad_n)", "v(clk_word)"]
     probes += [f"v(x_tx.{n}_{s})" for n in ("ki", "kq", "d1i", "d1q") for s in "pn"]
     probes += [f"v(x_tx.r{k}_{s})" for k in range(4) for s in "pn"]
+    probes += [f"v(x_tx.{n}_{s})" for n in ("e", "o") for s in "pn"]
     for tap in TAPS:
         short = "0" if tap == "zero" else tap
         probes.append(f"v(x_tx.xtaps.tail_{short})")
@@ -443,6 +464,14 @@ def report(folder, vcc, vdd):
         holds.append(hold)
     print(f"retimer_setup_ps = {min(setups):.1f}")
     print(f"retimer_hold_ps = {min(holds):.1f}")
+
+    # First chain latches: even on Q, odd on Qb
+    q_rising, q_falling = clock["q"]
+    stream_e = np.sort(np.concatenate(edges(data, "v(x_tx.e_p)", "v(x_tx.e_n)", folder, "e")))
+    stream_o = np.sort(np.concatenate(edges(data, "v(x_tx.o_p)", "v(x_tx.o_n)", folder, "o")))
+    margin = min(opaque_margin(stream_e, q_falling, q_rising, begin),
+                 opaque_margin(stream_o, q_rising, q_falling, begin))
+    print(f"first_latch_margin_ps = {margin:.1f}")
 
     # DAC drains at the tap clock crossings, and data ahead of each selecting edge
     waves = table(data)

@@ -24,8 +24,10 @@ I/Ib, Q/Qb 5 GHz (bench) -> clock buffers (DCC DAC) -> chains and taps
 The figures below come from the runs named beside them. Every figure is
 from transistor schematics in ngspice (no layout is drawn or extracted yet),
 except the channel figures, which are the channel model's own. The lane was
-run at the typical corner only; the other corners are run by `signoff run`
-in CI, and their rows stand in `signoff/pending`.
+closed at the typical corner only. `signoff run` in CI runs it at every
+corner, but at the slow and fast corners ngspice finds no operating point
+for the whole lane yet (design note "Lane: no operating point at the slow
+and fast corners"), and those rows stand in `signoff/pending`.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|

@@ -1,0 +1,19 @@
+# Lane: no operating point at the slow and fast corners
+
+The first `signoff run` of the lane found the operating point by the
+pseudo-transient at the typical and cold corners, but not at slow or fast.
+Both stopped with "Transient op failed, timestep too small", and each log
+shows "The temperature limiting function received NaN" from the device
+models. The slow run named the input pair of the I clock buffer, the fast
+run the I/Ib dummy pair.
+
+Six variants were tried on the slow deck, each an operating point alone:
+without KLU (no result after 4 minutes, with the same NaN message), with a
+100 ns supply ramp in the pseudo-transient, without the node shunts, with
+trapezoidal integration, with a 0.1 ns pseudo-transient step, and with a
+100 kohm bleed on each sign-selector tail of the pre-drivers, whose
+switched-off tails float. Where the 0.1 ns step was used the pseudo-transient
+itself converged, but the Newton solve that follows it produced the NaN
+again and then a singular matrix at an internal node of a pre-driver load
+resistor. The cause is not found, and the lane's rows at slow and fast stay
+pending.
