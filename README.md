@@ -27,7 +27,10 @@ except the channel figures, which are the channel model's own. The lane was
 closed at the typical corner only. `signoff run` in CI runs it at every
 corner, but at the slow and fast corners ngspice finds no operating point
 for the whole lane yet (design note "Lane: no operating point at the slow
-and fast corners"), and those rows stand in `signoff/pending`.
+and fast corners"). At the cold corner the lane runs but 55 of 260 bits are
+wrong, because the CMOS launch (752 ps there) lands on the retimers' capture
+edge with the one retime phase that is wired. Those rows stand in
+`signoff/pending`.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
@@ -41,6 +44,7 @@ and fast corners"), and those rows stand in `signoff/pending`.
 | I-to-Q skew (review R6) | -0.36 ps | | lane, typical | schematic |
 | Retimers, shortest stream edge to capture edge (review R1) | 164.2 ps | | lane, typical | schematic |
 | Retimers, shortest capture edge to next stream edge (review R1) | 46.2 ps | | lane, typical | schematic |
+| E and O edges inside the opaque half of their first chain latch, margin to the nearer end (second review, case 4) | 24.4 ps | at least 10 ps (project row) | lane, typical, 30-bit run | schematic |
 | Smallest tap DAC drain at the clock crossings (review R5) | 0.603 V | above 0.15 V at every corner | lane, typical | schematic |
 | Shortest time from a pre-driver output crossing to its selecting clock edge (review R9) | 35.2 ps | settled 15 ps ahead at slow | lane, typical | schematic |
 | Latency from the word source to the far end | 69 UI | | lane, typical | schematic |
@@ -88,7 +92,9 @@ SIGNOFF OPEN has failed only on items in `signoff/pending`, each listed with
 its reason.
 
 CI runs `signoff run signoff/lane.toml`, which ends SIGNOFF OPEN while
-items stand in `signoff/pending`. At this stage the PRBS rows at the typical
+items stand in `signoff/pending`. The whole of `.ci/run` took 32.5 minutes
+on an 8-core machine of this kind, most of it the lane at four corners side
+by side (two ngspice runs each). At this stage the PRBS rows at the typical
 corner and the energy row are met on transistor schematics; the rest of the
 specification is listed there with the reason for each.
 
