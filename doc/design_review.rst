@@ -75,9 +75,11 @@ The first review found thirteen faults, listed in the following table.
      - I/Ib carried 3.4 times the clock load of Q/Qb, 1 to 2 ps of I-to-Q
        skew that duty correction cannot see.
      - Loses margin
-     - Dummy loads on Q/Qb.
-     - I-to-Q skew printed by the lane bench at the typical corner; spacing
-       rows (pending).
+     - Dummy loads on the lighter pair. With the 5 GHz divider on Qb the
+       lighter pair is I/Ib, by about 7.5 fF a side (``clock_load_tb``), so
+       the dummy sits there.
+     - I-to-Q skew printed by the lane bench at the typical corner (-0.36
+       ps); spacing rows (pending).
    * - R7
      - One current density with a 0.5 mA tap put 80 Nx on each pad, 487 fF
        and 8.9 dB return loss.

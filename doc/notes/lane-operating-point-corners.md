@@ -17,3 +17,13 @@ itself converged, but the Newton solve that follows it produced the NaN
 again and then a singular matrix at an internal node of a pre-driver load
 resistor. The cause is not found, and the lane's rows at slow and fast stay
 pending.
+
+The NaN message also appears for a lone `tap_predriver` (units 10) in an
+operating point at the typical and slow corners, as soon as one of its two
+sign switches is off, although that point converges. With both switches on
+it does not appear. It goes away when the conducting side's sg13_hv switch
+and sg13_lv mirror are replaced by a plain resistor tail, but small decks of
+an on switch over a mirror, with an npn13G2 and rppd loads above it, do not
+show it. A bleed on the off tail (or on the mirror drain below it) did not
+remove it. Whether this message is the cause of the failures at slow and
+fast is not shown.
