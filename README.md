@@ -59,11 +59,11 @@ The channel's loss and crosstalk against frequency are plotted in
 specification at the slow corner with the drawn block extracted; the typical
 figures above are not that row's figure.
 
-Two steps of the first lane were not taken as planned. The lane was not
+One step of the plan for the first lane was not taken. The lane was not
 first closed on behavioural stand-ins; each block was instead brought up in
-its own bench under `benches/blocks/` with bench sources in place of its
-neighbours, and the lane was then run with every block as transistors.
-The block benches were run at every corner, the lane at the typical corner.
+its own bench under `benches/blocks/`, with bench sources in place of its
+neighbours, at every corner, and the lane was then run with every block as
+transistors.
 
 ## 2 Getting started
 
@@ -142,7 +142,26 @@ even retimers' clock. That is the retime phase that puts the CMOS launch
 The launch moves from 352 to 752 ps over the corners, so one phase cannot
 serve every corner, and the lane is closed at the typical corner only.
 
-## 5 Blocks
+## 5 Ports of the lane
+
+The top subcircuit `lane_tx` has the ports in the following table. Codes
+are static CMOS levels; `lane_tx` shifts the tap signs, trim and duty codes
+to vcc internally.
+
+| Port | Width | Direction | Use |
+|---|---|---|---|
+| `d0` to `d31` | 32 | in | serial word at 312.5 MHz, `d0` (`ser_data[0]`) sent first |
+| `rst_n` | 1 | in | reset of the CMOS dividers, active low |
+| `clk_word` | 1 | out | 312.5 MHz word clock to the logic |
+| `cki_p`, `cki_n`, `ckq_p`, `ckq_n` | 4 | in | 5 GHz I/Ib and Q/Qb from the bench |
+| `pad_p`, `pad_n` | 2 | out | line pads, 50 ohm to vcc each |
+| `tap_T_0` to `tap_T_4` for T in m1, mh, zero, ph, p1 | 25 | in | tap code per tap, bit 4 the sign (1 is negative), bits 0 to 3 the magnitude |
+| `term0` to `term3` | 4 | in | termination trim, a higher code raises the resistance |
+| `dcci0` to `dcci5`, `dccq0` to `dccq5` | 12 | in | duty codes of the I and Q clock buffers, a higher code raises the duty |
+| `iref` | 1 | in | 100 uA reference current |
+| `vdd`, `vcc`, `vss` | 3 | supply | 1.2 V, 2.5 V, ground |
+
+## 6 Blocks
 
 Every leaf block is one subcircuit file under `spice/`, with the reason for
 each size beside its device. The following table lists the leaves.
@@ -182,7 +201,7 @@ Failures met while designing are kept in `doc/notes/`, one note each, with
 cause and fix. The review findings and their coverage are in
 `doc/design_review.rst`.
 
-## 6 References
+## 7 References
 
 The technique follows "A 10-Gb/s backplane transmitter with a FIR
 pre-emphasis equalizer to suppress ISI at data centers and transition edges
