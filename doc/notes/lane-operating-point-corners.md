@@ -7,15 +7,16 @@ shows "The temperature limiting function received NaN" from the device
 models. The slow run named the input pair of the I clock buffer, the fast
 run the I/Ib dummy pair.
 
-Six variants were tried on the slow deck, each an operating point alone:
+Eight variants were tried on the slow deck, each an operating point alone:
 without KLU (no result after 4 minutes, with the same NaN message), with a
 100 ns supply ramp in the pseudo-transient, without the node shunts, with
-trapezoidal integration, with a 0.1 ns pseudo-transient step, and with a
-100 kohm bleed on each sign-selector tail of the pre-drivers, whose
-switched-off tails float. Where the 0.1 ns step was used the pseudo-transient
-itself converged, but the Newton solve that follows it produced the NaN
-again and then a singular matrix at an internal node of a pre-driver load
-resistor. The cause is not found, and the lane's rows at slow and fast stay
+trapezoidal integration, with a 0.1 ns pseudo-transient step (also without
+KLU, and also with gmin raised to 1e-10, both at slow and the first at
+fast), and with a 100 kohm bleed on each sign-selector tail of the
+pre-drivers, whose switched-off tails float. Wherever the 0.1 ns step was
+used the pseudo-transient itself converged, but the Newton solve that
+follows it produced the NaN again and then a singular matrix at an internal
+node of a pre-driver load resistor. The cause is not found, and the lane's rows at slow and fast stay
 pending.
 
 The NaN message also appears for a lone `tap_predriver` (units 10) in an
