@@ -44,7 +44,7 @@ edge with the one retime phase that is wired. Those rows stand in
 | I-to-Q skew (review R6) | -0.36 ps | | lane, typical | schematic |
 | Retimers, shortest stream edge to capture edge (review R1) | 164.2 ps | | lane, typical | schematic |
 | Retimers, shortest capture edge to next stream edge (review R1) | 46.2 ps | | lane, typical | schematic |
-| E and O edges inside the opaque half of their first chain latch, margin to the nearer end (second review, case 4) | 24.4 ps | at least 10 ps (project row) | lane, typical, 30-bit run | schematic |
+| E and O edges inside the opaque half of their first chain latch, margin to the nearer end (second review, case 4) | 24.4 ps | at least 10 ps (project row) | lane, typical | schematic |
 | Smallest tap DAC drain at the clock crossings (review R5) | 0.603 V | above 0.15 V at every corner | lane, typical | schematic |
 | Shortest time from a pre-driver output crossing to its selecting clock edge (review R9) | 35.2 ps | settled 15 ps ahead at slow | lane, typical | schematic |
 | Latency from the word source to the far end | 69 UI | | lane, typical | schematic |
@@ -92,7 +92,7 @@ SIGNOFF OPEN has failed only on items in `signoff/pending`, each listed with
 its reason.
 
 CI runs `signoff run signoff/lane.toml`, which ends SIGNOFF OPEN while
-items stand in `signoff/pending`. The whole of `.ci/run` took 32.5 minutes
+items stand in `signoff/pending`. The whole of `.ci/run` took 33 to 35 minutes
 on an 8-core machine of this kind, most of it the lane at four corners side
 by side (two ngspice runs each). At this stage the PRBS rows at the typical
 corner and the energy row are met on transistor schematics; the rest of the
