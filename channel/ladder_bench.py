@@ -98,6 +98,19 @@ def _difference(tag, pins):
     return f"v({tag}_{pins[0]})-v({tag}_{pins[1]})"
 
 
+def _control(analysis, output, vectors):
+    return [
+        ".control",
+        analysis,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+        f"wrdata {output} {' '.join(vectors)}",
+        ".endc",
+        ".end",
+    ]
+
+
 def ac_deck(channel, netlist, output):
     text = header("* channel ladder, small-signal S-parameters", netlist)
     text += _instance("fwd", "victim_near", channel.victim_near)
@@ -110,16 +123,7 @@ def ac_deck(channel, netlist, output):
         _difference("bare", ("in_p", "in_n")),
         _difference("back", ("out_p", "out_n")),
     ]
-    text += [
-        ".control",
-        f"ac lin {AC_POINTS} {AC_START:g} {AC_STOP:g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
-        f"wrdata {output} {' '.join(vectors)}",
-        ".endc",
-        ".end",
-    ]
+    text += _control(f"ac lin {AC_POINTS} {AC_START:g} {AC_STOP:g}", output, vectors)
     return "\n".join(text) + "\n"
 
 
@@ -174,15 +178,9 @@ def pulse_deck(channel, netlist, output):
         "x_channel in_p in_n out_p out_n agg_in_p agg_in_n agg_out_p agg_out_n 0 channel",
         "",
         ".options method=gear reltol=1e-3",
-        ".control",
-        f"tran {SAMPLE:g} {PULSE_STOP:g} 0 {PULSE_MAX_STEP:g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
-        f"wrdata {output} v(out_p)-v(out_n)",
-        ".endc",
-        ".end",
     ]
+    text += _control(f"tran {SAMPLE:g} {PULSE_STOP:g} 0 {PULSE_MAX_STEP:g}", output,
+                     ["v(out_p)-v(out_n)"])
     return "\n".join(text) + "\n"
 
 

@@ -98,10 +98,14 @@ The first review found thirteen faults, listed in the following table.
      - The main tap's data pair settled with tau of 18 to 53 ps against
        about 50 ps available.
      - Loses margin at the slow corner
-     - Pre-drivers scaled with their taps (4, 2 and 1 mA); data settled
-       15 ps before the selecting edge at the slow corner.
-     - Settling margin printed by the lane bench at the typical corner; the
-       slow corner belongs to the blocks bench and the eye rows (pending).
+     - Pre-drivers scaled with their taps, now 6, 3 and 1 mA a column
+       (the plan's 4 and 2 mA settled too late); data settled 15 ps before
+       the selecting edge at the slow corner.
+     - Lead of each pre-driver output crossing ahead of its selecting edge
+       (35.2 ps, not the settled level), printed by the lane bench at the
+       typical corner. The slow corner belongs to the blocks bench and the
+       eye rows (pending); ``tap_array_tb`` gives 13.8 and 12.0 ps there for
+       the main and +0.5 UI taps (pending ``predriver_settling``).
    * - R10
      - Bring-up could not catch a circuit fault: a flagged loop still ended
        on time.

@@ -55,13 +55,6 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def run(command, cwd, log):
-    with open(log, "w") as stream:
-        result = subprocess.run(command, cwd=cwd, stdout=stream, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise BenchError(f"{' '.join(map(str, command))} exited {result.returncode}, see {log}")
-
-
 # ------------------------------------------------------------------------------
 # Data: PRBS7 words, ser_data[0] sent first
 # ------------------------------------------------------------------------------
@@ -138,7 +131,7 @@ def pwl_text(points):
 # Deck
 # ------------------------------------------------------------------------------
 
-def code_sources(codes, vdd, dcc_override=None, full_scale=False):
+def code_sources(codes, dcc_override=None, full_scale=False):
     lines = []
 
     def bit(node, value):
@@ -165,7 +158,6 @@ def code_sources(codes, vdd, dcc_override=None, full_scale=False):
 
 def clock_sources():
     high_flat = CLOCK_DUTY * CLOCK_PERIOD - CLOCK_EDGE
-    low_flat = CLOCK_PERIOD - high_flat - 2 * CLOCK_EDGE
     lines = []
     for name, delay in (("i", CLOCK_START), ("q", CLOCK_START + CLOCK_PERIOD / 4)):
         start = delay - CLOCK_EDGE / 2
@@ -176,7 +168,6 @@ def clock_sources():
                      f"{CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {high_flat:.4e} {CLOCK_PERIOD:.4e})")
         lines.append(f"r_ck{name}_p ck{name}_p_src ck{name}_p 50")
         lines.append(f"r_ck{name}_n ck{name}_n_src ck{name}_n 50")
-    del low_flat
     return lines
 
 
@@ -210,7 +201,7 @@ def deck(env, codes, bits, aggressor, stop, state_file, probes, outputs, dcc_ove
     ]
     lines += clock_sources()
     lines += ["", "* ---- codes ----"]
-    lines += code_sources(codes, vdd, dcc_override, full_scale)
+    lines += code_sources(codes, dcc_override, full_scale)
     lines += [
         "",
         "* ---- word source on the word clock ----",
@@ -317,6 +308,8 @@ def spacing(clock_i, clock_q, begin):
 def skew(clock_i, clock_q, begin):
     rising_i, rising_q = after(clock_i[0], begin), after(clock_q[0], begin)
     offsets = [q - rising_i[rising_i < q][-1] for q in rising_q if np.any(rising_i < q)]
+    if not offsets:
+        raise BenchError("no clock edges for the I-to-Q skew")
     return 1e12 * (np.mean(offsets) - CLOCK_PERIOD / 4)
 
 
@@ -476,14 +469,19 @@ def report(folder, vcc, vdd):
     # DAC drains at the tap clock crossings, and data ahead of each selecting edge
     waves = table(data)
     time = waves["time"]
-    drains, settling = [], []
+    drains, leads = [], []
     for tap in TAPS:
         short = "0" if tap == "zero" else tap
         phase, inverted = TAP_CLOCK[tap]
         rising, falling = clock[phase]
         crossings = after(np.concatenate([rising, falling]), begin)
+        if not len(crossings):
+            raise BenchError(f"no clock crossings at tap {tap}")
         tail = waves[f"v(x_tx.xtaps.tail_{short})"]
         drains.append(np.min(np.interp(crossings, time, tail)))
+
+        # The lead is taken from the pre-driver output crossing, not from its
+        # settled level.
         for column, select in (("e", falling if inverted else rising),
                                ("o", rising if inverted else falling)):
             data_edges = np.sort(np.concatenate(edges(
@@ -491,9 +489,11 @@ def report(folder, vcc, vdd):
                 folder, f"y{column}_{short}")))
             ahead = [t - data_edges[data_edges < t][-1] for t in after(select, begin)
                      if np.any(data_edges < t)]
-            settling.append(min(ahead))
+            if not ahead:
+                raise BenchError(f"no data edges ahead of the selecting edges at tap {tap}")
+            leads.append(min(ahead))
     print(f"dac_drain_min_v = {min(drains):.3f}")
-    print(f"data_settling_min_ps = {1e12 * min(settling):.1f}")
+    print(f"data_lead_min_ps = {1e12 * min(leads):.1f}")
 
 
 if __name__ == "__main__":
