@@ -1,0 +1,37 @@
+# ==============================================================================
+# settings.py : timing and codes shared by the lane bench and its report
+# ==============================================================================
+
+import pathlib
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+BUILD = ROOT / "build"
+MEASURE = BUILD / "cpp" / "lane_measure"
+PRBS = BUILD / "cpp" / "prbs_bits"
+CHANNEL = BUILD / "channel" / "channel.sp"
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Timing of the bench
+# ------------------------------------------------------------------------------
+
+UI = 100e-12
+CLOCK_PERIOD = 2 * UI
+CLOCK_START = 100e-12            # first I rising crossing at the bench source
+CLOCK_EDGE = 20e-12              # 0-100% edge of the bench clock
+CLOCK_DUTY = 0.45                # crossing duty of I against Ib, Q against Qb
+RESET_RELEASE = 2e-9
+STARTUP_BITS = 150
+COMPARED_BITS = 260
+LATENCY_ALLOWANCE = 9e-9         # word source to far end, 6.9 ns at typical
+LATENCY_WINDOW = (20, 140)       # UI; narrower than the 127-bit PRBS7 period
+ENERGY_START = 6e-9
+ENERGY_BITS = 64
+TAPS = ["m1", "mh", "zero", "ph", "p1"]
+TAP_DELAY_UI = {"m1": -1.0, "mh": -0.5, "zero": 0.0, "ph": 0.5, "p1": 1.0}
+TAP_FULL_SCALE_MA = {"m1": 1, "mh": 1, "zero": 10, "ph": 6, "p1": 2}
+TERMINATION = 50.0
