@@ -6,22 +6,44 @@
 import csv
 import sys
 
-import matplotlib
+COLUMNS = ["bit", "sent", "offset_ui", "value_v"]
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
+
+def read_traces(source):
+    try:
+        stream = open(source, newline="")
+    except OSError as error:
+        sys.exit(f"plot_eye: no eye from the lane run: {source}: {error.strerror}")
+
+    traces = {}
+    with stream:
+        reader = csv.DictReader(stream)
+        if reader.fieldnames != COLUMNS:
+            sys.exit(f"plot_eye: {source}: header is not {','.join(COLUMNS)}")
+        for row in reader:
+            try:
+                key = int(row["bit"])
+                offset, value = float(row["offset_ui"]), 1e3 * float(row["value_v"])
+            except (TypeError, ValueError):
+                sys.exit(f"plot_eye: {source}:{reader.line_num}: garbled row")
+            traces.setdefault(key, ([], []))
+            traces[key][0].append(offset)
+            traces[key][1].append(value)
+    if not traces:
+        sys.exit(f"plot_eye: no traces in {source}")
+    return traces
 
 
 def main(source, target, title="far-end eye"):
-    traces = {}
-    with open(source, newline="") as stream:
-        for row in csv.DictReader(stream):
-            key = int(row["bit"])
-            traces.setdefault(key, ([], []))
-            traces[key][0].append(float(row["offset_ui"]))
-            traces[key][1].append(1e3 * float(row["value_v"]))
-    if not traces:
-        sys.exit(f"plot_eye: no traces in {source}")
+    traces = read_traces(source)
+    if target == "--check":
+        print(f"{len(traces)} traces in {source}")
+        return
+
+    # matplotlib is loaded only once there is an eye to plot
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for offsets, values in traces.values():
@@ -37,5 +59,5 @@ def main(source, target, title="far-end eye"):
 
 if __name__ == "__main__":
     if len(sys.argv) not in (3, 4):
-        sys.exit("usage: plot_eye.py EYE_CSV PNG [TITLE]")
+        sys.exit("usage: plot_eye.py EYE_CSV PNG|--check [TITLE]")
     main(*sys.argv[1:])

@@ -4,7 +4,10 @@
 #include "measure/edges.hpp"
 
 #include <algorithm>
+#include <cerrno>
 #include <cmath>
+#include <cstdlib>
+#include <fstream>
 
 namespace measure {
 
@@ -79,6 +82,69 @@ Edges edges_between(const Edges& edges, double begin, double end)
         if (t >= begin && t <= end)
             kept.falling.push_back(t);
     return kept;
+}
+
+// ------------------------------------------------------------------------------
+// Edge CSV
+// ------------------------------------------------------------------------------
+
+void write_edge_csv(std::ostream& output, const Edges& edges)
+{
+    output.precision(12);
+    output << "edge,time_s\n";
+    for (double t : edges.rising)
+        output << "rising," << t << '\n';
+    for (double t : edges.falling)
+        output << "falling," << t << '\n';
+}
+
+Edges parse_edge_csv(std::istream& input, const std::string& source)
+{
+    std::string line;
+    if (!std::getline(input, line) || line != "edge,time_s")
+        throw Error(source + ": first line is not 'edge,time_s'");
+
+    Edges edges;
+    std::size_t line_number = 1;
+    while (std::getline(input, line)) {
+        ++line_number;
+        const std::string where = source + ":" + std::to_string(line_number);
+        if (line.empty())
+            continue;
+        const auto comma = line.find(',');
+        if (comma == std::string::npos)
+            throw Error(where + ": expected 'label,time'");
+        const std::string label = line.substr(0, comma);
+        const std::string text = line.substr(comma + 1);
+
+        std::vector<double>* list = nullptr;
+        if (label == "rising")
+            list = &edges.rising;
+        else if (label == "falling")
+            list = &edges.falling;
+        else
+            throw Error(where + ": edge label '" + label + "' is neither rising nor falling");
+
+        errno = 0;
+        char* end = nullptr;
+        const double t = std::strtod(text.c_str(), &end);
+        if (end == text.c_str() || *end != '\0' || errno == ERANGE || !std::isfinite(t))
+            throw Error(where + ": unparsable time '" + text + "'");
+        if (!list->empty() && t < list->back())
+            throw Error(where + ": " + label + " edge times go back");
+        list->push_back(t);
+    }
+    if (input.bad())
+        throw Error(source + ": read error");
+    return edges;
+}
+
+Edges read_edge_csv(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw Error(path + ": cannot open");
+    return parse_edge_csv(input, path);
 }
 
 ClockFit fit_clock(const Edges& edges, double ui, double start_time)

@@ -4,6 +4,9 @@
 #pragma once
 
 #include <cstddef>
+#include <istream>
+#include <ostream>
+#include <string>
 #include <vector>
 
 #include "measure/waveform.hpp"
@@ -23,6 +26,12 @@ Edges find_edges(const Waveform& signal, double threshold, double hysteresis = 0
 Edges find_edges(const Waveform& p, const Waveform& n, double hysteresis = 0.0);
 
 Edges edges_between(const Edges& edges, double begin, double end);
+
+// Edge CSV: a header `edge,time_s`, then rows `rising,T` or `falling,T`, each
+// kind in ascending time. Any other label fails the reader.
+void write_edge_csv(std::ostream& output, const Edges& edges);
+Edges parse_edge_csv(std::istream& input, const std::string& source);
+Edges read_edge_csv(const std::string& path);
 
 // Edge phases are (t - start_time) / ui modulo 1.
 struct ClockFit {

@@ -282,12 +282,7 @@ void write_edge_csv(const std::string& path, const measure::Edges& edges)
     std::ofstream output(path);
     if (!output)
         throw Error(path + ": cannot write");
-    output.precision(12);
-    output << "edge,time_s\n";
-    for (double t : edges.rising)
-        output << "rising," << t << '\n';
-    for (double t : edges.falling)
-        output << "falling," << t << '\n';
+    measure::write_edge_csv(output, edges);
     if (!output)
         throw Error(path + ": write failed");
 }

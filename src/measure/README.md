@@ -3,13 +3,16 @@
 ## 1 Design
 
 The routines turn ngspice waveforms of the lane into its figures: bits
-compared, bit errors, eye height and width, edge timing and energy per bit.
-They are a static C++17 library, `measure`, in namespace `measure`, with no
-global state and no third-party dependency, so the bit-by-bit link model can
-call the same code on its own waveforms. Every routine throws `measure::Error`
-when its input is missing, malformed or too short, and never returns a figure
-it could not compute. The command-line tool `lane_measure` wraps them for the
-benches.
+compared, bit errors, eye height and width, edge timing, energy per bit, the
+spacing and skew of the clock phases, the setup and hold of every handover,
+the levels of chosen nodes and the cost of a run. They are a static C++17
+library, `measure`, in namespace `measure`, with no global state and no
+third-party dependency, so the bit-by-bit link model can call the same code on
+its own waveforms. Every routine throws `measure::Error` when its input is
+missing, malformed or too short, and never returns a figure it could not
+compute. Two command-line tools wrap them for the benches: `lane_measure` for
+the far-end bits, the eye and the energy, and `lane_figures` for the timing
+and level figures. A third, `prbs_bits`, prints the sent bits.
 
 The library is split into the headers below.
 
@@ -18,10 +21,13 @@ The library is split into the headers below.
 | `waveform.hpp` | `struct Waveform { time, value }`, `value_at(wave, t)`, `difference(p, n)`, `check_waveform(wave, label)` |
 | `wrdata.hpp` | `read_wrdata(path, Layout, names) -> VectorTable`, `parse_wrdata(istream, source, Layout, names)`, `VectorTable::find(name)` |
 | `prbs.hpp` | `prbs7(seed, count) -> std::vector<int>` |
-| `edges.hpp` | `find_edges(signal, threshold, hysteresis) -> Edges`, `find_edges(p, n, hysteresis)`, `edges_between(edges, begin, end)`, `fit_clock(edges, ui, start_time) -> ClockFit` |
+| `edges.hpp` | `find_edges(signal, threshold, hysteresis) -> Edges`, `find_edges(p, n, hysteresis)`, `edges_between(edges, begin, end)`, `fit_clock(edges, ui, start_time) -> ClockFit`, `write_edge_csv(ostream, edges)`, `read_edge_csv(path) -> Edges` |
 | `slicer.hpp` | `slice(wave, ui, start_time, phase, threshold)`, `compare_bits(wave, sent, SliceOptions) -> SliceResult`, `best_phase(wave, sent, SliceOptions)` |
 | `eye.hpp` | `measure_eye(wave, sent, SliceOptions, EyeOptions) -> Eye`, `opening_at(...)`, `sampling_margins(eye, phase)`, `write_eye_csv(ostream, wave, sent, eye, SliceOptions)` |
 | `energy.hpp` | `make_rail(current, volts) -> Rail`, `rail_energy(rail, begin, end)`, `energy_per_bit(rails, begin, bits, ui)` |
+| `timing.hpp` | `paired_gaps(first, second, nominal, window)`, `spacing(...) -> Spread`, `quadrature_skew(first, second, period, window)`, `handover_window(data, capture, window) -> Handover`, `latch_margin(changes, closing, opening, window)`, `data_lead(data, select, period, window)` |
+| `levels.hpp` | `minimum_at(wave, times)`, `run_ratio_db(wave, Run)`, `deemphasis_db(wave, runs, Statistic)`, `largest_difference(pairs, begin, end) -> Extreme` |
+| `runlog.hpp` | `read_run_times(path) -> RunTimes`, `parse_run_times(istream, source)`, `cpu_seconds_per_bit(times, bits)` |
 
 ## 2 Conventions
 
@@ -44,6 +50,12 @@ terminal, so a supply that delivers power reads negative. The power drawn
 from a rail is taken as -v(t) i(t), and a source that absorbs power gives a
 negative energy rather than being folded to a magnitude.
 
+An edge list holds the threshold crossings of one kind in ascending time.
+The edge file has the header `edge,time_s` and one row per edge, `rising,T`
+or `falling,T`, each kind in ascending time. Any other label, a missing
+header, a time that is not a number or a time that goes back fails the
+reader.
+
 Two wrdata layouts are read. The default is pairs (`time value time value`,
 one pair per vector, all from one plot). With `set wr_singlescale` the file has
 one time column followed by the values. A header line (`set wr_vecnames`)
@@ -53,7 +65,9 @@ accepted, because wrdata prints time with nine significant digits.
 
 ## 3 Figures
 
-The figures are defined as follows.
+### 3.1 Bits, eye and energy
+
+The figures of `lane_measure` are defined as follows.
 
 | Figure | Unit | Definition |
 |---|---|---|
@@ -80,7 +94,69 @@ and the edges of the open range are interpolated between steps. An eye that
 is closed at the threshold is sampled where the inner opening is largest, and
 its width is 0.
 
-## 4 Command-line tool
+### 3.2 Timing and levels
+
+The figures of `lane_figures` are defined below, where STEM is the name given
+by `--name` and GROUP a handover group. Each timing figure is taken over the
+measured edges inside the window (after, before], while the reference edges
+(the first list of a gap, the capture and latch clocks, the data of a lead)
+are taken over the whole record.
+
+| Figure | Unit | Definition |
+|---|---|---|
+| `STEM_min_ps`, `STEM_max_ps` (spacing) | ps | smallest and largest signed gap of every `--gap`, from each second-list edge back to its own first-list edge, the one nearest to it less the nominal spacing |
+| `STEM_ps` (skew) | ps | mean gap of second after first, paired as for spacing about a quarter period, less a quarter period |
+| `GROUP_setup_ps`, `GROUP_hold_ps` | ps | smallest time from a data edge to the next capture edge (setup), and from a capture edge to the next data edge (hold), over the handovers of the group |
+| `STEM_setup_min_ps`, `STEM_hold_min_ps` | ps | smallest setup and hold over every group |
+| `STEM_ps` (margin) | ps | smallest distance from a stream change to the nearer end of its latch's opaque interval (closing edge to next opening edge), negative for a change in the transparent interval |
+| `STEM_min_v` | V | smallest interpolated value of a vector at the edges given |
+| `STEM_min_ps` (lead) | ps | smallest lead, the selecting edge time less the time of the data edge nearest to it within half a clock period |
+| `STEM_db` | dB | 20 log10 of the level at the transition of a run over its settled level, worst (smallest) or mean over the runs |
+| `STEM_LABEL_max_v` | V | largest positive minus negative of pair LABEL over the window |
+| `STEM_max_v`, `STEM_max_pair` | V, pair | largest of those, and the number of its pair counted from 1 in the order given |
+| `STEM_seconds_per_bit` | s/bit | user plus system CPU time of the ngspice process, from the `Process CPU time (seconds)` line of its log, over the simulated bit times |
+
+A spacing gap is signed, so a crossing out of order reads as a negative or
+wrong-sized gap and is never left out. Two second-list edges that pair with
+one first-list edge, or a first-list edge skipped between two pairs, fail the
+figure. A selecting edge with no data edge within half a clock period saw no
+transition and gives no lead, so a column 5 ps late reads -5 ps, not +195 ps.
+A lead longer than half a clock period reads as late data on the previous
+selecting edge. The latch margin is 0 for a change on the closing edge.
+
+A measured edge whose reference edge lies off the record (before the first or
+after the last reference edge) is left out when it is within 1.5 mean
+reference intervals of those ends, and fails the figure otherwise. A
+reference clock that stops part way therefore fails the figure rather than
+passing it on the edges before the stop. A figure with no measured edge
+fails.
+
+The de-emphasis fails when a settled level is zero or of the other sign than
+the transition level, or when a run's settled point does not come after its
+transition.
+
+The run cost is taken from the log of the run. The lane bench waits for
+ngspice with `os.wait4` and appends the CPU time that the kernel reports for
+the process, user plus system, as one line after the ngspice output:
+
+```
+Process CPU time (seconds) = 1234.567
+```
+
+The line must appear exactly once, after the last `rusage all` printout, and
+hold one positive number. A log without it fails, and so does a log that holds
+it twice, even with equal values, because a second line means two runs wrote to
+one log and neither can be matched to the printout. The printout must still be
+present, since it shows that ngspice finished its analyses. Its last
+`Total analysis time (seconds)` and `Transient analysis time` lines must be
+numbers that are not negative, and the total must not be zero. These two
+times are elapsed wall-clock time in ngspice 45, not CPU time, so they are read
+only as a check and never enter the figure. The simulated bit times are the
+transient stop time over the UI and must be positive.
+
+## 4 Command-line tools
+
+### 4.1 lane_measure
 
 `lane_measure` reads one or more wrdata files and prints one figure a line as
 `name = number`. It prints nothing on stdout unless every requested figure
@@ -126,6 +202,88 @@ lane_measure --file lane.txt --signal 'v(rxp)' --minus 'v(rxn)' \
              --sent sent.txt --startup 150 --supply 'i(vvcc)=v(vcc)'
 ```
 
+`--edge-csv` writes the edge file of section 2 with the edges of `--signal`
+after the start-up bits.
+
+### 4.2 lane_figures
+
+`lane_figures COMMAND` computes one figure of section 3.2 from one or more
+wrdata files and prints it as `name = number` lines, nothing on stdout unless
+every line was computed. Edge lists are named once with `--edges` or
+`--edge-csv` and then used as `LABEL+` (rising edges), `LABEL-` (falling
+edges) or `LABEL` (both, in time order). The edges of a vector pair are the
+crossings of positive minus negative through 0 V. The commands are listed
+below, each with its repeatable item.
+
+| Command | Item, may be repeated | Other options | Default stem |
+|---|---|---|---|
+| `spacing` | `--gap FIRST:SECOND` | `--nominal S` | `spacing` |
+| `skew` | `--gap FIRST:SECOND`, once | `--period S` | `skew` |
+| `handover` | `--handover GROUP=DATA@CAPTURE` | | `handover` |
+| `margin` | `--latch STREAM@CLOSING,OPENING` | | `latch_margin` |
+| `minimum` | `--at VECTOR@EDGES` | | `minimum` |
+| `lead` | `--lead DATA@SELECT` | `--period S` | `data_lead` |
+| `deemphasis` | `--run TRANSITION,SETTLED` (s) or `--bit-run BIT,BIT` | `--signal`, `--minus`, `--start`, `--ui`, `--phase`, `--statistic` | `deemphasis` |
+| `difference` | `--pair LABEL=POSITIVE,NEGATIVE` | `--after`, `--before` | `difference` |
+| `cpu` | | `--log PATH`, `--bits N` or `--stop S` with `--ui S` | `cpu` |
+
+The options are listed below. An option that does not apply to the command
+is a usage error.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--file PATH`, `--names`, `--layout` | | wrdata file as for `lane_measure`, needed by every command but `cpu` |
+| `--edges LABEL=P,N`, `--edges LABEL=V` | | edge list of a vector pair, or of one vector against `--threshold` |
+| `--edge-csv LABEL=PATH` | | edge list read from an edge file |
+| `--threshold V`, `--hysteresis V` | 0, 0 | threshold of single vectors, and edge hysteresis |
+| `--after S`, `--before S` | whole record | window of the measured edges, and of `difference` |
+| `--name STEM` | per command | stem of the figure names, letters, digits and `_` |
+| `--nominal S` | | nominal gap of `spacing` |
+| `--period S` | | clock period of `skew` and `lead` |
+| `--signal NAME`, `--minus NAME` | | far-end vector of `deemphasis`, less the negative side |
+| `--start S`, `--ui S`, `--phase UI` | 0, 100e-12, 0.5 | bit k of `--bit-run` is taken at start + (k + phase) ui |
+| `--statistic mean\|worst` | worst | statistic of `deemphasis` over the runs |
+| `--log PATH` | | ngspice log of `cpu`, with the process CPU time line after the printout |
+| `--bits N`, `--stop S` | | simulated bit times, or the transient stop time over `--ui` |
+
+The exit status is as for `lane_measure`: 0 on success, 1 on a missing or
+malformed file, a missing vector or a figure that failed, and 2 on a usage
+error, an undefined edge label included. The figures of the lane report are
+computed by calls such as these:
+
+```
+lane_figures spacing --file lane.dat --after 6.5e-9 --name tap_spacing \
+    --edges 'ki=v(x_tx.ki_p),v(x_tx.ki_n)' --edges 'kq=v(x_tx.kq_p),v(x_tx.kq_n)' \
+    --gap ki+:kq+ --gap kq+:ki- --gap ki-:kq- --gap kq-:ki+ --nominal 50e-12
+lane_figures skew --file lane.dat --after 6.5e-9 --name i_to_q_skew \
+    --edges 'ki=v(x_tx.ki_p),v(x_tx.ki_n)' --edges 'kq=v(x_tx.kq_p),v(x_tx.kq_n)' \
+    --gap ki+:kq+ --period 200e-12
+lane_figures handover --file lane.dat --after 6.5e-9 \
+    --edges 'r0=v(x_tx.r0_p),v(x_tx.r0_n)' --edges 'd1i=v(x_tx.d1i_p),v(x_tx.d1i_n)' \
+    --handover retimer=r0@d1i-
+lane_figures margin --file lane.dat --after 6.5e-9 --name first_latch_margin \
+    --edges 'e=v(x_tx.e_p),v(x_tx.e_n)' --edges 'kq=v(x_tx.kq_p),v(x_tx.kq_n)' \
+    --latch e@kq-,kq+
+lane_figures minimum --file lane.dat --after 6.5e-9 --name dac_drain \
+    --edges 'ki=v(x_tx.ki_p),v(x_tx.ki_n)' --at 'v(x_tx.xtaps.tail_0)@ki'
+lane_figures lead --file lane.dat --after 6.5e-9 --name data_lead \
+    --edges 'ye=v(x_tx.xtaps.yep_0),v(x_tx.xtaps.yen_0)' \
+    --edges 'ki=v(x_tx.ki_p),v(x_tx.ki_n)' --lead ye@ki+ --period 200e-12
+lane_figures deemphasis --file far.dat --signal 'v(rx_p)' --minus 'v(rx_n)' \
+    --start 2e-9 --bit-run 40,52 --bit-run 90,101 --name deemphasis_range
+lane_figures difference --file vce.dat --name vce \
+    --pair 'q1=v(x1.c),v(x1.e)' --pair 'q2=v(x2.c),v(x2.e)'
+lane_figures cpu --log lane.log --stop 5.3e-08 --ui 1e-10
+```
+
+### 4.3 prbs_bits
+
+`prbs_bits SEED COUNT` prints COUNT bits of PRBS7 from SEED on one line,
+separated by spaces. SEED is decimal, or hexadecimal after `0x`, from 1 to
+127, and COUNT is a decimal count of at least 1. Any other argument, trailing
+characters included, exits 1 with no output, and a wrong number of arguments
+exits 2.
+
 ## 5 Build and tests
 
 The library, the tool and the tests are built and run from the top of the
@@ -137,10 +295,16 @@ cmake --build build/cpp -j 2
 ctest --test-dir build/cpp --output-on-failure
 ```
 
-CTest runs two runners, each ending with a line `N passed, M failed`.
-`measure_routines` checks every routine on synthetic piecewise-linear NRZ with
-uneven time steps and known answers (PRBS7 bits and period, edge times, offset
-and post-cursor eyes, errors at the first and last compared bits, the worst
-one and zero first and last, energy of known currents), and on the malformed
-files in `tests/cases/measure/`. `measure_tool` writes synthetic wrdata files
-into the build tree and checks the tool's figures and its failures.
+CTest runs the tests below. The C++ runners and the report test end with a
+line `N passed, M failed`, and every tool test runs each case in an empty
+folder of its own, so no output of an earlier run can pass it.
+
+| Test | Checks |
+|---|---|
+| `measure_routines` | every routine of section 3.1 on synthetic piecewise-linear NRZ with uneven time steps and known answers (PRBS7 bits and period, edge times, offset and post-cursor eyes, errors at the first and last compared bits, the worst one and zero first and last, energy of known currents), and the malformed files in `tests/cases/measure/` |
+| `measure_figures` | every routine of section 3.2 on edge lists and waveforms with known answers, unequal values in both orders wherever a worst is picked, out-of-order and late edges, stopped clocks, the edge files and run logs of `tests/cases/measure/` (printout and process CPU time line good, missing, garbled, zero and repeated) |
+| `measure_tool` | `lane_measure` figures and failures on synthetic wrdata files, with `--start`, `--energy-start` and the labels and times of the edge file |
+| `figures_tool` | every `lane_figures` command on one synthetic lane, its windows, names and failures |
+| `prbs_tool` | `prbs_bits` bits and garbled arguments |
+| `lane_report` | the lane report on synthetic run folders, every figure it prints, and that a failed run leaves no eye and prints nothing |
+| `lane_job` | `make lane` with a stand-in `signoff`, which must stop when the run failed or wrote no eye, even with an old eye on disk |
