@@ -7,7 +7,7 @@ BUILD   := build
 CORNER  ?= typical
 JOBS    ?= 4
 
-.PHONY: all setup channel cpp lane unit test signoff plots clean
+.PHONY: all setup channel cpp lane oppoint unit test signoff plots clean
 
 all: channel cpp
 
@@ -38,12 +38,28 @@ cpp:
 # Main job: the transistor lane at one corner
 # ------------------------------------------------------------------------------
 
-# signoff sim exits 1 while rows of other benches are unmeasured; the plot
-# still fails when the lane left no eye.
+# signoff sim exits 1 while rows of other benches are unmeasured, so its
+# status is not used. The old eye is removed first, and the lane bench writes
+# the eye only once every figure is in, so the plot fails after a failed run.
 lane: all
+	rm -f $(BUILD)/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye.csv $(BUILD)/eye_$(CORNER).png
 	-signoff sim signoff/lane.toml lane --corner $(CORNER)
 	$(PYTHON) benches/lane/plot_eye.py $(BUILD)/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye.csv \
 		$(BUILD)/eye_$(CORNER).png
+
+# ------------------------------------------------------------------------------
+# Stored operating point of the lane (generated, committed)
+# ------------------------------------------------------------------------------
+
+# The whole lane finds no operating point from scratch at the slow and fast
+# corners, so every corner starts from the typical point stored here.
+OPPOINT_RUN := $(BUILD)/signoff/oppoint.sim.oppoint/spec/oppoint/typical
+
+oppoint: all
+	rm -rf $(BUILD)/signoff/oppoint.sim.oppoint
+	-signoff sim benches/lane/oppoint.toml oppoint --corner typical
+	test -s $(OPPOINT_RUN)/oppoint.nodeset
+	cp $(OPPOINT_RUN)/oppoint.nodeset benches/lane/oppoint.nodeset
 
 # ------------------------------------------------------------------------------
 # Tests: unit tests, then sign-off of every configuration

@@ -56,6 +56,32 @@ def peak_distortion(codes, victim, aggressor):
     return heights.max(), np.count_nonzero(heights > 0) / SAMPLES_PER_UI
 
 
+def best_codes(victim, aggressor, ranges, shape):
+    best = None
+    for magnitudes in itertools.product(*ranges):
+        for sign in (-1, 1):
+            codes = shape(sign, *magnitudes)
+            height, width = peak_distortion(codes, victim, aggressor)
+            if best is None or height > best[0]:
+                best = (height, width, codes)
+    return best
+
+
+# Main tap at full scale in every preset. Centre-first uses the whole-UI taps
+# alone, edge-first the half-UI taps alone, centre-and-edge all five, with the
+# precursor half-UI tap positive and the post taps negative.
+PRESETS = {
+    "none": ([], lambda sign: {-2: 0, -1: 0, 0: 15, 1: 0, 2: 0}),
+    "centre_first": ([range(0, 16), range(0, 16)],
+                     lambda sign, m1, p1: {-2: sign * m1, -1: 0, 0: 15, 1: 0, 2: -p1}),
+    "centre_and_edge": ([range(0, 10), range(9, 16), range(6, 16), range(8, 16)],
+                        lambda sign, m1, mh, ph, p1: {-2: sign * m1, -1: mh, 0: 15, 1: -ph,
+                                                      2: -p1}),
+    "edge_first": ([range(0, 16), range(0, 16)],
+                   lambda sign, mh, ph: {-2: 0, -1: sign * mh, 0: 15, 1: -ph, 2: 0}),
+}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("config", help="channel RLGC file")
@@ -68,21 +94,13 @@ def main():
     through[0], crosstalk[0] = through[0].real, crosstalk[0].real
     victim, aggressor = tap_units(through), tap_units(crosstalk)
 
-    # Main tap at full scale; precursor half-UI tap positive, post taps negative.
-    best = None
-    for m1, mh, ph, p1 in itertools.product(range(0, 10), range(9, 16), range(6, 16),
-                                            range(8, 16)):
-        for sign in (-1, 1):
-            codes = {-2: sign * m1, -1: mh, 0: 15, 1: -ph, 2: -p1}
-            height, width = peak_distortion(codes, victim, aggressor)
-            if best is None or height > best[0]:
-                best = (height, width, codes)
-
-    height, width, codes = best
-    for delay in sorted(codes):
-        print(f"{NAMES[delay]:5s} = [{int(codes[delay] < 0)}, {abs(codes[delay]):2d}]")
-    print(f"peak_distortion_height_mv = {1e3 * height:.1f}")
-    print(f"peak_distortion_width_ui = {width:.2f}")
+    for preset, (ranges, shape) in PRESETS.items():
+        height, width, codes = best_codes(victim, aggressor, ranges, shape)
+        print(f"[presets.{preset}]")
+        for delay in sorted(codes):
+            print(f"{NAMES[delay]:5s} = [{int(codes[delay] < 0)}, {abs(codes[delay]):2d}]")
+        print(f"# peak-distortion eye {1e3 * height:.1f} mV, {width:.2f} UI")
+        print()
 
 
 if __name__ == "__main__":

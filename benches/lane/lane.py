@@ -5,16 +5,19 @@
 
 import os
 import pathlib
+import re
 import subprocess
 import sys
+import threading
 import tomllib
 
 from report import report
-from settings import (BenchError, CHANNEL, CLOCK_DUTY, CLOCK_EDGE, CLOCK_PERIOD, CLOCK_START,
+from settings import (BenchError, CHANNEL, FIGURES, OPTRAN_STOP, CLOCK_DUTY, CLOCK_EDGE, CLOCK_PERIOD, CLOCK_START,
                       COMPARED_BITS, ENERGY_BITS, ENERGY_START, LATENCY_ALLOWANCE, MEASURE, PRBS,
                       RESET_RELEASE, ROOT, STARTUP_BITS, TAP_DELAY_UI, TAP_FULL_SCALE_MA, TAPS,
                       TERMINATION, UI)
 
+REFERENCE = re.compile(rb"Reference value :\s*([0-9.eE+-]+)")
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 PARENTS = ["cmos_tree", "cml_serializer", "latch_chain", "tap_array", "lane_tx"]
@@ -98,7 +101,22 @@ def aggressor_pwl(bits, weights, vcc, stop):
 
 
 def pwl_text(points):
-    return " ".join(f"{t:.4e} {v:.5f}" for t, v in points)
+    return ", ".join(f"{t:.4e}, {v:.5f}" for t, v in points)
+
+
+def clock_points(delay, high, low, stop, inverted=False):
+    # Corners of one 45% crossing-duty pair side, from the first crossing at delay
+    points = [(0.0, high if inverted else low)]
+    period = 0
+    while True:
+        start = delay + period * CLOCK_PERIOD - CLOCK_EDGE / 2
+        if start > stop:
+            return points
+        fall = start + CLOCK_DUTY * CLOCK_PERIOD
+        for corner, level in ((start, low), (start + CLOCK_EDGE, high),
+                              (fall, high), (fall + CLOCK_EDGE, low)):
+            points.append((corner, (high + low - level) if inverted else level))
+        period += 1
 
 
 # ------------------------------------------------------------------------------
@@ -130,24 +148,23 @@ def code_sources(codes, dcc_override=None, full_scale=False):
     return lines
 
 
-def clock_sources():
-    high_flat = CLOCK_DUTY * CLOCK_PERIOD - CLOCK_EDGE
+def clock_sources(vcc, stop):
+    # Behavioural sources with pwl(time) set no breakpoints, unlike pulse
+    # sources, whose every corner cuts the time step to a tenth.
     lines = []
     for name, delay in (("i", CLOCK_START), ("q", CLOCK_START + CLOCK_PERIOD / 4)):
-        start = delay - CLOCK_EDGE / 2
-        hi, lo = "{vcc-0.1}", "{vcc-0.3}"
-        lines.append(f"v_ck{name}_p ck{name}_p_src 0 pulse({lo} {hi} {start:.4e} "
-                     f"{CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {high_flat:.4e} {CLOCK_PERIOD:.4e})")
-        lines.append(f"v_ck{name}_n ck{name}_n_src 0 pulse({hi} {lo} {start:.4e} "
-                     f"{CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {high_flat:.4e} {CLOCK_PERIOD:.4e})")
-        lines.append(f"r_ck{name}_p ck{name}_p_src ck{name}_p 50")
-        lines.append(f"r_ck{name}_n ck{name}_n_src ck{name}_n 50")
+        for side, inverted in (("p", False), ("n", True)):
+            points = clock_points(delay, vcc - 0.1, vcc - 0.3, stop, inverted)
+            lines.append(f"b_ck{name}_{side} ck{name}_{side}_src 0 v = pwl(time, "
+                         f"{pwl_text(points)})")
+            lines.append(f"r_ck{name}_{side} ck{name}_{side}_src ck{name}_{side} 50")
     return lines
 
 
 def deck(env, codes, bits, aggressor, stop, state_file, probes, outputs, dcc_override=None,
-         full_scale=False):
+         full_scale=False, nodeset=None):
     vdd = float(env["SIGNOFF_VDD"])
+    vcc = float(env["SIGNOFF_VCC"])
     data = " ".join(f"d{i}" for i in range(32))
     bridged = " ".join(f"w{i}" for i in range(32))
     taps = " ".join(f"tap_{t}_{b}" for t in TAPS for b in range(5))
@@ -173,7 +190,7 @@ def deck(env, codes, bits, aggressor, stop, state_file, probes, outputs, dcc_ove
         "",
         "* ---- bench clocks ----",
     ]
-    lines += clock_sources()
+    lines += clock_sources(vcc, stop)
     lines += ["", "* ---- codes ----"]
     lines += code_sources(codes, dcc_override, full_scale)
     lines += [
@@ -202,8 +219,8 @@ def deck(env, codes, bits, aggressor, stop, state_file, probes, outputs, dcc_ove
         "",
         "* ---- channel, aggressor and receiver ----",
         "x_channel pad_p pad_n rx_p rx_n agg_p agg_n agg_far_p agg_far_n 0 channel",
-        f"v_agg_p agg_src_p 0 pwl({pwl_text(aggressor[0])})",
-        f"v_agg_n agg_src_n 0 pwl({pwl_text(aggressor[1])})",
+        f"b_agg_p agg_src_p 0 v = pwl(time, {pwl_text(aggressor[0])})",
+        f"b_agg_n agg_src_n 0 v = pwl(time, {pwl_text(aggressor[1])})",
         "r_agg_p agg_src_p agg_p 50",
         "r_agg_n agg_src_n agg_n 50",
         "r_agg_far agg_far_p agg_far_n 100",
@@ -211,20 +228,75 @@ def deck(env, codes, bits, aggressor, stop, state_file, probes, outputs, dcc_ove
         "",
         "* ---- analysis ----",
         ".options method=gear reltol=1e-3 rshunt=1e9 klu",
-        ".control",
-        f"save {' '.join(probes)}",
-        "* The operating point comes from a pseudo-transient with every source",
-        "* held: gmin and source stepping fail on the whole lane.",
-        "optran 0 0 0 1n 300n 0",
-        f"tran 1p {stop:.4e} 0 4p",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        f"wrdata {outputs} {' '.join(probes)}",
-        ".endc",
-        ".end",
     ]
+    if nodeset:
+        lines.append(f".include {nodeset}")
+    lines += [
+        ".control",
+        f"save {' '.join(probes + ['v(x_tx.vbn)', 'v(iref)'])}" if outputs else "save all",
+        "* The pseudo-transient holds every source; plain Newton, gmin and source",
+        "* stepping fail on the whole lane.",
+        f"optran 0 0 0 1n {OPTRAN_STOP:.3e} 0",
+    ]
+    if outputs:
+        lines += [
+            "* An XSPICE device forces trtol to 1; xtrtol restores the default.",
+            "set xtrtol=7",
+            f"tran 1p {stop:.4e} 0 4p",
+            "rusage all",
+        ]
+        lines += operating_point_check()
+        lines += [
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=7",
+            f"wrdata {outputs} {' '.join(probes)}",
+        ]
+    else:
+        lines += ["op", "set filetype=ascii", "write oppoint.raw all"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def operating_point_check():
+    # The tails mirror vbn, so a start where vbn has not settled onto the
+    # reference diode is not the lane's operating point. The first point of
+    # the transient is that start.
+    return [
+        "let vbn_start = v(x_tx.vbn)[0]",
+        "let vref_start = v(iref)[0]",
+        'echo "vbn_v = $&vbn_start"',
+        'echo "vref_v = $&vref_start"',
+        "if abs(vbn_start - vref_start) > 1m",
+        '  echo "lane bench: vbn is more than 1 mV from the reference diode at the start"',
+        "  quit 3",
+        "end",
+    ]
+
+
+def nodesets(raw_path):
+    # Node voltages of an ascii operating-point rawfile as .nodeset lines.
+    # Device-internal nodes (with '#') can't take a nodeset and are skipped.
+    lines = raw_path.read_text().splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise BenchError(f"{raw_path} is not an operating-point rawfile") from error
+    names = [lines[names_at + k].split() for k in range(count)]
+    values = [lines[values_at + k].split()[-1] for k in range(count)]
+    out = []
+    for (_, name, kind), value in zip(names, values):
+        if kind != "voltage" or "#" in name:
+            continue
+        number = float(value)
+        if number != number:
+            raise BenchError(f"{raw_path}: {name} is not a number")
+        out.append(f".nodeset {name}={number:.6g}")
+    if not out:
+        raise BenchError(f"{raw_path} holds no node voltage")
+    return out
 
 
 def spiceinit(folder):
@@ -251,47 +323,120 @@ def lane_probes():
     return probes
 
 
-def main():
-    env = environment()
-    folder = pathlib.Path(env["SIGNOFF_DIR"])
-    for needed in (MEASURE, PRBS, CHANNEL):
-        if not needed.exists():
-            raise BenchError(f"{needed} is missing: run make all first")
-    codes = tomllib.loads((ROOT / "benches" / "lane" / "codes.toml").read_text())
-    vcc = float(env["SIGNOFF_VCC"])
-    vdd = float(env["SIGNOFF_VDD"])
-    spiceinit(folder)
+def simulate(folder, names, stop):
+    # ngspice prints "Reference value : t" as the transient advances.
+    runs = {}
+    for name in names:
+        runs[name] = subprocess.Popen(
+            ["ngspice", "-b", name + ".sp"], cwd=folder, stdin=subprocess.DEVNULL,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    progress = {name: 0.0 for name in names}
+    watchers = [threading.Thread(target=follow, args=(folder, name, runs[name], progress,
+                                                      stop[name]))
+                for name in names]
+    for watcher in watchers:
+        watcher.start()
+    for watcher in watchers:
+        watcher.join()
 
+    # ngspice's own analysis times are wall-clock times, so the CPU time of
+    # each run is taken from the kernel and appended to its log.
+    failed = []
+    for name, run in runs.items():
+        _, status, usage = os.wait4(run.pid, 0)
+        run.returncode = os.waitstatus_to_exitcode(status)
+        with open(folder / (name + ".log"), "a") as log:
+            log.write(f"Process CPU time (seconds) = {usage.ru_utime + usage.ru_stime:.3f}\n")
+        if run.returncode != 0:
+            failed.append(f"ngspice {name}.sp exited {run.returncode}, see {name}.log")
+    if failed:
+        raise BenchError("; ".join(failed))
+
+
+def follow(folder, name, run, progress, stop):
+    step = 0.1
+    with open(folder / (name + ".log"), "wb") as log:
+        for chunk in iter(lambda: run.stdout.read1(65536), b""):
+            log.write(chunk)
+            for value in REFERENCE.findall(chunk):
+                done = float(value) / stop
+                if done >= progress[name] + step:
+                    progress[name] = done
+                    print(f"{name}: {1e9 * float(value):.1f} of {1e9 * stop:.1f} ns simulated",
+                          file=sys.stderr, flush=True)
+
+
+def data_run(env, folder, codes):
     bits = prbs7(127 * 32, seed=0x7F)
     (folder / "sent.txt").write_text(" ".join(map(str, bits)) + "\n")
     state_file = folder / "words.in"
     write_state_file(state_file, bits)
     aggressor_bits = prbs7(127, seed=0x35)
+    vcc = float(env["SIGNOFF_VCC"])
+    nodeset = ROOT / "benches" / "lane" / "oppoint.nodeset"
+    if not nodeset.exists():
+        raise BenchError(f"{nodeset} is missing: run make oppoint")
 
     # Data run at the preset codes, and a short run with every tap at full scale
     # and the duty codes at mid scale, side by side.
-    stop = RESET_RELEASE + LATENCY_ALLOWANCE + (STARTUP_BITS + COMPARED_BITS + 10) * UI
-    aggressor = aggressor_pwl(aggressor_bits, tap_weights(codes), vcc, stop)
+    stop = {"lane": RESET_RELEASE + LATENCY_ALLOWANCE + (STARTUP_BITS + COMPARED_BITS + 10) * UI,
+            "energy": ENERGY_START + ENERGY_BITS * UI + 0.2e-9}
+    aggressor = aggressor_pwl(aggressor_bits, tap_weights(codes), vcc, stop["lane"])
     (folder / "lane.sp").write_text(
-        deck(env, codes, bits, aggressor, stop, state_file, lane_probes(), "lane.dat"))
-    energy_stop = ENERGY_START + ENERGY_BITS * UI + 0.2e-9
+        deck(env, codes, bits, aggressor, stop["lane"], state_file, lane_probes(), "lane.dat",
+             nodeset=nodeset))
     energy_probes = ["i(v_vcc)", "i(v_vdd)"] + [f"v(x_tx.{n}_{s})" for n in ("ki", "kq")
                                                 for s in "pn"]
     (folder / "energy.sp").write_text(
-        deck(env, codes, bits, aggressor, energy_stop, state_file, energy_probes,
-             "energy.dat", dcc_override=32, full_scale=True))
-    runs = [subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder,
-                             stdout=open(folder / (name + ".log"), "w"),
-                             stderr=subprocess.STDOUT) for name in ("lane", "energy")]
-    for name, process in zip(("lane", "energy"), runs):
-        if process.wait() != 0:
-            raise BenchError(f"ngspice {name}.sp exited {process.returncode}, see {name}.log")
-    report(folder, vcc, vdd)
+        deck(env, codes, bits, aggressor, stop["energy"], state_file, energy_probes,
+             "energy.dat", dcc_override=32, full_scale=True, nodeset=nodeset))
+    simulate(folder, ["lane", "energy"], stop)
+    for line in (folder / "lane.log").read_text(errors="replace").splitlines():
+        if line.startswith(("vbn_v = ", "vref_v = ")):
+            print(line)
+
+
+def operating_point(env, folder, codes):
+    # The lane's operating point at this corner, as .nodeset lines for make
+    # oppoint to store.
+    bits = prbs7(127 * 32, seed=0x7F)
+    state_file = folder / "words.in"
+    write_state_file(state_file, bits)
+    (folder / "oppoint.sp").write_text(
+        deck(env, codes, bits, ([(0.0, 0.0), (1e-9, 0.0)], [(0.0, 0.0), (1e-9, 0.0)]), 1e-9,
+             state_file, [], None))
+    simulate(folder, ["oppoint"], {"oppoint": 1e-9})
+    lines = nodesets(folder / "oppoint.raw")
+    header = [f"* oppoint.nodeset : lane operating point at the {env['SIGNOFF_CORNER']} corner",
+              "* Generated by make oppoint (benches/lane/lane.py oppoint); do not edit."]
+    (folder / "oppoint.nodeset").write_text("\n".join(header + lines) + "\n")
+    print(f"nodes = {len(lines)}")
+
+
+def main(mode):
+    env = environment()
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    for needed in (MEASURE, FIGURES, PRBS, CHANNEL):
+        if not needed.exists():
+            raise BenchError(f"{needed} is missing: run make all first")
+    codes = tomllib.loads((ROOT / "benches" / "lane" / "codes.toml").read_text())
+    spiceinit(folder)
+    if mode == "oppoint":
+        operating_point(env, folder, codes)
+        return
+    data_run(env, folder, codes)
+    report(folder, float(env["SIGNOFF_VCC"]), float(env["SIGNOFF_VDD"]))
 
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["blocks"]:
+            import blocks
+            blocks.main()
+        elif sys.argv[1:] in (["lane"], ["oppoint"]):
+            main(sys.argv[1])
+        else:
+            raise BenchError("usage: lane.py lane|blocks|oppoint")
     except BenchError as error:
         print(f"lane bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -8,6 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
 MEASURE = BUILD / "cpp" / "lane_measure"
 PRBS = BUILD / "cpp" / "prbs_bits"
+FIGURES = BUILD / "cpp" / "lane_figures"
 CHANNEL = BUILD / "channel" / "channel.sp"
 
 
@@ -25,6 +26,7 @@ CLOCK_START = 100e-12            # first I rising crossing at the bench source
 CLOCK_EDGE = 20e-12              # 0-100% edge of the bench clock
 CLOCK_DUTY = 0.45                # crossing duty of I against Ib, Q against Qb
 RESET_RELEASE = 2e-9
+OPTRAN_STOP = 1.5e-6             # pseudo-transient settling of vbn, measured at slow
 STARTUP_BITS = 150
 COMPARED_BITS = 260
 LATENCY_ALLOWANCE = 9e-9         # word source to far end, 6.9 ns at typical
