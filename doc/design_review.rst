@@ -5,12 +5,14 @@
 1 Design review
 ===============
 
-The plan was reviewed before any circuit was designed, by reviewers who had
-only the requirements and the plan and worked concrete cases through it by
-hand. Each finding below has its failing case, its severity, the fix now in
-the design, and the test or run that covers it. A run that belongs to a later
-part of the work stands in ``signoff/pending`` under a key with no colon, and
-the table says so.
+The plan was reviewed by reading and arithmetic before any circuit was
+designed, with only the requirements and the plan as input, and concrete
+cases were worked through it. The first transistor lane was reviewed again
+after it was built, from its netlists, benches, notes and a profile of its
+deck, and the changed plan once more by reading. Each finding below has its
+failing case, its severity, the fix now in the design, and the test or run
+that covers it. A run that belongs to a later part of the work stands in
+``signoff/pending`` under a key with no colon, and the table says so.
 
 1.1 Findings of the first review
 --------------------------------

@@ -1,0 +1,48 @@
+# Lane: CPU time a simulated bit
+
+The first lane cost about 12 CPU seconds a simulated bit, and its typical
+run did not finish inside the bench's 60-minute time-out on a machine where
+other simulations shared the eight cores. Two causes kept the time steps
+short. The XSPICE word source makes ngspice cut trtol to 1, so `.option
+trtol` had no effect. The pulse clocks and the aggressor PWL set a
+breakpoint at every corner of their waveforms, about 300 in 4 ns, and the
+step is cut to a tenth after each.
+
+## Fix
+
+The deck sets the control variable `xtrtol=7` before `tran`, and the bench
+clocks and the aggressor are B sources of `pwl(time, ...)`, which set no
+breakpoints. Gear integration and the 4 ps maximum step are kept.
+
+## Measurement
+
+Both decks were run for 14 ns at the typical corner on the same leaves and
+parents (those of the first lane), side by side, on a machine of this kind
+whose eight cores were shared with other simulations, so both figures carry
+the same load.
+
+| Deck | Time points (accepted, rejected) | Transient iterations | User CPU | CPU a simulated bit |
+|---|---|---|---|---|
+| First lane | 14,948 (12,773, 2,286) | 47,287 | 1,796 s | 11.9 s |
+| Breakpoint-free sources, xtrtol = 7 | 4,188 (3,938, 395) | 17,583 | 793 s | 3.9 s |
+
+The CPU a bit leaves out the operating point: one 300 ns pseudo-transient
+(about 125 s) in the first deck and two in the second, which ran its
+operating point once more ahead of the transient. The lane bench now runs
+it once, inside `tran`, for 1.5 us (note "Lane: no operating point at the
+slow and fast corners"), and prints `cpu_seconds_per_bit` from the process
+CPU time of the whole run, operating point included.
+
+## Error
+
+The differential waveforms of the two runs were compared from 2 to 14 ns on
+a 0.5 ps grid. At the pads the largest difference is 16.1 mV and the RMS
+3.6 mV, and the 29 crossings move by 0.13 ps on average, 0.39 ps at most.
+At the far end the largest difference is 11.3 mV and the RMS 2.7 mV, and
+the 26 crossings arrive 2.5 ps earlier on average, 3.9 ps at most. The
+far-end shift grows through the channel ladder, which is now integrated
+with longer steps, and is close to a constant delay. The slicer finds the
+latency and the sampling phase from the waveform itself, so a constant
+delay does not change the bit count or the eye; the 11 mV is about a tenth
+of the typical eye height and is taken as the accuracy of the eye figures
+from this deck.
