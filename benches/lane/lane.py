@@ -398,13 +398,15 @@ def data_run(env, folder, codes):
 
 def operating_point(env, folder, codes):
     # The lane's operating point at this corner, as .nodeset lines for make
-    # oppoint to store.
+    # oppoint to store. The stored point, where there is one, seeds the
+    # first Newton solve, because the whole lane can fail it from zero.
     bits = prbs7(127 * 32, seed=0x7F)
     state_file = folder / "words.in"
     write_state_file(state_file, bits)
+    stored = ROOT / "benches" / "lane" / "oppoint.nodeset"
     (folder / "oppoint.sp").write_text(
         deck(env, codes, bits, ([(0.0, 0.0), (1e-9, 0.0)], [(0.0, 0.0), (1e-9, 0.0)]), 1e-9,
-             state_file, [], None))
+             state_file, [], None, nodeset=stored if stored.exists() else None))
     simulate(folder, ["oppoint"], {"oppoint": 1e-9})
     lines = nodesets(folder / "oppoint.raw")
     header = [f"* oppoint.nodeset : lane operating point at the {env['SIGNOFF_CORNER']} corner",

@@ -25,11 +25,15 @@ CLOCK_PERIOD = 2 * UI
 CLOCK_START = 100e-12            # first I rising crossing at the bench source
 CLOCK_EDGE = 20e-12              # 0-100% edge of the bench clock
 CLOCK_DUTY = 0.45                # crossing duty of I against Ib, Q against Qb
-RESET_RELEASE = 2e-9
+RESET_RELEASE = 1e-9             # five clock periods; the bias has settled at t = 0
 OPTRAN_STOP = 1.5e-6             # pseudo-transient settling of vbn, measured at slow
-STARTUP_BITS = 150
-COMPARED_BITS = 260
-LATENCY_ALLOWANCE = 9e-9         # word source to far end, 6.9 ns at typical
+COMPARED_BITS = 256              # at least 254 compared bits
+
+# The channel's pulse response stays above 0.5% of its peak for 31 UI after
+# it, so the first 48 bits on the line still carry the reset level in their
+# ISI and are not compared.
+STARTUP_BITS = 48
+LATENCY_ALLOWANCE = 10e-9        # reset release to the far end
 LATENCY_WINDOW = (20, 140)       # UI; narrower than the 127-bit PRBS7 period
 ENERGY_START = 6e-9
 ENERGY_BITS = 64
