@@ -17,7 +17,7 @@ XMlc   nbc  nbc  vss  vss   sg13_lv_nmos  w=10u l=0.5u ng=2
 
 * ---- input stage with duty offset --------------------------------------------
 * The stage is slowed on purpose (R1 C1 near 15 ps) so that the DAC offset
-* moves both crossings by up to 10 ps without clipping.
+* moves both crossings by up to about 15 ps without clipping.
 XR1p   vcc  s1_p vss  rppd  w=1.5u l=1.46u              $ 300 ohm, 0.6 Vppd at 1 mA
 XR1n   vcc  s1_n vss  rppd  w=1.5u l=1.46u              $ as XR1p
 XC1p   s1_p vcc       cap_cmim  w=5.8u l=5.8u           $ 50 fF edge shaping
@@ -31,7 +31,8 @@ XMt1   t1   vbn  vss  vss   sg13_lv_nmos  w=10u l=0.5u ng=2 m=10
 
 * ---- duty DAC ----------------------------------------------------------------
 * Each bit steers its binary weight to s1_n when set and to s1_p when clear.
-* A fixed unit on s1_p centres the range on code 32.
+* The 39 fixed units on s1_n add about 6.5 % of duty, so the bench's 45 %
+* clock is corrected near code 32 and the stage is balanced at code 12.
 XMdac0 dd0  vbn    vss  vss   sg13_lv_nmos  w=0.6u l=0.5u  ng=1 m=1
 +      as=0.2p ad=0.2p ps=1.28u pd=1.28u                $ weight 1 of the 6 uA unit
 XMcas0 dc0  vbc    dd0  vss   sg13_hv_nmos  w=0.6u l=0.5u  ng=1 m=1
@@ -86,9 +87,9 @@ XMset5 s1_n dcc5   dc5  vss   sg13_hv_nmos  w=1u   l=0.45u ng=1 m=32
 XMclr5 s1_p dcc5_b dc5  vss   sg13_hv_nmos  w=1u   l=0.45u ng=1 m=32
 +      as=0.34p ad=0.34p ps=2.68u pd=2.68u              $ as XMset5, other side
 
-XMdacf ddf  vbn    vss  vss   sg13_lv_nmos  w=0.6u l=0.5u  ng=1 m=1
-+      as=0.2p ad=0.2p ps=1.28u pd=1.28u                $ fixed unit
-XMcasf s1_p vbc    ddf  vss   sg13_hv_nmos  w=0.6u l=0.5u  ng=1 m=1
+XMdacf ddf  vbn    vss  vss   sg13_lv_nmos  w=0.6u l=0.5u  ng=1 m=39
++      as=0.2p ad=0.2p ps=1.28u pd=1.28u                $ 39 fixed units, 20 codes of offset
+XMcasf s1_n vbc    ddf  vss   sg13_hv_nmos  w=0.6u l=0.5u  ng=1 m=39
 +      as=0.2p ad=0.2p ps=1.28u pd=1.28u                $ as XMcas0
 
 * ---- limiting stage ----------------------------------------------------------

@@ -12,10 +12,10 @@ import threading
 import tomllib
 
 from report import report
-from settings import (BenchError, CHANNEL, FIGURES, OPTRAN_STOP, CLOCK_DUTY, CLOCK_EDGE, CLOCK_PERIOD, CLOCK_START,
-                      COMPARED_BITS, ENERGY_BITS, ENERGY_START, LATENCY_ALLOWANCE, MEASURE, PRBS,
-                      RESET_RELEASE, ROOT, STARTUP_BITS, TAP_DELAY_UI, TAP_FULL_SCALE_MA, TAPS,
-                      TERMINATION, UI)
+from settings import (BALANCED_CODE, CHANNEL, CLOCK_DUTY, CLOCK_EDGE, CLOCK_PERIOD, CLOCK_START,
+                      COMPARED_BITS, ENERGY_BITS, ENERGY_START, FIGURES, LATENCY_ALLOWANCE,
+                      MEASURE, OPTRAN_STOP, PRBS, RESET_RELEASE, ROOT, STARTUP_BITS, TAP_DELAY_UI,
+                      TAP_FULL_SCALE_MA, TAPS, TERMINATION, UI, BenchError)
 
 REFERENCE = re.compile(rb"Reference value :\s*([0-9.eE+-]+)")
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -123,8 +123,17 @@ def clock_points(delay, high, low, stop, inverted=False):
 # Deck
 # ------------------------------------------------------------------------------
 
-def code_sources(codes, dcc_override=None, full_scale=False):
+def corner_codes(codes, corner):
+    try:
+        own = codes["corner"][corner]
+        return own["termination"], {"i": own["dcc_i"], "q": own["dcc_q"]}
+    except KeyError as error:
+        raise BenchError(f"codes.toml has no {error} code for the {corner} corner") from error
+
+
+def code_sources(codes, corner, dcc_override=None, full_scale=False):
     lines = []
+    term, dcc = corner_codes(codes, corner)
 
     def bit(node, value):
         level = "{vdd}" if value else "0"
@@ -138,11 +147,10 @@ def code_sources(codes, dcc_override=None, full_scale=False):
         for b in range(4):
             bit(f"tap_{tap}_{b}", (magnitude >> b) & 1)
         bit(f"tap_{tap}_4", sign)
-    term = codes["termination"]["code"]
     for b in range(4):
         bit(f"term{b}", (term >> b) & 1)
     for phase in ("i", "q"):
-        value = dcc_override if dcc_override is not None else codes["dcc"][phase]
+        value = dcc_override if dcc_override is not None else dcc[phase]
         for b in range(6):
             bit(f"dcc{phase}{b}", (value >> b) & 1)
     return lines
@@ -192,7 +200,7 @@ def deck(env, codes, bits, aggressor, stop, state_file, probes, outputs, dcc_ove
     ]
     lines += clock_sources(vcc, stop)
     lines += ["", "* ---- codes ----"]
-    lines += code_sources(codes, dcc_override, full_scale)
+    lines += code_sources(codes, env["SIGNOFF_CORNER"], dcc_override, full_scale)
     lines += [
         "",
         "* ---- word source on the word clock ----",
@@ -378,7 +386,7 @@ def data_run(env, folder, codes):
         raise BenchError(f"{nodeset} is missing: run make oppoint")
 
     # Data run at the preset codes, and a short run with every tap at full scale
-    # and the duty codes at mid scale, side by side.
+    # and both duty DACs balanced, so uncorrected, side by side.
     stop = {"lane": RESET_RELEASE + LATENCY_ALLOWANCE + (STARTUP_BITS + COMPARED_BITS + 10) * UI,
             "energy": ENERGY_START + ENERGY_BITS * UI + 0.2e-9}
     aggressor = aggressor_pwl(aggressor_bits, tap_weights(codes), vcc, stop["lane"])
@@ -389,7 +397,7 @@ def data_run(env, folder, codes):
                                                 for s in "pn"]
     (folder / "energy.sp").write_text(
         deck(env, codes, bits, aggressor, stop["energy"], state_file, energy_probes,
-             "energy.dat", dcc_override=32, full_scale=True, nodeset=nodeset))
+             "energy.dat", dcc_override=BALANCED_CODE, full_scale=True, nodeset=nodeset))
     simulate(folder, ["lane", "energy"], stop)
     for line in (folder / "lane.log").read_text(errors="replace").splitlines():
         if line.startswith(("vbn_v = ", "vref_v = ")):

@@ -36,6 +36,7 @@ STARTUP_BITS = 48
 LATENCY_ALLOWANCE = 10e-9        # reset release to the far end
 LATENCY_WINDOW = (20, 140)       # UI; narrower than the 127-bit PRBS7 period
 ENERGY_START = 6e-9
+BALANCED_CODE = 12               # duty DAC adds no correction (clock_dac_tb)
 ENERGY_BITS = 64
 TAPS = ["m1", "mh", "zero", "ph", "p1"]
 TAP_DELAY_UI = {"m1": -1.0, "mh": -0.5, "zero": 0.0, "ph": 0.5, "p1": 1.0}
