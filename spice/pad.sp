@@ -10,6 +10,8 @@ xesddown vcc pad vss diodevss_2kv     $ about 22 fF at 2 V reverse
 
 * ---- pad metal ----------------------------------------------------------------
 * The kit's bondpad model is empty, so the pad metal is an estimate of its own.
-xmetal   pad vss cparasitic c=153f    $ brings pad and ESD to 200 fF at vcc - 0.5 V, typical corner
+* It is held to 137 fF, so pad and ESD stay within 200 fF at the wcs corner
+* (217 fF there with 153 fF of metal). The drawn pad must not exceed it.
+xmetal   pad vss cparasitic c=137f    $ pad and ESD 200 fF at the wcs corner, 186 fF at typical
 
 .ends pad
