@@ -97,6 +97,8 @@ def aggressor_pwl(bits, weights, vcc, stop):
                 points.append((t - edge / 2, old))
                 points.append((t + edge / 2, new))
             previous = value
+    points_p.append((t + UI, points_p[-1][1]))
+    points_n.append((t + UI, points_n[-1][1]))
     return points_p, points_n
 
 
@@ -111,6 +113,8 @@ def clock_points(delay, high, low, stop, inverted=False):
     while True:
         start = delay + period * CLOCK_PERIOD - CLOCK_EDGE / 2
         if start > stop:
+            # pwl(time) carries its last slope on, so the source ends flat
+            points.append((start, points[-1][1]))
             return points
         fall = start + CLOCK_DUTY * CLOCK_PERIOD
         for corner, level in ((start, low), (start + CLOCK_EDGE, high),

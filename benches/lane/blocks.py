@@ -1,0 +1,541 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# blocks.py : short block simulations of the lane at one corner
+# ==============================================================================
+
+import os
+import pathlib
+import re
+import resource
+import string
+import subprocess
+import time
+import tomllib
+
+import lane
+from settings import (BALANCED_CODE, CHANNEL, CLOCK_PERIOD, CLOCK_START, FIGURES, ROOT,
+                      TAP_FULL_SCALE_MA, TAPS, UI, BenchError)
+
+DECKS = ROOT / "benches" / "lane" / "decks"
+
+# With taps at code 0 the operating point at the fast and cold corners can
+# run into NaN in the npn13G2 self-heating, and which gmin gets through
+# changes from deck to deck. A deck that fails is run again with the next
+# set; every shunt here carries under 1 nA a volt against the microamperes
+# measured.
+CONVERGENCE = ["rshunt=1e9 gmin=1e-9", "rshunt=1e9 gmin=1e-10", "rshunt=1e9",
+               "rshunt=1e7 gmin=1e-9"]
+
+# Largest de-emphasis whose settled level keeps the main tap's sign: every
+# other tap at full scale against the main tap sums to its 10 mA, so the
+# -1 UI tap is brought down to code 5. That leaves 0.67 mA, above the 0.58 mA
+# that a 3 % error of every DAC could take away.
+DEEMPHASIS = (-5, -15, 15, -15, -15)
+
+SHORT = {"m1": "m1", "mh": "mh", "zero": "0", "ph": "ph", "p1": "p1"}
+
+# Selecting clock of each tap and the edge of it that selects the even
+# column; the odd column is selected on the other edge.
+SELECT = {"m1": ("i", "-"), "mh": ("q", "-"), "zero": ("i", "+"), "ph": ("q", "+"),
+          "p1": ("i", "-")}
+
+# E changes 22 ps after each bench I crossing and O 100 ps later: mid-way
+# through the opaque half of their first chain latch, the clock buffer
+# taking about 27 ps.
+DATA_OFFSET = 22e-12
+DATA_EDGE = 20e-12
+
+# Spacing runs: three ones between zeros give one transition carried by each
+# column.
+SPACING_BITS = [0] * 2 + [1] * 3 + [0] * 2
+SPACING_STOP = 1.05e-9
+SPACING_AFTER = 0.35e-9
+SPACING_STEP = 4e-12
+
+# The run of eight ones is measured; the zeros after it give E and the far
+# end a second edge, from which their delay is taken.
+DEEMPHASIS_BITS = [0] * 2 + [1] * 8 + [0] * 2
+FAR_END_ALLOWANCE = 0.95e-9      # E to the far end, 0.80 ns at typical
+MID_CODE_TAPS = ("mh", "zero")
+
+
+# ------------------------------------------------------------------------------
+# Codes
+# ------------------------------------------------------------------------------
+
+def corner_codes(corner):
+    """Presets as signed magnitudes, and the corner's duty and trim codes."""
+    codes = tomllib.loads((ROOT / "benches" / "lane" / "codes.toml").read_text())
+    presets = {}
+    for name, taps in codes["presets"].items():
+        presets[name] = tuple(-taps[tap][1] if taps[tap][0] else taps[tap][1] for tap in TAPS)
+    termination, dcc = lane.corner_codes(codes, corner)
+    return presets, dcc, termination
+
+
+def sign_magnitude(value):
+    return (1 if value < 0 else 0), abs(value)
+
+
+def magnitude_volts(vdd, magnitude):
+    return {b: vdd if (magnitude >> b) & 1 else 0.0 for b in range(4)}
+
+
+# ------------------------------------------------------------------------------
+# Sources
+# ------------------------------------------------------------------------------
+
+def pwl_source(name, node, points):
+    return f"b_{name} {node} 0 v = pwl(time, {lane.pwl_text(points)})"
+
+
+def bench_clocks(vcc, stop):
+    # pwl(time) carries its last slope on, and the lane's clocks end on a
+    # falling edge up to a period before their stop time, so they are made
+    # to run a period past the end of the run.
+    return lane.clock_sources(vcc, stop + CLOCK_PERIOD)
+
+
+def crossing_clocks(vcc):
+    lines = []
+    for name in ("i", "q"):
+        for side in ("p", "n"):
+            lines.append(f"v_ck{name}_{side} ck{name}_{side}_src 0 {vcc - 0.2:.4f}")
+            lines.append(f"r_ck{name}_{side} ck{name}_{side}_src ck{name}_{side} 50")
+    return lines
+
+
+def data_time(bit):
+    return CLOCK_START + DATA_OFFSET + bit * UI
+
+
+def data_sources(vcc, bits):
+    # Even line bits go to E and odd ones to O, each held for two UI.
+    lines = []
+    for column, first in (("e", 0), ("o", 1)):
+        level = bits[first]
+        points = [(0.0, level)]
+        for bit in range(first, len(bits), 2):
+            if bits[bit] != level:
+                t = data_time(bit)
+                points += [(t - DATA_EDGE / 2, level), (t + DATA_EDGE / 2, bits[bit])]
+                level = bits[bit]
+        # pwl(time) carries its last slope on, so the level is held to the end
+        points.append((1e-6, level))
+        for side, inverted in (("p", False), ("n", True)):
+            wave = [(t, vcc - 0.3 * (v if inverted else 1 - v)) for t, v in points]
+            lines.append(pwl_source(f"{column}_{side}", f"{column}_src_{side}", wave))
+    return lines
+
+
+def code_sources(vdd, taps, termination, dcc):
+    lines = []
+
+    def bit(node, value):
+        lines.append(f"v_{node} {node}_src 0 {vdd if value else 0}")
+        lines.append(f"r_{node} {node}_src {node} 1k")
+
+    for tap, value in zip(TAPS, taps):
+        sign, magnitude = sign_magnitude(value)
+        for b in range(4):
+            bit(f"tap_{tap}_{b}", (magnitude >> b) & 1)
+        bit(f"tap_{tap}_4", sign)
+    for b in range(4):
+        bit(f"term{b}", (termination >> b) & 1)
+    for phase in ("i", "q"):
+        for b in range(6):
+            bit(f"dcc{phase}{b}", (dcc[phase] >> b) & 1)
+    return lines
+
+
+def set_taps(vdd, taps):
+    lines = []
+    for tap, value in zip(TAPS, taps):
+        sign, magnitude = sign_magnitude(value)
+        for b, volts in magnitude_volts(vdd, magnitude).items():
+            lines.append(f"alter v_tap_{tap}_{b} dc={volts}")
+        lines.append(f"alter v_tap_{tap}_4 dc={vdd if sign else 0}")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def output_deck(env, title, clocks, data, codes, load, control, channel=False):
+    template = string.Template((DECKS / "output_stage.sp").read_text())
+    return template.substitute(
+        title=f"{title}, {env['SIGNOFF_CORNER']} corner",
+        header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
+        extra_includes=f".include {CHANNEL}" if channel else "",
+        clocks="\n".join(clocks), data="\n".join(data), codes="\n".join(codes),
+        load="\n".join(load), control="\n".join(control), convergence=CONVERGENCE[0])
+
+
+def timing_probes():
+    probes = ["v(ki_p)", "v(ki_n)", "v(kq_p)", "v(kq_n)", "v(vcc)", "v(pad_p)", "v(pad_n)"]
+    for tap in TAPS:
+        s = SHORT[tap]
+        probes.append(f"v(xtaps.tail_{s})")
+        probes += [f"v(xtaps.xc_{s}.{node})" for node in ("even", "odd")]
+        for column in "eo":
+            probes += [f"v(xtaps.y{column}{side}_{s})" for side in "pn"]
+            probes += [f"v(xtaps.xp{column}_{s}.{node})"
+                       for node in ("a_p", "a_n", "tail_s", "tail_x")]
+    return probes
+
+
+def hbt_pairs():
+    # Collector and emitter of every HBT in the pre-drivers and tap cells.
+    pairs = []
+    for tap in TAPS:
+        s = SHORT[tap]
+        cell = f"xtaps.xc_{s}"
+        pairs += [(f"{cell}.xqce", f"v({cell}.even)", f"v(xtaps.tail_{s})"),
+                  (f"{cell}.xqco", f"v({cell}.odd)", f"v(xtaps.tail_{s})"),
+                  (f"{cell}.xqep", "v(pad_n)", f"v({cell}.even)"),
+                  (f"{cell}.xqen", "v(pad_p)", f"v({cell}.even)"),
+                  (f"{cell}.xqop", "v(pad_n)", f"v({cell}.odd)"),
+                  (f"{cell}.xqon", "v(pad_p)", f"v({cell}.odd)")]
+        for column in "eo":
+            pre = f"xtaps.xp{column}_{s}"
+            y = f"v(xtaps.y{column}%s_{s})"
+            pairs += [(f"{pre}.xqfp", "v(vcc)", f"v({pre}.a_p)"),
+                      (f"{pre}.xqfn", "v(vcc)", f"v({pre}.a_n)"),
+                      (f"{pre}.xqs1", y % "n", f"v({pre}.tail_s)"),
+                      (f"{pre}.xqs2", y % "p", f"v({pre}.tail_s)"),
+                      (f"{pre}.xqx1", y % "p", f"v({pre}.tail_x)"),
+                      (f"{pre}.xqx2", y % "n", f"v({pre}.tail_x)")]
+    return pairs
+
+
+def tran_runs(vdd, preset_runs, stop, flips=TAPS):
+    """Control lines for spacing runs: each preset at its own signs, then with
+    the sign of one tap flipped at a time."""
+    lines = [f"save {' '.join(timing_probes())}"]
+    for label, taps in preset_runs:
+        lines += set_taps(vdd, taps)
+        lines += [f"tran 1p {stop:.4e} 0 {SPACING_STEP:.0e}",
+                  f"let vd_{label}_base = v(pad_p) - v(pad_n)",
+                  f"wrdata {label}_base.dat vd_{label}_base {' '.join(timing_probes())}",
+                  "destroy all"]
+        for tap, value in zip(TAPS, taps):
+            if value == 0 or tap not in flips:
+                continue
+            flipped = [(-v if t == tap else v) for t, v in zip(TAPS, taps)]
+            lines += set_taps(vdd, flipped)
+            lines += [f"tran 1p {stop:.4e} 0 {SPACING_STEP:.0e}",
+                      f"let vd_{label}_{tap} = v(pad_p) - v(pad_n)",
+                      f"wrdata {label}_{tap}.dat vd_{label}_{tap}",
+                      "destroy all"]
+    return lines
+
+
+def write_decks(env, folder, presets, dcc, termination):
+    vcc, vdd = float(env["SIGNOFF_VCC"]), float(env["SIGNOFF_VDD"])
+    preset = presets["centre_and_edge"]
+    head = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    line = ["r_line pad_p pad_n 100"]
+
+    # Spacing at the corner's duty codes
+    for label, name in (("cae", "centre_and_edge"), ("ef", "edge_first")):
+        control = head + tran_runs(vdd, [(label, presets[name])], SPACING_STOP) + ["rusage all"]
+        (folder / f"spacing_{label}.sp").write_text(output_deck(
+            env, f"blocks spacing, {name.replace('_', '-')} preset",
+            bench_clocks(vcc, SPACING_STOP), data_sources(vcc, SPACING_BITS),
+            code_sources(vdd, presets[name], termination, dcc), line, control))
+
+    # Return loss in each static data state, and in state one the ghost
+    # current with every tap at code 0. The bench clocks are held at their
+    # crossing level, so every chain latch passes the data state; at a clock
+    # level a latch holding could keep either state in the operating point.
+    port = ["r_port_p pad_p port_p 50", "r_port_n pad_n port_n 50",
+            "v_port_p port_p port_c dc 0 ac 0.5", "v_port_n port_n port_c dc 0 ac -0.5"]
+    for state, high in (("one", True), ("zero", False)):
+        top, bottom = (vcc, vcc - 0.3) if high else (vcc - 0.3, vcc)
+        data = [f"v_e_p e_src_p 0 {top}", f"v_e_n e_src_n 0 {bottom}",
+                f"v_o_p o_src_p 0 {top}", f"v_o_n o_src_n 0 {bottom}"]
+        control = head + ["ac dec 40 10meg 5g",
+                          "let s11 = 2 * (v(pad_p) - v(pad_n)) - 1",
+                          "let rl = -db(s11)",
+                          f"meas ac return_loss_{state} min rl from=10meg to=5g",
+                          f"echo return_loss_db_{state} = $&return_loss_{state}"]
+        if high:
+            control += set_taps(vdd, (0, 0, 0, 0, 0))
+            control += ["op"]
+            for tap in TAPS:
+                cell = f"q.xtaps.xc_{SHORT[tap]}"
+                for device in ("xqep", "xqen", "xqop", "xqon"):
+                    control.append(f"print @{cell}.{device}.qnpn13g2[ic]")
+        control += ["rusage all"]
+        (folder / f"pad_{state}.sp").write_text(output_deck(
+            env, f"blocks pad, data state {state}", crossing_clocks(vcc), data,
+            code_sources(vdd, preset, termination, dcc), port, control))
+
+    # De-emphasis through the channel, then spacing at the mid duty code
+    stop = data_time(len(DEEMPHASIS_BITS) - 2) + FAR_END_ALLOWANCE
+    control = head + ["save v(rx_p) v(rx_n) v(e_p) v(e_n)"]
+    control += set_taps(vdd, DEEMPHASIS)
+    control += [f"tran 1p {stop:.4e} 0 4p",
+                "wrdata deemphasis.dat v(rx_p) v(rx_n) v(e_p) v(e_n)", "destroy all",
+                "rusage all"]
+    receiver = ["x_channel pad_p pad_n rx_p rx_n agg_p agg_n agg_far_p agg_far_n 0 channel",
+                "r_agg_p agg_p 0 50", "r_agg_n agg_n 0 50", "r_agg_far agg_far_p agg_far_n 100",
+                "r_rx rx_p rx_n 100"]
+    (folder / "deemphasis.sp").write_text(output_deck(
+        env, "blocks de-emphasis", bench_clocks(vcc, stop), data_sources(vcc, DEEMPHASIS_BITS),
+        code_sources(vdd, DEEMPHASIS, termination, dcc), receiver, control, channel=True))
+
+    mid = {"i": BALANCED_CODE, "q": BALANCED_CODE}
+    # Every adjacent pair shows both the long and the short gap of an
+    # uncorrected clock, so one pair of the edge-first preset serves.
+    control = head + tran_runs(vdd, [("mid", presets["edge_first"])], SPACING_STOP,
+                               MID_CODE_TAPS)
+    control += ["rusage all"]
+    (folder / "mid.sp").write_text(output_deck(
+        env, "blocks spacing at the mid duty code", bench_clocks(vcc, SPACING_STOP),
+        data_sources(vcc, SPACING_BITS), code_sources(vdd, preset, termination, mid),
+        line, control))
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def failed(folder, name, process):
+    log = (folder / (name + ".log")).read_text()
+    return process.returncode != 0 or bool(
+        re.search(r"^Error|simulation\(s\) aborted|Timestep too small", log, re.M))
+
+
+def run_ngspice(folder, groups):
+    """Runs each group of decks in turn, the groups side by side, and a deck
+    that fails again with the next convergence options."""
+    def start(name, attempt):
+        if attempt:
+            deck = folder / (name + ".sp")
+            deck.write_text(deck.read_text().replace(
+                f"klu {CONVERGENCE[attempt - 1]}\n", f"klu {CONVERGENCE[attempt]}\n"))
+        return subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder,
+                                stdout=open(folder / (name + ".log"), "w"),
+                                stderr=subprocess.STDOUT)
+
+    running = {}
+    for group in groups:
+        queue = list(group)
+        name = queue.pop(0)
+        running[name] = (start(name, 0), 0, queue)
+    while running:
+        time.sleep(0.2)
+        for name, (process, attempt, queue) in list(running.items()):
+            if process.poll() is None:
+                continue
+            del running[name]
+            if failed(folder, name, process):
+                if attempt + 1 == len(CONVERGENCE):
+                    raise BenchError(f"ngspice {name}.sp failed, see {name}.log")
+                (folder / (name + ".log")).rename(folder / f"{name}.failed{attempt}.log")
+                running[name] = (start(name, attempt + 1), attempt + 1, queue)
+            elif queue:
+                following = queue.pop(0)
+                running[following] = (start(following, 0), 0, queue)
+
+
+def figures(arguments):
+    out = subprocess.run([str(FIGURES)] + arguments, capture_output=True, text=True)
+    if out.returncode != 0:
+        raise BenchError("lane_figures failed: " + out.stderr.strip().splitlines()[0])
+    values = {}
+    for text in out.stdout.splitlines():
+        name, value = [part.strip() for part in text.split("=")]
+        values[name] = float(value)
+    return values
+
+
+def spacing_figures(folder, label, taps, stem, flips=TAPS):
+    """Each tap's own edge is where the base run crosses the run with that
+    tap's sign flipped."""
+    arguments = ["spacing", "--file", str(folder / f"{label}_base.dat")]
+    on = [tap for tap, value in zip(TAPS, taps) if value != 0 and tap in flips]
+    for tap in on:
+        arguments += ["--file", str(folder / f"{label}_{tap}.dat"),
+                      "--edges", f"{tap}=vd_{label}_base,vd_{label}_{tap}"]
+    gaps = [f"{a}:{b}" for a, b in zip(TAPS, TAPS[1:]) if a in on and b in on]
+    for gap in gaps:
+        arguments += ["--gap", gap]
+    arguments += ["--nominal", "50e-12", "--after", f"{SPACING_AFTER}", "--name", stem]
+    return figures(arguments), gaps
+
+
+def tap_figures(folder, label):
+    base = str(folder / f"{label}_base.dat")
+    found = {}
+    clock_edges = ["--edges", "i=v(ki_p),v(ki_n)", "--edges", "q=v(kq_p),v(kq_n)"]
+    window = ["--after", f"{SPACING_AFTER}"]
+    found.update(figures(["skew", "--file", base] + clock_edges + window +
+                         ["--gap", "i:q", "--period", f"{CLOCK_PERIOD}", "--name", "i_to_q_skew"]))
+
+    at = []
+    for tap in TAPS:
+        clock, _ = SELECT[tap]
+        at += ["--at", f"v(xtaps.tail_{SHORT[tap]})@{clock}"]
+    found.update(figures(["minimum", "--file", base] + clock_edges + window + at +
+                         ["--name", "dac_drain"]))
+
+    leads = []
+    data_edges = []
+    for tap in TAPS:
+        s = SHORT[tap]
+        clock, even = SELECT[tap]
+        odd = "+" if even == "-" else "-"
+        for column, edge in (("e", even), ("o", odd)):
+            data_edges += ["--edges", f"y{column}_{s}=v(xtaps.y{column}p_{s}),v(xtaps.y{column}n_{s})"]
+            leads += ["--lead", f"y{column}_{s}@{clock}{edge}"]
+    found.update(figures(["lead", "--file", base] + clock_edges + data_edges + window + leads +
+                         ["--period", f"{CLOCK_PERIOD}", "--name", "data_lead"]))
+    return found
+
+
+def vce_figure(folder, labels):
+    pairs = hbt_pairs()
+    best, device = None, None
+    for label in labels:
+        arguments = ["difference", "--file", str(folder / f"{label}_base.dat")]
+        for index, (_, collector, emitter) in enumerate(pairs):
+            arguments += ["--pair", f"d{index}={collector},{emitter}"]
+        values = figures(arguments + ["--after", f"{SPACING_AFTER}", "--name", "vce"])
+        if best is None or values["vce_max_v"] > best:
+            best = values["vce_max_v"]
+            device = pairs[int(values["vce_max_pair"]) - 1][0]
+    return best, device
+
+
+def pad_figures(folder, log):
+    found = {}
+    for state in ("one", "zero"):
+        text = (folder / f"pad_{state}.log").read_text()
+        match = re.search(rf"^return_loss_db_{state} = (\S+)", text, re.M)
+        if not match:
+            raise BenchError(f"no return loss for data state {state} in pad_{state}.log")
+        found[f"return_loss_db_{state}"] = float(match.group(1))
+    text = (folder / "pad_one.log").read_text()
+    currents = {}
+    for match in re.finditer(r"@q\.xtaps\.xc_(\w+)\.(xq\w\w)\.qnpn13g2\[ic\] = (\S+)", text):
+        currents[(match.group(1), match.group(2))] = float(match.group(3))
+    worst, where = 0.0, None
+    for tap in TAPS:
+        s = SHORT[tap]
+        for column in "eo":
+            try:
+                steered = abs(currents[(s, f"xq{column}p")] - currents[(s, f"xq{column}n")])
+            except KeyError:
+                raise BenchError(f"no collector currents of tap {tap} in pad_one.log") from None
+            share = 100 * steered / (TAP_FULL_SCALE_MA[tap] * 1e-3)
+            log.append(f"ghost, tap {tap} column {column}: {steered * 1e6:.1f} uA, {share:.2f} %")
+            if share > worst:
+                worst, where = share, f"{tap} {column}"
+    found["ghost_current_pct"] = worst
+    log.append(f"largest ghost current: tap and column {where}")
+    return found
+
+
+def deemphasis_figure(folder):
+    """Far-end sample half a UI after the crossing into the run over the
+    sample at the run's last bit."""
+    data = str(folder / "deemphasis.dat")
+    latency = figures(["spacing", "--file", data, "--edges", "e=v(e_p),v(e_n)",
+                       "--edges", "rx=v(rx_p),v(rx_n)", "--gap", "e:rx",
+                       "--nominal", "0.8e-9", "--name", "far_end"])
+    delay = latency["far_end_min_ps"] * 1e-12
+    runs = []
+    bit = 0
+    while bit < len(DEEMPHASIS_BITS):
+        length = 1
+        while bit + length < len(DEEMPHASIS_BITS) and \
+                DEEMPHASIS_BITS[bit + length] == DEEMPHASIS_BITS[bit]:
+            length += 1
+        if bit > 0 and length >= 8:
+            runs += ["--run", f"{data_time(bit) + delay + UI / 2:.5e},"
+                              f"{data_time(bit + length - 1) + delay + UI / 2:.5e}"]
+        bit += length
+    found = figures(["deemphasis", "--file", data, "--signal", "v(rx_p)", "--minus", "v(rx_n)"]
+                    + runs + ["--statistic", "worst", "--name", "deemphasis_range"])
+    found["far_end_delay_ps"] = delay * 1e12
+    return found
+
+
+def smallest_code_figures(folder, presets):
+    """Each tap beside its neighbours, in the preset holding its smallest
+    non-zero code."""
+    labels = {"centre_and_edge": "cae", "edge_first": "ef"}
+    found = {}
+    for index, tap in enumerate(TAPS):
+        code, preset = min((abs(taps[index]), name) for name, taps in presets.items()
+                           if taps[index] != 0 and name in labels)
+        taps, label = presets[preset], labels[preset]
+        pairs = [pair for pair in zip(TAPS, TAPS[1:]) if tap in pair and
+                 all(taps[TAPS.index(t)] != 0 for t in pair)]
+        arguments = ["spacing", "--file", str(folder / f"{label}_base.dat")]
+        for other in sorted({t for pair in pairs for t in pair}):
+            arguments += ["--file", str(folder / f"{label}_{other}.dat"),
+                          "--edges", f"{other}=vd_{label}_base,vd_{label}_{other}"]
+        for first, second in pairs:
+            arguments += ["--gap", f"{first}:{second}"]
+        found.update(figures(arguments + ["--nominal", "50e-12", "--after", f"{SPACING_AFTER}",
+                                          "--name", f"tap_spacing_{tap}_code{code}"]))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def main():
+    env = lane.environment()
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    for needed in (FIGURES, CHANNEL):
+        if not needed.exists():
+            raise BenchError(f"{needed} is missing: run make all first")
+    presets, dcc, termination = corner_codes(env["SIGNOFF_CORNER"])
+    lane.spiceinit(folder)
+    write_decks(env, folder, presets, dcc, termination)
+
+    # The mismatch rows judge spacing and termination after calibration,
+    # and neither loop is built, so a mismatch sample has nothing to run.
+    if os.environ.get("SIGNOFF_SEED"):
+        raise BenchError("mismatch samples need the duty-cycle and termination loops, "
+                         "which are not built")
+    run_ngspice(folder, [["spacing_cae", "mid"],
+                         ["pad_one", "pad_zero", "spacing_ef", "deemphasis"]])
+
+    log = [f"duty codes i {dcc['i']} and q {dcc['q']}, termination code {termination}"]
+    found = {}
+    fixed, gaps = spacing_figures(folder, "cae", presets["centre_and_edge"], "cae")
+    edge, more = spacing_figures(folder, "ef", presets["edge_first"], "ef")
+    # At the fixed per-corner duty codes, not after the duty-cycle loop, so
+    # the spacing rows are not fed from here.
+    found["tap_spacing_fixed_code_min_ps"] = min(fixed["cae_min_ps"], edge["ef_min_ps"])
+    found["tap_spacing_fixed_code_max_ps"] = max(fixed["cae_max_ps"], edge["ef_max_ps"])
+    log.append("spacing pairs, centre-and-edge " + " ".join(gaps) +
+               ", edge-first " + " ".join(more))
+    found.update(smallest_code_figures(folder, presets))
+    balanced, _ = spacing_figures(folder, "mid", presets["edge_first"], "mid", MID_CODE_TAPS)
+    found["tap_spacing_balanced_code_min_ps"] = balanced["mid_min_ps"]
+    found["tap_spacing_balanced_code_max_ps"] = balanced["mid_max_ps"]
+    found.update(tap_figures(folder, "cae"))
+    vce, device = vce_figure(folder, ["cae", "ef"])
+    found["vce_max_v"] = vce
+    log.append(f"largest Vce in {device}")
+    found.update(pad_figures(folder, log))
+    found["return_loss_db"] = min(found["return_loss_db_one"], found["return_loss_db_zero"])
+    found.update(deemphasis_figure(folder))
+    log.append("de-emphasis taps (-1, -0.5, 0, +0.5, +1 UI) " +
+               " ".join(f"{value:+d}" for value in DEEMPHASIS))
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found["cpu_seconds"] = usage.ru_utime + usage.ru_stime
+    (folder / "blocks.log").write_text("\n".join(log) + "\n")
+    for text in log:
+        print(f"* {text}")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
