@@ -18,18 +18,19 @@
 * Predrivers
 * ==============================================================================
 
-* The main and +0.5 UI predrivers run at 6 and 3 mA a column rather than 4 and
-* 2 mA, because at 4 and 2 mA their data settled only 11 and 9 ps ahead of the
-* selecting edge at the slow corner.
+* units is each pre-driver's whole current in 100 uA: 1, 1, 4, 2 and 1 mA a
+* column, 18 mA in all. At this budget the main and +0.5 UI data settle late at
+* the slow corner (note "tap_predriver: main and +0.5 UI data settle late at
+* the slow corner").
 
 xpe_m1  em2_p em2_n yep_m1 yen_m1 s_m1 s_m1_b vbn vcc vss tap_predriver units=10
 xpo_m1  om2_p om2_n yop_m1 yon_m1 s_m1 s_m1_b vbn vcc vss tap_predriver units=10
 xpe_mh  em1_p em1_n yep_mh yen_mh s_mh s_mh_b vbn vcc vss tap_predriver units=10
 xpo_mh  om1_p om1_n yop_mh yon_mh s_mh s_mh_b vbn vcc vss tap_predriver units=10
-xpe_0   e0_p  e0_n  yep_0  yen_0  s_0  s_0_b  vbn vcc vss tap_predriver units=60
-xpo_0   o0_p  o0_n  yop_0  yon_0  s_0  s_0_b  vbn vcc vss tap_predriver units=60
-xpe_ph  ep1_p ep1_n yep_ph yen_ph s_ph s_ph_b vbn vcc vss tap_predriver units=30
-xpo_ph  op1_p op1_n yop_ph yon_ph s_ph s_ph_b vbn vcc vss tap_predriver units=30
+xpe_0   e0_p  e0_n  yep_0  yen_0  s_0  s_0_b  vbn vcc vss tap_predriver units=40
+xpo_0   o0_p  o0_n  yop_0  yon_0  s_0  s_0_b  vbn vcc vss tap_predriver units=40
+xpe_ph  ep1_p ep1_n yep_ph yen_ph s_ph s_ph_b vbn vcc vss tap_predriver units=20
+xpo_ph  op1_p op1_n yop_ph yon_ph s_ph s_ph_b vbn vcc vss tap_predriver units=20
 xpe_p1  ep2_p ep2_n yep_p1 yen_p1 s_p1 s_p1_b vbn vcc vss tap_predriver units=10
 xpo_p1  op2_p op2_n yop_p1 yon_p1 s_p1 s_p1_b vbn vcc vss tap_predriver units=10
 

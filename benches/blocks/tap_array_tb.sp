@@ -1,7 +1,7 @@
-tap_array_tb : output stage with latch stand-ins, swing, tap delay, settling
+tap_array_tb : tap array behind real buffers and latch chains, swing and tap edges at the presets
 
 * ==============================================================================
-* tap_array_tb.sp : tap_array with bench drivers and far-end load
+* tap_array_tb.sp : tap_array with its real drivers and far-end load
 * ==============================================================================
 
 vvcc   vcc 0 {vcc}
@@ -9,338 +9,305 @@ vvss   vss 0 0
 vvdd   vdd 0 {vdd}
 
 * ---- bias ---------------------------------------------------------------------
-iref   vdd  ref 100u
-rref   ref  vbn 1k
-xmref  vbn  vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
+iref   vcc iref 100u
+xbias  iref vbn vss bias
 
-* ---- controls -----------------------------------------------------------------
-* Trim at code 8. Each tap has its own sign pair, and one source drives all
-* four magnitude bits of a tap so that a run can set it to 0 or 15.
-vsm1   sm1  0 {vcc}
-vsbm1  sbm1 0 0
-vsmh   smh  0 {vcc}
-vsbmh  sbmh 0 0
-vs0    s0   0 {vcc}
-vsb0   sb0  0 0
-vsph   sph  0 {vcc}
-vsbph  sbph 0 0
-vsp1   sp1  0 {vcc}
-vsbp1  sbp1 0 0
-vmm1   mm1 0 0
-vmmh   mmh 0 0
-vm0    m0  0 {vdd}
-vmph   mph 0 0
-vmp1   mp1 0 0
-vt3    t3  0 {vcc}
+* ==============================================================================
+* Clocks
+* ==============================================================================
 
-* ---- clocks at CK level -------------------------------------------------------
-* 5 GHz after duty correction, 25 ps edges, 50 ohm source. I rises through
-* its crossing at 200 ps and Q 50 ps later.
-vi_p   si_p 0 pulse({vcc-1.15} {vcc-0.9} 187.5p 25p 25p 75p 200p)
-vi_n   si_n 0 pulse({vcc-0.9} {vcc-1.15} 187.5p 25p 25p 75p 200p)
-vq_p   sq_p 0 pulse({vcc-1.15} {vcc-0.9} 237.5p 25p 25p 75p 200p)
-vq_n   sq_n 0 pulse({vcc-0.9} {vcc-1.15} 237.5p 25p 25p 75p 200p)
-rci_p  si_p cki_p 50
-rci_n  si_n cki_n 50
-rcq_p  sq_p ckq_p 50
-rcq_n  sq_n ckq_n 50
+* ---- bench pairs --------------------------------------------------------------
+* 5 GHz, 45 % crossing duty, 20 ps edges, 50 ohm a side. I rises through its
+* crossing at 100 ps and Q 50 ps later.
+vsi_p  si_p 0 pulse({vcc-0.3} {vcc-0.1} 90p  20p 20p 70p 200p)
+vsi_n  si_n 0 pulse({vcc-0.1} {vcc-0.3} 90p  20p 20p 70p 200p)
+vsq_p  sq_p 0 pulse({vcc-0.3} {vcc-0.1} 140p 20p 20p 70p 200p)
+vsq_n  sq_n 0 pulse({vcc-0.1} {vcc-0.3} 140p 20p 20p 70p 200p)
+rsi_p  si_p cki_p 50
+rsi_n  si_n cki_n 50
+rsq_p  sq_p ckq_p 50
+rsq_n  sq_n ckq_n 50
 
-* ---- latch chain stand-ins ----------------------------------------------------
-* Line pattern 1111 0000 1010 0110, repeated. Copy E(k) crosses 20 ps after
-* the clock edge of its latch, 170 + 50k ps mod 200, and O(k) 100 ps later.
-* Ramps are 20 ps and every copy leaves through 100 ohm per side.
-vem2_p sem2_p 0 pwl(0 {vcc}
-+ 460p {vcc}  480p {vcc-0.3}  860p {vcc-0.3}  880p {vcc}
-+ 1260p {vcc}  1280p {vcc-0.3}  1460p {vcc-0.3}  1480p {vcc}
-+ 2060p {vcc}  2080p {vcc-0.3}  2460p {vcc-0.3}  2480p {vcc}
-+ 2860p {vcc}  2880p {vcc-0.3}  3060p {vcc-0.3}  3080p {vcc}
-+ 3660p {vcc}  3680p {vcc-0.3}  4060p {vcc-0.3}  4080p {vcc}
-+ 4460p {vcc}  4480p {vcc-0.3}  4660p {vcc-0.3}  4680p {vcc})
-vem2_n sem2_n 0 pwl(0 {vcc-0.3}
-+ 460p {vcc-0.3}  480p {vcc}  860p {vcc}  880p {vcc-0.3}
-+ 1260p {vcc-0.3}  1280p {vcc}  1460p {vcc}  1480p {vcc-0.3}
-+ 2060p {vcc-0.3}  2080p {vcc}  2460p {vcc}  2480p {vcc-0.3}
-+ 2860p {vcc-0.3}  2880p {vcc}  3060p {vcc}  3080p {vcc-0.3}
-+ 3660p {vcc-0.3}  3680p {vcc}  4060p {vcc}  4080p {vcc-0.3}
-+ 4460p {vcc-0.3}  4480p {vcc}  4660p {vcc}  4680p {vcc-0.3})
-vom2_p som2_p 0 pwl(0 {vcc-0.3}
-+ 160p {vcc-0.3}  180p {vcc}  560p {vcc}  580p {vcc-0.3}
-+ 1360p {vcc-0.3}  1380p {vcc}  1560p {vcc}  1580p {vcc-0.3}
-+ 1760p {vcc-0.3}  1780p {vcc}  2160p {vcc}  2180p {vcc-0.3}
-+ 2960p {vcc-0.3}  2980p {vcc}  3160p {vcc}  3180p {vcc-0.3}
-+ 3360p {vcc-0.3}  3380p {vcc}  3760p {vcc}  3780p {vcc-0.3}
-+ 4560p {vcc-0.3}  4580p {vcc}  4760p {vcc}  4780p {vcc-0.3})
-vom2_n som2_n 0 pwl(0 {vcc}
-+ 160p {vcc}  180p {vcc-0.3}  560p {vcc-0.3}  580p {vcc}
-+ 1360p {vcc}  1380p {vcc-0.3}  1560p {vcc-0.3}  1580p {vcc}
-+ 1760p {vcc}  1780p {vcc-0.3}  2160p {vcc-0.3}  2180p {vcc}
-+ 2960p {vcc}  2980p {vcc-0.3}  3160p {vcc-0.3}  3180p {vcc}
-+ 3360p {vcc}  3380p {vcc-0.3}  3760p {vcc-0.3}  3780p {vcc}
-+ 4560p {vcc}  4580p {vcc-0.3}  4760p {vcc-0.3}  4780p {vcc})
-vem1_p sem1_p 0 pwl(0 {vcc}
-+ 510p {vcc}  530p {vcc-0.3}  910p {vcc-0.3}  930p {vcc}
-+ 1310p {vcc}  1330p {vcc-0.3}  1510p {vcc-0.3}  1530p {vcc}
-+ 2110p {vcc}  2130p {vcc-0.3}  2510p {vcc-0.3}  2530p {vcc}
-+ 2910p {vcc}  2930p {vcc-0.3}  3110p {vcc-0.3}  3130p {vcc}
-+ 3710p {vcc}  3730p {vcc-0.3}  4110p {vcc-0.3}  4130p {vcc}
-+ 4510p {vcc}  4530p {vcc-0.3}  4710p {vcc-0.3}  4730p {vcc})
-vem1_n sem1_n 0 pwl(0 {vcc-0.3}
-+ 510p {vcc-0.3}  530p {vcc}  910p {vcc}  930p {vcc-0.3}
-+ 1310p {vcc-0.3}  1330p {vcc}  1510p {vcc}  1530p {vcc-0.3}
-+ 2110p {vcc-0.3}  2130p {vcc}  2510p {vcc}  2530p {vcc-0.3}
-+ 2910p {vcc-0.3}  2930p {vcc}  3110p {vcc}  3130p {vcc-0.3}
-+ 3710p {vcc-0.3}  3730p {vcc}  4110p {vcc}  4130p {vcc-0.3}
-+ 4510p {vcc-0.3}  4530p {vcc}  4710p {vcc}  4730p {vcc-0.3})
-vom1_p som1_p 0 pwl(0 {vcc-0.3}
-+ 210p {vcc-0.3}  230p {vcc}  610p {vcc}  630p {vcc-0.3}
-+ 1410p {vcc-0.3}  1430p {vcc}  1610p {vcc}  1630p {vcc-0.3}
-+ 1810p {vcc-0.3}  1830p {vcc}  2210p {vcc}  2230p {vcc-0.3}
-+ 3010p {vcc-0.3}  3030p {vcc}  3210p {vcc}  3230p {vcc-0.3}
-+ 3410p {vcc-0.3}  3430p {vcc}  3810p {vcc}  3830p {vcc-0.3}
-+ 4610p {vcc-0.3}  4630p {vcc}  4810p {vcc}  4830p {vcc-0.3})
-vom1_n som1_n 0 pwl(0 {vcc}
-+ 210p {vcc}  230p {vcc-0.3}  610p {vcc-0.3}  630p {vcc}
-+ 1410p {vcc}  1430p {vcc-0.3}  1610p {vcc-0.3}  1630p {vcc}
-+ 1810p {vcc}  1830p {vcc-0.3}  2210p {vcc-0.3}  2230p {vcc}
-+ 3010p {vcc}  3030p {vcc-0.3}  3210p {vcc-0.3}  3230p {vcc}
-+ 3410p {vcc}  3430p {vcc-0.3}  3810p {vcc-0.3}  3830p {vcc}
-+ 4610p {vcc}  4630p {vcc-0.3}  4810p {vcc-0.3}  4830p {vcc})
-ve0_p  se0_p 0 pwl(0 {vcc}
-+ 560p {vcc}  580p {vcc-0.3}  960p {vcc-0.3}  980p {vcc}
-+ 1360p {vcc}  1380p {vcc-0.3}  1560p {vcc-0.3}  1580p {vcc}
-+ 2160p {vcc}  2180p {vcc-0.3}  2560p {vcc-0.3}  2580p {vcc}
-+ 2960p {vcc}  2980p {vcc-0.3}  3160p {vcc-0.3}  3180p {vcc}
-+ 3760p {vcc}  3780p {vcc-0.3}  4160p {vcc-0.3}  4180p {vcc}
-+ 4560p {vcc}  4580p {vcc-0.3}  4760p {vcc-0.3}  4780p {vcc})
-ve0_n  se0_n 0 pwl(0 {vcc-0.3}
-+ 560p {vcc-0.3}  580p {vcc}  960p {vcc}  980p {vcc-0.3}
-+ 1360p {vcc-0.3}  1380p {vcc}  1560p {vcc}  1580p {vcc-0.3}
-+ 2160p {vcc-0.3}  2180p {vcc}  2560p {vcc}  2580p {vcc-0.3}
-+ 2960p {vcc-0.3}  2980p {vcc}  3160p {vcc}  3180p {vcc-0.3}
-+ 3760p {vcc-0.3}  3780p {vcc}  4160p {vcc}  4180p {vcc-0.3}
-+ 4560p {vcc-0.3}  4580p {vcc}  4760p {vcc}  4780p {vcc-0.3})
-vo0_p  so0_p 0 pwl(0 {vcc-0.3}
-+ 260p {vcc-0.3}  280p {vcc}  660p {vcc}  680p {vcc-0.3}
-+ 1460p {vcc-0.3}  1480p {vcc}  1660p {vcc}  1680p {vcc-0.3}
-+ 1860p {vcc-0.3}  1880p {vcc}  2260p {vcc}  2280p {vcc-0.3}
-+ 3060p {vcc-0.3}  3080p {vcc}  3260p {vcc}  3280p {vcc-0.3}
-+ 3460p {vcc-0.3}  3480p {vcc}  3860p {vcc}  3880p {vcc-0.3}
-+ 4660p {vcc-0.3}  4680p {vcc}  4860p {vcc}  4880p {vcc-0.3})
-vo0_n  so0_n 0 pwl(0 {vcc}
-+ 260p {vcc}  280p {vcc-0.3}  660p {vcc-0.3}  680p {vcc}
-+ 1460p {vcc}  1480p {vcc-0.3}  1660p {vcc-0.3}  1680p {vcc}
-+ 1860p {vcc}  1880p {vcc-0.3}  2260p {vcc-0.3}  2280p {vcc}
-+ 3060p {vcc}  3080p {vcc-0.3}  3260p {vcc-0.3}  3280p {vcc}
-+ 3460p {vcc}  3480p {vcc-0.3}  3860p {vcc-0.3}  3880p {vcc}
-+ 4660p {vcc}  4680p {vcc-0.3}  4860p {vcc-0.3}  4880p {vcc})
-vep1_p sep1_p 0 pwl(0 {vcc}
-+ 610p {vcc}  630p {vcc-0.3}  1010p {vcc-0.3}  1030p {vcc}
-+ 1410p {vcc}  1430p {vcc-0.3}  1610p {vcc-0.3}  1630p {vcc}
-+ 2210p {vcc}  2230p {vcc-0.3}  2610p {vcc-0.3}  2630p {vcc}
-+ 3010p {vcc}  3030p {vcc-0.3}  3210p {vcc-0.3}  3230p {vcc}
-+ 3810p {vcc}  3830p {vcc-0.3}  4210p {vcc-0.3}  4230p {vcc}
-+ 4610p {vcc}  4630p {vcc-0.3}  4810p {vcc-0.3}  4830p {vcc})
-vep1_n sep1_n 0 pwl(0 {vcc-0.3}
-+ 610p {vcc-0.3}  630p {vcc}  1010p {vcc}  1030p {vcc-0.3}
-+ 1410p {vcc-0.3}  1430p {vcc}  1610p {vcc}  1630p {vcc-0.3}
-+ 2210p {vcc-0.3}  2230p {vcc}  2610p {vcc}  2630p {vcc-0.3}
-+ 3010p {vcc-0.3}  3030p {vcc}  3210p {vcc}  3230p {vcc-0.3}
-+ 3810p {vcc-0.3}  3830p {vcc}  4210p {vcc}  4230p {vcc-0.3}
-+ 4610p {vcc-0.3}  4630p {vcc}  4810p {vcc}  4830p {vcc-0.3})
-vop1_p sop1_p 0 pwl(0 {vcc-0.3}
-+ 310p {vcc-0.3}  330p {vcc}  710p {vcc}  730p {vcc-0.3}
-+ 1510p {vcc-0.3}  1530p {vcc}  1710p {vcc}  1730p {vcc-0.3}
-+ 1910p {vcc-0.3}  1930p {vcc}  2310p {vcc}  2330p {vcc-0.3}
-+ 3110p {vcc-0.3}  3130p {vcc}  3310p {vcc}  3330p {vcc-0.3}
-+ 3510p {vcc-0.3}  3530p {vcc}  3910p {vcc}  3930p {vcc-0.3}
-+ 4710p {vcc-0.3}  4730p {vcc}  4910p {vcc}  4930p {vcc-0.3})
-vop1_n sop1_n 0 pwl(0 {vcc}
-+ 310p {vcc}  330p {vcc-0.3}  710p {vcc-0.3}  730p {vcc}
-+ 1510p {vcc}  1530p {vcc-0.3}  1710p {vcc-0.3}  1730p {vcc}
-+ 1910p {vcc}  1930p {vcc-0.3}  2310p {vcc-0.3}  2330p {vcc}
-+ 3110p {vcc}  3130p {vcc-0.3}  3310p {vcc-0.3}  3330p {vcc}
-+ 3510p {vcc}  3530p {vcc-0.3}  3910p {vcc-0.3}  3930p {vcc}
-+ 4710p {vcc}  4730p {vcc-0.3}  4910p {vcc-0.3}  4930p {vcc})
-vep2_p sep2_p 0 pwl(0 {vcc}
-+ 660p {vcc}  680p {vcc-0.3}  1060p {vcc-0.3}  1080p {vcc}
-+ 1460p {vcc}  1480p {vcc-0.3}  1660p {vcc-0.3}  1680p {vcc}
-+ 2260p {vcc}  2280p {vcc-0.3}  2660p {vcc-0.3}  2680p {vcc}
-+ 3060p {vcc}  3080p {vcc-0.3}  3260p {vcc-0.3}  3280p {vcc}
-+ 3860p {vcc}  3880p {vcc-0.3}  4260p {vcc-0.3}  4280p {vcc}
-+ 4660p {vcc}  4680p {vcc-0.3}  4860p {vcc-0.3}  4880p {vcc})
-vep2_n sep2_n 0 pwl(0 {vcc-0.3}
-+ 660p {vcc-0.3}  680p {vcc}  1060p {vcc}  1080p {vcc-0.3}
-+ 1460p {vcc-0.3}  1480p {vcc}  1660p {vcc}  1680p {vcc-0.3}
-+ 2260p {vcc-0.3}  2280p {vcc}  2660p {vcc}  2680p {vcc-0.3}
-+ 3060p {vcc-0.3}  3080p {vcc}  3260p {vcc}  3280p {vcc-0.3}
-+ 3860p {vcc-0.3}  3880p {vcc}  4260p {vcc}  4280p {vcc-0.3}
-+ 4660p {vcc-0.3}  4680p {vcc}  4860p {vcc}  4880p {vcc-0.3})
-vop2_p sop2_p 0 pwl(0 {vcc-0.3}
-+ 360p {vcc-0.3}  380p {vcc}  760p {vcc}  780p {vcc-0.3}
-+ 1560p {vcc-0.3}  1580p {vcc}  1760p {vcc}  1780p {vcc-0.3}
-+ 1960p {vcc-0.3}  1980p {vcc}  2360p {vcc}  2380p {vcc-0.3}
-+ 3160p {vcc-0.3}  3180p {vcc}  3360p {vcc}  3380p {vcc-0.3}
-+ 3560p {vcc-0.3}  3580p {vcc}  3960p {vcc}  3980p {vcc-0.3}
-+ 4760p {vcc-0.3}  4780p {vcc}  4960p {vcc}  4980p {vcc-0.3})
-vop2_n sop2_n 0 pwl(0 {vcc}
-+ 360p {vcc}  380p {vcc-0.3}  760p {vcc-0.3}  780p {vcc}
-+ 1560p {vcc}  1580p {vcc-0.3}  1760p {vcc-0.3}  1780p {vcc}
-+ 1960p {vcc}  1980p {vcc-0.3}  2360p {vcc-0.3}  2380p {vcc}
-+ 3160p {vcc}  3180p {vcc-0.3}  3360p {vcc-0.3}  3380p {vcc}
-+ 3560p {vcc}  3580p {vcc-0.3}  3960p {vcc-0.3}  3980p {vcc}
-+ 4760p {vcc}  4780p {vcc-0.3}  4960p {vcc-0.3}  4980p {vcc})
-rem2_p sem2_p em2_p 100
-rem2_n sem2_n em2_n 100
-rem1_p sem1_p em1_p 100
-rem1_n sem1_n em1_n 100
-re0_p  se0_p  e0_p  100
-re0_n  se0_n  e0_n  100
-rep1_p sep1_p ep1_p 100
-rep1_n sep1_n ep1_n 100
-rep2_p sep2_p ep2_p 100
-rep2_n sep2_n ep2_n 100
-rom2_p som2_p om2_p 100
-rom2_n som2_n om2_n 100
-rom1_p som1_p om1_p 100
-rom1_n som1_n om1_n 100
-ro0_p  so0_p  o0_p  100
-ro0_n  so0_n  o0_n  100
-rop1_p sop1_p op1_p 100
-rop1_n sop1_n op1_n 100
-rop2_p sop2_p op2_p 100
-rop2_n sop2_n op2_n 100
+* ---- duty code 51 through level shifters --------------------------------------
+vdc0   dc0 0 {vdd}
+vdc1   dc1 0 {vdd}
+vdc2   dc2 0 0
+vdc3   dc3 0 0
+vdc4   dc4 0 {vdd}
+vdc5   dc5 0 {vdd}
+xlu0   dc0 dh0 dh0_b vdd vcc vss level_up
+xlu1   dc1 dh1 dh1_b vdd vcc vss level_up
+xlu2   dc2 dh2 dh2_b vdd vcc vss level_up
+xlu3   dc3 dh3 dh3_b vdd vcc vss level_up
+xlu4   dc4 dh4 dh4_b vdd vcc vss level_up
+xlu5   dc5 dh5 dh5_b vdd vcc vss level_up
+
+* ---- buffers ------------------------------------------------------------------
+* The lane's 5 GHz divider on Q/Qb and its matching dummy on I/Ib are left
+* out, so the two pairs stay balanced as in the lane.
+xbufi  cki_p cki_n ki_p ki_n dh0 dh1 dh2 dh3 dh4 dh5
++      dh0_b dh1_b dh2_b dh3_b dh4_b dh5_b vbn vcc vss clock_buffer
+xbufq  ckq_p ckq_n kq_p kq_n dh0 dh1 dh2 dh3 dh4 dh5
++      dh0_b dh1_b dh2_b dh3_b dh4_b dh5_b vbn vcc vss clock_buffer
+xwkip  ki_p vss cparasitic c=60f             $ lane clock spine
+xwkin  ki_n vss cparasitic c=60f             $ lane clock spine
+xwkqp  kq_p vss cparasitic c=60f             $ lane clock spine
+xwkqn  kq_n vss cparasitic c=60f             $ lane clock spine
+
+* ==============================================================================
+* Data
+* ==============================================================================
+
+* ---- E and O streams ----------------------------------------------------------
+* Serial pattern 1111 0000 1010 0110. E moves in the middle of Q low and O in
+* the middle of Q high, where the first latch of each chain holds. With den
+* low both streams sit at the level of dlev, so both columns carry equal data.
+vden   den  0 1
+vdlev  dlev 0 1
+bbe    be 0 v = v(den) * pwl(time, 0, 1, 530e-12, 1, 550e-12, 0, 930e-12, 0, 950e-12, 1,
++      1330e-12, 1, 1350e-12, 0, 1530e-12, 0, 1550e-12, 1, 2130e-12, 1, 2150e-12, 0,
++      2530e-12, 0, 2550e-12, 1, 2930e-12, 1, 2950e-12, 0) + (1 - v(den)) * v(dlev)
+bbo    bo 0 v = v(den) * pwl(time, 0, 0, 30e-12, 0, 50e-12, 1, 430e-12, 1, 450e-12, 0,
++      1230e-12, 0, 1250e-12, 1, 1430e-12, 1, 1450e-12, 0, 1630e-12, 0, 1650e-12, 1,
++      2030e-12, 1, 2050e-12, 0, 2830e-12, 0, 2850e-12, 1) + (1 - v(den)) * v(dlev)
+bse_p  se_p 0 v = {vcc} - 0.3 + 0.3 * v(be)
+bse_n  se_n 0 v = {vcc} - 0.3 * v(be)
+bso_p  so_p 0 v = {vcc} - 0.3 + 0.3 * v(bo)
+bso_n  so_n 0 v = {vcc} - 0.3 * v(bo)
+rse_p  se_p e_p 50
+rse_n  se_n e_n 50
+rso_p  so_p o_p 50
+rso_n  so_n o_n 50
+
+* ---- latch chains, even Q Ib Qb I Q and odd Qb I Q Ib Qb -----------------------
+xle1   e_p   e_n   kq_p kq_n em2_p em2_n vbn vcc vss cml_latch units=30
+xle2   em2_p em2_n ki_n ki_p em1_p em1_n vbn vcc vss cml_latch units=30
+xle3   em1_p em1_n kq_n kq_p e0_p  e0_n  vbn vcc vss cml_latch units=30
+xle4   e0_p  e0_n  ki_p ki_n ep1_p ep1_n vbn vcc vss cml_latch units=30
+xle5   ep1_p ep1_n kq_p kq_n ep2_p ep2_n vbn vcc vss cml_latch units=30
+xlo1   o_p   o_n   kq_n kq_p om2_p om2_n vbn vcc vss cml_latch units=30
+xlo2   om2_p om2_n ki_p ki_n om1_p om1_n vbn vcc vss cml_latch units=30
+xlo3   om1_p om1_n kq_p kq_n o0_p  o0_n  vbn vcc vss cml_latch units=30
+xlo4   o0_p  o0_n  ki_n ki_p op1_p op1_n vbn vcc vss cml_latch units=30
+xlo5   op1_p op1_n kq_n kq_p op2_p op2_n vbn vcc vss cml_latch units=30
+xwem2p  em2_p vss cparasitic c=20f            $ chain hop
+xwem2n  em2_n vss cparasitic c=20f            $ chain hop
+xwem1p  em1_p vss cparasitic c=20f            $ chain hop
+xwem1n  em1_n vss cparasitic c=20f            $ chain hop
+xwe0p   e0_p  vss cparasitic c=20f            $ chain hop
+xwe0n   e0_n  vss cparasitic c=20f            $ chain hop
+xwep1p  ep1_p vss cparasitic c=20f            $ chain hop
+xwep1n  ep1_n vss cparasitic c=20f            $ chain hop
+xwep2p  ep2_p vss cparasitic c=20f            $ chain hop
+xwep2n  ep2_n vss cparasitic c=20f            $ chain hop
+xwom2p  om2_p vss cparasitic c=20f            $ chain hop
+xwom2n  om2_n vss cparasitic c=20f            $ chain hop
+xwom1p  om1_p vss cparasitic c=20f            $ chain hop
+xwom1n  om1_n vss cparasitic c=20f            $ chain hop
+xwo0p   o0_p  vss cparasitic c=20f            $ chain hop
+xwo0n   o0_n  vss cparasitic c=20f            $ chain hop
+xwop1p  op1_p vss cparasitic c=20f            $ chain hop
+xwop1n  op1_n vss cparasitic c=20f            $ chain hop
+xwop2p  op2_p vss cparasitic c=20f            $ chain hop
+xwop2n  op2_n vss cparasitic c=20f            $ chain hop
+
+
+* ==============================================================================
+* Tap array
+* ==============================================================================
+
+* ---- signs and codes ----------------------------------------------------------
+* A sign source high makes its tap negative, as in the lane. Termination code 9.
+vgm1   gm1 0 0
+vgmh   gmh 0 0
+vg0    g0  0 0
+vgph   gph 0 0
+vgp1   gp1 0 0
+xsm1   gm1 negm1 posm1 vdd vcc vss level_up
+xsmh   gmh negmh posmh vdd vcc vss level_up
+xs0    g0  neg0  pos0  vdd vcc vss level_up
+xsph   gph negph posph vdd vcc vss level_up
+xsp1   gp1 negp1 posp1 vdd vcc vss level_up
+vbm1_0  bm1_0 0 {vdd}
+vbm1_1  bm1_1 0 {vdd}
+vbm1_2  bm1_2 0 {vdd}
+vbm1_3  bm1_3 0 {vdd}
+vbmh_0  bmh_0 0 {vdd}
+vbmh_1  bmh_1 0 {vdd}
+vbmh_2  bmh_2 0 {vdd}
+vbmh_3  bmh_3 0 {vdd}
+vb0_0   b0_0 0 {vdd}
+vb0_1   b0_1 0 {vdd}
+vb0_2   b0_2 0 {vdd}
+vb0_3   b0_3 0 {vdd}
+vbph_0  bph_0 0 {vdd}
+vbph_1  bph_1 0 {vdd}
+vbph_2  bph_2 0 {vdd}
+vbph_3  bph_3 0 {vdd}
+vbp1_0  bp1_0 0 {vdd}
+vbp1_1  bp1_1 0 {vdd}
+vbp1_2  bp1_2 0 {vdd}
+vbp1_3  bp1_3 0 {vdd}
 
 * ---- device under test --------------------------------------------------------
 xdut   em2_p em2_n em1_p em1_n e0_p e0_n ep1_p ep1_n ep2_p ep2_n
 +      om2_p om2_n om1_p om1_n o0_p o0_n op1_p op1_n op2_p op2_n
-+      cki_p cki_n ckq_p ckq_n pad_p pad_n
-+      sm1 sbm1 smh sbmh s0 sb0 sph sbph sp1 sbp1
-+      mm1 mm1 mm1 mm1 mmh mmh mmh mmh m0 m0 m0 m0 mph mph mph mph mp1 mp1 mp1 mp1
-+      0 0 0 t3 vbn vdd vcc vss tap_array
++      ki_p ki_n kq_p kq_n pad_p pad_n
++      posm1 negm1 posmh negmh pos0 neg0 posph negph posp1 negp1
++      bm1_0 bm1_1 bm1_2 bm1_3 bmh_0 bmh_1 bmh_2 bmh_3 b0_0 b0_1 b0_2 b0_3
++      bph_0 bph_1 bph_2 bph_3 bp1_0 bp1_1 bp1_2 bp1_3
++      vcc 0 0 vcc vbn vdd vcc vss tap_array
 
 * ---- far end ------------------------------------------------------------------
 rfar   pad_p pad_n 100
 
+* Off DAC bits and the buffers' duty branches leave nodes with no DC path, and
+* the operating point at the fast corner needs a small shunt on every node.
+.option rshunt=1e9
+
 .control
 set num_threads=1
-option interp
 op
 let vddv = v(vdd)
 let vccv = v(vcc)
 set vdds = $&vddv
 set vccs = $&vccv
+setplot const
 
-* ---- each tap alone at code 15, then all five ---------------------------------
-* A tap alone is run at both signs and the difference is taken, so that the
-* keep-alive currents of the taps at code 0 drop out of its waveform.
-set pass = 1
-foreach tn m1 mh 0 ph p1 all
-  alter vmm1 dc = 0
-  alter vmmh dc = 0
-  alter vm0 dc = 0
-  alter vmph dc = 0
-  alter vmp1 dc = 0
-  if $pass = 6
-    alter vmm1 dc = $vdds
-    alter vmmh dc = $vdds
-    alter vm0 dc = $vdds
-    alter vmph dc = $vdds
-    alter vmp1 dc = $vdds
-  else
-    alter vm$tn dc = $vdds
-    alter vs$tn dc = 0
-    alter vsb$tn dc = $vccs
-    tran 0.5p 3.5n 0 0.5p
-    let vd = v(pad_p) - v(pad_n)
-    set minus = $curplot
-    alter vs$tn dc = $vccs
-    alter vsb$tn dc = 0
+* ---- presets, sign (1 negative) and magnitude per tap ----------------------------
+let sg_full = vector(5) * 0
+let mg_full = vector(5) * 0 + 15
+let sg_ce = vector(5) * 0
+let sg_ce[0] = 1
+let sg_ce[3] = 1
+let sg_ce[4] = 1
+let mg_ce = vector(5) * 0 + 15
+let mg_ce[0] = 9
+let mg_ce[3] = 11
+let sg_ef = vector(5) * 0
+let sg_ef[1] = 1
+let sg_ef[3] = 1
+let mg_ef = vector(5) * 0 + 15
+let mg_ef[0] = 0
+let mg_ef[1] = 5
+let mg_ef[4] = 0
+let sg_cf = vector(5) * 0
+let sg_cf[0] = 1
+let sg_cf[4] = 1
+let mg_cf = vector(5) * 0 + 15
+let mg_cf[0] = 10
+let mg_cf[1] = 0
+let mg_cf[3] = 0
+let flip_full = vector(5) * 0
+let flip_ce = vector(5) * 0 + 1
+let flip_ef = vector(5) * 0
+let flip_ef[1] = 1
+let flip_ef[3] = 1
+let flip_cf = vector(5) * 0
+let flip_cf[0] = 1
+let dlo = vector(5) * 0 + 1
+let dhi = vector(5) * 0
+let drain = vector(5) * 0 + 10
+let dall = vector(8)
+let nall = 0
+let sgv = vector(5) * 0
+let mgv = vector(5) * 0
+let flv = vector(5) * 0
+let tap = 0
+let k = 0
+let code = 0
+
+* ==============================================================================
+* Full scale, then the presets centre-and-edge, edge-first and centre-first
+* ==============================================================================
+
+* Each run of a preset is repeated with one tap's sign turned over, and that
+* tap's own waveform is half the difference, so the other taps drop out.
+* The preset with the main tap alone has no adjacent pair and is not run.
+foreach preset full ce ef cf
+  let sgv = sg_$preset
+  let mgv = mg_$preset
+  let flv = flip_$preset
+  let tap = 0
+  foreach tn m1 mh 0 ph p1
+    let b = mgv[tap]
+    foreach bit 0 1 2 3
+      let bv = b - 2 * floor(b / 2)
+      let b = floor(b / 2)
+      if bv = 1
+        alter vb{$tn}_{$bit} dc = $vdds
+      else
+        alter vb{$tn}_{$bit} dc = 0
+      end
+    end
+    if sgv[tap] = 1
+      alter vg$tn dc = $vdds
+    else
+      alter vg$tn dc = 0
+    end
+    let tap = tap + 1
   end
-  tran 0.5p 3.5n 0 0.5p
+  tran 1p 2.4n 0 2p
+  set base = $curplot
   let vd = v(pad_p) - v(pad_n)
-  let vcki = v(cki_p) - v(cki_n)
-  let vckq = v(ckq_p) - v(ckq_n)
+  let vcki = v(ki_p) - v(ki_n)
+  let vckq = v(kq_p) - v(kq_n)
 
-* ---- swing and edge delay of one tap ------------------------------------------
-  if $pass < 6
-    let vt = (vd - {$minus}.vd) / 2
+* ---- DAC drain at the clock crossings -------------------------------------------
+  let tap = 0
+  foreach tn m1 mh 0 ph p1
     let vck = vcki
-    if $pass = 2
+    if tap = 1
       let vck = vckq
     end
-    if $pass = 4
+    if tap = 3
       let vck = vckq
     end
-    let dsum = 0
-    let asum = 0
-    let k = 1
-    while k <= 8
-      meas tran tx when vt=0 cross=$&k from=1.8n
-      let tfrom = tx - 90p
-      meas tran tc when vck=0 cross=1 from=$&tfrom
-      let dsum = dsum + tx - tc
-      let tmid = tx + 50p
-      meas tran va find vt at=$&tmid
-      let asum = asum + abs(va)
-      let k = k + 1
+    if mgv[tap] > 0
+      let vtail = v(xdut.tail_$tn)
+      let k = 1
+      while k <= 12
+        meas tran tc when vck=0 cross=$&k from=1.0n
+        meas tran vtc find vtail at=$&tc
+        if vtc < drain[tap]
+          let drain[tap] = vtc
+        end
+        let k = k + 1
+      end
     end
-    let dps = dsum / 8 * 1e12
-    let swing = asum / 8 * 2
-    echo "tap_delay_ps_$tn = $&dps"
-    echo "swing_vppd_$tn = $&swing"
-  else
+    let tap = tap + 1
+  end
 
-* ---- all taps: swing, supply, DAC drain at the crossings, data settling ---------
-* The swing is read in the middle of the 1111 and 0000 runs, where all five
-* taps show the same bit.
-    meas tran peak_all_vppd pp vd from=1.8n to=3.4n
-    meas tran vhigh find vd at=2.05n
-    meas tran vlow find vd at=2.45n
-    let swing = vhigh - vlow
-    echo "swing_all_vppd = $&swing"
-    meas tran ivcc avg i(vvcc) from=1.8n to=3.4n
-    meas tran ivdd avg i(vvdd) from=1.8n to=3.4n
+* ---- full scale: swing, supplies and data settling ------------------------------
+  if mgv[2] = 15
+  if mgv[0] = 15
+    meas tran peak_all_vppd pp vd from=1.0n to=2.38n
+    meas tran ivcc avg i(vvcc) from=1.0n to=2.2n
+    meas tran ivdd avg i(vvdd) from=1.0n to=2.2n
     let icc = -ivcc * 1e3
     let idd = -ivdd * 1e3
     let pw = -(ivcc * $vccs + ivdd * $vdds) * 1e3
     echo "ivcc_all_ma = $&icc"
     echo "ivdd_all_ma = $&idd"
     echo "power_all_mw = $&pw"
-
-    set column = 1
+    let tap = 0
     foreach tp m1 mh 0 ph p1
-      let vck = vcki
       let vsel = -vcki
-      if $column = 2
-        let vck = vckq
+      if tap = 1
         let vsel = -vckq
       end
-      if $column = 3
+      if tap = 2
         let vsel = vcki
       end
-      if $column = 4
-        let vck = vckq
+      if tap = 3
         let vsel = vckq
       end
-      let vtail = v(xdut.tail_$tp)
-      let tailmin = 10
-      let k = 1
-      while k <= 16
-        meas tran tc when vck=0 cross=$&k from=1.8n
-        meas tran vt find vtail at=$&tc
-        if vt < tailmin
-          let tailmin = vt
-        end
-        let k = k + 1
-      end
-      echo "dac_drain_min_v_$tp = $&tailmin"
-
       let vy = v(xdut.yep_$tp) - v(xdut.yen_$tp)
       let vy2 = vy * vy
       let marginmin = 1
       let k = 1
-      while k <= 4
-        meas tran ty when vy=0 cross=$&k from=1.8n
+      while k <= 3
+        meas tran ty when vy=0 cross=$&k from=1.0n
         let tamp = ty + 130p
         meas tran vamp find vy at=$&tamp
         let thr = 0.81 * vamp * vamp
@@ -355,13 +322,92 @@ foreach tn m1 mh 0 ph p1 all
       end
       let mps = marginmin * 1e12
       echo "settle_margin_ps_$tp = $&mps"
-      let next = $column + 1
-      set column = $&next
+      let tap = tap + 1
     end
   end
-  let next = $pass + 1
-  set pass = $&next
+  end
+
+* ---- each flipped tap: own edge against its selecting clock --------------------
+  let tap = 0
+  foreach tn m1 mh 0 ph p1
+    if flv[tap] = 1
+      if sgv[tap] = 1
+        alter vg$tn dc = 0
+      else
+        alter vg$tn dc = $vdds
+      end
+      tran 1p 2.4n 0 2p
+      let vt = ({$base}.vd - v(pad_p) + v(pad_n)) / 2
+      let vck = {$base}.vcki
+      if tap = 1
+        let vck = {$base}.vckq
+      end
+      if tap = 3
+        let vck = {$base}.vckq
+      end
+      let dsum = 0
+      let k = 1
+      while k <= 6
+        meas tran tx when vt=0 cross=$&k from=1.0n
+        let tfrom = tx - 90p
+        meas tran tc when vck=0 cross=1 from=$&tfrom
+        let dsum = dsum + tx - tc
+        let k = k + 1
+      end
+      meas tran swing pp vt from=1.0n to=2.38n
+      let dps = dsum / 6 * 1e12
+      let code = mgv[tap]
+      set codes = $&code
+      echo "tap_delay_ps_{$tn}_code$codes = $&dps"
+      echo "tap_swing_vppd_{$tn}_code$codes = $&swing"
+      if dps < dlo[tap] * 1e12
+        let dlo[tap] = dps / 1e12
+      end
+      if dps > dhi[tap] * 1e12
+        let dhi[tap] = dps / 1e12
+      end
+      let dall[nall] = dps
+      let nall = nall + 1
+      if sgv[tap] = 1
+        alter vg$tn dc = $vdds
+      else
+        alter vg$tn dc = 0
+      end
+    end
+    let tap = tap + 1
+  end
 end
+
+* ==============================================================================
+* Spacing with ideal 50 ps clock spacing, worst over the presets' codes
+* ==============================================================================
+
+let smin = 100
+let smax = 0
+let k = 1
+while k < 5
+  let low = 50 + (dlo[k] - dhi[k - 1]) * 1e12
+  let high = 50 + (dhi[k] - dlo[k - 1]) * 1e12
+  if low < smin
+    let smin = low
+  end
+  if high > smax
+    let smax = high
+  end
+  let k = k + 1
+end
+let spread = maximum(dall) - minimum(dall)
+echo "tap_spacing_min_ps_ideal_clock = $&smin"
+echo "tap_spacing_max_ps_ideal_clock = $&smax"
+echo "tap_delay_spread_ps_presets = $&spread"
+let tap = 0
+foreach tn m1 mh 0 ph p1
+  let dm = drain[tap]
+  echo "dac_drain_min_v_$tn = $&dm"
+  let tap = tap + 1
+end
+let drainmin = minimum(drain)
+echo "dac_drain_min_v = $&drainmin"
 .endc
 
 .end

@@ -9,7 +9,6 @@ code 0 together gave a background of up to 1.5 mA, larger than a 1 mA tap,
 and its crossings moved the measured edges.
 
 The bench now runs each tap at both signs and takes half the difference,
-which removes the other taps exactly. In the design the leak stands. It acts
-as a fixed extra term of 2 x 4 % of each tap's full scale, which the link
-model has to carry, and it is the reason the keep-alive is not raised
-further.
+which removes the other taps exactly. The 4% leak was later found to act as
+a ghost tap, and the keep-alive was lowered to 0.8% (note "tap_cell:
+keep-alive lowered to stay under the ghost limit").
