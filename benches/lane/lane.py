@@ -11,7 +11,7 @@ import sys
 import threading
 import tomllib
 
-from report import report
+from report import probe_nodes, report
 from settings import (BALANCED_CODE, CHANNEL, CLOCK_DUTY, CLOCK_EDGE, CLOCK_PERIOD, CLOCK_START,
                       COMPARED_BITS, ENERGY_BITS, ENERGY_START, FIGURES, LATENCY_ALLOWANCE,
                       MEASURE, OPTRAN_STOP, PRBS, RESET_RELEASE, ROOT, STARTUP_BITS, TAP_DELAY_UI,
@@ -324,9 +324,8 @@ def spiceinit(folder):
 
 def lane_probes():
     probes = ["v(rx_p)", "v(rx_n)", "v(pad_p)", "v(pad_n)", "v(clk_word)"]
-    probes += [f"v(x_tx.{n}_{s})" for n in ("ki", "kq", "d1i", "d1q") for s in "pn"]
-    probes += [f"v(x_tx.r{k}_{s})" for k in range(4) for s in "pn"]
-    probes += [f"v(x_tx.{n}_{s})" for n in ("e", "o") for s in "pn"]
+    probes += [f"v(x_tx.{n}_{s})" for n in ("ki", "kq") for s in "pn"]
+    probes += [p for p in probe_nodes() if p not in probes]
     for tap in TAPS:
         short = "0" if tap == "zero" else tap
         probes.append(f"v(x_tx.xtaps.tail_{short})")

@@ -17,22 +17,40 @@ from settings import (BenchError, CLOCK_PERIOD, COMPARED_BITS, ENERGY_BITS, ENER
 # ------------------------------------------------------------------------------
 
 # Group, data pair, capture clock pair (positive node first) and capturing
-# edge. Each group prints GROUP_setup_ps and GROUP_hold_ps. The retimers
-# capture on the falling edge of their clock: even on d1i, odd on the
-# inverted d1q.
-HANDOVERS = [
-    ("retimer", ("x_tx.r0_p", "x_tx.r0_n"), ("x_tx.d1i_p", "x_tx.d1i_n"), "falling"),
-    ("retimer", ("x_tx.r1_p", "x_tx.r1_n"), ("x_tx.d1i_p", "x_tx.d1i_n"), "falling"),
-    ("retimer", ("x_tx.r2_p", "x_tx.r2_n"), ("x_tx.d1q_n", "x_tx.d1q_p"), "falling"),
-    ("retimer", ("x_tx.r3_p", "x_tx.r3_n"), ("x_tx.d1q_n", "x_tx.d1q_p"), "falling"),
+# edge. Each group prints GROUP_setup_ps and GROUP_hold_ps. The flip-flop
+# masters capture the CMOS streams on the falling edge of mck. The 2.5 GHz
+# retimers close on the 2.5 GHz q phase: those of r0 and r2 on its falling
+# edge, those of r1 and r3 on its rising edge.
+STREAMS = [(f"x_tx.l{k}_p", f"x_tx.l{k}_n") for k in range(8)]
+HANDOVERS = [("capture", stream, ("x_tx.mck_p", "x_tx.mck_n"), "falling") for stream in STREAMS]
+HANDOVERS += [
+    ("retime", ("x_tx.r0_p", "x_tx.r0_n"), ("x_tx.d1q_p", "x_tx.d1q_n"), "falling"),
+    ("retime", ("x_tx.r2_p", "x_tx.r2_n"), ("x_tx.d1q_p", "x_tx.d1q_n"), "falling"),
+    ("retime", ("x_tx.r1_p", "x_tx.r1_n"), ("x_tx.d1q_n", "x_tx.d1q_p"), "falling"),
+    ("retime", ("x_tx.r3_p", "x_tx.r3_n"), ("x_tx.d1q_n", "x_tx.d1q_p"), "falling"),
 ]
 
-# First chain latches: stream pair and latch clock pair. A latch is opaque
-# while its clock pair is low, and its stream must change only then.
+# Streams that must change only while their stage ignores them: the 4:2
+# inputs while the other input is selected, and E and O while their first
+# chain latch is opaque. Each stream is given with the clock pair that is
+# low while it may change.
+MUX_INPUTS = [
+    (("x_tx.xser.ea_p", "x_tx.xser.ea_n"), ("x_tx.d1i_p", "x_tx.d1i_n")),
+    (("x_tx.xser.eb_p", "x_tx.xser.eb_n"), ("x_tx.d1i_n", "x_tx.d1i_p")),
+    (("x_tx.xser.oa_p", "x_tx.xser.oa_n"), ("x_tx.d1q_n", "x_tx.d1q_p")),
+    (("x_tx.xser.ob_p", "x_tx.xser.ob_n"), ("x_tx.d1q_p", "x_tx.d1q_n")),
+]
 FIRST_LATCHES = [
     (("x_tx.e_p", "x_tx.e_n"), ("x_tx.kq_p", "x_tx.kq_n")),
     (("x_tx.o_p", "x_tx.o_n"), ("x_tx.kq_n", "x_tx.kq_p")),
 ]
+
+
+def probe_nodes():
+    pairs = [pair for _, data, clock, _ in HANDOVERS for pair in (data, clock)]
+    pairs += [pair for stream, clock in MUX_INPUTS + FIRST_LATCHES for pair in (stream, clock)]
+    return sorted({f"v({node})" for pair in pairs for node in pair})
+
 
 # ------------------------------------------------------------------------------
 # Clocks and taps
@@ -124,10 +142,10 @@ def report(folder, vcc, vdd):
         "--file", energy, "--supply", f"i(v_vcc)={vcc}", "--supply", f"i(v_vdd)={vdd}",
         "--ui", UI, "--energy-start", f"{ENERGY_START:.4e}", "--energy-bits", ENERGY_BITS]))
 
-    # Tap spacing at the clock crossings: I up, Q up, I down, Q down
+    # Spacing of the clock crossings at the taps: I up, Q up, I down, Q down
     i, q = CLOCKS["i"], CLOCKS["q"]
-    for source, after, name in ((lane, begin, "tap_spacing"),
-                                (energy, f"{ENERGY_START:.6e}", "tap_spacing_mid_code")):
+    for source, after, name in ((lane, begin, "clock_spacing"),
+                                (energy, f"{ENERGY_START:.6e}", "clock_spacing_balanced_code")):
         edges = EdgeLists()
         cycle = [(i, "rising", q, "rising"), (q, "rising", i, "falling"),
                  (i, "falling", q, "falling"), (q, "falling", i, "rising")]
@@ -146,12 +164,12 @@ def report(folder, vcc, vdd):
              for item in ("--handover", f"{group}={edges(data)}@{edges(clock, edge)}")]
     out.append(figures("handover", lane, edges, *items, "--after", begin, "--name", "handover"))
 
-    edges = EdgeLists()
-    items = [item for stream, clock in FIRST_LATCHES
-             for item in ("--latch", f"{edges(stream)}@{edges(clock, 'falling')},"
-                                     f"{edges(clock, 'rising')}")]
-    out.append(figures("margin", lane, edges, *items, "--after", begin,
-                       "--name", "first_latch_margin"))
+    for streams, name in ((MUX_INPUTS, "mux42_margin"), (FIRST_LATCHES, "first_latch_margin")):
+        edges = EdgeLists()
+        items = [item for stream, clock in streams
+                 for item in ("--latch", f"{edges(stream)}@{edges(clock, 'falling')},"
+                                         f"{edges(clock, 'rising')}")]
+        out.append(figures("margin", lane, edges, *items, "--after", begin, "--name", name))
 
     # DAC drains at the tap clock crossings, and data ahead of each selecting
     # edge, taken at the pre-driver output crossing

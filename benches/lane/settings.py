@@ -33,7 +33,7 @@ COMPARED_BITS = 256              # at least 254 compared bits
 # it, so the first 48 bits on the line still carry the reset level in their
 # ISI and are not compared.
 STARTUP_BITS = 48
-LATENCY_ALLOWANCE = 10e-9        # reset release to the far end
+LATENCY_ALLOWANCE = 8e-9         # reset release to the far end, 5.7 to 6.1 ns measured
 LATENCY_WINDOW = (20, 140)       # UI; narrower than the 127-bit PRBS7 period
 ENERGY_START = 6e-9
 BALANCED_CODE = 12               # duty DAC adds no correction (clock_dac_tb)

@@ -16,7 +16,7 @@ CASES = ROOT / "tests" / "cases" / "measure"
 sys.path.insert(0, str(ROOT / "benches" / "lane"))
 
 import report  # noqa: E402
-from settings import BenchError, RESET_RELEASE, TAPS, UI  # noqa: E402
+from settings import BenchError, COMPARED_BITS, RESET_RELEASE, TAPS, UI  # noqa: E402
 
 PS = 1e-12
 STEP = 5 * PS
@@ -102,15 +102,27 @@ def write_run(folder, sent, leads=None):
     vectors["v(rx_p)"] = [1.5 + v / 2 for v in far]
     vectors["v(rx_n)"] = [1.5 - v / 2 for v in far]
 
-    # Clocks: Q 55 ps behind I, d1q 200 ps behind d1i
+    # Clocks: Q 55 ps behind I, d1q 100 ps behind d1i, mck at 1.25 GHz
     vectors.update(pair("x_tx.ki", times, periodic(100, 100, LANE_END), 0.3, 2.2))
     vectors.update(pair("x_tx.kq", times, periodic(155, 100, LANE_END), 0.3, 2.2))
-    vectors.update(pair("x_tx.d1i", times, periodic(200, 400, LANE_END), 0.3, 2.2))
-    vectors.update(pair("x_tx.d1q", times, periodic(400, 400, LANE_END), 0.3, 2.2))
+    vectors.update(pair("x_tx.d1i", times, periodic(200, 200, LANE_END), 0.3, 2.2))
+    vectors.update(pair("x_tx.d1q", times, periodic(300, 200, LANE_END), 0.3, 2.2))
+    vectors.update(pair("x_tx.mck", times, periodic(200, 400, LANE_END), 0.3, 2.2))
 
-    # Retimer inputs 300 ps after d1i falls (even) and 250 ps after d1q rises (odd)
-    for stream, first in ((0, 900), (1, 900), (2, 650), (3, 650)):
-        vectors.update(pair(f"x_tx.r{stream}", times, periodic(first, 800, LANE_END), 0.3, 2.0))
+    # CMOS streams 300 ps ahead of the falling mck edge, l3 250 ps
+    for stream in range(8):
+        first = 350 if stream == 3 else 300
+        vectors.update(pair(f"x_tx.l{stream}", times, periodic(first, 800, LANE_END), 0.3, 2.0))
+
+    # 8:4 outputs: r0 and r2 200 ps ahead of d1q falling, r1 and r3 250 ps
+    # ahead of d1q rising and 150 ps after the rising edge before
+    for stream, first in ((0, 300), (2, 300), (1, 450), (3, 450)):
+        vectors.update(pair(f"x_tx.r{stream}", times, periodic(first, 400, LANE_END), 0.3, 2.0))
+
+    # 4:2 inputs inside the window where the other input is selected:
+    # 80, 90, 70 and 100 ps from its nearer end
+    for name, first in (("ea", 480), ("eb", 690), ("oa", 370), ("ob", 600)):
+        vectors.update(pair(f"x_tx.xser.{name}", times, periodic(first, 400, LANE_END), 0.3, 2.0))
 
     # E 40 ps after Q falls, O 35 ps after Q rises
     vectors.update(pair("x_tx.e", times, periodic(295, 200, LANE_END), 0.3, 2.0))
@@ -200,13 +212,17 @@ def main(measure, figures_tool, prbs, work):
         figures = {}
         runner.check(False, "clean run reports", str(error))
     for name, want, tolerance in (
-            ("bits_compared", 260, 0), ("bit_errors", 0, 0), ("latency_ui", LATENCY_UI, 0),
+            ("bits_compared", COMPARED_BITS, 0), ("bit_errors", 0, 0),
+            ("latency_ui", LATENCY_UI, 0),
             ("energy_pj_per_bit", 26.2, 1e-6),
-            ("tap_spacing_min_ps", 45, 1e-3), ("tap_spacing_max_ps", 55, 1e-3),
+            ("clock_spacing_min_ps", 45, 1e-3), ("clock_spacing_max_ps", 55, 1e-3),
             ("i_to_q_skew_ps", 5, 1e-3),
-            ("tap_spacing_mid_code_min_ps", 40, 1e-3), ("tap_spacing_mid_code_max_ps", 60, 1e-3),
-            ("retimer_setup_ps", 500, 1e-3), ("retimer_hold_ps", 250, 1e-3),
-            ("handover_setup_min_ps", 500, 1e-3), ("handover_hold_min_ps", 250, 1e-3),
+            ("clock_spacing_balanced_code_min_ps", 40, 1e-3),
+            ("clock_spacing_balanced_code_max_ps", 60, 1e-3),
+            ("capture_setup_ps", 250, 1e-3), ("capture_hold_ps", 500, 1e-3),
+            ("retime_setup_ps", 200, 1e-3), ("retime_hold_ps", 150, 1e-3),
+            ("handover_setup_min_ps", 200, 1e-3), ("handover_hold_min_ps", 150, 1e-3),
+            ("mux42_margin_ps", 70, 1e-3),
             ("first_latch_margin_ps", 35, 1e-3), ("dac_drain_min_v", 0.3, 1e-9),
             ("data_lead_min_ps", 45, 1e-3), ("cpu_seconds_per_bit", 130.2 / 470, 1e-6)):
         runner.near(figures, name, want, tolerance)
