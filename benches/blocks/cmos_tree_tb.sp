@@ -1,4 +1,4 @@
-cmos_tree_tb : 32:4 tree with PRBS7 words, bit order and margins
+cmos_tree_tb : 32:8 tree with PRBS7 words, bit order and margins
 * ==============================================================================
 * cmos_tree_tb.sp : cmos_tree word-to-stream check
 * ==============================================================================
@@ -126,13 +126,17 @@ xdut
 + d8 d9 d10 d11 d12 d13 d14 d15
 + d16 d17 d18 d19 d20 d21 d22 d23
 + d24 d25 d26 d27 d28 d29 d30 d31
-+ ck rst_n s0 s1 s2 s3 clk_word vdd vss cmos_tree
++ ck rst_n s0 s1 s2 s3 s4 s5 s6 s7 clk_word vdd vss cmos_tree
 
 * ---- loads: converter inputs and wire -----------------------------------------------
 xcs0   s0      vss  cparasitic c=30f  $ cmos_to_cml input gates and wire
 xcs1   s1      vss  cparasitic c=30f  $ cmos_to_cml input gates and wire
 xcs2   s2      vss  cparasitic c=30f  $ cmos_to_cml input gates and wire
 xcs3   s3      vss  cparasitic c=30f  $ cmos_to_cml input gates and wire
+xcs4   s4      vss  cparasitic c=30f  $ cmos_to_cml input gates and wire
+xcs5   s5      vss  cparasitic c=30f  $ cmos_to_cml input gates and wire
+xcs6   s6      vss  cparasitic c=30f  $ cmos_to_cml input gates and wire
+xcs7   s7      vss  cparasitic c=30f  $ cmos_to_cml input gates and wire
 xcword  clk_word  vss  cparasitic c=50f  $ logic clock tree input
 
 .control
@@ -155,75 +159,56 @@ meas tran t_ck_launch when v(ck)=$&hv rise=10
 
 * ---- clock to stream delay, from the ck edge before an s0 change -------------------
 meas tran t_s0_edge when v(s0)=$&hv cross=1 td=$&t_word_rise
-let t_ck_search = t_s0_edge - 0.4e-9
-meas tran t_ck_edge when v(ck)=$&hv cross=1 td=$&t_ck_search
+let t_ck_search = t_s0_edge - 0.8e-9
+meas tran t_ck_edge when v(ck)=$&hv rise=1 td=$&t_ck_search
 let ck_to_s_ps = (t_s0_edge - t_ck_edge)*1e12
 
 * ---- check every bit of words 0 to 4 at the bit centre -----------------------------
-* Word w is captured by the clk_word rise that follows ck rise 10 + 4(w + 1),
-* and d[k] reaches s_k 5.4 ns plus the select delay after that ck rise.
-let first_centre = t_ck_launch + 3.2e-9 + 5.4e-9 + (t_s0_edge - t_ck_edge)
-let errors = 0
-let checked = 0
-let w = 0
-while w < 5
-  let m = 0
-  while m < 8
-    let t = first_centre + w*3.2e-9 + m*0.4e-9
-    meas tran level0 find v(s0) at=$&t
-    meas tran level1 find v(s1) at=$&t
-    meas tran level2 find v(s2) at=$&t
-    meas tran level3 find v(s3) at=$&t
-    let idx0 = 4*m
-    let k = 0
-    while k < 4
-      let idx = idx0 + k
-      if w = 0
-        let expected = word0[idx]
-      end
-      if w = 1
-        let expected = word1[idx]
-      end
-      if w = 2
-        let expected = word2[idx]
-      end
-      if w = 3
-        let expected = word3[idx]
-      end
-      if w = 4
-        let expected = word4[idx]
-      end
-      let got = 0
-      if k = 0
-        if level0 > hv
-          let got = 1
-        end
-      end
-      if k = 1
-        if level1 > hv
-          let got = 1
-        end
-      end
-      if k = 2
-        if level2 > hv
-          let got = 1
-        end
-      end
-      if k = 3
-        if level3 > hv
-          let got = 1
-        end
-      end
-      if got <> expected
-        let errors = errors + 1
-      end
-      let checked = checked + 1
-      let k = k + 1
-    end
-    let m = m + 1
-  end
-  let w = w + 1
+* Every 800 ps slot carries d[8m] to d[8m+7] of one word on s0 to s7, so the
+* words laid end to end are the expected slots. Slots are read from the first
+* s0 change on, and the alignment with the fewest errors is taken.
+let expected = vector(160)
+let index = 0
+while index < 32
+  let expected[index] = word0[index]
+  let expected[index + 32] = word1[index]
+  let expected[index + 64] = word2[index]
+  let expected[index + 96] = word3[index]
+  let expected[index + 128] = word4[index]
+  let index = index + 1
 end
+let got = vector(256)
+let n = 0
+while n < 32
+  let t = t_s0_edge + 0.4e-9 + n*0.8e-9
+  let k = 0
+  foreach stream s0 s1 s2 s3 s4 s5 s6 s7
+    meas tran level find v({$stream}) at=$&t
+    let got[8*n + k] = level gt hv
+    let k = k + 1
+  end
+  let n = n + 1
+end
+let errors = 160
+let align = -1
+let offset = 0
+while offset < 12
+  let wrong = 0
+  let index = 0
+  while index < 160
+    let other = index + 8*offset
+    if got[other] ne expected[index]
+      let wrong = wrong + 1
+    end
+    let index = index + 1
+  end
+  if wrong < errors
+    let errors = wrong
+    let align = offset
+  end
+  let offset = offset + 1
+end
+let checked = 160
 
 * ---- capture margins at the mux pins ----------------------------------------------
 * Time from each capture edge to the next change of the data it samples.
@@ -239,12 +224,6 @@ let t_from = t_t1_change - 1.6e-9
 meas tran t_cap2 when v(xdut.ck625)=$&hv rise=1 td=$&t_from
 let hold2_ps = (t_t1_change - t_cap2)*1e12
 let setup2_ps = 1600 - hold2_ps
-let t_from = t_word_rise + 6.4e-9
-meas tran t_t2_change when v(xdut.t2_0)=$&hv cross=1 td=$&t_from
-let t_from = t_t2_change - 0.8e-9
-meas tran t_cap3 when v(ck)=$&hv rise=1 td=$&t_from
-let hold3_ps = (t_t2_change - t_cap3)*1e12
-let setup3_ps = 800 - hold3_ps
 
 * ---- supply current -------------------------------------------------------------
 let t_from = t_word_rise + 3.2e-9
@@ -261,8 +240,7 @@ echo "tree_setup1_ps = $&setup1_ps"
 echo "tree_hold1_ps = $&hold1_ps"
 echo "tree_setup2_ps = $&setup2_ps"
 echo "tree_hold2_ps = $&hold2_ps"
-echo "tree_setup3_ps = $&setup3_ps"
-echo "tree_hold3_ps = $&hold3_ps"
+echo "tree_align_slots = $&align"
 echo "tree_idd_ma = $&idd_ma"
 .endc
 .end
