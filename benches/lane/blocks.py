@@ -181,7 +181,7 @@ def timing_probes():
         for column in "eo":
             probes += [f"v(xtaps.y{column}{side}_{s})" for side in "pn"]
             probes += [f"v(xtaps.xp{column}_{s}.{node})"
-                       for node in ("a_p", "a_n", "tail_s", "tail_x")]
+                       for node in ("a_p", "a_n", "c_p", "c_n", "tail_s", "tail_x")]
     return probes
 
 
@@ -202,10 +202,12 @@ def hbt_pairs():
             y = f"v(xtaps.y{column}%s_{s})"
             pairs += [(f"{pre}.xqfp", "v(vcc)", f"v({pre}.a_p)"),
                       (f"{pre}.xqfn", "v(vcc)", f"v({pre}.a_n)"),
-                      (f"{pre}.xqs1", y % "n", f"v({pre}.tail_s)"),
-                      (f"{pre}.xqs2", y % "p", f"v({pre}.tail_s)"),
-                      (f"{pre}.xqx1", y % "p", f"v({pre}.tail_x)"),
-                      (f"{pre}.xqx2", y % "n", f"v({pre}.tail_x)")]
+                      (f"{pre}.xqs1", f"v({pre}.c_n)", f"v({pre}.tail_s)"),
+                      (f"{pre}.xqs2", f"v({pre}.c_p)", f"v({pre}.tail_s)"),
+                      (f"{pre}.xqx1", f"v({pre}.c_p)", f"v({pre}.tail_x)"),
+                      (f"{pre}.xqx2", f"v({pre}.c_n)", f"v({pre}.tail_x)"),
+                      (f"{pre}.xqcp", y % "p", f"v({pre}.c_p)"),
+                      (f"{pre}.xqcn", y % "n", f"v({pre}.c_n)")]
     return pairs
 
 
@@ -440,12 +442,16 @@ def pad_figures(folder, log):
 
 
 def deemphasis_figure(folder):
-    """Far-end sample half a UI after the crossing into the run over the
-    sample at the run's last bit."""
+    """Largest far-end level in the UI after the crossing into the run over
+    the sample at the run's last bit but one."""
     data = str(folder / "deemphasis.dat")
+
+    # The settled far-end level at this setting is a few tens of mV, and at
+    # the fast corner its ripple crossed zero twice; 10 mV of hysteresis
+    # keeps one crossing per transition.
     latency = figures(["spacing", "--file", data, "--edges", "e=v(e_p),v(e_n)",
                        "--edges", "rx=v(rx_p),v(rx_n)", "--gap", "e:rx",
-                       "--nominal", "0.8e-9", "--name", "far_end"])
+                       "--nominal", "0.8e-9", "--hysteresis", "0.01", "--name", "far_end"])
     delay = latency["far_end_min_ps"] * 1e-12
     runs = []
     bit = 0
@@ -454,12 +460,15 @@ def deemphasis_figure(folder):
         while bit + length < len(DEEMPHASIS_BITS) and \
                 DEEMPHASIS_BITS[bit + length] == DEEMPHASIS_BITS[bit]:
             length += 1
+        # The settled level is read one bit before the run ends, because the
+        # -1 UI tap of the next transition moves the last bit.
         if bit > 0 and length >= 8:
-            runs += ["--run", f"{data_time(bit) + delay + UI / 2:.5e},"
-                              f"{data_time(bit + length - 1) + delay + UI / 2:.5e}"]
+            runs += ["--run", f"{data_time(bit) + delay:.5e},"
+                              f"{data_time(bit + length - 2) + delay + UI / 2:.5e}"]
         bit += length
     found = figures(["deemphasis", "--file", data, "--signal", "v(rx_p)", "--minus", "v(rx_n)"]
-                    + runs + ["--statistic", "worst", "--name", "deemphasis_range"])
+                    + runs + ["--peak-window", f"{UI}", "--statistic", "worst",
+                              "--name", "deemphasis_range"])
     found["far_end_delay_ps"] = delay * 1e12
     return found
 

@@ -30,8 +30,21 @@ double run_ratio_db(const Waveform& wave, const Run& run)
 {
     if (!(run.settled > run.transition))
         throw Error("settled point must come after the transition");
-    const double peak = value_at(wave, run.transition);
+    if (!(run.window >= 0.0) || !(run.transition + run.window < run.settled))
+        throw Error("peak window must be positive and end before the settled point");
     const double settled = value_at(wave, run.settled);
+    double peak = value_at(wave, run.transition);
+
+    // Largest excursion of the settled level's sign inside the window
+    if (run.window > 0.0) {
+        const double end = run.transition + run.window;
+        const double sign = settled < 0.0 ? -1.0 : 1.0;
+        peak = std::max(sign * peak, sign * value_at(wave, end)) * sign;
+        for (std::size_t k = 0; k < wave.time.size(); ++k)
+            if (wave.time[k] > run.transition && wave.time[k] < end &&
+                sign * wave.value[k] > sign * peak)
+                peak = wave.value[k];
+    }
     if (peak == 0.0 || settled == 0.0)
         throw Error("zero level in the run at " + std::to_string(run.transition) + " s");
     if ((peak > 0.0) != (settled > 0.0))

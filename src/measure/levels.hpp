@@ -18,6 +18,7 @@ double minimum_at(const Waveform& wave, const std::vector<double>& times);
 struct Run {
     double transition;
     double settled;
+    double window = 0.0;    // peak searched from the transition over this span
 };
 
 enum class Statistic { mean, worst };

@@ -32,7 +32,7 @@ const char* const usage_text =
     "  margin     --latch STREAM@CLOSING,OPENING ...\n"
     "  minimum    --at VECTOR@EDGES ...\n"
     "  lead       --lead DATA@SELECT ... --period S\n"
-    "  deemphasis --signal NAME [--minus NAME] --run T,T ... | --bit-run K,K ...\n"
+    "  deemphasis --signal NAME [--minus NAME] --run T,T ... | --bit-run K,K ... [--peak-window S]\n"
     "             [--ui S] [--start S] [--phase UI] [--statistic mean|worst]\n"
     "  difference --pair LABEL=POSITIVE,NEGATIVE ...\n"
     "  cpu        --log PATH --bits N | --stop S [--ui S]\n"
@@ -68,7 +68,7 @@ const std::map<std::string, Command> commands{
     {"minimum", {"minimum", {"--at"}, true, true}},
     {"lead", {"data_lead", {"--lead", "--period"}, true, true}},
     {"deemphasis", {"deemphasis",
-                    {"--signal", "--minus", "--run", "--bit-run", "--ui", "--start", "--phase",
+                    {"--signal", "--minus", "--run", "--bit-run", "--peak-window", "--ui", "--start", "--phase",
                      "--statistic"},
                     true, false}},
     {"difference", {"difference", {"--pair", "--after", "--before"}, true, false}},
@@ -505,6 +505,12 @@ std::vector<Figure> level_figures(const Options& options)
         }
         if (runs.empty())
             throw UsageError("deemphasis needs a --run or --bit-run");
+        const double window =
+            parse_real("--peak-window", options.single("--peak-window").value_or("0"));
+        if (window < 0.0)
+            throw UsageError("--peak-window: must not be negative");
+        for (auto& run : runs)
+            run.window = window;
 
         const std::string statistic = options.single("--statistic").value_or("worst");
         if (statistic != "mean" && statistic != "worst")

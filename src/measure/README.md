@@ -223,7 +223,7 @@ below, each with its repeatable item.
 | `margin` | `--latch STREAM@CLOSING,OPENING` | | `latch_margin` |
 | `minimum` | `--at VECTOR@EDGES` | | `minimum` |
 | `lead` | `--lead DATA@SELECT` | `--period S` | `data_lead` |
-| `deemphasis` | `--run TRANSITION,SETTLED` (s) or `--bit-run BIT,BIT` | `--signal`, `--minus`, `--start`, `--ui`, `--phase`, `--statistic` | `deemphasis` |
+| `deemphasis` | `--run TRANSITION,SETTLED` (s) or `--bit-run BIT,BIT` | `--signal`, `--minus`, `--start`, `--ui`, `--phase`, `--statistic`, `--peak-window` | `deemphasis` |
 | `difference` | `--pair LABEL=POSITIVE,NEGATIVE` | `--after`, `--before` | `difference` |
 | `cpu` | | `--log PATH`, `--bits N` or `--stop S` with `--ui S` | `cpu` |
 
@@ -243,6 +243,7 @@ is a usage error.
 | `--signal NAME`, `--minus NAME` | | far-end vector of `deemphasis`, less the negative side |
 | `--start S`, `--ui S`, `--phase UI` | 0, 100e-12, 0.5 | bit k of `--bit-run` is taken at start + (k + phase) ui |
 | `--statistic mean\|worst` | worst | statistic of `deemphasis` over the runs |
+| `--peak-window S` | 0 | `deemphasis` takes the largest excursion of the settled level's sign from the transition over S, not the sample at the transition |
 | `--log PATH` | | ngspice log of `cpu`, with the process CPU time line after the printout |
 | `--bits N`, `--stop S` | | simulated bit times, or the transient stop time over `--ui` |
 
