@@ -36,10 +36,8 @@ The first review found thirteen faults, listed in the following table.
      - Blocks ``prbs_errors``
      - CML retimers on the 2.5 GHz clock, the second stream of each 2:1
        delayed by half a period, and a short CMOS launch path.
-     - Retimer setup and hold margins printed by the lane bench at the
-       typical corner. The margins at every corner belong to the blocks
-       bench (pending ``blocks_bench``), and the PRBS rows at every corner
-       are pending.
+     - Superseded by finding L3. The launch and handover margins are
+       printed by the lane bench at every corner, with the PRBS rows.
    * - R2
      - A 1.2 V trim code on sg13_hv PMOS gates sourced at vcc keeps every
        leg on (43.5 ohm typical), and the replica nodes sat above a 1.2 V
@@ -48,9 +46,9 @@ The first review found thirteen faults, listed in the following table.
      - ``level_up`` on every control crossing to vcc, and an sg13_hv
        comparator on vcc.
      - The lane's trim, sign and duty codes pass through ``level_up``.
-       Termination at codes 0 and 15 and the calibrated error belong to
-       the blocks bench (pending ``blocks_bench``, ``term_replica``,
-       ``comparator``).
+       Termination at codes 0 and 15 is printed by ``term_tb`` at every
+       corner; the calibrated error needs ``term_replica``, ``comparator``
+       and the logic (pending).
    * - R3
      - A sensor divider ahead of the offset swap: 0.26% of ratio mismatch
        is 0.5% of duty, 3.9 ps of spacing at 3 sigma.
@@ -70,44 +68,40 @@ The first review found thirteen faults, listed in the following table.
      - Loses margin
      - Budget at the crossing, at least 0.15 V; tap clock at about 0.2 V
        single-ended; Vbc up to +0.4 V on the data pair.
-     - Smallest DAC drain voltage at the clock crossings, printed by the
-       lane bench at the typical corner; every corner belongs to the blocks
-       bench (pending ``blocks_bench``).
+     - ``dac_drain_min_v``, the smallest DAC drain at the clock crossings,
+       printed by the lane and blocks benches at every corner.
    * - R6
      - I/Ib carried 3.4 times the clock load of Q/Qb, 1 to 2 ps of I-to-Q
        skew that duty correction cannot see.
      - Loses margin
-     - Dummy loads on the lighter pair. With the 5 GHz divider on Qb the
-       lighter pair is I/Ib, by about 7.5 fF a side (``clock_load_tb``), so
-       the dummy sits there.
-     - I-to-Q skew printed by the lane bench at the typical corner (-0.36
-       ps); spacing rows (pending).
+     - Dummy loads on the lighter pair. The 5 GHz divider now runs on I,
+       so the dummy sits on Q/Qb.
+     - ``i_to_q_skew_ps`` printed by the lane and blocks benches at every
+       corner.
    * - R7
      - One current density with a 0.5 mA tap put 80 Nx on each pad, 487 fF
        and 8.9 dB return loss.
      - Blocks ``return_loss``
      - 1 mA per Nx with full scales 1, 1, 10, 6 and 2 mA: 40 Nx per pad.
-     - ``return_loss`` (pending ``blocks_bench``).
+     - ``return_loss``, from the blocks bench at every corner.
    * - R8
      - Four single-ended 45% phases make a 50% differential clock, so the
        correction is never exercised.
      - Blocks the spacing rows
      - Two complementary pairs with 45% crossing duty, the same sources in
        every bench.
-     - Spacing at the mid code and at the fixed code, printed by the lane
-       bench at the typical corner.
+     - The spacing at the balanced duty code 12, where the DAC adds no
+       correction, printed by the blocks bench (tap edges) and the lane
+       bench (clock crossings) at every corner.
    * - R9
      - The main tap's data pair settled with tau of 18 to 53 ps against
        about 50 ps available.
      - Loses margin at the slow corner
-     - Pre-drivers scaled with their taps, now 6, 3 and 1 mA a column
-       (the plan's 4 and 2 mA settled too late); data settled 15 ps before
-       the selecting edge at the slow corner.
-     - Lead of each pre-driver output crossing ahead of its selecting edge
-       (35.2 ps, not the settled level), printed by the lane bench at the
-       typical corner. The slow corner belongs to the blocks bench and the
-       eye rows (pending); ``tap_array_tb`` gives 13.8 and 12.0 ps there for
-       the main and +0.5 UI taps (pending ``predriver_settling``).
+     - Pre-drivers scaled with their taps, 4, 2 and 1 mA a column; data
+       to settle 15 ps before the selecting edge at the slow corner. Not
+       met at that budget (pending ``predriver_settling``).
+     - ``data_lead_min_ps`` printed by the lane and blocks benches at every
+       corner, and ``predriver_settle_tb`` at slow.
    * - R10
      - Bring-up could not catch a circuit fault: a flagged loop still ended
        on time.
@@ -118,9 +112,9 @@ The first review found thirteen faults, listed in the following table.
      - The CPU budget left out the planted faults, and 100 start-up bits
        were too few.
      - Loses the 30 minute aim
-     - Circuit faults on blocks rows, 150 start-up bits.
-     - The lane bench discards 150 start-up bits; CI time is recorded in
-       the README.
+     - Circuit faults on blocks rows. The start-up now covers the channel's
+       memory only (48 bits), since the operating point is settled.
+     - CI time and ``cpu_seconds_per_bit`` recorded in the README.
    * - R12
      - Energy was taken at the preset codes.
      - Cosmetic
@@ -131,7 +125,8 @@ The first review found thirteen faults, listed in the following table.
        to 13.5 dB rather than 14 dB.
      - Cosmetic
      - The range is measured on the waveform.
-     - ``deemphasis_range`` (pending ``blocks_bench``).
+     - ``deemphasis_range``, from the far-end waveform in the blocks bench
+       at every corner.
 
 1.2 Cases of the second review
 ------------------------------
@@ -154,12 +149,13 @@ table with its outcome.
        by the tap current, so the tap delay grows at small codes while the
        spacing budget assumes full scale.
      - Loses margin, can block the spacing rows
-     - Held. A 4% keep-alive on each column is in ``tap_cell``, but the
-       delay still moves 9 to 12 ps between code 1 and code 15, mostly
-       from the DAC output capacitance. Still open.
-     - ``tap_cell_tb`` at every corner (schematic); pending
-       ``review2_case1``. The spacing rows must report the worst spacing
-       over the presets and the smallest non-zero codes.
+     - Held in part. The keep-alive is now 0.8% (finding L4), and the tap
+       edge moves 19 to 23 ps between codes 1 and 15. Over the codes of the
+       four presets the spread is 3.2 ps at typical, 3.7 ps at cold and
+       3.9 ps at slow (``tap_cell_tb``), against 1.5 ps budgeted; the
+       -0.5 UI tap at code 5 is the latest. Still open.
+     - ``tap_cell_tb`` (schematic); the blocks bench prints the spacing at
+       each tap's smallest preset code. Pending ``review2_case1``.
    * - 2
      - A duty error just beyond reach ends with the halves 1% apart and a
        mean short of the end code, so no flag is raised.
@@ -185,20 +181,21 @@ table with its outcome.
      - Blocks correct tap edges
      - Fixed. The even mux and its retimers run on the divider's i phase
        and the odd ones on the inverted q phase, 100 ps later.
-       ``cml_core_tb`` puts E at -24 ps and O at +75 ps at typical, inside
-       their windows at every corner.
-     - ``cml_core_tb`` at every corner (schematic), and the project's row
+       With the new boundary the 5 GHz divider runs on I, so E and O
+       change about 75 ps into the opaque half of their first latch.
+     - ``cml_boundary_tb`` (schematic), and the project's row
        ``first_latch_margin`` (at least 10 ps from each end of the first
        chain latch's opaque half), printed by the lane at every corner.
    * - 5
      - Moving the retimers with the phase register breaks the handover to
        the muxes or to the chains.
      - Corrupts data at non-default settings
-     - Fixed in structure. Retimers and muxes sit on fixed phases, and the
-       retime phase picks the 2.5 GHz phase that clocks the 1.25 GHz
-       divider, which moves the CMOS launch instead. The register itself
-       is not built.
-     - Pending ``review2_case5`` and ``retime_phase``.
+     - Fixed by removing the register. The boundary moved to 1.25 Gb/s
+       (finding L3), every CML stage sits on a fixed phase, and the capture
+       phase is fixed by design, so there is no setting to change.
+     - The launch and handover margins printed by the lane bench at every
+       corner (``capture``, ``retime``, ``mux42`` and
+       ``first_latch_margin``).
    * - 6
      - The bit order between logic and tree is undefined, so both can pass
        alone and reverse every word together.
@@ -209,3 +206,162 @@ table with its outcome.
        serial order.
      - The lane at the typical corner; words recorded from the Verilated
        logic are pending (``review2_case6``).
+
+1.3 Findings of the review of the first lane
+--------------------------------------------
+
+The first transistor lane was reviewed after it landed. Its netlists, block
+benches, notes and lane bench were read, a clean clone's CI was run, and
+short block simulations and a profile of the lane deck were made. The
+findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The whole lane found no operating point at slow and fast. The
+       pseudo-transient that worked at typical and cold left ``vbn`` 10 to
+       21 mV below the reference diode.
+     - Blocks every lane row at two corners
+     - A 1.5 us pseudo-transient seeded by the stored typical point
+       (``benches/lane/oppoint.nodeset``, ``make oppoint``), and a check
+       that stops the bench when ``vbn`` is more than 1 mV from the diode
+       (note "Lane: no operating point at the slow and fast corners").
+     - ``vbn_v`` and ``vref_v`` printed by the lane bench at every corner.
+   * - L2
+     - The lane cost about 12 CPU seconds a simulated bit, and its typical
+       run did not finish inside the bench's time-out on a loaded machine.
+     - Blocks landing
+     - ``xtrtol=7``, breakpoint-free B sources for the bench clocks and the
+       aggressor, a start-up set by the channel's memory, and the reset at
+       1 ns (note "Lane: CPU time a simulated bit").
+     - ``cpu_seconds_per_bit`` printed by the lane bench at every corner;
+       the CI time in the README.
+   * - L3
+     - The CMOS launch (352 to 752 ps over the corners) was wider than the
+       280 ps window of a 2.5 GHz retimer, so 55 of 260 bits failed at
+       cold.
+     - Blocks ``prbs_errors``
+     - The CMOS tree ends at eight 1.25 Gb/s streams held 800 ps, captured
+       by CML flip-flops on a fixed phase of the 1.25 GHz clock, then a
+       CML 8:4 and the 4:2 (note "CMOS-to-CML boundary at 1.25 Gb/s:
+       timing").
+     - ``capture``, ``retime`` and ``mux42`` margins printed by the lane
+       bench at every corner, and the PRBS rows.
+   * - L4
+     - A 4% keep-alive steered by the deselected column's own data was a
+       ghost tap of 0.42 mA on the main tap.
+     - The FIR sent is not the FIR set
+     - Keep-alive at 0.8%, through an sg13_hv diode (note "tap_cell:
+       keep-alive lowered to stay under the ghost limit").
+     - ``ghost_current_pct`` printed by the blocks bench at every corner.
+   * - L5
+     - The main DAC gave 10.20 mA at 0.65 V and 8.35 mA at 0.30 V of drain.
+     - Loses margin at cold
+     - A cascode on every DAC bit and on its reference, above cells at
+       twice the W/L.
+     - ``tap_dac_tb`` at typical, slow and cold (block bench).
+   * - L6
+     - Spacing was measured at the clock crossings, which hides the
+       tap-cell delay that moves with the code.
+     - Can hide a breach of the spacing rows
+     - Spacing at each tap's own pad edge, worst over the presets' codes,
+       with the smallest codes printed.
+     - ``tap_spacing_fixed_code_*`` and ``tap_spacing_*_code*`` printed by
+       the blocks bench; the spacing rows wait for the duty loop.
+   * - L7
+     - Tap benches used fixed clock levels, 0.13 V kinder to the DAC drain
+       at cold than the real buffer.
+     - Can hide faults at cold
+     - Tap benches clocked by ``clock_buffer`` and fed by real latches and
+       pre-drivers.
+     - ``tap_cell_tb``, ``tap_dac_tb`` and ``tap_array_tb``; the blocks
+       bench feeds its taps the same way.
+   * - L8
+     - The pad node was 429 fF at slow (10.05 dB), measured in a
+       favourable collector bias.
+     - Likely breaks ``return_loss`` at slow
+     - Return loss in both static data states, the worse reported; trim
+       gates behind resistors; smaller pad metal.
+     - ``return_loss_db`` printed by the blocks bench at every corner.
+   * - L9
+     - The pre-driver's sign selector reached Vce = 1.52 V at cold.
+     - Reliability
+     - A cascode between the selector and the loads, and one tail per sign.
+     - ``predriver_vce_max_v`` in ``tap_stress_tb`` and ``vce_max_v`` of
+       the blocks bench at every corner.
+   * - L10
+     - 50% duty needed code 54 of 63 at cold.
+     - Loses margin
+     - The duty DAC's range moved down 20 codes, so 45% is corrected at
+       codes 29 to 33 over the corners (note on the duty range).
+     - ``clock_buffer_tb`` sweeps; the fixed codes in
+       ``benches/lane/codes.toml``.
+   * - L11
+     - The lane bench's own figures were untested, and two could hide a
+       failure.
+     - Can hide a failure
+     - Every figure comes from the C++ library through ``lane_figures`` or
+       ``lane_measure``, with tests that plant a slip.
+     - ``ctest``: ``measure_figures``, ``figures_tool``, ``lane_report``.
+   * - L12
+     - ``make lane`` plotted a stale eye after a failed simulation.
+     - Misleads
+     - The eye is written last and the old one removed before the run.
+     - ``ctest``: ``lane_job``.
+
+1.4 Findings of the review of the changed plan
+----------------------------------------------
+
+The changed plan was reviewed once more by reading and arithmetic. The
+findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A capture window centred on typical left 20 to 30 ps at cold.
+     - Blocks ``prbs_errors`` at cold
+     - The capture edge is set from launch runs at every corner, balancing
+       the cold setup against the fast hold, with a resistor ladder
+       (``cml_clock_skew``) that places the masters, the slaves and the
+       CMOS clock.
+     - ``capture_setup_ps`` and ``capture_hold_ps`` printed by the lane
+       bench at every corner; ``cml_boundary_tb`` at the crossed corners.
+   * - C2
+     - A ``.nodeset`` alone is not a proven start.
+     - Blocks every lane row
+     - The start is checked, not assumed: the bench fails when ``vbn`` is
+       more than 1 mV from the diode.
+     - ``vbn_v`` and ``vref_v`` at every corner.
+   * - C3
+     - The spacing rule at the smallest codes and the ghost limit
+       conflicted.
+     - Blocks the spacing rows at small codes
+     - Spacing judged over the presets' codes, smallest codes printed,
+       ghost at most 1%.
+     - The blocks bench's spacing and ghost figures.
+   * - C4
+     - A 3% limit on the DAC current at the crossing dip could not be met.
+     - Blocks the DAC rule
+     - The 3% applies to the settled current over the drain range.
+     - ``tap_dac_tb``.
+   * - C5
+     - The CPU table was built on the wrong rate and left out the energy
+       runs.
+     - Loses the CI aim
+     - The bench runs one operating point per ngspice run, and its cost is
+       printed.
+     - ``cpu_seconds_per_bit`` and the CI time in the README.

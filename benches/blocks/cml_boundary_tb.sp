@@ -213,7 +213,7 @@ XMo5   no5 vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=10 as=3.4p ad=1.7p ps=21
 set num_threads=1
 tran 1p 12n 0 4p
 set wr_vecnames
-wrdata cml_boundary.dat v(word_q) v(mck_p) v(mck_n) v(sck_p) v(sck_n) v(xser.fm0_p) v(xser.fm0_n) v(xser.fb0_p) v(xser.fb0_n) v(d2i_p) v(d2i_n) v(d2q_p) v(d2q_n) v(d1i_p) v(d1i_n) v(d1q_p) v(d1q_n) v(kq_p) v(kq_n) v(ki_p) v(ki_n) v(e_p) v(e_n) v(o_p) v(o_n) v(r0_p) v(r0_n) v(r1_p) v(r1_n) v(r2_p) v(r2_n) v(r3_p) v(r3_n) v(l0_p) v(l0_n) v(l1_p) v(l1_n) v(l2_p) v(l2_n) v(l3_p) v(l3_n) v(l4_p) v(l4_n) v(l5_p) v(l5_n) v(l6_p) v(l6_n) v(l7_p) v(l7_n) v(ck125) v(clk_word) v(s0) v(xser.a0_p) v(xser.a0_n) v(xser.b0_p) v(xser.b0_n) v(xser.a1_p) v(xser.a1_n) v(xser.b1_p) v(xser.b1_n) v(xser.ea_p) v(xser.ea_n) v(xser.eb_p) v(xser.eb_n) v(xser.oa_p) v(xser.oa_n) v(xser.ob_p) v(xser.ob_n)
+wrdata cml_boundary.dat v(word_q) v(lck_p) v(lck_n) v(mck_p) v(mck_n) v(sck_p) v(sck_n) v(xser.fm0_p) v(xser.fm0_n) v(xser.fb0_p) v(xser.fb0_n) v(d2i_p) v(d2i_n) v(d2q_p) v(d2q_n) v(d1i_p) v(d1i_n) v(d1q_p) v(d1q_n) v(kq_p) v(kq_n) v(ki_p) v(ki_n) v(e_p) v(e_n) v(o_p) v(o_n) v(r0_p) v(r0_n) v(r1_p) v(r1_n) v(r2_p) v(r2_n) v(r3_p) v(r3_n) v(l0_p) v(l0_n) v(l1_p) v(l1_n) v(l2_p) v(l2_n) v(l3_p) v(l3_n) v(l4_p) v(l4_n) v(l5_p) v(l5_n) v(l6_p) v(l6_n) v(l7_p) v(l7_n) v(ck125) v(clk_word) v(s0) v(xser.a0_p) v(xser.a0_n) v(xser.b0_p) v(xser.b0_n) v(xser.a1_p) v(xser.a1_n) v(xser.b1_p) v(xser.b1_n) v(xser.ea_p) v(xser.ea_n) v(xser.eb_p) v(xser.eb_n) v(xser.oa_p) v(xser.oa_n) v(xser.ob_p) v(xser.ob_n)
 set launch_p = lck_p
 set launch_n = lck_n
 
@@ -316,7 +316,7 @@ end
 * ---- launch delay, launch clock rising crossing to the stream crossing --------
 * Every stream edge follows the rising crossing of the cml_to_cmos input that
 * precedes it by 400 ps to 1.2 ns.
-let launch_min = 1
+let launch_min = 10
 let launch_max = 0
 let launch_sum = 0
 let launch_count = 0

@@ -320,6 +320,20 @@ void test_levels(Runner& runner)
     runner.fails("run outside the waveform", [&] { run_ratio_db(far, Run{11.0, 21.0}); });
     runner.fails("no runs", [&] { deemphasis_db(far, {}, Statistic::mean); });
 
+    // A peak 0.4 V at 1.5, after the sample at the transition
+    const Waveform late{{0.0, 1.0, 1.5, 2.0, 9.0, 10.0, 11.0, 11.5, 12.0, 19.0, 20.0},
+                        {-0.1, 0.2, 0.4, 0.1, 0.1, 0.1, -0.1, -0.5, -0.1, -0.1, -0.1}};
+    runner.near(run_ratio_db(late, Run{1.0, 9.0, 0.0}), 20.0 * std::log10(2.0), 1e-9,
+                "no window takes the sample at the transition");
+    runner.near(run_ratio_db(late, Run{1.0, 9.0, 1.0}), 20.0 * std::log10(4.0), 1e-9,
+                "window finds the later peak");
+    runner.near(run_ratio_db(late, Run{1.0, 9.0, 0.25}), 20.0 * std::log10(3.0), 1e-9,
+                "window ending between samples interpolates");
+    runner.near(run_ratio_db(late, Run{11.0, 19.0, 1.0}), 20.0 * std::log10(5.0), 1e-9,
+                "negative run takes its most negative point");
+    runner.fails("negative window", [&] { run_ratio_db(late, Run{1.0, 9.0, -0.1}); });
+    runner.fails("window past the settled point", [&] { run_ratio_db(late, Run{1.0, 9.0, 8.5}); });
+
     // ---- largest difference ----
     const Waveform emitter{{0.0, 10.0}, {0.9, 0.9}};
     const Waveform first{{0.0, 2.0, 4.0, 10.0}, {1.9, 2.1, 1.9, 1.9}};

@@ -168,19 +168,20 @@ each size beside its device. The following table lists the leaves.
 
 | Block | Function | Rail |
 |---|---|---|
-| `cmos_mux21` | retimed 2:1 mux, a first and b second; three stages make 32:4 | vdd |
+| `cmos_mux21` | retimed 2:1 mux, a first and b second; two stages make 32:8 | vdd |
 | `cmos_div2` | divide-by-2 with asynchronous reset (1.25 GHz to 625 MHz to 312.5 MHz) | vdd |
 | `cml_to_cmos` | AC-coupled conversion of the 1.25 GHz CK-level clock to CMOS | vdd |
-| `cmos_to_cml` | 2.5 Gb/s CMOS stream to CML level, lv pair under hv cascodes | both |
+| `cmos_to_cml` | 1.25 Gb/s CMOS stream to CML level, lv pair under hv cascodes | both |
 | `level_up` | static vdd-to-vcc level shifter for tap signs, trim and duty codes | both |
 | `bias` | 100 uA bench reference to the tail bias `vbn`, decoupled | vcc |
 | `cml_latch` | HBT latch, data pair on top, clock pair below, NMOS tail | vcc |
 | `cml_div2` | static HBT divide-by-2 with emitter-follower quadrature outputs | vcc |
-| `cml_mux21` | HBT 2:1 at 2.5 GHz, two make the 4:2 | vcc |
+| `cml_mux21` | HBT 2:1; four at 1.25 GHz make the 8:4, two at 2.5 GHz the 4:2 | vcc |
+| `cml_clock_skew` | rppd ladder placing the flip-flop masters, slaves and the CMOS clock on the 1.25 GHz phase | vcc |
 | `clock_buffer` | one 5 GHz pair with a 6-bit duty DAC and emitter-follower outputs | vcc |
-| `tap_predriver` | sign select and level shift into one tap column | vcc |
-| `tap_dac` | 4-bit magnitude NMOS current DAC, scaled per tap | vdd codes |
-| `tap_cell` | two HBT columns (even, odd) on one clock pair, the final 2:1, with keep-alive | vcc |
+| `tap_predriver` | sign select, cascode and level shift into one tap column | vcc |
+| `tap_dac` | 4-bit magnitude NMOS current DAC with cascoded cells, scaled per tap | vdd codes |
+| `tap_cell` | two HBT columns (even, odd) on one clock pair, the final 2:1, with a 0.8% keep-alive | vcc |
 | `termination` | rppd 50 ohm per side with a 4-bit sg13_hv PMOS trim | vcc |
 | `pad` | ESD diodes of the kit and pad metal, 200 fF in all | vcc |
 
@@ -196,7 +197,12 @@ The signal levels between blocks are given in the following table.
 
 Each block has its own bench under `benches/blocks/`, run with
 `signoff sim benches/blocks/GROUP.toml BENCH --corner CORNER` (groups `cmos`,
-`cml` and `tap`). These benches are design aids and are not part of CI.
+`cml`, `clock`, `tap` and `output`). These benches are design aids and are
+not part of CI. Besides the four locked corners they take the crossed
+corners of `benches/blocks/crossed_corners.toml`: slow and cold with the
+rails high (`cold_high`), fast and hot at the low rails (`fast_hot_low`), and
+the passives against the transistors (`fast_mos_slow_rc`,
+`slow_mos_fast_rc`).
 Failures met while designing are kept in `doc/notes/`, one note each, with
 cause and fix. The review findings and their coverage are in
 `doc/design_review.rst`.
