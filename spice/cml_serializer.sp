@@ -13,7 +13,6 @@
 + r0_p r0_n r1_p r1_n r2_p r2_n r3_p r3_n e_p e_n o_p o_n vbn vcc vss
 
 * ---- flip-flops, capture on the falling edge of mck_p --------------------------
-
 XF0m   l0_p l0_n mck_p mck_n fm0_p fm0_n vbn vcc vss cml_latch units=5 nx=1  $ 0.5 mA at 1.25 GHz
 XF0s   fm0_p fm0_n sck_n sck_p a0_p a0_n vbn vcc vss cml_latch units=5 nx=1  $ 0.5 mA at 1.25 GHz
 XF1m   l1_p l1_n mck_p mck_n fm1_p fm1_n vbn vcc vss cml_latch units=5 nx=1  $ 0.5 mA at 1.25 GHz
@@ -30,6 +29,7 @@ XF6m   l6_p l6_n mck_p mck_n fm6_p fm6_n vbn vcc vss cml_latch units=5 nx=1  $ 0
 XF6s   fm6_p fm6_n sck_n sck_p fb1_p fb1_n vbn vcc vss cml_latch units=5 nx=1  $ 0.5 mA at 1.25 GHz
 XF7m   l7_p l7_n mck_p mck_n fm7_p fm7_n vbn vcc vss cml_latch units=5 nx=1  $ 0.5 mA at 1.25 GHz
 XF7s   fm7_p fm7_n sck_n sck_p fb3_p fb3_n vbn vcc vss cml_latch units=5 nx=1  $ 0.5 mA at 1.25 GHz
+
 * ---- 1.25 GHz retiming latches ------------------------------------------------
 * Group x (muxes 0 and 2) selects a while g_p is high, group y (muxes 1 and 3)
 * while f_p is high, 200 ps later. Each input changes mid-way through the
@@ -42,11 +42,13 @@ XH1    fb1_p fb1_n f_p f_n fh1_p fh1_n vbn vcc vss cml_latch units=5 nx=1  $ 0.5
 XH3    fb3_p fb3_n f_p f_n fh3_p fh3_n vbn vcc vss cml_latch units=5 nx=1  $ 0.5 mA at 1.25 GHz
 XK1    fh1_p fh1_n g_n g_p b1_p b1_n vbn vcc vss cml_latch units=5 nx=1  $ 0.5 mA at 1.25 GHz
 XK3    fh3_p fh3_n g_n g_p b3_p b3_n vbn vcc vss cml_latch units=5 nx=1  $ 0.5 mA at 1.25 GHz
+
 * ---- 8:4 ------------------------------------------------------------------------
 XM0    a0_p a0_n b0_p b0_n g_p g_n r0_p r0_n vbn vcc vss cml_mux21 units=5 nx=1  $ 0.5 mA at 1.25 GHz
 XM2    a2_p a2_n b2_p b2_n g_p g_n r2_p r2_n vbn vcc vss cml_mux21 units=5 nx=1  $ 0.5 mA at 1.25 GHz
 XM1    a1_p a1_n b1_p b1_n f_p f_n r1_p r1_n vbn vcc vss cml_mux21 units=5 nx=1  $ 0.5 mA at 1.25 GHz
 XM3    a3_p a3_n b3_p b3_n f_p f_n r3_p r3_n vbn vcc vss cml_mux21 units=5 nx=1  $ 0.5 mA at 1.25 GHz
+
 * ---- 2.5 GHz retiming latches ---------------------------------------------------
 * Every latch opens 100 ps after the one ahead of it closes its input, so
 * each handover has about 100 ps each side. The odd side takes one latch more
@@ -57,9 +59,11 @@ XRoa1  r2_p r2_n co_n co_p oa1_p oa1_n vbn vcc vss cml_latch units=15  $ 1.5 mA 
 XRoa   oa1_p oa1_n ce_p ce_n oa_p oa_n vbn vcc vss cml_latch units=15  $ 1.5 mA at 2.5 GHz
 XRob1  r3_p r3_n co_p co_n ob1_p ob1_n vbn vcc vss cml_latch units=15  $ 1.5 mA at 2.5 GHz
 XRob   ob1_p ob1_n ce_n ce_p ob_p ob_n vbn vcc vss cml_latch units=15  $ 1.5 mA at 2.5 GHz
+
 * ---- 4:2 ------------------------------------------------------------------------
 Xe     ea_p ea_n eb_p eb_n ce_p ce_n e_p e_n vbn vcc vss cml_mux21 units=30  $ 3 mA, drives a chain and its wire
 Xo     oa_p oa_n ob_p ob_n co_p co_n o_p o_n vbn vcc vss cml_mux21 units=30  $ 3 mA, drives a chain and its wire
+
 * ---- wire estimates -------------------------------------------------------------
 * Floorplan of 160 um x 120 um at 0.2 fF/um: 25 um between a latch pair,
 * 50 um from a latch to the next stage, 100 um to the 4:2, and the clock

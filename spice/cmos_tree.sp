@@ -30,6 +30,7 @@ xmux1_12  d12  d28  clk_word  t1_12  vdd  vss  cmos_mux21 drive=1  $ two flop in
 xmux1_13  d13  d29  clk_word  t1_13  vdd  vss  cmos_mux21 drive=1  $ two flop inputs and wire
 xmux1_14  d14  d30  clk_word  t1_14  vdd  vss  cmos_mux21 drive=1  $ two flop inputs and wire
 xmux1_15  d15  d31  clk_word  t1_15  vdd  vss  cmos_mux21 drive=1  $ two flop inputs and wire
+
 * ---- second stage, 625 MHz, into the converters ------------------------------------
 xmux2_0   t1_0   t1_8   ck625  s0     vdd  vss  cmos_mux21 drive=3  $ converter input and 10 fF of wire
 xmux2_1   t1_1   t1_9   ck625  s1     vdd  vss  cmos_mux21 drive=3  $ converter input and 10 fF of wire
@@ -39,6 +40,7 @@ xmux2_4   t1_4   t1_12  ck625  s4     vdd  vss  cmos_mux21 drive=3  $ converter 
 xmux2_5   t1_5   t1_13  ck625  s5     vdd  vss  cmos_mux21 drive=3  $ converter input and 10 fF of wire
 xmux2_6   t1_6   t1_14  ck625  s6     vdd  vss  cmos_mux21 drive=3  $ converter input and 10 fF of wire
 xmux2_7   t1_7   t1_15  ck625  s7     vdd  vss  cmos_mux21 drive=3  $ converter input and 10 fF of wire
+
 * ---- wire loads ------------------------------------------------------------------
 * Floorplan of 120 um x 80 um at 0.15 fF/um.
 xcwd0    d0        vss  cparasitic c=3f   $ 20 um from the word pins

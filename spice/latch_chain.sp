@@ -11,6 +11,7 @@ X2     q1_p q1_n c2_p c2_n q2_p q2_n vbn vcc vss cml_latch units=30  $ 3 mA, set
 X3     q2_p q2_n c3_p c3_n q3_p q3_n vbn vcc vss cml_latch units=30  $ 3 mA, sets the 50 ps copy delay
 X4     q3_p q3_n c4_p c4_n q4_p q4_n vbn vcc vss cml_latch units=30  $ 3 mA, sets the 50 ps copy delay
 X5     q4_p q4_n c5_p c5_n q5_p q5_n vbn vcc vss cml_latch units=30  $ 3 mA, sets the 50 ps copy delay
+
 * ---- wire estimates ----------------------------------------------------------
 XW1p   q1_p vss cparasitic c=20f   $ 100 um to the next latch and a pre-driver
 XW1n   q1_n vss cparasitic c=20f   $ 100 um to the next latch and a pre-driver
@@ -22,4 +23,5 @@ XW4p   q4_p vss cparasitic c=20f   $ 100 um to the next latch and a pre-driver
 XW4n   q4_n vss cparasitic c=20f   $ 100 um to the next latch and a pre-driver
 XW5p   q5_p vss cparasitic c=20f   $ 100 um to its pre-driver
 XW5n   q5_n vss cparasitic c=20f   $ 100 um to its pre-driver
+
 .ends latch_chain

@@ -77,14 +77,9 @@ check $? "garbled eye stops the job"
 python3 "$root/benches/lane/plot_eye.py" "$good" --check > "$work/make.log" 2>&1
 check $? "eye of a good run passes the plot's check"
 
-# The plot itself needs matplotlib, which only the plots install.
-if python3 -c "import matplotlib" 2> /dev/null; then
-    FAKE_STATUS=1 FAKE_EYE="$good" main_job
-    [ $? -eq 0 ] && [ -s "$plot" ]
-    check $? "good run is plotted although signoff exits 1"
-else
-    echo "SKIP good run is plotted (no matplotlib)"
-fi
+FAKE_STATUS=1 FAKE_EYE="$good" main_job
+[ $? -eq 0 ] && [ -s "$plot" ]
+check $? "good run is plotted although signoff exits 1"
 
 echo "$passed passed, $failed failed"
 [ $failed -eq 0 ]
