@@ -10,68 +10,83 @@ the bench supplies 5 GHz quadrature pairs, and their quarter-period offset
 sets the 50 ps tap spacing.
 
 ```
-32 b @ 312.5 MHz -> CMOS 2:1 tree (32:4) -> cmos_to_cml -> CML retimers @ 2.5 GHz
-  -> CML 4:2 -> E, O @ 5 Gb/s -> latch chains -> copies E(k), O(k), k = -2..+2
-  -> pre-drivers (sign) -> 5 tap cells (2:1 + DAC) -> pads (termination, ESD)
-  -> channel -> bench receiver
+32 b @ 312.5 MHz -> CMOS 2:1 tree (32:8) -> 8 x cmos_to_cml -> CML flip-flops @ 1.25 GHz
+  -> CML 8:4 -> 2.5 GHz retimers -> CML 4:2 -> E, O @ 5 Gb/s -> latch chains
+  -> copies E(k), O(k), k = -2..+2 -> pre-drivers (sign) -> 5 tap cells (2:1 + DAC)
+  -> pads (termination, ESD) -> channel -> bench receiver
 I/Ib, Q/Qb 5 GHz (bench) -> clock buffers (DCC DAC) -> chains and taps
-  -> CML /2 -> 2.5 GHz (retimers, 4:2) -> CML /2 -> 1.25 GHz -> cml_to_cmos
-  -> CMOS /2 /2 -> 625 MHz, 312.5 MHz word clock
+  -> CML /2 -> 2.5 GHz (retimers, 4:2) -> CML /2 -> 1.25 GHz (flip-flops, 8:4)
+  -> cml_to_cmos -> CMOS /2 /2 -> 625 MHz, 312.5 MHz word clock
 ```
 
 ## 1 Results
 
-The figures below come from the runs named beside them. Every figure is
-from transistor schematics in ngspice (no layout is drawn or extracted yet),
-except the channel figures, which are the channel model's own. The lane was
-closed at the typical corner only. `signoff run` in CI runs it at every
-corner, but at the slow and fast corners ngspice finds no operating point
-for the whole lane yet (design note "Lane: no operating point at the slow
-and fast corners"). At the cold corner the lane runs but 55 of 260 bits are
-wrong, because the CMOS launch (752 ps there) lands on the retimers' capture
-edge with the one retime phase that is wired. Those rows stand in
-`signoff/pending`.
+Every figure below is from transistor schematics in ngspice (no layout is
+drawn or extracted yet), except the channel figures, which are the channel
+model's own. Each names the run that made it. The lane runs fixed codes per
+corner, chosen by block sweeps (section 4.3), because the logic and the model
+that will find them are not built yet.
 
-| Figure | Value | Limit | Run | Source |
-|---|---|---|---|---|
-| PRBS7 bits compared after 150 start-up bits | 260 | at least 254 | lane, typical | schematic |
-| Bit errors, aggressor switching | 0 | 0 | lane, typical | schematic |
-| Far-end eye height | 101.2 mV | at least 50 mV at slow, drawn block extracted | lane, typical | schematic |
-| Far-end eye width | 0.818 UI | at least 0.6 UI at slow, drawn block extracted | lane, typical | schematic |
-| Energy per bit, every tap at full scale, clock buffers included | 37.45 pJ | at most 60 pJ | lane (full-scale run), typical | schematic |
-| Adjacent tap spacing at duty code 51, from the clock crossings at the taps | 48.9 to 51.9 ps | 44 to 56 ps after correction | lane, typical | schematic |
-| Adjacent tap spacing at the mid duty code 32 (review R8) | 37.8 to 62.7 ps | about 40 and 60 ps expected | lane (full-scale run), typical | schematic |
-| I-to-Q skew (review R6) | -0.36 ps | | lane, typical | schematic |
-| Retimers, shortest stream edge to capture edge (review R1) | 164.2 ps | | lane, typical | schematic |
-| Retimers, shortest capture edge to next stream edge (review R1) | 46.2 ps | | lane, typical | schematic |
-| E and O edges inside the opaque half of their first chain latch, margin to the nearer end (second review, case 4) | 24.4 ps | at least 10 ps (project row) | lane, typical | schematic |
-| Smallest tap DAC drain at the clock crossings (review R5) | 0.603 V | above 0.15 V at every corner | lane, typical | schematic |
-| Shortest time from a pre-driver output crossing to its selecting clock edge (review R9) | 35.2 ps | settled 15 ps ahead at slow | lane, typical | schematic |
-| Latency from the word source to the far end | 69 UI | | lane, typical | schematic |
-| Channel SDD21 at 5 GHz | -15.07 dB | -15 dB | `tests/test_channel.py` (ngspice .ac of the ladder) | channel model |
-| Channel FEXT at 5 GHz | -26.07 dB | -26 dB | `tests/test_channel.py` | channel model |
-| Pad return loss at 5 GHz, 392 fF pad node | 10.65 dB | at least 10 dB | `term_tb`, typical | schematic |
-| CMOS launch delay, 1.25 GHz crossing to `cmos_to_cml` output | 489 ps | 250 ps budgeted | `cmos_launch_tb`, typical | schematic |
+The lane figures in the first table come from one run of `.ci/run` on a
+clean clone of this commit's tree (lane bench, schematic, 256 compared bits
+after 48 start-up bits). At the slow corner the lane finds no operating
+point (note "Lane: no operating point at slow with the new boundary"), so
+that column is empty and its rows stand in `signoff/pending`.
+
+| Figure | Typical | Slow | Fast | Cold | Limit |
+|---|---|---|---|---|---|
+| PRBS7 bits compared | 256 | none | 256 | 256 | at least 254 |
+| Bit errors, aggressor switching | 0 | none | 0 | 0 | 0 |
+| Far-end eye height (mV) | 105.7 | none | 132.2 | 90.3 | at least 50 at slow, drawn block extracted |
+| Far-end eye width (UI) | 0.786 | none | 0.772 | 0.790 | at least 0.6 at slow, drawn block extracted |
+| Latency, reset release to far end (UI) | 63 | none | 65 | 63 | |
+| Energy, every tap at full scale (pJ/bit) | 36.1 | none | 40.2 | 30.6 | at most 60 at typical |
+| vbn and reference diode at the start (V) | 0.44236, 0.44243 | none | 0.41306, 0.41313 | 0.50742, 0.50750 | within 1 mV |
+| Launch capture, setup and hold (ps) | 448, 268 | none | 664, 76 | 81, 599 | at least 60 each |
+| 2.5 GHz retime, setup and hold (ps) | 270, 127 | none | 277, 119 | 268, 129 | at least 40 each |
+| 4:2 input margin (ps) | 90.1 | none | 91.2 | 87.9 | at least 40 |
+| First chain latch margin (ps) | 25.2 | none | 30.7 | 21.2 | at least 10 (project row) |
+| Clock-crossing spacing at the fixed duty codes (ps) | 49.0 to 52.5 | none | 48.8 to 52.5 | 48.9 to 52.7 | |
+| Clock-crossing spacing at the balanced code 12 (ps) | 38.0 to 63.4 | none | 38.3 to 62.8 | 37.5 to 64.2 | about 40 and 60 |
+| I-to-Q skew (ps) | -0.79 | none | -0.58 | -0.87 | |
+| Smallest tap DAC drain at the clock crossings (V) | 0.589 | none | 0.645 | 0.329 | above 0.15 |
+| Shortest data lead at a tap's selecting edge (ps) | 30.1 | none | 34.7 | 26.6 | |
+| CPU seconds a simulated bit | 4.69 | none | 6.00 | 5.81 | at most 4 asked |
+
+The blocks bench figures come from the same run (blocks bench, schematic).
+
+| Figure | Typical | Slow | Fast | Cold | Limit |
+|---|---|---|---|---|---|
+| Return loss at the pad, worse data state (dB) | 11.48 | 10.55 | 12.14 | 11.06 | at least 10 |
+| De-emphasis range at the far end (dB) | 15.95 | 15.83 | 11.36 | 16.38 | at least 10 |
+| Tap-edge spacing at the fixed duty codes (ps) | 46.5 to 52.3 | 46.1 to 52.1 | 47.2 to 52.2 | 46.2 to 52.3 | 44 to 56 after correction (loop not built) |
+| Tap-edge spacing at the balanced code 12 (ps) | 32.9 to 61.8 | 31.9 to 61.8 | 33.9 to 61.9 | 31.9 to 62.6 | |
+| Largest HBT Vce, pre-drivers and taps (V) | 1.18 | 1.11 | 1.23 | 1.22 | at most 1.4 |
+| Ghost current of a deselected column (% of full scale) | 0.81 | 0.76 | 0.87 | 0.69 | at most 1 |
+| Smallest DAC drain at the crossings (V) | 0.598 | 0.583 | 0.658 | 0.338 | above 0.15 |
+| I-to-Q skew (ps) | -0.50 | -0.76 | -0.39 | -0.57 | |
+
+The channel figures are the channel model's own.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Channel SDD21 at 5 GHz | -15.07 dB | -15 dB | `tests/test_channel.py` (ngspice .ac of the ladder) |
+| Channel FEXT at 5 GHz | -26.07 dB | -26 dB | `tests/test_channel.py` |
 
 The channel's loss and crosstalk against frequency are plotted in
-`doc/img/channel_loss.png`, and the far-end eye of the lane run in
-`doc/img/eye_typical.png`. The lane's eye height and width are held by the
-specification at the slow corner with the drawn block extracted; the typical
-figures above are not that row's figure.
-
-One step of the plan for the first lane was not taken. The lane was not
-first closed on behavioural stand-ins; each block was instead brought up in
-its own bench under `benches/blocks/`, with bench sources in place of its
-neighbours, at every corner, and the lane was then run with every block as
-transistors.
+`doc/img/channel_loss.png`, and the far-end eyes of the lane in
+`doc/img/eye_typical.png`, `doc/img/eye_fast.png` and `doc/img/eye_cold.png`. The specification
+holds the eye at the slow corner with the drawn block extracted; neither is
+available yet (the slow lane finds no operating point, and no block is
+drawn), so both eye rows stay pending.
 
 ## 2 Getting started
 
 Two commands do all the set-up on a fresh machine and run the work. The
 first runs the main job, the lane at the typical corner: it prints the bits
-compared, the bit errors and the far-end eye, and writes the eye plot to
-`build/eye_typical.png`. The second installs what the tests use and passes
-them.
+compared, the bit errors and the far-end eye while showing how far the
+simulation has got, and writes the eye plot to `build/eye_typical.png`. The
+second installs what the tests use and passes them.
 
 ```
 make setup lane
@@ -80,7 +95,9 @@ bash .ci/run
 
 `bash .ci/run` calls `make test`, which builds everything from source, runs
 the unit tests, runs `signoff run` on every configuration in `signoff/` and
-prints the pending list.
+prints the pending list. `make oppoint` regenerates the stored operating
+point of the lane (`benches/lane/oppoint.nodeset`), which must be done
+whenever a net of the lane is renamed.
 
 ## 3 Sign-off
 
@@ -92,55 +109,82 @@ SIGNOFF OPEN has failed only on items in `signoff/pending`, each listed with
 its reason.
 
 CI runs `signoff run signoff/lane.toml`, which ends SIGNOFF OPEN while
-items stand in `signoff/pending`. The whole of `.ci/run` took 33 to 35 minutes
-on an 8-core machine of this kind, most of it the lane at four corners side
-by side (two ngspice runs each). At this stage the PRBS rows at the typical
-corner and the energy row are met on transistor schematics; the rest of the
-specification is listed there with the reason for each.
+items stand in `signoff/pending`. The whole of `.ci/run` took 49 minutes
+(187 CPU minutes) on a clean clone with an empty HOME, on an 8-core machine
+of this kind that other simulations shared for part of the run. Most of it
+is the lane at three corners side by side, two ngspice runs each, while the
+slow corner stops at its operating point. The lane costs 4.7 to 6.0 CPU
+seconds a simulated bit there, operating point included, above the 4
+asked (pending `lane_cpu`). The PRBS rows at the typical corner, the energy,
+the return loss and the de-emphasis range are met on transistor schematics;
+the rest of the specification is listed in `signoff/pending` with the
+reason for each.
 
-## 4 Lane bench
+## 4 Lane and blocks benches
 
-The lane bench (`benches/lane/lane.py`, command bench `lane` in
+### 4.1 Lane bench
+
+The lane bench (`benches/lane/lane.py lane`, command bench `lane` in
 `signoff/lane.toml`) simulates the whole transmitter on transistors at one
 corner, through pads, channel and aggressor, to the bench receiver. Every
 block of the data path is a transistor leaf under `spice/`, listed in the
 configuration so that `signoff` supplies its schematic, models and corner.
 The parents (`cmos_tree`, `cml_serializer`, `latch_chain`, `tap_array` and
 `lane_tx`) only wire leaves and add estimated wire loads, and the deck
-includes them.
+includes them. Every figure is computed by the tested C++ tools
+`lane_measure` and `lane_figures` (`src/measure`).
 
 The bench sources are as follows.
 
 | Source | Form |
 |---|---|
 | Data | 32-bit PRBS7 words, `ser_data[0]` sent first, launched 250 ps after each rising edge of the lane's own word clock by a bench register, 60 ps edges, 200 ohm source |
-| Clock | I/Ib and Q/Qb at 5 GHz, two complementary pairs with 45% crossing duty, Q 50 ps behind I, 20 ps edges, 50 ohm per side |
+| Clock | I/Ib and Q/Qb at 5 GHz, two complementary pairs with 45% crossing duty, Q 50 ps behind I, 20 ps edges, 50 ohm per side, as behavioural `pwl(time)` sources |
 | Reference | 100 uA into `iref`, 1 Mohm source resistance |
 | Aggressor | another PRBS7 phase through the same five taps and swing, 50 ohm per side, into the channel's aggressor pair |
-| Receiver | 100 ohm differential termination at the far end; the slicer samples at the eye centre in `lane_measure` |
+| Receiver | 100 ohm differential termination at the far end; the slicer samples at the eye centre |
 
-The operating point is found by a pseudo-transient with every source held
-(`optran`), because gmin and source stepping fail on the whole lane. The run
-discards 150 start-up bits and then compares 260 bits with the sent
-sequence. A second, short run with every tap at full scale and both duty
-codes at mid scale gives the energy per bit (clock buffers included) and the
-uncorrected tap spacing. The two runs take one ngspice thread each.
+The run starts from a 1.5 us pseudo-transient seeded by the stored typical
+operating point, and the bench stops when `vbn` sits more than 1 mV from the
+reference diode at that start (it prints both). Reset is released at 1 ns.
+The first 48 bits on the line are not compared, because the channel's pulse
+response stays above 0.5% of its peak for 31 UI, and the next 256 bits are.
+A second run with every tap at full scale and both duty DACs at the
+balanced code 12, where they add no correction, gives the energy per bit
+(clock buffers included) and the uncorrected spacing of the clock
+crossings. The two runs take one ngspice thread each. Besides the bits and
+the eye the bench prints the launch capture and 2.5 GHz retime setup and
+hold, the 4:2 and first-latch margins, the I-to-Q skew, the smallest DAC
+drain at the clock crossings, the data lead at each tap, and
+`cpu_seconds_per_bit`, the process CPU time of the lane run over its
+simulated bit times.
 
-The codes are fixed in this first lane and come from `benches/lane/codes.toml`.
+### 4.2 Blocks bench
+
+The blocks bench (`benches/lane/lane.py blocks`) runs short simulations of
+the output half of the lane at the corner: both clock buffers with the
+5 GHz divider, both latch chains, the tap array, termination and pads, fed
+by bench E and O streams through 100 ohm. It prints the return loss at the
+pad in both static data states (the worse as `return_loss_db`), the
+de-emphasis range on the far-end waveform at the setting -5, -15, +15, -15,
+-15 (the largest excursion in the UI after a transition over the level one
+bit before the run ends), the tap spacing at each tap's own pad edge at the
+fixed duty codes and at the balanced code, the I-to-Q skew, the smallest
+DAC drain, the data lead, the largest HBT Vce and the ghost current of a
+deselected column. The spacing rows of the specification are judged after
+the duty-cycle loop, which is not built, so the bench prints its spacing
+under other names and the rows stay pending.
+
+### 4.3 Codes
+
+The codes are fixed per corner in `benches/lane/codes.toml`, with the run
+that chose each, until the logic finds them on the model.
 
 | Code | Value | Origin |
 |---|---|---|
 | Taps -1, -0.5, 0, +0.5, +1 | -9, +15, +15, -11, -15 (of 15) | centre-and-edge preset, the widest peak-distortion eye of the analytic channel with its aggressor (`channel/choose_preset.py`) |
-| Termination trim | 9 | 50.4 ohm at the typical corner (`term_tb`) |
-| Duty correction, I and Q | 51 | the code giving 50% duty at the typical corner in a sweep of `clock_buffer_tb` |
-
-From the next part on these codes come from the logic running on the model.
-
-The 1.25 GHz divider is clocked from the 2.5 GHz phase 100 ps ahead of the
-even retimers' clock. That is the retime phase that puts the CMOS launch
-(about 0.5 ns at the typical corner) in the middle of the retimers' window.
-The launch moves from 352 to 752 ps over the corners, so one phase cannot
-serve every corner, and the lane is closed at the typical corner only.
+| Termination trim | 8, 2, 13, 4 at typical, slow, fast, cold | the code nearest 50 ohm in `term_tb` at each corner |
+| Duty correction, I and Q | 31, 29, 32, 33 at typical, slow, fast, cold | the code giving 50% from the bench's 45% in `clock_buffer_tb` at each corner |
 
 ## 5 Ports of the lane
 
@@ -204,7 +248,23 @@ rails high (`cold_high`), fast and hot at the low rails (`fast_hot_low`), and
 the passives against the transistors (`fast_mos_slow_rc`,
 `slow_mos_fast_rc`).
 Failures met while designing are kept in `doc/notes/`, one note each, with
-cause and fix. The review findings and their coverage are in
+cause and fix.
+
+Each block's shortest bench was run once at the crossed corners, outside
+CI. The results are given in the following table (schematic).
+
+| Bench | Crossed corners run | Outcome |
+|---|---|---|
+| `clock_buffer_tb`, `clock_dac_tb` | all four | duty corrected at codes 27 to 35, DAC monotonic, CK high 1.50 to 1.59 V, DAC drain at least 0.558 V |
+| `tap_stress_tb` | all four | largest pre-driver Vce 1.035 to 1.195 V |
+| `term_tb` | `cold_high`, `fast_mos_slow_rc` | pad node 383.8 and 365.3 fF, return loss 10.74 and 11.14 dB |
+| `tap_cell_tb`, `tap_dac_tb` | `cold_high` | no operating point (also at the fast corner); pending |
+| `tap_cell_tb`, `tap_dac_tb` | `fast_hot_low`, `fast_mos_slow_rc`, `slow_mos_fast_rc` | not run |
+| `clock_load_tb` | none with the present wiring | not run |
+
+`cml_boundary_tb`, the boundary's own bench, was still running at the
+crossed corners when this record was made, so its crossed-corner margins are
+not given here. The review findings and their coverage are in
 `doc/design_review.rst`.
 
 ## 7 References
