@@ -212,8 +212,6 @@ XMo5   no5 vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=10 as=3.4p ad=1.7p ps=21
 .control
 set num_threads=1
 tran 1p 12n 0 4p
-set wr_vecnames
-wrdata cml_boundary.dat v(word_q) v(lck_p) v(lck_n) v(mck_p) v(mck_n) v(sck_p) v(sck_n) v(xser.fm0_p) v(xser.fm0_n) v(xser.fb0_p) v(xser.fb0_n) v(d2i_p) v(d2i_n) v(d2q_p) v(d2q_n) v(d1i_p) v(d1i_n) v(d1q_p) v(d1q_n) v(kq_p) v(kq_n) v(ki_p) v(ki_n) v(e_p) v(e_n) v(o_p) v(o_n) v(r0_p) v(r0_n) v(r1_p) v(r1_n) v(r2_p) v(r2_n) v(r3_p) v(r3_n) v(l0_p) v(l0_n) v(l1_p) v(l1_n) v(l2_p) v(l2_n) v(l3_p) v(l3_n) v(l4_p) v(l4_n) v(l5_p) v(l5_n) v(l6_p) v(l6_n) v(l7_p) v(l7_n) v(ck125) v(clk_word) v(s0) v(xser.a0_p) v(xser.a0_n) v(xser.b0_p) v(xser.b0_n) v(xser.a1_p) v(xser.a1_n) v(xser.b1_p) v(xser.b1_n) v(xser.ea_p) v(xser.ea_n) v(xser.eb_p) v(xser.eb_n) v(xser.oa_p) v(xser.oa_n) v(xser.ob_p) v(xser.ob_n)
 set launch_p = lck_p
 set launch_n = lck_n
 
@@ -306,9 +304,17 @@ while index <= nhand
   end
   let index = index + 1
 end
+* A group with no edge keeps its start value and is printed as -1 ps, so a
+* failed transient never reads as a pass.
 foreach g $groups
   let s = setup_$g * 1000
   let h = hold_$g * 1000
+  if s > 999
+    let s = -1
+  end
+  if h > 999
+    let h = -1
+  end
   echo "{$g}_setup_ps = $&s"
   echo "{$g}_hold_ps = $&h"
 end
@@ -347,6 +353,12 @@ foreach stream l0 l1 l2 l3 l4 l5 l6 l7
     let launch_count = launch_count + 1
     let from = tx + 1p
   end
+end
+if launch_count < 1
+  let launch_count = 1
+  let launch_min = -0.001
+  let launch_max = -0.001
+  let launch_sum = -0.001
 end
 let launch_min_ps = launch_min * 1000
 let launch_max_ps = launch_max * 1000
@@ -387,6 +399,9 @@ foreach chain e o
     end
     let from = tx + 1p
   end
+end
+if first_latch_margin > 0.5
+  let first_latch_margin = -1e-12
 end
 let first_latch_margin_ps = first_latch_margin * 1e12
 echo "first_latch_margin_ps = $&first_latch_margin_ps"

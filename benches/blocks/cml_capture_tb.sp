@@ -248,6 +248,14 @@ while tclose < 10.2n
   end
   let from = tclose + 1p
 end
+* An end with no edge near it is printed as -1 ps, so a failed transient never
+* reads as a pass.
+if setup_pass > 999
+  let setup_pass = -1
+end
+if hold_pass > 999
+  let hold_pass = -1
+end
 echo "window_setup_fail_ps = $&setup_fail"
 echo "window_setup_pass_ps = $&setup_pass"
 echo "window_hold_fail_ps = $&hold_fail"

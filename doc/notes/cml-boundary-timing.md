@@ -57,19 +57,51 @@ margin fell to 9 ps.
 
 ## 3 Launch and capture window
 
-The launch delay, from the rising crossing of the CMOS clock converter's
-input to the stream crossing at a flip-flop input, was 693 to 772 ps at
-typical, 1017 to 1134 ps at cold and about 510 to 570 ps at fast
-(`cml_boundary_tb`, schematic, before the ladder). The spread over the
-corners, about 625 ps with the spread between streams and edges, is close to
-the window, so the capture phase is set to balance the fast hold margin
-against the cold setup margin, and no 1.25 GHz phase alone leaves 60 ps at
-both ends. With the launch clock on d2i_n the cold setup margin was 58 ps
-and the fast hold margin about 95 ps. The ladder tap moves the capture about
-20 ps later against the launch, which balances the two.
+The launch delay runs from the rising crossing of the CMOS clock at the
+converter input (lck) to the stream crossing at a flip-flop input. Its spread
+over the corners, with the spread between streams and between rising and
+falling edges, is about 650 ps, close to the 800 ps bit, so the capture edge
+is placed to balance the fast hold margin against the cold setup margin. No
+1.25 GHz phase alone did that. With the CMOS clock on d2i_n itself and one
+capture clock, the cold setup margin was 58 ps.
 
-`cml_capture_tb` measures the window of the flip-flops themselves with eight
-streams that slip 10 ps a cycle against the capture edge. At typical, stream
-edges up to 5 ps ahead of the capture edge were missed and edges 8 ps ahead
-were taken, and no edge after it was taken (the nearest tested was 14 ps
-after it), so the window is about 780 ps wide.
+`cml_capture_tb` measures the window of the flip-flops themselves, with
+eight streams that slip 10 ps a cycle against the capture edge. The table
+below gives, for each end, the nearest stream edge that was captured right
+and the nearest one that was not, both counted from the capture edge. A dash
+means that no edge was missed. The margins in section 4 are taken to the
+captured edge, the conservative end.
+
+| Corner | Setup end, taken | Setup end, missed | Hold end, taken | Hold end, missed |
+|---|---|---|---|---|
+| fast | 15.9 ps | - | 4.4 ps | - |
+| cold | 21.6 ps | 4.9 ps | 14.9 ps | - |
+
+## 4 Results
+
+The figures below come from `cml_boundary_tb` (schematic). Setup is the time
+from the last data crossing to the closing edge of a latch, or to the select
+edge that turns a mux to its input. Hold is the time from the closing or
+deselecting edge to the next data crossing. The capture row gives the raw
+times at the flip-flop inputs, before the window ends are taken off.
+
+| Figure | typical | slow | fast | cold |
+|---|---|---|---|---|
+| Launch delay, least | 736 ps | 1023 ps | 529 ps | about 1081 ps |
+| Launch delay, most | 814 ps | 1129 ps | 584 ps | 1195 ps |
+| Capture, setup | 449 ps | 146 ps | 669 ps | 83 ps |
+| Capture, hold | 271 ps | 547 ps | 76 ps | 603 ps |
+| Master to slave, hold | 61 ps | 226 ps | 49 ps | 278 ps |
+| 1.25 GHz latches, hold | 58 ps | 65 ps | 48 ps | 66 ps |
+| 8:4, setup | 139 ps | 131 ps | 150 ps | 130 ps |
+| 8:4, hold | 213 ps | 218 ps | 210 ps | 215 ps |
+| 2.5 GHz retimers, hold | 114 ps | 118 ps | 110 ps | 118 ps |
+| 4:2, setup | 78 ps | 71 ps | 82 ps | 78 ps |
+| 4:2, hold | 95 ps | 92 ps | 95 ps | 98 ps |
+| First chain latch, hold | 59 ps | 60 ps | 57 ps | 66 ps |
+| First chain latch, margin to the nearer end | 25.3 ps | 19.3 ps | 30.9 ps | 21.5 ps |
+| E and O errors, 16 bits each | 0 | 0 | 0 | 0 |
+
+Every setup not listed is above 100 ps. The cold run's least launch delay
+was lost to a search that started at 1 ns (since mended), and the value shown
+is the most less the spread of the capture hold times.
