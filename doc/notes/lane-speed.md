@@ -46,3 +46,12 @@ latency and the sampling phase from the waveform itself, so a constant
 delay does not change the bit count or the eye; the 11 mV is about a tenth
 of the typical eye height and is taken as the accuracy of the eye figures
 from this deck.
+
+## Whole lane after the boundary change
+
+The lane with the 1.25 Gb/s boundary has more devices, a 1.5 us
+pseudo-transient and 404 simulated bit times. In the clean-clone CI run
+recorded in the README it cost 4.69, 6.00 and 5.81 CPU seconds a simulated
+bit at typical, fast and cold, operating point included, with every core of
+the machine busy. That is above the 4 asked, and stands as `lane_cpu` in
+`signoff/pending`.
