@@ -14,6 +14,7 @@
 #include <string>
 #include <vector>
 
+#include "common/tool.hpp"
 #include "measure/edges.hpp"
 #include "measure/levels.hpp"
 #include "measure/runlog.hpp"
@@ -41,9 +42,10 @@ const char* const usage_text =
     "        [--threshold V] [--hysteresis V] [--after S] [--before S] [--name STEM]\n"
     "edges: LABEL+ rising, LABEL- falling, LABEL both\n";
 
-struct UsageError : Error {
-    using Error::Error;
-};
+using tool::Figure;
+using tool::UsageError;
+using tool::format_real;
+using tool::parse_real;
 
 // ------------------------------------------------------------------------------
 // Commands and their options
@@ -110,16 +112,6 @@ struct Options {
 // ------------------------------------------------------------------------------
 // Parsing
 // ------------------------------------------------------------------------------
-
-double parse_real(const std::string& option, const std::string& text)
-{
-    errno = 0;
-    char* end = nullptr;
-    const double value = std::strtod(text.c_str(), &end);
-    if (end == text.c_str() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
-        throw UsageError(option + ": '" + text + "' is not a number");
-    return value;
-}
 
 double parse_positive(const std::string& option, const std::string& text)
 {
@@ -343,17 +335,6 @@ private:
 // Figures
 // ------------------------------------------------------------------------------
 
-struct Figure {
-    std::string name;
-    std::string value;
-};
-
-std::string format_real(double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    return text;
-}
 
 std::string picoseconds(double seconds)
 {
@@ -573,19 +554,5 @@ std::vector<Figure> measure_all(const Options& options)
 
 int main(int argc, char** argv)
 {
-    try {
-        const Options options = parse_arguments(argc, argv);
-        // Print nothing until every figure is in hand, so a failure part way
-        // never leaves figures behind.
-        const std::vector<Figure> figures = measure_all(options);
-        for (const auto& figure : figures)
-            std::cout << figure.name << " = " << figure.value << '\n';
-        return 0;
-    } catch (const UsageError& error) {
-        std::cerr << "lane_figures: " << error.what() << '\n' << usage_text;
-        return 2;
-    } catch (const std::exception& error) {
-        std::cerr << "lane_figures: " << error.what() << '\n';
-        return 1;
-    }
+    return tool::run("lane_figures", usage_text, argc, argv, parse_arguments, measure_all);
 }

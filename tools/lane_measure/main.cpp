@@ -13,6 +13,7 @@
 #include <string>
 #include <vector>
 
+#include "common/tool.hpp"
 #include "measure/edges.hpp"
 #include "measure/energy.hpp"
 #include "measure/eye.hpp"
@@ -33,9 +34,10 @@ const char* const usage_text =
     "                    [--supply NAME=VOLTS|NAME=VECTOR ...]\n"
     "                    [--energy-start S] [--energy-bits N]\n";
 
-struct UsageError : Error {
-    using Error::Error;
-};
+using tool::Figure;
+using tool::UsageError;
+using tool::format_real;
+using tool::parse_real;
 
 struct FileSpec {
     std::string path;
@@ -69,16 +71,6 @@ struct Options {
 // ------------------------------------------------------------------------------
 // Parsing
 // ------------------------------------------------------------------------------
-
-double parse_real(const std::string& option, const std::string& text)
-{
-    errno = 0;
-    char* end = nullptr;
-    const double value = std::strtod(text.c_str(), &end);
-    if (end == text.c_str() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
-        throw UsageError(option + ": '" + text + "' is not a number");
-    return value;
-}
 
 long parse_integer(const std::string& option, const std::string& text)
 {
@@ -291,17 +283,6 @@ void write_edge_csv(const std::string& path, const measure::Edges& edges)
 // Figures
 // ------------------------------------------------------------------------------
 
-struct Figure {
-    std::string name;
-    std::string value;
-};
-
-std::string format_real(double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    return text;
-}
 
 std::vector<Figure> measure_all(const Options& options)
 {
@@ -405,19 +386,5 @@ std::vector<Figure> measure_all(const Options& options)
 
 int main(int argc, char** argv)
 {
-    try {
-        const Options options = parse_arguments(argc, argv);
-        // Print nothing until every figure is in hand, so a failure part way
-        // never leaves figures behind.
-        const std::vector<Figure> figures = measure_all(options);
-        for (const auto& figure : figures)
-            std::cout << figure.name << " = " << figure.value << '\n';
-        return 0;
-    } catch (const UsageError& error) {
-        std::cerr << "lane_measure: " << error.what() << '\n' << usage_text;
-        return 2;
-    } catch (const std::exception& error) {
-        std::cerr << "lane_measure: " << error.what() << '\n';
-        return 1;
-    }
+    return tool::run("lane_measure", usage_text, argc, argv, parse_arguments, measure_all);
 }
