@@ -74,6 +74,7 @@ captured edge, the conservative end.
 
 | Corner | Setup end, taken | Setup end, missed | Hold end, taken | Hold end, missed |
 |---|---|---|---|---|
+| slow | 20.5 ps | 2.6 ps | 0.3 ps | - |
 | fast | 15.9 ps | - | 4.4 ps | - |
 | cold | 21.6 ps | 4.9 ps | 14.9 ps | - |
 
@@ -101,6 +102,25 @@ times at the flip-flop inputs, before the window ends are taken off.
 | First chain latch, hold | 59 ps | 60 ps | 57 ps | 66 ps |
 | First chain latch, margin to the nearer end | 25.3 ps | 19.3 ps | 30.9 ps | 21.5 ps |
 | E and O errors, 16 bits each | 0 | 0 | 0 | 0 |
+
+The crossed corners, from the same bench, are in the next table.
+
+| Figure | cold_high | fast_hot_low | fast_mos_slow_rc | slow_mos_fast_rc |
+|---|---|---|---|---|
+| Launch delay, least | 824 ps | 646 ps | FMSR_LMIN | 929 ps |
+| Launch delay, most | 910 ps | 710 ps | FMSR_LMAX | 1029 ps |
+| Capture, setup | 368 ps | 544 ps | FMSR_CS | 234 ps |
+| Capture, hold | 347 ps | 192 ps | FMSR_CH | 466 ps |
+| Master to slave, hold | 73 ps | 52 ps | FMSR_FF | 129 ps |
+| 1.25 GHz latches, hold | 66 ps | 50 ps | FMSR_RT | 57 ps |
+| 8:4, setup | 131 ps | 146 ps | FMSR_MS | 140 ps |
+| 8:4, hold | 215 ps | 211 ps | FMSR_MH | 213 ps |
+| 2.5 GHz retimers, hold | 118 ps | 110 ps | FMSR_R25 | 113 ps |
+| 4:2, setup | 78 ps | 77 ps | FMSR_42S | 83 ps |
+| 4:2, hold | 98 ps | 92 ps | FMSR_42H | 100 ps |
+| First chain latch, hold | 65 ps | 54 ps | FMSR_CHH | 65 ps |
+| First chain latch, margin to the nearer end | 21.9 ps | 28.7 ps | FMSR_FLM | 24.6 ps |
+| E and O errors, 16 bits each | 0 | 0 | FMSR_ERR | 0 |
 
 Every setup not listed is above 100 ps. The cold run's least launch delay
 was lost to a search that started at 1 ns (since mended), and the value shown
