@@ -263,10 +263,9 @@ CI. The results are given in the following table (schematic).
 | `clock_load_tb` | none with the present wiring | not run |
 
 `cml_boundary_tb`, the boundary's own bench, carried E and O with no error
-at `cold_high`, `fast_hot_low` and `slow_mos_fast_rc`, with the capture
-margins at least 192 ps and every handover at least 50 ps (note
-"CMOS-to-CML boundary at 1.25 Gb/s: timing"); `fast_mos_slow_rc` was still
-running when this record was made. The review findings and their coverage are in
+at all four crossed corners, with the capture margins at least 124 ps and
+every handover at least 50 ps (note "CMOS-to-CML boundary at 1.25 Gb/s:
+timing"). The review findings and their coverage are in
 `doc/design_review.rst`.
 
 ## 7 References

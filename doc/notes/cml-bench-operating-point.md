@@ -24,3 +24,8 @@ The benches now take `.nodeset` start values for every node from
 cold corner. With it the typical point converged at once. A node that no
 longer exists is ignored by ngspice, so the file only needs to be written
 again when the circuit changes enough that a corner stops converging.
+
+At the crossed corner fast_mos_slow_rc the point still failed with these
+values (true gmin and source stepping, then the pseudo-transient), and it
+converged from the fast corner's own point. That run is outside the
+committed deck, which keeps the cold corner's values.

@@ -74,6 +74,7 @@ captured edge, the conservative end.
 
 | Corner | Setup end, taken | Setup end, missed | Hold end, taken | Hold end, missed |
 |---|---|---|---|---|
+| typical | 23.5 ps | 5.9 ps | 14.1 ps | - |
 | slow | 20.5 ps | 2.6 ps | 0.3 ps | - |
 | fast | 15.9 ps | - | 4.4 ps | - |
 | cold | 21.6 ps | 4.9 ps | 14.9 ps | - |
@@ -107,21 +108,30 @@ The crossed corners, from the same bench, are in the next table.
 
 | Figure | cold_high | fast_hot_low | fast_mos_slow_rc | slow_mos_fast_rc |
 |---|---|---|---|---|
-| Launch delay, least | 824 ps | 646 ps | FMSR_LMIN | 929 ps |
-| Launch delay, most | 910 ps | 710 ps | FMSR_LMAX | 1029 ps |
-| Capture, setup | 368 ps | 544 ps | FMSR_CS | 234 ps |
-| Capture, hold | 347 ps | 192 ps | FMSR_CH | 466 ps |
-| Master to slave, hold | 73 ps | 52 ps | FMSR_FF | 129 ps |
-| 1.25 GHz latches, hold | 66 ps | 50 ps | FMSR_RT | 57 ps |
-| 8:4, setup | 131 ps | 146 ps | FMSR_MS | 140 ps |
-| 8:4, hold | 215 ps | 211 ps | FMSR_MH | 213 ps |
-| 2.5 GHz retimers, hold | 118 ps | 110 ps | FMSR_R25 | 113 ps |
-| 4:2, setup | 78 ps | 77 ps | FMSR_42S | 83 ps |
-| 4:2, hold | 98 ps | 92 ps | FMSR_42H | 100 ps |
-| First chain latch, hold | 65 ps | 54 ps | FMSR_CHH | 65 ps |
-| First chain latch, margin to the nearer end | 21.9 ps | 28.7 ps | FMSR_FLM | 24.6 ps |
-| E and O errors, 16 bits each | 0 | 0 | FMSR_ERR | 0 |
+| Launch delay, least | 824 ps | 646 ps | 589 ps | 929 ps |
+| Launch delay, most | 910 ps | 710 ps | 649 ps | 1029 ps |
+| Capture, setup | 368 ps | 544 ps | 615 ps | 234 ps |
+| Capture, hold | 347 ps | 192 ps | 124 ps | 466 ps |
+| Master to slave, hold | 73 ps | 52 ps | 62 ps | 129 ps |
+| 1.25 GHz latches, hold | 66 ps | 50 ps | 59 ps | 57 ps |
+| 8:4, setup | 131 ps | 146 ps | 138 ps | 140 ps |
+| 8:4, hold | 215 ps | 211 ps | 212 ps | 213 ps |
+| 2.5 GHz retimers, hold | 118 ps | 110 ps | 106 ps | 113 ps |
+| 4:2, setup | 78 ps | 77 ps | 72 ps | 83 ps |
+| 4:2, hold | 98 ps | 92 ps | 89 ps | 100 ps |
+| First chain latch, hold | 65 ps | 54 ps | 53 ps | 65 ps |
+| First chain latch, margin to the nearer end | 21.9 ps | 28.7 ps | 26.6 ps | 24.6 ps |
+| E and O errors, 16 bits each | 0 | 0 | 0 | 0 |
 
-Every setup not listed is above 100 ps. The cold run's least launch delay
-was lost to a search that started at 1 ns (since mended), and the value shown
-is the most less the spread of the capture hold times.
+Every setup not listed is above 100 ps. At fast_mos_slow_rc the bench's own
+start failed (see the operating point note), and the column comes from the
+same deck started from the fast corner's point.
+
+Taken to the captured window ends, the capture margins are 61 ps of setup at
+cold and 72 ps of hold at fast, the two ends that bind. Every other corner
+keeps more than 100 ps at both ends with the largest window end measured
+(23.5 ps setup, 14.9 ps hold).
+
+The cold run's least launch delay was lost to a search that started at 1 ns
+(since mended), and the value shown is the most less the spread of the
+capture hold times.
