@@ -10,3 +10,7 @@ between 284 ps and 4 ps ahead of the `ce_p` falling crossing are captured
 correctly (20 ps steps). The core bench now launches at 250 ps, which puts
 the transitions about 140 ps before the even capture edge, near the centre
 of the window.
+
+The boundary has since moved to 1.25 Gb/s with a fixed capture phase (note
+"CMOS-to-CML boundary at 1.25 Gb/s: timing"), and `cml_core_tb` and
+`cml_window_tb` were replaced by `cml_boundary_tb` and `cml_capture_tb`.

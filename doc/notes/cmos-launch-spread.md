@@ -12,3 +12,7 @@ ck to y in the mux and two before the pair in cmos_to_cml), each between 40
 and 80 ps at typical. cml_to_cmos alone is 214 ps at typical and 381 ps at
 cold, because its self-biased first stage runs on a 0.25 V input. Enlarging
 the select inverters of the mux saved 25 ps at typical. No fix is in place.
+
+The boundary has since moved to 1.25 Gb/s with a fixed capture phase (note
+"CMOS-to-CML boundary at 1.25 Gb/s: timing"), and `cml_core_tb` and
+`cml_window_tb` were replaced by `cml_boundary_tb` and `cml_capture_tb`.

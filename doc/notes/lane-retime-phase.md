@@ -15,3 +15,7 @@ edge and from a capture edge to the next stream edge (`retimer_setup_ps`,
 `retimer_hold_ps`). The launch moves from 352 ps (fast) to 752 ps (cold),
 more than the window holds, so each corner needs its own phase, which the
 retime phase register of the logic will select.
+
+The boundary has since moved to 1.25 Gb/s with a fixed capture phase (note
+"CMOS-to-CML boundary at 1.25 Gb/s: timing"), and `cml_core_tb` and
+`cml_window_tb` were replaced by `cml_boundary_tb` and `cml_capture_tb`.
