@@ -129,23 +129,7 @@ def data_sources(vcc, bits):
 
 
 def code_sources(vdd, taps, termination, dcc):
-    lines = []
-
-    def bit(node, value):
-        lines.append(f"v_{node} {node}_src 0 {vdd if value else 0}")
-        lines.append(f"r_{node} {node}_src {node} 1k")
-
-    for tap, value in zip(TAPS, taps):
-        sign, magnitude = sign_magnitude(value)
-        for b in range(4):
-            bit(f"tap_{tap}_{b}", (magnitude >> b) & 1)
-        bit(f"tap_{tap}_4", sign)
-    for b in range(4):
-        bit(f"term{b}", (termination >> b) & 1)
-    for phase in ("i", "q"):
-        for b in range(6):
-            bit(f"dcc{phase}{b}", (dcc[phase] >> b) & 1)
-    return lines
+    return lane.static_codes(f"{vdd:g}", taps, termination, dcc)
 
 
 def set_taps(vdd, taps):

@@ -135,29 +135,35 @@ def corner_codes(codes, corner):
         raise BenchError(f"codes.toml has no {error} code for the {corner} corner") from error
 
 
-def code_sources(codes, corner, dcc_override=None, full_scale=False):
+def static_codes(level, taps, termination, dcc):
+    # Each code bit from its own source through 1 kohm; taps are signed
+    # magnitudes in the order of TAPS.
     lines = []
-    term, dcc = corner_codes(codes, corner)
 
     def bit(node, value):
-        level = "{vdd}" if value else "0"
-        lines.append(f"v_{node} {node}_src 0 {level}")
+        lines.append(f"v_{node} {node}_src 0 {level if value else 0}")
         lines.append(f"r_{node} {node}_src {node} 1k")
 
-    for tap in TAPS:
-        sign, magnitude = codes["taps"][tap]
-        if full_scale:
-            sign, magnitude = 0, 15
+    for tap, value in zip(TAPS, taps):
+        magnitude = abs(value)
         for b in range(4):
             bit(f"tap_{tap}_{b}", (magnitude >> b) & 1)
-        bit(f"tap_{tap}_4", sign)
+        bit(f"tap_{tap}_4", 1 if value < 0 else 0)
     for b in range(4):
-        bit(f"term{b}", (term >> b) & 1)
+        bit(f"term{b}", (termination >> b) & 1)
     for phase in ("i", "q"):
-        value = dcc_override if dcc_override is not None else dcc[phase]
         for b in range(6):
-            bit(f"dcc{phase}{b}", (value >> b) & 1)
+            bit(f"dcc{phase}{b}", (dcc[phase] >> b) & 1)
     return lines
+
+
+def code_sources(codes, corner, dcc_override=None, full_scale=False):
+    term, dcc = corner_codes(codes, corner)
+    if dcc_override is not None:
+        dcc = {"i": dcc_override, "q": dcc_override}
+    taps = [15 if full_scale else (-magnitude if sign else magnitude)
+            for sign, magnitude in (codes["taps"][tap] for tap in TAPS)]
+    return static_codes("{vdd}", taps, term, dcc)
 
 
 def clock_sources(vcc, stop):
