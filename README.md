@@ -111,7 +111,12 @@ its reason.
 CI runs `signoff run signoff/lane.toml`, which ends SIGNOFF OPEN while
 items stand in `signoff/pending`. The whole of `.ci/run` took 49 minutes
 (187 CPU minutes) on a clean clone with an empty HOME, on an 8-core machine
-of this kind that other simulations shared for part of the run. Most of it
+of this kind that other simulations shared for part of the run. That run was
+made on the tree before the last few commits, which set the bench time-outs
+to twice its times and change documents, block benches outside CI, the
+shared parsing of the two measurement tools and one shared writer of the
+code sources (its output was compared line by line with the old one); the
+unit tests were run on the final tree, the whole of `.ci/run` was not. Most of it
 is the lane at three corners side by side, two ngspice runs each, while the
 slow corner stops at its operating point. The lane costs 4.7 to 6.0 CPU
 seconds a simulated bit there, operating point included, above the 4
