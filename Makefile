@@ -48,18 +48,24 @@ lane: all
 		$(BUILD)/eye_$(CORNER).png
 
 # ------------------------------------------------------------------------------
-# Stored operating point of the lane (generated, committed)
+# Stored operating points of the lane (generated, committed)
 # ------------------------------------------------------------------------------
 
-# The whole lane finds no operating point from scratch at the slow and fast
-# corners, so every corner starts from the typical point stored here.
-OPPOINT_RUN := $(BUILD)/signoff/oppoint.sim.oppoint/spec/oppoint/typical
+# The lane starts Newton from the stored point of its corner. Each point is
+# found by the pseudo-transient seeded from the typical point, which is
+# written first, because the whole lane finds no point from zero. The slow
+# corner has none yet, since the pseudo-transient gives NaN at 90 C and above.
+OPPOINT_RUN := $(BUILD)/signoff/oppoint.sim.oppoint/spec/oppoint
+OPPOINT_CORNERS := typical fast cold
 
 oppoint: all
-	rm -rf $(BUILD)/signoff/oppoint.sim.oppoint
-	-signoff sim benches/lane/oppoint.toml oppoint --corner typical
-	test -s $(OPPOINT_RUN)/oppoint.nodeset
-	cp $(OPPOINT_RUN)/oppoint.nodeset benches/lane/oppoint.nodeset
+	set -e; for corner in $(OPPOINT_CORNERS); do \
+	    rm -rf $(BUILD)/signoff/oppoint.sim.oppoint; \
+	    OPPOINT_SEED=$(CURDIR)/benches/lane/oppoint/typical.nodeset \
+	        signoff sim benches/lane/oppoint.toml oppoint --corner $$corner || true; \
+	    test -s $(OPPOINT_RUN)/$$corner/oppoint.nodeset; \
+	    cp $(OPPOINT_RUN)/$$corner/oppoint.nodeset benches/lane/oppoint/$$corner.nodeset; \
+	done
 
 # ------------------------------------------------------------------------------
 # Tests: unit tests, then sign-off of every configuration

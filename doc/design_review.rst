@@ -229,10 +229,13 @@ findings are listed in the following table.
        pseudo-transient that worked at typical and cold left ``vbn`` 10 to
        21 mV below the reference diode.
      - Blocks every lane row at two corners
-     - A 1.5 us pseudo-transient seeded by the stored typical point
-       (``benches/lane/oppoint.nodeset``, ``make oppoint``), and a check
-       that stops the bench when ``vbn`` is more than 1 mV from the diode
-       (note "Lane: no operating point at the slow and fast corners").
+     - A stored point for each corner (``benches/lane/oppoint/``, ``make
+       oppoint``), found by a 1.5 us pseudo-transient seeded by the typical
+       point, from which the lane run starts Newton, and a check that stops
+       the bench when ``vbn`` is more than 1 mV from the diode (notes "Lane:
+       no operating point at the slow and fast corners" and "Lane: no
+       operating point at slow with the new boundary"). The slow corner has
+       no stored point yet and stays open.
      - ``vbn_v`` and ``vref_v`` printed by the lane bench at every corner.
    * - L2
      - The lane cost about 12 CPU seconds a simulated bit, and its typical

@@ -14,8 +14,9 @@ import tomllib
 from report import probe_nodes, report
 from settings import (BALANCED_CODE, CHANNEL, CLOCK_DUTY, CLOCK_EDGE, CLOCK_PERIOD, CLOCK_START,
                       COMPARED_BITS, ENERGY_BITS, ENERGY_START, FIGURES, LATENCY_ALLOWANCE,
-                      MEASURE, OPTRAN_STOP, PRBS, RESET_RELEASE, ROOT, STARTUP_BITS, TAP_DELAY_UI,
-                      TAP_FULL_SCALE_MA, TAPS, TERMINATION, UI, BenchError)
+                      MEASURE, OPPOINTS, OPTRAN_STOP, PRBS,
+                      RESET_RELEASE, ROOT, STARTUP_BITS, TAP_DELAY_UI, TAP_FULL_SCALE_MA, TAPS,
+                      TERMINATION, UI, BenchError)
 
 REFERENCE = re.compile(rb"Reference value :\s*([0-9.eE+-]+)")
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -179,12 +180,29 @@ def clock_sources(vcc, stop):
     return lines
 
 
+def word_source(vdd, state_file):
+    # Words on the lane's own word clock, bridged to vdd levels through 200 ohm
+    bridged = " ".join(f"w{i}" for i in range(32))
+    lines = [
+        "a_clk [clk_word] [word_clock] to_digital",
+        "a_zero [zero_level] [word_reset] to_digital",
+        "v_zero zero_level 0 0",
+        f"a_words [word_reset] word_clock word_reset [{bridged}] words",
+        f".model words d_state(clk_delay=250p reset_delay=250p state_file=\"{state_file}\" "
+        "reset_state=0)",
+        f".model to_digital adc_bridge(in_low={0.4 * vdd:.3f} in_high={0.6 * vdd:.3f} "
+        "rise_delay=1p fall_delay=1p)",
+        f".model to_analog dac_bridge(out_low=0 out_high={vdd:.3f} t_rise=60p t_fall=60p)",
+        f"a_bridge [{bridged}] [{' '.join(f'a{i}' for i in range(32))}] to_analog",
+    ]
+    return lines + [f"r_d{i} a{i} d{i} 200" for i in range(32)]
+
+
 def deck(env, codes, bits, aggressor, stop, state_file, probes, outputs, dcc_override=None,
-         full_scale=False, nodeset=None):
+         full_scale=False, nodeset=None, newton_first=False):
     vdd = float(env["SIGNOFF_VDD"])
     vcc = float(env["SIGNOFF_VCC"])
     data = " ".join(f"d{i}" for i in range(32))
-    bridged = " ".join(f"w{i}" for i in range(32))
     taps = " ".join(f"tap_{t}_{b}" for t in TAPS for b in range(5))
     terms = " ".join(f"term{b}" for b in range(4))
     dcc = " ".join(f"dcc{p}{b}" for p in ("i", "q") for b in range(6))
@@ -211,21 +229,8 @@ def deck(env, codes, bits, aggressor, stop, state_file, probes, outputs, dcc_ove
     lines += clock_sources(vcc, stop)
     lines += ["", "* ---- codes ----"]
     lines += code_sources(codes, env["SIGNOFF_CORNER"], dcc_override, full_scale)
-    lines += [
-        "",
-        "* ---- word source on the word clock ----",
-        "a_clk [clk_word] [word_clock] to_digital",
-        "a_zero [zero_level] [word_reset] to_digital",
-        "v_zero zero_level 0 0",
-        f"a_words [word_reset] word_clock word_reset [{bridged}] words",
-        f".model words d_state(clk_delay=250p reset_delay=250p state_file=\"{state_file}\" "
-        "reset_state=0)",
-        f".model to_digital adc_bridge(in_low={0.4 * vdd:.3f} in_high={0.6 * vdd:.3f} "
-        "rise_delay=1p fall_delay=1p)",
-        f".model to_analog dac_bridge(out_low=0 out_high={vdd:.3f} t_rise=60p t_fall=60p)",
-        f"a_bridge [{bridged}] [{' '.join(f'a{i}' for i in range(32))}] to_analog",
-    ]
-    lines += [f"r_d{i} a{i} d{i} 200" for i in range(32)]
+    lines += ["", "* ---- word source on the word clock ----"]
+    lines += word_source(vdd, state_file)
     lines += [
         "",
         "* ---- transmitter ----",
@@ -252,9 +257,14 @@ def deck(env, codes, bits, aggressor, stop, state_file, probes, outputs, dcc_ove
     lines += [
         ".control",
         f"save {' '.join(probes + ['v(x_tx.vbn)', 'v(iref)'])}" if outputs else "save all",
-        "* The pseudo-transient holds every source; plain Newton, gmin and source",
-        "* stepping fail on the whole lane.",
-        f"optran 0 0 0 1n {OPTRAN_STOP:.3e} 0",
+    ]
+    if newton_first:
+        lines += ["* Newton from the stored point of this corner, which is its solution"]
+    else:
+        lines += ["* The pseudo-transient holds every source; plain Newton, gmin and source",
+                  "* stepping fail on the whole lane from another corner's point."]
+    lines += [
+        f"optran {1 if newton_first else 0} 0 0 1n {OPTRAN_STOP:.3e} 0",
     ]
     if outputs:
         lines += [
@@ -390,18 +400,21 @@ def data_run(env, folder, codes):
     write_state_file(state_file, bits)
     aggressor_bits = prbs7(127, seed=0x35)
     vcc = float(env["SIGNOFF_VCC"])
-    nodeset = ROOT / "benches" / "lane" / "oppoint.nodeset"
+    nodeset = OPPOINTS / f"{env['SIGNOFF_CORNER']}.nodeset"
     if not nodeset.exists():
-        raise BenchError(f"{nodeset} is missing: run make oppoint")
+        raise BenchError(f"no stored operating point at the {env['SIGNOFF_CORNER']} corner "
+                         f"({nodeset.name}); make oppoint writes one where it finds the point")
 
     # Data run at the preset codes, and a short run with every tap at full scale
-    # and both duty DACs balanced, so uncorrected, side by side.
+    # and both duty DACs balanced, so uncorrected, side by side. The stored
+    # point holds the preset codes, and Newton from it at other codes can
+    # give NaN, so the energy run finds its point by the pseudo-transient.
     stop = {"lane": RESET_RELEASE + LATENCY_ALLOWANCE + (STARTUP_BITS + COMPARED_BITS + 10) * UI,
             "energy": ENERGY_START + ENERGY_BITS * UI + 0.2e-9}
     aggressor = aggressor_pwl(aggressor_bits, tap_weights(codes), vcc, stop["lane"])
     (folder / "lane.sp").write_text(
         deck(env, codes, bits, aggressor, stop["lane"], state_file, lane_probes(), "lane.dat",
-             nodeset=nodeset))
+             nodeset=nodeset, newton_first=True))
     energy_probes = ["i(v_vcc)", "i(v_vdd)"] + [f"v(x_tx.{n}_{s})" for n in ("ki", "kq")
                                                 for s in "pn"]
     (folder / "energy.sp").write_text(
@@ -415,19 +428,22 @@ def data_run(env, folder, codes):
 
 def operating_point(env, folder, codes):
     # The lane's operating point at this corner, as .nodeset lines for make
-    # oppoint to store. The stored point, where there is one, seeds the
-    # first Newton solve, because the whole lane can fail it from zero.
+    # oppoint to store. The first Newton solve starts from the seed that make
+    # gives, because the whole lane can fail it from zero.
+    seed = pathlib.Path(os.environ.get("OPPOINT_SEED", OPPOINTS / "typical.nodeset"))
+    if not seed.exists():
+        raise BenchError(f"seed point {seed} is missing")
     bits = prbs7(127 * 32, seed=0x7F)
     state_file = folder / "words.in"
     write_state_file(state_file, bits)
-    stored = ROOT / "benches" / "lane" / "oppoint.nodeset"
     (folder / "oppoint.sp").write_text(
         deck(env, codes, bits, ([(0.0, 0.0), (1e-9, 0.0)], [(0.0, 0.0), (1e-9, 0.0)]), 1e-9,
-             state_file, [], None, nodeset=stored if stored.exists() else None))
+             state_file, [], None, nodeset=seed))
     simulate(folder, ["oppoint"], {"oppoint": 1e-9})
     lines = nodesets(folder / "oppoint.raw")
-    header = [f"* oppoint.nodeset : lane operating point at the {env['SIGNOFF_CORNER']} corner",
-              "* Generated by make oppoint (benches/lane/lane.py oppoint); do not edit."]
+    header = [f"* {env['SIGNOFF_CORNER']}.nodeset : lane operating point at this corner",
+              "* Generated by make oppoint (benches/lane/lane.py oppoint); do not edit.",
+              f"* Seeded from {seed.name}."]
     (folder / "oppoint.nodeset").write_text("\n".join(header + lines) + "\n")
     print(f"nodes = {len(lines)}")
 

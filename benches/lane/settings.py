@@ -10,6 +10,7 @@ MEASURE = BUILD / "cpp" / "lane_measure"
 PRBS = BUILD / "cpp" / "prbs_bits"
 FIGURES = BUILD / "cpp" / "lane_figures"
 CHANNEL = BUILD / "channel" / "channel.sp"
+OPPOINTS = ROOT / "benches" / "lane" / "oppoint"
 
 
 class BenchError(Exception):

@@ -96,8 +96,9 @@ bash .ci/run
 `bash .ci/run` calls `make test`, which builds everything from source, runs
 the unit tests, runs `signoff run` on every configuration in `signoff/` and
 prints the pending list. `make oppoint` regenerates the stored operating
-point of the lane (`benches/lane/oppoint.nodeset`), which must be done
-whenever a net of the lane is renamed.
+points of the lane, one a corner (`benches/lane/oppoint/`), which must be
+done whenever a net of the lane is renamed or a code in
+`benches/lane/codes.toml` changes.
 
 ## 3 Sign-off
 
@@ -149,15 +150,20 @@ The bench sources are as follows.
 | Aggressor | another PRBS7 phase through the same five taps and swing, 50 ohm per side, into the channel's aggressor pair |
 | Receiver | 100 ohm differential termination at the far end; the slicer samples at the eye centre |
 
-The run starts from a 1.5 us pseudo-transient seeded by the stored typical
-operating point, and the bench stops when `vbn` sits more than 1 mV from the
-reference diode at that start (it prints both). Reset is released at 1 ns.
+The lane run starts Newton from the stored operating point of its corner,
+which is the solution at the same codes, and the bench stops when `vbn`
+sits more than 1 mV from the reference diode at that start (it prints both).
+The slow corner has no stored point yet, because the pseudo-transient that
+finds the points gives NaN in the device models at 90 C and above, so the
+lane bench stops there. Reset is released at 1 ns.
 The first 48 bits on the line are not compared, because the channel's pulse
 response stays above 0.5% of its peak for 31 UI, and the next 256 bits are.
 A second run with every tap at full scale and both duty DACs at the
 balanced code 12, where they add no correction, gives the energy per bit
 (clock buffers included) and the uncorrected spacing of the clock
-crossings. The two runs take one ngspice thread each. Besides the bits and
+crossings. It finds its own operating point with a 1.5 us pseudo-transient
+seeded by the stored point, because Newton started at other codes can give
+NaN. The two runs take one ngspice thread each. Besides the bits and
 the eye the bench prints the launch capture and 2.5 GHz retime setup and
 hold, the 4:2 and first-latch margins, the I-to-Q skew, the smallest DAC
 drain at the clock crossings, the data lead at each tap, and

@@ -1,16 +1,17 @@
 # Lane: no operating point at slow with the new boundary
 
 With the 1.25 Gb/s boundary (eight converters, the flip-flops, the 8:4 and
-the clock ladder) the lane's pseudo-transient fails again at the slow
-corner. Its first Newton solve prints "The temperature limiting function
+the clock ladder) the lane's pseudo-transient failed again at the slow
+corner. Its first Newton solve printed "The temperature limiting function
 received NaN", then a singular matrix at the 1.25 GHz divider's follower
-node (`x_tx.xdiv_25.fi2`), and stops with "Transient op failed, timestep
+node (`x_tx.xdiv_25.fi2`), and stopped with "Transient op failed, timestep
 too small" within 20 s of CPU time. The typical, fast and cold corners
-start from the stored typical point as before, and the typical and cold
-trials carried 256 bits with no error.
+started from the stored typical point as before.
 
-Attempts on the slow operating-point deck, each with the 1.5 us
-pseudo-transient and 1 ns steps unless stated:
+## Attempts
+
+Each attempt ran the slow operating-point deck with the 1.5 us
+pseudo-transient and 1 ns steps unless stated.
 
 1. `gmin=1e-10`: fails at the first step.
 2. `gmin=1e-9`: fails at the first step.
@@ -19,10 +20,56 @@ pseudo-transient and 1 ns steps unless stated:
    written by the `oppoint` bench at the cold corner) in place of the
    typical point: fails at the first step.
 5. Without KLU: passes the first step and was still in the pseudo-transient
-   after 15 minutes of CPU time, about three times the cost with KLU, so it
-   was not used for the lane.
+   after 15 minutes of CPU time, about three times the cost with KLU.
 6. A 0.2 ns pseudo-transient step: passed the first step; stopped before it
    finished to free the cores.
+7. The slow deck at other temperatures, seeded by the typical point: it
+   converges at 27 C and 60 C (285 and 289 CPU s) and fails in the same way
+   at 90 C, 95 C and 125 C, also when seeded by the solved 60 C point.
+8. Self-heating switched off in a copy of the deck (`selft=0` on every
+   npn13G2): still NaN at 125 C, now first at a serializer flip-flop output
+   (`x_tx.xser.fm3_n`). The self-heating network is not the cause.
+9. A direct Newton solve (`optran 1 0 0`) seeded by a point of another
+   corner: at 95 C and 125 C it had not converged after 7 minutes of CPU
+   time, and at fast and cold it gave NaN and then poisoned the
+   pseudo-transient that followed.
+10. The pseudo-transient with 0.5 ns steps at 125 C: fails at the first
+    step. With 0.2 ns steps it passes the first step, and gives NaN later,
+    stopping with "Transient op failed, timestep too small" after 1,309 CPU s.
+11. A ladder of direct Newton solves at the slow process and rails, each
+    seeded by the one before: 60 C to 70 C and to 80 C (59 CPU s each), and
+    80 C to 85 C (87 CPU s) converge. From 85 C neither 88 C nor 90 C had
+    converged after 5 minutes of CPU time, and neither had 90 C without KLU.
+12. Newton, then gmin and source stepping, then the pseudo-transient
+    (`optran 1 1 1`) at 125 C, seeded by the typical point and by the 85 C
+    point: after 25 minutes of CPU time both had printed NaN, singular
+    matrices and "Dynamic gmin stepping failed", and were stopped.
+13. A plain transient with `uic` at 125 C, started from the 85 C point's
+    node voltages for 1.5 us with 1 ns steps, runs without NaN (203 CPU s)
+    and ends with `vbn` 0.09 mV from the reference diode (0.11 mV in the
+    first lane's slow point). Only floating stack nodes of the CMOS muxes
+    still drift there. Its end state is not a solved operating point,
+    and the internal nodes of the MOS models (9,447 in the typical point)
+    were given no initial values and started from zero.
+14. Newton from the end of that transient at 125 C, with `rshunt` at
+    1e9, 1e8 and 1e7 ohm: none had converged after 10 minutes of CPU time.
 
-The cause is not found. The slow corner's PRBS, eye and first-latch rows
-stay pending, and the lane bench fails there with ngspice's message.
+## Cause
+
+The failure depends on the temperature and not on the seed, and it is not
+the self-heating network. The nodes named as singular are the follower sink
+of the 1.25 GHz divider (`x_tx.xdiv_25.fi2`) and, with self-heating off, a
+master-to-slave output of a serializer flip-flop (`x_tx.xser.fm3_n`), both
+parts of the new boundary. The model code was not read, so the device whose
+evaluation first gives NaN is not known, and the cause is not found.
+
+## Fix at the other corners, and what stays open
+
+Each of the typical, fast and cold corners now has a stored point of its
+own (`benches/lane/oppoint/`, written by `make oppoint`), found by the
+pseudo-transient seeded by the typical point. The lane run starts Newton
+from the stored point of its corner, which is already its solution, and
+converged at once in trial runs at typical, fast and cold. The energy run,
+at other codes, keeps the pseudo-transient, because Newton from the stored
+point gave NaN at typical. The slow corner has no stored point, the lane
+bench stops there, and the slow rows stay pending. No kit model is edited.

@@ -55,3 +55,15 @@ recorded in the README it cost 4.69, 6.00 and 5.81 CPU seconds a simulated
 bit at typical, fast and cold, operating point included, with every core of
 the machine busy. That is above the 4 asked, and stands as `lane_cpu` in
 `signoff/pending`.
+
+## Operating point by Newton from the stored point
+
+The pseudo-transient costs about 285 CPU s of every lane run. With a
+stored point for each corner, written at the same codes, the lane run now
+starts Newton from its own solution, and the operating-point deck at
+typical took 52 CPU s in all, parsing included. A whole typical lane run
+made this way took 1,928 CPU s for its 404 bit times, 4.77 s a bit, on a
+machine where seven other simulations shared the eight cores (lane bench,
+typical, schematic; its energy run failed, see note "Lane: no operating
+point at slow with the new boundary"). The saving is smaller than the
+spread that the load gives, so `lane_cpu` stays pending with the CI figures.
