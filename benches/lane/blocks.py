@@ -13,7 +13,8 @@ import time
 import tomllib
 
 import lane
-from settings import (BALANCED_CODE, CHANNEL, CLOCK_PERIOD, CLOCK_START, FIGURES, ROOT,
+from report import FIRST_LATCHES, HANDOVERS, MUX_INPUTS, EdgeLists, probe_nodes
+from settings import (BALANCED_CODE, CHANNEL, CLOCK_PERIOD, CLOCK_START, FIGURES, OPPOINTS, ROOT,
                       TAP_FULL_SCALE_MA, TAPS, UI, BenchError)
 
 DECKS = ROOT / "benches" / "lane" / "decks"
@@ -57,6 +58,22 @@ SPACING_STEP = 4e-12
 DEEMPHASIS_BITS = [0] * 2 + [1] * 8 + [0] * 2
 FAR_END_ALLOWANCE = 0.95e-9      # E to the far end, 0.80 ns at typical
 MID_CODE_TAPS = ("mh", "zero")
+
+# Boundary run: the lane from its bench clocks and PRBS7 words to the pads,
+# without the channel. The words are the lane's own, because the stored lane
+# point holds the tree's state for them, and from that point the Newton solve
+# failed at the cold corner with other words. As the tree starts, the streams
+# all change together 0.7 ns (typical) to 1.35 ns (cold) after the reset is
+# released, off the grid of the CMOS clock, so the handovers are taken from
+# 1.7 ns after it. At cold the smallest capture setup came from the last bit
+# of the first word, 7.6 ns after the release.
+BOUNDARY_RESET = 0.5e-9
+BOUNDARY_AFTER = 2.2e-9
+BOUNDARY_STOP = 9e-9
+BOUNDARY_WORDS = 0x7F
+
+# Nodes of the stored lane operating point that are not in the boundary deck
+ABSENT_NODES = ("agg_", "rx_", "x_channel.")
 
 
 # ------------------------------------------------------------------------------
@@ -285,6 +302,62 @@ def write_decks(env, folder, presets, dcc, termination):
 
 
 # ------------------------------------------------------------------------------
+# Boundary deck
+# ------------------------------------------------------------------------------
+
+def boundary_nodeset(folder, corner):
+    """The lane's stored point of this corner, or of the typical corner where
+    none is stored, less the nodes the boundary deck does not hold."""
+    source = OPPOINTS / f"{corner}.nodeset"
+    if not source.exists():
+        source = OPPOINTS / "typical.nodeset"
+    if not source.exists():
+        raise BenchError(f"{source} is missing: run make oppoint")
+    lines = []
+    for line in source.read_text().splitlines():
+        match = re.match(r"\.nodeset v\(([^)]+)\)=", line)
+        if match and not match.group(1).startswith(ABSENT_NODES):
+            lines.append(line)
+    if not lines:
+        raise BenchError(f"{source} holds no node voltage")
+    path = folder / "boundary.nodeset"
+    path.write_text("\n".join(lines) + "\n")
+    return path, source.name
+
+
+def write_boundary_deck(env, folder):
+    vcc, vdd = float(env["SIGNOFF_VCC"]), float(env["SIGNOFF_VDD"])
+    codes = tomllib.loads((ROOT / "benches" / "lane" / "codes.toml").read_text())
+    state_file = folder / "words.in"
+    lane.write_state_file(state_file, lane.prbs7(127 * 32, seed=BOUNDARY_WORDS))
+    nodeset, start = boundary_nodeset(folder, env["SIGNOFF_CORNER"])
+
+    taps = " ".join(f"tap_{t}_{b}" for t in TAPS for b in range(5))
+    ports = (" ".join(f"d{i}" for i in range(32)) + " rst_n clk_word cki_p cki_n ckq_p ckq_n"
+             f" pad_p pad_n {taps} " + " ".join(f"term{b}" for b in range(4)) + " " +
+             " ".join(f"dcc{p}{b}" for p in "iq" for b in range(6)) + " iref vdd vcc 0")
+    reset = [f"v_rst rst_src 0 pwl(0 0 {BOUNDARY_RESET:.3e} 0 {BOUNDARY_RESET + 100e-12:.3e} "
+             "{vdd})", "r_rst rst_src rst_n 1k"]
+    probes = " ".join(probe_nodes())
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"save {probes}",
+               "* An XSPICE device forces trtol to 1; xtrtol restores the default.",
+               "set xtrtol=7",
+               f"tran 1p {BOUNDARY_STOP:.4e} 0 4p",
+               f"wrdata boundary.dat {probes}",
+               "rusage all"]
+    template = string.Template((DECKS / "boundary.sp").read_text())
+    (folder / "boundary.sp").write_text(template.substitute(
+        title=f"blocks boundary, {env['SIGNOFF_CORNER']} corner",
+        header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
+        reset="\n".join(reset),
+        clocks="\n".join(bench_clocks(vcc, BOUNDARY_STOP)),
+        codes="\n".join(lane.code_sources(codes, env["SIGNOFF_CORNER"])),
+        words="\n".join(lane.word_source(vdd, state_file)), ports=ports,
+        convergence=CONVERGENCE[0], nodeset=nodeset, control="\n".join(control)))
+    return start
+
+
+# ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
@@ -327,10 +400,15 @@ def run_ngspice(folder, groups):
                 running[following] = (start(following, 0), 0, queue)
 
 
-def figures(arguments):
-    out = subprocess.run([str(FIGURES)] + arguments, capture_output=True, text=True)
+def figures(arguments, keep=None):
+    """Figures of one lane_figures call, kept in a file when asked so that a
+    later call can read them."""
+    out = subprocess.run([str(FIGURES)] + [str(a) for a in arguments], capture_output=True,
+                         text=True)
     if out.returncode != 0:
         raise BenchError("lane_figures failed: " + out.stderr.strip().splitlines()[0])
+    if keep:
+        keep.write_text(out.stdout)
     values = {}
     for text in out.stdout.splitlines():
         name, value = [part.strip() for part in text.split("=")]
@@ -350,7 +428,7 @@ def spacing_figures(folder, label, taps, stem, flips=TAPS):
     for gap in gaps:
         arguments += ["--gap", gap]
     arguments += ["--nominal", "50e-12", "--after", f"{SPACING_AFTER}", "--name", stem]
-    return figures(arguments), gaps
+    return figures(arguments, folder / f"{stem}.figures"), gaps
 
 
 def tap_figures(folder, label):
@@ -382,46 +460,54 @@ def tap_figures(folder, label):
     return found
 
 
+def worst(name, pick, sources):
+    """The lowest or highest of named figures in files, and the index of its
+    source."""
+    arguments = ["worst", "--pick", pick, "--name", name]
+    for figure, path in sources:
+        arguments += ["--figure", f"{figure}={path}"]
+    values = figures(arguments)
+    return {name: values[name]}, int(values[f"{name}_from"]) - 1
+
+
 def vce_figure(folder, labels):
     pairs = hbt_pairs()
-    best, device = None, None
+    devices = []
     for label in labels:
         arguments = ["difference", "--file", str(folder / f"{label}_base.dat")]
         for index, (_, collector, emitter) in enumerate(pairs):
             arguments += ["--pair", f"d{index}={collector},{emitter}"]
-        values = figures(arguments + ["--after", f"{SPACING_AFTER}", "--name", "vce"])
-        if best is None or values["vce_max_v"] > best:
-            best = values["vce_max_v"]
-            device = pairs[int(values["vce_max_pair"]) - 1][0]
-    return best, device
+        values = figures(arguments + ["--after", f"{SPACING_AFTER}", "--name", "vce"],
+                         folder / f"vce_{label}.figures")
+        devices.append(pairs[int(values["vce_max_pair"]) - 1][0])
+    found, index = worst("vce_max_v", "highest",
+                         [("vce_max_v", folder / f"vce_{label}.figures") for label in labels])
+    return found, devices[index]
+
+
 
 
 def pad_figures(folder, log):
     found = {}
     for state in ("one", "zero"):
-        text = (folder / f"pad_{state}.log").read_text()
-        match = re.search(rf"^return_loss_db_{state} = (\S+)", text, re.M)
-        if not match:
-            raise BenchError(f"no return loss for data state {state} in pad_{state}.log")
-        found[f"return_loss_db_{state}"] = float(match.group(1))
-    text = (folder / "pad_one.log").read_text()
-    currents = {}
-    for match in re.finditer(r"@q\.xtaps\.xc_(\w+)\.(xq\w\w)\.qnpn13g2\[ic\] = (\S+)", text):
-        currents[(match.group(1), match.group(2))] = float(match.group(3))
-    worst, where = 0.0, None
+        name = f"return_loss_db_{state}"
+        found.update(worst(name, "lowest", [(name, folder / f"pad_{state}.log")])[0])
+
+    arguments = ["ghost", "--log", folder / "pad_one.log", "--name", "ghost_current"]
     for tap in TAPS:
-        s = SHORT[tap]
-        for column in "eo":
-            try:
-                steered = abs(currents[(s, f"xq{column}p")] - currents[(s, f"xq{column}n")])
-            except KeyError:
-                raise BenchError(f"no collector currents of tap {tap} in pad_one.log") from None
-            share = 100 * steered / (TAP_FULL_SCALE_MA[tap] * 1e-3)
-            log.append(f"ghost, tap {tap} column {column}: {steered * 1e6:.1f} uA, {share:.2f} %")
-            if share > worst:
-                worst, where = share, f"{tap} {column}"
-    found["ghost_current_pct"] = worst
-    log.append(f"largest ghost current: tap and column {where}")
+        arguments += ["--tap", f"{SHORT[tap]}={TAP_FULL_SCALE_MA[tap] * 1e-3:g}"]
+    ghost = figures(arguments)
+    columns = [(tap, column) for tap in TAPS for column in "eo"]
+    for tap, column in columns:
+        stem = f"ghost_current_{SHORT[tap]}_{column}"
+        log.append(f"ghost, tap {tap} column {column}: {ghost[stem + '_ua']:.1f} uA, "
+                   f"{ghost[stem + '_pct']:.2f} %")
+    found["ghost_current_pct"] = ghost["ghost_current_pct"]
+    tap, column = columns[int(ghost["ghost_current_worst"]) - 1]
+    log.append(f"largest ghost current: tap and column {tap} {column}")
+    found.update(worst("return_loss_db", "lowest",
+                       [(f"return_loss_db_{state}", folder / f"pad_{state}.log")
+                        for state in ("one", "zero")])[0])
     return found
 
 
@@ -453,7 +539,7 @@ def deemphasis_figure(folder):
     found = figures(["deemphasis", "--file", data, "--signal", "v(rx_p)", "--minus", "v(rx_n)"]
                     + runs + ["--peak-window", f"{UI}", "--statistic", "worst",
                               "--name", "deemphasis_range"])
-    found["far_end_delay_ps"] = delay * 1e12
+    found["far_end_delay_ps"] = latency["far_end_min_ps"]
     return found
 
 
@@ -479,6 +565,26 @@ def smallest_code_figures(folder, presets):
     return found
 
 
+def boundary_figures(folder):
+    """Capture and retime setup and hold, 4:2 inputs and first chain latches,
+    by the lane bench's own node lists."""
+    data = folder / "boundary.dat"
+    window = ["--after", f"{BOUNDARY_AFTER:.4e}"]
+    edges = EdgeLists()
+    items = [item for group, stream, clock, edge in HANDOVERS
+             for item in ("--handover", f"{group}={edges(stream)}@{edges(clock, edge)}")]
+    found = figures(["handover", "--file", data] + edges.arguments() + items + window +
+                    ["--name", "handover"])
+    for streams, name in ((MUX_INPUTS, "mux42_margin"), (FIRST_LATCHES, "first_latch_margin")):
+        edges = EdgeLists()
+        items = [item for stream, clock in streams
+                 for item in ("--latch", f"{edges(stream)}@{edges(clock, 'falling')},"
+                                         f"{edges(clock, 'rising')}")]
+        found.update(figures(["margin", "--file", data] + edges.arguments() + items + window +
+                             ["--name", name]))
+    return found
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
@@ -492,38 +598,43 @@ def main():
     presets, dcc, termination = corner_codes(env["SIGNOFF_CORNER"])
     lane.spiceinit(folder)
     write_decks(env, folder, presets, dcc, termination)
+    start = write_boundary_deck(env, folder)
 
     # The mismatch rows judge spacing and termination after calibration,
     # and neither loop is built, so a mismatch sample has nothing to run.
     if os.environ.get("SIGNOFF_SEED"):
         raise BenchError("mismatch samples need the duty-cycle and termination loops, "
                          "which are not built")
-    run_ngspice(folder, [["spacing_cae", "mid"],
-                         ["pad_one", "pad_zero", "spacing_ef", "deemphasis"]])
+    run_ngspice(folder, [["boundary", "mid"],
+                         ["spacing_cae", "pad_one", "pad_zero", "spacing_ef", "deemphasis"]])
 
     log = [f"duty codes i {dcc['i']} and q {dcc['q']}, termination code {termination}"]
     found = {}
-    fixed, gaps = spacing_figures(folder, "cae", presets["centre_and_edge"], "cae")
-    edge, more = spacing_figures(folder, "ef", presets["edge_first"], "ef")
+    _, gaps = spacing_figures(folder, "cae", presets["centre_and_edge"], "cae")
+    _, more = spacing_figures(folder, "ef", presets["edge_first"], "ef")
     # At the fixed per-corner duty codes, not after the duty-cycle loop, so
     # the spacing rows are not fed from here.
-    found["tap_spacing_fixed_code_min_ps"] = min(fixed["cae_min_ps"], edge["ef_min_ps"])
-    found["tap_spacing_fixed_code_max_ps"] = max(fixed["cae_max_ps"], edge["ef_max_ps"])
+    for end, pick in (("min", "lowest"), ("max", "highest")):
+        found.update(worst(f"tap_spacing_fixed_code_{end}_ps", pick,
+                           [(f"{stem}_{end}_ps", folder / f"{stem}.figures")
+                            for stem in ("cae", "ef")])[0])
     log.append("spacing pairs, centre-and-edge " + " ".join(gaps) +
                ", edge-first " + " ".join(more))
     found.update(smallest_code_figures(folder, presets))
-    balanced, _ = spacing_figures(folder, "mid", presets["edge_first"], "mid", MID_CODE_TAPS)
-    found["tap_spacing_balanced_code_min_ps"] = balanced["mid_min_ps"]
-    found["tap_spacing_balanced_code_max_ps"] = balanced["mid_max_ps"]
+    balanced, _ = spacing_figures(folder, "mid", presets["edge_first"], "tap_spacing_balanced_code",
+                                  MID_CODE_TAPS)
+    found.update(balanced)
     found.update(tap_figures(folder, "cae"))
     vce, device = vce_figure(folder, ["cae", "ef"])
-    found["vce_max_v"] = vce
+    found.update(vce)
     log.append(f"largest Vce in {device}")
     found.update(pad_figures(folder, log))
-    found["return_loss_db"] = min(found["return_loss_db_one"], found["return_loss_db_zero"])
     found.update(deemphasis_figure(folder))
     log.append("de-emphasis taps (-1, -0.5, 0, +0.5, +1 UI) " +
                " ".join(f"{value:+d}" for value in DEEMPHASIS))
+    found.update(boundary_figures(folder))
+    log.append(f"boundary run from the stored lane point {start}, PRBS7 words from seed "
+               f"0x{BOUNDARY_WORDS:02X}, handovers after {BOUNDARY_AFTER:g} s")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     found["cpu_seconds"] = usage.ru_utime + usage.ru_stime

@@ -2,13 +2,16 @@
 // test_figures.cpp : known-answer tests of the lane timing and level figures
 // ==============================================================================
 #include <cmath>
+#include <map>
 #include <sstream>
 #include <string>
 #include <utility>
 #include <vector>
 
 #include "measure/edges.hpp"
+#include "measure/ghost.hpp"
 #include "measure/levels.hpp"
+#include "measure/printout.hpp"
 #include "measure/runlog.hpp"
 #include "measure/timing.hpp"
 #include "runner.hpp"
@@ -462,6 +465,121 @@ void test_edge_csv(Runner& runner, const std::string& cases)
     });
 }
 
+// ------------------------------------------------------------------------------
+// Figures and device values read back, worst picks and the ghost current
+// ------------------------------------------------------------------------------
+
+double figure_in(const std::string& text, const std::string& name)
+{
+    std::istringstream input(text);
+    return parse_figure(input, "text", name);
+}
+
+void test_printout(Runner& runner)
+{
+    const std::string log = "return_loss_one     =  1.148457e+01 at=  5.000000e+09\n"
+                            "return_loss_db_one = 11.4846\n"
+                            "  cae_min_ps = -3.25\r\n"
+                            "cae_min_ps_extra = 7\n";
+    runner.near(figure_in(log, "return_loss_db_one"), 11.4846, 1e-12, "echoed figure");
+    runner.near(figure_in(log, "cae_min_ps"), -3.25, 1e-12, "indented figure, CR line end, longer name beside it");
+    runner.fails("figure missing", [&] { figure_in(log, "return_loss_db_zero"); });
+    runner.fails("figure followed by more than a number", [&] { figure_in(log, "return_loss_one"); });
+    for (const char* value : {"", "nan", "inf", "12.5 dB", "1e999", "failed"})
+        runner.fails(std::string("figure value '") + value + "'", [&] {
+            figure_in(std::string("rl = ") + value + "\n", "rl");
+        });
+    runner.fails("figure printed twice, equal values", [] { figure_in("rl = 3\nrl = 3\n", "rl"); });
+    runner.fails("figure file missing", [] { read_figure("/nonexistent/figures.txt", "rl"); });
+
+    runner.run("device values", [&] {
+        std::istringstream input("@q.xtaps.xc_0.xqep.qnpn13g2[ic] = 7.7274177e-05\n"
+                                 "@q.xtaps.xc_0.xqen.qnpn13g2[ic] = 4.3538639e-08\n"
+                                 "@m.x1.mn[gm] = 1e-3\n"
+                                 "other text [ic] = 5\n");
+        const auto values = parse_device_values(input, "log", "ic");
+        runner.check(values.size() == 2, "two [ic] values", std::to_string(values.size()));
+        runner.near(values.at("q.xtaps.xc_0.xqep.qnpn13g2"), 7.7274177e-05, 1e-15, "first current");
+        runner.near(values.at("q.xtaps.xc_0.xqen.qnpn13g2"), 4.3538639e-08, 1e-18, "second current");
+    });
+    for (const char* line : {"@q.x.xqep.qnpn13g2[ic] 1e-6", "@q.x.xqep.qnpn13g2[ic] = ",
+                             "@q.x.xqep.qnpn13g2[ic] = nan", "@q.x.xqep.qnpn13g2[ic] = 1e-6 A",
+                             "@q.x.xqep.qnpn13g2[ic]x = 1e-6", "@[ic] = 1e-6", "@q x[ic] = 1e-6"})
+        runner.fails(std::string("garbled device line '") + line + "'", [&] {
+            std::istringstream input(std::string(line) + "\n");
+            parse_device_values(input, "log", "ic");
+        });
+    runner.fails("device printed twice", [] {
+        std::istringstream input("@q.a[ic] = 1e-6\n@q.a[ic] = 2e-6\n");
+        parse_device_values(input, "log", "ic");
+    });
+
+    runner.check(pick({3.0, -1.0, 2.0}, Pick::lowest) == 1, "lowest in the middle");
+    runner.check(pick({-1.0, 3.0}, Pick::lowest) == 0 && pick({3.0, -1.0}, Pick::lowest) == 1,
+                 "lowest in both orders");
+    runner.check(pick({-1.0, 3.0}, Pick::highest) == 1 && pick({3.0, -1.0}, Pick::highest) == 0,
+                 "highest in both orders");
+    runner.check(pick({2.0, 2.0}, Pick::highest) == 0, "first of equal values");
+    runner.fails("pick from nothing", [] { pick({}, Pick::lowest); });
+    runner.fails("pick over a value that is not a number", [] { pick({1.0, std::nan("")}, Pick::highest); });
+}
+
+// Collector currents of one tap cell, e and o pairs
+void add_cell(std::map<std::string, double>& currents, const std::string& tap, double ep, double en,
+              double op, double on)
+{
+    const std::string cell = "q.xtaps.xc_" + tap + ".";
+    currents[cell + "xqep.qnpn13g2"] = ep;
+    currents[cell + "xqen.qnpn13g2"] = en;
+    currents[cell + "xqop.qnpn13g2"] = op;
+    currents[cell + "xqon.qnpn13g2"] = on;
+}
+
+void test_ghost(Runner& runner)
+{
+    std::map<std::string, double> currents;
+    add_cell(currents, "m1", 12e-6, 2e-6, 3e-6, 5e-6);       // 10 uA and -2 uA of 1 mA
+    add_cell(currents, "0", 60e-6, 10e-6, 10e-6, 70e-6);     // 50 uA and -60 uA of 10 mA
+    const std::vector<TapScale> taps{{"m1", 1e-3}, {"0", 10e-3}};
+
+    runner.run("ghost current, worst first", [&] {
+        const Ghost ghost = ghost_current(currents, taps);
+        runner.check(ghost.columns.size() == 4, "two columns a tap");
+        runner.near(ghost.columns[0].steered, 10e-6, 1e-15, "m1 e steers 10 uA");
+        runner.near(ghost.columns[0].percent, 1.0, 1e-9, "10 uA of 1 mA is 1 %");
+        runner.near(ghost.columns[1].percent, 0.2, 1e-9, "n above p reads as a magnitude");
+        runner.near(ghost.columns[3].percent, 0.6, 1e-9, "60 uA of 10 mA is 0.6 %");
+        runner.check(ghost.worst == 0 && ghost.columns[0].tap == "m1" && ghost.columns[0].column == 'e',
+                     "worst is m1 e", std::to_string(ghost.worst));
+    });
+    runner.run("ghost current, worst last", [&] {
+        const Ghost ghost = ghost_current(currents, {{"0", 1e-3}, {"m1", 1e-3}});
+        runner.near(ghost.columns[1].percent, 6.0, 1e-9, "60 uA of 1 mA is 6 %");
+        runner.check(ghost.worst == 1 && ghost.columns[1].tap == "0" && ghost.columns[1].column == 'o',
+                     "worst is 0 o", std::to_string(ghost.worst));
+    });
+
+    runner.fails("ghost with a pair device missing", [&] {
+        std::map<std::string, double> missing = currents;
+        missing.erase("q.xtaps.xc_0.xqon.qnpn13g2");
+        ghost_current(missing, taps);
+    });
+    runner.fails("ghost of a tap not in the log", [&] { ghost_current(currents, {{"ph", 6e-3}}); });
+    runner.fails("ghost with a device found twice", [&] {
+        std::map<std::string, double> twice = currents;
+        twice["q.xother.xc_0.xqep.qnpn13g2"] = 1e-6;
+        ghost_current(twice, taps);
+    });
+    runner.fails("ghost with a current that is not a number", [&] {
+        std::map<std::string, double> bad = currents;
+        bad["q.xtaps.xc_m1.xqep.qnpn13g2"] = std::nan("");
+        ghost_current(bad, taps);
+    });
+    runner.fails("ghost with a zero full scale", [&] { ghost_current(currents, {{"m1", 0.0}}); });
+    runner.fails("ghost with a tap given twice", [&] { ghost_current(currents, {{"m1", 1e-3}, {"m1", 1e-3}}); });
+    runner.fails("ghost of no taps", [&] { ghost_current(currents, {}); });
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -479,5 +597,7 @@ int main(int argc, char** argv)
     test_levels(runner);
     test_run_times(runner, argv[1]);
     test_edge_csv(runner, argv[1]);
+    test_printout(runner);
+    test_ghost(runner);
     return runner.finish();
 }

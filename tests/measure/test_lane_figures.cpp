@@ -228,6 +228,67 @@ int main(int argc, char** argv)
                                             " --stop 53e-9 --ui 100e-12");
     runner.near(stop.figure("cpu_seconds_per_bit"), 130.2 / 530, 1e-6, "bits from the stop time");
 
+    // ---- ghost current and worst picks from printed text ----
+    const std::string printed = fresh_folder(work, "printed");
+    const std::string pad_log = printed + "/pad_one.log";
+    const std::string cells = "m1 0 ph";
+    {
+        // m1 steers 10 uA and 2 uA of 1 mA, 0 50 uA and 60 uA of 10 mA, ph 30 uA and 0 of 6 mA
+        std::ofstream log(pad_log);
+        log << "return_loss_db_one = 11.4846\n"
+            << "@q.xtaps.xc_m1.xqep.qnpn13g2[ic] = 1.2e-05\n@q.xtaps.xc_m1.xqen.qnpn13g2[ic] = 2.0e-06\n"
+            << "@q.xtaps.xc_m1.xqop.qnpn13g2[ic] = 3.0e-06\n@q.xtaps.xc_m1.xqon.qnpn13g2[ic] = 5.0e-06\n"
+            << "@q.xtaps.xc_0.xqep.qnpn13g2[ic] = 6.0e-05\n@q.xtaps.xc_0.xqen.qnpn13g2[ic] = 1.0e-05\n"
+            << "@q.xtaps.xc_0.xqop.qnpn13g2[ic] = 1.0e-05\n@q.xtaps.xc_0.xqon.qnpn13g2[ic] = 7.0e-05\n"
+            << "@q.xtaps.xc_ph.xqep.qnpn13g2[ic] = 4.0e-05\n@q.xtaps.xc_ph.xqen.qnpn13g2[ic] = 1.0e-05\n"
+            << "@q.xtaps.xc_ph.xqop.qnpn13g2[ic] = 2.0e-05\n@q.xtaps.xc_ph.xqon.qnpn13g2[ic] = 2.0e-05\n";
+    }
+    const std::string log_option = " --log " + quoted(pad_log);
+    const Outcome ghost = run_tool(tool, "ghost" + log_option +
+                                             " --tap m1=1e-3 --tap 0=10e-3 --tap ph=6e-3 --name ghost_current");
+    runner.check(ghost.status == 0 && ghost.figures.size() == 14, "ghost prints two lines a column and two more");
+    runner.near(ghost.figure("ghost_current_m1_e_ua"), 10.0, 1e-9, "m1 e steers 10 uA");
+    runner.near(ghost.figure("ghost_current_m1_o_pct"), 0.2, 1e-9, "m1 o, n above p, 0.2 %");
+    runner.near(ghost.figure("ghost_current_0_o_pct"), 0.6, 1e-9, "0 o, 60 uA of 10 mA");
+    runner.near(ghost.figure("ghost_current_pct"), 1.0, 1e-9, "worst share is m1 e");
+    runner.near(ghost.figure("ghost_current_worst"), 1, 0, "m1 e is the first column");
+    const Outcome ghost_swapped = run_tool(tool, "ghost" + log_option + " --tap ph=1e-3 --tap m1=1e-3");
+    runner.near(ghost_swapped.figure("ghost_pct"), 3.0, 1e-9, "ph e at 1 mA full scale is the worst");
+    runner.near(ghost_swapped.figure("ghost_worst"), 1, 0, "ph e is the first column given");
+    const Outcome ghost_last = run_tool(tool, "ghost" + log_option + " --tap m1=1e-3 --tap 0=1e-3");
+    runner.near(ghost_last.figure("ghost_pct"), 6.0, 1e-9, "0 o at 1 mA full scale is the worst");
+    runner.near(ghost_last.figure("ghost_worst"), 4, 0, "0 o is the last column given");
+
+    const std::string low = printed + "/low.txt";
+    const std::string high = printed + "/high.txt";
+    std::ofstream(low) << "cae_min_ps = -3.5\ncae_max_ps = 52.25\n";
+    std::ofstream(high) << "ef_min_ps = 4.75\nef_max_ps = 61\n";
+    const std::string pair_min = " --figure cae_min_ps=" + quoted(low) + " --figure ef_min_ps=" + quoted(high);
+    const std::string pair_min_swapped = " --figure ef_min_ps=" + quoted(high) + " --figure cae_min_ps=" + quoted(low);
+    const Outcome lowest = run_tool(tool, "worst" + pair_min + " --pick lowest --name tap_spacing_min_ps");
+    runner.check(lowest.status == 0 && lowest.lines.size() == 2, "worst prints the value and its source");
+    runner.near(lowest.figure("tap_spacing_min_ps"), -3.5, 1e-12, "lowest, first given");
+    runner.near(lowest.figure("tap_spacing_min_ps_from"), 1, 0, "lowest is the first figure");
+    const Outcome lowest_last = run_tool(tool, "worst" + pair_min_swapped + " --pick lowest");
+    runner.near(lowest_last.figure("worst"), -3.5, 1e-12, "lowest, last given");
+    runner.near(lowest_last.figure("worst_from"), 2, 0, "lowest is the second figure");
+    const Outcome highest_last = run_tool(tool, "worst" + pair_min + " --pick highest");
+    runner.near(highest_last.figure("worst"), 4.75, 1e-12, "highest, last given");
+    runner.near(highest_last.figure("worst_from"), 2, 0, "highest is the second figure");
+    const Outcome highest_first = run_tool(tool, "worst" + pair_min_swapped + " --pick highest");
+    runner.near(highest_first.figure("worst"), 4.75, 1e-12, "highest, first given");
+    runner.near(highest_first.figure("worst_from"), 1, 0, "highest is the first figure");
+    const Outcome from_log = run_tool(tool, "worst --figure return_loss_db_one=" + quoted(pad_log) +
+                                                " --figure cae_max_ps=" + quoted(low) + " --pick lowest");
+    runner.near(from_log.figure("worst"), 11.4846, 1e-12, "figure echoed into an ngspice log");
+
+    const std::string garbled_log = printed + "/garbled.log";
+    std::ofstream(garbled_log) << "@q.xtaps.xc_m1.xqep.qnpn13g2[ic] = 1.2e-05 A\n";
+    const std::string not_number = printed + "/not_number.txt";
+    std::ofstream(not_number) << "rl_one = nan\nrl_two = 12.5 dB\n";
+    const std::string twice = printed + "/twice.txt";
+    std::ofstream(twice) << "rl_one = 10\nrl_one = 10\n";
+
     // ---- failures: non-zero exit and no figure ----
     struct Failure {
         std::string name;
@@ -272,6 +333,23 @@ int main(int argc, char** argv)
         {"zero bits", "cpu --log " + quoted(cases + "/rusage_good.log") + " --bits 0", 2},
         {"bits and stop", "cpu --log " + quoted(cases + "/rusage_good.log") + " --bits 5 --stop 1e-9", 2},
         {"cpu with a file", "cpu" + file + " --log " + quoted(cases + "/rusage_good.log") + " --bits 5", 2},
+        {"ghost with a tap missing from the log", "ghost" + log_option + " --tap m1=1e-3 --tap p1=2e-3", 1},
+        {"ghost of a missing log", "ghost --log " + quoted(printed + "/absent.log") + " --tap m1=1e-3", 1},
+        {"ghost of a garbled log", "ghost --log " + quoted(garbled_log) + " --tap m1=1e-3", 1},
+        {"ghost without a full scale", "ghost" + log_option + " --tap m1", 2},
+        {"ghost with a zero full scale", "ghost" + log_option + " --tap m1=0", 2},
+        {"ghost without taps", "ghost" + log_option, 2},
+        {"ghost without a log", "ghost --tap m1=1e-3", 2},
+        {"worst of a missing figure", "worst" + pair_min + " --figure cae_mid_ps=" + quoted(low) +
+                                          " --pick lowest", 1},
+        {"worst of a missing file", "worst --figure rl=" + quoted(printed + "/absent.txt") + " --pick lowest", 1},
+        {"worst of nan", "worst --figure rl_one=" + quoted(not_number) + " --pick lowest", 1},
+        {"worst of a number with a unit", "worst --figure rl_two=" + quoted(not_number) + " --pick highest", 1},
+        {"worst of a figure printed twice", "worst --figure rl_one=" + quoted(twice) + " --pick lowest", 1},
+        {"worst without a pick", "worst" + pair_min, 2},
+        {"worst with an unknown pick", "worst" + pair_min + " --pick median", 2},
+        {"worst without figures", "worst --pick lowest", 2},
+        {"worst with a file option", "worst" + file + pair_min + " --pick lowest", 2},
     };
     for (const auto& failure : failures) {
         const Outcome outcome = run_tool(tool, failure.arguments);

@@ -16,7 +16,9 @@
 
 #include "common/tool.hpp"
 #include "measure/edges.hpp"
+#include "measure/ghost.hpp"
 #include "measure/levels.hpp"
+#include "measure/printout.hpp"
 #include "measure/runlog.hpp"
 #include "measure/timing.hpp"
 #include "measure/wrdata.hpp"
@@ -37,6 +39,8 @@ const char* const usage_text =
     "             [--ui S] [--start S] [--phase UI] [--statistic mean|worst]\n"
     "  difference --pair LABEL=POSITIVE,NEGATIVE ...\n"
     "  cpu        --log PATH --bits N | --stop S [--ui S]\n"
+    "  ghost      --log PATH --tap LABEL=AMPS ...\n"
+    "  worst      --figure NAME=PATH ... --pick lowest|highest\n"
     "common: --file PATH [--names A,B,..] [--layout auto|pairs|single]\n"
     "        --edges LABEL=VECTOR[,VECTOR] --edge-csv LABEL=PATH\n"
     "        [--threshold V] [--hysteresis V] [--after S] [--before S] [--name STEM]\n"
@@ -75,6 +79,8 @@ const std::map<std::string, Command> commands{
                     true, false}},
     {"difference", {"difference", {"--pair", "--after", "--before"}, true, false}},
     {"cpu", {"cpu", {"--log", "--bits", "--stop", "--ui"}, false, false}},
+    {"ghost", {"ghost", {"--log", "--tap"}, false, false}},
+    {"worst", {"worst", {"--figure", "--pick"}, false, false}},
 };
 
 struct FileSpec {
@@ -541,10 +547,55 @@ std::vector<Figure> cost_figures(const Options& options)
     return {{options.stem + "_seconds_per_bit", format_real(measure::cpu_seconds_per_bit(times, bits))}};
 }
 
+std::vector<Figure> ghost_figures(const Options& options)
+{
+    const auto log = options.single("--log");
+    if (!log)
+        throw UsageError("ghost needs --log");
+    std::vector<measure::TapScale> taps;
+    for (const auto& text : items(options, "--tap")) {
+        const auto [name, amps] = split_once("--tap", text, '=');
+        taps.push_back({label("--tap", name), parse_positive("--tap", amps)});
+    }
+    const measure::Ghost ghost = measure::ghost_current(measure::read_device_values(*log, "ic"), taps);
+
+    const std::string& stem = options.stem;
+    std::vector<Figure> figures;
+    for (const auto& column : ghost.columns) {
+        const std::string name = stem + "_" + column.tap + "_" + column.column;
+        figures.push_back({name + "_ua", format_real(column.steered * 1e6)});
+        figures.push_back({name + "_pct", format_real(column.percent)});
+    }
+    figures.push_back({stem + "_pct", format_real(ghost.columns[ghost.worst].percent)});
+    figures.push_back({stem + "_worst", std::to_string(ghost.worst + 1)});
+    return figures;
+}
+
+std::vector<Figure> worst_figures(const Options& options)
+{
+    const auto which = options.single("--pick");
+    if (!which)
+        throw UsageError("worst needs --pick");
+    if (*which != "lowest" && *which != "highest")
+        throw UsageError("--pick: expected lowest or highest");
+    std::vector<double> values;
+    for (const auto& text : items(options, "--figure")) {
+        const auto [name, path] = split_once("--figure", text, '=');
+        values.push_back(measure::read_figure(path, label("--figure", name)));
+    }
+    const std::size_t chosen =
+        measure::pick(values, *which == "lowest" ? measure::Pick::lowest : measure::Pick::highest);
+    return {{options.stem, format_real(values[chosen])}, {options.stem + "_from", std::to_string(chosen + 1)}};
+}
+
 std::vector<Figure> measure_all(const Options& options)
 {
     if (options.command == "cpu")
         return cost_figures(options);
+    if (options.command == "ghost")
+        return ghost_figures(options);
+    if (options.command == "worst")
+        return worst_figures(options);
     if (options.command == "deemphasis" || options.command == "difference")
         return level_figures(options);
     return timing_figures(options);

@@ -44,14 +44,14 @@ xls_q3    dccq3 dcq3 dcq3_b vdd vcc 0 level_up
 xls_q4    dccq4 dcq4 dcq4_b vdd vcc 0 level_up
 xls_q5    dccq5 dcq5 dcq5_b vdd vcc 0 level_up
 
-* ---- clock buffers, 5 GHz divider and I/Ib dummy, wired as in lane_tx --------
+* ---- clock buffers, 5 GHz divider and Q/Qb dummy, wired as in lane_tx --------
 xbuf_i  cki_p cki_n ki_p ki_n dci0 dci1 dci2 dci3 dci4 dci5
 +       dci0_b dci1_b dci2_b dci3_b dci4_b dci5_b vbn vcc 0 clock_buffer
 xbuf_q  ckq_p ckq_n kq_p kq_n dcq0 dcq1 dcq2 dcq3 dcq4 dcq5
 +       dcq0_b dcq1_b dcq2_b dcq3_b dcq4_b dcq5_b vbn vcc 0 clock_buffer
-xdiv_5  kq_n kq_p d1i_p d1i_n d1q_p d1q_n vbn vcc 0 cml_div2
-xqdum_p vcc ki_p dum 0 npn13G2 Nx=2
-xqdum_n vcc ki_n dum 0 npn13G2 Nx=2
+xdiv_5  ki_p ki_n d1i_p d1i_n d1q_p d1q_n vbn vcc 0 cml_div2
+xqdum_p vcc kq_p dum 0 npn13G2 Nx=2
+xqdum_n vcc kq_n dum 0 npn13G2 Nx=2
 xmdum   dum vbn 0 0 sg13_lv_nmos w=20u l=0.5u ng=4 as=6.8p ad=3.4p ps=42.7u pd=21.4u
 
 * Wire loads of lane_tx. The divider outputs carry their wires only, because

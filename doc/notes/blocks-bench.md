@@ -2,13 +2,20 @@
 
 The blocks bench (`benches/lane/blocks.py`, run as `lane.py blocks`) builds
 the output half of the lane from its leaves, as `lane_tx` wires it: bias,
-code level shifters, both clock buffers with the 5 GHz divider and the I/Ib
-dummy as clock loads, both latch chains and the tap array with termination
-and pads. The bench clocks are the lane bench's own sources. E and O come
-from bench sources with 20 ps edges through 100 ohm and 30 fF, the output
-of a 3 mA CML stage, and change in the middle of the opaque half of their
-first chain latch. The launch path ahead of E and O (CMOS tree, converters,
-retimers and 4:2) is not in these decks.
+code level shifters, both clock buffers with the 5 GHz divider on I/Ib and
+the dummy on Q/Qb as clock loads, both latch chains and the tap array with
+termination and pads. The bench clocks are the lane bench's own sources. E
+and O come from bench sources with 20 ps edges through 100 ohm and 30 fF,
+the output of a 3 mA CML stage, and change in the middle of the opaque half
+of their first chain latch. The launch path ahead of E and O (CMOS tree,
+converters, retimers and 4:2) is measured in a separate deck, `boundary`,
+which instantiates `lane_tx` itself (note "Blocks bench: launch and handover
+margins").
+
+Until this revision the output-stage deck still had the 5 GHz divider on
+Q/Qb and the dummy on I/Ib, as `lane_tx` had before the 1.25 Gb/s boundary
+moved the divider to I. The deck now follows `lane_tx`, and the spacing and
+skew figures of earlier notes and README tables came from the old wiring.
 
 ## 1 Decks
 
@@ -19,9 +26,10 @@ The decks run two at a time, and each is listed below with what it holds.
 |---|---|---|
 | spacing_cae | 100 ohm | centre-and-edge preset, then each of its five taps with the sign flipped |
 | spacing_ef | 100 ohm | edge-first preset, then each of its three taps with the sign flipped |
-| mid | 100 ohm | edge-first preset at duty code 32, then the -0.5 UI and main taps flipped |
+| mid | 100 ohm | edge-first preset at the balanced duty code 12, then the -0.5 UI and main taps flipped |
 | pad_one, pad_zero | 100 ohm port | `.ac` from each static data state; in state one, an operating point with every tap at code 0 |
 | deemphasis | channel and 100 ohm receiver | two zeros, eight ones and two zeros at the de-emphasis setting |
+| boundary | 100 ohm | the whole `lane_tx` on the lane's PRBS7 words for 9 ns |
 
 A spacing run holds two zeros, three ones and two zeros, so each column
 carries one transition, and lasts 1.05 ns. A mismatch sample runs the two
@@ -43,9 +51,9 @@ read from the collector currents of the operating point.
 
 | Figure | Definition |
 |---|---|
-| `tap_spacing_min_ps`, `tap_spacing_max_ps` | signed gap between the edges of adjacent taps that are both on, over both presets at the corner's duty code |
+| `tap_spacing_fixed_code_min_ps`, `_max_ps` | signed gap between the edges of adjacent taps that are both on, over both presets at the corner's duty code |
 | `tap_spacing_TAP_codeN_min_ps`, `_max_ps` | the same gaps next to each tap, in the preset that holds its smallest code |
-| `tap_spacing_mid_code_min_ps`, `_max_ps` | the same between the -0.5 UI and main taps at duty code 32 |
+| `tap_spacing_balanced_code_min_ps`, `_max_ps` | the same between the -0.5 UI and main taps at the balanced duty code |
 | `i_to_q_skew_ps` | mean delay of the Q crossings after the I crossings less 50 ps, at the taps |
 | `dac_drain_min_v` | lowest tap DAC output at the crossings of the tap's clock pair |
 | `data_lead_min_ps` | selecting clock crossing less the pre-driver output crossing, smallest over taps and columns |
@@ -53,6 +61,7 @@ read from the collector currents of the operating point.
 | `ghost_current_pct` | current one column steers to the pads at code 0 with equal data in both columns, over the tap's full scale |
 | `return_loss_db` | worst differential return loss from 10 MHz to 5 GHz, the worse data state |
 | `deemphasis_range_db` | far-end sample half a UI after the crossing over the sample at the last bit of the run |
+| capture, retime, 4:2 and first-latch margins | as in the lane bench (note "Blocks bench: launch and handover margins") |
 | `cpu_seconds` | user and system time of every process the bench started |
 
 A tap's edge is where the preset run crosses the run with that tap's sign

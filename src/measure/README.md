@@ -28,6 +28,8 @@ The library is split into the headers below.
 | `timing.hpp` | `paired_gaps(first, second, nominal, window)`, `spacing(...) -> Spread`, `quadrature_skew(first, second, period, window)`, `handover_window(data, capture, window) -> Handover`, `latch_margin(changes, closing, opening, window)`, `data_lead(data, select, period, window)` |
 | `levels.hpp` | `minimum_at(wave, times)`, `run_ratio_db(wave, Run)`, `deemphasis_db(wave, runs, Statistic)`, `largest_difference(pairs, begin, end) -> Extreme` |
 | `runlog.hpp` | `read_run_times(path) -> RunTimes`, `parse_run_times(istream, source)`, `cpu_seconds_per_bit(times, bits)` |
+| `printout.hpp` | `read_figure(path, name)`, `parse_figure(istream, source, name)`, `read_device_values(path, parameter)`, `parse_device_values(istream, source, parameter)`, `pick(values, Pick)` |
+| `ghost.hpp` | `ghost_current(collector, taps) -> Ghost` |
 
 ## 2 Conventions
 
@@ -115,6 +117,9 @@ are taken over the whole record.
 | `STEM_LABEL_max_v` | V | largest positive minus negative of pair LABEL over the window |
 | `STEM_max_v`, `STEM_max_pair` | V, pair | largest of those, and the number of its pair counted from 1 in the order given |
 | `STEM_seconds_per_bit` | s/bit | user plus system CPU time of the ngspice process, from the `Process CPU time (seconds)` line of its log, over the simulated bit times |
+| `STEM_TAP_COLUMN_ua`, `STEM_TAP_COLUMN_pct` | uA, % | current that column e or o of tap cell `xc_TAP` steers to the pads, the magnitude of its output pair's collector current difference, and that current over the tap's full scale |
+| `STEM_pct`, `STEM_worst` | %, column | largest of those shares, and the number of its column counted from 1, taps in the order given and e before o |
+| `STEM`, `STEM_from` (worst) | as read, figure | lowest or highest of the named figures, and the number of the figure that holds it counted from 1 in the order given, the first of equal values |
 
 A spacing gap is signed, so a crossing out of order reads as a negative or
 wrong-sized gap and is never left out. Two second-list edges that pair with
@@ -134,6 +139,16 @@ fails.
 The de-emphasis fails when a settled level is zero or of the other sign than
 the transition level, or when a run's settled point does not come after its
 transition.
+
+The ghost current reads the lines `@DEVICE[ic] = NUMBER` that ngspice's
+`print @DEVICE[ic]` writes, the device path holding `xc_TAP` followed by
+`xqep`, `xqen`, `xqop` or `xqon`. Each of the four devices of every tap must be
+found exactly once. A line that begins with `@` and names `[ic]` but has any
+other form, a value that is not a number and a device printed twice fail the
+figure. The worst pick reads figure lines `NAME = NUMBER`, as `lane_figures`
+prints them and as an ngspice `echo` writes them into a log. The name must
+stand on exactly one line of its file, and the rest of that line must be one
+finite number.
 
 The run cost is taken from the log of the run. The lane bench waits for
 ngspice with `os.wait4` and appends the CPU time that the kernel reports for
@@ -226,6 +241,8 @@ below, each with its repeatable item.
 | `deemphasis` | `--run TRANSITION,SETTLED` (s) or `--bit-run BIT,BIT` | `--signal`, `--minus`, `--start`, `--ui`, `--phase`, `--statistic`, `--peak-window` | `deemphasis` |
 | `difference` | `--pair LABEL=POSITIVE,NEGATIVE` | `--after`, `--before` | `difference` |
 | `cpu` | | `--log PATH`, `--bits N` or `--stop S` with `--ui S` | `cpu` |
+| `ghost` | `--tap LABEL=AMPS` | `--log PATH` | `ghost` |
+| `worst` | `--figure NAME=PATH` | `--pick lowest\|highest` | `worst` |
 
 The options are listed below. An option that does not apply to the command
 is a usage error.
@@ -244,7 +261,9 @@ is a usage error.
 | `--start S`, `--ui S`, `--phase UI` | 0, 100e-12, 0.5 | bit k of `--bit-run` is taken at start + (k + phase) ui |
 | `--statistic mean\|worst` | worst | statistic of `deemphasis` over the runs |
 | `--peak-window S` | 0 | `deemphasis` takes the largest excursion of the settled level's sign from the transition over S, not the sample at the transition |
-| `--log PATH` | | ngspice log of `cpu`, with the process CPU time line after the printout |
+| `--log PATH` | | ngspice log of `cpu`, with the process CPU time line after the printout, or of `ghost`, with the collector currents |
+| `--tap LABEL=AMPS` | | tap cell `xc_LABEL` of `ghost` and its full-scale current |
+| `--figure NAME=PATH`, `--pick lowest\|highest` | | figure of `worst` and the file that holds it, and which end is printed |
 | `--bits N`, `--stop S` | | simulated bit times, or the transient stop time over `--ui` |
 
 The exit status is as for `lane_measure`: 0 on success, 1 on a missing or
@@ -275,6 +294,10 @@ lane_figures deemphasis --file far.dat --signal 'v(rx_p)' --minus 'v(rx_n)' \
 lane_figures difference --file vce.dat --name vce \
     --pair 'q1=v(x1.c),v(x1.e)' --pair 'q2=v(x2.c),v(x2.e)'
 lane_figures cpu --log lane.log --stop 5.3e-08 --ui 1e-10
+lane_figures ghost --log pad_one.log --name ghost_current \
+    --tap m1=1e-3 --tap mh=1e-3 --tap 0=10e-3 --tap ph=6e-3 --tap p1=2e-3
+lane_figures worst --pick lowest --name return_loss_db \
+    --figure return_loss_db_one=pad_one.log --figure return_loss_db_zero=pad_zero.log
 ```
 
 ### 4.3 prbs_bits
@@ -303,9 +326,9 @@ folder of its own, so no output of an earlier run can pass it.
 | Test | Checks |
 |---|---|
 | `measure_routines` | every routine of section 3.1 on synthetic piecewise-linear NRZ with uneven time steps and known answers (PRBS7 bits and period, edge times, offset and post-cursor eyes, errors at the first and last compared bits, the worst one and zero first and last, energy of known currents), and the malformed files in `tests/cases/measure/` |
-| `measure_figures` | every routine of section 3.2 on edge lists and waveforms with known answers, unequal values in both orders wherever a worst is picked, out-of-order and late edges, stopped clocks, the edge files and run logs of `tests/cases/measure/` (printout and process CPU time line good, missing, garbled, zero and repeated) |
+| `measure_figures` | every routine of section 3.2 on edge lists and waveforms with known answers, unequal values in both orders wherever a worst is picked, out-of-order and late edges, stopped clocks, the edge files and run logs of `tests/cases/measure/` (printout and process CPU time line good, missing, garbled, zero and repeated), figure and device lines good, missing, garbled and repeated, and ghost currents with a device missing or found twice |
 | `measure_tool` | `lane_measure` figures and failures on synthetic wrdata files, with `--start`, `--energy-start` and the labels and times of the edge file |
-| `figures_tool` | every `lane_figures` command on one synthetic lane, its windows, names and failures |
+| `figures_tool` | every `lane_figures` command on one synthetic lane or on written logs and figure files, its windows, names and failures |
 | `prbs_tool` | `prbs_bits` bits and garbled arguments |
 | `lane_report` | the lane report on synthetic run folders, every figure it prints, and that a failed run leaves no eye and prints nothing |
 | `lane_job` | `make lane` with a stand-in `signoff`, which must stop when the run failed or wrote no eye, even with an old eye on disk |
