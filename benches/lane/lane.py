@@ -14,7 +14,7 @@ import tomllib
 from report import probe_nodes, report
 from settings import (BALANCED_CODE, CHANNEL, CLOCK_DUTY, CLOCK_EDGE, CLOCK_PERIOD, CLOCK_START,
                       COMPARED_BITS, ENERGY_BITS, ENERGY_START, FIGURES, LATENCY_ALLOWANCE,
-                      MEASURE, OPPOINTS, OPTRAN_STOP, PRBS,
+                      MEASURE, CODE_SWITCH, OPPOINTS, OPTRAN_STOP, PRBS,
                       RESET_RELEASE, ROOT, STARTUP_BITS, TAP_DELAY_UI, TAP_FULL_SCALE_MA, TAPS,
                       TERMINATION, UI, BenchError)
 
@@ -136,35 +136,50 @@ def corner_codes(codes, corner):
         raise BenchError(f"codes.toml has no {error} code for the {corner} corner") from error
 
 
-def static_codes(level, taps, termination, dcc):
-    # Each code bit from its own source through 1 kohm; taps are signed
-    # magnitudes in the order of TAPS.
-    lines = []
-
-    def bit(node, value):
-        lines.append(f"v_{node} {node}_src 0 {level if value else 0}")
-        lines.append(f"r_{node} {node}_src {node} 1k")
-
+def code_bits(taps, termination, dcc):
+    bits = {}
     for tap, value in zip(TAPS, taps):
         magnitude = abs(value)
         for b in range(4):
-            bit(f"tap_{tap}_{b}", (magnitude >> b) & 1)
-        bit(f"tap_{tap}_4", 1 if value < 0 else 0)
+            bits[f"tap_{tap}_{b}"] = (magnitude >> b) & 1
+        bits[f"tap_{tap}_4"] = 1 if value < 0 else 0
     for b in range(4):
-        bit(f"term{b}", (termination >> b) & 1)
+        bits[f"term{b}"] = (termination >> b) & 1
     for phase in ("i", "q"):
         for b in range(6):
-            bit(f"dcc{phase}{b}", (dcc[phase] >> b) & 1)
+            bits[f"dcc{phase}{b}"] = (dcc[phase] >> b) & 1
+    return bits
+
+
+def static_codes(level, taps, termination, dcc, start=None):
+    # Each code bit from its own source through 1 kohm; taps are signed
+    # magnitudes in the order of TAPS. A bit that differs in start, the
+    # same three codes, moves to its value at CODE_SWITCH.
+    final = code_bits(taps, termination, dcc)
+    first = code_bits(*start) if start else final
+    lines = []
+    for node, value in final.items():
+        if first[node] == value:
+            lines.append(f"v_{node} {node}_src 0 {level if value else 0}")
+        else:
+            before, after = (level if first[node] else 0), (level if value else 0)
+            lines.append(f"v_{node} {node}_src 0 pwl(0 {before} {CODE_SWITCH:.3e} {before} "
+                         f"{CODE_SWITCH + 100e-12:.3e} {after})")
+        lines.append(f"r_{node} {node}_src {node} 1k")
     return lines
 
 
 def code_sources(codes, corner, dcc_override=None, full_scale=False):
+    # Codes other than the preset's start from it, so that the first point
+    # of the run is the stored operating point.
     term, dcc = corner_codes(codes, corner)
+    preset = [-magnitude if sign else magnitude
+              for sign, magnitude in (codes["taps"][tap] for tap in TAPS)]
+    start = (preset, term, dcc)
     if dcc_override is not None:
         dcc = {"i": dcc_override, "q": dcc_override}
-    taps = [15 if full_scale else (-magnitude if sign else magnitude)
-            for sign, magnitude in (codes["taps"][tap] for tap in TAPS)]
-    return static_codes("{vdd}", taps, term, dcc)
+    taps = [15] * len(TAPS) if full_scale else preset
+    return static_codes("{vdd}", taps, term, dcc, start)
 
 
 def clock_sources(vcc, stop):
@@ -406,9 +421,9 @@ def data_run(env, folder, codes):
                          f"({nodeset.name}); make oppoint writes one where it finds the point")
 
     # Data run at the preset codes, and a short run with every tap at full scale
-    # and both duty DACs balanced, so uncorrected, side by side. The stored
-    # point holds the preset codes, and Newton from it at other codes can
-    # give NaN, so the energy run finds its point by the pseudo-transient.
+    # and both duty DACs balanced, so uncorrected, side by side. Both start
+    # Newton from the stored point, which holds the preset codes, because
+    # Newton from it at other codes gave NaN.
     stop = {"lane": RESET_RELEASE + LATENCY_ALLOWANCE + (STARTUP_BITS + COMPARED_BITS + 10) * UI,
             "energy": ENERGY_START + ENERGY_BITS * UI + 0.2e-9}
     aggressor = aggressor_pwl(aggressor_bits, tap_weights(codes), vcc, stop["lane"])
@@ -419,7 +434,8 @@ def data_run(env, folder, codes):
                                                 for s in "pn"]
     (folder / "energy.sp").write_text(
         deck(env, codes, bits, aggressor, stop["energy"], state_file, energy_probes,
-             "energy.dat", dcc_override=BALANCED_CODE, full_scale=True, nodeset=nodeset))
+             "energy.dat", dcc_override=BALANCED_CODE, full_scale=True, nodeset=nodeset,
+             newton_first=True))
     simulate(folder, ["lane", "energy"], stop)
     for line in (folder / "lane.log").read_text(errors="replace").splitlines():
         if line.startswith(("vbn_v = ", "vref_v = ")):

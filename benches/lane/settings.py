@@ -37,6 +37,7 @@ STARTUP_BITS = 48
 LATENCY_ALLOWANCE = 8e-9         # reset release to the far end, 5.7 to 6.1 ns measured
 LATENCY_WINDOW = (20, 140)       # UI; narrower than the 127-bit PRBS7 period
 ENERGY_START = 6e-9
+CODE_SWITCH = 0.2e-9             # energy run codes leave the preset's, during reset
 BALANCED_CODE = 12               # duty DAC adds no correction (clock_dac_tb)
 ENERGY_BITS = 64
 TAPS = ["m1", "mh", "zero", "ph", "p1"]

@@ -161,9 +161,10 @@ response stays above 0.5% of its peak for 31 UI, and the next 256 bits are.
 A second run with every tap at full scale and both duty DACs at the
 balanced code 12, where they add no correction, gives the energy per bit
 (clock buffers included) and the uncorrected spacing of the clock
-crossings. It finds its own operating point with a 1.5 us pseudo-transient
-seeded by the stored point, because Newton started at other codes can give
-NaN. The two runs take one ngspice thread each. Besides the bits and
+crossings. Its codes start at the preset's and move to these values at
+0.2 ns, during reset, so that it also starts Newton from the stored point,
+because Newton started at other codes gave NaN at typical. The two runs
+take one ngspice thread each. Besides the bits and
 the eye the bench prints the launch capture and 2.5 GHz retime setup and
 hold, the 4:2 and first-latch margins, the I-to-Q skew, the smallest DAC
 drain at the clock crossings, the data lead at each tap, and

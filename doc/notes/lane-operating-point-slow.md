@@ -69,7 +69,9 @@ Each of the typical, fast and cold corners now has a stored point of its
 own (`benches/lane/oppoint/`, written by `make oppoint`), found by the
 pseudo-transient seeded by the typical point. The lane run starts Newton
 from the stored point of its corner, which is already its solution, and
-converged at once in trial runs at typical, fast and cold. The energy run,
-at other codes, keeps the pseudo-transient, because Newton from the stored
-point gave NaN at typical. The slow corner has no stored point, the lane
+converged at once in trial runs at typical, fast and cold. Newton from the
+stored point at the energy run's codes (every tap at full scale, balanced
+duty codes) gave NaN at typical, so the energy run starts at the preset's
+codes and moves to its own at 0.2 ns, during reset; at typical it then
+started at once and gave 36.25 pJ a bit (energy deck alone, schematic). The slow corner has no stored point, the lane
 bench stops there, and the slow rows stay pending. No kit model is edited.
