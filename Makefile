@@ -51,10 +51,12 @@ lane: all
 # Stored operating points of the lane (generated, committed)
 # ------------------------------------------------------------------------------
 
-# The lane starts Newton from the stored point of its corner. Each point is
-# found by the pseudo-transient seeded from the typical point, which is
-# written first, because the whole lane finds no point from zero. The slow
-# corner has none yet, since the pseudo-transient gives NaN at 90 C and above.
+# The lane starts from the stored point of its corner. Each point is found
+# from the typical point, which is written first, because the whole lane
+# finds no point from zero: by the pseudo-transient, and at slow, where that
+# gives NaN, by gmin stepping (about 32 CPU minutes). The slow point is not
+# stored yet, because the lane run at slow, which repeats that stepping, has
+# not been fitted into CI's time; make oppoint OPPOINT_CORNERS=slow writes it.
 OPPOINT_RUN := $(BUILD)/signoff/oppoint.sim.oppoint/spec/oppoint
 OPPOINT_CORNERS := typical fast cold
 

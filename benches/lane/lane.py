@@ -14,7 +14,7 @@ import tomllib
 from report import probe_nodes, report
 from settings import (BALANCED_CODE, CHANNEL, CLOCK_DUTY, CLOCK_EDGE, CLOCK_PERIOD, CLOCK_START,
                       COMPARED_BITS, ENERGY_BITS, ENERGY_START, FIGURES, LATENCY_ALLOWANCE,
-                      MEASURE, CODE_SWITCH, OPPOINTS, OPTRAN_STOP, PRBS,
+                      MEASURE, CODE_SWITCH, GMIN_STEPPING_AT, OPPOINTS, OPTRAN_STOP, PRBS,
                       RESET_RELEASE, ROOT, STARTUP_BITS, TAP_DELAY_UI, TAP_FULL_SCALE_MA, TAPS,
                       TERMINATION, UI, BenchError)
 
@@ -265,21 +265,28 @@ def deck(env, codes, bits, aggressor, stop, state_file, probes, outputs, dcc_ove
         "r_rx rx_p rx_n 100",
         "",
         "* ---- analysis ----",
-        ".options method=gear reltol=1e-3 rshunt=1e9 klu",
     ]
+    stepping = env["SIGNOFF_CORNER"] in GMIN_STEPPING_AT
+    options = ".options method=gear reltol=1e-3 rshunt=1e9 klu"
+    lines += [options + " gmin=1e-9" if stepping else options]
     if nodeset:
         lines.append(f".include {nodeset}")
     lines += [
         ".control",
         f"save {' '.join(probes + ['v(x_tx.vbn)', 'v(iref)'])}" if outputs else "save all",
     ]
-    if newton_first:
+    if stepping:
+        lines += ["* Newton, then gmin stepping down to 1e-9"]
+        method = "1 1 0"
+    elif newton_first:
         lines += ["* Newton from the stored point of this corner, which is its solution"]
+        method = "1 0 0"
     else:
         lines += ["* The pseudo-transient holds every source; plain Newton, gmin and source",
                   "* stepping fail on the whole lane from another corner's point."]
+        method = "0 0 0"
     lines += [
-        f"optran {1 if newton_first else 0} 0 0 1n {OPTRAN_STOP:.3e} 0",
+        f"optran {method} 1n {OPTRAN_STOP:.3e} 0",
     ]
     if outputs:
         lines += [

@@ -153,9 +153,10 @@ The bench sources are as follows.
 The lane run starts Newton from the stored operating point of its corner,
 which is the solution at the same codes, and the bench stops when `vbn`
 sits more than 1 mV from the reference diode at that start (it prints both).
-The slow corner has no stored point yet, because the pseudo-transient that
-finds the points gives NaN in the device models at 90 C and above, so the
-lane bench stops there. Reset is released at 1 ns.
+The slow corner has no stored point yet: there the pseudo-transient gives
+NaN in the device models and Newton does not converge, and gmin stepping
+finds the point only after about 32 CPU minutes, which is not yet fitted
+into CI's time, so the lane bench stops at slow. Reset is released at 1 ns.
 The first 48 bits on the line are not compared, because the channel's pulse
 response stays above 0.5% of its peak for 31 UI, and the next 256 bits are.
 A second run with every tap at full scale and both duty DACs at the

@@ -53,6 +53,15 @@ pseudo-transient and 1 ns steps unless stated.
     were given no initial values and started from zero.
 14. Newton from the end of that transient at 125 C, with `rshunt` at
     1e9, 1e8 and 1e7 ohm: none had converged after 10 minutes of CPU time.
+15. Newton, then gmin stepping down to 1e-9 (`optran 1 1 0`, `gmin=1e-9`),
+    seeded by the typical point, as the block benches do: Newton and the
+    dynamic stepping failed, true gmin stepping completed, and the point
+    was found after 1,912 CPU s, with `vbn` 0.075 mV from the reference
+    diode. The `blocks` bench's boundary deck (the whole `lane_tx` without
+    the channel) finds its slow point the same way in 528 CPU s.
+16. Newton from that solved point at 125 C, at the default gmin and at
+    1e-9: neither had converged after 3 minutes of CPU time, so at slow the
+    lane run must repeat the gmin stepping.
 
 ## Cause
 
@@ -73,5 +82,11 @@ converged at once in trial runs at typical, fast and cold. Newton from the
 stored point at the energy run's codes (every tap at full scale, balanced
 duty codes) gave NaN at typical, so the energy run starts at the preset's
 codes and moves to its own at 0.2 ns, during reset; at typical it then
-started at once and gave 36.25 pJ a bit (energy deck alone, schematic). The slow corner has no stored point, the lane
-bench stops there, and the slow rows stay pending. No kit model is edited.
+started at once and gave 36.25 pJ a bit (energy deck alone, schematic).
+
+At slow the deck uses gmin stepping down to 1e-9 (attempt 15), both in
+`make oppoint` and in the lane run, since Newton does not converge even from
+the solved point. `make oppoint OPPOINT_CORNERS=slow` writes the slow point,
+but it is not stored yet: the lane run at slow repeats the stepping, and
+that run has not been fitted into CI's time. Until it is, the lane bench
+stops at slow and the slow rows stay pending. No kit model is edited.
