@@ -184,10 +184,7 @@ de-emphasis range on the far-end waveform at the setting -5, -15, +15, -15,
 bit before the run ends), the tap spacing at each tap's own pad edge at the
 fixed duty codes and at the balanced code, the I-to-Q skew, the smallest
 DAC drain, the data lead, the largest HBT Vce and the ghost current of a
-deselected column. A 9 ns run of the whole `lane_tx` on the lane's PRBS7
-words, with 100 ohm across the pads and no channel, gives the launch
-capture, 2.5 GHz retime, 4:2 and first-latch margins under the lane bench's
-names. The spacing rows of the specification are judged after
+deselected column. The spacing rows of the specification are judged after
 the duty-cycle loop, which is not built, so the bench prints its spacing
 under other names and the rows stay pending.
 

@@ -8,9 +8,8 @@ termination and pads. The bench clocks are the lane bench's own sources. E
 and O come from bench sources with 20 ps edges through 100 ohm and 30 fF,
 the output of a 3 mA CML stage, and change in the middle of the opaque half
 of their first chain latch. The launch path ahead of E and O (CMOS tree,
-converters, retimers and 4:2) is measured in a separate deck, `boundary`,
-which instantiates `lane_tx` itself (note "Blocks bench: launch and handover
-margins").
+converters, retimers and 4:2) is not in these decks, and the lane bench
+measures its margins (note "Blocks bench: launch and handover margins").
 
 Until this revision the output-stage deck still had the 5 GHz divider on
 Q/Qb and the dummy on I/Ib, as `lane_tx` had before the 1.25 Gb/s boundary
@@ -29,7 +28,6 @@ The decks run two at a time, and each is listed below with what it holds.
 | mid | 100 ohm | edge-first preset at the balanced duty code 12, then the -0.5 UI and main taps flipped |
 | pad_one, pad_zero | 100 ohm port | `.ac` from each static data state; in state one, an operating point with every tap at code 0 |
 | deemphasis | channel and 100 ohm receiver | two zeros, eight ones and two zeros at the de-emphasis setting |
-| boundary | 100 ohm | the whole `lane_tx` on the lane's PRBS7 words for 9 ns |
 
 A spacing run holds two zeros, three ones and two zeros, so each column
 carries one transition, and lasts 1.05 ns. A mismatch sample runs the two
@@ -61,7 +59,6 @@ read from the collector currents of the operating point.
 | `ghost_current_pct` | current one column steers to the pads at code 0 with equal data in both columns, over the tap's full scale |
 | `return_loss_db` | worst differential return loss from 10 MHz to 5 GHz, the worse data state |
 | `deemphasis_range_db` | far-end sample half a UI after the crossing over the sample at the last bit of the run |
-| capture, retime, 4:2 and first-latch margins | as in the lane bench (note "Blocks bench: launch and handover margins") |
 | `cpu_seconds` | user and system time of every process the bench started |
 
 A tap's edge is where the preset run crosses the run with that tap's sign

@@ -1,9 +1,14 @@
 # Blocks bench: launch and handover margins
 
-## 1 Design
+The launch and handover margins are printed by the lane bench at every
+corner where it runs. A boundary run in the blocks bench was built and
+tried, and then taken out again, as below.
 
-The blocks bench measures the CMOS launch and the CML handovers in a short
-run of the lane without its channel (deck `boundary`). The deck instantiates
+## 1 Design of the boundary run
+
+The boundary run measured the CMOS launch and the CML handovers in a short
+run of the lane without its channel (deck `boundary`, in the history of
+`benches/lane/decks/`). The deck instantiates
 `lane_tx` itself, so every change to the lane's wiring reaches it. The lane
 bench's clock sources drive both clock buffers at the corner's duty codes,
 and the 5 GHz and 1.25 GHz dividers, the clock ladder and the CMOS clock
@@ -82,3 +87,19 @@ the cold point, the Newton solve and both gmin steppings failed, and source
 stepping was stopped after 10 minutes. At slow the tree's first word reached
 the streams about 2.7 ns later than at typical, so the run saw its first bits
 only, and the streams changed together twice on the grid before it.
+
+In the blocks bench at slow, run once outside CI, the point again came from
+true gmin stepping (528 CPU s for the deck's operating point alone), and
+the margins were capture 150.5 ps setup and 490.1 ps hold, retime 261.3 and
+138.2 ps, 4:2 86.5 ps and first latch 18.4 ps (schematic).
+
+## 5 Why it was taken out
+
+In a clean-clone CI run of this revision, with the lane at three corners and the other
+block decks sharing the eight cores, the slow boundary deck was still in
+gmin stepping when the blocks bench reached its 30-minute limit, so the
+bench stopped at slow and gave no return loss or de-emphasis there. The
+limit is not raised for a slow run, so the boundary run was removed from
+the blocks bench, which again holds only the output-stage decks, and the
+pending row `blocks_handover` stands again. A boundary run can come back
+once the slow operating point is found in less time.

@@ -61,7 +61,9 @@ pseudo-transient and 1 ns steps unless stated.
     the channel) finds its slow point the same way in 528 CPU s.
 16. Newton from that solved point at 125 C, at the default gmin and at
     1e-9: neither had converged after 3 minutes of CPU time, so at slow the
-    lane run must repeat the gmin stepping.
+    lane run must repeat the gmin stepping. Seeded by the solved point, the
+    stepping of attempt 15 again took 1,938 CPU s, as long as from the
+    typical point.
 
 ## Cause
 
@@ -90,3 +92,29 @@ the solved point. `make oppoint OPPOINT_CORNERS=slow` writes the slow point,
 but it is not stored yet: the lane run at slow repeats the stepping, and
 that run has not been fitted into CI's time. Until it is, the lane bench
 stops at slow and the slow rows stay pending. No kit model is edited.
+
+## Lane run at slow outside CI
+
+With the point written by `make oppoint OPPOINT_CORNERS=slow` (attempt 15,
+not stored), the lane bench ran once at slow outside CI, with `signoff sim
+signoff/lane.toml lane --corner slow`, on a machine whose eight cores were
+shared with a CI run and block benches (lane bench, schematic). Its figures
+are listed below.
+
+| Figure | Slow |
+|---|---|
+| Bits compared, bit errors | 256, 0 |
+| Far-end eye height, width | 85.7 mV, 0.815 UI |
+| vbn and reference diode at the start | 0.466585 V, 0.466660 V |
+| Latency, reset release to far end | 81 UI |
+| Launch capture setup, hold | 140.4 ps, 529.0 ps |
+| 2.5 GHz retime setup, hold | 261.7 ps, 135.2 ps |
+| 4:2 margin, first-latch margin | 86.7 ps, 18.4 ps |
+| Energy, every tap at full scale | 32.7 pJ a bit |
+| CPU time of the lane run, operating point included | 3,069 s (7.60 s a simulated bit) |
+| Wall time of the bench | 56 minutes |
+
+The eye is plotted in `doc/img/eye_slow.png`. The run took 56 minutes
+against the lane bench's 90-minute limit, and in CI it would share the
+cores with the three other lane corners, so the slow point is stored only
+once the slow stepping is made shorter or the run is measured inside CI.
