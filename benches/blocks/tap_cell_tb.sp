@@ -239,6 +239,11 @@ xwpp1b pp1_n vss cparasitic c=30f            $ pad bus
 * the operating point at the fast corner needs a small shunt on every node.
 .option rshunt=1e9
 
+* At -40 C the Newton start from zero returns NaN in the npn13G2 models, and
+* at the fast corner no fallback recovers. Every node starts from the stored
+* point of this bench at the cold corner.
+.include benches/blocks/tap_cell_nodeset.sp
+
 .control
 set num_threads=1
 op

@@ -260,6 +260,11 @@ xqp1   qp1 qb0 qb1 qb2 qb3 vbn vdd vss tap_dac fs=20
 * the operating point at the fast corner needs a small shunt on every node.
 .option rshunt=1e9
 
+* At -40 C the Newton start from zero returns NaN in the npn13G2 models, and
+* at the fast corner no fallback recovers. Every node starts from the stored
+* point of this bench at the cold corner.
+.include benches/blocks/tap_dac_nodeset.sp
+
 .control
 set num_threads=1
 op

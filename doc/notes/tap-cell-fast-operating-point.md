@@ -15,3 +15,6 @@ figures printed by these runs are not valid, and none are reported.
 The cause was not found. The whole lane fails at the same corner (design
 note "Lane: no operating point at the slow and fast corners"), and the
 start it adopts, once proven, should be tried on these benches.
+
+The cause was found later, and the tap benches now start from a stored
+point (note "Tap benches: stored operating point at -40 C").
