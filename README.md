@@ -28,43 +28,50 @@ corner, chosen by block sweeps (section 4.3), because the logic and the model
 that will find them are not built yet.
 
 The lane figures in the first table come from one run of `.ci/run` on a
-clean clone of this commit's tree (lane bench, schematic, 256 compared bits
-after 48 start-up bits). At the slow corner the lane finds no operating
-point (note "Lane: no operating point at slow with the new boundary"), so
-that column is empty and its rows stand in `signoff/pending`.
+clean clone of commit 2a18dbd (lane bench, schematic, 256 compared bits
+after 48 start-up bits), except the slow column. In CI no slow operating
+point is stored yet, so the lane bench stops there and its rows stand in
+`signoff/pending`. The slow column comes from one lane run outside CI,
+started from the point that `make oppoint OPPOINT_CORNERS=slow` writes (note
+"Lane: no operating point at slow with the new boundary").
 
-| Figure | Typical | Slow | Fast | Cold | Limit |
+| Figure | Typical | Slow (outside CI) | Fast | Cold | Limit |
 |---|---|---|---|---|---|
-| PRBS7 bits compared | 256 | none | 256 | 256 | at least 254 |
-| Bit errors, aggressor switching | 0 | none | 0 | 0 | 0 |
-| Far-end eye height (mV) | 105.7 | none | 132.2 | 90.3 | at least 50 at slow, drawn block extracted |
-| Far-end eye width (UI) | 0.786 | none | 0.772 | 0.790 | at least 0.6 at slow, drawn block extracted |
-| Latency, reset release to far end (UI) | 63 | none | 65 | 63 | |
-| Energy, every tap at full scale (pJ/bit) | 36.1 | none | 40.2 | 30.6 | at most 60 at typical |
-| vbn and reference diode at the start (V) | 0.44236, 0.44243 | none | 0.41306, 0.41313 | 0.50742, 0.50750 | within 1 mV |
-| Launch capture, setup and hold (ps) | 448, 268 | none | 664, 76 | 81, 599 | at least 60 each |
-| 2.5 GHz retime, setup and hold (ps) | 270, 127 | none | 277, 119 | 268, 129 | at least 40 each |
-| 4:2 input margin (ps) | 90.1 | none | 91.2 | 87.9 | at least 40 |
-| First chain latch margin (ps) | 25.2 | none | 30.7 | 21.2 | at least 10 (project row) |
-| Clock-crossing spacing at the fixed duty codes (ps) | 49.0 to 52.5 | none | 48.8 to 52.5 | 48.9 to 52.7 | |
-| Clock-crossing spacing at the balanced code 12 (ps) | 38.0 to 63.4 | none | 38.3 to 62.8 | 37.5 to 64.2 | about 40 and 60 |
-| I-to-Q skew (ps) | -0.79 | none | -0.58 | -0.87 | |
-| Smallest tap DAC drain at the clock crossings (V) | 0.589 | none | 0.645 | 0.329 | above 0.15 |
-| Shortest data lead at a tap's selecting edge (ps) | 30.1 | none | 34.7 | 26.6 | |
-| CPU seconds a simulated bit | 4.69 | none | 6.00 | 5.81 | at most 4 asked |
+| PRBS7 bits compared | 256 | 256 | 256 | 256 | at least 254 |
+| Bit errors, aggressor switching | 0 | 0 | 0 | 0 | 0 |
+| Far-end eye height (mV) | 112.6 | 85.7 | 127.7 | 92.6 | at least 50 at slow, drawn block extracted |
+| Far-end eye width (UI) | 0.777 | 0.815 | 0.768 | 0.783 | at least 0.6 at slow, drawn block extracted |
+| Latency, reset release to far end (UI) | 65 | 81 | 61 | 61 |  |
+| Energy, every tap at full scale (pJ/bit) | 36.2 | 32.7 | 40.4 | 30.4 | at most 60 at typical |
+| vbn and reference diode at the start (V) | 0.44237, 0.44244 | 0.46659, 0.46666 | 0.41307, 0.41313 | 0.50743, 0.50750 | within 1 mV |
+| Launch capture, setup and hold (ps) | 448, 268 | 140, 529 | 664, 76 | 82, 598 | at least 60 each |
+| 2.5 GHz retime, setup and hold (ps) | 270, 127 | 262, 135 | 277, 120 | 267, 129 | at least 40 each |
+| 4:2 input margin (ps) | 89.6 | 86.7 | 91.2 | 88.0 | at least 40 |
+| First chain latch margin (ps) | 25.1 | 18.4 | 30.8 | 21.2 | at least 10 (project row) |
+| Clock-crossing spacing at the fixed duty codes (ps) | 49.0 to 52.5 | 48.6 to 53.1 | 48.8 to 52.6 | 48.9 to 52.6 |  |
+| Clock-crossing spacing at the balanced code 12 (ps) | 38.0 to 63.4 | 37.8 to 64.4 | 38.2 to 62.8 | 37.6 to 64.4 | about 40 and 60 |
+| I-to-Q skew (ps) | -0.79 | -1.12 | -0.59 | -0.87 |  |
+| Smallest tap DAC drain at the clock crossings (V) | 0.590 | 0.580 | 0.645 | 0.329 | above 0.15 |
+| Shortest data lead at a tap's selecting edge (ps) | 30.1 | 24.3 | 34.8 | 26.7 |  |
+| CPU seconds a simulated bit | 4.05 | 7.60 | 5.04 | 4.83 | at most 4 asked |
 
 The blocks bench figures come from the same run (blocks bench, schematic).
 
 | Figure | Typical | Slow | Fast | Cold | Limit |
 |---|---|---|---|---|---|
 | Return loss at the pad, worse data state (dB) | 11.48 | 10.55 | 12.14 | 11.06 | at least 10 |
-| De-emphasis range at the far end (dB) | 15.95 | 15.83 | 11.36 | 16.38 | at least 10 |
-| Tap-edge spacing at the fixed duty codes (ps) | 46.5 to 52.3 | 46.1 to 52.1 | 47.2 to 52.2 | 46.2 to 52.3 | 44 to 56 after correction (loop not built) |
-| Tap-edge spacing at the balanced code 12 (ps) | 32.9 to 61.8 | 31.9 to 61.8 | 33.9 to 61.9 | 31.9 to 62.6 | |
+| De-emphasis range at the far end (dB) | 15.92 | 15.80 | 15.98 | 16.36 | at least 10 |
+| Tap-edge spacing at the fixed duty codes (ps) | 46.8 to 52.6 | 46.5 to 52.4 | 47.4 to 52.5 | 46.6 to 52.6 | 44 to 56 after correction (loop not built) |
+| Tap-edge spacing at the balanced code 12 (ps) | 33.3 to 62.2 | 32.3 to 62.2 | 34.2 to 62.3 | 32.3 to 63.0 |  |
 | Largest HBT Vce, pre-drivers and taps (V) | 1.18 | 1.11 | 1.23 | 1.22 | at most 1.4 |
 | Ghost current of a deselected column (% of full scale) | 0.81 | 0.76 | 0.87 | 0.69 | at most 1 |
-| Smallest DAC drain at the crossings (V) | 0.598 | 0.583 | 0.658 | 0.338 | above 0.15 |
-| I-to-Q skew (ps) | -0.50 | -0.76 | -0.39 | -0.57 | |
+| Smallest DAC drain at the crossings (V) | 0.598 | 0.583 | 0.658 | 0.336 | above 0.15 |
+| I-to-Q skew (ps) | -0.83 | -1.13 | -0.66 | -0.92 |  |
+
+The output-stage decks of the blocks bench now have the 5 GHz divider on
+I/Ib and the dummy on Q/Qb, as `lane_tx` has had since the 1.25 Gb/s
+boundary. With that change the de-emphasis range at fast went from 11.36 dB
+in the previous CI run to 15.98 dB, and the skews moved by up to 0.4 ps.
 
 The channel figures are the channel model's own.
 
@@ -75,10 +82,11 @@ The channel figures are the channel model's own.
 
 The channel's loss and crosstalk against frequency are plotted in
 `doc/img/channel_loss.png`, and the far-end eyes of the lane in
-`doc/img/eye_typical.png`, `doc/img/eye_fast.png` and `doc/img/eye_cold.png`. The specification
-holds the eye at the slow corner with the drawn block extracted; neither is
-available yet (the slow lane finds no operating point, and no block is
-drawn), so both eye rows stay pending.
+`doc/img/eye_typical.png`, `doc/img/eye_fast.png` and `doc/img/eye_cold.png`
+(the CI run above) and `doc/img/eye_slow.png` (the slow run outside CI),
+all on schematics. The specification holds the eye at the slow corner with
+the drawn block extracted. No block is drawn yet, and in CI the slow lane
+has no stored point, so both eye rows stay pending.
 
 ## 2 Getting started
 
@@ -110,21 +118,19 @@ SIGNOFF OPEN has failed only on items in `signoff/pending`, each listed with
 its reason.
 
 CI runs `signoff run signoff/lane.toml`, which ends SIGNOFF OPEN while
-items stand in `signoff/pending`. The whole of `.ci/run` took 49 minutes
-(187 CPU minutes) on a clean clone with an empty HOME, on an 8-core machine
-of this kind that other simulations shared for part of the run. That run was
-made on the tree before the last few commits, which set the bench time-outs
-to twice its times and change documents, block benches outside CI, the
-shared parsing of the two measurement tools and one shared writer of the
-code sources (its output was compared line by line with the old one); the
-unit tests were run on the final tree, the whole of `.ci/run` was not. Most of it
-is the lane at three corners side by side, two ngspice runs each, while the
-slow corner stops at its operating point. The lane costs 4.7 to 6.0 CPU
-seconds a simulated bit there, operating point included, above the 4
-asked (pending `lane_cpu`). The PRBS rows at the typical corner, the energy,
-the return loss and the de-emphasis range are met on transistor schematics;
-the rest of the specification is listed in `signoff/pending` with the
-reason for each.
+items stand in `signoff/pending`. The whole of `.ci/run` took 41 minutes
+(158 CPU minutes) on a clean clone of commit 2a18dbd with an empty HOME, on
+an 8-core machine of this kind that other simulations shared for part of
+the run. The one commit after it changes only the tap block benches, which
+CI does not run, their notes and a pending reason; the README's figures
+were then filled in from that run. Most of the time is the lane at three
+corners side by side, two ngspice runs each, while the slow corner stops
+for want of a stored operating point. The lane run costs 4.05, 5.04 and
+4.83 CPU seconds a simulated bit at typical, fast and cold, operating point
+included, above the 4 asked (pending `lane_cpu`). The PRBS rows at
+typical, fast and cold, the energy, the first-latch margin, the return loss
+and the de-emphasis range are met on transistor schematics; the rest of the
+specification is listed in `signoff/pending` with the reason for each.
 
 ## 4 Lane and blocks benches
 

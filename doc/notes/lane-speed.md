@@ -67,3 +67,8 @@ machine where seven other simulations shared the eight cores (lane bench,
 typical, schematic; its energy run failed, see note "Lane: no operating
 point at slow with the new boundary"). The saving is smaller than the
 spread that the load gives, so `lane_cpu` stays pending with the CI figures.
+
+In the clean-clone CI run on commit 2a18dbd the lane runs, started by
+Newton from their stored points, cost 4.05, 5.04 and 4.83 CPU seconds a
+simulated bit at typical, fast and cold, against 4.69, 6.00 and 5.81 with
+the pseudo-transient in the CI run before, both with every core busy.
