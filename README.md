@@ -121,9 +121,9 @@ CI runs `signoff run signoff/lane.toml`, which ends SIGNOFF OPEN while
 items stand in `signoff/pending`. The whole of `.ci/run` took 41 minutes
 (158 CPU minutes) on a clean clone of commit 2a18dbd with an empty HOME, on
 an 8-core machine of this kind that other simulations shared for part of
-the run. The one commit after it changes only the tap block benches, which
-CI does not run, their notes and a pending reason; the README's figures
-were then filled in from that run. Most of the time is the lane at three
+the run. The two commits after it change only the tap block benches, which
+CI does not run, their notes and pending reasons, and the README's figures
+and eye plots, filled in from that run. Most of the time is the lane at three
 corners side by side, two ngspice runs each, while the slow corner stops
 for want of a stored operating point. The lane run costs 4.05, 5.04 and
 4.83 CPU seconds a simulated bit at typical, fast and cold, operating point
