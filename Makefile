@@ -54,11 +54,9 @@ lane: all
 # The lane starts from the stored point of its corner. Each point is found
 # from the typical point, which is written first, because the whole lane
 # finds no point from zero: by the pseudo-transient, and at slow, where that
-# gives NaN, by gmin stepping (about 32 CPU minutes). The slow point is not
-# stored yet, because the lane run at slow, which repeats that stepping, has
-# not been fitted into CI's time; make oppoint OPPOINT_CORNERS=slow writes it.
+# gives NaN, by gmin stepping (a few CPU minutes).
 OPPOINT_RUN := $(BUILD)/signoff/oppoint.sim.oppoint/spec/oppoint
-OPPOINT_CORNERS := typical fast cold
+OPPOINT_CORNERS := typical fast cold slow
 
 oppoint: all
 	set -e; for corner in $(OPPOINT_CORNERS); do \

@@ -230,12 +230,14 @@ findings are listed in the following table.
        21 mV below the reference diode.
      - Blocks every lane row at two corners
      - A stored point for each corner (``benches/lane/oppoint/``, ``make
-       oppoint``), found by a 1.5 us pseudo-transient seeded by the typical
-       point, from which the lane run starts Newton, and a check that stops
-       the bench when ``vbn`` is more than 1 mV from the diode (notes "Lane:
-       no operating point at the slow and fast corners" and "Lane: no
-       operating point at slow with the new boundary"). The slow corner has
-       no stored point yet and stays open.
+       oppoint``), found from the typical point by a 1.5 us pseudo-transient,
+       or at slow by gmin stepping, from which the lane run starts Newton
+       (gmin stepping at slow), and a check that stops the bench when
+       ``vbn`` is more than 1 mV from the diode (notes "Lane: no operating
+       point at the slow and fast corners" and "Lane: no operating point at
+       slow with the new boundary"). The stored points leave out the
+       channel and the devices' thermal nets, which made the slow point
+       cheap enough for CI.
      - ``vbn_v`` and ``vref_v`` printed by the lane bench at every corner.
    * - L2
      - The lane cost about 12 CPU seconds a simulated bit, and its typical

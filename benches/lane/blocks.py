@@ -13,7 +13,8 @@ import time
 import tomllib
 
 import lane
-from settings import (BALANCED_CODE, CHANNEL, CLOCK_PERIOD, CLOCK_START, FIGURES, ROOT,
+from report import FIRST_LATCHES, HANDOVERS, MUX_INPUTS, EdgeLists, probe_nodes
+from settings import (BALANCED_CODE, CHANNEL, CLOCK_PERIOD, CLOCK_START, FIGURES, OPPOINTS, ROOT,
                       TAP_FULL_SCALE_MA, TAPS, UI, BenchError)
 
 DECKS = ROOT / "benches" / "lane" / "decks"
@@ -58,6 +59,21 @@ DEEMPHASIS_BITS = [0] * 2 + [1] * 8 + [0] * 2
 FAR_END_ALLOWANCE = 0.95e-9      # E to the far end, 0.80 ns at typical
 MID_CODE_TAPS = ("mh", "zero")
 
+# Boundary run: the lane from its bench clocks and PRBS7 words to the pads,
+# without the channel. The words are the lane's own, because the stored lane
+# point holds the tree's state for them, and from that point the Newton solve
+# failed at the cold corner with other words. As the tree starts, the streams
+# all change together 0.7 ns (typical) to 1.35 ns (cold) after the reset is
+# released, off the grid of the CMOS clock, so the handovers are taken from
+# 1.7 ns after it. At cold the smallest capture setup came from the last bit
+# of the first word, 7.6 ns after the release.
+BOUNDARY_RESET = 0.5e-9
+BOUNDARY_AFTER = 2.2e-9
+BOUNDARY_STOP = 9e-9
+BOUNDARY_WORDS = 0x7F
+
+# Nodes of the stored lane operating point that are not in the boundary deck
+ABSENT_NODES = ("agg_", "rx_", "x_channel.")
 
 
 # ------------------------------------------------------------------------------
@@ -286,6 +302,62 @@ def write_decks(env, folder, presets, dcc, termination):
 
 
 # ------------------------------------------------------------------------------
+# Boundary deck
+# ------------------------------------------------------------------------------
+
+def boundary_nodeset(folder, corner):
+    """The lane's stored point of this corner, or of the typical corner where
+    none is stored, less the nodes the boundary deck does not hold."""
+    source = OPPOINTS / f"{corner}.nodeset"
+    if not source.exists():
+        source = OPPOINTS / "typical.nodeset"
+    if not source.exists():
+        raise BenchError(f"{source} is missing: run make oppoint")
+    lines = []
+    for line in source.read_text().splitlines():
+        match = re.match(r"\.nodeset v\(([^)]+)\)=", line)
+        if match and not match.group(1).startswith(ABSENT_NODES):
+            lines.append(line)
+    if not lines:
+        raise BenchError(f"{source} holds no node voltage")
+    path = folder / "boundary.nodeset"
+    path.write_text("\n".join(lines) + "\n")
+    return path, source.name
+
+
+def write_boundary_deck(env, folder):
+    vcc, vdd = float(env["SIGNOFF_VCC"]), float(env["SIGNOFF_VDD"])
+    codes = tomllib.loads((ROOT / "benches" / "lane" / "codes.toml").read_text())
+    state_file = folder / "words.in"
+    lane.write_state_file(state_file, lane.prbs7(127 * 32, seed=BOUNDARY_WORDS))
+    nodeset, start = boundary_nodeset(folder, env["SIGNOFF_CORNER"])
+
+    taps = " ".join(f"tap_{t}_{b}" for t in TAPS for b in range(5))
+    ports = (" ".join(f"d{i}" for i in range(32)) + " rst_n clk_word cki_p cki_n ckq_p ckq_n"
+             f" pad_p pad_n {taps} " + " ".join(f"term{b}" for b in range(4)) + " " +
+             " ".join(f"dcc{p}{b}" for p in "iq" for b in range(6)) + " iref vdd vcc 0")
+    reset = [f"v_rst rst_src 0 pwl(0 0 {BOUNDARY_RESET:.3e} 0 {BOUNDARY_RESET + 100e-12:.3e} "
+             "{vdd})", "r_rst rst_src rst_n 1k"]
+    probes = " ".join(probe_nodes())
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"save {probes}",
+               "* An XSPICE device forces trtol to 1; xtrtol restores the default.",
+               "set xtrtol=7",
+               f"tran 1p {BOUNDARY_STOP:.4e} 0 4p",
+               f"wrdata boundary.dat {probes}",
+               "rusage all"]
+    template = string.Template((DECKS / "boundary.sp").read_text())
+    (folder / "boundary.sp").write_text(template.substitute(
+        title=f"blocks boundary, {env['SIGNOFF_CORNER']} corner",
+        header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
+        reset="\n".join(reset),
+        clocks="\n".join(bench_clocks(vcc, BOUNDARY_STOP)),
+        codes="\n".join(lane.code_sources(codes, env["SIGNOFF_CORNER"])),
+        words="\n".join(lane.word_source(vdd, state_file)), ports=ports,
+        convergence=CONVERGENCE[0], nodeset=nodeset, control="\n".join(control)))
+    return start
+
+
+# ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
@@ -493,6 +565,26 @@ def smallest_code_figures(folder, presets):
     return found
 
 
+def boundary_figures(folder):
+    """Capture and retime setup and hold, 4:2 inputs and first chain latches,
+    by the lane bench's own node lists."""
+    data = folder / "boundary.dat"
+    window = ["--after", f"{BOUNDARY_AFTER:.4e}"]
+    edges = EdgeLists()
+    items = [item for group, stream, clock, edge in HANDOVERS
+             for item in ("--handover", f"{group}={edges(stream)}@{edges(clock, edge)}")]
+    found = figures(["handover", "--file", data] + edges.arguments() + items + window +
+                    ["--name", "handover"])
+    for streams, name in ((MUX_INPUTS, "mux42_margin"), (FIRST_LATCHES, "first_latch_margin")):
+        edges = EdgeLists()
+        items = [item for stream, clock in streams
+                 for item in ("--latch", f"{edges(stream)}@{edges(clock, 'falling')},"
+                                         f"{edges(clock, 'rising')}")]
+        found.update(figures(["margin", "--file", data] + edges.arguments() + items + window +
+                             ["--name", name]))
+    return found
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
@@ -506,14 +598,15 @@ def main():
     presets, dcc, termination = corner_codes(env["SIGNOFF_CORNER"])
     lane.spiceinit(folder)
     write_decks(env, folder, presets, dcc, termination)
+    start = write_boundary_deck(env, folder)
 
     # The mismatch rows judge spacing and termination after calibration,
     # and neither loop is built, so a mismatch sample has nothing to run.
     if os.environ.get("SIGNOFF_SEED"):
         raise BenchError("mismatch samples need the duty-cycle and termination loops, "
                          "which are not built")
-    run_ngspice(folder, [["spacing_cae", "mid"],
-                         ["pad_one", "pad_zero", "spacing_ef", "deemphasis"]])
+    run_ngspice(folder, [["boundary", "mid"],
+                         ["spacing_cae", "pad_one", "pad_zero", "spacing_ef", "deemphasis"]])
 
     log = [f"duty codes i {dcc['i']} and q {dcc['q']}, termination code {termination}"]
     found = {}
@@ -539,6 +632,9 @@ def main():
     found.update(deemphasis_figure(folder))
     log.append("de-emphasis taps (-1, -0.5, 0, +0.5, +1 UI) " +
                " ".join(f"{value:+d}" for value in DEEMPHASIS))
+    found.update(boundary_figures(folder))
+    log.append(f"boundary run from the stored lane point {start}, PRBS7 words from seed "
+               f"0x{BOUNDARY_WORDS:02X}, handovers after {BOUNDARY_AFTER:g} s")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     found["cpu_seconds"] = usage.ru_utime + usage.ru_stime

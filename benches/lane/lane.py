@@ -324,6 +324,17 @@ def operating_point_check():
     ]
 
 
+# Nodes left out of a stored point. Each nodeset costs ngspice a search over
+# every node of the lane in each Newton iteration that holds the nodesets,
+# about 4 s an iteration with all 7,032 nodes. The channel is linear, and the
+# temperature rise (t) and substrate (s1) nets of the kit's npn13G2 and the
+# thermal net (dt) of its resistors follow from the others. Without them gmin
+# stepping at slow took 116 CPU s instead of 1,912 (note "Lane: no operating
+# point at slow with the new boundary").
+SKIPPED_NETS = ("t", "s1", "dt")
+SKIPPED_PREFIX = "x_channel."
+
+
 def nodesets(raw_path):
     # Node voltages of an ascii operating-point rawfile as .nodeset lines.
     # Device-internal nodes (with '#') can't take a nodeset and are skipped.
@@ -339,6 +350,9 @@ def nodesets(raw_path):
     out = []
     for (_, name, kind), value in zip(names, values):
         if kind != "voltage" or "#" in name:
+            continue
+        net = name[2:-1] if name.startswith("v(") else name
+        if net.startswith(SKIPPED_PREFIX) or net.rsplit(".", 1)[-1] in SKIPPED_NETS:
             continue
         number = float(value)
         if number != number:

@@ -159,10 +159,9 @@ The bench sources are as follows.
 The lane run starts Newton from the stored operating point of its corner,
 which is the solution at the same codes, and the bench stops when `vbn`
 sits more than 1 mV from the reference diode at that start (it prints both).
-The slow corner has no stored point yet: there the pseudo-transient gives
-NaN in the device models and Newton does not converge, and gmin stepping
-finds the point only after about 32 CPU minutes, which is not yet fitted
-into CI's time, so the lane bench stops at slow. Reset is released at 1 ns.
+At slow, where the device models give NaN at 125 C and Newton does not
+converge even from the solution, the run goes on to gmin stepping from the
+stored point, which takes a few CPU minutes. Reset is released at 1 ns.
 The first 48 bits on the line are not compared, because the channel's pulse
 response stays above 0.5% of its peak for 31 UI, and the next 256 bits are.
 A second run with every tap at full scale and both duty DACs at the
@@ -190,9 +189,12 @@ de-emphasis range on the far-end waveform at the setting -5, -15, +15, -15,
 bit before the run ends), the tap spacing at each tap's own pad edge at the
 fixed duty codes and at the balanced code, the I-to-Q skew, the smallest
 DAC drain, the data lead, the largest HBT Vce and the ghost current of a
-deselected column. The spacing rows of the specification are judged after
-the duty-cycle loop, which is not built, so the bench prints its spacing
-under other names and the rows stay pending.
+deselected column. A 9 ns boundary run of the lane without its channel, on
+the lane's own words and started from the lane's stored point, gives the
+launch capture and 2.5 GHz retime setup and hold and the 4:2 and first-latch
+margins. The spacing rows of the specification are judged after the
+duty-cycle loop, which is not built, so the bench prints its spacing under
+other names and the rows stay pending.
 
 ### 4.3 Codes
 

@@ -8,8 +8,9 @@ termination and pads. The bench clocks are the lane bench's own sources. E
 and O come from bench sources with 20 ps edges through 100 ohm and 30 fF,
 the output of a 3 mA CML stage, and change in the middle of the opaque half
 of their first chain latch. The launch path ahead of E and O (CMOS tree,
-converters, retimers and 4:2) is not in these decks, and the lane bench
-measures its margins (note "Blocks bench: launch and handover margins").
+converters, retimers and 4:2) is not in these decks. A boundary run of the
+whole lane without its channel measures its margins (note "Blocks bench:
+launch and handover margins").
 
 Until this revision the output-stage deck still had the 5 GHz divider on
 Q/Qb and the dummy on I/Ib, as `lane_tx` had before the 1.25 Gb/s boundary

@@ -1,8 +1,10 @@
 # Blocks bench: launch and handover margins
 
-The launch and handover margins are printed by the lane bench at every
-corner where it runs. A boundary run in the blocks bench was built and
-tried, and then taken out again, as below.
+The blocks bench prints the launch and handover margins from a short
+boundary run of the lane without its channel, and the lane bench prints the
+same figures from the whole lane. The boundary run was taken out once,
+because its operating point at slow cost too long in CI, and came back when
+that point became cheap (section 5).
 
 ## 1 Design of the boundary run
 
@@ -78,28 +80,28 @@ the Newton solve from the cold point gave NaN in the npn13G2 models, and
 gmin stepping, source stepping and ngspice's own pseudo-transient all
 failed, so the deck keeps the lane's words.
 
-The slow corner has no stored point. The deck was run alone at slow with
-ngspice, outside the bench, from the typical point and with gmin at 1e-9.
-The Newton solve and dynamic gmin stepping failed, true gmin stepping found
-the point, with vbn 75 uV below the reference diode, and the 9 ns transient
-completed, 827 CPU seconds in all (about 520 of them for the point). Started from
-the cold point, the Newton solve and both gmin steppings failed, and source
-stepping was stopped after 10 minutes. At slow the tree's first word reached
-the streams about 2.7 ns later than at typical, so the run saw its first bits
-only, and the streams changed together twice on the grid before it.
+At slow the Newton solve and dynamic gmin stepping fail, and true gmin
+stepping finds the point. Before the stored points were cut to about 1,570
+nodes this took 528 CPU s in a run outside CI, and the bench passed its
+limit in CI (section 5). From the cut slow point it took 114 CPU s of the
+boundary deck's 397 s (blocks bench at slow, schematic, with four other
+simulations sharing the machine), and the whole bench at slow took 721 CPU s
+and 7.8 minutes. The margins there were capture 150.8 ps setup and 490.6 ps
+hold, retime 261.3 and 138.1 ps, 4:2 86.6 ps and first latch 18.4 ps
+(schematic).
 
-In the blocks bench at slow, run once outside CI, the point again came from
-true gmin stepping (528 CPU s for the deck's operating point alone), and
-the margins were capture 150.5 ps setup and 490.1 ps hold, retime 261.3 and
-138.2 ps, 4:2 86.5 ps and first latch 18.4 ps (schematic).
+## 5 Taken out and put back
 
-## 5 Why it was taken out
+In a clean-clone CI run with the lane at three corners and the other block
+decks sharing the eight cores, the slow boundary deck was still in gmin
+stepping when the blocks bench reached its 30-minute limit, so the bench
+stopped at slow and gave no return loss or de-emphasis there. The limit is
+not raised for a slow run, so the boundary run was taken out.
 
-In a clean-clone CI run of this revision, with the lane at three corners and the other
-block decks sharing the eight cores, the slow boundary deck was still in
-gmin stepping when the blocks bench reached its 30-minute limit, so the
-bench stopped at slow and gave no return loss or de-emphasis there. The
-limit is not raised for a slow run, so the boundary run was removed from
-the blocks bench, which again holds only the output-stage decks, and the
-pending row `blocks_handover` stands again. A boundary run can come back
-once the slow operating point is found in less time.
+The cost had a cause in ngspice: every nodeset is held in each Newton
+iteration of a solve's first phase, at a search over every node each (note
+"Lane: no operating point at slow with the new boundary", attempt 19). The
+stored lane points now leave out the channel and the devices' thermal and
+substrate nets, about 1,570 nodes against 7,032, and the boundary run is
+back. It takes its nodeset from the stored lane point of its own corner,
+less the nodes that it does not hold.

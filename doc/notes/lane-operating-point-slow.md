@@ -65,6 +65,41 @@ pseudo-transient and 1 ns steps unless stated.
     stepping of attempt 15 again took 1,938 CPU s, as long as from the
     typical point.
 
+17. A uic transient from the stored slow point (`.ic` in place of
+    `.nodeset`, `tran ... uic`), with 1 ps and with 100 ps print steps:
+    "Timestep too small" at the initial timepoint, in an npn13G2 of the
+    5 GHz divider and of the I clock buffer, within 50 CPU s. The internal
+    nodes of the devices take no initial condition and start from zero.
+18. The stored point held as `.ic` without uic (the operating point solved
+    with every stored node clamped): not finished after 15 minutes of CPU
+    time, and stopped.
+19. A profile of that run and of gmin stepping from the stored point
+    (`perf record` on the ngspice process) put almost all the time in one
+    loop of ngspice itself and not in the device models: for each node that
+    has a nodeset (or a clamped initial condition), a search over every node
+    of the circuit for its matrix entry, in each Newton iteration in which
+    the nodesets are held. With the 7,032 stored nodes of the lane, and 21,141
+    equations, one such iteration costs about 4 CPU s against 0.03 s for a
+    transient iteration; the typical lane's Newton solve from its stored
+    point spent 55 s on 14 iterations.
+20. Gmin stepping at slow (as attempt 15) with a seed that leaves out the
+    channel's 4,346 nodes (linear, and solved at once): converged in 731 CPU
+    s instead of 1,912.
+21. Gmin stepping at slow with a seed that also leaves out the temperature
+    rise (`t`) and substrate (`s1`) nets of every npn13G2 and the thermal
+    net (`dt`) of every resistor, 1,570 nodes in all: converged in 116 CPU s.
+    Seeded by its own result, 133 s; seeded by the typical point cut the
+    same way, 259 s. Newton alone from its own result still fails (33 s,
+    NaN and a singular matrix at `x_tx.xdiv_25.fi2`), so gmin stepping
+    stays at slow. The point found has the 1.25 GHz divider and two
+    serializer flip-flops in the other of their two states than the point
+    of attempt 15; the lane's clocks all come from that divider, so both
+    states are the lane's own.
+22. A seed of only the 172 top-level nodes and the bias: dynamic and true
+    gmin stepping failed, and the pseudo-transient that followed stopped
+    with "timestep too small", in 234 CPU s. The seed is needed, not only
+    its cost.
+
 ## Cause
 
 The failure depends on the temperature and not on the seed, and it is not
@@ -72,49 +107,22 @@ the self-heating network. The nodes named as singular are the follower sink
 of the 1.25 GHz divider (`x_tx.xdiv_25.fi2`) and, with self-heating off, a
 master-to-slave output of a serializer flip-flop (`x_tx.xser.fm3_n`), both
 parts of the new boundary. The model code was not read, so the device whose
-evaluation first gives NaN is not known, and the cause is not found.
+evaluation first gives NaN is not known, and that cause is not found.
 
-## Fix at the other corners, and what stays open
+The cost of the slow point, which kept it out of CI, had a cause of its own
+that is found (attempt 19): the nodesets. ngspice holds every nodeset in
+each Newton iteration of the first phase of every solve, and for each one
+searches all nodes, so the cost grows with the product of the two counts.
 
-Each of the typical, fast and cold corners now has a stored point of its
-own (`benches/lane/oppoint/`, written by `make oppoint`), found by the
-pseudo-transient seeded by the typical point. The lane run starts Newton
-from the stored point of its corner, which is already its solution, and
-converged at once in trial runs at typical, fast and cold. Newton from the
-stored point at the energy run's codes (every tap at full scale, balanced
-duty codes) gave NaN at typical, so the energy run starts at the preset's
-codes and moves to its own at 0.2 ns, during reset; at typical it then
-started at once and gave 36.25 pJ a bit (energy deck alone, schematic).
+## Fix
 
-At slow the deck uses gmin stepping down to 1e-9 (attempt 15), both in
-`make oppoint` and in the lane run, since Newton does not converge even from
-the solved point. `make oppoint OPPOINT_CORNERS=slow` writes the slow point,
-but it is not stored yet: the lane run at slow repeats the stepping, and
-that run has not been fitted into CI's time. Until it is, the lane bench
-stops at slow and the slow rows stay pending. No kit model is edited.
-
-## Lane run at slow outside CI
-
-With the point written by `make oppoint OPPOINT_CORNERS=slow` (attempt 15,
-not stored), the lane bench ran once at slow outside CI, with `signoff sim
-signoff/lane.toml lane --corner slow`, on a machine whose eight cores were
-shared with a CI run and block benches (lane bench, schematic). Its figures
-are listed below.
-
-| Figure | Slow |
-|---|---|
-| Bits compared, bit errors | 256, 0 |
-| Far-end eye height, width | 85.7 mV, 0.815 UI |
-| vbn and reference diode at the start | 0.466585 V, 0.466660 V |
-| Latency, reset release to far end | 81 UI |
-| Launch capture setup, hold | 140.4 ps, 529.0 ps |
-| 2.5 GHz retime setup, hold | 261.7 ps, 135.2 ps |
-| 4:2 margin, first-latch margin | 86.7 ps, 18.4 ps |
-| Energy, every tap at full scale | 32.7 pJ a bit |
-| CPU time of the lane run, operating point included | 3,069 s (7.60 s a simulated bit) |
-| Wall time of the bench | 56 minutes |
-
-The eye is plotted in `doc/img/eye_slow.png`. The run took 56 minutes
-against the lane bench's 90-minute limit, and in CI it would share the
-cores with the three other lane corners, so the slow point is stored only
-once the slow stepping is made shorter or the run is measured inside CI.
+Each corner has a stored point (`benches/lane/oppoint/`, written by `make
+oppoint`), found from the typical point: by the pseudo-transient at
+typical, fast and cold, and by gmin stepping down to 1e-9 at slow. The
+generator leaves out the channel and the devices' thermal and substrate
+nets (attempt 21), so each point holds about 1,570 nodes. The lane run
+starts Newton from the stored point of its corner at typical, fast and cold,
+and gmin stepping from it at slow, both in the lane run and in the energy
+run. The energy run starts at the preset's codes and moves to its own at
+0.2 ns, during reset, because Newton from the stored point at other codes
+gave NaN at typical. No kit model is edited.

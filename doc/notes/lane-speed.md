@@ -72,3 +72,26 @@ In the clean-clone CI run on commit 2a18dbd the lane runs, started by
 Newton from their stored points, cost 4.05, 5.04 and 4.83 CPU seconds a
 simulated bit at typical, fast and cold, against 4.69, 6.00 and 5.81 with
 the pseudo-transient in the CI run before, both with every core busy.
+
+## Where the time goes, and looser tolerances
+
+In a typical lane run of this revision (lane bench, typical, schematic, on a
+machine with two to five other simulations running) ngspice accepted 10,825
+time points and rejected 531 in the 40.4 ns, a mean step of 3.7 ps against
+the 4 ps maximum, with 4.6 Newton iterations a point and 85 % of the
+analysis time in device evaluation. The step is therefore held by the
+maximum, and the cost is the device count times the iterations a point. The
+run cost 1,745 CPU s, 4.32 s a simulated bit, of which the Newton solve
+from the stored point took 55 s, most of it in ngspice's handling of the
+7,032 nodesets (note "Lane: no operating point at slow with the new
+boundary", attempt 19). The stored points now hold 1,568 nodes.
+
+The same deck with `vntol=1e-5` and `abstol=1e-10` (ten and a hundred times
+the defaults) took 48,783 iterations against 50,107 and 10,822 accepted
+points against 10,825, 2.6 % fewer iterations, so the tolerances were left
+at their defaults.
+
+Three changes have now been made and measured: the breakpoint-free sources
+with `xtrtol`, the Newton start from a stored point, and the looser
+tolerances. The CPU a bit stays above 4 at every corner in CI, and
+`lane_cpu` stays pending with the figures of the last CI run.
