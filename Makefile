@@ -7,9 +7,9 @@ BUILD   := build
 CORNER  ?= typical
 JOBS    ?= 4
 
-.PHONY: all setup channel cpp lane oppoint unit test signoff plots clean
+.PHONY: all setup channel cpp rtl logic reset lane oppoint unit test signoff plots clean
 
-all: channel cpp
+all: channel cpp rtl
 
 # ------------------------------------------------------------------------------
 # Packages the build and the plots use
@@ -30,9 +30,42 @@ $(BUILD)/channel/channel.sp: channel/make_channel.py channel/channel.toml
 	@mkdir -p $(dir $@)
 	$(PYTHON) channel/make_channel.py channel/channel.toml $@
 
+# A build tree copied along with the project (as for a planted fault) still
+# names the old sources, which cmake refuses, so it is started afresh.
 cpp:
+	@mkdir -p $(BUILD)
+	@if [ -f $(BUILD)/cpp/CMakeCache.txt ] && \
+	    ! grep -qxF 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' $(BUILD)/cpp/CMakeCache.txt; then \
+	    echo "cpp: build tree of another checkout, rebuilding"; rm -rf $(BUILD)/cpp; fi
 	cmake -S . -B $(BUILD)/cpp -DCMAKE_BUILD_TYPE=Release > $(BUILD)/cmake.log
 	cmake --build $(BUILD)/cpp -j $(JOBS)
+
+# ------------------------------------------------------------------------------
+# Logic: lint, synthesis and the benches
+# ------------------------------------------------------------------------------
+
+RTL := rtl/sync2.sv rtl/gearbox.sv rtl/prbs7_gen.sv rtl/cal_search.sv \
+       rtl/reg_block.sv rtl/bringup_seq.sv rtl/tx_logic.sv
+
+# Yosys warnings fail the target. ABC's own remarks ("ABC: Warning") come
+# from its stock script and are not the design's.
+rtl: $(BUILD)/rtl/tx_logic.synth.v
+
+$(BUILD)/rtl/tx_logic.synth.v: $(RTL)
+	@mkdir -p $(dir $@)
+	verilator --lint-only -Wall --top-module tx_logic $(RTL)
+	yosys -q -l $(BUILD)/rtl/yosys.log \
+	    -p "read_slang $(RTL) --top tx_logic; synth -flatten -top tx_logic; check -assert; \
+	        stat; write_verilog -noattr $@.part"
+	@if grep -q '^Warning:' $(BUILD)/rtl/yosys.log; then \
+	    grep '^Warning:' $(BUILD)/rtl/yosys.log; rm -f $@.part; exit 1; fi
+	mv $@.part $@
+
+logic: cpp
+	$(BUILD)/cpp/logic_bench benches/lane/codes.toml
+
+reset:
+	sh benches/reset/reset.sh
 
 # ------------------------------------------------------------------------------
 # Main job: the transistor lane at one corner

@@ -1,0 +1,24 @@
+// ==============================================================================
+// sync2.sv : two-flop synchroniser for a comparator output
+// ==============================================================================
+
+module sync2 (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic async_in,
+    output logic sync_out
+);
+
+    logic first;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            first    <= 1'b0;
+            sync_out <= 1'b0;
+        end else begin
+            first    <= async_in;
+            sync_out <= first;
+        end
+    end
+
+endmodule

@@ -1,0 +1,259 @@
+# Link model signal path
+
+## 1 Design
+
+The link model computes the far-end differential waveform of the lane one bit
+at a time from block simulations made at the same corner. Each tap's far-end
+pulse response is turned into a step response, every data transition of the
+tap is placed at the tap's own edge time for the DCC code in use, and the
+steps are summed with the tap weights and the aggressors' crosstalk. The eye
+is then measured by the same routine as the transistor waveforms
+(`measure_eye` of the measurement library), and error rates are estimated
+from that waveform with a stated Gaussian noise and jitter.
+
+The model is the static C++17 library `link_model`, in namespace `model`, on
+top of `measure`. It takes the tap, DCC and trim codes as plain inputs, so the
+Verilated logic can drive it, and `lane_model` wraps it for the benches. Every
+reader and routine throws `measure::Error` when an input is missing, malformed
+or out of range, and no figure is printed unless every figure was computed.
+
+| Header | Main entry points |
+|---|---|
+| `inputs.hpp` | `Codes`, `tap_code_from_bits`, `read_pulse`, `read_edge_table`, `edges_at`, `read_termination_table`, `termination_at` |
+| `tap_timing.hpp` | `place_edges`, `adjacent_spacing`, `balanced_code` |
+| `link.hpp` | `step_from_pulse`, `tap_drive`, `termination_scale`, `far_end` |
+| `estimate.hpp` | `log10_tail`, `log10_ber`, `bathtub`, `noise_rms_assumed`, `jitter_rms_assumed` |
+
+## 2 Equations
+
+### 2.1 Step response
+
+The pulse p(t) of a tap is the far-end response to a lone one of one UI (T),
+less the zeros level. Its step response follows exactly, because
+p(t) = s(t) - s(t - T):
+
+```
+s(t) = p(t) + p(t - T) + p(t - 2T) + ...        s(t) = 0 before the record
+```
+
+The step is piecewise linear between the pulse's sample times shifted by
+whole UIs, so it is kept on those points and not resampled. After the record
+it holds its last value s(inf).
+
+### 2.2 Tap edges
+
+Tap j sends its copy of bit k from the edge that starts an even bit (k even)
+or an odd bit (k odd). With e_j and o_j the edge times read from the edge
+table at the DCC code of the tap's clock pair (I for m1, zero and p1, Q for mh
+and ph), bit k starts at
+
+```
+t(j, k) = (k - k mod 2) T + e_j      k even
+t(j, k) = (k - k mod 2) T + o_j      k odd
+```
+
+The table gives times modulo the 200 ps clock period, so each even edge is
+moved by whole periods to lie nearest its nominal offset from the reference
+tap (zero, or the first tap in use when zero is off), h_j T / 2 with
+h = -2, -1, 0, 1, 2 from m1 to p1. Each odd edge is moved to lie nearest
+e_j + T. Duty error therefore shortens one bit of every pair and lengthens the
+other, and skew between the pairs moves the Q taps against the I taps. The
+adjacent spacing is the set of gaps e_(j+1) - e_j and o_(j+1) - o_j over the
+neighbouring taps in use. The balanced code of a pair is the DCC code whose
+even bit o_j - e_j is nearest T, read on tap zero for I and on ph (else mh)
+for Q, the lower code on a tie.
+
+### 2.3 Far end
+
+Bit 0 is even, zeros are sent before it, and the line holds the last bit
+after it. With b_k the bits, b_(-1) = 0, the far end is
+
+```
+v(t) = g * sum_j w_j [ -s_j(inf) / 2 + sum_k (b_k - b_(k-1)) s_j(t - t(j, k)) ]
+     + sum_a [ -x(inf) / 2 + sum_k (a_k - a_(k-1)) x(t - t0 - (k + d) T) ]
+```
+
+The tap weight w_j is +1 or -1 (sign bit 0 or 1) when a pulse was recorded at
+the tap's magnitude, and otherwise the full-scale pulse is used with
+w_j = +-m / 15. The trim factor g scales the launched voltage from the trim
+code of the pulse records to the trim code in use, each termination R in
+parallel with the 50 ohm odd-mode impedance of a channel trace:
+
+```
+g = (R(trim) || 50) / (R(pulse trim) || 50)
+```
+
+Each aggressor a sends PRBS7 from its own seed (0x35, then 0x5A), with its
+edges d UI after the reference tap's even edges t0, through the crosstalk
+pulse x. The sum is sampled on a uniform grid of 64 points a UI by default,
+and every sample is an exact value of the step responses.
+
+### 2.4 Error-rate estimates
+
+At a sampling phase the estimate is the mean, over the compared bits i, of the
+Gaussian tail of each sample's margin:
+
+```
+BER = (1 / N) sum_i Q(m_i / sigma_i)        sigma_i^2 = sigma_n^2 + (v'(t_i) sigma_t)^2
+```
+
+The margin m_i is the sample's distance past the 0 V threshold toward its own
+level, negative on an error, and v' is the waveform slope at the sample. The
+pattern's ISI and the aggressors stay in the waveform as they are, and only
+the noise and the jitter are random. The bathtub repeats this from half a UI
+before the eye centre to half a UI after it in steps of 1/128 UI. Its width is
+the range about the centre whose estimate stays at or below 1e-12, with the
+ends interpolated in log10(BER).
+
+## 3 Inputs
+
+The bench writes the inputs below at each corner from its block simulations.
+Times in the waveform files are in seconds and voltages in volts.
+
+| Input | Format | Option |
+|---|---|---|
+| Tap pulse at full scale | wrdata, one vector | `--pulse TAP=PATH` |
+| Tap pulse at a magnitude | wrdata, one vector | `--pulse TAP@MAGNITUDE=PATH` |
+| Trim code of the pulse records | integer 0 to 15 | `--pulse-trim N` |
+| Tap edge times against DCC code | edge table | `--edges PATH` |
+| Termination against trim code | termination table | `--termination PATH` |
+| Aggressor crosstalk at the victim's far end | wrdata, one vector | `--aggressor PATH` |
+
+### 3.1 Pulse responses
+
+A pulse file holds exactly one vector, the differential far-end voltage of a
+lone one after a run of zeros, in either wrdata layout. Time 0 is the launch
+edge of the lone one at the pad, measured as the edge table measures it, so
+the tap-cell delay is carried by the edge table alone. The first sample must
+lie at or before time 0, and its value is taken as the zeros level. The
+record must settle back to that level within 1% of the pulse's peak by its
+last sample, or the step response would be cut short. A pulse is recorded
+with the tap's sign bit at 0 and at the corner's corrected DCC codes, because
+the step is derived on the assumption that the lone one lasted exactly 1 UI.
+
+A tap in use needs a pulse at its own magnitude or at full scale
+(magnitude 15). The model prints `pulse_scaled_TAP = 1` for every tap whose
+full-scale pulse was scaled, since the tap-cell delay and edge shape of small
+codes differ from those at full scale.
+
+The aggressor file has the same form. It holds the victim's far-end response
+to a lone one sent by the aggressor with its own swing and de-emphasis, and
+time 0 is the aggressor's launch edge.
+
+### 3.2 Edge table
+
+The edge table is plain text. A `#` starts a comment, blank lines are
+skipped, and the first line that is left must be the header shown. Each row
+gives a tap, a DCC code of its clock pair and the times in ps of the edges at
+the pad that start its even and odd bits, all rows measured from one origin.
+
+```
+# tap edges against the DCC code, typical
+tap   dcc_code  even_ps  odd_ps
+zero  16        3.1      93.4
+zero  32        3.0      103.0
+ph    32        52.8     153.1
+```
+
+Codes are integers 0 to 63 and may come in any order. Between two rows of a
+tap the times are interpolated linearly. A code outside a tap's rows fails,
+and a tap in use with no rows fails. A wrong header, a row with another
+number of columns, an unknown tap, a code out of range or given twice for one
+tap and a time that is not a number all fail the reader, and so does a table
+with no rows.
+
+### 3.3 Termination table
+
+The termination table has the header `trim_code ohms` and one row per trim
+code, the single-ended resistance of each side at the pad. The trim codes in
+use and of the pulse records must both have a row. Codes outside 0 to 15,
+repeated codes and resistances that are not positive numbers fail.
+
+## 4 Assumed noise and jitter
+
+The estimates assume the values below, which are constants of the library and
+are printed with every estimate.
+
+| Quantity | Value | Reason |
+|---|---|---|
+| Noise at the slicer input | 1 mV RMS, differential | ngspice's devices are silent in transient, and the terminations' own thermal noise is about 0.1 mV RMS over 10 GHz, so the value stands for receiver and supply noise |
+| Jitter of the sampling instant | 1 ps RMS (0.01 UI) | the bench clock carries none, so the value stands for clock source and receiver together |
+| Target error rate of the bathtub width | 1e-12 | |
+
+## 5 What is an estimate
+
+Every figure of the model is a model figure. The eye height and width are
+measured exactly on the model's waveform, but that waveform rests on the
+assumptions below, and the error rates and the bathtub width are estimates.
+A model error rate never stands for a count of bits, and the transistor lane
+gives the bit counts.
+
+1. The tap cells, pads and channel are linear, so the far end is the sum of
+   the taps' responses. Current-steering cells at a fixed DAC current come
+   close to this, and the lane comparison on eye height and width checks it.
+2. A tap at a magnitude without its own pulse is its full-scale pulse scaled.
+3. A change of trim code only scales the launched voltage. The change in the
+   pad's RC corner and in reflections is left out.
+4. The second aggressor couples like the first.
+5. The slicer threshold is 0 V, with no offset.
+6. A tap at magnitude 0 sends nothing, so its ghost current is left out.
+
+## 6 lane_model
+
+`lane_model` prints one figure a line as `name = value`. Every tap must be
+given with `--tap`, and the aggressor count must agree with `--aggressor`.
+The options besides those of section 3 are listed below.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--tap TAP=SIGN,MAGNITUDE` | | code of each of m1, mh, zero, ph and p1, sign 1 is negative |
+| `--dcc-i N`, `--dcc-q N` | | DCC codes of the I and Q clock buffers, 0 to 63 |
+| `--trim N` | | termination trim code, 0 to 15 |
+| `--aggressors N` | 1 | aggressors, 0 to 2 |
+| `--aggressor-offset UI` | 0 | aggressor edges after the reference tap's even edges |
+| `--ui S` | 100e-12 | unit interval |
+| `--seed N` | 0x7F | PRBS7 seed of the victim, 1 to 127, decimal or 0x hexadecimal |
+| `--bits N` | 508 | bits compared after start-up, at least 16 |
+| `--points N` | 64 | grid points a UI |
+| `--eye-csv PATH` | | folded traces as `lane_measure` writes them |
+| `--bathtub-csv PATH` | | rows of `phase_ui,log10_ber_estimate` |
+| `--wave PATH` | | far-end waveform, wrdata pairs layout with the vector `far_end` |
+
+The start-up is the longest pulse record in UI plus 4 bits, so every compared
+bit sees the whole channel memory. The figures are defined below.
+
+| Figure | Unit | Definition |
+|---|---|---|
+| `bits_simulated`, `startup_bits`, `bits_compared` | bits | bits sent, leading bits never compared, bits compared |
+| `bit_errors`, `latency_ui` | bits, UI | errors and alignment at the eye phase, as `lane_measure` defines them |
+| `eye_height_mv`, `eye_width_ui`, `eye_phase_ui` | mV, UI, UI | eye of the far end, as `lane_measure` defines it |
+| `tap_spacing_pairs` | pairs | adjacent tap pairs in use, 0 for the centre-first preset |
+| `tap_spacing_min_ps`, `tap_spacing_max_ps` | ps | smallest and largest adjacent gap, printed when a pair is in use |
+| `balanced_dcc_i`, `balanced_dcc_q` | code | balanced code of each pair, printed when the table has rows for its tap |
+| `termination_ohms`, `termination_scale` | ohm, ratio | termination at the trim code, and g |
+| `pulse_scaled_TAP` | 0 or 1 | 1 when the tap in use took its full-scale pulse scaled |
+| `aggressors`, `noise_rms_mv`, `jitter_rms_ps`, `target_ber` | | the assumptions of the estimates |
+| `log10_ber_centre_estimate`, `ber_centre_estimate` | | estimate at the eye phase, the second as mantissa and exponent at any size |
+| `eye_width_estimate_ui` | UI | bathtub width at the target |
+
+The exit status is 0 on success, 1 on a missing or malformed input or a
+figure that failed, and 2 on a usage error. A lane run at the centre-and-edge
+preset is modelled by, for example:
+
+```
+lane_model --pulse m1=m1.dat --pulse mh=mh.dat --pulse zero=zero.dat \
+           --pulse ph=ph.dat --pulse p1=p1.dat --pulse m1@9=m1_9.dat --pulse ph@11=ph_11.dat \
+           --pulse-trim 8 --edges edges.txt --termination termination.txt \
+           --aggressor aggressor.dat \
+           --tap m1=1,9 --tap mh=0,15 --tap zero=0,15 --tap ph=1,11 --tap p1=1,15 \
+           --dcc-i 31 --dcc-q 33 --trim 8
+```
+
+## 7 Tests
+
+CTest runs the tests below, each ending with a line `N passed, M failed`.
+
+| Test | Checks |
+|---|---|
+| `model_signal_path` | step of an ideal channel, a lone one reproducing its pulse (scaled, negated and at its own magnitude), trim scaling, main and half-UI post tap at centre and edges against superposition, DCC slope moving the odd edge and giving the balanced code, spacing worst picks in both orders and at 45% duty, aggressor crosstalk at two offsets, Gaussian tails to Q(40), noise and jitter on known margins, a weak bit first and last, a trapezoid bathtub, and the garbled and missing inputs of `tests/cases/model/` |
+| `model_tool` | eye height 2A/3 and width 5/6 UI of a triangle channel with a one-UI post tap at -1/3, the printed assumptions and flags, spacing of one adjacent pair, eyes with one and two aggressors, and failures with nothing printed |
