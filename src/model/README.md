@@ -257,3 +257,22 @@ CTest runs the tests below, each ending with a line `N passed, M failed`.
 |---|---|
 | `model_signal_path` | step of an ideal channel, a lone one reproducing its pulse (scaled, negated and at its own magnitude), trim scaling, main and half-UI post tap at centre and edges against superposition, DCC slope moving the odd edge and giving the balanced code, spacing worst picks in both orders and at 45% duty, aggressor crosstalk at two offsets, Gaussian tails to Q(40), noise and jitter on known margins, a weak bit first and last, a trapezoid bathtub, and the garbled and missing inputs of `tests/cases/model/` |
 | `model_tool` | eye height 2A/3 and width 5/6 UI of a triangle channel with a one-UI post tap at -1/3, the printed assumptions and flags, spacing of one adjacent pair, eyes with one and two aggressors, and failures with nothing printed |
+
+## 8 Calibration plant
+
+The logic bench closes both calibration loops of the Verilated logic around
+a plant of its own (`plant.hpp`), stepped once a logic clock. Its values are
+nominal and are not yet taken from block simulations. The equations are
+listed below.
+
+| Quantity | Equation | Nominal values |
+|---|---|---|
+| Pad termination | R = R0 (1 + spread) / (1 + s code) | R0 = 60 ohm, s = 2.5 % |
+| Replica input | (10 R - 500 ohm) I, filtered with tau | I = 0.5 mA, tau = 5 ns |
+| Duty | D = D_in + d (code - 12) | D_in = 45 %, d = 0.3125 % a code |
+| Sensor input | V (1 - 2 D), filtered with tau | V = 0.4 V, tau = 40 ns |
+| Comparator | sign of (+/- input + offset) at the rising strobe | offset per case, or stuck |
+
+The duty DAC of the clock buffers spans 0.28 to 0.44 % a code over the
+corners (`clock_buffer_tb`), so the nominal slope is a stand-in until the
+plant is fed from the blocks bench.
