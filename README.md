@@ -110,8 +110,9 @@ done whenever a net of the lane is renamed or a code in
 
 ## 3 Sign-off
 
-The project needs the sign-off command `signoff`, installed on the machine.
-It runs the benches at the typical, slow, fast and cold corners and holds
+The project needs the sign-off command `signoff`, installed on the machine,
+as are ngspice, Verilator, Icarus Verilog and Yosys with `read_slang`, which
+`.ci/run` looks for and does not install. `signoff` runs the benches at the typical, slow, fast and cold corners and holds
 each figure to the specification's limits in `signoff/lane.limits.toml`.
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends
 SIGNOFF OPEN has failed only on items in `signoff/pending`, each listed with
@@ -226,7 +227,29 @@ to vcc internally.
 | `iref` | 1 | in | 100 uA reference current |
 | `vdd`, `vcc`, `vss` | 3 | supply | 1.2 V, 2.5 V, ground |
 
-## 6 Blocks
+## 6 Logic
+
+The logic under `rtl/` is synthesisable SystemVerilog in the 312.5 MHz
+domain: the gearbox from the host's 64-bit words to the tree's 32-bit words,
+the PRBS7 generator, the register block with the four tap presets, the
+comparator strobe and swap with their synchronisers, and the bring-up
+sequencer with the termination and duty-cycle searches and their time-outs.
+Its ports, registers, sequence and flag rules are given in `rtl/README.md`.
+`make all` lints it with Verilator and synthesises it with Yosys.
+
+Two benches of `signoff/lane.toml` check it, with no transistor corner. The
+`logic` bench closes both calibration loops of the Verilated logic around a
+C++ plant with nominal values (`src/model/plant.hpp`) and runs 20 cases,
+among them a clean bring-up (1,794 word clocks), a stuck comparator, a duty
+error beyond reach, offsets near the end of range, the flag rule at an end
+code, the gearbox's bit order and the PRBS7 sequence. The `reset` bench
+runs the logic in Icarus and counts the outputs that are unknown after
+reset. A planted fault (`tests/faults/logic_swapped_half.patch`, which
+leaves the swapped half out of the mean) must fail the logic bench. The
+plant is not yet fed from block simulations, and the lane still runs the
+fixed codes of section 4.3.
+
+## 7 Blocks
 
 Every leaf block is one subcircuit file under `spice/`, with the reason for
 each size beside its device. The following table lists the leaves.
@@ -289,7 +312,7 @@ every handover at least 50 ps (note "CMOS-to-CML boundary at 1.25 Gb/s:
 timing"). The review findings and their coverage are in
 `doc/design_review.rst`.
 
-## 7 References
+## 8 References
 
 The technique follows "A 10-Gb/s backplane transmitter with a FIR
 pre-emphasis equalizer to suppress ISI at data centers and transition edges
