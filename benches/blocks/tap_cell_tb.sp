@@ -240,12 +240,27 @@ xwpp1b pp1_n vss cparasitic c=30f            $ pad bus
 .option rshunt=1e9
 
 * At -40 C the Newton start from zero returns NaN in the npn13G2 models, and
-* at the fast corner no fallback recovers. Every node starts from the stored
-* point of this bench at the cold corner.
+* at the fast corner no fallback recovers. The solves start from stored
+* points of this bench at the cold corner, one at codes 15 (start_point 15)
+* and one in the state of its code-1 runs (start_point 1), which at cold_high
+* converge from no other start. The control block picks the point.
+.param start_point = 15
+.if (start_point == 15)
 .include benches/blocks/tap_cell_nodeset.sp
+.elseif (start_point == 1)
+.include benches/blocks/tap_cell_nodeset_low.sp
+.endif
 
 .control
 set num_threads=1
+
+* At 125 C every solve falls back to gmin stepping from any start, and
+* ngspice applies the nodesets in most of its iterations, which made it 4
+* times slower. The stored points are left out there.
+if $temp > 100
+  alterparam start_point = 0
+  reset
+end
 op
 let vddv = v(vdd)
 let vccv = v(vcc)
@@ -321,6 +336,14 @@ echo "ghost_current_pct = $&ghostmax"
 * signs and a tap's own waveform is half the difference.
 alter vden dc = 1
 foreach codeset full smallest low
+* code-1 runs from their own stored point
+  if group = 2
+    if $temp < 100
+      alterparam start_point = 1
+      reset
+      alter vden dc = 1
+    end
+  end
   let tap = 0
   foreach tn m1 mh 0 ph p1
     if group = 0
@@ -375,12 +398,14 @@ foreach codeset full smallest low
     if tap = 3
       let vck = v(kq_p) - v(kq_n)
     end
+* Each tap edge is paired with the last clock crossing before it. The clock
+* halves differ by up to 40 ps with duty code 51 (fast_mos_slow_rc), so a
+* fixed look-back window can reach the crossing before the selecting one.
     let dsum = 0
     let k = 1
     while k <= 6
       meas tran tx when vt=0 cross=$&k from=1.0n
-      let tfrom = tx - 90p
-      meas tran tc when vck=0 cross=1 from=$&tfrom
+      meas tran tc when vck=0 cross=LAST from=0.9n to=$&tx
       let dsum = dsum + tx - tc
       let k = k + 1
     end

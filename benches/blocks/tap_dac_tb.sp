@@ -261,12 +261,27 @@ xqp1   qp1 qb0 qb1 qb2 qb3 vbn vdd vss tap_dac fs=20
 .option rshunt=1e9
 
 * At -40 C the Newton start from zero returns NaN in the npn13G2 models, and
-* at the fast corner no fallback recovers. Every node starts from the stored
-* point of this bench at the cold corner.
+* at the fast corner no fallback recovers. The solves start from stored
+* points of this bench at the cold corner, one at codes 15 (start_point 15)
+* and one in the state of its code-1 runs (start_point 1), which at cold_high
+* converge from no other start. The control block picks the point.
+.param start_point = 15
+.if (start_point == 15)
 .include benches/blocks/tap_dac_nodeset.sp
+.elseif (start_point == 1)
+.include benches/blocks/tap_dac_nodeset_low.sp
+.endif
 
 .control
 set num_threads=1
+
+* At 125 C every solve falls back to gmin stepping from any start, and
+* ngspice applies the nodesets in most of its iterations, which made it 4
+* times slower. The stored points are left out there.
+if $temp > 100
+  alterparam start_point = 0
+  reset
+end
 op
 let vddv = v(vdd)
 set vdds = $&vddv
@@ -286,6 +301,14 @@ let index = 0
 alter vden dc = 0
 let group = 0
 foreach code 15 1
+* code-1 runs from their own stored point
+  if group = 1
+    if $temp < 100
+      alterparam start_point = 1
+      reset
+      alter vden dc = 0
+    end
+  end
   foreach tn m1 mh 0 ph p1
     alter vb{$tn}_0 dc = $vdds
     foreach bit 1 2 3

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# tap_nodeset.py : stored operating point of a tap bench
+# tap_nodeset.py : stored operating points of a tap bench
 # ==============================================================================
 
 import os
@@ -12,12 +12,37 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 BLOCKS = ROOT / "benches" / "blocks"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-BENCHES = {"tap_cell_tb": "tap_cell_nodeset.sp", "tap_dac_tb": "tap_dac_nodeset.sp"}
+
+# ---- stored points ------------------------------------------------------------
+# Each bench has two: its first state (codes 15) and the state of its code-1
+# runs, which at cold_high finds no operating point from the first one. A
+# state is the list of source values altered before the op.
+TAPS = ["m1", "mh", "0", "ph", "p1"]
+
+
+def codes(values):
+    # Bits that are high already sit at vdd in the bench.
+    return [f"alter vb{tap}_{bit} dc = 0"
+            for tap, code in zip(TAPS, values) for bit in range(4) if not (code >> bit) & 1]
+
+
+POINTS = {
+    "tap_cell_tb": [
+        ("tap_cell_nodeset.sp", "codes 15, positive signs, data at time zero", []),
+        ("tap_cell_nodeset_low.sp", "codes 10, 1, 1, 1, 1, positive signs, data at time zero",
+         codes([10, 1, 1, 1, 1])),
+    ],
+    "tap_dac_tb": [
+        ("tap_dac_nodeset.sp", "codes 15, data at time zero", []),
+        ("tap_dac_nodeset_low.sp", "codes 1, both streams high",
+         ["alter vden dc = 0"] + codes([1] * 5)),
+    ],
+}
+STORED = {name for points in POINTS.values() for name, _, _ in points}
 
 # tap_dac_tb finds no plain operating point even at the cold corner, so a
 # first point of its own is seeded by the tap cell bench's.
-SEEDS = {"tap_cell_tb": ["tap_cell_nodeset.sp"],
-         "tap_dac_tb": ["tap_dac_nodeset.sp", "tap_cell_nodeset.sp"]}
+FALLBACK = {"tap_dac_tb": "tap_cell_nodeset.sp"}
 
 
 class NodesetError(Exception):
@@ -52,7 +77,7 @@ def circuit(bench_deck):
             continue
         elif word.startswith(".include"):
             path = line.split(None, 1)[1].strip().strip("\"'")
-            if pathlib.Path(path).name in BENCHES.values():
+            if pathlib.Path(path).name in STORED:
                 continue
             if not pathlib.Path(path).is_absolute():
                 path = str(ROOT / path)
@@ -62,19 +87,24 @@ def circuit(bench_deck):
     return out
 
 
-def seed(bench):
-    # The first stored point that exists, or none for a start from zero
-    return next((BLOCKS / name for name in SEEDS[bench] if (BLOCKS / name).exists()), None)
+def seed(bench, target, solved):
+    # The stored point itself, else the first state just solved, else the
+    # fallback, else none for a start from zero
+    names = [BLOCKS / target] + solved
+    if bench in FALLBACK:
+        names.append(BLOCKS / FALLBACK[bench])
+    return next((path for path in names if path.exists()), None)
 
 
-def deck(env, bench, start):
+def deck(env, bench, start, alters, name):
     lines = [f"* {bench} operating point, {env['SIGNOFF_CORNER']} corner",
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}"]
     lines += circuit(BLOCKS / f"{bench}.sp")
     if start:
         lines.append(f".include {start}")
-    lines += [".control", "op", "set filetype=ascii", "write oppoint.raw all", ".endc", ".end"]
+    lines += [".control"] + alters
+    lines += ["op", "set filetype=ascii", f"write {name}.raw all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -91,6 +121,7 @@ def spiceinit(folder):
 
 def voltages(raw_path):
     # Device-internal nodes (with '#') take no nodeset and are skipped.
+    # Values are keyed by net name.
     if not raw_path.exists():
         raise NodesetError(f"{raw_path.name} was not written: the operating point failed")
     lines = raw_path.read_text().splitlines()
@@ -108,17 +139,89 @@ def voltages(raw_path):
             continue
         if value != value or abs(value) > 1e3:
             raise NodesetError(f"{raw_path.name}: {name} = {value}")
-        out[name] = value
+        out[name[2:-1] if name.startswith("v(") else name] = value
     if not out:
         raise NodesetError(f"{raw_path.name} holds no node voltage")
     return out
 
 
-def nodesets(values):
-    return [f".nodeset {name}={value:.6g}" for name, value in values.items()]
+# ------------------------------------------------------------------------------
+# Nets that take a nodeset
+# ------------------------------------------------------------------------------
+
+# ngspice applies every nodeset in each Newton iteration of a solve's first
+# phase and searches all nodes of the circuit for each, so a nodeset that
+# does not help convergence costs time. Nets inside kit devices (t and s1 of
+# npn13G2, dt of the resistors, the MIM series node) and nets held by a source
+# are left out.
+
+def logical_lines(text):
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        else:
+            out.append(line)
+    return out
 
 
-def header(bench, corner, target, start):
+def instance_model(words):
+    # The subcircuit name is the last word before the parameters
+    words = [word for word in words[1:] if "=" not in word]
+    return words[-1].lower() if words else ""
+
+
+def bare(text):
+    # Inline comments dropped and expressions made single words
+    return re.sub(r"\{[^}]*\}", "0", re.sub(r"\$.*", "", text))
+
+
+def hierarchy(netlist_text, bench_text):
+    # Instances of the project's own subcircuits, by cell, "" for the bench
+    cells, cell = {"": {}}, None
+    for line in logical_lines(bare(netlist_text)):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            cell = words[1].lower()
+            cells[cell] = {}
+        elif words[0].lower() == ".ends":
+            cell = None
+        elif cell and words[0][0].lower() == "x":
+            cells[cell][words[0].lower()] = instance_model(words)
+    held = set()
+    for line in logical_lines(bare(bench_text)):
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        if words[0][0].lower() == "x":
+            cells[""][words[0].lower()] = instance_model(words)
+        elif words[0][0].lower() in "vb" and len(words) > 2 and words[2] == "0":
+            held.add(words[1].lower())
+    return cells, held
+
+
+def wanted(net, cells, held):
+    if net in held:
+        return False
+    cell = ""
+    for instance in net.split(".")[:-1]:
+        cell = cells[cell].get(instance) if cell in cells else None
+        if cell not in cells:
+            return False
+    return True
+
+
+def nodesets(values, cells, held):
+    lines = [f".nodeset v({net})={value:.6g}" for net, value in values.items()
+             if wanted(net, cells, held)]
+    if not lines:
+        raise NodesetError("no net left to take a nodeset")
+    return lines
+
+
+def header(bench, corner, target, start, state):
     rule = "* " + "=" * 78
     generator = bench.replace("_tb", "_nodeset")
     folder = f"build/signoff/tap_nodeset.sim.{generator}/spec/{generator}/{corner}"
@@ -129,7 +232,8 @@ def header(bench, corner, target, start):
         "",
         "* Generated, do not edit. Written by benches/blocks/tap_nodeset.py with",
         f"*   signoff sim benches/blocks/tap_nodeset.toml {generator} --corner {corner}",
-        f"*   cp {folder}/{target} benches/blocks/",
+        f"*   cp {folder}/{generator}*.sp benches/blocks/",
+        f"* State: {state}.",
         f"* Seeded from {start.name if start else 'zero'}. Delete the stored file first for a",
         "* start from the next seed.",
     ]
@@ -152,21 +256,26 @@ def simulate(folder, name):
 # ------------------------------------------------------------------------------
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
-        raise NodesetError("usage: tap_nodeset.py " + "|".join(BENCHES))
+    if len(sys.argv) != 2 or sys.argv[1] not in POINTS:
+        raise NodesetError("usage: tap_nodeset.py " + "|".join(POINTS))
     bench = sys.argv[1]
     env = environment()
     folder = pathlib.Path(env["SIGNOFF_DIR"])
-    target = BENCHES[bench]
-
-    start = seed(bench)
-    (folder / "oppoint.sp").write_text(deck(env, bench, start))
+    cells, held = hierarchy(pathlib.Path(env["SIGNOFF_NETLIST"]).read_text(),
+                            (BLOCKS / f"{bench}.sp").read_text())
     spiceinit(folder)
-    simulate(folder, "oppoint")
-    lines = nodesets(voltages(folder / "oppoint.raw"))
-    (folder / target).write_text("\n".join(header(bench, env["SIGNOFF_CORNER"], target, start)
-                                           + lines) + "\n")
-    print(f"nodes = {len(lines)}")
+
+    solved = []
+    for target, state, alters in POINTS[bench]:
+        name = target[:-3]
+        start = seed(bench, target, solved)
+        (folder / f"op_{name}.sp").write_text(deck(env, bench, start, alters, name))
+        simulate(folder, f"op_{name}")
+        lines = nodesets(voltages(folder / f"{name}.raw"), cells, held)
+        (folder / target).write_text("\n".join(header(bench, env["SIGNOFF_CORNER"], target,
+                                                      start, state) + lines) + "\n")
+        solved.append(folder / target)
+        print(f"nodes_{name} = {len(lines)}")
 
 
 if __name__ == "__main__":

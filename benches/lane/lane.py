@@ -328,9 +328,11 @@ def operating_point_check():
 # every node of the lane in each Newton iteration that holds the nodesets,
 # about 4 s an iteration with all 7,032 nodes. The channel is linear, and the
 # temperature rise (t) and substrate (s1) nets of the kit's npn13G2 and the
-# thermal net (dt) of its resistors follow from the others. Without them gmin
-# stepping at slow took 116 CPU s instead of 1,912 (note "Lane: no operating
-# point at slow with the new boundary").
+# thermal net (dt) of its resistors follow from the others. The filter goes
+# by the last name alone, so the few project nets of those names (x_tx.s1)
+# are left out too and are solved from the rest. Without them gmin stepping
+# at slow took 116 CPU s instead of 1,912 (note "Lane: no operating point at
+# slow with the new boundary").
 SKIPPED_NETS = ("t", "s1", "dt")
 SKIPPED_PREFIX = "x_channel."
 
