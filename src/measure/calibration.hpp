@@ -1,0 +1,83 @@
+// ==============================================================================
+// calibration.hpp : comparator, duty sensor and replica figures
+// ==============================================================================
+#pragma once
+
+#include <cstddef>
+#include <vector>
+
+#include "measure/edges.hpp"
+#include "measure/waveform.hpp"
+
+namespace measure {
+
+// ------------------------------------------------------------------------------
+// Comparator
+// ------------------------------------------------------------------------------
+
+// One strobe: the clock's rising edge, the input there, and the latch side
+// that is high when the clock falls again. value is 1 for the set side. The
+// delay runs from the clock edge to the winner's last rise before the fall.
+struct Decision {
+    double time;
+    double input;
+    int value;
+    double delay;
+};
+
+// Every strobe whose clock pulse ends inside the record. A strobe with both
+// or neither side high at the falling edge fails.
+std::vector<Decision> comparator_decisions(const Waveform& clock, double clock_threshold,
+                                           const Waveform& set, const Waveform& reset,
+                                           double logic_threshold, const Waveform& input);
+
+// Input at which the decision flips over the strobes in [begin, end). The
+// input must move one way, the decision must flip exactly once, and the trip
+// is taken midway between the two strobes either side of the flip.
+double trip_point(const std::vector<Decision>& decisions, double begin, double end);
+
+// A ramp up from begin to peak and back down to end.
+struct Triangle {
+    double rising;        // trip on the way up, V
+    double falling;       // trip on the way down, V
+    double mean;          // their mean, free of the input's lag
+    double hysteresis;    // rising less falling
+    double slowest;       // longest delay at an overdrive of at least the one asked, s
+};
+
+Triangle triangle_trips(const std::vector<Decision>& decisions, double begin, double peak,
+                        double end, double overdrive);
+
+// ------------------------------------------------------------------------------
+// Duty sensor
+// ------------------------------------------------------------------------------
+
+// Mean high share, in percent, of the whole periods (rise, fall, next rise)
+// that lie inside [begin, end].
+double duty_percent(const Edges& crossings, double begin, double end);
+
+// Time average over [begin, end], trapezoidal.
+double mean_value(const Waveform& wave, double begin, double end);
+
+struct Line {
+    double slope;
+    double intercept;
+    double at(double x) const { return intercept + slope * x; }
+};
+
+// Least squares over at least two distinct x.
+Line fit_line(const std::vector<double>& x, const std::vector<double>& y);
+
+// ------------------------------------------------------------------------------
+// Termination replica
+// ------------------------------------------------------------------------------
+
+// Successive approximation from the MSB, as the sequencer runs it. A bit is
+// kept while difference[trial] is above the threshold, which is where the
+// replica reads below the bench resistor. difference holds every code.
+std::size_t search_code(const std::vector<double>& difference, double threshold);
+
+// Index of the value nearest target, the first of equal ones.
+std::size_t nearest(const std::vector<double>& values, double target);
+
+}  // namespace measure

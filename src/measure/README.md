@@ -12,7 +12,9 @@ its own waveforms. Every routine throws `measure::Error` when its input is
 missing, malformed or too short, and never returns a figure it could not
 compute. Two command-line tools wrap them for the benches: `lane_measure` for
 the far-end bits, the eye and the energy, and `lane_figures` for the timing
-and level figures. A third, `prbs_bits`, prints the sent bits.
+and level figures. A third, `prbs_bits`, prints the sent bits, and
+`calibration_figures` serves the block benches of the termination replica,
+the duty sensors and the comparator.
 
 The library is split into the headers below.
 
@@ -30,6 +32,7 @@ The library is split into the headers below.
 | `runlog.hpp` | `read_run_times(path) -> RunTimes`, `parse_run_times(istream, source)`, `cpu_seconds_per_bit(times, bits)` |
 | `printout.hpp` | `read_figure(path, name)`, `parse_figure(istream, source, name)`, `read_device_values(path, parameter)`, `parse_device_values(istream, source, parameter)`, `pick(values, Pick)` |
 | `ghost.hpp` | `ghost_current(collector, taps) -> Ghost` |
+| `calibration.hpp` | `comparator_decisions(...)`, `trip_point(decisions, begin, end)`, `triangle_trips(...) -> Triangle`, `duty_percent(crossings, begin, end)`, `mean_value(wave, begin, end)`, `fit_line(x, y) -> Line`, `search_code(difference, threshold)`, `nearest(values, target)` |
 
 ## 2 Conventions
 
@@ -168,6 +171,36 @@ numbers that are not negative, and the total must not be zero. These two
 times are elapsed wall-clock time in ngspice 45, not CPU time, so they are read
 only as a check and never enter the figure. The simulated bit times are the
 transient stop time over the UI and must be positive.
+
+### 3.3 Calibration blocks
+
+The figures of `calibration_figures` are defined below, where STEM is the
+name given by `--name`, NAME a triangle or swap pair and CODE a code.
+
+| Figure | Unit | Definition |
+|---|---|---|
+| `STEM_NAME_rising_mv`, `STEM_NAME_falling_mv` | mV | input, plus less minus, midway between the two strobes either side of the one flip of the decision on the way up and on the way down |
+| `STEM_NAME_mv` | mV | mean of those two, which removes the input's lag |
+| `STEM_NAME_hysteresis_mv` | mV | rising less falling trip |
+| `STEM_NAME_offset_mv` | mV | half the swapped trip less the straight trip, the comparator's own offset |
+| `STEM_NAME_after_swap_mv` | mV | mean of the straight and swapped trips, what the two half-searches leave |
+| `STEM_decision_ps` | ps | longest time from the clock's rising threshold crossing to the winning latch side's last rise, over the strobes at least `--overdrive` from their trip |
+| `STEM_duty_pct_codeCODE` | % | mean high share of the whole clock periods after `--after` |
+| `STEM_mv_codeCODE` | mV | time average of the sensor's output pair over the same window |
+| `STEM_slope_mv_per_pct`, `STEM_residual_mv`, `STEM_residual_pct` | mV/%, mV, % | least-squares line of output against duty, its value at 50 %, and that value over the slope |
+| `STEM_diff_mv_codeCODE` | mV | replica less reference voltage at each trim code |
+| `STEM_code` | code | successive approximation from the MSB, a bit kept while the difference is above 0 V |
+| `STEM_term_ohm`, `STEM_term_error_pct` | ohm, % | termination at that code, its voltage step over `--step-current`, and its error against `--target` |
+| `STEM_code_nearest`, `STEM_term_error_nearest_pct` | code, % | code whose termination is nearest the target, and its error |
+
+A strobe is the clock's rising crossing of `--clock-threshold` up to the next
+falling one. The side above `--logic-threshold` a thousandth of the pulse
+before its fall is the decision, and a strobe with both or neither side high
+fails. A segment whose input turns back, whose decision never flips or flips
+twice, or that holds fewer than two strobes fails. A duty period with no
+falling crossing or two of them fails, and so does a sensor whose output
+falls as the duty rises. The replica sweeps must hold each code from 0 up,
+one point each, in a power of two.
 
 ## 4 Command-line tools
 
@@ -308,6 +341,18 @@ separated by spaces. SEED is decimal, or hexadecimal after `0x`, from 1 to
 characters included, exits 1 with no output, and a wrong number of arguments
 exits 2.
 
+### 4.4 calibration_figures
+
+`calibration_figures COMMAND` prints the figures of section 3.3, as
+`lane_figures` does and with its exit status. Every wrdata file is read with
+its header. The commands and their options are listed below.
+
+| Command | Options |
+|---|---|
+| `comparator` | `--file`, `--clock`, `--set`, `--reset`, `--plus`, `--minus` (vectors), `--clock-threshold V`, `--logic-threshold V`, `--overdrive V` (default 1 mV), `--triangle NAME=BEGIN,PEAK,END` (repeated), `--swap NAME=STRAIGHT,SWAPPED` (repeated) |
+| `sensor` | `--run CODE=PATH` (repeated), `--clock-p`, `--clock-n`, `--out-p`, `--out-n` (vectors), `--after S` |
+| `replica` | `--file PATH`, `--step-file PATH` (two DC sweeps over the code), `--replica`, `--reference`, `--termination` (vectors), `--step-current A`, `--target OHM` |
+
 ## 5 Build and tests
 
 The library, the tool and the tests are built and run from the top of the
@@ -330,5 +375,6 @@ folder of its own, so no output of an earlier run can pass it.
 | `measure_tool` | `lane_measure` figures and failures on synthetic wrdata files, with `--start`, `--energy-start` and the labels and times of the edge file |
 | `figures_tool` | every `lane_figures` command on one synthetic lane or on written logs and figure files, its windows, names and failures |
 | `prbs_tool` | `prbs_bits` bits and garbled arguments |
+| `calibration_figures` | decisions, trips, hysteresis and the slowest strobe of synthetic comparator strobes with known trips of either sign, the slowest strobe first and last, duty of 45 and 55 % clocks, averages and line fits, the replica search with and without a threshold and clipped at both ends, the nearest value in both orders, and strobes, segments, periods, fits and searches that must fail |
 | `lane_report` | the lane report on synthetic run folders, every figure it prints, and that a failed run leaves no eye and prints nothing |
 | `lane_job` | `make lane` with a stand-in `signoff`, which must stop when the run failed or wrote no eye, even with an old eye on disk |
