@@ -24,38 +24,37 @@ I/Ib, Q/Qb 5 GHz (bench) -> clock buffers (DCC DAC) -> chains and taps
 Every figure below is from transistor schematics in ngspice (no layout is
 drawn or extracted yet), except the channel figures, which are the channel
 model's own. Each names the run that made it. The lane runs fixed codes per
-corner, chosen by block sweeps (section 4.3), because the logic and the model
-that will find them are not built yet.
+corner, chosen by block sweeps (section 4.3), because the logic is not yet
+run on a model fed from the block simulations.
 
-The lane figures in the first table come from one run of `.ci/run` on a
-clean clone of commit 2a18dbd (lane bench, schematic, 256 compared bits
-after 48 start-up bits), except the slow column. In CI no slow operating
-point is stored yet, so the lane bench stops there and its rows stand in
-`signoff/pending`. The slow column comes from one lane run outside CI,
-started from the point that `make oppoint OPPOINT_CORNERS=slow` writes (note
-"Lane: no operating point at slow with the new boundary").
+The figures in the first table come from one run of `.ci/run` on a clean
+clone of commit 06b43ea (lane bench, schematic, 256 compared bits after 48
+start-up bits), at every corner.
 
-| Figure | Typical | Slow (outside CI) | Fast | Cold | Limit |
+| Figure | Typical | Slow | Fast | Cold | Limit |
 |---|---|---|---|---|---|
 | PRBS7 bits compared | 256 | 256 | 256 | 256 | at least 254 |
 | Bit errors, aggressor switching | 0 | 0 | 0 | 0 | 0 |
-| Far-end eye height (mV) | 112.6 | 85.7 | 127.7 | 92.6 | at least 50 at slow, drawn block extracted |
-| Far-end eye width (UI) | 0.777 | 0.815 | 0.768 | 0.783 | at least 0.6 at slow, drawn block extracted |
-| Latency, reset release to far end (UI) | 65 | 81 | 61 | 61 |  |
+| Far-end eye height (mV) | 105.7 | 85.7 | 124.0 | 92.6 | at least 50 at slow, drawn block extracted |
+| Far-end eye width (UI) | 0.786 | 0.815 | 0.780 | 0.783 | at least 0.6 at slow, drawn block extracted |
+| Latency, reset release to far end (UI) | 63 | 81 | 63 | 61 |  |
 | Energy, every tap at full scale (pJ/bit) | 36.2 | 32.7 | 40.4 | 30.4 | at most 60 at typical |
 | vbn and reference diode at the start (V) | 0.44237, 0.44244 | 0.46659, 0.46666 | 0.41307, 0.41313 | 0.50743, 0.50750 | within 1 mV |
 | Launch capture, setup and hold (ps) | 448, 268 | 140, 529 | 664, 76 | 82, 598 | at least 60 each |
-| 2.5 GHz retime, setup and hold (ps) | 270, 127 | 262, 135 | 277, 120 | 267, 129 | at least 40 each |
-| 4:2 input margin (ps) | 89.6 | 86.7 | 91.2 | 88.0 | at least 40 |
-| First chain latch margin (ps) | 25.1 | 18.4 | 30.8 | 21.2 | at least 10 (project row) |
-| Clock-crossing spacing at the fixed duty codes (ps) | 49.0 to 52.5 | 48.6 to 53.1 | 48.8 to 52.6 | 48.9 to 52.6 |  |
-| Clock-crossing spacing at the balanced code 12 (ps) | 38.0 to 63.4 | 37.8 to 64.4 | 38.2 to 62.8 | 37.6 to 64.4 | about 40 and 60 |
-| I-to-Q skew (ps) | -0.79 | -1.12 | -0.59 | -0.87 |  |
-| Smallest tap DAC drain at the clock crossings (V) | 0.590 | 0.580 | 0.645 | 0.329 | above 0.15 |
+| 2.5 GHz retime, setup and hold (ps) | 270, 127 | 262, 135 | 277, 119 | 267, 129 | at least 40 each |
+| 4:2 input margin (ps) | 90.1 | 86.7 | 91.1 | 88.0 | at least 40 |
+| First chain latch margin (ps) | 25.2 | 18.4 | 30.7 | 21.2 | at least 10 (project row) |
+| Clock-crossing spacing at the fixed duty codes (ps) | 49.0 to 52.5 | 48.6 to 53.1 | 48.7 to 52.6 | 48.9 to 52.6 |  |
+| Clock-crossing spacing at the balanced code 12 (ps) | 38.0 to 63.4 | 37.8 to 64.4 | 38.2 to 62.9 | 37.6 to 64.4 | about 40 and 60 |
+| I-to-Q skew (ps) | -0.79 | -1.12 | -0.58 | -0.87 |  |
+| Smallest tap DAC drain at the clock crossings (V) | 0.589 | 0.580 | 0.644 | 0.329 | above 0.15 |
 | Shortest data lead at a tap's selecting edge (ps) | 30.1 | 24.3 | 34.8 | 26.7 |  |
-| CPU seconds a simulated bit | 4.05 | 7.60 | 5.04 | 4.83 | at most 4 asked |
+| CPU seconds a simulated bit | 4.26 | 4.20 | 5.41 | 5.24 | at most 4 asked |
 
 The blocks bench figures come from the same run (blocks bench, schematic).
+Its launch and handover margins come from its boundary run, the lane without
+its channel. Its capture hold is 38 ps (slow) and 44 ps (cold) shorter than
+the lane's, and its other margins lie within 11 ps of the lane's.
 
 | Figure | Typical | Slow | Fast | Cold | Limit |
 |---|---|---|---|---|---|
@@ -67,11 +66,17 @@ The blocks bench figures come from the same run (blocks bench, schematic).
 | Ghost current of a deselected column (% of full scale) | 0.81 | 0.76 | 0.87 | 0.69 | at most 1 |
 | Smallest DAC drain at the crossings (V) | 0.598 | 0.583 | 0.658 | 0.336 | above 0.15 |
 | I-to-Q skew (ps) | -0.83 | -1.13 | -0.66 | -0.92 |  |
+| Launch capture, setup and hold (ps) | 447, 271 | 151, 491 | 667, 76 | 83, 554 | at least 60 each |
+| 2.5 GHz retime, setup and hold (ps) | 269, 129 | 261, 138 | 277, 122 | 267, 131 | at least 40 each |
+| 4:2 input margin (ps) | 89.0 | 86.6 | 91.3 | 88.3 | at least 40 |
+| First chain latch margin (ps) | 25.0 | 18.4 | 30.6 | 21.1 | at least 10 (project row) |
+| CPU seconds of the bench | 1004 | 850 | 962 | 895 |  |
 
-The output-stage decks of the blocks bench now have the 5 GHz divider on
-I/Ib and the dummy on Q/Qb, as `lane_tx` has had since the 1.25 Gb/s
-boundary. With that change the de-emphasis range at fast went from 11.36 dB
-in the previous CI run to 15.98 dB, and the skews moved by up to 0.4 ps.
+The stored operating points were written again in this revision, with fewer
+nodes. At typical and fast the lane now starts with its 5 GHz divider in the
+other of its two states, so the data reach the far end 2 UI earlier against
+the fixed aggressor, and the typical eye is 105.7 mV high where the CI run
+on commit 2a18dbd gave 112.6 mV (fast 124.0 against 127.7 mV).
 
 The channel figures are the channel model's own.
 
@@ -81,12 +86,12 @@ The channel figures are the channel model's own.
 | Channel FEXT at 5 GHz | -26.07 dB | -26 dB | `tests/test_channel.py` |
 
 The channel's loss and crosstalk against frequency are plotted in
-`doc/img/channel_loss.png`, and the far-end eyes of the lane in
-`doc/img/eye_typical.png`, `doc/img/eye_fast.png` and `doc/img/eye_cold.png`
-(the CI run above) and `doc/img/eye_slow.png` (the slow run outside CI),
-all on schematics. The specification holds the eye at the slow corner with
-the drawn block extracted. No block is drawn yet, and in CI the slow lane
-has no stored point, so both eye rows stay pending.
+`doc/img/channel_loss.png`, and the far-end eyes of the lane at each corner
+in `doc/img/eye_typical.png`, `doc/img/eye_slow.png`, `doc/img/eye_fast.png`
+and `doc/img/eye_cold.png` (the CI run above, schematic). The specification
+holds the eye at the slow corner with the drawn block extracted. No block
+is drawn yet, so the eye rows are met on the schematic only, and the drawn
+block stands in `signoff/pending`.
 
 ## 2 Getting started
 
@@ -119,19 +124,24 @@ SIGNOFF OPEN has failed only on items in `signoff/pending`, each listed with
 its reason.
 
 CI runs `signoff run signoff/lane.toml`, which ends SIGNOFF OPEN while
-items stand in `signoff/pending`. The whole of `.ci/run` took 41 minutes
-(158 CPU minutes) on a clean clone of commit 2a18dbd with an empty HOME, on
-an 8-core machine of this kind that other simulations shared for part of
-the run. The two commits after it change only the tap block benches, which
-CI does not run, their notes and pending reasons, and the README's figures
-and eye plots, filled in from that run. Most of the time is the lane at three
-corners side by side, two ngspice runs each, while the slow corner stops
-for want of a stored operating point. The lane run costs 4.05, 5.04 and
-4.83 CPU seconds a simulated bit at typical, fast and cold, operating point
-included, above the 4 asked (pending `lane_cpu`). The PRBS rows at
-typical, fast and cold, the energy, the first-latch margin, the return loss
-and the de-emphasis range are met on transistor schematics; the rest of the
-specification is listed in `signoff/pending` with the reason for each.
+items stand in `signoff/pending`. The whole of `.ci/run` took 58 minutes
+(248 CPU minutes) on a clean clone of commit 06b43ea with an empty HOME, on
+an 8-core machine of this kind that block simulations outside CI shared for
+its first 30 minutes. Most of the time is the lane at four corners side by
+side, two ngspice runs each, with the blocks bench at four corners beside
+them for the first 35 minutes. The lane run cost 4.26, 4.20, 5.41 and 5.24
+CPU seconds a simulated bit at typical, slow, fast and cold, operating point
+included, above the 4 asked (pending `lane_cpu`). The PRBS rows at every
+corner, the eye rows at slow (on the schematic), the energy, the first-latch
+margin, the return loss, the de-emphasis range, the logic bench, the reset
+test and the planted logic fault are met; the rest of the specification is
+listed in `signoff/pending` with the reason for each.
+
+The commits after 06b43ea add the calibration blocks and their benches, which
+CI does not run, and their measurement routines, the tap bench repairs, the
+README's figures and eye plots from that run, and pending reasons. `make
+all` and the unit tests pass on a clean clone of the final commit; the
+sign-off run was not repeated on it.
 
 ## 4 Lane and blocks benches
 
@@ -302,8 +312,8 @@ CI. The results are given in the following table (schematic).
 | `clock_buffer_tb`, `clock_dac_tb` | all four | duty corrected at codes 27 to 35, DAC monotonic, CK high 1.50 to 1.59 V, DAC drain at least 0.558 V |
 | `tap_stress_tb` | all four | largest pre-driver Vce 1.035 to 1.195 V |
 | `term_tb` | `cold_high`, `fast_mos_slow_rc` | pad node 383.8 and 365.3 fF, return loss 10.74 and 11.14 dB |
-| `tap_cell_tb`, `tap_dac_tb` | `cold_high` | no operating point (also at the fast corner); pending |
-| `tap_cell_tb`, `tap_dac_tb` | `fast_hot_low`, `fast_mos_slow_rc`, `slow_mos_fast_rc` | not run |
+| `tap_cell_tb` | all four (`slow_mos_fast_rc` before its delay pairing was corrected) | ghost tap at most 0.815 %, DAC drain at least 0.566 V, spacing at the ideal clock 47.8 to 53.0 ps, spread over the presets' codes 2.5 to 3.7 ps against 1.5 ps (pending `review2_case1`) |
+| `tap_dac_tb` | all four | settled current within 0.59 % over the drain range, DAC drain at least 0.567 V |
 | `clock_load_tb` | none with the present wiring | not run |
 
 `cml_boundary_tb`, the boundary's own bench, carried E and O with no error
