@@ -47,21 +47,26 @@ The first review found thirteen faults, listed in the following table.
        comparator on vcc.
      - The lane's trim, sign and duty codes pass through ``level_up``.
        Termination at codes 0 and 15 is printed by ``term_tb`` at every
-       corner; the calibrated error needs ``term_replica``, ``comparator``
-       and the logic (pending).
+       corner, and ``term_replica_tb`` runs the search on ``term_replica``
+       at its sg13_hv comparator level and reads the termination at the
+       code found (block benches). ``termination_error`` in the blocks
+       bench is pending.
    * - R3
      - A sensor divider ahead of the offset swap: 0.26% of ratio mismatch
        is 0.5% of duty, 3.9 ps of spacing at 3 sigma.
      - Loses margin
      - No divider. The RC filter carries no DC current and the swap
        switches sit ahead of the comparator on vcc.
-     - ``tap_spacing_*_mismatch`` (pending, with ``duty_sensor``).
+     - ``duty_sensor_tb`` at every corner (block bench);
+       ``tap_spacing_*_mismatch`` (pending).
    * - R4
      - A clipped half-search loaded the mid code and left 40/60 ps spacing.
      - Blocks the mismatch rows
      - The mean of both halves is always applied, with a flag on a large
        difference or an end code; duty range +/-10%; trim step 2.5%.
-     - Mismatch rows and logic bench cases (pending ``logic``).
+     - The ``logic`` bench's cases ``offset_near_end_flagged``,
+       ``offset_near_end_clear``, ``stuck_term_comparator`` and
+       ``stuck_dcc_comparator``; the mismatch rows (pending).
    * - R5
      - The tap DAC drain was budgeted with the clock high. At the crossing
        it fell to 0.04 V at the cold corner.
@@ -106,8 +111,11 @@ The first review found thirteen faults, listed in the following table.
      - Bring-up could not catch a circuit fault: a flagged loop still ended
        on time.
      - Blocks the model fault
-     - Bring-up counts to ``ready`` with no flag raised.
-     - A planted circuit fault on ``bringup`` (pending ``fault_duty_sensor``).
+     - Bring-up counts to ``ready`` with no flag raised, and a flagged
+       loop leaves ``ready`` low.
+     - The ``logic`` bench's cases ``stuck_term_comparator``,
+       ``duty_beyond_reach`` and ``duty_beyond_reach_low``; a planted
+       circuit fault on ``bringup`` (pending ``fault_duty_sensor``).
    * - R11
      - The CPU budget left out the planted faults, and 100 start-up bits
        were too few.
@@ -162,8 +170,9 @@ table with its outcome.
      - Blocks the time-out requirement
      - Held for the plan. The rule is now: the flag is raised when either
        half of a search ends at an end code, as well as on a large
-       difference or an end-code mean. Not built, since the logic is not.
-     - Pending ``review2_case2`` and ``logic``.
+       difference or an end-code mean. Built in ``cal_search``.
+     - The ``logic`` bench's cases ``review2_half_at_top``,
+       ``review2_half_at_bottom`` and ``review2_trim_at_top``.
    * - 3
      - The eye rows can pass on schematic leaves while the drawn block's
        parasitics close the eye, since no step puts the extracted block
@@ -204,8 +213,9 @@ table with its outcome.
        first, and the lower half of ``tx_data`` before the upper. The lane
        bench sends its words bit 0 first and compares the line with that
        serial order.
-     - The lane at the typical corner; words recorded from the Verilated
-       logic are pending (``review2_case6``).
+     - The lane at every corner, and the ``logic`` bench's case
+       ``gearbox_bit_order``; words recorded from the Verilated logic are
+       pending (``review2_case6``).
 
 1.3 Findings of the review of the first lane
 --------------------------------------------

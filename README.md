@@ -262,7 +262,9 @@ fixed codes of section 4.3.
 ## 7 Blocks
 
 Every leaf block is one subcircuit file under `spice/`, with the reason for
-each size beside its device. The following table lists the leaves.
+each size beside its device. The following table lists the leaves. The last
+three are the calibration blocks, which have their own benches and are not
+yet in the lane or the blocks bench.
 
 | Block | Function | Rail |
 |---|---|---|
@@ -282,6 +284,9 @@ each size beside its device. The following table lists the leaves.
 | `tap_cell` | two HBT columns (even, odd) on one clock pair, the final 2:1, with a 0.8% keep-alive | vcc |
 | `termination` | rppd 50 ohm per side with a 4-bit sg13_hv PMOS trim | vcc |
 | `pad` | ESD diodes of the kit and pad metal, 200 fF in all | vcc |
+| `term_replica` | the termination at a tenth of the width beside a 500 ohm bench resistor, for the trim search | vcc |
+| `duty_sensor` | RC filter on one clock pair with no DC current in its resistors | vcc |
+| `comparator` | clocked sg13_hv comparator with sg13_hv input swap, output shifted to vdd | both |
 
 The signal levels between blocks are given in the following table.
 
@@ -295,7 +300,7 @@ The signal levels between blocks are given in the following table.
 
 Each block has its own bench under `benches/blocks/`, run with
 `signoff sim benches/blocks/GROUP.toml BENCH --corner CORNER` (groups `cmos`,
-`cml`, `clock`, `tap` and `output`). These benches are design aids and are
+`cml`, `clock`, `tap`, `output` and `calibration`). These benches are design aids and are
 not part of CI. Besides the four locked corners they take the crossed
 corners of `benches/blocks/crossed_corners.toml`: slow and cold with the
 rails high (`cold_high`), fast and hot at the low rails (`fast_hot_low`), and
