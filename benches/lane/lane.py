@@ -353,12 +353,12 @@ def nodesets(raw_path):
     for (_, name, kind), value in zip(names, values):
         if kind != "voltage" or "#" in name:
             continue
-        net = name[2:-1] if name.startswith("v(") else name
-        if net.startswith(SKIPPED_PREFIX) or net.rsplit(".", 1)[-1] in SKIPPED_NETS:
-            continue
         number = float(value)
         if number != number:
             raise BenchError(f"{raw_path}: {name} is not a number")
+        net = name[2:-1] if name.startswith("v(") else name
+        if net.startswith(SKIPPED_PREFIX) or net.rsplit(".", 1)[-1] in SKIPPED_NETS:
+            continue
         out.append(f".nodeset {name}={number:.6g}")
     if not out:
         raise BenchError(f"{raw_path} holds no node voltage")
