@@ -100,8 +100,9 @@ output against duty, and the residual is that line at 50 %.
 
 The smallest slope, 3.43 mV per %, sets 2 % of duty at 6.8 mV for the
 comparator. The residual exceeds the 0.5 % the plan leaves for the corrected
-duty at two corners (note "duty_sensor: residual at 50 % against the duty
-budget").
+duty at two corners. The output is not straight in the duty, and it crosses
+0 V at up to 50.84 % (fast, both phases), which is where the search lands
+(note "duty_sensor: residual at 50 % against the duty budget").
 
 ## 3 comparator
 
