@@ -28,13 +28,20 @@ rsi_n  si_n cki_n 50
 rsq_p  sq_p ckq_p 50
 rsq_n  sq_n ckq_n 50
 
-* ---- duty code 51 through level shifters --------------------------------------
-vdc0   dc0 0 {vdd}
-vdc1   dc1 0 {vdd}
-vdc2   dc2 0 0
-vdc3   dc3 0 0
-vdc4   dc4 0 {vdd}
-vdc5   dc5 0 {vdd}
+* ---- duty code of the corner through level shifters ---------------------------
+* The lane's duty codes (typical 31, slow 29, fast 32, cold 33) are repeated
+* here and must follow the lane's codes file. The corner is told apart by
+* temperature and the CMOS rail, so a crossed corner takes the code of the
+* locked corner at its temperature and rails. The bits are behavioural
+* sources because a parameter cannot see the temperature.
+.func duty_code(t) {t > 100 ? 29 : t < -20 ? (vdd > 1.2 ? 32 : 33) : 31}
+.func duty_bit(t, weight) {floor(duty_code(t) / weight) - 2 * floor(duty_code(t) / (2 * weight))}
+bdc0   dc0 0 v = {vdd} * duty_bit(temper, 1)
+bdc1   dc1 0 v = {vdd} * duty_bit(temper, 2)
+bdc2   dc2 0 v = {vdd} * duty_bit(temper, 4)
+bdc3   dc3 0 v = {vdd} * duty_bit(temper, 8)
+bdc4   dc4 0 v = {vdd} * duty_bit(temper, 16)
+bdc5   dc5 0 v = {vdd} * duty_bit(temper, 32)
 xlu0   dc0 dh0 dh0_b vdd vcc vss level_up
 xlu1   dc1 dh1 dh1_b vdd vcc vss level_up
 xlu2   dc2 dh2 dh2_b vdd vcc vss level_up
@@ -345,12 +352,14 @@ foreach preset full ce ef cf
       if tap = 3
         let vck = {$base}.vckq
       end
+* Each tap edge is paired with the last clock crossing before it, because a
+* fixed look-back window reaches the crossing before the selecting one when
+* the clock halves are unequal.
       let dsum = 0
       let k = 1
       while k <= 6
         meas tran tx when vt=0 cross=$&k from=1.0n
-        let tfrom = tx - 90p
-        meas tran tc when vck=0 cross=1 from=$&tfrom
+        meas tran tc when vck=0 cross=LAST from=0.9n to=$&tx
         let dsum = dsum + tx - tc
         let k = k + 1
       end

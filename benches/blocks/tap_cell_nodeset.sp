@@ -13,17 +13,17 @@
 .nodeset v(ckq_n)=2.27493
 .nodeset v(ckq_p)=2.075
 .nodeset v(dh0)=2.37498
-.nodeset v(dh0_b)=3.59024e-12
-.nodeset v(dh1)=2.37498
-.nodeset v(dh1_b)=3.59023e-12
-.nodeset v(dh2)=3.59024e-12
+.nodeset v(dh0_b)=3.5902e-12
+.nodeset v(dh1)=3.5901e-12
+.nodeset v(dh1_b)=2.37498
+.nodeset v(dh2)=3.59009e-12
 .nodeset v(dh2_b)=2.37498
-.nodeset v(dh3)=3.59024e-12
+.nodeset v(dh3)=3.59019e-12
 .nodeset v(dh3_b)=2.37498
-.nodeset v(dh4)=2.37498
-.nodeset v(dh4_b)=3.59024e-12
+.nodeset v(dh4)=3.5902e-12
+.nodeset v(dh4_b)=2.37498
 .nodeset v(dh5)=2.37498
-.nodeset v(dh5_b)=3.59024e-12
+.nodeset v(dh5_b)=3.59019e-12
 .nodeset v(e0_n)=2.0764
 .nodeset v(e0_p)=2.37495
 .nodeset v(e_n)=2.075
@@ -37,15 +37,15 @@
 .nodeset v(ep2_n)=2.07643
 .nodeset v(ep2_p)=2.37449
 .nodeset v(iref)=0.506012
-.nodeset v(ki_n)=1.30857
-.nodeset v(ki_p)=1.10222
-.nodeset v(kq_n)=1.30854
-.nodeset v(kq_p)=1.10222
-.nodeset v(neg0)=3.59024e-12
-.nodeset v(negm1)=3.59024e-12
-.nodeset v(negmh)=3.59025e-12
-.nodeset v(negp1)=3.59024e-12
-.nodeset v(negph)=3.59024e-12
+.nodeset v(ki_n)=1.30858
+.nodeset v(ki_p)=1.10212
+.nodeset v(kq_n)=1.30855
+.nodeset v(kq_p)=1.10212
+.nodeset v(neg0)=3.59026e-12
+.nodeset v(negm1)=3.59014e-12
+.nodeset v(negmh)=3.59014e-12
+.nodeset v(negp1)=3.59016e-12
+.nodeset v(negph)=3.59013e-12
 .nodeset v(o0_n)=2.37397
 .nodeset v(o0_p)=2.0764
 .nodeset v(o_n)=2.37477
@@ -59,7 +59,7 @@
 .nodeset v(op2_n)=2.37498
 .nodeset v(op2_p)=2.07643
 .nodeset v(p0_n)=2.24322
-.nodeset v(p0_p)=2.00811
+.nodeset v(p0_p)=2.0081
 .nodeset v(pm1_n)=2.3385
 .nodeset v(pm1_p)=2.36196
 .nodeset v(pmh_n)=2.3385
@@ -73,82 +73,82 @@
 .nodeset v(pp1_p)=2.34885
 .nodeset v(pph_n)=2.29594
 .nodeset v(pph_p)=2.15505
-.nodeset v(t0)=0.371927
-.nodeset v(tm1)=0.370453
-.nodeset v(tmh)=0.370422
-.nodeset v(tp1)=0.370849
-.nodeset v(tph)=0.371519
+.nodeset v(t0)=0.371932
+.nodeset v(tm1)=0.370458
+.nodeset v(tmh)=0.370426
+.nodeset v(tp1)=0.370854
+.nodeset v(tph)=0.371523
 .nodeset v(vbn)=0.505976
-.nodeset v(xbufi.dc0)=1.326
-.nodeset v(xbufi.dc1)=1.32602
-.nodeset v(xbufi.dc2)=1.31989
-.nodeset v(xbufi.dc3)=1.31989
-.nodeset v(xbufi.dc4)=1.32603
-.nodeset v(xbufi.dc5)=1.32603
-.nodeset v(xbufi.dd0)=0.504931
-.nodeset v(xbufi.dd1)=0.504936
-.nodeset v(xbufi.dd2)=0.504792
-.nodeset v(xbufi.dd3)=0.504793
-.nodeset v(xbufi.dd4)=0.504941
-.nodeset v(xbufi.dd5)=0.504941
-.nodeset v(xbufi.ddf)=0.525017
-.nodeset v(xbufi.e1)=1.33281
-.nodeset v(xbufi.e2)=1.32151
+.nodeset v(xbufi.dc0)=1.32662
+.nodeset v(xbufi.dc1)=1.31924
+.nodeset v(xbufi.dc2)=1.31924
+.nodeset v(xbufi.dc3)=1.31925
+.nodeset v(xbufi.dc4)=1.31925
+.nodeset v(xbufi.dc5)=1.32665
+.nodeset v(xbufi.dd0)=0.504946
+.nodeset v(xbufi.dd1)=0.504773
+.nodeset v(xbufi.dd2)=0.504776
+.nodeset v(xbufi.dd3)=0.504777
+.nodeset v(xbufi.dd4)=0.504778
+.nodeset v(xbufi.dd5)=0.504956
+.nodeset v(xbufi.ddf)=0.525457
+.nodeset v(xbufi.e1)=1.33262
+.nodeset v(xbufi.e2)=1.34334
 .nodeset v(xbufi.nbc)=0.476533
-.nodeset v(xbufi.s1_n)=2.26319
-.nodeset v(xbufi.s1_p)=2.04798
+.nodeset v(xbufi.s1_n)=2.28524
+.nodeset v(xbufi.s1_p)=2.02592
 .nodeset v(xbufi.s2_n)=2.24736
-.nodeset v(xbufi.s2_p)=2.03824
-.nodeset v(xbufi.t1)=0.439085
-.nodeset v(xbufi.t2)=0.43887
+.nodeset v(xbufi.s2_p)=2.03814
+.nodeset v(xbufi.t1)=0.439081
+.nodeset v(xbufi.t2)=0.439284
 .nodeset v(xbufi.tn)=0.438623
-.nodeset v(xbufi.top2)=2.24788
-.nodeset v(xbufi.tp)=0.434493
+.nodeset v(xbufi.top2)=2.24786
+.nodeset v(xbufi.tp)=0.434491
 .nodeset v(xbufi.vbc)=1.50147
-.nodeset v(xbufq.dc0)=1.326
-.nodeset v(xbufq.dc1)=1.32602
-.nodeset v(xbufq.dc2)=1.31989
-.nodeset v(xbufq.dc3)=1.31989
-.nodeset v(xbufq.dc4)=1.32603
-.nodeset v(xbufq.dc5)=1.32603
-.nodeset v(xbufq.dd0)=0.504931
-.nodeset v(xbufq.dd1)=0.504936
-.nodeset v(xbufq.dd2)=0.504792
-.nodeset v(xbufq.dd3)=0.504793
-.nodeset v(xbufq.dd4)=0.504941
-.nodeset v(xbufq.dd5)=0.504941
-.nodeset v(xbufq.ddf)=0.525017
-.nodeset v(xbufq.e1)=1.33281
-.nodeset v(xbufq.e2)=1.32151
+.nodeset v(xbufq.dc0)=1.32662
+.nodeset v(xbufq.dc1)=1.31924
+.nodeset v(xbufq.dc2)=1.31924
+.nodeset v(xbufq.dc3)=1.31925
+.nodeset v(xbufq.dc4)=1.31925
+.nodeset v(xbufq.dc5)=1.32665
+.nodeset v(xbufq.dd0)=0.504946
+.nodeset v(xbufq.dd1)=0.504773
+.nodeset v(xbufq.dd2)=0.504776
+.nodeset v(xbufq.dd3)=0.504777
+.nodeset v(xbufq.dd4)=0.504778
+.nodeset v(xbufq.dd5)=0.504956
+.nodeset v(xbufq.ddf)=0.525457
+.nodeset v(xbufq.e1)=1.33262
+.nodeset v(xbufq.e2)=1.34334
 .nodeset v(xbufq.nbc)=0.476533
-.nodeset v(xbufq.s1_n)=2.26319
-.nodeset v(xbufq.s1_p)=2.04798
+.nodeset v(xbufq.s1_n)=2.28524
+.nodeset v(xbufq.s1_p)=2.02592
 .nodeset v(xbufq.s2_n)=2.24736
-.nodeset v(xbufq.s2_p)=2.03824
-.nodeset v(xbufq.t1)=0.439085
-.nodeset v(xbufq.t2)=0.43887
+.nodeset v(xbufq.s2_p)=2.03814
+.nodeset v(xbufq.t1)=0.439081
+.nodeset v(xbufq.t2)=0.439284
 .nodeset v(xbufq.tn)=0.438623
-.nodeset v(xbufq.top2)=2.24788
-.nodeset v(xbufq.tp)=0.434493
+.nodeset v(xbufq.top2)=2.24786
+.nodeset v(xbufq.tp)=0.434491
 .nodeset v(xbufq.vbc)=1.50147
 .nodeset v(xc0.even)=1.23443
-.nodeset v(xc0.ke)=0.229622
-.nodeset v(xc0.ko)=0.126284
-.nodeset v(xc0.odd)=1.09832
+.nodeset v(xc0.ke)=0.229625
+.nodeset v(xc0.ko)=0.126283
+.nodeset v(xc0.odd)=1.09831
 .nodeset v(xcm1.even)=1.09628
-.nodeset v(xcm1.ke)=0.174274
-.nodeset v(xcm1.ko)=0.285561
+.nodeset v(xcm1.ke)=0.174275
+.nodeset v(xcm1.ko)=0.285565
 .nodeset v(xcm1.odd)=1.23589
 .nodeset v(xcmh.even)=1.09621
-.nodeset v(xcmh.ke)=0.174221
-.nodeset v(xcmh.ko)=0.285617
+.nodeset v(xcmh.ke)=0.174219
+.nodeset v(xcmh.ko)=0.285621
 .nodeset v(xcmh.odd)=1.23596
 .nodeset v(xcp1.even)=1.0954
 .nodeset v(xcp1.ke)=0.172263
-.nodeset v(xcp1.ko)=0.281644
+.nodeset v(xcp1.ko)=0.281647
 .nodeset v(xcp1.odd)=1.23339
 .nodeset v(xcph.even)=1.23045
-.nodeset v(xcph.ke)=0.244763
+.nodeset v(xcph.ke)=0.244766
 .nodeset v(xcph.ko)=0.140726
 .nodeset v(xcph.odd)=1.0958
 .nodeset v(xd0.b0n)=2.36055e-09
@@ -156,10 +156,10 @@
 .nodeset v(xd0.b2n)=2.36055e-09
 .nodeset v(xd0.b3n)=2.36055e-09
 .nodeset v(xd0.bias)=0.423538
-.nodeset v(xd0.d0)=0.0900908
-.nodeset v(xd0.d1)=0.0900908
-.nodeset v(xd0.d2)=0.0900907
-.nodeset v(xd0.d3)=0.0900907
+.nodeset v(xd0.d0)=0.090091
+.nodeset v(xd0.d1)=0.090091
+.nodeset v(xd0.d2)=0.090091
+.nodeset v(xd0.d3)=0.0900909
 .nodeset v(xd0.g0)=0.725873
 .nodeset v(xd0.g1)=0.725873
 .nodeset v(xd0.g2)=0.725872
@@ -172,10 +172,10 @@
 .nodeset v(xdm1.b2n)=2.36055e-09
 .nodeset v(xdm1.b3n)=2.36055e-09
 .nodeset v(xdm1.bias)=0.423538
-.nodeset v(xdm1.d0)=0.0900191
-.nodeset v(xdm1.d1)=0.0900191
-.nodeset v(xdm1.d2)=0.0900191
-.nodeset v(xdm1.d3)=0.0900191
+.nodeset v(xdm1.d0)=0.0900193
+.nodeset v(xdm1.d1)=0.0900194
+.nodeset v(xdm1.d2)=0.0900194
+.nodeset v(xdm1.d3)=0.0900194
 .nodeset v(xdm1.g0)=0.725873
 .nodeset v(xdm1.g1)=0.725873
 .nodeset v(xdm1.g2)=0.725873
@@ -188,10 +188,10 @@
 .nodeset v(xdmh.b2n)=2.36055e-09
 .nodeset v(xdmh.b3n)=2.36055e-09
 .nodeset v(xdmh.bias)=0.423538
-.nodeset v(xdmh.d0)=0.0900175
-.nodeset v(xdmh.d1)=0.0900176
-.nodeset v(xdmh.d2)=0.0900176
-.nodeset v(xdmh.d3)=0.0900176
+.nodeset v(xdmh.d0)=0.0900177
+.nodeset v(xdmh.d1)=0.0900178
+.nodeset v(xdmh.d2)=0.0900178
+.nodeset v(xdmh.d3)=0.0900178
 .nodeset v(xdmh.g0)=0.725873
 .nodeset v(xdmh.g1)=0.725873
 .nodeset v(xdmh.g2)=0.725873
@@ -204,10 +204,10 @@
 .nodeset v(xdp1.b2n)=2.36055e-09
 .nodeset v(xdp1.b3n)=2.36055e-09
 .nodeset v(xdp1.bias)=0.423538
-.nodeset v(xdp1.d0)=0.0900384
-.nodeset v(xdp1.d1)=0.0900384
-.nodeset v(xdp1.d2)=0.0900384
-.nodeset v(xdp1.d3)=0.0900384
+.nodeset v(xdp1.d0)=0.0900387
+.nodeset v(xdp1.d1)=0.0900387
+.nodeset v(xdp1.d2)=0.0900387
+.nodeset v(xdp1.d3)=0.0900387
 .nodeset v(xdp1.g0)=0.725873
 .nodeset v(xdp1.g1)=0.725873
 .nodeset v(xdp1.g2)=0.725873
@@ -220,10 +220,10 @@
 .nodeset v(xdph.b2n)=2.36055e-09
 .nodeset v(xdph.b3n)=2.36055e-09
 .nodeset v(xdph.bias)=0.423538
-.nodeset v(xdph.d0)=0.090071
-.nodeset v(xdph.d1)=0.090071
-.nodeset v(xdph.d2)=0.090071
-.nodeset v(xdph.d3)=0.090071
+.nodeset v(xdph.d0)=0.0900712
+.nodeset v(xdph.d1)=0.0900712
+.nodeset v(xdph.d2)=0.0900712
+.nodeset v(xdph.d3)=0.0900712
 .nodeset v(xdph.g0)=0.725873
 .nodeset v(xdph.g1)=0.725873
 .nodeset v(xdph.g2)=0.725873
@@ -232,59 +232,59 @@
 .nodeset v(xdph.pref)=0.519112
 .nodeset v(xdph.vcas)=0.725881
 .nodeset v(xle1.hld)=1.40823
-.nodeset v(xle1.tail)=0.347664
-.nodeset v(xle1.trk)=1.62023
-.nodeset v(xle2.hld)=1.61976
-.nodeset v(xle2.tail)=0.347694
+.nodeset v(xle1.tail)=0.347667
+.nodeset v(xle1.trk)=1.62034
+.nodeset v(xle2.hld)=1.61986
+.nodeset v(xle2.tail)=0.347698
 .nodeset v(xle2.trk)=1.40823
-.nodeset v(xle3.hld)=1.62019
-.nodeset v(xle3.tail)=0.347669
+.nodeset v(xle3.hld)=1.62029
+.nodeset v(xle3.tail)=0.347673
 .nodeset v(xle3.trk)=1.40871
 .nodeset v(xle4.hld)=1.4087
-.nodeset v(xle4.tail)=0.3477
-.nodeset v(xle4.trk)=1.62022
+.nodeset v(xle4.tail)=0.347704
+.nodeset v(xle4.trk)=1.62032
 .nodeset v(xle5.hld)=1.40871
-.nodeset v(xle5.tail)=0.347669
-.nodeset v(xle5.trk)=1.61972
-.nodeset v(xlo1.hld)=1.62023
-.nodeset v(xlo1.tail)=0.347673
+.nodeset v(xle5.tail)=0.347673
+.nodeset v(xle5.trk)=1.61983
+.nodeset v(xlo1.hld)=1.62033
+.nodeset v(xlo1.tail)=0.347677
 .nodeset v(xlo1.trk)=1.40899
 .nodeset v(xlo2.hld)=1.40871
-.nodeset v(xlo2.tail)=0.3477
-.nodeset v(xlo2.trk)=1.62025
+.nodeset v(xlo2.tail)=0.347704
+.nodeset v(xlo2.trk)=1.62036
 .nodeset v(xlo3.hld)=1.40819
-.nodeset v(xlo3.tail)=0.347663
-.nodeset v(xlo3.trk)=1.61973
-.nodeset v(xlo4.hld)=1.61975
-.nodeset v(xlo4.tail)=0.347694
+.nodeset v(xlo3.tail)=0.347667
+.nodeset v(xlo3.trk)=1.61983
+.nodeset v(xlo4.hld)=1.61985
+.nodeset v(xlo4.tail)=0.347698
 .nodeset v(xlo4.trk)=1.40819
-.nodeset v(xlo5.hld)=1.62022
-.nodeset v(xlo5.tail)=0.347669
+.nodeset v(xlo5.hld)=1.62033
+.nodeset v(xlo5.tail)=0.347673
 .nodeset v(xlo5.trk)=1.4087
 .nodeset v(xlu0.in_b)=1.38166e-09
 .nodeset v(xlu0.node)=2.37485
-.nodeset v(xlu0.node_b)=2.67654e-12
-.nodeset v(xlu1.in_b)=1.38166e-09
-.nodeset v(xlu1.node)=2.37485
-.nodeset v(xlu1.node_b)=2.67654e-12
+.nodeset v(xlu0.node_b)=2.67646e-12
+.nodeset v(xlu1.in_b)=1.13999
+.nodeset v(xlu1.node)=2.67647e-12
+.nodeset v(xlu1.node_b)=2.37485
 .nodeset v(xlu2.in_b)=1.13999
-.nodeset v(xlu2.node)=2.67648e-12
+.nodeset v(xlu2.node)=2.6765e-12
 .nodeset v(xlu2.node_b)=2.37485
 .nodeset v(xlu3.in_b)=1.13999
-.nodeset v(xlu3.node)=2.67649e-12
+.nodeset v(xlu3.node)=2.67639e-12
 .nodeset v(xlu3.node_b)=2.37485
-.nodeset v(xlu4.in_b)=1.38166e-09
-.nodeset v(xlu4.node)=2.37485
-.nodeset v(xlu4.node_b)=2.67654e-12
+.nodeset v(xlu4.in_b)=1.13999
+.nodeset v(xlu4.node)=2.67639e-12
+.nodeset v(xlu4.node_b)=2.37485
 .nodeset v(xlu5.in_b)=1.38166e-09
 .nodeset v(xlu5.node)=2.37485
-.nodeset v(xlu5.node_b)=2.67654e-12
+.nodeset v(xlu5.node_b)=2.67638e-12
 .nodeset v(xpe0.a_n)=1.18783
 .nodeset v(xpe0.a_p)=1.478
 .nodeset v(xpe0.c_n)=1.26392
 .nodeset v(xpe0.c_p)=1.37118
 .nodeset v(xpe0.cb)=2.18282
-.nodeset v(xpe0.mid)=0.53133
+.nodeset v(xpe0.mid)=0.531329
 .nodeset v(xpe0.tail_s)=0.559826
 .nodeset v(xpe0.tail_x)=0.66635
 .nodeset v(xpe0.top)=2.03947
@@ -303,7 +303,7 @@
 .nodeset v(xpemh.c_p)=1.3668
 .nodeset v(xpemh.cb)=2.17993
 .nodeset v(xpemh.mid)=0.565596
-.nodeset v(xpemh.tail_s)=0.595679
+.nodeset v(xpemh.tail_s)=0.595678
 .nodeset v(xpemh.tail_x)=0.702237
 .nodeset v(xpemh.top)=2.0344
 .nodeset v(xpep1.a_n)=1.22287
@@ -313,7 +313,7 @@
 .nodeset v(xpep1.cb)=2.17951
 .nodeset v(xpep1.mid)=0.565594
 .nodeset v(xpep1.tail_s)=0.595677
-.nodeset v(xpep1.tail_x)=0.702237
+.nodeset v(xpep1.tail_x)=0.702238
 .nodeset v(xpep1.top)=2.03366
 .nodeset v(xpeph.a_n)=1.20666
 .nodeset v(xpeph.a_p)=1.4982
@@ -329,9 +329,9 @@
 .nodeset v(xpo0.c_n)=1.37025
 .nodeset v(xpo0.c_p)=1.26298
 .nodeset v(xpo0.cb)=2.18187
-.nodeset v(xpo0.mid)=0.530436
+.nodeset v(xpo0.mid)=0.530435
 .nodeset v(xpo0.tail_s)=0.558892
-.nodeset v(xpo0.tail_x)=0.665428
+.nodeset v(xpo0.tail_x)=0.665427
 .nodeset v(xpo0.top)=2.03781
 .nodeset v(xpom1.a_n)=1.51586
 .nodeset v(xpom1.a_p)=1.22287
@@ -367,22 +367,22 @@
 .nodeset v(xpoph.cb)=2.18008
 .nodeset v(xpoph.mid)=0.549863
 .nodeset v(xpoph.tail_s)=0.579199
-.nodeset v(xpoph.tail_x)=0.685809
+.nodeset v(xpoph.tail_x)=0.68581
 .nodeset v(xpoph.top)=2.03468
 .nodeset v(xs0.in_b)=1.13999
-.nodeset v(xs0.node)=2.67648e-12
+.nodeset v(xs0.node)=2.67639e-12
 .nodeset v(xs0.node_b)=2.37485
 .nodeset v(xsm1.in_b)=1.13999
-.nodeset v(xsm1.node)=2.67648e-12
+.nodeset v(xsm1.node)=2.67639e-12
 .nodeset v(xsm1.node_b)=2.37485
 .nodeset v(xsmh.in_b)=1.13999
-.nodeset v(xsmh.node)=2.67649e-12
+.nodeset v(xsmh.node)=2.67639e-12
 .nodeset v(xsmh.node_b)=2.37485
 .nodeset v(xsp1.in_b)=1.13999
 .nodeset v(xsp1.node)=2.67649e-12
 .nodeset v(xsp1.node_b)=2.37485
 .nodeset v(xsph.in_b)=1.13999
-.nodeset v(xsph.node)=2.67648e-12
+.nodeset v(xsph.node)=2.67639e-12
 .nodeset v(xsph.node_b)=2.37485
 .nodeset v(xt0.g0)=2.3748
 .nodeset v(xt0.g1)=0

@@ -6,24 +6,24 @@
 *   signoff sim benches/blocks/tap_nodeset.toml tap_cell_nodeset --corner cold
 *   cp build/signoff/tap_nodeset.sim.tap_cell_nodeset/spec/tap_cell_nodeset/cold/tap_cell_nodeset*.sp benches/blocks/
 * State: codes 10, 1, 1, 1, 1, positive signs, data at time zero.
-* Seeded from tap_cell_nodeset.sp. Delete the stored file first for a
+* Seeded from tap_cell_nodeset_low.sp. Delete the stored file first for a
 * start from the next seed.
 .nodeset v(cki_n)=2.27493
 .nodeset v(cki_p)=2.075
 .nodeset v(ckq_n)=2.27493
 .nodeset v(ckq_p)=2.075
 .nodeset v(dh0)=2.37498
-.nodeset v(dh0_b)=3.59017e-12
-.nodeset v(dh1)=2.37498
-.nodeset v(dh1_b)=3.59016e-12
-.nodeset v(dh2)=3.59017e-12
+.nodeset v(dh0_b)=3.59019e-12
+.nodeset v(dh1)=3.59008e-12
+.nodeset v(dh1_b)=2.37498
+.nodeset v(dh2)=3.59014e-12
 .nodeset v(dh2_b)=2.37498
-.nodeset v(dh3)=3.59017e-12
+.nodeset v(dh3)=3.59029e-12
 .nodeset v(dh3_b)=2.37498
-.nodeset v(dh4)=2.37498
-.nodeset v(dh4_b)=3.59017e-12
+.nodeset v(dh4)=3.59017e-12
+.nodeset v(dh4_b)=2.37498
 .nodeset v(dh5)=2.37498
-.nodeset v(dh5_b)=3.59017e-12
+.nodeset v(dh5_b)=3.5902e-12
 .nodeset v(e0_n)=2.07638
 .nodeset v(e0_p)=2.37495
 .nodeset v(e_n)=2.075
@@ -34,18 +34,18 @@
 .nodeset v(em2_p)=2.374
 .nodeset v(ep1_n)=2.07637
 .nodeset v(ep1_p)=2.37448
-.nodeset v(ep2_n)=2.07641
+.nodeset v(ep2_n)=2.0764
 .nodeset v(ep2_p)=2.37449
 .nodeset v(iref)=0.506012
-.nodeset v(ki_n)=1.30887
-.nodeset v(ki_p)=1.10223
+.nodeset v(ki_n)=1.30888
+.nodeset v(ki_p)=1.10213
 .nodeset v(kq_n)=1.30871
-.nodeset v(kq_p)=1.10222
-.nodeset v(neg0)=3.59017e-12
-.nodeset v(negm1)=3.59017e-12
-.nodeset v(negmh)=3.59018e-12
-.nodeset v(negp1)=3.59017e-12
-.nodeset v(negph)=3.59017e-12
+.nodeset v(kq_p)=1.10212
+.nodeset v(neg0)=3.59031e-12
+.nodeset v(negm1)=3.59025e-12
+.nodeset v(negmh)=3.59025e-12
+.nodeset v(negp1)=3.59003e-12
+.nodeset v(negph)=3.59025e-12
 .nodeset v(o0_n)=2.37397
 .nodeset v(o0_p)=2.07638
 .nodeset v(o_n)=2.37477
@@ -57,7 +57,7 @@
 .nodeset v(op1_n)=2.37448
 .nodeset v(op1_p)=2.07637
 .nodeset v(op2_n)=2.37498
-.nodeset v(op2_p)=2.07641
+.nodeset v(op2_p)=2.0764
 .nodeset v(p0_n)=2.36292
 .nodeset v(p0_p)=2.34713
 .nodeset v(pm1_n)=2.35051
@@ -73,63 +73,63 @@
 .nodeset v(pp1_p)=2.3727
 .nodeset v(pph_n)=2.36761
 .nodeset v(pph_p)=2.35814
-.nodeset v(t0)=0.459996
-.nodeset v(tm1)=0.39102
-.nodeset v(tmh)=0.459705
-.nodeset v(tp1)=0.459901
-.nodeset v(tph)=0.459801
+.nodeset v(t0)=0.460002
+.nodeset v(tm1)=0.391025
+.nodeset v(tmh)=0.45971
+.nodeset v(tp1)=0.459907
+.nodeset v(tph)=0.459807
 .nodeset v(vbn)=0.505976
-.nodeset v(xbufi.dc0)=1.326
-.nodeset v(xbufi.dc1)=1.32602
-.nodeset v(xbufi.dc2)=1.31989
-.nodeset v(xbufi.dc3)=1.31989
-.nodeset v(xbufi.dc4)=1.32603
-.nodeset v(xbufi.dc5)=1.32603
-.nodeset v(xbufi.dd0)=0.504931
-.nodeset v(xbufi.dd1)=0.504936
-.nodeset v(xbufi.dd2)=0.504792
-.nodeset v(xbufi.dd3)=0.504793
-.nodeset v(xbufi.dd4)=0.504941
-.nodeset v(xbufi.dd5)=0.504941
-.nodeset v(xbufi.ddf)=0.525017
-.nodeset v(xbufi.e1)=1.33281
-.nodeset v(xbufi.e2)=1.32151
+.nodeset v(xbufi.dc0)=1.32662
+.nodeset v(xbufi.dc1)=1.31924
+.nodeset v(xbufi.dc2)=1.31924
+.nodeset v(xbufi.dc3)=1.31925
+.nodeset v(xbufi.dc4)=1.31925
+.nodeset v(xbufi.dc5)=1.32665
+.nodeset v(xbufi.dd0)=0.504946
+.nodeset v(xbufi.dd1)=0.504773
+.nodeset v(xbufi.dd2)=0.504776
+.nodeset v(xbufi.dd3)=0.504777
+.nodeset v(xbufi.dd4)=0.504778
+.nodeset v(xbufi.dd5)=0.504956
+.nodeset v(xbufi.ddf)=0.525457
+.nodeset v(xbufi.e1)=1.33262
+.nodeset v(xbufi.e2)=1.34334
 .nodeset v(xbufi.nbc)=0.476533
-.nodeset v(xbufi.s1_n)=2.26319
-.nodeset v(xbufi.s1_p)=2.04798
-.nodeset v(xbufi.s2_n)=2.24736
-.nodeset v(xbufi.s2_p)=2.03824
-.nodeset v(xbufi.t1)=0.439085
-.nodeset v(xbufi.t2)=0.43887
+.nodeset v(xbufi.s1_n)=2.28524
+.nodeset v(xbufi.s1_p)=2.02592
+.nodeset v(xbufi.s2_n)=2.24737
+.nodeset v(xbufi.s2_p)=2.03814
+.nodeset v(xbufi.t1)=0.439081
+.nodeset v(xbufi.t2)=0.439284
 .nodeset v(xbufi.tn)=0.438629
-.nodeset v(xbufi.top2)=2.24789
-.nodeset v(xbufi.tp)=0.434494
+.nodeset v(xbufi.top2)=2.24786
+.nodeset v(xbufi.tp)=0.434491
 .nodeset v(xbufi.vbc)=1.50147
-.nodeset v(xbufq.dc0)=1.326
-.nodeset v(xbufq.dc1)=1.32602
-.nodeset v(xbufq.dc2)=1.31989
-.nodeset v(xbufq.dc3)=1.31989
-.nodeset v(xbufq.dc4)=1.32603
-.nodeset v(xbufq.dc5)=1.32603
-.nodeset v(xbufq.dd0)=0.504931
-.nodeset v(xbufq.dd1)=0.504936
-.nodeset v(xbufq.dd2)=0.504792
-.nodeset v(xbufq.dd3)=0.504793
-.nodeset v(xbufq.dd4)=0.504941
-.nodeset v(xbufq.dd5)=0.504941
-.nodeset v(xbufq.ddf)=0.525017
-.nodeset v(xbufq.e1)=1.33281
-.nodeset v(xbufq.e2)=1.32151
+.nodeset v(xbufq.dc0)=1.32662
+.nodeset v(xbufq.dc1)=1.31924
+.nodeset v(xbufq.dc2)=1.31924
+.nodeset v(xbufq.dc3)=1.31925
+.nodeset v(xbufq.dc4)=1.31925
+.nodeset v(xbufq.dc5)=1.32665
+.nodeset v(xbufq.dd0)=0.504946
+.nodeset v(xbufq.dd1)=0.504773
+.nodeset v(xbufq.dd2)=0.504776
+.nodeset v(xbufq.dd3)=0.504777
+.nodeset v(xbufq.dd4)=0.504778
+.nodeset v(xbufq.dd5)=0.504956
+.nodeset v(xbufq.ddf)=0.525457
+.nodeset v(xbufq.e1)=1.33262
+.nodeset v(xbufq.e2)=1.34334
 .nodeset v(xbufq.nbc)=0.476533
-.nodeset v(xbufq.s1_n)=2.26319
-.nodeset v(xbufq.s1_p)=2.04798
-.nodeset v(xbufq.s2_n)=2.24736
-.nodeset v(xbufq.s2_p)=2.03824
-.nodeset v(xbufq.t1)=0.439085
-.nodeset v(xbufq.t2)=0.43887
+.nodeset v(xbufq.s1_n)=2.28524
+.nodeset v(xbufq.s1_p)=2.02592
+.nodeset v(xbufq.s2_n)=2.24737
+.nodeset v(xbufq.s2_p)=2.03814
+.nodeset v(xbufq.t1)=0.439081
+.nodeset v(xbufq.t2)=0.439284
 .nodeset v(xbufq.tn)=0.438626
-.nodeset v(xbufq.top2)=2.24788
-.nodeset v(xbufq.tp)=0.434494
+.nodeset v(xbufq.top2)=2.24786
+.nodeset v(xbufq.tp)=0.434491
 .nodeset v(xbufq.vbc)=1.50147
 .nodeset v(xc0.even)=1.23507
 .nodeset v(xc0.ke)=0.230121
@@ -137,7 +137,7 @@
 .nodeset v(xc0.odd)=1.18545
 .nodeset v(xcm1.even)=1.11561
 .nodeset v(xcm1.ke)=0.189524
-.nodeset v(xcm1.ko)=0.286021
+.nodeset v(xcm1.ko)=0.286022
 .nodeset v(xcm1.odd)=1.23646
 .nodeset v(xcmh.even)=1.18119
 .nodeset v(xcmh.ke)=0.241694
@@ -156,14 +156,14 @@
 .nodeset v(xd0.b2n)=1.14
 .nodeset v(xd0.b3n)=1.14
 .nodeset v(xd0.bias)=0.423533
-.nodeset v(xd0.d0)=0.0942324
-.nodeset v(xd0.d1)=1.39889e-09
-.nodeset v(xd0.d2)=1.39892e-09
-.nodeset v(xd0.d3)=1.39893e-09
+.nodeset v(xd0.d0)=0.0942326
+.nodeset v(xd0.d1)=1.40208e-09
+.nodeset v(xd0.d2)=1.4021e-09
+.nodeset v(xd0.d3)=1.40211e-09
 .nodeset v(xd0.g0)=0.725917
-.nodeset v(xd0.g1)=1.94603e-09
-.nodeset v(xd0.g2)=2.40475e-09
-.nodeset v(xd0.g3)=3.32218e-09
+.nodeset v(xd0.g1)=1.94604e-09
+.nodeset v(xd0.g2)=2.40478e-09
+.nodeset v(xd0.g3)=3.32224e-09
 .nodeset v(xd0.ndio)=0.0925928
 .nodeset v(xd0.pref)=0.519112
 .nodeset v(xd0.vcas)=0.725925
@@ -172,10 +172,10 @@
 .nodeset v(xdm1.b2n)=1.14
 .nodeset v(xdm1.b3n)=2.36069e-09
 .nodeset v(xdm1.bias)=0.423535
-.nodeset v(xdm1.d0)=1.39503e-09
-.nodeset v(xdm1.d1)=0.0910372
-.nodeset v(xdm1.d2)=1.39564e-09
-.nodeset v(xdm1.d3)=0.0910373
+.nodeset v(xdm1.d0)=1.39843e-09
+.nodeset v(xdm1.d1)=0.0910375
+.nodeset v(xdm1.d2)=1.39903e-09
+.nodeset v(xdm1.d3)=0.0910375
 .nodeset v(xdm1.g0)=1.50211e-09
 .nodeset v(xdm1.g1)=0.725902
 .nodeset v(xdm1.g2)=1.54652e-09
@@ -188,14 +188,14 @@
 .nodeset v(xdmh.b2n)=1.14
 .nodeset v(xdmh.b3n)=1.14
 .nodeset v(xdmh.bias)=0.423533
-.nodeset v(xdmh.d0)=0.094219
-.nodeset v(xdmh.d1)=1.39855e-09
-.nodeset v(xdmh.d2)=1.39874e-09
-.nodeset v(xdmh.d3)=1.39883e-09
+.nodeset v(xdmh.d0)=0.0942192
+.nodeset v(xdmh.d1)=1.40172e-09
+.nodeset v(xdmh.d2)=1.40191e-09
+.nodeset v(xdmh.d3)=1.40201e-09
 .nodeset v(xdmh.g0)=0.725917
 .nodeset v(xdmh.g1)=1.5331e-09
 .nodeset v(xdmh.g2)=1.57889e-09
-.nodeset v(xdmh.g3)=1.67047e-09
+.nodeset v(xdmh.g3)=1.67048e-09
 .nodeset v(xdmh.ndio)=0.0925925
 .nodeset v(xdmh.pref)=0.519112
 .nodeset v(xdmh.vcas)=0.725925
@@ -204,14 +204,14 @@
 .nodeset v(xdp1.b2n)=1.14
 .nodeset v(xdp1.b3n)=1.14
 .nodeset v(xdp1.bias)=0.423533
-.nodeset v(xdp1.d0)=0.0942279
-.nodeset v(xdp1.d1)=1.39874e-09
-.nodeset v(xdp1.d2)=1.39884e-09
-.nodeset v(xdp1.d3)=1.39889e-09
+.nodeset v(xdp1.d0)=0.0942281
+.nodeset v(xdp1.d1)=1.40192e-09
+.nodeset v(xdp1.d2)=1.40202e-09
+.nodeset v(xdp1.d3)=1.40206e-09
 .nodeset v(xdp1.g0)=0.725917
 .nodeset v(xdp1.g1)=1.579e-09
-.nodeset v(xdp1.g2)=1.67069e-09
-.nodeset v(xdp1.g3)=1.85407e-09
+.nodeset v(xdp1.g2)=1.6707e-09
+.nodeset v(xdp1.g3)=1.85409e-09
 .nodeset v(xdp1.ndio)=0.0925925
 .nodeset v(xdp1.pref)=0.519112
 .nodeset v(xdp1.vcas)=0.725925
@@ -220,65 +220,65 @@
 .nodeset v(xdph.b2n)=1.14
 .nodeset v(xdph.b3n)=1.14
 .nodeset v(xdph.bias)=0.423533
-.nodeset v(xdph.d0)=0.0942235
-.nodeset v(xdph.d1)=1.39886e-09
-.nodeset v(xdph.d2)=1.39889e-09
-.nodeset v(xdph.d3)=1.39891e-09
+.nodeset v(xdph.d0)=0.0942238
+.nodeset v(xdph.d1)=1.40204e-09
+.nodeset v(xdph.d2)=1.40208e-09
+.nodeset v(xdph.d3)=1.40209e-09
 .nodeset v(xdph.g0)=0.725917
-.nodeset v(xdph.g1)=1.76222e-09
-.nodeset v(xdph.g2)=2.03712e-09
-.nodeset v(xdph.g3)=2.58694e-09
+.nodeset v(xdph.g1)=1.76223e-09
+.nodeset v(xdph.g2)=2.03714e-09
+.nodeset v(xdph.g3)=2.58697e-09
 .nodeset v(xdph.ndio)=0.0925926
 .nodeset v(xdph.pref)=0.519112
 .nodeset v(xdph.vcas)=0.725925
 .nodeset v(xle1.hld)=1.40822
-.nodeset v(xle1.tail)=0.34782
-.nodeset v(xle1.trk)=1.62039
-.nodeset v(xle2.hld)=1.62003
-.nodeset v(xle2.tail)=0.347973
+.nodeset v(xle1.tail)=0.347825
+.nodeset v(xle1.trk)=1.62049
+.nodeset v(xle2.hld)=1.62014
+.nodeset v(xle2.tail)=0.347978
 .nodeset v(xle2.trk)=1.40821
-.nodeset v(xle3.hld)=1.62034
-.nodeset v(xle3.tail)=0.347826
+.nodeset v(xle3.hld)=1.62044
+.nodeset v(xle3.tail)=0.347831
 .nodeset v(xle3.trk)=1.4087
-.nodeset v(xle4.hld)=1.40869
-.nodeset v(xle4.tail)=0.347979
-.nodeset v(xle4.trk)=1.62049
+.nodeset v(xle4.hld)=1.40868
+.nodeset v(xle4.tail)=0.347984
+.nodeset v(xle4.trk)=1.6206
 .nodeset v(xle5.hld)=1.4087
-.nodeset v(xle5.tail)=0.347826
-.nodeset v(xle5.trk)=1.61988
-.nodeset v(xlo1.hld)=1.62038
-.nodeset v(xlo1.tail)=0.347829
+.nodeset v(xle5.tail)=0.347831
+.nodeset v(xle5.trk)=1.61998
+.nodeset v(xlo1.hld)=1.62048
+.nodeset v(xlo1.tail)=0.347834
 .nodeset v(xlo1.trk)=1.40898
 .nodeset v(xlo2.hld)=1.4087
-.nodeset v(xlo2.tail)=0.347979
-.nodeset v(xlo2.trk)=1.62053
-.nodeset v(xlo3.hld)=1.40819
-.nodeset v(xlo3.tail)=0.347819
-.nodeset v(xlo3.trk)=1.61988
-.nodeset v(xlo4.hld)=1.62002
-.nodeset v(xlo4.tail)=0.347973
+.nodeset v(xlo2.tail)=0.347984
+.nodeset v(xlo2.trk)=1.62063
+.nodeset v(xlo3.hld)=1.40818
+.nodeset v(xlo3.tail)=0.347824
+.nodeset v(xlo3.trk)=1.61999
+.nodeset v(xlo4.hld)=1.62013
+.nodeset v(xlo4.tail)=0.347978
 .nodeset v(xlo4.trk)=1.40818
-.nodeset v(xlo5.hld)=1.62038
-.nodeset v(xlo5.tail)=0.347825
+.nodeset v(xlo5.hld)=1.62048
+.nodeset v(xlo5.tail)=0.34783
 .nodeset v(xlo5.trk)=1.40869
 .nodeset v(xlu0.in_b)=1.38166e-09
 .nodeset v(xlu0.node)=2.37485
-.nodeset v(xlu0.node_b)=2.67651e-12
-.nodeset v(xlu1.in_b)=1.38166e-09
-.nodeset v(xlu1.node)=2.37485
-.nodeset v(xlu1.node_b)=2.67651e-12
+.nodeset v(xlu0.node_b)=2.6764e-12
+.nodeset v(xlu1.in_b)=1.13999
+.nodeset v(xlu1.node)=2.67656e-12
+.nodeset v(xlu1.node_b)=2.37485
 .nodeset v(xlu2.in_b)=1.13999
-.nodeset v(xlu2.node)=2.67656e-12
+.nodeset v(xlu2.node)=2.67657e-12
 .nodeset v(xlu2.node_b)=2.37485
 .nodeset v(xlu3.in_b)=1.13999
-.nodeset v(xlu3.node)=2.67657e-12
+.nodeset v(xlu3.node)=2.67656e-12
 .nodeset v(xlu3.node_b)=2.37485
-.nodeset v(xlu4.in_b)=1.38166e-09
-.nodeset v(xlu4.node)=2.37485
-.nodeset v(xlu4.node_b)=2.67651e-12
+.nodeset v(xlu4.in_b)=1.13999
+.nodeset v(xlu4.node)=2.67656e-12
+.nodeset v(xlu4.node_b)=2.37485
 .nodeset v(xlu5.in_b)=1.38166e-09
 .nodeset v(xlu5.node)=2.37485
-.nodeset v(xlu5.node_b)=2.67651e-12
+.nodeset v(xlu5.node_b)=2.6764e-12
 .nodeset v(xpe0.a_n)=1.1878
 .nodeset v(xpe0.a_p)=1.478
 .nodeset v(xpe0.c_n)=1.26392
@@ -293,7 +293,7 @@
 .nodeset v(xpem1.c_n)=1.26002
 .nodeset v(xpem1.c_p)=1.36702
 .nodeset v(xpem1.cb)=2.18014
-.nodeset v(xpem1.mid)=0.56515
+.nodeset v(xpem1.mid)=0.565149
 .nodeset v(xpem1.tail_s)=0.595211
 .nodeset v(xpem1.tail_x)=0.70177
 .nodeset v(xpem1.top)=2.03476
@@ -376,10 +376,10 @@
 .nodeset v(xsm1.node)=2.67656e-12
 .nodeset v(xsm1.node_b)=2.37485
 .nodeset v(xsmh.in_b)=1.13999
-.nodeset v(xsmh.node)=2.67657e-12
+.nodeset v(xsmh.node)=2.67656e-12
 .nodeset v(xsmh.node_b)=2.37485
 .nodeset v(xsp1.in_b)=1.13999
-.nodeset v(xsp1.node)=2.67657e-12
+.nodeset v(xsp1.node)=2.67656e-12
 .nodeset v(xsp1.node_b)=2.37485
 .nodeset v(xsph.in_b)=1.13999
 .nodeset v(xsph.node)=2.67656e-12

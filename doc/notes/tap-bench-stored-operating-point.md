@@ -201,10 +201,8 @@ stepping failed. A third stored point in the state of the drain-range runs
 (both streams high at codes 15) started that solve directly at fast in a
 trial, but not the runs at the other data level, so it was not added.
 
-`tap_array_tb` pairs its tap edges with the same 90 ps window and needs the
-same change as `tap_cell_tb`. The tap benches still clock the taps with
-duty code 51, which overcorrects the clock (crossings 86.5 and 113.5 ps
-apart at typical, 80.7 and 119.3 ps at fast_mos_slow_rc) where the lane
-loads a code for each corner (design note "Blocks bench: tap spacing and
-the stored duty code"). The pairing no longer depends on it, but the tap
-cells do not run at the lane's clock halves.
+The figures of section 3 were taken at duty code 51. `tap_cell_tb` now
+runs the lane's duty code of each corner, and its two points were written
+again at cold (code 33). The point of `tap_dac_tb` at code 33 was not
+found, so that bench stays at code 51 with its old points (design note
+"Tap benches: duty code of the corner").

@@ -29,5 +29,7 @@ halves. The figure is a measurement fault, not a circuit behaviour. The
 corrected figures are in design note "Tap benches: stored operating point at
 -40 C", section 3.
 
-`tap_array_tb` measures its tap delays with the same 90 ps window and the
-same duty code, and needs the same change.
+`tap_array_tb` measured its tap delays with the same 90 ps window and now
+pairs them in the same way. Both benches have since moved from code 51 to
+the duty code of the corner, and their figures at that code are in design
+note "Tap benches: duty code of the corner", section 3.
