@@ -138,10 +138,11 @@ test and the planted logic fault are met; the rest of the specification is
 listed in `signoff/pending` with the reason for each.
 
 The commits after 06b43ea add the calibration blocks and their benches, which
-CI does not run, and their measurement routines, the tap bench repairs, the
-README's figures and eye plots from that run, and pending reasons. `make
-all` and the unit tests pass on a clean clone of the final commit; the
-sign-off run was not repeated on it.
+CI does not run, and their measurement routines, the tap bench repairs, a
+stricter NaN check in the writer of the stored points, the README's figures
+and eye plots from that run, and pending reasons. `make all` and the unit
+tests passed on a clean clone of commit c93c088, which holds every change
+to the C++ code; the sign-off run was not repeated after 06b43ea.
 
 ## 4 Lane and blocks benches
 
