@@ -317,10 +317,10 @@ CI. The results are given in the following table (schematic).
 |---|---|---|
 | `clock_buffer_tb`, `clock_dac_tb` | all four | duty corrected at codes 27 to 35, DAC monotonic, CK high 1.50 to 1.59 V, DAC drain at least 0.558 V |
 | `tap_stress_tb` | all four | largest pre-driver Vce 1.035 to 1.195 V |
-| `term_tb` | `cold_high`, `fast_mos_slow_rc` | pad node 383.8 and 365.3 fF, return loss 10.74 and 11.14 dB |
+| `term_tb` | all four | pad node 365.3 to 410.0 fF, over the 385 fF budget at `fast_hot_low` (410.0 fF) and `slow_mos_fast_rc` (385.2 fF), pending `pad_capacitance`; return loss 10.32 to 11.14 dB |
 | `tap_cell_tb` | all four (`slow_mos_fast_rc` before its delay pairing was corrected) | ghost tap at most 0.815 %, DAC drain at least 0.566 V, spacing at the ideal clock 47.8 to 53.0 ps, spread over the presets' codes 2.5 to 3.7 ps against 1.5 ps (pending `review2_case1`) |
 | `tap_dac_tb` | all four | settled current within 0.59 % over the drain range, DAC drain at least 0.567 V |
-| `clock_load_tb` | none with the present wiring | not run |
+| `clock_load_tb` | none | `signoff sim` refuses its deck, which uses no `{vdd}` while the corners set it (pending `clock_load_bench`) |
 
 `cml_boundary_tb`, the boundary's own bench, carried E and O with no error
 at all four crossed corners, with the capture margins at least 124 ps and
