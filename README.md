@@ -124,25 +124,22 @@ SIGNOFF OPEN has failed only on items in `signoff/pending`, each listed with
 its reason.
 
 CI runs `signoff run signoff/lane.toml`, which ends SIGNOFF OPEN while
-items stand in `signoff/pending`. The whole of `.ci/run` took 58 minutes
-(248 CPU minutes) on a clean clone of commit 06b43ea with an empty HOME, on
-an 8-core machine of this kind that block simulations outside CI shared for
-its first 30 minutes. Most of the time is the lane at four corners side by
-side, two ngspice runs each, with the blocks bench at four corners beside
-them for the first 35 minutes. The lane run cost 4.26, 4.20, 5.41 and 5.24
-CPU seconds a simulated bit at typical, slow, fast and cold, operating point
-included, above the 4 asked (pending `lane_cpu`). The PRBS rows at every
-corner, the eye rows at slow (on the schematic), the energy, the first-latch
-margin, the return loss, the de-emphasis range, the logic bench, the reset
-test and the planted logic fault are met; the rest of the specification is
-listed in `signoff/pending` with the reason for each.
-
-The commits after 06b43ea add the calibration blocks and their benches, which
-CI does not run, and their measurement routines, the tap bench repairs, a
-stricter NaN check in the writer of the stored points, the README's figures
-and eye plots from that run, and pending reasons. `make all` and the unit
-tests passed on a clean clone of commit c93c088, which holds every change
-to the C++ code; the sign-off run was not repeated after 06b43ea.
+items stand in `signoff/pending`. The whole of `.ci/run` took 42 minutes
+(209 CPU minutes) on a clean clone of commit 5cd59fe with an empty HOME, on
+an 8-core machine of this kind with no other simulation running, and gave
+the same bits, errors and eyes as the run on 06b43ea of section 1. Most of
+the time is the lane at four corners side by side, two ngspice runs each,
+with the blocks bench at four corners beside them for the first 20 minutes.
+The lane run cost 3.72, 3.64, 4.93 and 4.59 CPU seconds a simulated bit at
+typical, slow, fast and cold, operating point included, so fast and cold
+stay above the 4 asked (pending `lane_cpu`). The earlier run on 06b43ea,
+which block simulations outside CI shared for its first 30 minutes, took
+58 minutes (248 CPU minutes) and 4.26, 4.20, 5.41 and 5.24 s a bit. The
+PRBS rows at every corner, the eye rows at slow (on the schematic), the
+energy, the first-latch margin, the return loss, the de-emphasis range, the
+logic bench, the reset test and the planted logic fault are met; the rest
+of the specification is listed in `signoff/pending` with the reason for
+each.
 
 ## 4 Lane and blocks benches
 
