@@ -93,5 +93,8 @@ at their defaults.
 
 Three changes have now been made and measured: the breakpoint-free sources
 with `xtrtol`, the Newton start from a stored point, and the looser
-tolerances. The CPU a bit stays above 4 at every corner in CI, and
-`lane_cpu` stays pending with the figures of the last CI run.
+tolerances. In the clean-clone CI run on commit 5cd59fe, with no other
+simulation running, the lane cost 3.72, 3.64, 4.93 and 4.59 CPU seconds a
+simulated bit at typical, slow, fast and cold, and 4.26, 4.20, 5.41 and
+5.24 in the run on 06b43ea, which block simulations shared for its first
+30 minutes. Fast and cold stay above 4, and `lane_cpu` stays pending.
