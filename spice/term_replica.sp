@@ -55,13 +55,13 @@ xm3    s3   t3  vcc vcc sg13_hv_pmos w=3.68u l=0.4u ng=8 ad=0.63p as=0.78p pd=6.
 * Mirrors, 0.5 mA each, so both compared nodes sit 0.25 V under vcc
 * ==============================================================================
 
-xmlr   dr   vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=5
+xmlr   dr   vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=5     $ five copies of the bias diode, 0.5 mA
 +      as=3.4p ad=1.7p ps=21.4u pd=10.7u                $ five copies of the bias diode
-xmcr   rep  vdd dr  vss sg13_hv_nmos w=10u l=0.5u ng=2 m=5
+xmcr   rep  vdd dr  vss sg13_hv_nmos w=10u l=0.5u ng=2 m=5     $ hv cascode, rep sits near vcc
 +      as=3.4p ad=1.7p ps=21.4u pd=10.7u                $ cascode, holds the lv drain near 0.4 V
-xmlx   dx   vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=5
+xmlx   dx   vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=5     $ as xmlr, matched side for rext
 +      as=3.4p ad=1.7p ps=21.4u pd=10.7u                $ as xmlr, for the bench resistor
-xmcx   rext vdd dx  vss sg13_hv_nmos w=10u l=0.5u ng=2 m=5
+xmcx   rext vdd dx  vss sg13_hv_nmos w=10u l=0.5u ng=2 m=5     $ as xmcr
 +      as=3.4p ad=1.7p ps=21.4u pd=10.7u                $ as xmcr
 
 .ends term_replica
