@@ -71,14 +71,8 @@ reset:
 # Main job: the transistor lane at one corner
 # ------------------------------------------------------------------------------
 
-# signoff sim exits 1 while rows of other benches are unmeasured, so its
-# status is not used. The old eye is removed first, and the lane bench writes
-# the eye only once every figure is in, so the plot fails after a failed run.
 lane: all
-	rm -f $(BUILD)/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye.csv $(BUILD)/eye_$(CORNER).png
-	-signoff sim signoff/lane.toml lane --corner $(CORNER)
-	$(PYTHON) benches/lane/plot_eye.py $(BUILD)/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye.csv \
-		$(BUILD)/eye_$(CORNER).png
+	sh benches/lane/main_job.sh $(CORNER) $(BUILD)
 
 # ------------------------------------------------------------------------------
 # Stored operating points of the lane (generated, committed)

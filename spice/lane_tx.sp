@@ -15,6 +15,7 @@
 + tap_p1_0 tap_p1_1 tap_p1_2 tap_p1_3 tap_p1_4
 + term0 term1 term2 term3
 + dcci0 dcci1 dcci2 dcci3 dcci4 dcci5 dccq0 dccq1 dccq2 dccq3 dccq4 dccq5
++ rext cmp_strobe cmp_swap term_cmp dcc_cmp_i dcc_cmp_q
 + iref vdd vcc vss
 
 * ---- bias --------------------------------------------------------------------
@@ -109,6 +110,10 @@ xtaps   em2_p em2_n em1_p em1_n e0_p e0_n ep1_p ep1_n ep2_p ep2_n
 +       tap_ph_0 tap_ph_1 tap_ph_2 tap_ph_3
 +       tap_p1_0 tap_p1_1 tap_p1_2 tap_p1_3
 +       trim0 trim1 trim2 trim3 vbn vdd vcc vss tap_array
+
+* ---- calibration: replica, duty sensors and comparators -----------------------------
+xcal    ki_p ki_n kq_p kq_n trim0 trim1 trim2 trim3 rext
++       cmp_strobe cmp_swap term_cmp dcc_cmp_i dcc_cmp_q vbn vdd vcc vss calibration
 
 * ---- Q/Qb dummy load -------------------------------------------------------------
 * With the 5 GHz divider on I, I/Ib is the heavier pair by about 7.5 fF a side,

@@ -26,10 +26,14 @@ mkdir -p "$work/bin" "$work/eyes"
 run_dir=$work/build/signoff/lane.sim.lane/spec/lane/typical
 plot=$work/build/eye_typical.png
 
-# It writes FAKE_EYE as the run's eye when set, and exits FAKE_STATUS.
+# It writes two progress lines a few seconds apart, FAKE_EYE as the run's
+# eye when set, and exits FAKE_STATUS.
 cat > "$work/bin/signoff" <<STUB
 #!/bin/sh
 mkdir -p "$run_dir"
+echo "lane: 4.0 of 40.0 ns simulated" >> "$run_dir/progress.txt"
+sleep 6
+echo "lane: 40.0 of 40.0 ns simulated" >> "$run_dir/progress.txt"
 if [ -n "\${FAKE_EYE:-}" ]; then cp "\$FAKE_EYE" "$run_dir/eye.csv"; fi
 exit "\${FAKE_STATUS:-0}"
 STUB
@@ -80,6 +84,13 @@ check $? "eye of a good run passes the plot's check"
 FAKE_STATUS=1 FAKE_EYE="$good" main_job
 [ $? -eq 0 ] && [ -s "$plot" ]
 check $? "good run is plotted although signoff exits 1"
+
+grep -q "lane: 4.0 of 40.0 ns simulated" "$work/make.log" && \
+    grep -q "lane: 40.0 of 40.0 ns simulated" "$work/make.log"
+check $? "progress lines reach the terminal while the lane runs"
+
+! grep -q "Error" "$work/make.log"
+check $? "good run ends without an error line"
 
 echo "$passed passed, $failed failed"
 [ $failed -eq 0 ]

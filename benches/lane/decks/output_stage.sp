@@ -7,6 +7,7 @@
 .include ${netlist}
 .include ${root}/spice/latch_chain.sp
 .include ${root}/spice/tap_array.sp
+.include ${root}/spice/calibration.sp
 ${extra_includes}
 
 * ---- supplies and reference --------------------------------------------------
@@ -84,6 +85,14 @@ xeven   e_p e_n kq_p kq_n ki_n ki_p kq_n kq_p ki_p ki_n kq_p kq_n
 +       em2_p em2_n em1_p em1_n e0_p e0_n ep1_p ep1_n ep2_p ep2_n vbn vcc 0 latch_chain
 xodd    o_p o_n kq_n kq_p ki_p ki_n kq_p kq_n ki_n ki_p kq_n kq_p
 +       om2_p om2_n om1_p om1_n o0_p o0_n op1_p op1_n op2_p op2_n vbn vcc 0 latch_chain
+
+* ---- calibration blocks, as in lane_tx ----------------------------------------
+r_rext  vcc rext 500
+xcal    ki_p ki_n kq_p kq_n trim0 trim1 trim2 trim3 rext
++       cmp_strobe cmp_swap term_cmp dcc_cmp_i dcc_cmp_q vbn vdd vcc 0 calibration
+c_term_cmp  term_cmp  0 5f
+c_dcc_cmp_i dcc_cmp_i 0 5f
+c_dcc_cmp_q dcc_cmp_q 0 5f
 
 * ---- taps, termination and pads ----------------------------------------------
 xtaps   em2_p em2_n em1_p em1_n e0_p e0_n ep1_p ep1_n ep2_p ep2_n
