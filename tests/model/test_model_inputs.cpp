@@ -1,0 +1,193 @@
+// ==============================================================================
+// test_model_inputs.cpp : command-line tests of model_inputs
+// ==============================================================================
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "runner.hpp"
+#include "tool.hpp"
+
+using testing::Outcome;
+using testing::Runner;
+using testing::fresh_folder;
+using testing::quoted;
+using testing::run_tool;
+using testing::write_wrdata;
+
+namespace {
+
+const double ps = 1e-12;
+const double ui = 100 * ps;
+const double tau = 40 * ps;        // channel of the synthetic far end
+const double delay = 600 * ps;
+
+// Response of a first-order lag to a unit step at t0
+double lagged_step(double t, double t0)
+{
+    return t <= t0 ? 0.0 : 1.0 - std::exp(-(t - t0) / tau);
+}
+
+// A channel run: drive from -A to +A for N UI from launch, far end as above
+void write_channel_run(const std::string& path, double launch, int bits, double amplitude,
+                       double end, double far_zeros = 0.01)
+{
+    std::vector<double> time, drive_p, drive_n, far_p, far_n;
+    const auto count = static_cast<int>(std::lround(end / ps));
+    for (int k = 0; k <= count; ++k) {
+        const double t = k * ps;
+        const bool high = t >= launch && t < launch + bits * ui;
+        const double level = (high ? 1.0 : -1.0) * amplitude;
+        time.push_back(t);
+        drive_p.push_back(0.5 * level);
+        drive_n.push_back(-0.5 * level);
+        const double far = 2 * amplitude * 0.3 * (lagged_step(t, launch + delay) -
+                                                  lagged_step(t, launch + delay + bits * ui));
+        far_p.push_back(far_zeros + 0.5 * far);
+        far_n.push_back(-0.5 * far);
+    }
+    write_wrdata(path, {"v(drive_p)", "v(drive_n)", "v(rx_p)", "v(rx_n)"}, time,
+                 {drive_p, drive_n, far_p, far_n});
+}
+
+std::vector<std::pair<double, double>> read_pulse(const std::string& path)
+{
+    std::ifstream input(path);
+    std::string line;
+    std::getline(input, line);
+    std::vector<std::pair<double, double>> points;
+    double t = 0, v = 0;
+    while (input >> t >> v)
+        points.emplace_back(t, v);
+    return points;
+}
+
+double pulse_at(const std::vector<std::pair<double, double>>& points, double t)
+{
+    for (std::size_t k = 1; k < points.size(); ++k)
+        if (points[k].first >= t) {
+            const auto [t0, v0] = points[k - 1];
+            const auto [t1, v1] = points[k];
+            return v0 + (v1 - v0) * (t - t0) / (t1 - t0);
+        }
+    return std::nan("");
+}
+
+std::string pulse_arguments(const std::string& folder, int bits)
+{
+    return "pulse --file " + quoted(folder + "/run.dat") +
+           " --far-p 'v(rx_p)' --far-n 'v(rx_n)' --drive-p 'v(drive_p)' --drive-n 'v(drive_n)'"
+           " --bits " + std::to_string(bits) + " --ui 100e-12 --step 1e-12 --out " +
+           quoted(folder + "/pulse.dat");
+}
+
+void pulse_cases(Runner& runner, const std::string& tool, const std::string& work)
+{
+    // A three-UI pulse must give the lone one of one UI: 0.6 A (1 - e^-2.25)
+    // 90 ps after the launch edge plus the delay. The launch lies between
+    // samples, where the drive crosses zero.
+    const double launch = 300.5 * ps;
+    std::string folder = fresh_folder(work, "pulse_three");
+    write_channel_run(folder + "/run.dat", launch, 3, 0.1, 3000 * ps);
+    Outcome outcome = run_tool(tool, pulse_arguments(folder, 3));
+    runner.check(outcome.status == 0, "pulse: three-UI run passes");
+    const auto points = read_pulse(folder + "/pulse.dat");
+    const double top = 0.06 * (1.0 - std::exp(-90 * ps / tau));
+    runner.near(pulse_at(points, delay + 90 * ps), top, 1e-4, "pulse: lone one near the end of its UI");
+    runner.near(pulse_at(points, delay - 10 * ps), 0.0, 1e-6, "pulse: nothing before the delay");
+    runner.near(pulse_at(points, delay + 190 * ps),
+                0.06 * (std::exp(-90 * ps / tau) - std::exp(-190 * ps / tau)), 1e-4,
+                "pulse: decay one UI later");
+    runner.check(!points.empty() && points.front().first < 0, "pulse: time 0 at the launch edge");
+    runner.near(outcome.figure("pulse_inverted"), 0, 0, "pulse: a rising drive is not inverted");
+
+    folder = fresh_folder(work, "pulse_one");
+    write_channel_run(folder + "/run.dat", launch, 1, 0.1, 3000 * ps);
+    outcome = run_tool(tool, pulse_arguments(folder, 1));
+    const auto single = read_pulse(folder + "/pulse.dat");
+    runner.near(pulse_at(single, delay + 90 * ps), top, 1e-4, "pulse: one-UI run gives the same");
+
+    folder = fresh_folder(work, "pulse_inverted");
+    write_channel_run(folder + "/run.dat", launch, 3, -0.1, 3000 * ps);
+    outcome = run_tool(tool, pulse_arguments(folder, 3));
+    const auto inverted = read_pulse(folder + "/pulse.dat");
+    runner.near(outcome.figure("pulse_inverted"), 1, 0, "pulse: a falling drive is inverted");
+    runner.near(pulse_at(inverted, delay + 90 * ps), top, 1e-4, "pulse: inverted record made positive");
+
+    folder = fresh_folder(work, "pulse_short");
+    write_channel_run(folder + "/run.dat", launch, 3, 0.1, 1100 * ps);
+    runner.check(run_tool(tool, pulse_arguments(folder, 3)).status == 1,
+                 "pulse: a run cut before the pulse settles fails");
+
+    folder = fresh_folder(work, "pulse_grid");
+    write_channel_run(folder + "/run.dat", launch, 3, 0.1, 3000 * ps);
+    std::string arguments = pulse_arguments(folder, 3);
+    arguments.replace(arguments.find("--step 1e-12"), 12, "--step 3e-12");
+    runner.check(run_tool(tool, arguments).status == 2, "pulse: a UI of no whole steps is refused");
+    runner.check(run_tool(tool, "pulse --file /nonexistent.dat --far-p a --far-n b --launch 0"
+                                " --bits 1 --ui 1e-10 --step 1e-12 --out /tmp/p")
+                         .status == 1,
+                 "pulse: a missing run fails");
+}
+
+// ------------------------------------------------------------------------------
+// Drive: two runs on different grids, a tap of 0.2 V between them
+// ------------------------------------------------------------------------------
+
+// 0 to 1 over 20 ps centred on each edge
+double ramp(double t, double edge)
+{
+    return std::clamp((t - edge) / (20 * ps) + 0.5, 0.0, 1.0);
+}
+
+void write_pads(const std::string& path, double step, double sign)
+{
+    std::vector<double> time, pad_p, pad_n;
+    const auto count = static_cast<int>(std::lround(1000 * ps / step));
+    for (int k = 0; k <= count; ++k) {
+        const double t = k * step;
+        const double tap = (-0.1 + 0.2 * (ramp(t, 400 * ps) - ramp(t, 700 * ps))) * sign;
+        time.push_back(t);
+        pad_p.push_back(2.0 + 0.5 * tap + 0.05);
+        pad_n.push_back(2.0 - 0.5 * tap);
+    }
+    write_wrdata(path, {"v(pad_p)", "v(pad_n)"}, time, {pad_p, pad_n});
+}
+
+void drive_cases(Runner& runner, const std::string& tool, const std::string& work)
+{
+    const std::string folder = fresh_folder(work, "drive");
+    write_pads(folder + "/base.dat", 1 * ps, 1);
+    write_pads(folder + "/flipped.dat", 0.7 * ps, -1);
+    write_pads(folder + "/same.dat", 0.7 * ps, 1);
+    const std::string base = "drive --base " + quoted(folder + "/base.dat") +
+                             " --pad-p 'v(pad_p)' --pad-n 'v(pad_n)' --step 1e-12 --out " +
+                             quoted(folder + "/drive.inc");
+    Outcome outcome = run_tool(tool, base + " --flipped " + quoted(folder + "/flipped.dat"));
+    runner.check(outcome.status == 0, "drive: two runs pass");
+    runner.near(outcome.figure("drive_swing_mv"), 100.0, 1.0, "drive: each pad swings the tap's half");
+    std::ifstream input(folder + "/drive.inc");
+    std::string text((std::istreambuf_iterator<char>(input)), std::istreambuf_iterator<char>());
+    runner.check(text.find("b_drive_p drive_p 0 v = pwl(time") != std::string::npos &&
+                     text.find("b_drive_n drive_n 0 v = pwl(time") != std::string::npos,
+                 "drive: one source a pad");
+    runner.check(run_tool(tool, base + " --flipped " + quoted(folder + "/same.dat")).status == 1,
+                 "drive: equal runs fail");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc != 3) {
+        std::fprintf(stderr, "usage: test_model_inputs TOOL WORK\n");
+        return 2;
+    }
+    Runner runner;
+    pulse_cases(runner, argv[1], argv[2]);
+    drive_cases(runner, argv[1], argv[2]);
+    return runner.finish();
+}
