@@ -73,7 +73,7 @@ std::string trim_arguments(const std::string& folder)
     return "trim --straight " + quoted(folder + "/straight.dat") + " --swapped " +
            quoted(folder + "/swapped.dat") + " --step " + quoted(folder + "/step.dat") +
            " --pad 'v(pad)' --plus 'v(a)' --minus 'v(b)' --step-current 1e-3 --out " +
-           quoted(folder + "/trim.txt");
+           quoted(folder + "/trim.txt") + " --termination-out " + quoted(folder + "/ohms.txt");
 }
 
 void trim_cases(Runner& runner, const std::string& tool, const std::string& work)
@@ -90,6 +90,10 @@ void trim_cases(Runner& runner, const std::string& tool, const std::string& work
     runner.near(cell(rows, 16, 1), 70.5, 1e-3, "trim: code 15 pad resistance");
     runner.near(cell(rows, 1, 2), 9.5, 1e-3, "trim: code 0 straight input");
     runner.near(cell(rows, 1, 3), -7.5, 1e-3, "trim: code 0 swapped input");
+    const auto ohms = table_rows(folder + "/ohms.txt");
+    runner.check(ohms.size() == 17 && ohms[0][0] == "trim_code" && ohms[0][1] == "ohms",
+                 "trim: model termination table");
+    runner.near(cell(ohms, 16, 1), 70.5, 1e-3, "trim: model table at code 15");
     runner.near(outcome.figure("term_code_sign"), 1, 0, "trim: a higher code raises the resistance");
     runner.near(outcome.figure("term_compare_sign"), 1, 0, "trim: input positive below 50 ohm");
 

@@ -29,7 +29,7 @@ using tool::parse_real;
 const char* const usage_text =
     "usage: calibration_tables COMMAND [options] --out PATH\n"
     "  trim        --straight PATH --swapped PATH --step PATH --pad V --plus V --minus V\n"
-    "              --step-current A\n"
+    "              --step-current A [--termination-out PATH]\n"
     "  duty        --file PATH --clock-p V --clock-n V --plus V --minus V\n"
     "              --window CODE,SWAP,BEGIN,END ... [--name LOOP]\n"
     "  comparators --file PATH --clock V --clock-threshold V --logic-threshold V\n"
@@ -46,7 +46,7 @@ const std::vector<std::string> loops{"term", "dcc_i", "dcc_q"};
 
 const std::map<std::string, std::set<std::string>> allowed{
     {"trim", {"--straight", "--swapped", "--step", "--pad", "--plus", "--minus", "--step-current",
-              "--out"}},
+              "--termination-out", "--out"}},
     {"duty", {"--file", "--clock-p", "--clock-n", "--plus", "--minus", "--window", "--name",
               "--out"}},
     {"comparators", {"--file", "--clock", "--clock-threshold", "--logic-threshold", "--triangle",
@@ -294,6 +294,13 @@ std::vector<Figure> trim(const Options& options)
     }
     write_table(options.get("--out"), "pad termination and replica comparator input against trim code",
                 "trim_code pad_ohm straight_mv swapped_mv", rows);
+    if (options.single.count("--termination-out")) {
+        std::vector<std::vector<std::string>> model_rows;
+        for (int code = 0; code < trim_codes; ++code)
+            model_rows.push_back({std::to_string(code), fixed(ohms[code], 3)});
+        write_table(options.get("--termination-out"), "single-ended pad termination against trim code",
+                    "trim_code ohms", model_rows);
+    }
     return {{"term_code_sign", std::to_string(code_sign(ohms))},
             {"term_compare_sign", std::to_string(compare_sign(ohms, sensed, 50.0))}};
 }
