@@ -199,6 +199,20 @@ void duty_cases(Runner& runner, const std::string& tool, const std::string& work
     runner.near(outcome.figure("dcc_i_code_sign"), 1, 0, "duty: a higher code lengthens the duty");
     runner.near(outcome.figure("dcc_i_compare_sign"), 1, 0, "duty: input positive below 50 %");
 
+    outcome = run_tool(tool, "crossing --file " + quoted(folder + "/duty.dat") +
+                                 " --pair " + quoted("i=v(kp),v(kn)") + " --after 1.2e-9 --out -");
+    // From 1.2 ns the run holds code 0 (40 %) to 2.1 ns, then 50.2 % and 60 %
+    runner.check(outcome.status == 0 && outcome.figure("landed_duty_i_pct") > 45 &&
+                     outcome.figure("landed_duty_i_pct") < 55,
+                 "crossing: mean duty of the run after a time");
+    runner.near(outcome.figure("landed_duty_error_i_pct"),
+                std::fabs(outcome.figure("landed_duty_i_pct") - 50.0), 1e-4,
+                "crossing: error is the distance from 50 %");
+    runner.check(run_tool(tool, "crossing --file " + quoted(folder + "/duty.dat") +
+                                    " --pair " + quoted("i=v(kp),v(kn)") + " --pair " + quoted("i=v(kp),v(kn)") + " --after 0 --out -")
+                         .status == 2,
+                 "crossing: a pair named twice is refused");
+
     folder = fresh_folder(work, "duty_no_top");
     windows = duty_windows(false);
     write_duty(folder + "/duty.dat", windows);

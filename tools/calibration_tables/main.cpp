@@ -34,7 +34,8 @@ const char* const usage_text =
     "              --window CODE,SWAP,BEGIN,END ... [--name LOOP]\n"
     "  comparators --file PATH --clock V --clock-threshold V --logic-threshold V\n"
     "              --triangle BEGIN,PEAK,END --comparator NAME=SET,RESET,PLUS,MINUS ...\n"
-    "  settling    --loop NAME=PATH,PLUS,MINUS,STEP ... --table NAME=PATH ...\n";
+    "  settling    --loop NAME=PATH,PLUS,MINUS,STEP ... --table NAME=PATH ...\n"
+    "  crossing    --file PATH --pair NAME=P,N ... --after S (--out -)\n";
 
 constexpr int trim_codes = 16;
 constexpr int dcc_codes = 64;
@@ -52,9 +53,10 @@ const std::map<std::string, std::set<std::string>> allowed{
     {"comparators", {"--file", "--clock", "--clock-threshold", "--logic-threshold", "--triangle",
                      "--comparator", "--out"}},
     {"settling", {"--loop", "--table", "--out"}},
+    {"crossing", {"--file", "--pair", "--after", "--out"}},
 };
 
-const std::set<std::string> repeated{"--window", "--comparator", "--loop", "--table"};
+const std::set<std::string> repeated{"--window", "--comparator", "--loop", "--table", "--pair"};
 
 struct Options {
     std::string command;
@@ -469,8 +471,31 @@ std::vector<Figure> settling(const Options& options)
     return figures;
 }
 
+// Crossing duty of clock pairs over the whole periods after a time: the
+// duty a loop left once its code was applied
+std::vector<Figure> crossing(const Options& options)
+{
+    const auto table = measure::read_wrdata(options.get("--file"), measure::Layout::automatic, {});
+    const double after = parse_real("--after", options.get("--after"));
+    std::vector<Figure> figures;
+    std::set<std::string> names;
+    for (const auto& text : options.list("--pair")) {
+        const auto [name, nodes] = named("--pair", text, 2);
+        if (!names.insert(name).second)
+            throw UsageError("pair " + name + " given twice");
+        const auto& positive = table.find(nodes[0]);
+        const double duty = measure::duty_percent(
+            measure::find_edges(positive, table.find(nodes[1])), after, positive.time.back());
+        figures.push_back({"landed_duty_" + name + "_pct", format_real(duty)});
+        figures.push_back({"landed_duty_error_" + name + "_pct", format_real(std::fabs(duty - 50.0))});
+    }
+    return figures;
+}
+
 std::vector<Figure> measure_command(const Options& options)
 {
+    if (options.command == "crossing")
+        return crossing(options);
     if (options.command == "trim")
         return trim(options);
     if (options.command == "duty")
