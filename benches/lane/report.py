@@ -9,8 +9,7 @@ import subprocess
 import sys
 
 from settings import (BenchError, CLOCK_PERIOD, COMPARED_BITS, ENERGY_BITS, ENERGY_START,
-                      FIGURES, LATENCY_ALLOWANCE, LATENCY_WINDOW, MEASURE, RESET_RELEASE,
-                      STARTUP_BITS, TAPS, UI)
+                      FIGURES, LATENCY_WINDOW, MEASURE, RESET_RELEASE, STARTUP_BITS, TAPS, UI)
 
 # ------------------------------------------------------------------------------
 # CML-to-CML handovers
@@ -119,33 +118,36 @@ def transient_stop(deck):
 # Report
 # ------------------------------------------------------------------------------
 
-def report(folder, vcc, vdd):
+def report(folder, vcc, vdd, allowance, energy=True):
+    """Figures of the lane run, printed and returned. The eye is left as
+    eye.part.csv, for finish_eye once every figure of the bench is in."""
     lane = folder / "lane.dat"
-    energy = folder / "energy.dat"
-    eye = folder / "eye.csv"
     partial = folder / "eye.part.csv"
-    begin = f"{RESET_RELEASE + LATENCY_ALLOWANCE / 2:.6e}"
-    eye.unlink(missing_ok=True)
+    begin = f"{RESET_RELEASE + allowance / 2:.6e}"
+    (folder / "eye.csv").unlink(missing_ok=True)
     for tool in (MEASURE, FIGURES):
         if not tool.exists():
             raise BenchError(f"{tool} is missing: run make all first")
     out = []
 
-    # Bits, eye and energy
+    # Bits and eye, then the energy where the run was made
     out.append(run(MEASURE, [
         "--file", lane, "--signal", "v(rx_p)", "--minus", "v(rx_n)",
         "--sent", folder / "sent.txt", "--ui", UI, "--start", f"{RESET_RELEASE:.4e}",
         "--startup", STARTUP_BITS, "--bits", COMPARED_BITS,
         "--min-latency", LATENCY_WINDOW[0], "--max-latency", LATENCY_WINDOW[1],
         "--eye-csv", partial]))
-    out.append(run(MEASURE, [
-        "--file", energy, "--supply", f"i(v_vcc)={vcc}", "--supply", f"i(v_vdd)={vdd}",
-        "--ui", UI, "--energy-start", f"{ENERGY_START:.4e}", "--energy-bits", ENERGY_BITS]))
+    sources = [(lane, begin, "clock_spacing")]
+    if energy:
+        data = folder / "energy.dat"
+        out.append(run(MEASURE, [
+            "--file", data, "--supply", f"i(v_vcc)={vcc}", "--supply", f"i(v_vdd)={vdd}",
+            "--ui", UI, "--energy-start", f"{ENERGY_START:.4e}", "--energy-bits", ENERGY_BITS]))
+        sources.append((data, f"{ENERGY_START:.6e}", "clock_spacing_balanced_code"))
 
     # Spacing of the clock crossings at the taps: I up, Q up, I down, Q down
     i, q = CLOCKS["i"], CLOCKS["q"]
-    for source, after, name in ((lane, begin, "clock_spacing"),
-                                (energy, f"{ENERGY_START:.6e}", "clock_spacing_balanced_code")):
+    for source, after, name in sources:
         edges = EdgeLists()
         cycle = [(i, "rising", q, "rising"), (q, "rising", i, "falling"),
                  (i, "falling", q, "falling"), (q, "falling", i, "rising")]
@@ -189,6 +191,19 @@ def report(folder, vcc, vdd):
     out.append(run(FIGURES, ["cpu", "--log", folder / "lane.log",
                              "--stop", transient_stop(folder / "lane.sp"), "--ui", UI]))
 
+    text = "".join(out)
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            raise BenchError(f"a lane tool printed an unparsed line: {line}")
+        found[name] = float(value)
+    found["latency_allowance_ui"] = allowance / UI
+    sys.stdout.write(text)
+    print(f"latency_allowance_ui = {allowance / UI:g}")
+    return found
+
+
+def finish_eye(folder):
     # The eye is written last, so a plot never shows a run that failed.
-    os.replace(partial, eye)
-    sys.stdout.write("".join(out))
+    os.replace(folder / "eye.part.csv", folder / "eye.csv")

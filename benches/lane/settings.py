@@ -37,7 +37,16 @@ COMPARED_BITS = 256              # at least 254 compared bits
 # it, so the first 48 bits on the line still carry the reset level in their
 # ISI and are not compared.
 STARTUP_BITS = 48
-LATENCY_ALLOWANCE = 8e-9         # reset release to the far end, 5.7 to 6.1 ns measured
+
+# Reset release to the far end's first bit, as measured in the lane at each
+# corner (63, 81, 63 and 61 UI in the CI run on commit 5cd59fe) with 12 UI of
+# margin, so a lane that slips by more leaves bits uncompared and fails.
+LATENCY_ALLOWANCE_UI = {"typical": 75, "slow": 93, "fast": 75, "cold": 73}
+
+# The bias must have settled at the start of the run: vbn moves less than
+# this between the first and the last nanosecond of the window.
+VBN_DRIFT_LIMIT = 1e-3
+VBN_DRIFT_WINDOW = 20e-9
 LATENCY_WINDOW = (20, 140)       # UI; narrower than the 127-bit PRBS7 period
 ENERGY_START = 6e-9
 CODE_SWITCH = 0.2e-9             # energy run codes leave the preset's, during reset

@@ -155,10 +155,14 @@ def write_run(folder, sent, leads=None):
     shutil.copy(CASES / "rusage_good.log", folder / "lane.log")
 
 
-def run_report(folder):
+ALLOWANCE = 8e-9
+
+
+def run_report(folder, energy=True):
     text = io.StringIO()
     with contextlib.redirect_stdout(text):
-        report.report(folder, 2.5, 1.2)
+        report.report(folder, 2.5, 1.2, ALLOWANCE, energy)
+        report.finish_eye(folder)
     figures = {}
     for line in text.getvalue().splitlines():
         name, equals, value = line.partition(" = ")
@@ -258,12 +262,26 @@ def main(measure, figures_tool, prbs, work):
         text = io.StringIO()
         try:
             with contextlib.redirect_stdout(text):
-                report.report(folder, 2.5, 1.2)
+                report.report(folder, 2.5, 1.2, ALLOWANCE)
             failed = False
         except BenchError:
             failed = True
         runner.check(failed and not (folder / "eye.csv").exists() and not text.getvalue(),
                      f"{case}: report fails with no eye and no figures")
+
+    # ---- no energy run away from the typical corner ----
+    folder = fresh(work, "no_energy_asked")
+    write_run(folder, sent)
+    (folder / "energy.dat").unlink()
+    try:
+        figures = run_report(folder, energy=False)
+    except BenchError as error:
+        figures = {}
+        runner.check(False, "run without an energy run reports", str(error))
+    runner.check("energy_pj_per_bit" not in figures and figures.get("bit_errors") == 0 and
+                 "clock_spacing_balanced_code_min_ps" not in figures,
+                 "run without an energy run gives no energy figures")
+    runner.near(figures, "latency_allowance_ui", ALLOWANCE / UI, 1e-9)
 
     print(f"{runner.passed} passed, {runner.failed} failed")
     return 0 if runner.failed == 0 else 1

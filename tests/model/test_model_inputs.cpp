@@ -178,6 +178,48 @@ void drive_cases(Runner& runner, const std::string& tool, const std::string& wor
                  "drive: equal runs fail");
 }
 
+// ------------------------------------------------------------------------------
+// Aggressor offset and model agreement from figure files
+// ------------------------------------------------------------------------------
+
+void write_text(const std::string& path, const std::string& text)
+{
+    std::ofstream(path) << text;
+}
+
+void comparison_cases(Runner& runner, const std::string& tool, const std::string& work)
+{
+    const std::string folder = fresh_folder(work, "comparison");
+    write_text(folder + "/lane.figures",
+               "latency_ui = 60\nslicer_phase_ui = 0.5\neye_height_mv = 100\neye_width_ui = 0.8\n");
+    write_text(folder + "/model.figures",
+               "latency_ui = 10\nslicer_phase_ui = 0.3\neye_height_mv = 110\neye_width_ui = 0.72\n");
+    write_text(folder + "/closed.figures",
+               "latency_ui = 60\nslicer_phase_ui = 0.5\neye_height_mv = 0\neye_width_ui = 0\n");
+    write_text(folder + "/garbled.figures", "latency_ui = 60\nslicer phase\n");
+    write_text(folder + "/edges.txt",
+               "tap dcc_code even_ps odd_ps\nzero 31 12.0 110.0\nph 31 60.0 160.0\n");
+
+    // 1 ns + 60.5 UI against 10.3 UI, less the main tap's 12 ps: -60.32 UI
+    const std::string offset = "offset --model " + quoted(folder + "/model.figures") + " --edges " +
+                               quoted(folder + "/edges.txt") + " --start 1e-9 --ui 1e-10 --out -";
+    Outcome outcome = run_tool(tool, offset + " --lane " + quoted(folder + "/lane.figures"));
+    runner.near(outcome.figure("aggressor_offset_ui"), -60.32, 1e-6, "offset: lane against model");
+    runner.check(run_tool(tool, offset + " --lane " + quoted(folder + "/garbled.figures")).status == 1,
+                 "offset: a garbled figure file fails");
+
+    const std::string agree = "agreement --model " + quoted(folder + "/model.figures") + " --out -";
+    outcome = run_tool(tool, agree + " --lane " + quoted(folder + "/lane.figures"));
+    runner.near(outcome.figure("model_height_error_pct"), 10.0, 1e-9, "agreement: height error");
+    runner.near(outcome.figure("model_width_error_pct"), 10.0, 1e-9, "agreement: width error");
+    outcome = run_tool(tool, "agreement --lane " + quoted(folder + "/model.figures") + " --model " +
+                                 quoted(folder + "/lane.figures") + " --out -");
+    runner.near(outcome.figure("model_height_error_pct"), 100.0 / 11.0, 1e-6,
+                "agreement: taken against the transistors, not the model");
+    runner.check(run_tool(tool, agree + " --lane " + quoted(folder + "/closed.figures")).status == 1,
+                 "agreement: a closed transistor eye fails");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -189,5 +231,6 @@ int main(int argc, char** argv)
     Runner runner;
     pulse_cases(runner, argv[1], argv[2]);
     drive_cases(runner, argv[1], argv[2]);
+    comparison_cases(runner, argv[1], argv[2]);
     return runner.finish();
 }

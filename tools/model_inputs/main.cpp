@@ -13,6 +13,7 @@
 #include "common/tool.hpp"
 #include "measure/waveform.hpp"
 #include "measure/wrdata.hpp"
+#include "model/inputs.hpp"
 
 namespace {
 
@@ -27,7 +28,9 @@ const char* const usage_text =
     "usage: model_inputs COMMAND [options] --out PATH\n"
     "  drive  --base PATH --flipped PATH --pad-p V --pad-n V --step S\n"
     "  pulse  --file PATH --far-p V --far-n V (--drive-p V --drive-n V | --launch S)\n"
-    "         --bits N --ui S --step S\n";
+    "         --bits N --ui S --step S\n"
+    "  offset --lane PATH --model PATH --edges PATH --start S --ui S (--out -)\n"
+    "  agreement --lane PATH --model PATH (--out -)\n";
 
 // Shares of the pulse's peak within which it must settle
 constexpr double settle_share = 0.01;
@@ -40,6 +43,8 @@ const std::map<std::string, std::set<std::string>> allowed{
     {"drive", {"--base", "--flipped", "--pad-p", "--pad-n", "--step", "--out"}},
     {"pulse", {"--file", "--far-p", "--far-n", "--drive-p", "--drive-n", "--launch", "--bits",
                "--ui", "--step", "--out"}},
+    {"offset", {"--lane", "--model", "--edges", "--start", "--ui", "--out"}},
+    {"agreement", {"--lane", "--model", "--out"}},
 };
 
 struct Options {
@@ -258,10 +263,84 @@ std::vector<Figure> pulse(const Options& options)
             {"pulse_inverted", rising ? "0" : "1"}};
 }
 
+// name = value lines of a tool's output
+std::map<std::string, double> read_figures(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw Error("cannot read " + path);
+    std::map<std::string, double> figures;
+    std::string line;
+    while (std::getline(input, line)) {
+        const auto equals = line.find(" = ");
+        if (equals == std::string::npos)
+            throw Error(path + ": unparsed line '" + line + "'");
+        figures[line.substr(0, equals)] = parse_real(path, line.substr(equals + 3));
+    }
+    return figures;
+}
+
+double figure(const std::map<std::string, double>& figures, const std::string& name,
+              const std::string& path)
+{
+    const auto found = figures.find(name);
+    if (found == figures.end())
+        throw Error(path + " holds no " + name);
+    return found->second;
+}
+
+// Aggressor offset that puts the model's aggressor where the lane's was.
+// The lane's aggressor starts its bit k on the main tap at k UI from the
+// run's time 0, and the lane samples the victim's bit 0 at start +
+// (latency + phase) UI; the model samples it at (latency + phase) UI of its
+// own time, and starts aggressor bit k at the main tap's even edge plus
+// (k + offset) UI.
+std::vector<Figure> offset(const Options& options)
+{
+    const auto lane = read_figures(options.get("--lane"));
+    const auto model = read_figures(options.get("--model"));
+    const double ui = options.positive("--ui");
+    const double start = parse_real("--start", options.get("--start"));
+    const double lane_sample = start + ui * (figure(lane, "latency_ui", options.get("--lane")) +
+                                             figure(lane, "slicer_phase_ui", options.get("--lane")));
+    const double model_sample = ui * (figure(model, "latency_ui", options.get("--model")) +
+                                      figure(model, "slicer_phase_ui", options.get("--model")));
+    const auto table = model::read_edge_table(options.get("--edges"));
+    const auto& rows = table.rows[model::tap_index("zero")];
+    if (rows.empty())
+        throw Error(options.get("--edges") + " holds no row of the main tap");
+    const double shift = lane_sample - model_sample;
+    const double result = (-shift - rows.front().even) / ui;
+    return {{"aggressor_offset_ui", format_real(result)}};
+}
+
+// |model - transistors| / transistors on eye height and width
+std::vector<Figure> agreement(const Options& options)
+{
+    const auto lane = read_figures(options.get("--lane"));
+    const auto model = read_figures(options.get("--model"));
+    std::vector<Figure> figures;
+    for (const auto& [name, stem] : {std::pair<std::string, std::string>{"eye_height_mv", "height"},
+                                     {"eye_width_ui", "width"}}) {
+        const double transistors = figure(lane, name, options.get("--lane"));
+        const double modelled = figure(model, name, options.get("--model"));
+        if (!(transistors > 0.0))
+            throw Error("the transistor eye is closed, so the model cannot be compared with it");
+        figures.push_back({"model_" + name, format_real(modelled)});
+        figures.push_back({"model_" + stem + "_error_pct",
+                           format_real(100.0 * std::fabs(modelled - transistors) / transistors)});
+    }
+    return figures;
+}
+
 std::vector<Figure> measure_command(const Options& options)
 {
     if (options.command == "drive")
         return drive(options);
+    if (options.command == "offset")
+        return offset(options);
+    if (options.command == "agreement")
+        return agreement(options);
     return pulse(options);
 }
 
