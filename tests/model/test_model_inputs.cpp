@@ -31,21 +31,23 @@ double lagged_step(double t, double t0)
     return t <= t0 ? 0.0 : 1.0 - std::exp(-(t - t0) / tau);
 }
 
-// A channel run: drive from -A to +A for N UI from launch, far end as above
+// A channel run: drive from -A to +A for N UI from launch (held when N is
+// 0), the far end a first-order lag after the delay
 void write_channel_run(const std::string& path, double launch, int bits, double amplitude,
                        double end, double far_zeros = 0.01)
 {
+    const double length = bits ? bits * ui : 1.0;
     std::vector<double> time, drive_p, drive_n, far_p, far_n;
     const auto count = static_cast<int>(std::lround(end / ps));
     for (int k = 0; k <= count; ++k) {
         const double t = k * ps;
-        const bool high = t >= launch && t < launch + bits * ui;
+        const bool high = t >= launch && t < launch + length;
         const double level = (high ? 1.0 : -1.0) * amplitude;
         time.push_back(t);
         drive_p.push_back(0.5 * level);
         drive_n.push_back(-0.5 * level);
         const double far = 2 * amplitude * 0.3 * (lagged_step(t, launch + delay) -
-                                                  lagged_step(t, launch + delay + bits * ui));
+                                                  lagged_step(t, launch + delay + length));
         far_p.push_back(far_zeros + 0.5 * far);
         far_n.push_back(-0.5 * far);
     }
@@ -79,9 +81,9 @@ double pulse_at(const std::vector<std::pair<double, double>>& points, double t)
 std::string pulse_arguments(const std::string& folder, int bits)
 {
     return "pulse --file " + quoted(folder + "/run.dat") +
-           " --far-p 'v(rx_p)' --far-n 'v(rx_n)' --drive-p 'v(drive_p)' --drive-n 'v(drive_n)'"
-           " --bits " + std::to_string(bits) + " --ui 100e-12 --step 1e-12 --out " +
-           quoted(folder + "/pulse.dat");
+           " --far-p 'v(rx_p)' --far-n 'v(rx_n)' --drive-p 'v(drive_p)' --drive-n 'v(drive_n)'" +
+           (bits ? " --record pulse --bits " + std::to_string(bits) : std::string(" --record step")) +
+           " --ui 100e-12 --step 1e-12 --out " + quoted(folder + "/pulse.dat");
 }
 
 void pulse_cases(Runner& runner, const std::string& tool, const std::string& work)
@@ -109,6 +111,15 @@ void pulse_cases(Runner& runner, const std::string& tool, const std::string& wor
     outcome = run_tool(tool, pulse_arguments(folder, 1));
     const auto single = read_pulse(folder + "/pulse.dat");
     runner.near(pulse_at(single, delay + 90 * ps), top, 1e-4, "pulse: one-UI run gives the same");
+
+    folder = fresh_folder(work, "pulse_step");
+    write_channel_run(folder + "/run.dat", launch, 0, 0.1, 3000 * ps);
+    outcome = run_tool(tool, pulse_arguments(folder, 0));
+    const auto stepped = read_pulse(folder + "/pulse.dat");
+    runner.near(pulse_at(stepped, delay + 90 * ps), top, 1e-4, "pulse: a step record gives the same");
+    runner.near(pulse_at(stepped, delay + 190 * ps),
+                0.06 * (std::exp(-90 * ps / tau) - std::exp(-190 * ps / tau)), 1e-4,
+                "pulse: step record, decay one UI later");
 
     folder = fresh_folder(work, "pulse_inverted");
     write_channel_run(folder + "/run.dat", launch, 3, -0.1, 3000 * ps);
@@ -164,16 +175,24 @@ void drive_cases(Runner& runner, const std::string& tool, const std::string& wor
     write_pads(folder + "/flipped.dat", 0.7 * ps, -1);
     write_pads(folder + "/same.dat", 0.7 * ps, 1);
     const std::string base = "drive --base " + quoted(folder + "/base.dat") +
-                             " --pad-p 'v(pad_p)' --pad-n 'v(pad_n)' --step 1e-12 --out " +
-                             quoted(folder + "/drive.inc");
+                             " --pad-p 'v(pad_p)' --pad-n 'v(pad_n)' --step 1e-12 --after 200e-12"
+                             " --ui 100e-12 --bits 3 --out " + quoted(folder + "/drive.inc");
     Outcome outcome = run_tool(tool, base + " --flipped " + quoted(folder + "/flipped.dat"));
     runner.check(outcome.status == 0, "drive: two runs pass");
-    runner.near(outcome.figure("drive_swing_mv"), 100.0, 1.0, "drive: each pad swings the tap's half");
+    runner.near(outcome.figure("drive_swing_mv"), 200.0, 1.0, "drive: the tap's own swing");
+    runner.near(outcome.figure("drive_launch_ps"), 400.0, 0.5, "drive: launch at the rising edge");
     std::ifstream input(folder + "/drive.inc");
     std::string text((std::istreambuf_iterator<char>(input)), std::istreambuf_iterator<char>());
     runner.check(text.find("b_drive_p drive_p 0 v = pwl(time") != std::string::npos &&
                      text.find("b_drive_n drive_n 0 v = pwl(time") != std::string::npos,
                  "drive: one source a pad");
+    // The plateau is held from 0.6 UI before the falling edge at 700 ps
+    const auto held = text.rfind(", ");
+    runner.check(held != std::string::npos && std::strtod(text.c_str() + held + 2, nullptr) < -0.049,
+                 "drive: the n side ends on its plateau");
+    std::string late = base + " --flipped " + quoted(folder + "/flipped.dat");
+    late.replace(late.find("--bits 3"), 8, "--bits 9");
+    runner.check(run_tool(tool, late).status == 1, "drive: a plateau past the runs fails");
     runner.check(run_tool(tool, base + " --flipped " + quoted(folder + "/same.dat")).status == 1,
                  "drive: equal runs fail");
 }

@@ -26,9 +26,10 @@ using tool::parse_real;
 
 const char* const usage_text =
     "usage: model_inputs COMMAND [options] --out PATH\n"
-    "  drive  --base PATH --flipped PATH --pad-p V --pad-n V --step S\n"
+    "  drive  --base PATH --flipped PATH --pad-p V --pad-n V --step S --after S\n"
+    "         --ui S --bits N\n"
     "  pulse  --file PATH --far-p V --far-n V (--drive-p V --drive-n V | --launch S)\n"
-    "         --bits N --ui S --step S\n"
+    "         --record step|pulse [--bits N] --ui S --step S\n"
     "  offset --lane PATH --model PATH --edges PATH --start S --ui S (--out -)\n"
     "  agreement --lane PATH --model PATH (--out -)\n";
 
@@ -40,9 +41,10 @@ constexpr double settle_share = 0.01;
 // ------------------------------------------------------------------------------
 
 const std::map<std::string, std::set<std::string>> allowed{
-    {"drive", {"--base", "--flipped", "--pad-p", "--pad-n", "--step", "--out"}},
-    {"pulse", {"--file", "--far-p", "--far-n", "--drive-p", "--drive-n", "--launch", "--bits",
-               "--ui", "--step", "--out"}},
+    {"drive", {"--base", "--flipped", "--pad-p", "--pad-n", "--step", "--after", "--ui", "--bits",
+               "--out"}},
+    {"pulse", {"--file", "--far-p", "--far-n", "--drive-p", "--drive-n", "--launch", "--record",
+               "--bits", "--ui", "--step", "--out"}},
     {"offset", {"--lane", "--model", "--edges", "--start", "--ui", "--out"}},
     {"agreement", {"--lane", "--model", "--out"}},
 };
@@ -136,62 +138,103 @@ std::string number(double value)
 // Commands
 // ------------------------------------------------------------------------------
 
-// One tap's own pad voltages: half of the base run less the run with that
-// tap's sign reversed, as two pwl(time) sources for a channel deck.
+// One tap's own rising edge at the pads, as two pwl(time) sources for a
+// channel deck: half of the base run less the run with that tap's sign
+// reversed, held at its value at --after before it, and held on its plateau
+// once the first pulse of --bits UI has settled. A step is taken rather than
+// the whole pulse, because a pulse that ends a little off its start level
+// would build up when the lone one is made from it.
 std::vector<Figure> drive(const Options& options)
 {
     const auto base = measure::read_wrdata(options.get("--base"), measure::Layout::automatic, {});
     const auto flipped = measure::read_wrdata(options.get("--flipped"), measure::Layout::automatic, {});
     const double step = options.positive("--step");
+    const double after = parse_real("--after", options.get("--after"));
+    const double ui = options.positive("--ui");
+    const double bits = options.positive("--bits");
+
+    std::vector<std::vector<double>> sides;
+    double begin = 0.0, end = INFINITY;
+    for (const auto* option : {"--pad-p", "--pad-n"}) {
+        const Waveform& one = base.find(options.get(option));
+        const Waveform& other = flipped.find(options.get(option));
+        begin = std::max({begin, one.time.front(), other.time.front()});
+        end = std::min({end, one.time.back(), other.time.back()});
+    }
+    if (!(after > begin && after + step < end))
+        throw Error("--after lies outside the runs");
+    for (const auto* option : {"--pad-p", "--pad-n"}) {
+        const auto a = resample(base.find(options.get(option)), begin, end, step);
+        const auto b = resample(flipped.find(options.get(option)), begin, end, step);
+        std::vector<double> half(a.size());
+        for (std::size_t k = 0; k < a.size(); ++k)
+            half[k] = 0.5 * (a[k] - b[k]);
+        sides.push_back(half);
+    }
+
+    // Launch: the differential crossing the middle of its first step
+    const auto first = static_cast<std::size_t>(std::ceil((after - begin) / step));
+    std::vector<double> differential(sides[0].size());
+    for (std::size_t k = 0; k < differential.size(); ++k)
+        differential[k] = sides[0][k] - sides[1][k];
+    const double start_level = differential[first];
+    double far_level = start_level;
+    for (std::size_t k = first; k < differential.size(); ++k)
+        if (std::fabs(differential[k] - start_level) > std::fabs(far_level - start_level))
+            far_level = differential[k];
+    // A tap of 0.33 mA moves the pads by about 8 mV, so a smaller swing is
+    // two runs that differ only in their time grids.
+    if (!(std::fabs(far_level - start_level) > 1e-3))
+        throw Error("the two runs do not differ at the pads");
+    std::vector<double> centred(differential.size() - first);
+    for (std::size_t k = first; k < differential.size(); ++k)
+        centred[k - first] = differential[k] - 0.5 * (start_level + far_level);
+    const double launch = first_crossing(centred, begin + first * step, step).time;
+    const double cut = launch + (bits - 0.4) * ui;
+    if (!(cut < end))
+        throw Error("the runs end before the pulse's plateau");
+    const auto last = static_cast<std::size_t>(std::floor((cut - begin) / step));
 
     std::ofstream output(options.get("--out"));
     if (!output)
         throw Error("cannot write " + options.get("--out"));
-    output << "* one tap's own pad voltages, written by model_inputs drive\n";
-    double swing = 0.0;
-    for (const auto& [option, node] : {std::pair<std::string, std::string>{"--pad-p", "drive_p"},
-                                       {"--pad-n", "drive_n"}}) {
-        const Waveform& one = base.find(options.get(option));
-        const Waveform& other = flipped.find(options.get(option));
-        const double end = std::min(one.time.back(), other.time.back());
-        const double begin = std::max(one.time.front(), other.time.front());
-        if (!(end > begin + step))
-            throw Error("the two runs share no time");
-        const auto a = resample(one, begin, end, step);
-        const auto b = resample(other, begin, end, step);
-        double low = INFINITY, high = -INFINITY;
-        output << "b_" << node << ' ' << node << " 0 v = pwl(time";
-        for (std::size_t k = 0; k < a.size(); ++k) {
-            const double value = 0.5 * (a[k] - b[k]);
-            low = std::min(low, value);
-            high = std::max(high, value);
-            output << ", " << number(begin + k * step) << ", " << number(value);
-        }
-        // pwl(time) carries its last slope on, so the last value is held
-        output << ", " << number(end + 1e-6) << ", " << number(0.5 * (a.back() - b.back())) << ")\n";
-        swing = std::max(swing, high - low);
+    output << "* one tap's own rising edge at the pads, written by model_inputs drive\n";
+    const char* nodes[2] = {"drive_p", "drive_n"};
+    for (int side = 0; side < 2; ++side) {
+        output << "b_" << nodes[side] << ' ' << nodes[side] << " 0 v = pwl(time, "
+               << number(0.0) << ", " << number(sides[side][first]);
+        for (std::size_t k = first; k <= last; ++k)
+            output << ", " << number(begin + k * step) << ", " << number(sides[side][k]);
+        // pwl(time) carries its last slope on, so the plateau is held
+        output << ", " << number(begin + last * step + 1e-6) << ", " << number(sides[side][last])
+               << ")\n";
     }
     if (!output)
         throw Error("cannot write " + options.get("--out"));
-    // A tap of 0.33 mA moves the pads by about 8 mV, so a smaller swing is
-    // two runs that differ only in their time grids.
-    if (!(swing > 1e-3))
-        throw Error("the two runs do not differ at the pads");
-    return {{"drive_swing_mv", format_real(1e3 * swing)}};
+    return {{"drive_swing_mv", format_real(1e3 * std::fabs(far_level - start_level))},
+            {"drive_launch_ps", format_real(1e12 * launch)}};
 }
 
 // The far-end response to a lone one of one UI from a channel run driven by
-// a pulse of N UI: the step is the sum of the N-UI pulse repeated every N UI,
-// and the lone one is the step less itself one UI later.
+// a step, or by a pulse of N UI whose step is the pulse repeated every N UI.
+// The lone one is the step less itself one UI later.
 std::vector<Figure> pulse(const Options& options)
 {
     const auto table = measure::read_wrdata(options.get("--file"), measure::Layout::automatic, {});
     const double step = options.positive("--step");
     const double ui = options.positive("--ui");
-    const double bits_real = options.positive("--bits");
-    if (bits_real != std::floor(bits_real) || bits_real > 16)
-        throw UsageError("--bits must be a whole number from 1 to 16");
-    const int bits = static_cast<int>(bits_real);
+    const std::string record = options.get("--record");
+    if (record != "step" && record != "pulse")
+        throw UsageError("--record must be step or pulse");
+    int bits = 0;
+    if (record == "pulse") {
+        const double bits_real = options.positive("--bits");
+        if (bits_real != std::floor(bits_real) || bits_real > 16)
+            throw UsageError("--bits must be a whole number from 1 to 16");
+        bits = static_cast<int>(bits_real);
+    } else if (options.has("--bits")) {
+        throw UsageError("--bits applies to a pulse record only");
+    }
     const auto per_ui = static_cast<long>(std::lround(ui / step));
     if (std::fabs(per_ui * step - ui) > 1e-6 * ui)
         throw UsageError("--ui must be a whole number of --step");
@@ -232,11 +275,15 @@ std::vector<Figure> pulse(const Options& options)
     for (std::size_t k = 0; k < values.size(); ++k)
         wide[k] = sign * (values[k] - zeros);
 
-    const long span = bits * per_ui;
     std::vector<double> rise(values.size(), 0.0);
-    for (std::size_t k = 0; k < values.size(); ++k)
-        for (long back = static_cast<long>(k); back >= 0; back -= span)
-            rise[k] += wide[back];
+    if (record == "step") {
+        rise = wide;
+    } else {
+        const long span = bits * per_ui;
+        for (std::size_t k = 0; k < values.size(); ++k)
+            for (long back = static_cast<long>(k); back >= 0; back -= span)
+                rise[k] += wide[back];
+    }
     std::vector<double> lone(values.size());
     double peak = 0.0;
     for (std::size_t k = 0; k < values.size(); ++k) {
