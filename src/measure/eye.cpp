@@ -1,5 +1,5 @@
 // ==============================================================================
-// eye.cpp : eye height, width and folded traces
+// eye.cpp : edge-recovered slicer, eye and folded traces
 // ==============================================================================
 #include "measure/eye.hpp"
 
@@ -18,11 +18,6 @@ double fraction(double x)
 {
     const double result = x - std::floor(x);
     return result >= 1.0 ? 0.0 : result;
-}
-
-double wrap_half(double x)
-{
-    return x - std::floor(x + 0.5);
 }
 
 double open_amount(const Opening& opening, double threshold)
@@ -78,21 +73,21 @@ Eye measure_eye(const Waveform& wave, const std::vector<int>& sent,
         find_edges(wave, options.threshold, eye_options.hysteresis), analysis_begin,
         wave.time.back());
     const ClockFit clock = fit_clock(edges, ui, start);
-    const double reference = fraction(clock.phase_ui + 0.5);
+    const double phase = fraction(clock.phase_ui + 0.5);
 
-    // ---- alignment at the reference phase ----
+    // ---- bits and errors at the slicer phase ----
     SliceOptions aligned = options;
-    aligned.phase = reference;
-    const SliceResult slice = compare_bits(wave, sent, aligned);
-    const int latency = slice.latency_ui;
+    aligned.phase = phase;
+    const SliceResult count = compare_bits(wave, sent, aligned);
+    const int latency = count.latency_ui;
 
     // keep the bits whose whole scan window lies inside the waveform
-    const double scan_begin = reference - 0.5;
-    const double scan_end = reference + 0.5;
-    std::size_t first_bit = slice.first_bit;
-    std::size_t last_bit = slice.first_bit + slice.bits_compared;
-    auto time_of = [&](std::size_t i, double phase) {
-        return start + (static_cast<double>(i) + latency + phase) * ui;
+    const double scan_begin = phase - 0.5;
+    const double scan_end = phase + 0.5;
+    std::size_t first_bit = count.first_bit;
+    std::size_t last_bit = count.first_bit + count.bits_compared;
+    auto time_of = [&](std::size_t i, double at) {
+        return start + (static_cast<double>(i) + latency + at) * ui;
     };
     while (first_bit < last_bit && !covers(wave, time_of(first_bit, scan_begin)))
         ++first_bit;
@@ -103,73 +98,83 @@ Eye measure_eye(const Waveform& wave, const std::vector<int>& sent,
         throw Error("too few bits cover the whole eye scan");
 
     // ---- opening scan ----
-    const std::size_t steps = static_cast<std::size_t>(std::lround(1.0 / eye_options.step_ui));
+    // An even step count puts the slicer phase on the centre grid point.
+    const std::size_t half_steps = std::max<std::size_t>(
+        1, static_cast<std::size_t>(std::lround(0.5 / eye_options.step_ui)));
+    const std::size_t steps = 2 * half_steps;
+    const std::size_t centre = half_steps;
     const double step = 1.0 / static_cast<double>(steps);
     std::vector<double> phases(steps + 1);
     std::vector<double> amounts(steps + 1);
-    std::vector<double> heights(steps + 1);
     for (std::size_t j = 0; j <= steps; ++j) {
-        phases[j] = scan_begin + step * static_cast<double>(j);
+        phases[j] = j == centre ? phase : scan_begin + step * static_cast<double>(j);
         const Opening opening =
             opening_at(wave, sent, ui, start, latency, phases[j], first_bit, bits);
         amounts[j] = open_amount(opening, options.threshold);
-        heights[j] = opening.lowest_one - opening.highest_zero;
     }
 
-    // ---- widest open region ----
-    std::size_t best_begin = 0;
-    std::size_t best_length = 0;
+    // ---- open regions ----
+    struct Region {
+        std::size_t first;
+        std::size_t last;
+        double begin;
+        double end;
+    };
+    std::vector<Region> regions;
     for (std::size_t j = 0; j <= steps;) {
         if (amounts[j] <= 0.0) {
             ++j;
             continue;
         }
         std::size_t k = j;
-        while (k <= steps && amounts[k] > 0.0)
+        while (k < steps && amounts[k + 1] > 0.0)
             ++k;
-        if (k - j > best_length) {
-            best_begin = j;
-            best_length = k - j;
-        }
-        j = k;
+        Region region{j, k, phases[j], phases[k]};
+        if (j > 0)
+            region.begin = zero_between(phases[j - 1], amounts[j - 1], phases[j], amounts[j]);
+        if (k < steps)
+            region.end = zero_between(phases[k], amounts[k], phases[k + 1], amounts[k + 1]);
+        regions.push_back(region);
+        j = k + 1;
     }
 
     Eye eye;
     eye.clock_phase_ui = clock.phase_ui;
-    double centre = 0.0;
-    if (best_length == 0) {
-        // closed at the threshold: sample where the inner opening is largest
-        const auto tallest = std::max_element(heights.begin(), heights.end());
-        centre = phases[static_cast<std::size_t>(tallest - heights.begin())];
-    } else {
-        const std::size_t last = best_begin + best_length - 1;
-        double open_begin = phases[best_begin];
-        double open_end = phases[last];
-        if (best_begin > 0)
-            open_begin = zero_between(phases[best_begin - 1], amounts[best_begin - 1],
-                                      phases[best_begin], amounts[best_begin]);
-        if (last < steps)
-            open_end = zero_between(phases[last], amounts[last], phases[last + 1],
-                                    amounts[last + 1]);
-        centre = 0.5 * (open_begin + open_end);
-        eye.width_ui = open_end - open_begin;
-        eye.early_ui = centre - open_begin;
-        eye.late_ui = open_end - centre;
-    }
-
-    const Opening at_centre = opening_at(wave, sent, ui, start, latency, centre, first_bit, bits);
-    eye.height = at_centre.lowest_one - at_centre.highest_zero;
-    eye.phase_ui = fraction(centre);
-    eye.latency_ui = latency + static_cast<int>(std::lround(centre - eye.phase_ui));
+    eye.phase_ui = phase;
+    eye.count = count;
+    eye.latency_ui = latency;
     eye.first_bit = first_bit;
     eye.bits = bits;
-    return eye;
-}
 
-Margins sampling_margins(const Eye& eye, double phase_ui)
-{
-    const double offset = wrap_half(phase_ui - eye.phase_ui);
-    return Margins{eye.early_ui + offset, eye.late_ui - offset};
+    const Opening at_phase = opening_at(wave, sent, ui, start, latency, phase, first_bit, bits);
+    eye.height = at_phase.lowest_one - at_phase.highest_zero;
+    eye.height_margin = amounts[centre];
+    eye.open = amounts[centre] > 0.0;
+
+    // ---- region holding the phase, else the nearest, the earlier on a tie ----
+    const Region* chosen = nullptr;
+    double nearest = std::numeric_limits<double>::infinity();
+    for (const Region& region : regions) {
+        if (region.first <= centre && centre <= region.last) {
+            chosen = &region;
+            break;
+        }
+        const double distance = std::max(region.begin - phase, phase - region.end);
+        if (distance < nearest) {
+            nearest = distance;
+            chosen = &region;
+        }
+    }
+    if (chosen) {
+        eye.early_ui = phase - chosen->begin;
+        eye.late_ui = chosen->end - phase;
+        if (eye.open)
+            eye.width_ui = chosen->end - chosen->begin;
+    } else {
+        eye.early_ui = no_open_region_ui;
+        eye.late_ui = no_open_region_ui;
+    }
+    return eye;
 }
 
 void write_eye_csv(std::ostream& output, const Waveform& wave, const std::vector<int>& sent,

@@ -1,5 +1,5 @@
 // ==============================================================================
-// eye.hpp : eye height, width and folded traces
+// eye.hpp : edge-recovered slicer, eye and folded traces
 // ==============================================================================
 #pragma once
 
@@ -17,22 +17,28 @@ struct EyeOptions {
     double hysteresis = 0.0;         // V, edges of the clock fit
 };
 
-// The clock runs at exactly 1 / ui with its phase fitted to the edges after
-// the start-up bits. The opening is scanned over one UI centred half a UI
-// from that phase, over the compared bits, with ISI as it is. An eye closed at
-// the threshold is sampled where the inner opening is largest instead, and its
-// width and margins are zero.
+// The slicer clock runs at exactly 1 / ui, its phase fitted to the data
+// crossings after the start-up bits, and the bits are sampled half a UI after
+// that phase. Errors, height and margins are all taken there; the opening
+// scan over the UI about it only finds the ends of the open region.
 struct Eye {
-    double clock_phase_ui = 0.0;     // fitted edge phase, 0 to 1
-    double phase_ui = 0.0;           // centre of the widest open region, 0 to 1
+    double clock_phase_ui = 0.0;     // mean data crossing, 0 to 1
+    double phase_ui = 0.0;           // slicer phase, clock_phase_ui + 0.5, 0 to 1
+    SliceResult count;               // bits compared and errors at phase_ui
     double height = 0.0;             // V, lowest one minus highest zero at phase_ui
-    double width_ui = 0.0;           // widest region open at the threshold
-    double early_ui = 0.0;           // open region begins at phase_ui - early_ui
-    double late_ui = 0.0;            // open region ends at phase_ui + late_ui
+    double height_margin = 0.0;      // V, nearer level to the threshold, negative past it
+    bool open = false;               // every eye bit on its own side at phase_ui
+    double width_ui = 0.0;           // open region holding phase_ui, 0 when closed there
+    double early_ui = 0.0;           // phase_ui less the start of the region
+    double late_ui = 0.0;            // end of the region less phase_ui
     int latency_ui = 0;              // latency at phase_ui
-    std::size_t first_bit = 0;
+    std::size_t first_bit = 0;       // eye bits, those whose whole scan lies in the record
     std::size_t bits = 0;
 };
+
+// A closed eye takes its margins from the open region nearest the phase, so
+// one of them is negative. With no open phase in the UI both are this value.
+constexpr double no_open_region_ui = -0.5;
 
 // Opening at one sampling point, over sent bits first_bit .. first_bit + bits - 1.
 struct Opening {
@@ -44,19 +50,11 @@ Opening opening_at(const Waveform& wave, const std::vector<int>& sent, double ui
                    double start_time, int latency, double phase, std::size_t first_bit,
                    std::size_t bits);
 
+// The phase of options is ignored, the slicer phase being recovered here.
 Eye measure_eye(const Waveform& wave, const std::vector<int>& sent,
                 const SliceOptions& options, const EyeOptions& eye_options = {});
 
-// Sampling margins of a fixed phase against the open region, in UI.
-// A phase outside the region gives a negative margin on that side.
-struct Margins {
-    double early_ui;
-    double late_ui;
-};
-
-Margins sampling_margins(const Eye& eye, double phase_ui);
-
-// One trace per compared bit from -1 to +1 UI about its sampling point,
+// One trace per eye bit from -1 to +1 UI about its sampling point,
 // as rows of bit, sent, offset_ui, value_v.
 void write_eye_csv(std::ostream& output, const Waveform& wave, const std::vector<int>& sent,
                    const Eye& eye, const SliceOptions& options);

@@ -3,10 +3,10 @@
 // ==============================================================================
 #include "measure/slicer.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <string>
 
-#include "measure/eye.hpp"
 
 namespace measure {
 
@@ -122,12 +122,6 @@ SliceResult compare_bits(const Waveform& wave, const std::vector<int>& sent,
     if (tied)
         throw Error("ambiguous alignment: two latencies match equally well");
     return best;
-}
-
-double best_phase(const Waveform& wave, const std::vector<int>& sent,
-                  const SliceOptions& options)
-{
-    return measure_eye(wave, sent, options).phase_ui;
 }
 
 }  // namespace measure

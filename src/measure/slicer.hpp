@@ -11,7 +11,8 @@
 namespace measure {
 
 // Sample k is taken at start_time + (k + phase) * ui, and sent bit i is
-// compared with sample i + latency. Sent bit 0 is the first on the line.
+// compared with sample i + latency. Sent bit 0 is the first on the line. The
+// lane's slicer phase is recovered from the data edges by measure_eye.
 struct SliceOptions {
     double ui = 100e-12;
     double start_time = 0.0;
@@ -43,10 +44,6 @@ std::vector<int> slice(const Waveform& wave, double ui, double start_time, doubl
 // or when fewer bits than asked can be compared.
 SliceResult compare_bits(const Waveform& wave, const std::vector<int>& sent,
                          const SliceOptions& options);
-
-// Centre of the widest open region of the eye, 0 to 1 UI (see eye.hpp).
-double best_phase(const Waveform& wave, const std::vector<int>& sent,
-                  const SliceOptions& options);
 
 void check_bits(const std::vector<int>& bits);
 void check_slice_options(const SliceOptions& options);

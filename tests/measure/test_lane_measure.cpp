@@ -47,10 +47,11 @@ double vcc_current(double t, double step_time)
 
 // Outputs p and n around a common mode of 2.25 V, and two supply currents.
 void write_lane(const std::string& path, const std::vector<int>& line_bits, const NrzShape& shape,
-                double t0 = 0.0, double step_time = INFINITY)
+                double t0 = 0.0, double step_time = INFINITY, double rise_ui = 0.4,
+                const std::vector<testing::Notch>& notches = {})
 {
-    const measure::Waveform differential =
-        testing::nrz_waveform(testing::nrz_levels(line_bits, shape), t0, ui, 0.4, 0.07);
+    const measure::Waveform differential = testing::nrz_waveform(
+        testing::nrz_levels(line_bits, shape), t0, ui, rise_ui, 0.07, notches);
     std::vector<double> p, n, vcc_currents, vdd_current, vcc;
     for (std::size_t k = 0; k < differential.time.size(); ++k) {
         p.push_back(2.25 + differential.value[k] / 2.0);
@@ -119,24 +120,49 @@ int main(int argc, char** argv)
     flipped[299] ^= 1;
     write_lane(inputs + "/errors.txt", flipped, shape);
 
+    // Three ones and two zeros notched across 0.4 to 0.7 UI: open from 0 to
+    // 0.4 UI only, off the recovered centre
+    NrzShape square;
+    square.latency = 13;
+    std::vector<testing::Notch> notches;
+    std::size_t notched = 100;
+    for (int value : {1, 0, 1, 0, 1}) {
+        while (sent[++notched] != value) {
+        }
+        notches.push_back({notched + 13, 0.55, 0.3, value ? -0.2 : 0.2});
+    }
+    write_lane(inputs + "/narrow.txt", sent, square, 0.0, INFINITY, 0.2, notches);
+
     const std::string clean = "--file " + quoted(inputs + "/clean.txt");
     const std::string lane_signal = " --signal 'v(outp)' --minus 'v(outn)'";
     const std::string sent_file = " --sent " + quoted(inputs + "/sent.txt");
     const std::string common = clean + lane_signal + sent_file + " --startup 40";
 
     // ---- figures on clean data ----
-    const Outcome figures = run_tool(tool, common + " --margins --edges --supply 'i(vvcc)=2.5'"
+    // Rising edges sit 0.1 UI early and falling ones 0.1 UI late, so unequal
+    // counts pull their circular mean off the boundary.
+    const double pi = 3.14159265358979323846;
+    auto pull_of = [&](const Outcome& outcome) {
+        const double rising = outcome.figure("edges_rising");
+        const double falling = outcome.figure("edges_falling");
+        return std::atan2((falling - rising) * std::sin(0.2 * pi),
+                          (falling + rising) * std::cos(0.2 * pi)) / (2.0 * pi);
+    };
+    const Outcome figures = run_tool(tool, common + " --edges --supply 'i(vvcc)=2.5'"
                                                     " --supply 'i(vvdd)=1.2' --energy-bits 250");
+    const double slicer = 0.5 + pull_of(figures);
     runner.check(figures.status == 0, "clean run succeeds", std::to_string(figures.status));
     runner.near(figures.figure("bits_compared"), 260, 0, "bits_compared");
     runner.near(figures.figure("bit_errors"), 0, 0, "bit_errors");
     runner.near(figures.figure("latency_ui"), 13, 0, "latency_ui");
-    runner.near(figures.figure("sample_phase_ui"), 0.5, 1e-5, "sample_phase_ui");
+    runner.near(figures.figure("slicer_phase_ui"), slicer, 1e-5, "slicer_phase_ui");
     runner.near(figures.figure("eye_height_mv"), 400, 1e-3, "eye_height_mv");
     runner.near(figures.figure("eye_width_ui"), 0.8, 1e-5, "eye_width_ui");
-    runner.near(figures.figure("eye_phase_ui"), 0.5, 1e-5, "eye_phase_ui");
-    runner.near(figures.figure("margin_early_ui"), 0.4, 1e-5, "margin_early_ui");
-    runner.near(figures.figure("margin_late_ui"), 0.4, 1e-5, "margin_late_ui");
+    runner.near(figures.figure("margin_height_mv"), 100, 1e-3, "margin_height_mv, zeros nearer");
+    runner.near(figures.figure("margin_early_ui"), slicer - 0.1, 1e-5, "margin_early_ui");
+    runner.near(figures.figure("margin_late_ui"), 0.9 - slicer, 1e-5, "margin_late_ui");
+    runner.near(std::remainder(figures.figure("edge_phase_ui") + 0.5 - slicer, 1.0), 0.0, 1e-5,
+                "slicer half a UI after the edge phase");
     runner.check(figures.figure("edges_rising") > 50 && figures.figure("edges_falling") > 50,
                  "edge counts");
     runner.near(figures.figure("edge_spread_ui"), 0.2, 0.002, "edge_spread_ui");
@@ -157,17 +183,10 @@ int main(int argc, char** argv)
                                 " --startup 40 --edges";
     const Outcome at_zero = run_tool(tool, shifted);
     const Outcome at_start = run_tool(tool, shifted + " --start 30e-12");
-    // Rising edges sit 0.1 UI early and falling ones 0.1 UI late, so unequal
-    // counts pull their circular mean off the boundary.
-    const double pi = 3.14159265358979323846;
-    const double rising = at_zero.figure("edges_rising");
-    const double falling = at_zero.figure("edges_falling");
-    const double pull = std::atan2((falling - rising) * std::sin(0.2 * pi),
-                                   (falling + rising) * std::cos(0.2 * pi)) / (2.0 * pi);
-    runner.near(at_zero.figure("eye_phase_ui"), 0.8, 1e-5, "eye 0.3 UI late without --start");
+    const double pull = pull_of(at_zero);
+    runner.near(at_zero.figure("slicer_phase_ui"), 0.8 + pull, 1e-5, "slicer 0.3 UI late without --start");
     runner.near(at_zero.figure("edge_phase_ui"), 0.3 + pull, 1e-6, "edges 0.3 UI late without --start");
-    runner.near(at_start.figure("eye_phase_ui"), 0.5, 1e-5, "--start moves the eye back");
-    runner.near(at_start.figure("sample_phase_ui"), 0.5, 1e-5, "--start moves the sampling phase");
+    runner.near(at_start.figure("slicer_phase_ui"), 0.5 + pull, 1e-5, "--start moves the slicer back");
     runner.near(std::remainder(at_start.figure("edge_phase_ui"), 1.0), pull, 1e-6,
                 "--start puts the edges on the boundaries");
     runner.near(at_start.figure("latency_ui"), 13, 0, "--start keeps the latency");
@@ -186,17 +205,23 @@ int main(int argc, char** argv)
     runner.near(from_start.figure("energy_pj_per_bit"), (150 * 30.55 + 10 * 55.55) / 160, 1e-3,
                 "energy from --start plus start-up");
 
-    // ---- errors, fixed phase, bits asked ----
+    // ---- errors, a narrow eye off the centre, bits asked ----
     const Outcome errors = run_tool(tool, "--file " + quoted(inputs + "/errors.txt") + lane_signal +
-                                              sent_file + " --startup 40 --phase 0.5");
+                                              sent_file + " --startup 40");
     runner.check(errors.status == 0, "run with line errors succeeds");
     runner.near(errors.figure("bit_errors"), 2, 0, "two line errors counted");
     runner.near(errors.figure("bits_compared"), 260, 0, "bits compared with errors");
 
-    const Outcome fixed = run_tool(tool, common + " --phase 0.3 --margins");
-    runner.near(fixed.figure("sample_phase_ui"), 0.3, 1e-9, "fixed phase is used");
-    runner.near(fixed.figure("margin_early_ui"), 0.2, 1e-5, "early margin of a fixed phase");
-    runner.near(fixed.figure("margin_late_ui"), 0.6, 1e-5, "late margin of a fixed phase");
+    const Outcome narrow = run_tool(tool, "--file " + quoted(inputs + "/narrow.txt") + lane_signal +
+                                              sent_file + " --startup 40");
+    runner.check(narrow.status == 0, "narrow eye run succeeds");
+    runner.near(narrow.figure("bit_errors"), 5, 0, "notched bits counted at the slicer");
+    runner.near(narrow.figure("slicer_phase_ui"), 0.5, 0.01, "slicer near the UI centre");
+    runner.near(narrow.figure("eye_width_ui"), 0, 0, "closed at the slicer, no width");
+    runner.check(narrow.figure("eye_height_mv") < -200 && narrow.figure("margin_height_mv") < -100,
+                 "negative height and height margin");
+    runner.check(narrow.figure("margin_early_ui") > 0.49 && narrow.figure("margin_late_ui") < -0.09,
+                 "slicer past the end of the open region");
 
     const Outcome asked = run_tool(tool, common + " --bits 254");
     runner.near(asked.figure("bits_compared"), 254, 0, "bits asked are compared");
@@ -278,6 +303,7 @@ int main(int argc, char** argv)
         {"garbled energy start", clean + " --supply 'i(vvcc)=2.5' --energy-start 5e-9s", 2},
         {"energy start without a supply", common + " --energy-start 5e-9", 2},
         {"unknown option", common + " --fast", 2},
+        {"fixed sampling phase", common + " --phase 0.3", 2},
         {"option without its value", common + " --ui", 2},
         {"number with trailing text", common + " --ui 100p", 2},
         {"no file", lane_signal + sent_file, 2},

@@ -385,31 +385,142 @@ void test_slicer(Runner& runner)
         runner.check(same, "sliced bits equal the sent bits at the latency");
     });
 
-    runner.run("best phase of a shifted eye", [&] {
-        const Waveform shifted = lane(sent, shape, 0.4, 0.3 * ui);
-        runner.near(best_phase(shifted, sent, options), 0.8, 0.01, "best phase 0.8 UI");
-    });
 }
 
 // ------------------------------------------------------------------------------
 // Eye
 // ------------------------------------------------------------------------------
 
+// Phase of one data crossing against the UI boundaries, and the boundary it
+// belongs to, in UI from the first boundary
+struct Crossing {
+    double boundary;
+    double phase;
+};
+
+// Crossings of the NRZ of lane(): rising ones shift UI before their boundary
+// and falling ones shift after it
+std::vector<Crossing> boundary_crossings(const std::vector<double>& levels, double shift)
+{
+    std::vector<Crossing> crossings;
+    for (std::size_t k = 1; k < levels.size(); ++k) {
+        if (levels[k - 1] < 0.0 && levels[k] > 0.0)
+            crossings.push_back({static_cast<double>(k), -shift});
+        if (levels[k - 1] > 0.0 && levels[k] < 0.0)
+            crossings.push_back({static_cast<double>(k), shift});
+    }
+    return crossings;
+}
+
+// Circular mean of the crossings at or after begin_ui, against the boundaries
+double crossing_mean(const std::vector<Crossing>& crossings, double begin_ui)
+{
+    const double pi = 3.14159265358979323846;
+    double sum_cos = 0.0;
+    double sum_sin = 0.0;
+    for (const Crossing& crossing : crossings)
+        if (crossing.boundary + crossing.phase >= begin_ui) {
+            sum_cos += std::cos(2.0 * pi * crossing.phase);
+            sum_sin += std::sin(2.0 * pi * crossing.phase);
+        }
+    return std::atan2(sum_sin, sum_cos) / (2.0 * pi);
+}
+
+std::size_t next_bit(const std::vector<int>& sent, std::size_t from, int value)
+{
+    while (sent[from] != value)
+        ++from;
+    return from;
+}
+
 void test_eye(Runner& runner)
 {
     const std::vector<int> sent = prbs7(0x7F, 300);
     const SliceOptions options = slice_options(40);
+
+    // ---- open eye at its fitted centre ----
+    // A zero notched above 0 V over 0.15 to 0.25 UI and a one notched below
+    // it over 0.825 to 0.875 UI leave the region 0.25 to 0.825 UI open. Their
+    // crossings pull the recovered clock by a known amount.
+    NrzShape square;
+    square.latency = 13;
+    const std::size_t notched_zero = next_bit(sent, 120, 0);
+    const std::size_t notched_one = next_bit(sent, 150, 1);
+    const std::vector<Notch> narrowing{{notched_zero + 13, 0.2, 0.1, 0.2},
+                                       {notched_one + 13, 0.85, 0.05, -0.2}};
+    std::vector<Crossing> narrowed = boundary_crossings(nrz_levels(sent, square), 0.0);
+    for (double phase : {0.15, 0.25})
+        narrowed.push_back({static_cast<double>(notched_zero + 13), phase});
+    for (double phase : {0.825, 0.875})
+        narrowed.push_back({static_cast<double>(notched_one + 13), phase - 1.0});
+
+    for (double t0_ui : {0.3, 0.7}) {
+        const std::string name = "open eye, boundaries at " + std::to_string(t0_ui).substr(0, 3) + " UI";
+        runner.run(name, [&] {
+            const Waveform wave = nrz_waveform(nrz_levels(sent, square), t0_ui * ui, ui, 0.2,
+                                               0.07, narrowing);
+            const Eye eye = measure_eye(wave, sent, options);
+            const double pull = crossing_mean(narrowed, 40.0 - t0_ui);
+            const double slicer = t0_ui + 0.5 + pull - std::floor(t0_ui + 0.5 + pull);
+            runner.near(eye.clock_phase_ui, t0_ui + pull, 1e-9, name + ": mean crossing");
+            runner.near(eye.phase_ui, slicer, 1e-9, name + ": slicer half a UI after it");
+            runner.check(eye.open && eye.count.bit_errors == 0, name + ": open, no errors");
+            runner.check(eye.count.bits_compared == 260 && eye.bits == 260,
+                         name + ": every bit after start-up");
+            runner.near(eye.height * 1e3, 400.0, 1e-6, name + ": height 2 x amplitude");
+            runner.near(eye.height_margin * 1e3, 200.0, 1e-6, name + ": height margin");
+            runner.near(eye.width_ui, 0.575, 1e-6, name + ": width between the notches");
+            runner.near(eye.early_ui, 0.25 + pull, 1e-6, name + ": early margin");
+            runner.near(eye.late_ui, 0.325 - pull, 1e-6, name + ": late margin");
+            runner.check(eye.latency_ui == (t0_ui < 0.5 ? 13 : 14), name + ": latency",
+                         std::to_string(eye.latency_ui));
+            SliceOptions at_phase = options;
+            at_phase.phase = eye.phase_ui;
+            runner.check(compare_bits(wave, sent, at_phase).latency_ui == eye.latency_ui,
+                         name + ": latency agrees with the slicer");
+        });
+    }
+
+    // ---- narrow eye off the recovered centre ----
+    // Three ones and two zeros notched across 0.4 to 0.7 UI leave the eye open
+    // from 0 to 0.4 UI only, so the slicer, near 0.5 UI, must see five errors.
+    runner.run("narrow eye off the recovered centre", [&] {
+        std::vector<Notch> notches;
+        std::vector<Crossing> crossings = boundary_crossings(nrz_levels(sent, square), 0.0);
+        std::size_t bit = 100;
+        for (int value : {1, 0, 1, 0, 1}) {
+            bit = next_bit(sent, bit + 1, value);
+            notches.push_back({bit + 13, 0.55, 0.3, value ? -0.2 : 0.2});
+            for (double phase : {0.4, 0.7})
+                crossings.push_back({static_cast<double>(bit + 13), phase});
+        }
+        const Waveform wave =
+            nrz_waveform(nrz_levels(sent, square), 0.3 * ui, ui, 0.2, 0.07, notches);
+        const Eye eye = measure_eye(wave, sent, options);
+        const double x = 0.5 + crossing_mean(crossings, 40.0 - 0.3);
+        const double notch_level = -0.2 + 0.4 * (0.55 - x) / 0.3;
+        runner.near(eye.phase_ui, 0.3 + x, 1e-9, "slicer half a UI after the mean crossing");
+        runner.check(eye.count.bit_errors == 5, "five notched bits are errors",
+                     std::to_string(eye.count.bit_errors));
+        runner.check(!eye.open && eye.width_ui == 0.0, "closed at the slicer, so no width",
+                     std::to_string(eye.width_ui));
+        runner.near(eye.height * 1e3, 2e3 * notch_level, 1e-6, "negative height at the slicer");
+        runner.near(eye.height_margin * 1e3, 1e3 * notch_level, 1e-6, "negative height margin");
+        runner.near(eye.early_ui, x, 1e-6, "early margin to the start of the open region");
+        runner.near(eye.late_ui, 0.4 - x, 1e-6, "late margin negative, past its end");
+    });
 
     runner.run("eye with offset and slow edges", [&] {
         NrzShape shape;
         shape.latency = 13;
         shape.offset = 0.1;
         const Eye eye = measure_eye(lane(sent, shape, 0.5), sent, options);
+        const double x = 0.5 + crossing_mean(boundary_crossings(nrz_levels(sent, shape), 0.125), 40.0);
+        runner.near(eye.phase_ui, x, 1e-9, "unequal edge counts move the slicer");
         runner.near(eye.height * 1e3, 400.0, 1e-6, "eye height 2 x amplitude");
         runner.near(eye.width_ui, 0.75, 1e-6, "eye width 1 - rise x offset / amplitude");
-        runner.near(eye.phase_ui, 0.5, 1e-6, "eye centred in the UI");
-        runner.near(std::min(eye.clock_phase_ui, 1.0 - eye.clock_phase_ui), 0.0, 0.002,
-                    "clock phase on the UI boundary");
+        runner.near(eye.early_ui, x - 0.125, 1e-6, "early margin from the rising crossings");
+        runner.near(eye.late_ui, 0.875 - x, 1e-6, "late margin to the falling crossings");
         runner.check(eye.first_bit == 40 && eye.bits == 260, "eye covers every compared bit");
     });
 
@@ -469,26 +580,6 @@ void test_eye(Runner& runner)
         runner.near(eye.height * 1e3, 400.0, 1e-6, "start-up bits stay out of the eye");
     });
 
-    // ---- widest open region, notch before and after the centre ----
-    NrzShape notched;
-    notched.latency = 13;
-    notched.offset = 0.05;
-    std::size_t notch_bit = 120;
-    while (sent[notch_bit] != 1)
-        ++notch_bit;
-    for (double centre : {0.35, 0.65}) {
-        const std::string name = "notch at " + std::to_string(centre).substr(0, 4) + " UI";
-        runner.run(name, [&] {
-            const std::vector<Notch> notches{{notch_bit + 13, centre, 0.02, -0.15}};
-            const Waveform wave =
-                nrz_waveform(nrz_levels(sent, notched), 0.0, ui, 0.2, 0.07, notches);
-            const Eye eye = measure_eye(wave, sent, options);
-            const double want_centre = centre < 0.5 ? 0.66625 : 0.33375;
-            runner.near(eye.width_ui, 0.6175, 1e-6, name + ": width of the wider part");
-            runner.near(eye.phase_ui, want_centre, 1e-6, name + ": centre of the wider part");
-        });
-    }
-
     runner.run("eye closed by one bit", [&] {
         NrzShape shape;
         shape.latency = 13;
@@ -500,48 +591,22 @@ void test_eye(Runner& runner)
         levels[position + 13] = -0.05;
         const Waveform wave = nrz_waveform(levels, 0.0, ui, 0.4, 0.07);
         const Eye eye = measure_eye(wave, sent, options);
-        runner.check(eye.width_ui == 0.0, "closed eye has no width", std::to_string(eye.width_ui));
+        runner.near(eye.phase_ui, 0.5, 1e-9, "every crossing on a boundary");
+        runner.check(!eye.open && eye.width_ui == 0.0, "closed eye has no width",
+                     std::to_string(eye.width_ui));
         runner.near(eye.height * 1e3, 150.0, 1e-6, "closed eye keeps its inner opening");
-        SliceOptions at_phase = options;
-        at_phase.phase = eye.phase_ui;
-        runner.check(compare_bits(wave, sent, at_phase).bit_errors == 1, "closing bit is an error");
+        runner.near(eye.height_margin * 1e3, -50.0, 1e-6, "the one below 0 V sets the margin");
+        runner.check(eye.early_ui == no_open_region_ui && eye.late_ui == no_open_region_ui,
+                     "no open phase in the UI");
+        runner.check(eye.count.bit_errors == 1, "closing bit is an error",
+                     std::to_string(eye.count.bit_errors));
     });
 
-    // ---- fitted clock phase and latency ----
-    for (double t0_ui : {0.3, 0.7}) {
-        const std::string name = "eye with boundaries at " + std::to_string(t0_ui).substr(0, 3) + " UI";
-        runner.run(name, [&] {
-            NrzShape shape;
-            shape.latency = 13;
-            shape.offset = 0.05;
-            const Waveform wave = lane(sent, shape, 0.4, t0_ui * ui);
-            const Eye eye = measure_eye(wave, sent, options);
-            const double want = t0_ui + 0.5 - std::floor(t0_ui + 0.5);
-            runner.near(eye.clock_phase_ui, t0_ui, 0.002, name + ": clock phase");
-            runner.near(eye.phase_ui, want, 1e-6, name + ": eye phase");
-            runner.near(eye.width_ui, 0.9, 1e-6, name + ": width");
-            SliceOptions at_phase = options;
-            at_phase.phase = eye.phase_ui;
-            runner.check(compare_bits(wave, sent, at_phase).latency_ui == eye.latency_ui,
-                         name + ": latency agrees with the slicer");
-        });
-    }
-
-    // ---- margins and folded traces ----
+    // ---- folded traces ----
     NrzShape shape;
     shape.latency = 13;
     shape.offset = 0.1;
     const Waveform wave = lane(sent, shape, 0.5);
-    runner.run("sampling margins", [&] {
-        const Eye eye = measure_eye(wave, sent, options);
-        const Margins centred = sampling_margins(eye, eye.phase_ui);
-        runner.near(centred.early_ui, 0.375, 1e-6, "early margin at the centre");
-        runner.near(centred.late_ui, 0.375, 1e-6, "late margin at the centre");
-        const Margins late = sampling_margins(eye, eye.phase_ui + 0.1);
-        runner.near(late.early_ui, 0.475, 1e-6, "early margin of a late phase");
-        runner.near(late.late_ui, 0.275, 1e-6, "late margin of a late phase");
-    });
-
     runner.run("folded traces", [&] {
         const Eye eye = measure_eye(wave, sent, options);
         std::ostringstream text;
@@ -572,6 +637,7 @@ void test_eye(Runner& runner)
         runner.check(signs, "trace centres agree with the sent bits");
     });
 
+    // ---- bad input ----
     runner.fails("flat signal has no eye", [&] {
         const Waveform flat{{0.0, 40e-9}, {0.1, 0.1}};
         measure_eye(flat, sent, options);
@@ -580,6 +646,25 @@ void test_eye(Runner& runner)
         EyeOptions coarse;
         coarse.step_ui = 0.5;
         measure_eye(wave, sent, options, coarse);
+    });
+    runner.fails("sent bit other than 0 or 1", [&] {
+        std::vector<int> bad = sent;
+        bad[200] = -1;
+        measure_eye(wave, bad, options);
+    });
+    runner.fails("empty waveform", [&] { measure_eye(Waveform{}, sent, options); });
+    runner.fails("waveform that ends inside the start-up", [&] {
+        Waveform cut = wave;
+        const std::size_t keep = cut.time.size() / 10;
+        cut.time.resize(keep);
+        cut.value.resize(keep);
+        measure_eye(cut, sent, options);
+    });
+    runner.fails("inverted signal gives no alignment", [&] {
+        Waveform inverted = wave;
+        for (double& v : inverted.value)
+            v = -v;
+        measure_eye(inverted, sent, options);
     });
 }
 

@@ -28,9 +28,9 @@ const char* const usage_text =
     "usage: lane_measure --file PATH [--names A,B,..] [--layout auto|pairs|single]\n"
     "                    [--file PATH ...] [--signal NAME [--minus NAME]]\n"
     "                    [--sent PATH] [--ui S] [--start S] [--startup N] [--bits N]\n"
-    "                    [--phase best|UI] [--min-latency N] [--max-latency N]\n"
+    "                    [--min-latency N] [--max-latency N]\n"
     "                    [--threshold V] [--hysteresis V] [--step UI]\n"
-    "                    [--margins] [--edges] [--eye-csv PATH] [--edge-csv PATH]\n"
+    "                    [--edges] [--eye-csv PATH] [--edge-csv PATH]\n"
     "                    [--supply NAME=VOLTS|NAME=VECTOR ...]\n"
     "                    [--energy-start S] [--energy-bits N]\n";
 
@@ -56,10 +56,8 @@ struct Options {
     std::string minus;
     std::string sent_path;
     measure::SliceOptions slice;
-    bool best_phase = true;
     double step_ui = 1.0 / 256.0;
     double hysteresis = 0.0;
-    bool margins = false;
     bool edges = false;
     std::string eye_csv;
     std::string edge_csv;
@@ -154,11 +152,6 @@ Options parse_arguments(int argc, char** argv)
             options.slice.startup_bits = parse_count(option, value());
         } else if (option == "--bits") {
             options.slice.bits = parse_count(option, value());
-        } else if (option == "--phase") {
-            const std::string text = value();
-            options.best_phase = text == "best";
-            if (!options.best_phase)
-                options.slice.phase = parse_real(option, text);
         } else if (option == "--min-latency") {
             options.slice.min_latency = static_cast<int>(parse_integer(option, value()));
         } else if (option == "--max-latency") {
@@ -169,8 +162,6 @@ Options parse_arguments(int argc, char** argv)
             options.hysteresis = parse_real(option, value());
         } else if (option == "--step") {
             options.step_ui = parse_real(option, value());
-        } else if (option == "--margins") {
-            options.margins = true;
         } else if (option == "--edges") {
             options.edges = true;
         } else if (option == "--eye-csv") {
@@ -202,8 +193,8 @@ Options parse_arguments(int argc, char** argv)
         throw UsageError("--signal is needed for bits, eye and edges");
     if (!options.minus.empty() && options.signal.empty())
         throw UsageError("--minus needs --signal");
-    if ((options.margins || !options.eye_csv.empty()) && !bits_asked)
-        throw UsageError("--margins and --eye-csv need --sent");
+    if (!options.eye_csv.empty() && !bits_asked)
+        throw UsageError("--eye-csv needs --sent");
     if (!options.edge_csv.empty() && !options.edges)
         throw UsageError("--edge-csv needs --edges");
     if (options.supplies.empty() && (options.energy_start || options.energy_bits > 0))
@@ -312,23 +303,15 @@ std::vector<Figure> measure_all(const Options& options)
         eye_options.hysteresis = options.hysteresis;
         const measure::Eye eye = measure::measure_eye(signal, sent, options.slice, eye_options);
 
-        measure::SliceOptions slice_options = options.slice;
-        if (options.best_phase)
-            slice_options.phase = eye.phase_ui;
-        const measure::SliceResult result = measure::compare_bits(signal, sent, slice_options);
-
-        add("bits_compared", std::to_string(result.bits_compared));
-        add("bit_errors", std::to_string(result.bit_errors));
-        add("latency_ui", std::to_string(result.latency_ui));
-        add("sample_phase_ui", format_real(result.phase_ui));
+        add("bits_compared", std::to_string(eye.count.bits_compared));
+        add("bit_errors", std::to_string(eye.count.bit_errors));
+        add("latency_ui", std::to_string(eye.latency_ui));
+        add("slicer_phase_ui", format_real(eye.phase_ui));
         add("eye_height_mv", format_real(eye.height * 1e3));
         add("eye_width_ui", format_real(eye.width_ui));
-        add("eye_phase_ui", format_real(eye.phase_ui));
-        if (options.margins) {
-            const measure::Margins margins = measure::sampling_margins(eye, result.phase_ui);
-            add("margin_early_ui", format_real(margins.early_ui));
-            add("margin_late_ui", format_real(margins.late_ui));
-        }
+        add("margin_height_mv", format_real(eye.height_margin * 1e3));
+        add("margin_early_ui", format_real(eye.early_ui));
+        add("margin_late_ui", format_real(eye.late_ui));
 
         if (!options.eye_csv.empty()) {
             std::ofstream output(options.eye_csv);

@@ -24,8 +24,8 @@ The library is split into the headers below.
 | `wrdata.hpp` | `read_wrdata(path, Layout, names) -> VectorTable`, `parse_wrdata(istream, source, Layout, names)`, `VectorTable::find(name)` |
 | `prbs.hpp` | `prbs7(seed, count) -> std::vector<int>` |
 | `edges.hpp` | `find_edges(signal, threshold, hysteresis) -> Edges`, `find_edges(p, n, hysteresis)`, `edges_between(edges, begin, end)`, `fit_clock(edges, ui, start_time) -> ClockFit`, `write_edge_csv(ostream, edges)`, `read_edge_csv(path) -> Edges` |
-| `slicer.hpp` | `slice(wave, ui, start_time, phase, threshold)`, `compare_bits(wave, sent, SliceOptions) -> SliceResult`, `best_phase(wave, sent, SliceOptions)` |
-| `eye.hpp` | `measure_eye(wave, sent, SliceOptions, EyeOptions) -> Eye`, `opening_at(...)`, `sampling_margins(eye, phase)`, `write_eye_csv(ostream, wave, sent, eye, SliceOptions)` |
+| `slicer.hpp` | `slice(wave, ui, start_time, phase, threshold)`, `compare_bits(wave, sent, SliceOptions) -> SliceResult` |
+| `eye.hpp` | `measure_eye(wave, sent, SliceOptions, EyeOptions) -> Eye` (the edge-recovered slicer), `opening_at(...)`, `write_eye_csv(ostream, wave, sent, eye, SliceOptions)` |
 | `energy.hpp` | `make_rail(current, volts) -> Rail`, `rail_energy(rail, begin, end)`, `energy_per_bit(rails, begin, bits, ui)` |
 | `timing.hpp` | `paired_gaps(first, second, nominal, window)`, `spacing(...) -> Spread`, `quadrature_skew(first, second, period, window)`, `handover_window(data, capture, window) -> Handover`, `latch_margin(changes, closing, opening, window)`, `data_lead(data, select, period, window)` |
 | `levels.hpp` | `minimum_at(wave, times)`, `run_ratio_db(wave, Run)`, `deemphasis_db(wave, runs, Statistic)`, `largest_difference(pairs, begin, end) -> Extreme` |
@@ -72,17 +72,25 @@ accepted, because wrdata prints time with nine significant digits.
 
 ### 3.1 Bits, eye and energy
 
-The figures of `lane_measure` are defined as follows.
+The slicer is edge-recovered, and the transistor waveforms and the link model
+use it alike. Its clock runs at exactly 1/UI, with its phase fitted to the
+threshold crossings of the signal after the start-up bits (their circular
+mean). The bits are sampled half a UI after that phase, and the errors, the
+eye height and the margins are all taken at that one slicer phase. The phase
+is never chosen from the bits it judges, so a narrow eye whose open region
+lies away from the slicer phase counts its errors. The figures of
+`lane_measure` are defined as follows.
 
 | Figure | Unit | Definition |
 |---|---|---|
 | `bits_compared` | bits | sent bits after start-up whose sample lies inside the waveform, or exactly `bits` when asked |
-| `bit_errors` | bits | compared bits sliced against `threshold` that differ from the sent bit, at the best alignment |
-| `latency_ui` | UI | alignment with the lowest error fraction from `min_latency` to `max_latency` |
-| `eye_height_mv` | mV | lowest sampled one minus highest sampled zero at the eye centre, over the compared bits, ISI included |
-| `eye_width_ui` | UI | widest contiguous phase range over which every one is above and every zero below the threshold |
-| `eye_phase_ui` | UI | centre of that range, the best sampling phase |
-| `margin_early_ui`, `margin_late_ui` | UI | distance from the sampling phase to the start and end of that range |
+| `bit_errors` | bits | compared bits, sampled at the slicer phase and sliced against `threshold`, that differ from the sent bit |
+| `latency_ui` | UI | alignment with the lowest error fraction from `min_latency` to `max_latency`, at the slicer phase |
+| `slicer_phase_ui` | UI | slicer phase, 0 to 1, half a UI after the mean crossing |
+| `eye_height_mv` | mV | lowest sampled one minus highest sampled zero at the slicer phase, over the eye bits, ISI included, negative when they overlap |
+| `eye_width_ui` | UI | width of the open region that holds the slicer phase, 0 when the eye is closed there |
+| `margin_height_mv` | mV | smaller of lowest one less threshold and threshold less highest zero at the slicer phase, negative when a bit is on the wrong side |
+| `margin_early_ui`, `margin_late_ui` | UI | slicer phase less the start of the open region, and its end less the slicer phase, negative when the phase lies outside it |
 | `edge_phase_ui` | UI | circular mean of the edge phases after start-up (the recovered clock) |
 | `edge_spread_ui` | UI | latest minus earliest edge phase about that mean |
 | `energy_pj_per_bit` | pJ/bit | -v i integrated over every rail and a window of whole bits, divided by the bits |
@@ -92,12 +100,13 @@ other latency matches equally well, and when at least 16 bits are compared.
 Otherwise the slicer fails. It also fails when fewer bits than asked can be
 compared.
 
-The eye uses a clock at exactly 1/UI. Its phase is fitted to the threshold
-crossings after start-up, and the bits are aligned half a UI from that phase.
-The opening is then scanned over one UI centred there, in steps of 1/256 UI,
-and the edges of the open range are interpolated between steps. An eye that
-is closed at the threshold is sampled where the inner opening is largest, and
-its width is 0.
+The open region is found by scanning the opening over one UI centred on the
+slicer phase, in steps of 1/256 UI, and its ends are interpolated between
+steps. A region is open where every one is above and every zero below the
+threshold. The eye bits are the compared bits whose whole scan lies inside
+the waveform. When the eye is closed at the slicer phase, the margins are
+taken to the open region nearest the phase (the earlier one on a tie), so one
+of them is negative, and when no phase of the UI is open both are -0.5 UI.
 
 ### 3.2 Timing and levels
 
@@ -222,24 +231,23 @@ was computed. The options are listed below.
 | `--start S` | 0 | time of the first UI boundary |
 | `--startup N` | 0 | leading sent bits not compared |
 | `--bits N` | 0 (all) | bits to compare |
-| `--phase best\|UI` | best | sampling phase of the bit count |
 | `--min-latency N`, `--max-latency N` | 0, 64 | alignment window in UI |
 | `--threshold V` | 0 | slicing and edge threshold |
 | `--hysteresis V` | 0 | edge hysteresis of the clock fit |
 | `--step UI` | 1/256 | eye scan step |
-| `--margins` | off | print the sampling margins |
 | `--edges` | off | print the edge figures |
-| `--eye-csv PATH` | | folded traces, rows of `bit,sent,offset_ui,value_v` from -1 to +1 UI |
+| `--eye-csv PATH` | | folded traces about the slicer phase, rows of `bit,sent,offset_ui,value_v` from -1 to +1 UI |
 | `--edge-csv PATH` | | edge list, rows of `edge,time_s` |
 | `--supply NAME=VOLTS`, `--supply NAME=VECTOR` | | supply current and its rail voltage, may be repeated |
 | `--energy-start S` | start + start-up bits | start of the energy window |
 | `--energy-bits N` | all whole bits | length of the energy window |
 
 `--sent` prints `bits_compared`, `bit_errors`, `latency_ui`,
-`sample_phase_ui`, `eye_height_mv`, `eye_width_ui` and `eye_phase_ui`.
-`--margins` adds `margin_early_ui` and `margin_late_ui`, and `--edges` prints
-`edges_rising`, `edges_falling`, `edge_phase_ui` and `edge_spread_ui`. A
-`--supply` prints `energy_pj_per_bit` and `energy_bits`.
+`slicer_phase_ui`, `eye_height_mv`, `eye_width_ui`, `margin_height_mv`,
+`margin_early_ui` and `margin_late_ui`. There is no option for a fixed or
+searched sampling phase. `--edges` prints `edges_rising`, `edges_falling`,
+`edge_phase_ui` and `edge_spread_ui`, and a `--supply` prints
+`energy_pj_per_bit` and `energy_bits`.
 
 The exit status is 0 on success, 1 on a missing or malformed file, a missing
 vector, a failed alignment, too few bits or a window outside the data, and 2
@@ -370,9 +378,9 @@ folder of its own, so no output of an earlier run can pass it.
 
 | Test | Checks |
 |---|---|
-| `measure_routines` | every routine of section 3.1 on synthetic piecewise-linear NRZ with uneven time steps and known answers (PRBS7 bits and period, edge times, offset and post-cursor eyes, errors at the first and last compared bits, the worst one and zero first and last, energy of known currents), and the malformed files in `tests/cases/measure/` |
+| `measure_routines` | every routine of section 3.1 on synthetic piecewise-linear NRZ with uneven time steps and known answers (PRBS7 bits and period, edge times, an open eye narrowed by notches at its recovered slicer phase with boundaries 0.3 and 0.7 UI into the record, a narrow eye off the slicer phase that must count its five errors, offset and post-cursor eyes, an eye closed by one bit, errors at the first and last compared bits, the worst one and zero first and last, energy of known currents), and the malformed files in `tests/cases/measure/` |
 | `measure_figures` | every routine of section 3.2 on edge lists and waveforms with known answers, unequal values in both orders wherever a worst is picked, out-of-order and late edges, stopped clocks, the edge files and run logs of `tests/cases/measure/` (printout and process CPU time line good, missing, garbled, zero and repeated), figure and device lines good, missing, garbled and repeated, and ghost currents with a device missing or found twice |
-| `measure_tool` | `lane_measure` figures and failures on synthetic wrdata files, with `--start`, `--energy-start` and the labels and times of the edge file |
+| `measure_tool` | `lane_measure` figures and failures on synthetic wrdata files, the slicer phase against the edge phase, errors of a narrow eye off the slicer phase, `--start`, `--energy-start` and the labels and times of the edge file |
 | `figures_tool` | every `lane_figures` command on one synthetic lane or on written logs and figure files, its windows, names and failures |
 | `prbs_tool` | `prbs_bits` bits and garbled arguments |
 | `calibration_figures` | decisions, trips, hysteresis and the slowest strobe of synthetic comparator strobes with known trips of either sign, the slowest strobe first and last, duty of 45 and 55 % clocks, averages and line fits, the replica search with and without a threshold and clipped at both ends, the nearest value in both orders, and strobes, segments, periods, fits and searches that must fail |
