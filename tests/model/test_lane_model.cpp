@@ -21,6 +21,7 @@ namespace {
 
 const double ui = testing::model_ui;
 const double height = 0.3;
+const double crosstalk = 0.03;
 
 void write_text(const std::string& path, const std::string& text)
 {
@@ -41,6 +42,11 @@ void write_inputs(const std::string& folder)
     write_pulse(folder + "/aggressor.txt",
                 testing::corners({-ui, 300e-12, 350e-12, 400e-12, 450e-12, 500e-12, 600e-12},
                                  {0.0, 0.0, 0.02, 0.0, -0.02, 0.0, 0.0}));
+    // A one-UI rectangle whose step is a level of 30 mV from 0.75 UI after
+    // each aggressor edge on, flat over the victim's samples
+    write_pulse(folder + "/level.txt",
+                testing::corners({-ui, 365e-12, 385e-12, 465e-12, 485e-12, 800e-12},
+                                 {0.0, 0.0, crosstalk, crosstalk, 0.0, 0.0}));
     write_text(folder + "/edges.txt", testing::ideal_edge_table());
     write_text(folder + "/termination.txt", testing::flat_termination_table());
 }
@@ -79,10 +85,20 @@ int main(int argc, char** argv)
                                                " --bathtub-csv " + quoted(folder + "/tub.csv") +
                                                " --eye-csv " + quoted(folder + "/eye.csv"));
         runner.check(out.status == 0, "post tap runs", "status " + std::to_string(out.status));
-        runner.near(out.figure("eye_height_mv"), 200.0, 0.5, "post tap eye height 2A/3");
+        runner.near(out.figure("eye_height_mv"), 200.0, 1e-3, "post tap eye height 2A/3");
         runner.near(out.figure("eye_width_ui"), 5.0 / 6.0, 0.01, "post tap eye width 5/6 UI");
+        runner.near(out.figure("margin_height_mv"), 100.0, 1e-3, "height margin A/3");
         runner.near(out.figure("bits_compared"), 254, 0, "bits compared as asked");
         runner.near(out.figure("bit_errors"), 0, 0, "no errors");
+
+        // Crossings fall 1/3 or 1/2 UI after the peak, so the slicer sits
+        // 0 to 1/6 UI before it and the open region runs from 1/2 UI before
+        // the peak to 1/3 UI after it.
+        const double before_peak = 1.0 - out.figure("slicer_phase_ui");
+        runner.check(before_peak > 0.0 && before_peak < 1.0 / 6.0, "slicer just before the peak",
+                     std::to_string(before_peak));
+        runner.near(out.figure("margin_early_ui"), 0.5 - before_peak, 0.01, "early margin");
+        runner.near(out.figure("margin_late_ui"), 1.0 / 3.0 + before_peak, 0.01, "late margin");
         runner.near(out.figure("pulse_scaled_zero"), 0, 0, "main pulse as recorded");
         runner.near(out.figure("pulse_scaled_p1"), 1, 0, "post pulse scaled");
         runner.near(out.figure("tap_spacing_pairs"), 0, 0, "no adjacent pair in use");
@@ -130,6 +146,25 @@ int main(int argc, char** argv)
         runner.check(two.figure("eye_height_mv") < 199.0, "two aggressors close the eye",
                      std::to_string(two.figure("eye_height_mv")));
         runner.near(two.figure("aggressors"), 2, 0, "aggressor count printed");
+    }
+
+    // Each aggressor adds +/-15 mV at every sample, so each takes 30 mV off
+    // the eye where all of them are low under the weakest one
+    {
+        const std::string folder = fresh_folder(work, "level");
+        write_inputs(folder);
+        const std::string base = inputs(folder) + codes + " --aggressor-offset 0 --aggressor " +
+                                 quoted(folder + "/level.txt");
+        for (int count : {1, 2}) {
+            const std::string name = std::to_string(count) + " level aggressor" +
+                                     (count > 1 ? "s" : "");
+            const Outcome out = run_tool(tool, base + " --aggressors " + std::to_string(count));
+            runner.check(out.status == 0, name + " runs", "status " + std::to_string(out.status));
+            runner.near(out.figure("eye_height_mv"), 200.0 - 1e3 * crosstalk * count, 1e-3,
+                        name + ": eye height");
+            runner.near(out.figure("bit_errors"), 0, 0, name + ": no errors");
+            runner.near(out.figure("aggressors"), count, 0, name + ": count printed");
+        }
     }
 
     // Failures: nothing printed, status 1 for inputs and 2 for usage

@@ -37,9 +37,11 @@ const char* const usage_text =
     "                  [--ui S] [--seed N] [--bits N] [--points N]\n"
     "                  [--eye-csv PATH] [--bathtub-csv PATH] [--wave PATH]\n";
 
-// Seeds of the first and second aggressor. Their patterns are the victim's
-// PRBS7 shifted, never aligned with it at the default seed.
-constexpr unsigned aggressor_seeds[] = {0x35, 0x5A};
+// Seeds of the first and second aggressor. The first is the lane bench's own
+// aggressor, the victim's PRBS7 (seed 0x7F) 81 bits on. The second starts 40
+// bits on, so the three patterns lie at least 40 bits apart; seed 0x5A would
+// have been the first aggressor one bit late.
+constexpr unsigned aggressor_seeds[] = {0x35, 0x2C};
 
 struct PulseSpec {
     std::size_t tap = 0;
@@ -263,8 +265,6 @@ std::vector<Figure> run_model(const Options& options)
     slice.startup_bits = startup;
     slice.bits = options.bits;
     const measure::Eye eye = measure::measure_eye(far.wave, sent, slice);
-    slice.phase = eye.phase_ui;
-    const measure::SliceResult count = measure::compare_bits(far.wave, sent, slice);
 
     // ---- estimates ----
     const model::Impairments impairments;
@@ -279,12 +279,15 @@ std::vector<Figure> run_model(const Options& options)
     std::vector<Figure> figures = {
         {"bits_simulated", std::to_string(sent.size())},
         {"startup_bits", std::to_string(startup)},
-        {"bits_compared", std::to_string(count.bits_compared)},
-        {"bit_errors", std::to_string(count.bit_errors)},
-        {"latency_ui", std::to_string(count.latency_ui)},
+        {"bits_compared", std::to_string(eye.count.bits_compared)},
+        {"bit_errors", std::to_string(eye.count.bit_errors)},
+        {"latency_ui", std::to_string(eye.latency_ui)},
+        {"slicer_phase_ui", format_real(eye.phase_ui)},
         {"eye_height_mv", format_real(eye.height * 1e3)},
         {"eye_width_ui", format_real(eye.width_ui)},
-        {"eye_phase_ui", format_real(eye.phase_ui)},
+        {"margin_height_mv", format_real(eye.height_margin * 1e3)},
+        {"margin_early_ui", format_real(eye.early_ui)},
+        {"margin_late_ui", format_real(eye.late_ui)},
         {"tap_spacing_pairs", std::to_string(spacing ? spacing->pairs : 0)},
     };
     if (spacing) {
