@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cerrno>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
@@ -168,14 +169,45 @@ Pulse read_pulse(const std::string& path)
     return make_pulse(table.vectors.front(), path);
 }
 
+void write_pulse(std::ostream& output, const measure::Waveform& wave, const std::string& name)
+{
+    measure::check_waveform(wave, name);
+    if (name.empty() || name.find_first_of(" \t") != std::string::npos)
+        throw Error("pulse vector name '" + name + "' must be one word");
+    output << " time " << name << '\n';
+    char cell[64];
+    for (std::size_t n = 0; n < wave.time.size(); ++n) {
+        std::snprintf(cell, sizeof cell, " %.12e %.12e\n", wave.time[n], wave.value[n]);
+        output << cell;
+    }
+    if (!output)
+        throw Error("pulse write failed");
+}
+
 // ------------------------------------------------------------------------------
 // Edge table
 // ------------------------------------------------------------------------------
 
+const char* const edge_table_header = "tap   dcc_code  even_ps     odd_ps";
+
+std::string edge_table_row(std::size_t tap, const EdgeRow& row)
+{
+    if (tap >= tap_count)
+        throw Error("no tap " + std::to_string(tap));
+    if (row.dcc_code < 0 || row.dcc_code >= dcc_code_count)
+        throw Error("DCC code must be 0 to 63");
+    if (!std::isfinite(row.even) || !std::isfinite(row.odd))
+        throw Error(std::string("edge time of tap ") + tap_names[tap] + " is not a number");
+    char line[128];
+    std::snprintf(line, sizeof line, "%-5s %-9d %-11.4f %.4f", tap_names[tap], row.dcc_code,
+                  row.even * 1e12, row.odd * 1e12);
+    return line;
+}
+
 EdgeTable parse_edge_table(std::istream& input, const std::string& source)
 {
     EdgeTable table;
-    for (const Row& row : read_rows(input, source, {"tap", "dcc_code", "even_ps", "odd_ps"})) {
+    for (const Row& row : read_rows(input, source, split(edge_table_header))) {
         const std::string where = at_line(source, row.line);
         std::size_t tap = 0;
         try {

@@ -6,6 +6,7 @@
 #include <array>
 #include <istream>
 #include <map>
+#include <ostream>
 #include <string>
 #include <vector>
 
@@ -70,6 +71,9 @@ constexpr double pulse_settle_fraction = 0.01;
 Pulse make_pulse(const measure::Waveform& wave, const std::string& source);
 Pulse read_pulse(const std::string& path);
 
+// One vector under a wrdata header, as read_pulse reads it
+void write_pulse(std::ostream& output, const measure::Waveform& wave, const std::string& name);
+
 // ------------------------------------------------------------------------------
 // Edge table
 // ------------------------------------------------------------------------------
@@ -96,6 +100,10 @@ EdgeTable read_edge_table(const std::string& path);
 
 // Linear between the two rows about the code; a code outside the rows fails.
 TapEdges edges_at(const EdgeTable& table, std::size_t tap, int dcc_code);
+
+// Header and row lines as parse_edge_table reads them
+extern const char* const edge_table_header;
+std::string edge_table_row(std::size_t tap, const EdgeRow& row);
 
 // ------------------------------------------------------------------------------
 // Termination table

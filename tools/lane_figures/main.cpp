@@ -7,21 +7,25 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <iostream>
 #include <map>
 #include <optional>
 #include <set>
+#include <sstream>
 #include <string>
 #include <vector>
 
 #include "common/tool.hpp"
 #include "measure/edges.hpp"
 #include "measure/ghost.hpp"
+#include "measure/launch.hpp"
 #include "measure/levels.hpp"
 #include "measure/printout.hpp"
 #include "measure/runlog.hpp"
 #include "measure/timing.hpp"
 #include "measure/wrdata.hpp"
+#include "model/inputs.hpp"
 
 namespace {
 
@@ -41,6 +45,10 @@ const char* const usage_text =
     "  cpu        --log PATH --bits N | --stop S [--ui S]\n"
     "  ghost      --log PATH --tap LABEL=AMPS ...\n"
     "  worst      --figure NAME=PATH ... --pick lowest|highest\n"
+    "  edge-table --edges TAP=BASE,FLIPPED ... --pattern BITS --dcc-i N --dcc-q N [--ui S]\n"
+    "             --output PATH | --append PATH\n"
+    "  pulse      --signal NAME [--minus NAME] --pad P[,N] --output PATH\n"
+    "  aggressor  --signal NAME [--minus NAME] --launch S --output PATH\n"
     "common: --file PATH [--names A,B,..] [--layout auto|pairs|single]\n"
     "        --edges LABEL=VECTOR[,VECTOR] --edge-csv LABEL=PATH\n"
     "        [--threshold V] [--hysteresis V] [--after S] [--before S] [--name STEM]\n"
@@ -81,6 +89,12 @@ const std::map<std::string, Command> commands{
     {"cpu", {"cpu", {"--log", "--bits", "--stop", "--ui"}, false, false}},
     {"ghost", {"ghost", {"--log", "--tap"}, false, false}},
     {"worst", {"worst", {"--figure", "--pick"}, false, false}},
+    {"edge-table", {"edge_table", {"--pattern", "--ui", "--dcc-i", "--dcc-q", "--output", "--append"},
+                    true, true}},
+    {"pulse", {"pulse", {"--signal", "--minus", "--pad", "--hysteresis", "--after", "--before",
+                         "--output"}, true, false}},
+    {"aggressor", {"aggressor", {"--signal", "--minus", "--launch", "--after", "--before",
+                                 "--output"}, true, false}},
 };
 
 struct FileSpec {
@@ -588,8 +602,187 @@ std::vector<Figure> worst_figures(const Options& options)
     return {{options.stem, format_real(values[chosen])}, {options.stem + "_from", std::to_string(chosen + 1)}};
 }
 
+// ------------------------------------------------------------------------------
+// Model inputs
+// ------------------------------------------------------------------------------
+
+// Written beside the target and renamed, so a failed run leaves no file
+void write_file(const std::string& path, const std::string& text)
+{
+    const std::string part = path + ".part";
+    {
+        std::ofstream output(part);
+        if (!output)
+            throw Error(path + ": cannot write");
+        output << text;
+        output.close();
+        if (!output)
+            throw Error(path + ": write failed");
+    }
+    if (std::rename(part.c_str(), path.c_str()) != 0)
+        throw Error(path + ": cannot rename " + part);
+}
+
+std::string read_text(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw Error(path + ": cannot open");
+    std::ostringstream text;
+    text << input.rdbuf();
+    if (input.bad())
+        throw Error(path + ": read failed");
+    return text.str();
+}
+
+int parse_code(const std::string& option, const std::optional<std::string>& text)
+{
+    if (!text)
+        throw UsageError("edge-table needs " + option);
+    errno = 0;
+    char* end = nullptr;
+    const long code = std::strtol(text->c_str(), &end, 10);
+    if (text->empty() || *end != '\0' || errno == ERANGE || code < 0 ||
+        code >= model::dcc_code_count)
+        throw UsageError(option + ": '" + *text + "' is not a code 0 to 63");
+    return static_cast<int>(code);
+}
+
+std::vector<Figure> edge_table_figures(const Options& options)
+{
+    const auto pattern_text = options.single("--pattern");
+    if (!pattern_text)
+        throw UsageError("edge-table needs --pattern");
+    std::vector<int> pattern;
+    for (char c : *pattern_text) {
+        if (c != '0' && c != '1')
+            throw UsageError("--pattern: '" + *pattern_text + "' is not a string of 0 and 1");
+        pattern.push_back(c - '0');
+    }
+    const double ui = parse_positive("--ui", options.single("--ui").value_or("100e-12"));
+    const int dcc_i = parse_code("--dcc-i", options.single("--dcc-i"));
+    const int dcc_q = parse_code("--dcc-q", options.single("--dcc-q"));
+    const auto output = options.single("--output");
+    const auto append = options.single("--append");
+    if (output.has_value() == append.has_value())
+        throw UsageError("edge-table needs one of --output and --append");
+
+    // ---- taps in use, named by their edge lists ----
+    std::set<std::size_t> taps;
+    for (const std::string option : {"--edges", "--edge-csv"})
+        for (const auto& text : options.all(option)) {
+            const std::string name = split_once(option, text, '=').first;
+            try {
+                taps.insert(model::tap_index(name));
+            } catch (const Error& error) {
+                throw UsageError(option + ": " + error.what());
+            }
+        }
+    if (taps.empty())
+        throw UsageError("edge-table needs an --edges list for each tap in use");
+
+    const measure::EdgeWindow window = edge_window(options);
+    Sources sources(options);
+    std::vector<Figure> figures;
+    std::string rows;
+    for (std::size_t tap : taps) {
+        const std::string name = model::tap_names[tap];
+        const measure::Edges crossings{sources.edges(name + "+"), sources.edges(name + "-")};
+        measure::BitStarts starts;
+        try {
+            starts = measure::bit_starts(crossings, pattern, ui, window);
+        } catch (const Error& error) {
+            throw Error("tap " + name + ": " + error.what());
+        }
+        const int code = model::tap_clock[tap] == model::ClockPair::i ? dcc_i : dcc_q;
+        rows += model::edge_table_row(tap, model::EdgeRow{code, starts.even, starts.odd}) + "\n";
+        figures.push_back({options.stem + "_" + name + "_even_ps", picoseconds(starts.even)});
+        figures.push_back({options.stem + "_" + name + "_odd_ps", picoseconds(starts.odd)});
+    }
+
+    // ---- table, checked by the model's own reader before it is written ----
+    const std::string path = output ? *output : *append;
+    std::string text;
+    if (output)
+        text = "# tap edges at the pad against the DCC code, written by lane_figures edge-table\n"
+               "# from " + options.files.front().path + "\n" + model::edge_table_header + "\n" + rows;
+    else
+        text = read_text(path) + rows;
+    std::istringstream check(text);
+    model::parse_edge_table(check, path);
+    write_file(path, text);
+    return figures;
+}
+
+std::vector<Figure> pulse_figures(const Options& options)
+{
+    const measure::EdgeWindow window = edge_window(options);
+    Sources sources(options);
+    const auto signal = options.single("--signal");
+    const auto output = options.single("--output");
+    if (!signal || !output)
+        throw UsageError(options.command + " needs --signal and --output");
+    measure::Waveform far = sources.vector(*signal);
+    if (const auto minus = options.single("--minus"))
+        far = measure::difference(far, sources.vector(*minus));
+
+    // ---- launch edge ----
+    double launch = 0.0;
+    if (options.command == "pulse") {
+        const auto pad = options.single("--pad");
+        if (!pad)
+            throw UsageError("pulse needs --pad");
+        const auto sides = split_list("--pad", *pad);
+        if (sides.size() > 2)
+            throw UsageError("--pad: one vector or a pair");
+        const double hysteresis =
+            parse_real("--hysteresis", options.single("--hysteresis").value_or("0"));
+        const measure::Edges edges =
+            sides.size() == 2
+                ? measure::find_edges(sources.vector(sides[0]), sources.vector(sides[1]), hysteresis)
+                : measure::find_edges(sources.vector(sides[0]), 0.0, hysteresis);
+        launch = measure::launch_edge(edges, window);
+    } else {
+        const auto given = options.single("--launch");
+        if (!given)
+            throw UsageError("aggressor needs --launch");
+        launch = parse_real("--launch", *given);
+    }
+
+    // ---- record from time 0, checked by the model's own reader ----
+    const measure::Waveform record = measure::record_from(far, window, launch);
+    if (!(record.time.back() > 0.0))
+        throw Error("record ends before the launch edge");
+    const model::Pulse pulse = model::make_pulse(record, *output);
+    double peak = 0.0;
+    for (double v : pulse.wave.value)
+        if (std::fabs(v) > std::fabs(peak))
+            peak = v;
+    // A tap's lone one arrives positive; crosstalk may have either sign.
+    if (options.command == "pulse" && !(peak > 0.0))
+        throw Error("far-end pulse peaks below its zeros level, so the far-end pair is swapped");
+
+    std::ostringstream text;
+    model::write_pulse(text, record, "far_end");
+    std::istringstream check(text.str());
+    const measure::VectorTable table =
+        measure::parse_wrdata(check, *output, measure::Layout::automatic, {});
+    model::make_pulse(table.vectors.at(0), *output);
+    write_file(*output, text.str());
+
+    const std::string& stem = options.stem;
+    return {{stem + "_launch_ps", picoseconds(launch)},
+            {stem + "_peak_mv", format_real(peak * 1e3)},
+            {stem + "_settled_pct", format_real(100.0 * std::fabs(pulse.wave.value.back() / peak))},
+            {stem + "_record_ps", picoseconds(record.time.back())}};
+}
+
 std::vector<Figure> measure_all(const Options& options)
 {
+    if (options.command == "edge-table")
+        return edge_table_figures(options);
+    if (options.command == "pulse" || options.command == "aggressor")
+        return pulse_figures(options);
     if (options.command == "cpu")
         return cost_figures(options);
     if (options.command == "ghost")

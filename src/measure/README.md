@@ -12,9 +12,11 @@ its own waveforms. Every routine throws `measure::Error` when its input is
 missing, malformed or too short, and never returns a figure it could not
 compute. Two command-line tools wrap them for the benches: `lane_measure` for
 the far-end bits, the eye and the energy, and `lane_figures` for the timing
-and level figures. A third, `prbs_bits`, prints the sent bits, and
-`calibration_figures` serves the block benches of the termination replica,
-the duty sensors and the comparator.
+and level figures. `lane_figures` also writes the link model's edge table,
+pulse responses and aggressor coupling from short block runs, through the
+model's own writers and readers (library `link_model`). A third tool,
+`prbs_bits`, prints the sent bits, and `calibration_figures` serves the block
+benches of the termination replica, the duty sensors and the comparator.
 
 The library is split into the headers below.
 
@@ -32,6 +34,7 @@ The library is split into the headers below.
 | `runlog.hpp` | `read_run_times(path) -> RunTimes`, `parse_run_times(istream, source)`, `cpu_seconds_per_bit(times, bits)` |
 | `printout.hpp` | `read_figure(path, name)`, `parse_figure(istream, source, name)`, `read_device_values(path, parameter)`, `parse_device_values(istream, source, parameter)`, `pick(values, Pick)` |
 | `ghost.hpp` | `ghost_current(collector, taps) -> Ghost` |
+| `launch.hpp` | `bit_starts(crossings, pattern, ui, window) -> BitStarts`, `launch_edge(pad, window)`, `record_from(wave, window, launch)` |
 | `calibration.hpp` | `comparator_decisions(...)`, `trip_point(decisions, begin, end)`, `triangle_trips(...) -> Triangle`, `duty_percent(crossings, begin, end)`, `mean_value(wave, begin, end)`, `fit_line(x, y) -> Line`, `search_code(difference, threshold)`, `nearest(values, target)` |
 
 ## 2 Conventions
@@ -211,6 +214,50 @@ falling crossing or two of them fails, and so does a sensor whose output
 falls as the duty rises. The replica sweeps must hold each code from 0 up,
 one point each, in a power of two.
 
+### 3.4 Model inputs
+
+The commands `edge-table`, `pulse` and `aggressor` of `lane_figures` write the
+inputs of the link model in the formats of its README (Link model signal
+path, section 3) and print the figures below, where STEM is the name given by
+`--name` and TAP a tap.
+
+| Figure | Unit | Definition |
+|---|---|---|
+| `STEM_TAP_even_ps`, `STEM_TAP_odd_ps` | ps | edges of the tap that start line bit 0 and line bit 1, in the time of the run |
+| `STEM_launch_ps` | ps | launch edge in the time of the run, measured (`pulse`) or given (`aggressor`) |
+| `STEM_peak_mv` | mV | largest excursion of the record from its first sample, with its sign, the first of equal ones |
+| `STEM_settled_pct` | % | last sample less the first, over that peak, as a magnitude |
+| `STEM_record_ps` | ps | end of the record after the launch edge |
+
+A tap's own edges are the crossings of a spacing run (every tap in use at its
+preset sign) with the run in which only that tap's sign is flipped, because
+their difference is twice that tap's contribution at the pad. The data
+pattern is given bit 0 first and is taken as held before the run. Crossing n
+inside the window (after, before] belongs to transition n of the pattern, and
+the window must hold exactly as many crossings as the pattern has transitions.
+A transition into bit k gives an even edge t - k UI when k is even, and an
+odd edge t - (k - 1) UI when k is odd. Transitions of one parity are
+averaged, and the pattern must have at least one of each (`0011100` has one
+into bit 2 and one into bit 5). Each row carries the DCC code of the tap's
+clock pair (I for m1, zero and p1, Q for mh and ph).
+
+The launch edge of a tap is found on the run in which that tap alone sends a
+lone one after zeros. Inside the window its differential pad voltage must
+rise through 0 V once and then fall once, and the rise is the launch edge, so
+a swapped pad pair fails. The record is the far-end vector from the window's
+start to its end, both interpolated, with time 0 at the launch edge. Its first
+sample is the zeros level, so the window must start where the far end has
+settled after the run's start-up. The record fails when it ends before the
+launch edge, when its first sample comes after it, when its last sample lies
+more than 1 % of the peak from the zeros level, and, for `pulse`, when the
+peak is negative (a swapped far-end pair). The aggressor's launch edge is
+given on the command line, as the bench knows it from the aggressor's own
+pad.
+
+Every table and record is checked by the model's reader before it is written.
+Files are written beside their target and renamed, so a command that fails
+leaves no file and an appended table is left as it was.
+
 ## 4 Command-line tools
 
 ### 4.1 lane_measure
@@ -284,6 +331,9 @@ below, each with its repeatable item.
 | `cpu` | | `--log PATH`, `--bits N` or `--stop S` with `--ui S` | `cpu` |
 | `ghost` | `--tap LABEL=AMPS` | `--log PATH` | `ghost` |
 | `worst` | `--figure NAME=PATH` | `--pick lowest\|highest` | `worst` |
+| `edge-table` | `--edges TAP=BASE,FLIPPED` | `--pattern`, `--dcc-i`, `--dcc-q`, `--ui`, `--output` or `--append` | `edge_table` |
+| `pulse` | | `--signal`, `--minus`, `--pad`, `--output` | `pulse` |
+| `aggressor` | | `--signal`, `--minus`, `--launch`, `--output` | `aggressor` |
 
 The options are listed below. An option that does not apply to the command
 is a usage error.
@@ -294,12 +344,17 @@ is a usage error.
 | `--edges LABEL=P,N`, `--edges LABEL=V` | | edge list of a vector pair, or of one vector against `--threshold` |
 | `--edge-csv LABEL=PATH` | | edge list read from an edge file |
 | `--threshold V`, `--hysteresis V` | 0, 0 | threshold of single vectors, and edge hysteresis |
-| `--after S`, `--before S` | whole record | window of the measured edges, and of `difference` |
+| `--after S`, `--before S` | whole record | window of the measured edges, of `difference`, and of the records of `pulse` and `aggressor` |
 | `--name STEM` | per command | stem of the figure names, letters, digits and `_` |
 | `--nominal S` | | nominal gap of `spacing` |
 | `--period S` | | clock period of `skew` and `lead` |
-| `--signal NAME`, `--minus NAME` | | far-end vector of `deemphasis`, less the negative side |
-| `--start S`, `--ui S`, `--phase UI` | 0, 100e-12, 0.5 | bit k of `--bit-run` is taken at start + (k + phase) ui |
+| `--signal NAME`, `--minus NAME` | | far-end vector of `deemphasis`, `pulse` and `aggressor`, less the negative side |
+| `--start S`, `--ui S`, `--phase UI` | 0, 100e-12, 0.5 | bit k of `--bit-run` is taken at start + (k + phase) ui; `--ui` is also the UI of `edge-table` |
+| `--pattern BITS` | | data bits of the spacing run, bit 0 first, as 0 and 1 characters |
+| `--dcc-i N`, `--dcc-q N` | | DCC codes of the spacing run, 0 to 63, written in the rows of I and Q taps |
+| `--output PATH`, `--append PATH` | | new file, or an edge table that the new rows are added to |
+| `--pad P,N`, `--pad V` | | pad pair, or one differential vector, whose rise through 0 V is the launch edge of `pulse` |
+| `--launch S` | | launch edge of `aggressor` in the time of the run |
 | `--statistic mean\|worst` | worst | statistic of `deemphasis` over the runs |
 | `--peak-window S` | 0 | `deemphasis` takes the largest excursion of the settled level's sign from the transition over S, not the sample at the transition |
 | `--log PATH` | | ngspice log of `cpu`, with the process CPU time line after the printout, or of `ghost`, with the collector currents |
@@ -339,6 +394,14 @@ lane_figures ghost --log pad_one.log --name ghost_current \
     --tap m1=1e-3 --tap mh=1e-3 --tap 0=10e-3 --tap ph=6e-3 --tap p1=2e-3
 lane_figures worst --pick lowest --name return_loss_db \
     --figure return_loss_db_one=pad_one.log --figure return_loss_db_zero=pad_zero.log
+lane_figures edge-table --file cae_base.dat --after 0.35e-9 --pattern 0011100 \
+    --file cae_m1.dat --edges m1=vd_cae_base,vd_cae_m1 \
+    --file cae_zero.dat --edges zero=vd_cae_base,vd_cae_zero \
+    --dcc-i 31 --dcc-q 33 --output edges.txt
+lane_figures pulse --file lone_zero.dat --after 0.5e-9 --name pulse_zero \
+    --signal 'v(rx_p)' --minus 'v(rx_n)' --pad 'v(pad_p),v(pad_n)' --output zero.dat
+lane_figures aggressor --file lone_aggressor.dat --after 0.5e-9 --launch 1.0e-9 \
+    --signal 'v(rx_p)' --minus 'v(rx_n)' --output aggressor.dat
 ```
 
 ### 4.3 prbs_bits
@@ -382,6 +445,7 @@ folder of its own, so no output of an earlier run can pass it.
 | `measure_figures` | every routine of section 3.2 on edge lists and waveforms with known answers, unequal values in both orders wherever a worst is picked, out-of-order and late edges, stopped clocks, the edge files and run logs of `tests/cases/measure/` (printout and process CPU time line good, missing, garbled, zero and repeated), figure and device lines good, missing, garbled and repeated, and ghost currents with a device missing or found twice |
 | `measure_tool` | `lane_measure` figures and failures on synthetic wrdata files, the slicer phase against the edge phase, errors of a narrow eye off the slicer phase, `--start`, `--energy-start` and the labels and times of the edge file |
 | `figures_tool` | every `lane_figures` command on one synthetic lane or on written logs and figure files, its windows, names and failures |
+| `model_inputs_tool` | launch edges, bit starts and records on known edges and waveforms (either tap sign, averaged transitions, a window, swapped pads, two lone ones), edge tables of three taps at two code pairs read back and interpolated by the model, a table appended twice, pulses with tails of 0.8 and 1.2 % of the peak, records cut short, swapped pairs, an aggressor doublet, and missing, garbled and misused inputs, none of which leaves a file |
 | `prbs_tool` | `prbs_bits` bits and garbled arguments |
 | `calibration_figures` | decisions, trips, hysteresis and the slowest strobe of synthetic comparator strobes with known trips of either sign, the slowest strobe first and last, duty of 45 and 55 % clocks, averages and line fits, the replica search with and without a threshold and clipped at both ends, the nearest value in both orders, and strobes, segments, periods, fits and searches that must fail |
 | `lane_report` | the lane report on synthetic run folders, every figure it prints, and that a failed run leaves no eye and prints nothing |
