@@ -404,6 +404,14 @@ void test_pulse(Runner& runner, const std::string& tool, const std::string& case
                  "status " + std::to_string(aggressor.status));
     runner.near(aggressor.figure("aggressor_launch_ps"), 800.0, 1e-6, "launch as given");
     runner.near(aggressor.figure("aggressor_peak_mv"), 20.0, 1e-6, "first lobe is the peak");
+    const Outcome from_pad = run_tool(tool, "aggressor" + file + " --signal 'v(victim)'" + pad +
+                                                " --after 0.5e-9 --output " +
+                                                quoted(folder + "/from_pad.dat"));
+    runner.near(from_pad.figure("aggressor_launch_ps"), 1000.0, 1e-6, "launch from the pads");
+    runner.run("aggressor timed from its pads", [&] {
+        const model::Pulse read = model::read_pulse(folder + "/from_pad.dat");
+        runner.near(measure::value_at(read.wave, 150 * ps), 0.02, 1e-12, "lobe 150 ps after the pads");
+    });
     runner.run("aggressor read by the model", [&] {
         const model::Pulse read = model::read_pulse(folder + "/aggressor.dat");
         runner.near(measure::value_at(read.wave, 350 * ps), 0.02, 1e-12, "positive lobe 350 ps on");
@@ -445,8 +453,10 @@ void test_pulse(Runner& runner, const std::string& tool, const std::string& case
                               " --before 1.15e-9" + out, 1},
         {"aggressor: no launch", "aggressor" + file + " --signal 'v(victim)'" + out, 2},
         {"aggressor: garbled launch", "aggressor" + file + " --signal 'v(victim)' --launch 0.8n" + out, 2},
-        {"aggressor: pad option", "aggressor" + file + " --signal 'v(victim)' --launch 0.8e-9" + pad +
-                                      out, 2},
+        {"aggressor: launch and pad", "aggressor" + file + " --signal 'v(victim)' --launch 0.8e-9" +
+                                          pad + out, 2},
+        {"aggressor: swapped pad pair", "aggressor" + file + " --signal 'v(victim)'" +
+                                            " --pad 'v(pad_n),v(pad_p)' --after 0.5e-9" + out, 1},
     };
     for (const auto& failure : failures) {
         const Outcome outcome = run_tool(tool, failure.arguments);

@@ -48,7 +48,7 @@ const char* const usage_text =
     "  edge-table --edges TAP=BASE,FLIPPED ... --pattern BITS --dcc-i N --dcc-q N [--ui S]\n"
     "             --output PATH | --append PATH\n"
     "  pulse      --signal NAME [--minus NAME] --pad P[,N] --output PATH\n"
-    "  aggressor  --signal NAME [--minus NAME] --launch S --output PATH\n"
+    "  aggressor  --signal NAME [--minus NAME] --launch S | --pad P[,N] --output PATH\n"
     "common: --file PATH [--names A,B,..] [--layout auto|pairs|single]\n"
     "        --edges LABEL=VECTOR[,VECTOR] --edge-csv LABEL=PATH\n"
     "        [--threshold V] [--hysteresis V] [--after S] [--before S] [--name STEM]\n"
@@ -93,8 +93,8 @@ const std::map<std::string, Command> commands{
                     true, true}},
     {"pulse", {"pulse", {"--signal", "--minus", "--pad", "--hysteresis", "--after", "--before",
                          "--output"}, true, false}},
-    {"aggressor", {"aggressor", {"--signal", "--minus", "--launch", "--after", "--before",
-                                 "--output"}, true, false}},
+    {"aggressor", {"aggressor", {"--signal", "--minus", "--launch", "--pad", "--hysteresis",
+                                 "--after", "--before", "--output"}, true, false}},
 };
 
 struct FileSpec {
@@ -726,12 +726,15 @@ std::vector<Figure> pulse_figures(const Options& options)
     if (const auto minus = options.single("--minus"))
         far = measure::difference(far, sources.vector(*minus));
 
-    // ---- launch edge ----
+    // ---- launch edge, from the pads or as given ----
+    const auto pad = options.single("--pad");
+    const auto given = options.single("--launch");
+    if (options.command == "pulse" && !pad)
+        throw UsageError("pulse needs --pad");
+    if (options.command == "aggressor" && pad.has_value() == given.has_value())
+        throw UsageError("aggressor needs one of --launch and --pad");
     double launch = 0.0;
-    if (options.command == "pulse") {
-        const auto pad = options.single("--pad");
-        if (!pad)
-            throw UsageError("pulse needs --pad");
+    if (pad) {
         const auto sides = split_list("--pad", *pad);
         if (sides.size() > 2)
             throw UsageError("--pad: one vector or a pair");
@@ -743,9 +746,6 @@ std::vector<Figure> pulse_figures(const Options& options)
                 : measure::find_edges(sources.vector(sides[0]), 0.0, hysteresis);
         launch = measure::launch_edge(edges, window);
     } else {
-        const auto given = options.single("--launch");
-        if (!given)
-            throw UsageError("aggressor needs --launch");
         launch = parse_real("--launch", *given);
     }
 

@@ -251,8 +251,8 @@ settled after the run's start-up. The record fails when it ends before the
 launch edge, when its first sample comes after it, when its last sample lies
 more than 1 % of the peak from the zeros level, and, for `pulse`, when the
 peak is negative (a swapped far-end pair). The aggressor's launch edge is
-given on the command line, as the bench knows it from the aggressor's own
-pad.
+given on the command line (`--launch`), or found on the aggressor's own pads
+(`--pad`) as for a tap.
 
 Every table and record is checked by the model's reader before it is written.
 Files are written beside their target and renamed, so a command that fails
@@ -333,7 +333,7 @@ below, each with its repeatable item.
 | `worst` | `--figure NAME=PATH` | `--pick lowest\|highest` | `worst` |
 | `edge-table` | `--edges TAP=BASE,FLIPPED` | `--pattern`, `--dcc-i`, `--dcc-q`, `--ui`, `--output` or `--append` | `edge_table` |
 | `pulse` | | `--signal`, `--minus`, `--pad`, `--output` | `pulse` |
-| `aggressor` | | `--signal`, `--minus`, `--launch`, `--output` | `aggressor` |
+| `aggressor` | | `--signal`, `--minus`, `--launch` or `--pad`, `--output` | `aggressor` |
 
 The options are listed below. An option that does not apply to the command
 is a usage error.
@@ -343,7 +343,7 @@ is a usage error.
 | `--file PATH`, `--names`, `--layout` | | wrdata file as for `lane_measure`, needed by every command but `cpu` |
 | `--edges LABEL=P,N`, `--edges LABEL=V` | | edge list of a vector pair, or of one vector against `--threshold` |
 | `--edge-csv LABEL=PATH` | | edge list read from an edge file |
-| `--threshold V`, `--hysteresis V` | 0, 0 | threshold of single vectors, and edge hysteresis |
+| `--threshold V`, `--hysteresis V` | 0, 0 | threshold of single vectors, and edge hysteresis (of the pads too) |
 | `--after S`, `--before S` | whole record | window of the measured edges, of `difference`, and of the records of `pulse` and `aggressor` |
 | `--name STEM` | per command | stem of the figure names, letters, digits and `_` |
 | `--nominal S` | | nominal gap of `spacing` |
@@ -353,7 +353,7 @@ is a usage error.
 | `--pattern BITS` | | data bits of the spacing run, bit 0 first, as 0 and 1 characters |
 | `--dcc-i N`, `--dcc-q N` | | DCC codes of the spacing run, 0 to 63, written in the rows of I and Q taps |
 | `--output PATH`, `--append PATH` | | new file, or an edge table that the new rows are added to |
-| `--pad P,N`, `--pad V` | | pad pair, or one differential vector, whose rise through 0 V is the launch edge of `pulse` |
+| `--pad P,N`, `--pad V` | | pad pair, or one differential vector, whose rise through 0 V is the launch edge of `pulse` and `aggressor` |
 | `--launch S` | | launch edge of `aggressor` in the time of the run |
 | `--statistic mean\|worst` | worst | statistic of `deemphasis` over the runs |
 | `--peak-window S` | 0 | `deemphasis` takes the largest excursion of the settled level's sign from the transition over S, not the sample at the transition |
@@ -445,7 +445,7 @@ folder of its own, so no output of an earlier run can pass it.
 | `measure_figures` | every routine of section 3.2 on edge lists and waveforms with known answers, unequal values in both orders wherever a worst is picked, out-of-order and late edges, stopped clocks, the edge files and run logs of `tests/cases/measure/` (printout and process CPU time line good, missing, garbled, zero and repeated), figure and device lines good, missing, garbled and repeated, and ghost currents with a device missing or found twice |
 | `measure_tool` | `lane_measure` figures and failures on synthetic wrdata files, the slicer phase against the edge phase, errors of a narrow eye off the slicer phase, `--start`, `--energy-start` and the labels and times of the edge file |
 | `figures_tool` | every `lane_figures` command on one synthetic lane or on written logs and figure files, its windows, names and failures |
-| `model_inputs_tool` | launch edges, bit starts and records on known edges and waveforms (either tap sign, averaged transitions, a window, swapped pads, two lone ones), edge tables of three taps at two code pairs read back and interpolated by the model, a table appended twice, pulses with tails of 0.8 and 1.2 % of the peak, records cut short, swapped pairs, an aggressor doublet, and missing, garbled and misused inputs, none of which leaves a file |
+| `model_inputs_tool` | launch edges, bit starts and records on known edges and waveforms (either tap sign, averaged transitions, a window, swapped pads, two lone ones), edge tables of three taps at two code pairs read back and interpolated by the model, a table appended twice, pulses with tails of 0.8 and 1.2 % of the peak, records cut short, swapped pairs, an aggressor doublet timed as given and from its pads, and missing, garbled and misused inputs, none of which leaves a file |
 | `prbs_tool` | `prbs_bits` bits and garbled arguments |
 | `calibration_figures` | decisions, trips, hysteresis and the slowest strobe of synthetic comparator strobes with known trips of either sign, the slowest strobe first and last, duty of 45 and 55 % clocks, averages and line fits, the replica search with and without a threshold and clipped at both ends, the nearest value in both orders, and strobes, segments, periods, fits and searches that must fail |
 | `lane_report` | the lane report on synthetic run folders, every figure it prints, and that a failed run leaves no eye and prints nothing |

@@ -164,8 +164,9 @@ codes differ from those at full scale.
 
 The aggressor file has the same form. It holds the victim's far-end response
 to a lone one sent by the aggressor with its own swing and de-emphasis, and
-time 0 is the aggressor's launch edge at its pad, which the bench gives to
-`lane_figures aggressor` from the aggressor's source.
+time 0 is the aggressor's launch edge at its pad. `lane_figures aggressor`
+takes it from the aggressor's pads as for a tap, or as a time given by the
+bench.
 
 ### 3.2 Edge table
 
