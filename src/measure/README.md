@@ -12,9 +12,11 @@ its own waveforms. Every routine throws `measure::Error` when its input is
 missing, malformed or too short, and never returns a figure it could not
 compute. Two command-line tools wrap them for the benches: `lane_measure` for
 the far-end bits, the eye and the energy, and `lane_figures` for the timing
-and level figures. A third, `prbs_bits`, prints the sent bits, and
-`calibration_figures` serves the block benches of the termination replica,
-the duty sensors and the comparator.
+and level figures. `lane_figures` also writes the link model's edge table,
+pulse responses and aggressor coupling from short block runs, through the
+model's own writers and readers (library `link_model`). A third tool,
+`prbs_bits`, prints the sent bits, and `calibration_figures` serves the block
+benches of the termination replica, the duty sensors and the comparator.
 
 The library is split into the headers below.
 
@@ -24,14 +26,15 @@ The library is split into the headers below.
 | `wrdata.hpp` | `read_wrdata(path, Layout, names) -> VectorTable`, `parse_wrdata(istream, source, Layout, names)`, `VectorTable::find(name)` |
 | `prbs.hpp` | `prbs7(seed, count) -> std::vector<int>` |
 | `edges.hpp` | `find_edges(signal, threshold, hysteresis) -> Edges`, `find_edges(p, n, hysteresis)`, `edges_between(edges, begin, end)`, `fit_clock(edges, ui, start_time) -> ClockFit`, `write_edge_csv(ostream, edges)`, `read_edge_csv(path) -> Edges` |
-| `slicer.hpp` | `slice(wave, ui, start_time, phase, threshold)`, `compare_bits(wave, sent, SliceOptions) -> SliceResult`, `best_phase(wave, sent, SliceOptions)` |
-| `eye.hpp` | `measure_eye(wave, sent, SliceOptions, EyeOptions) -> Eye`, `opening_at(...)`, `sampling_margins(eye, phase)`, `write_eye_csv(ostream, wave, sent, eye, SliceOptions)` |
+| `slicer.hpp` | `slice(wave, ui, start_time, phase, threshold)`, `compare_bits(wave, sent, SliceOptions) -> SliceResult` |
+| `eye.hpp` | `measure_eye(wave, sent, SliceOptions, EyeOptions) -> Eye` (the edge-recovered slicer), `opening_at(...)`, `write_eye_csv(ostream, wave, sent, eye, SliceOptions)` |
 | `energy.hpp` | `make_rail(current, volts) -> Rail`, `rail_energy(rail, begin, end)`, `energy_per_bit(rails, begin, bits, ui)` |
 | `timing.hpp` | `paired_gaps(first, second, nominal, window)`, `spacing(...) -> Spread`, `quadrature_skew(first, second, period, window)`, `handover_window(data, capture, window) -> Handover`, `latch_margin(changes, closing, opening, window)`, `data_lead(data, select, period, window)` |
 | `levels.hpp` | `minimum_at(wave, times)`, `run_ratio_db(wave, Run)`, `deemphasis_db(wave, runs, Statistic)`, `largest_difference(pairs, begin, end) -> Extreme` |
 | `runlog.hpp` | `read_run_times(path) -> RunTimes`, `parse_run_times(istream, source)`, `cpu_seconds_per_bit(times, bits)` |
 | `printout.hpp` | `read_figure(path, name)`, `parse_figure(istream, source, name)`, `read_device_values(path, parameter)`, `parse_device_values(istream, source, parameter)`, `pick(values, Pick)` |
 | `ghost.hpp` | `ghost_current(collector, taps) -> Ghost` |
+| `launch.hpp` | `bit_starts(crossings, pattern, ui, window) -> BitStarts`, `launch_edge(pad, window)`, `record_from(wave, window, launch)` |
 | `calibration.hpp` | `comparator_decisions(...)`, `trip_point(decisions, begin, end)`, `triangle_trips(...) -> Triangle`, `duty_percent(crossings, begin, end)`, `mean_value(wave, begin, end)`, `fit_line(x, y) -> Line`, `search_code(difference, threshold)`, `nearest(values, target)` |
 
 ## 2 Conventions
@@ -72,17 +75,25 @@ accepted, because wrdata prints time with nine significant digits.
 
 ### 3.1 Bits, eye and energy
 
-The figures of `lane_measure` are defined as follows.
+The slicer is edge-recovered, and the transistor waveforms and the link model
+use it alike. Its clock runs at exactly 1/UI, with its phase fitted to the
+threshold crossings of the signal after the start-up bits (their circular
+mean). The bits are sampled half a UI after that phase, and the errors, the
+eye height and the margins are all taken at that one slicer phase. The phase
+is never chosen from the bits it judges, so a narrow eye whose open region
+lies away from the slicer phase counts its errors. The figures of
+`lane_measure` are defined as follows.
 
 | Figure | Unit | Definition |
 |---|---|---|
 | `bits_compared` | bits | sent bits after start-up whose sample lies inside the waveform, or exactly `bits` when asked |
-| `bit_errors` | bits | compared bits sliced against `threshold` that differ from the sent bit, at the best alignment |
-| `latency_ui` | UI | alignment with the lowest error fraction from `min_latency` to `max_latency` |
-| `eye_height_mv` | mV | lowest sampled one minus highest sampled zero at the eye centre, over the compared bits, ISI included |
-| `eye_width_ui` | UI | widest contiguous phase range over which every one is above and every zero below the threshold |
-| `eye_phase_ui` | UI | centre of that range, the best sampling phase |
-| `margin_early_ui`, `margin_late_ui` | UI | distance from the sampling phase to the start and end of that range |
+| `bit_errors` | bits | compared bits, sampled at the slicer phase and sliced against `threshold`, that differ from the sent bit |
+| `latency_ui` | UI | alignment with the lowest error fraction from `min_latency` to `max_latency`, at the slicer phase |
+| `slicer_phase_ui` | UI | slicer phase, 0 to 1, half a UI after the mean crossing |
+| `eye_height_mv` | mV | lowest sampled one minus highest sampled zero at the slicer phase, over the eye bits, ISI included, negative when they overlap |
+| `eye_width_ui` | UI | width of the open region that holds the slicer phase, 0 when the eye is closed there |
+| `margin_height_mv` | mV | smaller of lowest one less threshold and threshold less highest zero at the slicer phase, negative when a bit is on the wrong side |
+| `margin_early_ui`, `margin_late_ui` | UI | slicer phase less the start of the open region, and its end less the slicer phase, negative when the phase lies outside it |
 | `edge_phase_ui` | UI | circular mean of the edge phases after start-up (the recovered clock) |
 | `edge_spread_ui` | UI | latest minus earliest edge phase about that mean |
 | `energy_pj_per_bit` | pJ/bit | -v i integrated over every rail and a window of whole bits, divided by the bits |
@@ -92,12 +103,13 @@ other latency matches equally well, and when at least 16 bits are compared.
 Otherwise the slicer fails. It also fails when fewer bits than asked can be
 compared.
 
-The eye uses a clock at exactly 1/UI. Its phase is fitted to the threshold
-crossings after start-up, and the bits are aligned half a UI from that phase.
-The opening is then scanned over one UI centred there, in steps of 1/256 UI,
-and the edges of the open range are interpolated between steps. An eye that
-is closed at the threshold is sampled where the inner opening is largest, and
-its width is 0.
+The open region is found by scanning the opening over one UI centred on the
+slicer phase, in steps of 1/256 UI, and its ends are interpolated between
+steps. A region is open where every one is above and every zero below the
+threshold. The eye bits are the compared bits whose whole scan lies inside
+the waveform. When the eye is closed at the slicer phase, the margins are
+taken to the open region nearest the phase (the earlier one on a tie), so one
+of them is negative, and when no phase of the UI is open both are -0.5 UI.
 
 ### 3.2 Timing and levels
 
@@ -202,6 +214,50 @@ falling crossing or two of them fails, and so does a sensor whose output
 falls as the duty rises. The replica sweeps must hold each code from 0 up,
 one point each, in a power of two.
 
+### 3.4 Model inputs
+
+The commands `edge-table`, `pulse` and `aggressor` of `lane_figures` write the
+inputs of the link model in the formats of its README (Link model signal
+path, section 3) and print the figures below, where STEM is the name given by
+`--name` and TAP a tap.
+
+| Figure | Unit | Definition |
+|---|---|---|
+| `STEM_TAP_even_ps`, `STEM_TAP_odd_ps` | ps | edges of the tap that start line bit 0 and line bit 1, in the time of the run |
+| `STEM_launch_ps` | ps | launch edge in the time of the run, measured (`pulse`) or given (`aggressor`) |
+| `STEM_peak_mv` | mV | largest excursion of the record from its first sample, with its sign, the first of equal ones |
+| `STEM_settled_pct` | % | last sample less the first, over that peak, as a magnitude |
+| `STEM_record_ps` | ps | end of the record after the launch edge |
+
+A tap's own edges are the crossings of a spacing run (every tap in use at its
+preset sign) with the run in which only that tap's sign is flipped, because
+their difference is twice that tap's contribution at the pad. The data
+pattern is given bit 0 first and is taken as held before the run. Crossing n
+inside the window (after, before] belongs to transition n of the pattern, and
+the window must hold exactly as many crossings as the pattern has transitions.
+A transition into bit k gives an even edge t - k UI when k is even, and an
+odd edge t - (k - 1) UI when k is odd. Transitions of one parity are
+averaged, and the pattern must have at least one of each (`0011100` has one
+into bit 2 and one into bit 5). Each row carries the DCC code of the tap's
+clock pair (I for m1, zero and p1, Q for mh and ph).
+
+The launch edge of a tap is found on the run in which that tap alone sends a
+lone one after zeros. Inside the window its differential pad voltage must
+rise through 0 V once and then fall once, and the rise is the launch edge, so
+a swapped pad pair fails. The record is the far-end vector from the window's
+start to its end, both interpolated, with time 0 at the launch edge. Its first
+sample is the zeros level, so the window must start where the far end has
+settled after the run's start-up. The record fails when it ends before the
+launch edge, when its first sample comes after it, when its last sample lies
+more than 1 % of the peak from the zeros level, and, for `pulse`, when the
+peak is negative (a swapped far-end pair). The aggressor's launch edge is
+given on the command line (`--launch`), or found on the aggressor's own pads
+(`--pad`) as for a tap.
+
+Every table and record is checked by the model's reader before it is written.
+Files are written beside their target and renamed, so a command that fails
+leaves no file and an appended table is left as it was.
+
 ## 4 Command-line tools
 
 ### 4.1 lane_measure
@@ -222,24 +278,23 @@ was computed. The options are listed below.
 | `--start S` | 0 | time of the first UI boundary |
 | `--startup N` | 0 | leading sent bits not compared |
 | `--bits N` | 0 (all) | bits to compare |
-| `--phase best\|UI` | best | sampling phase of the bit count |
 | `--min-latency N`, `--max-latency N` | 0, 64 | alignment window in UI |
 | `--threshold V` | 0 | slicing and edge threshold |
 | `--hysteresis V` | 0 | edge hysteresis of the clock fit |
 | `--step UI` | 1/256 | eye scan step |
-| `--margins` | off | print the sampling margins |
 | `--edges` | off | print the edge figures |
-| `--eye-csv PATH` | | folded traces, rows of `bit,sent,offset_ui,value_v` from -1 to +1 UI |
+| `--eye-csv PATH` | | folded traces about the slicer phase, rows of `bit,sent,offset_ui,value_v` from -1 to +1 UI |
 | `--edge-csv PATH` | | edge list, rows of `edge,time_s` |
 | `--supply NAME=VOLTS`, `--supply NAME=VECTOR` | | supply current and its rail voltage, may be repeated |
 | `--energy-start S` | start + start-up bits | start of the energy window |
 | `--energy-bits N` | all whole bits | length of the energy window |
 
 `--sent` prints `bits_compared`, `bit_errors`, `latency_ui`,
-`sample_phase_ui`, `eye_height_mv`, `eye_width_ui` and `eye_phase_ui`.
-`--margins` adds `margin_early_ui` and `margin_late_ui`, and `--edges` prints
-`edges_rising`, `edges_falling`, `edge_phase_ui` and `edge_spread_ui`. A
-`--supply` prints `energy_pj_per_bit` and `energy_bits`.
+`slicer_phase_ui`, `eye_height_mv`, `eye_width_ui`, `margin_height_mv`,
+`margin_early_ui` and `margin_late_ui`. There is no option for a fixed or
+searched sampling phase. `--edges` prints `edges_rising`, `edges_falling`,
+`edge_phase_ui` and `edge_spread_ui`, and a `--supply` prints
+`energy_pj_per_bit` and `energy_bits`.
 
 The exit status is 0 on success, 1 on a missing or malformed file, a missing
 vector, a failed alignment, too few bits or a window outside the data, and 2
@@ -276,6 +331,9 @@ below, each with its repeatable item.
 | `cpu` | | `--log PATH`, `--bits N` or `--stop S` with `--ui S` | `cpu` |
 | `ghost` | `--tap LABEL=AMPS` | `--log PATH` | `ghost` |
 | `worst` | `--figure NAME=PATH` | `--pick lowest\|highest` | `worst` |
+| `edge-table` | `--edges TAP=BASE,FLIPPED` | `--pattern`, `--dcc-i`, `--dcc-q`, `--ui`, `--output` or `--append` | `edge_table` |
+| `pulse` | | `--signal`, `--minus`, `--pad`, `--output` | `pulse` |
+| `aggressor` | | `--signal`, `--minus`, `--launch` or `--pad`, `--output` | `aggressor` |
 
 The options are listed below. An option that does not apply to the command
 is a usage error.
@@ -285,13 +343,18 @@ is a usage error.
 | `--file PATH`, `--names`, `--layout` | | wrdata file as for `lane_measure`, needed by every command but `cpu` |
 | `--edges LABEL=P,N`, `--edges LABEL=V` | | edge list of a vector pair, or of one vector against `--threshold` |
 | `--edge-csv LABEL=PATH` | | edge list read from an edge file |
-| `--threshold V`, `--hysteresis V` | 0, 0 | threshold of single vectors, and edge hysteresis |
-| `--after S`, `--before S` | whole record | window of the measured edges, and of `difference` |
+| `--threshold V`, `--hysteresis V` | 0, 0 | threshold of single vectors, and edge hysteresis (of the pads too) |
+| `--after S`, `--before S` | whole record | window of the measured edges, of `difference`, and of the records of `pulse` and `aggressor` |
 | `--name STEM` | per command | stem of the figure names, letters, digits and `_` |
 | `--nominal S` | | nominal gap of `spacing` |
 | `--period S` | | clock period of `skew` and `lead` |
-| `--signal NAME`, `--minus NAME` | | far-end vector of `deemphasis`, less the negative side |
-| `--start S`, `--ui S`, `--phase UI` | 0, 100e-12, 0.5 | bit k of `--bit-run` is taken at start + (k + phase) ui |
+| `--signal NAME`, `--minus NAME` | | far-end vector of `deemphasis`, `pulse` and `aggressor`, less the negative side |
+| `--start S`, `--ui S`, `--phase UI` | 0, 100e-12, 0.5 | bit k of `--bit-run` is taken at start + (k + phase) ui; `--ui` is also the UI of `edge-table` |
+| `--pattern BITS` | | data bits of the spacing run, bit 0 first, as 0 and 1 characters |
+| `--dcc-i N`, `--dcc-q N` | | DCC codes of the spacing run, 0 to 63, written in the rows of I and Q taps |
+| `--output PATH`, `--append PATH` | | new file, or an edge table that the new rows are added to |
+| `--pad P,N`, `--pad V` | | pad pair, or one differential vector, whose rise through 0 V is the launch edge of `pulse` and `aggressor` |
+| `--launch S` | | launch edge of `aggressor` in the time of the run |
 | `--statistic mean\|worst` | worst | statistic of `deemphasis` over the runs |
 | `--peak-window S` | 0 | `deemphasis` takes the largest excursion of the settled level's sign from the transition over S, not the sample at the transition |
 | `--log PATH` | | ngspice log of `cpu`, with the process CPU time line after the printout, or of `ghost`, with the collector currents |
@@ -331,6 +394,14 @@ lane_figures ghost --log pad_one.log --name ghost_current \
     --tap m1=1e-3 --tap mh=1e-3 --tap 0=10e-3 --tap ph=6e-3 --tap p1=2e-3
 lane_figures worst --pick lowest --name return_loss_db \
     --figure return_loss_db_one=pad_one.log --figure return_loss_db_zero=pad_zero.log
+lane_figures edge-table --file cae_base.dat --after 0.35e-9 --pattern 0011100 \
+    --file cae_m1.dat --edges m1=vd_cae_base,vd_cae_m1 \
+    --file cae_zero.dat --edges zero=vd_cae_base,vd_cae_zero \
+    --dcc-i 31 --dcc-q 33 --output edges.txt
+lane_figures pulse --file lone_zero.dat --after 0.5e-9 --name pulse_zero \
+    --signal 'v(rx_p)' --minus 'v(rx_n)' --pad 'v(pad_p),v(pad_n)' --output zero.dat
+lane_figures aggressor --file lone_aggressor.dat --after 0.5e-9 --launch 1.0e-9 \
+    --signal 'v(rx_p)' --minus 'v(rx_n)' --output aggressor.dat
 ```
 
 ### 4.3 prbs_bits
@@ -370,10 +441,11 @@ folder of its own, so no output of an earlier run can pass it.
 
 | Test | Checks |
 |---|---|
-| `measure_routines` | every routine of section 3.1 on synthetic piecewise-linear NRZ with uneven time steps and known answers (PRBS7 bits and period, edge times, offset and post-cursor eyes, errors at the first and last compared bits, the worst one and zero first and last, energy of known currents), and the malformed files in `tests/cases/measure/` |
+| `measure_routines` | every routine of section 3.1 on synthetic piecewise-linear NRZ with uneven time steps and known answers (PRBS7 bits and period, edge times, an open eye narrowed by notches at its recovered slicer phase with boundaries 0.3 and 0.7 UI into the record, a narrow eye off the slicer phase that must count its five errors, offset and post-cursor eyes, an eye closed by one bit, errors at the first and last compared bits, the worst one and zero first and last, energy of known currents), and the malformed files in `tests/cases/measure/` |
 | `measure_figures` | every routine of section 3.2 on edge lists and waveforms with known answers, unequal values in both orders wherever a worst is picked, out-of-order and late edges, stopped clocks, the edge files and run logs of `tests/cases/measure/` (printout and process CPU time line good, missing, garbled, zero and repeated), figure and device lines good, missing, garbled and repeated, and ghost currents with a device missing or found twice |
-| `measure_tool` | `lane_measure` figures and failures on synthetic wrdata files, with `--start`, `--energy-start` and the labels and times of the edge file |
+| `measure_tool` | `lane_measure` figures and failures on synthetic wrdata files, the slicer phase against the edge phase, errors of a narrow eye off the slicer phase, `--start`, `--energy-start` and the labels and times of the edge file |
 | `figures_tool` | every `lane_figures` command on one synthetic lane or on written logs and figure files, its windows, names and failures |
+| `model_inputs_tool` | launch edges, bit starts and records on known edges and waveforms (either tap sign, averaged transitions, a window, swapped pads, two lone ones), edge tables of three taps at two code pairs read back and interpolated by the model, a table appended twice, pulses with tails of 0.8 and 1.2 % of the peak, records cut short, swapped pairs, an aggressor doublet timed as given and from its pads, and missing, garbled and misused inputs, none of which leaves a file |
 | `prbs_tool` | `prbs_bits` bits and garbled arguments |
 | `calibration_figures` | decisions, trips, hysteresis and the slowest strobe of synthetic comparator strobes with known trips of either sign, the slowest strobe first and last, duty of 45 and 55 % clocks, averages and line fits, the replica search with and without a threshold and clipped at both ends, the nearest value in both orders, and strobes, segments, periods, fits and searches that must fail |
 | `lane_report` | the lane report on synthetic run folders, every figure it prints, and that a failed run leaves no eye and prints nothing |
