@@ -32,7 +32,7 @@ cat > "$work/bin/signoff" <<STUB
 #!/bin/sh
 mkdir -p "$run_dir"
 echo "lane: 4.0 of 40.0 ns simulated" >> "$run_dir/progress.txt"
-sleep 6
+sleep 1
 echo "lane: 40.0 of 40.0 ns simulated" >> "$run_dir/progress.txt"
 if [ -n "\${FAKE_EYE:-}" ]; then cp "\$FAKE_EYE" "$run_dir/eye.csv"; fi
 exit "\${FAKE_STATUS:-0}"
@@ -41,7 +41,7 @@ chmod +x "$work/bin/signoff"
 
 main_job() {
     env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL PATH="$work/bin:$PATH" \
-        make -C "$root" -o all lane BUILD="$work/build" CORNER=typical > "$work/make.log" 2>&1
+        MAIN_JOB_POLL=0.2 make -C "$root" -o all lane BUILD="$work/build" CORNER=typical > "$work/make.log" 2>&1
 }
 
 good=$work/eyes/good.csv

@@ -27,7 +27,7 @@ signoff sim signoff/lane.toml lane --corner "$corner" > "$log" 2>&1 &
 sim=$!
 shown=0
 while kill -0 "$sim" 2> /dev/null; do
-    sleep 5
+    sleep "${MAIN_JOB_POLL:-5}"
     if [ -f "$run_dir/progress.txt" ]; then
         lines=$(wc -l < "$run_dir/progress.txt")
         if [ "$lines" -gt "$shown" ]; then
