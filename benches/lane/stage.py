@@ -23,10 +23,11 @@ DATA_OFFSET = 22e-12
 DATA_EDGE = 20e-12
 
 # Spacing runs: three ones between zeros give one transition carried by each
-# column. The runs end once the +1 UI tap's last edge has settled at the
-# pads, because the pulses of the model are taken from them.
+# column. They load the pads with 100 ohm rather than the channel, whose
+# operating point took 72 of the 89 CPU s of one run at typical, against 8 s
+# with the resistor (note "Model pulses from the spacing runs").
 SPACING_BITS = [0] * 2 + [1] * 3 + [0] * 2
-SPACING_STOP = 1.25e-9
+SPACING_STOP = 1.05e-9
 SPACING_AFTER = 0.35e-9
 SPACING_STEP = 4e-12
 
@@ -197,7 +198,7 @@ def tran_runs(vdd, label, taps, stop, flips=TAPS):
 HEAD = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
 
 
-def spacing_deck(env, folder, label, title, taps, codes, flips=TAPS, load=CHANNEL_LOAD):
+def spacing_deck(env, folder, label, title, taps, codes, flips=TAPS, load=LINE):
     vcc, vdd = float(env["SIGNOFF_VCC"]), float(env["SIGNOFF_VDD"])
     control = HEAD + tran_runs(vdd, label, taps, SPACING_STOP, flips) + ["rusage all"]
     (folder / f"spacing_{label}.sp").write_text(output_deck(
