@@ -13,6 +13,11 @@ from settings import FIGURES, BenchError
 REFERENCE = re.compile(rb"Reference value :\s*([0-9.eE+-]+)")
 FAILURE = re.compile(r"^Error|simulation\(s\) aborted|Timestep too small", re.M)
 
+# Failures that another convergence setting can mend; any other error, such
+# as a missing vector, fails the deck at once.
+UNCONVERGED = re.compile(r"Timestep too small|op failed|operating point could not|"
+                         r"iteration limit|simulation\(s\) aborted")
+
 # A deck whose options line ends in one of these settings is run again with
 # the next one when it fails. Every shunt here carries under 1 nA a volt
 # against the microamperes measured.
@@ -87,7 +92,8 @@ def run_group(folder, names, stops, progress, errors):
             status = run_one(folder, name, stops.get(name), progress)
             if not failed(folder, name, status):
                 break
-            if setting is None or setting + 1 == len(CONVERGENCE):
+            log = (folder / (name + ".log")).read_text(errors="replace")
+            if setting is None or setting + 1 == len(CONVERGENCE) or not UNCONVERGED.search(log):
                 errors.append(f"ngspice {name}.sp failed, see {name}.log")
                 return
             (folder / (name + ".log")).rename(folder / f"{name}.failed{setting}.log")
