@@ -47,10 +47,12 @@ GATES = {"term": ("v(xcal.xcmp_t.a)", "v(xcal.xcmp_t.b)"),
 # Comparator trips
 # ------------------------------------------------------------------------------
 
-# Each input is ramped from -8 to +8 mV and back in 0.25 mV steps, one a
-# strobe, around the level its loop holds it at.
+# Each input is ramped from -8 to +8 mV and back in 0.5 mV steps, one a
+# strobe, around the level its loop holds it at. The trip is taken midway
+# between strobes, so it is known to 0.25 mV, a seventh of the duty
+# sensor's step for one code.
 STROBE_PERIOD = 3.2e-9
-RAMP_STEP = 0.25e-3
+RAMP_STEP = 0.5e-3
 RAMP_SPAN = 8e-3
 RAMP_START = 16e-9
 
@@ -213,7 +215,7 @@ def comparator_deck(env, folder, levels):
                  f"c_out_{name} out_{name} 0 5f"]
     probes = ["v(clk)"] + [f"v(x_{n}.set) v(x_{n}.rst) v({n}_p) v({n}_n)"
                            for n in ("term", "dcc_i", "dcc_q")]
-    control = HEAD + [f"save {' '.join(probes)}", f"tran 20p {stop:.4e} 0 50p",
+    control = HEAD + [f"save {' '.join(probes)}", f"tran 20p {stop:.4e} 0 100p",
                       f"wrdata comparators.dat {' '.join(probes)}", "rusage all"]
     (folder / "comparators.sp").write_text(small_deck(env, "calibration comparator trips", body,
                                                       control))
