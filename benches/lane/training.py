@@ -49,8 +49,7 @@ GATES = {"term": ("v(xcal.xcmp_t.a)", "v(xcal.xcmp_t.b)"),
 
 # Each input is ramped from -8 to +8 mV and back in 0.5 mV steps, one a
 # strobe, around the level its loop holds it at. The trip is taken midway
-# between strobes, so it is known to 0.25 mV, a seventh of the duty
-# sensor's step for one code.
+# between strobes, so it is known to 0.25 mV.
 STROBE_PERIOD = 3.2e-9
 RAMP_STEP = 0.5e-3
 RAMP_SPAN = 8e-3
