@@ -13,11 +13,19 @@ iref   vdd  ref 100u
 rref   ref  vbn 1k
 xmref  vbn  vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
 
-* ---- trim bits, VCCLOG levels -------------------------------------------------
-vt0    t0 0 0
-vt1    t1 0 0
-vt2    t2 0 0
-vt3    t3 0 0
+* ---- trim bits from the logic, through level_up as in the lane ------------------
+vt0    b0_s 0 0
+vt1    b1_s 0 0
+vt2    b2_s 0 0
+vt3    b3_s 0 0
+rt0    b0_s b0 200
+rt1    b1_s b1 200
+rt2    b2_s b2 200
+rt3    b3_s b3 200
+xlu0   b0 t0 t0_b vdd vcc vss level_up
+xlu1   b1 t1 t1_b vdd vcc vss level_up
+xlu2   b2 t2 t2_b vdd vcc vss level_up
+xlu3   b3 t3 t3_b vdd vcc vss level_up
 
 * ==============================================================================
 * Whole pad node
@@ -113,6 +121,8 @@ set num_threads=1
 op
 let vccv = v(vcc)
 set vccs = $&vccv
+let vddv = v(vdd)
+set vdds = $&vddv
 set best = 0
 set bestdev = 100
 set code = 0
@@ -122,10 +132,10 @@ while $code < 16
   let b1 = floor(c / 2) - 2 * floor(c / 4)
   let b2 = floor(c / 4) - 2 * floor(c / 8)
   let b3 = floor(c / 8)
-  let v0 = b0 * $vccs
-  let v1 = b1 * $vccs
-  let v2 = b2 * $vccs
-  let v3 = b3 * $vccs
+  let v0 = b0 * $vdds
+  let v1 = b1 * $vdds
+  let v2 = b2 * $vdds
+  let v3 = b3 * $vdds
   alter vt0 dc = $&v0
   alter vt1 dc = $&v1
   alter vt2 dc = $&v2
@@ -159,10 +169,10 @@ echo "term_code_best = $best"
 echo "term_ohm_best = $bestr"
 
 * ---- termination capacitance at codes 15 and 0 ----------------------------------
-alter vt0 dc = $vccs
-alter vt1 dc = $vccs
-alter vt2 dc = $vccs
-alter vt3 dc = $vccs
+alter vt0 dc = $vdds
+alter vt1 dc = $vdds
+alter vt2 dc = $vdds
+alter vt3 dc = $vdds
 ac lin 1 5g 5g
 let c = imag(1 / v(nterm)) / (2 * pi * frequency) * 1e15
 let cv = c
@@ -178,10 +188,10 @@ echo "term_c_ff_code0 = $&cv"
 
 * ---- whole pad node at the best code, both pinned data states -------------------
 let c = $best
-let v0 = (c - 2 * floor(c / 2)) * $vccs
-let v1 = (floor(c / 2) - 2 * floor(c / 4)) * $vccs
-let v2 = (floor(c / 4) - 2 * floor(c / 8)) * $vccs
-let v3 = floor(c / 8) * $vccs
+let v0 = (c - 2 * floor(c / 2)) * $vdds
+let v1 = (floor(c / 2) - 2 * floor(c / 4)) * $vdds
+let v2 = (floor(c / 4) - 2 * floor(c / 8)) * $vdds
+let v3 = floor(c / 8) * $vdds
 alter vt0 dc = $&v0
 alter vt1 dc = $&v1
 alter vt2 dc = $&v2

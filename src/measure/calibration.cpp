@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <string>
 
 namespace measure {
@@ -254,6 +255,164 @@ std::size_t nearest(const std::vector<double>& values, double target)
             best = k;
     }
     return best;
+}
+
+// ------------------------------------------------------------------------------
+// Termination trim
+// ------------------------------------------------------------------------------
+
+std::vector<double> code_sweep(const Waveform& sweep, std::size_t count)
+{
+    if (sweep.time.size() != sweep.value.size())
+        throw Error("code sweep: scale and value counts differ");
+    if (sweep.time.size() != count)
+        throw Error("code sweep: " + std::to_string(sweep.time.size()) + " points where " +
+                    std::to_string(count) + " codes were expected");
+    for (std::size_t code = 0; code < count; ++code) {
+        if (std::fabs(sweep.time[code] - static_cast<double>(code)) > 1e-6)
+            throw Error("code sweep: point " + std::to_string(code) + " is not code " + std::to_string(code));
+        if (!std::isfinite(sweep.value[code]))
+            throw Error("code sweep: code " + std::to_string(code) + " is not a number");
+    }
+    return sweep.value;
+}
+
+std::vector<double> slope_ohms(const std::vector<double>& base, const std::vector<double>& moved, double step)
+{
+    if (base.size() != moved.size())
+        throw Error("slope: " + std::to_string(base.size()) + " and " + std::to_string(moved.size()) + " codes");
+    if (!std::isfinite(step) || step == 0.0)
+        throw Error("slope: the current step must be finite and not 0");
+    std::vector<double> ohms(base.size());
+    for (std::size_t k = 0; k < base.size(); ++k) {
+        ohms[k] = (base[k] - moved[k]) / step;
+        if (!std::isfinite(ohms[k]))
+            throw Error("slope: code " + std::to_string(k) + " is not a number");
+    }
+    return ohms;
+}
+
+std::vector<double> step_percent(const std::vector<double>& ohms)
+{
+    if (ohms.size() < 2)
+        throw Error("steps: fewer than two codes");
+    for (std::size_t k = 0; k < ohms.size(); ++k)
+        if (!std::isfinite(ohms[k]) || ohms[k] <= 0.0)
+            throw Error("steps: code " + std::to_string(k) + " reads " + number(ohms[k]) + " ohm");
+    std::vector<double> steps(ohms.size() - 1);
+    for (std::size_t k = 0; k + 1 < ohms.size(); ++k)
+        steps[k] = 100.0 * (ohms[k + 1] / ohms[k] - 1.0);
+    return steps;
+}
+
+StepRange step_range(const std::vector<double>& ohms)
+{
+    const auto steps = step_percent(ohms);
+    const auto [low, high] = std::minmax_element(steps.begin(), steps.end());
+    return {*low, *high};
+}
+
+int trend_sign(const std::vector<double>& values)
+{
+    const auto steps = step_percent(values);
+    if (std::all_of(steps.begin(), steps.end(), [](double step) { return step > 0.0; }))
+        return 1;
+    if (std::all_of(steps.begin(), steps.end(), [](double step) { return step < 0.0; }))
+        return -1;
+    return 0;
+}
+
+int input_sign(const std::vector<double>& ohms, const std::vector<double>& input, double target)
+{
+    if (ohms.size() != input.size())
+        throw Error("input sign: " + std::to_string(ohms.size()) + " resistances and " +
+                    std::to_string(input.size()) + " inputs");
+    if (ohms.empty())
+        throw Error("input sign: no codes");
+    for (std::size_t k = 0; k < ohms.size(); ++k)
+        if (!std::isfinite(ohms[k]) || !std::isfinite(input[k]))
+            throw Error("input sign: code " + std::to_string(k) + " is not a number");
+    const auto [low, high] = std::minmax_element(ohms.begin(), ohms.end());
+    if (!(*low < target && *high > target))
+        throw Error("input sign: " + number(*low) + " to " + number(*high) + " ohm does not straddle " +
+                    number(target) + " ohm");
+    const double at_low = input[static_cast<std::size_t>(low - ohms.begin())];
+    const double at_high = input[static_cast<std::size_t>(high - ohms.begin())];
+    if (at_low == 0.0 || at_high == 0.0 || (at_low > 0.0) == (at_high > 0.0))
+        throw Error("input sign: the input reads " + number(at_low) + " and " + number(at_high) +
+                    " V at the ends of the range, not opposite signs");
+    return at_low > 0.0 ? 1 : -1;
+}
+
+void write_trim_table(std::ostream& output, const std::vector<TrimRow>& rows)
+{
+    if (rows.size() != 16)
+        throw Error("trim table: " + std::to_string(rows.size()) + " rows where 16 codes are needed");
+    for (std::size_t code = 0; code < rows.size(); ++code) {
+        const auto& row = rows[code];
+        if (!std::isfinite(row.pad_ohm) || !std::isfinite(row.straight) || !std::isfinite(row.swapped))
+            throw Error("trim table: code " + std::to_string(code) + " holds a value that is not a number");
+    }
+    output << "trim_code pad_ohm straight_mv swapped_mv\n";
+    char line[128];
+    for (std::size_t code = 0; code < rows.size(); ++code) {
+        std::snprintf(line, sizeof line, "%zu %.6g %.6g %.6g\n", code, rows[code].pad_ohm,
+                      rows[code].straight * 1e3, rows[code].swapped * 1e3);
+        output << line;
+    }
+    if (!output)
+        throw Error("trim table: the write failed");
+}
+
+// ------------------------------------------------------------------------------
+// Settling after a step
+// ------------------------------------------------------------------------------
+
+Settling step_settling(const Waveform& wave, double step, double end, double band)
+{
+    check_waveform(wave, "settling signal");
+    if (!(end > step))
+        throw Error("settling: the window ends before the step");
+    if (!covers(wave, step) || !covers(wave, end))
+        throw Error("settling: window from " + number(step) + " to " + number(end) + " s is outside the record");
+    if (!(band > 0.0) || !std::isfinite(band))
+        throw Error("settling: the band must be positive");
+
+    const double final_value = value_at(wave, end);
+    const double start = std::fabs(value_at(wave, step) - final_value);
+    if (!(start > band))
+        throw Error("settling: the signal moves " + number(start) + " from the step, not more than the band " +
+                    number(band));
+
+    // Samples inside the window, with both ends interpolated
+    std::vector<double> times{step};
+    std::vector<double> distances{start};
+    for (std::size_t k = 0; k < wave.time.size(); ++k) {
+        if (wave.time[k] <= step || wave.time[k] >= end)
+            continue;
+        times.push_back(wave.time[k]);
+        distances.push_back(std::fabs(wave.value[k] - final_value));
+    }
+    times.push_back(end);
+    distances.push_back(0.0);
+
+    const double target = start / std::exp(1.0);
+    double tau = -1.0;
+    double settle = 0.0;
+    for (std::size_t k = 1; k < times.size(); ++k) {
+        const double d0 = distances[k - 1];
+        const double d1 = distances[k];
+        if (tau < 0.0 && d1 <= target)
+            tau = times[k - 1] + (d0 - target) / (d0 - d1) * (times[k] - times[k - 1]) - step;
+        if (d0 > band && d1 <= band)
+            settle = times[k - 1] + (d0 - band) / (d0 - d1) * (times[k] - times[k - 1]) - step;
+        else if (d1 > band)
+            settle = times[k] - step;
+    }
+    if (step + settle > end - 0.2 * (end - step))
+        throw Error("settling: still outside the band " + number(band) + " at " + number(step + settle) +
+                    " s, within the last fifth of the window");
+    return {tau, settle, final_value};
 }
 
 }  // namespace measure

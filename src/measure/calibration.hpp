@@ -4,6 +4,7 @@
 #pragma once
 
 #include <cstddef>
+#include <ostream>
 #include <vector>
 
 #include "measure/edges.hpp"
@@ -79,5 +80,64 @@ std::size_t search_code(const std::vector<double>& difference, double threshold)
 
 // Index of the value nearest target, the first of equal ones.
 std::size_t nearest(const std::vector<double>& values, double target);
+
+// ------------------------------------------------------------------------------
+// Termination trim
+// ------------------------------------------------------------------------------
+
+// Values of a DC sweep whose scale is the code, one point a code from 0 up.
+// The sweep must hold exactly count points at codes 0 to count - 1.
+std::vector<double> code_sweep(const Waveform& sweep, std::size_t count);
+
+// Slope resistance at each code from two sweeps of a node's voltage that
+// differ by step amperes drawn from the node: (base - moved) / step.
+std::vector<double> slope_ohms(const std::vector<double>& base, const std::vector<double>& moved,
+                               double step);
+
+// Step from each code to the next, in percent of the lower code's value.
+std::vector<double> step_percent(const std::vector<double>& ohms);
+
+// Smallest and largest step over every adjacent pair. A step may be zero or
+// negative, so a swapped leg shows as a smallest step at or under zero.
+struct StepRange {
+    double smallest;    // percent
+    double largest;     // percent
+};
+
+StepRange step_range(const std::vector<double>& ohms);
+
+// +1 when every step rises, -1 when every step falls, 0 otherwise.
+int trend_sign(const std::vector<double>& values);
+
+// Sign of the comparator input at the lowest resistance, when the input at
+// the highest resistance has the other sign. The range must straddle target.
+int input_sign(const std::vector<double>& ohms, const std::vector<double>& input, double target);
+
+// One row of the trim table: DC pad resistance and the comparator input with
+// the swap low and high, in volts here and in mV in the file.
+struct TrimRow {
+    double pad_ohm;
+    double straight;
+    double swapped;
+};
+
+// trim.txt, one row a code from 0, exactly 16 rows of finite values.
+void write_trim_table(std::ostream& output, const std::vector<TrimRow>& rows);
+
+// ------------------------------------------------------------------------------
+// Settling after a step
+// ------------------------------------------------------------------------------
+
+// The final value is the record's value at end. tau runs from the step until
+// the distance to the final value first falls to 1/e of its value at the
+// step, and settle until it last leaves band. The signal must move by more
+// than band, and must stay within band over the last fifth of the window.
+struct Settling {
+    double tau;       // s
+    double settle;    // s
+    double final;     // value at end
+};
+
+Settling step_settling(const Waveform& wave, double step, double end, double band);
 
 }  // namespace measure

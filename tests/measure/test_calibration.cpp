@@ -1,7 +1,9 @@
 // ==============================================================================
 // test_calibration.cpp : known-answer tests of the calibration figures
 // ==============================================================================
+#include <algorithm>
 #include <cmath>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -245,6 +247,213 @@ void test_replica(Runner& runner)
     runner.fails("nearest of nothing", [&] { nearest({}, 50); });
 }
 
+
+// ------------------------------------------------------------------------------
+// Termination trim
+// ------------------------------------------------------------------------------
+
+// 16 codes from 40 ohm, each 3 % above the one below
+std::vector<double> geometric_trim()
+{
+    std::vector<double> ohms{40.0};
+    for (int code = 1; code < 16; ++code)
+        ohms.push_back(ohms.back() * 1.03);
+    return ohms;
+}
+
+Waveform sweep(const std::vector<double>& values)
+{
+    Waveform made;
+    for (std::size_t code = 0; code < values.size(); ++code) {
+        made.time.push_back(static_cast<double>(code));
+        made.value.push_back(values[code]);
+    }
+    return made;
+}
+
+void test_trim(Runner& runner)
+{
+    runner.run("pad resistance from a 1 mA step", [&] {
+        // 50 ohm drops 50 mV more at 11 mA than at 10 mA
+        const auto ohms = slope_ohms(code_sweep(sweep({2.0, 1.9}), 2), code_sweep(sweep({1.95, 1.8}), 2), 1e-3);
+        runner.near(ohms[0], 50.0, 1e-9, "50 ohm");
+        runner.near(ohms[1], 100.0, 1e-9, "twice the drop gives 100 ohm");
+    });
+    runner.fails("sweep with a point missing", [&] { code_sweep(sweep(std::vector<double>(15, 2.0)), 16); });
+    runner.fails("sweep whose scale is not the code", [&] {
+        Waveform shifted = sweep(std::vector<double>(16, 2.0));
+        shifted.time[3] = 3.5;
+        code_sweep(shifted, 16);
+    });
+    runner.fails("sweep holding a value that is not a number", [&] {
+        std::vector<double> values(16, 2.0);
+        values[7] = std::nan("");
+        code_sweep(sweep(values), 16);
+    });
+    runner.fails("slope of sweeps of other lengths", [&] { slope_ohms({2.0, 1.9}, {1.95}, 1e-3); });
+    runner.fails("slope with no current step", [&] { slope_ohms({2.0}, {1.95}, 0.0); });
+
+    runner.run("steps of a geometric trim", [&] {
+        const auto range = step_range(geometric_trim());
+        runner.near(range.smallest, 3.0, 1e-9, "every step 3 %");
+        runner.near(range.largest, 3.0, 1e-9, "largest step 3 %");
+    });
+
+    // One step of 6 % and one of 1.5 %, placed first and last in turn
+    runner.run("smallest and largest step in either order", [&] {
+        auto ohms = geometric_trim();
+        for (std::size_t code = 1; code < 16; ++code)
+            ohms[code] = ohms[code - 1] * (code == 1 ? 1.06 : code == 15 ? 1.015 : 1.03);
+        auto range = step_range(ohms);
+        runner.near(range.largest, 6.0, 1e-9, "large step at the bottom");
+        runner.near(range.smallest, 1.5, 1e-9, "small step at the top");
+        for (std::size_t code = 1; code < 16; ++code)
+            ohms[code] = ohms[code - 1] * (code == 1 ? 1.015 : code == 15 ? 1.06 : 1.03);
+        range = step_range(ohms);
+        runner.near(range.largest, 6.0, 1e-9, "large step at the top");
+        runner.near(range.smallest, 1.5, 1e-9, "small step at the bottom");
+    });
+
+    // Bit 1 and bit 2 legs exchanged: code 1 to 2 swaps two conductances of
+    // 2 and 4 units, so it falls
+    runner.run("exchanged legs give a falling step", [&] {
+        std::vector<double> ohms;
+        for (int code = 0; code < 16; ++code) {
+            const int b1 = (code >> 1) & 1;
+            const int b2 = (code >> 2) & 1;
+            const int swapped = (code & 9) | (b1 << 2) | (b2 << 1);
+            ohms.push_back(1.0 / (0.014 + 0.0006 * (15 - swapped)));
+        }
+        const auto range = step_range(ohms);
+        runner.check(range.smallest < 0.0, "smallest step below zero", std::to_string(range.smallest));
+        runner.check(trend_sign(ohms) == 0, "no single trend");
+        runner.check(trend_sign(geometric_trim()) == 1, "a rising trim reads +1");
+        auto falling = geometric_trim();
+        std::reverse(falling.begin(), falling.end());
+        runner.check(trend_sign(falling) == -1, "a falling trim reads -1");
+    });
+    runner.fails("steps of one code", [&] { step_range({50.0}); });
+    runner.fails("steps with a resistance of zero", [&] {
+        auto ohms = geometric_trim();
+        ohms[4] = 0.0;
+        step_range(ohms);
+    });
+    runner.fails("steps with a value that is not a number", [&] {
+        auto ohms = geometric_trim();
+        ohms[9] = std::nan("");
+        step_range(ohms);
+    });
+
+    // The input is positive below 50 ohm as the lane wires it, and a swapped
+    // comparator input reads the other sign
+    runner.run("sign of the comparator input", [&] {
+        const auto ohms = geometric_trim();
+        std::vector<double> input;
+        for (double r : ohms)
+            input.push_back(0.5e-3 * (50.0 - r) * 10.0);
+        runner.check(input_sign(ohms, input, 50.0) == 1, "positive below 50 ohm");
+        for (auto& v : input)
+            v = -v;
+        runner.check(input_sign(ohms, input, 50.0) == -1, "negative below 50 ohm");
+        auto reversed = ohms;
+        std::reverse(reversed.begin(), reversed.end());
+        std::reverse(input.begin(), input.end());
+        runner.check(input_sign(reversed, input, 50.0) == -1, "same sign with the codes reversed");
+    });
+    runner.fails("input sign of a range under the target", [&] {
+        input_sign(geometric_trim(), std::vector<double>(16, 1e-3), 80.0);
+    });
+    runner.fails("input sign with one sign throughout", [&] {
+        input_sign(geometric_trim(), std::vector<double>(16, 1e-3), 50.0);
+    });
+    runner.fails("input sign of unequal lists", [&] {
+        input_sign(geometric_trim(), std::vector<double>(15, 1e-3), 50.0);
+    });
+
+    runner.run("trim table", [&] {
+        std::vector<TrimRow> rows;
+        for (int code = 0; code < 16; ++code)
+            rows.push_back({40.0 + code, (7.5 - code) * 1e-3, (code - 7.5) * 1e-3});
+        std::ostringstream text;
+        write_trim_table(text, rows);
+        std::istringstream lines(text.str());
+        std::string line;
+        std::getline(lines, line);
+        runner.check(line == "trim_code pad_ohm straight_mv swapped_mv", "header", line);
+        std::getline(lines, line);
+        runner.check(line == "0 40 7.5 -7.5", "code 0 in ohm and mV", line);
+        int count = 1;
+        std::string last = line;
+        while (std::getline(lines, line)) {
+            last = line;
+            ++count;
+        }
+        runner.check(count == 16, "16 rows", std::to_string(count));
+        runner.check(last == "15 55 -7.5 7.5", "code 15 last", last);
+    });
+    runner.fails("trim table of 15 rows", [&] {
+        std::ostringstream text;
+        write_trim_table(text, std::vector<TrimRow>(15, TrimRow{50.0, 0.0, 0.0}));
+    });
+    runner.fails("trim table with a value that is not a number", [&] {
+        std::vector<TrimRow> rows(16, TrimRow{50.0, 0.0, 0.0});
+        rows[5].swapped = std::nan("");
+        std::ostringstream text;
+        write_trim_table(text, rows);
+    });
+}
+
+// ------------------------------------------------------------------------------
+// Settling
+// ------------------------------------------------------------------------------
+
+// First-order step at 10 ns from 0 to height, tau 2 ns, on a 10 ps grid
+Waveform exponential(double height, double tau, double delay = 0.0)
+{
+    Waveform made;
+    for (int k = 0; k <= 6000; ++k) {
+        const double t = k * 0.01 * ns;
+        const double from = t - 10 * ns - delay;
+        made.time.push_back(t);
+        made.value.push_back(from <= 0 ? 0.0 : height * (1.0 - std::exp(-from / tau)));
+    }
+    return made;
+}
+
+void test_settling(Runner& runner)
+{
+    runner.run("first-order step", [&] {
+        const auto result = step_settling(exponential(50 * mv, 2 * ns), 10 * ns, 60 * ns, 1 * mv);
+        runner.near(result.tau / ns, 2.0, 0.01, "tau 2 ns");
+        // within 1 mV of 50 mV after ln(50) tau
+        runner.near(result.settle / ns, 2.0 * std::log(50.0), 0.02, "settles in ln(50) tau");
+        runner.near(result.final / mv, 50.0, 1e-3, "final value");
+    });
+    runner.run("falling step with a delay", [&] {
+        const auto result = step_settling(exponential(-50 * mv, 1 * ns, 0.5 * ns), 10 * ns, 60 * ns, 1 * mv);
+        runner.near(result.tau / ns, 1.5, 0.01, "delay and tau");
+        runner.near(result.settle / ns, 0.5 + std::log(50.0), 0.02, "delay and ln(50) tau");
+    });
+    runner.run("a later excursion counts", [&] {
+        auto wave = exponential(50 * mv, 1 * ns);
+        for (std::size_t k = 0; k < wave.time.size(); ++k)
+            if (wave.time[k] > 30 * ns && wave.time[k] < 31 * ns)
+                wave.value[k] += 5 * mv;
+        const auto result = step_settling(wave, 10 * ns, 60 * ns, 1 * mv);
+        runner.near(result.settle / ns, 21.0, 0.02, "settles after the excursion");
+    });
+    runner.fails("step smaller than the band", [&] {
+        step_settling(exponential(0.5 * mv, 2 * ns), 10 * ns, 60 * ns, 1 * mv);
+    });
+    runner.fails("not settled at the end", [&] {
+        step_settling(exponential(50 * mv, 20 * ns), 10 * ns, 60 * ns, 1 * mv);
+    });
+    runner.fails("window outside the record", [&] {
+        step_settling(exponential(50 * mv, 2 * ns), 10 * ns, 80 * ns, 1 * mv);
+    });
+    runner.fails("empty record", [&] { step_settling(Waveform{}, 10 * ns, 60 * ns, 1 * mv); });
+}
+
 }  // namespace
 
 int main()
@@ -253,5 +462,7 @@ int main()
     test_comparator(runner);
     test_sensor(runner);
     test_replica(runner);
+    test_trim(runner);
+    test_settling(runner);
     return runner.finish();
 }

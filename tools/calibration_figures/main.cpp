@@ -2,6 +2,7 @@
 // main.cpp : calibration_figures, figures of the calibration blocks
 // ==============================================================================
 #include <cmath>
+#include <fstream>
 #include <map>
 #include <set>
 #include <string>
@@ -27,8 +28,10 @@ const char* const usage_text =
     "             --clock-threshold V --logic-threshold V [--overdrive V]\n"
     "             --triangle NAME=BEGIN,PEAK,END ... [--swap NAME=STRAIGHT,SWAPPED ...]\n"
     "  sensor     --run CODE=PATH ... --clock-p V --clock-n V --out-p V --out-n V --after S\n"
-    "  replica    --file PATH --step-file PATH --replica V --reference V --termination V\n"
-    "             --step-current A --target OHM\n"
+    "  replica    --file PATH --step-file PATH --swap-file PATH --plus V --minus V --termination V\n"
+    "             --step-current A --target OHM --offset V [--table PATH]\n"
+    "             [--settle-file PATH --settle NAME=STEP,END ...]\n"
+    "  trim       --file PATH --step-file PATH --pad NAME=V ... --step-current A\n"
     "common: [--name STEM]\n";
 
 // ------------------------------------------------------------------------------
@@ -39,11 +42,12 @@ const std::map<std::string, std::set<std::string>> allowed{
     {"comparator", {"--file", "--clock", "--set", "--reset", "--plus", "--minus", "--clock-threshold",
                     "--logic-threshold", "--overdrive", "--triangle", "--swap", "--name"}},
     {"sensor", {"--run", "--clock-p", "--clock-n", "--out-p", "--out-n", "--after", "--name"}},
-    {"replica", {"--file", "--step-file", "--replica", "--reference", "--termination", "--step-current",
-                 "--target", "--name"}},
+    {"replica", {"--file", "--step-file", "--swap-file", "--plus", "--minus", "--termination", "--step-current",
+                 "--target", "--offset", "--table", "--settle-file", "--settle", "--name"}},
+    {"trim", {"--file", "--step-file", "--pad", "--step-current", "--name"}},
 };
 
-const std::set<std::string> repeated{"--triangle", "--swap", "--run"};
+const std::set<std::string> repeated{"--triangle", "--swap", "--run", "--settle", "--pad"};
 
 struct Options {
     std::string command;
@@ -220,40 +224,138 @@ std::vector<Figure> replica(const Options& options)
     const std::string stem = options.stem("replica");
     const auto table = measure::read_wrdata(options.get("--file"), measure::Layout::automatic, {});
     const auto stepped = measure::read_wrdata(options.get("--step-file"), measure::Layout::automatic, {});
-    const auto& replica = table.find(options.get("--replica"));
-    const auto& reference = table.find(options.get("--reference"));
-    const auto& base = table.find(options.get("--termination"));
-    const auto& moved = stepped.find(options.get("--termination"));
+    const auto swapped_table = measure::read_wrdata(options.get("--swap-file"), measure::Layout::automatic, {});
     const double step = options.real("--step-current");
     const double target = options.real("--target");
-    if (step == 0.0 || target <= 0.0)
-        throw UsageError("--step-current must not be 0 and --target must be positive");
+    const double offset = options.real("--offset");
+    if (target <= 0.0 || offset < 0.0)
+        throw UsageError("--target must be positive and --offset must not be negative");
 
-    // The sweep's scale is the code, one point each from 0 up.
-    const std::size_t codes = replica.time.size();
-    if (moved.time.size() != codes)
-        throw Error("the two sweeps hold " + std::to_string(codes) + " and " + std::to_string(moved.time.size()) +
-                    " codes");
-    std::vector<double> difference(codes);
-    std::vector<double> ohms(codes);
-    for (std::size_t code = 0; code < codes; ++code) {
-        const double expected = static_cast<double>(code);
-        if (std::fabs(replica.time[code] - expected) > 1e-6 || std::fabs(moved.time[code] - expected) > 1e-6)
-            throw Error("sweep point " + std::to_string(code) + " is not code " + std::to_string(code));
-        difference[code] = replica.value[code] - reference.value[code];
-        ohms[code] = (base.value[code] - moved.value[code]) / step;
-    }
+    // Each sweep's scale is the code, one point each from 0 up
+    const std::size_t codes = table.find(options.get("--plus")).time.size();
+    const auto gates = [&](const measure::VectorTable& sweep) {
+        const auto plus = measure::code_sweep(sweep.find(options.get("--plus")), codes);
+        const auto minus = measure::code_sweep(sweep.find(options.get("--minus")), codes);
+        std::vector<double> input(codes);
+        for (std::size_t code = 0; code < codes; ++code)
+            input[code] = plus[code] - minus[code];
+        return input;
+    };
+    const auto straight = gates(table);
+    const auto swapped = gates(swapped_table);
+    const auto ohms = measure::slope_ohms(measure::code_sweep(table.find(options.get("--termination")), codes),
+                                          measure::code_sweep(stepped.find(options.get("--termination")), codes),
+                                          step);
 
-    const std::size_t found = measure::search_code(difference, 0.0);
-    const std::size_t best = measure::nearest(ohms, target);
-    std::vector<Figure> figures;
+    // The straight half keeps a bit while the input is above the trip. The
+    // logic inverts the swapped half, so there a bit is kept while the input
+    // is below the trip.
+    std::vector<double> inverted(codes);
     for (std::size_t code = 0; code < codes; ++code)
-        figures.push_back({stem + "_diff_mv_code" + std::to_string(code), millivolts(difference[code])});
+        inverted[code] = -swapped[code];
+    const std::size_t found = measure::search_code(straight, 0.0);
+    const std::size_t found_swapped = measure::search_code(inverted, 0.0);
+    const std::size_t best = measure::nearest(ohms, target);
+    const std::size_t high_trip_straight = measure::search_code(straight, offset);
+    const std::size_t high_trip_swapped = measure::search_code(inverted, -offset);
+
+    std::vector<Figure> figures;
+    std::vector<measure::TrimRow> rows;
+    double finest = 0.0;
+    for (std::size_t code = 0; code < codes; ++code) {
+        const std::string tail = "_code" + std::to_string(code);
+        figures.push_back({stem + "_pad_ohm" + tail, format_real(ohms[code])});
+        figures.push_back({stem + "_straight_mv" + tail, millivolts(straight[code])});
+        figures.push_back({stem + "_swapped_mv" + tail, millivolts(swapped[code])});
+        rows.push_back({ohms[code], straight[code], swapped[code]});
+        if (code > 0) {
+            const double one = std::fabs(straight[code] - straight[code - 1]);
+            finest = code == 1 ? one : std::min(finest, one);
+        }
+    }
+    const double at_found = std::min(found > 0 ? std::fabs(straight[found] - straight[found - 1]) : HUGE_VAL,
+                                     found + 1 < codes ? std::fabs(straight[found + 1] - straight[found]) : HUGE_VAL);
+
+    figures.push_back({stem + "_code_sign", std::to_string(measure::trend_sign(ohms))});
+    figures.push_back({stem + "_input_sign", std::to_string(measure::input_sign(ohms, straight, target))});
     figures.push_back({stem + "_code", std::to_string(found)});
+    figures.push_back({stem + "_code_swapped", std::to_string(found_swapped)});
+    figures.push_back({stem + "_code_nearest", std::to_string(best)});
     figures.push_back({stem + "_term_ohm", format_real(ohms[found])});
     figures.push_back({stem + "_term_error_pct", format_real(100.0 * (ohms[found] / target - 1.0))});
-    figures.push_back({stem + "_code_nearest", std::to_string(best)});
     figures.push_back({stem + "_term_error_nearest_pct", format_real(100.0 * (ohms[best] / target - 1.0))});
+    figures.push_back({stem + "_code_offset_low", std::to_string(std::min(high_trip_straight, high_trip_swapped))});
+    figures.push_back({stem + "_code_offset_high", std::to_string(std::max(high_trip_straight, high_trip_swapped))});
+    figures.push_back({stem + "_step_mv", millivolts(at_found)});
+    figures.push_back({stem + "_step_min_mv", millivolts(finest)});
+
+    if (options.single.count("--table")) {
+        std::ofstream output(options.get("--table"));
+        if (!output)
+            throw Error("cannot write " + options.get("--table"));
+        measure::write_trim_table(output, rows);
+    }
+
+    // Settling of the comparator input after each step, within a quarter of
+    // the finest one-code step
+    const auto settles = options.lists.find("--settle");
+    if (options.single.count("--settle-file") != (settles != options.lists.end() ? 1u : 0u))
+        throw UsageError("--settle-file and --settle go together");
+    if (settles != options.lists.end()) {
+        const auto record = measure::read_wrdata(options.get("--settle-file"), measure::Layout::automatic, {});
+        const auto input = measure::difference(record.find(options.get("--plus")), record.find(options.get("--minus")));
+        double tau = 0.0;
+        double settle = 0.0;
+        std::set<std::string> names;
+        for (const auto& text : settles->second) {
+            const auto [name, times] = split_item("--settle", text, 2);
+            if (!names.insert(name).second)
+                throw UsageError("settle step " + name + " given twice");
+            const auto result = measure::step_settling(input, parse_real("--settle", times[0]),
+                                                       parse_real("--settle", times[1]), 0.25 * finest);
+            figures.push_back({stem + "_" + name + "_tau_ns", format_real(result.tau * 1e9)});
+            figures.push_back({stem + "_" + name + "_settle_ns", format_real(result.settle * 1e9)});
+            tau = std::max(tau, result.tau);
+            settle = std::max(settle, result.settle);
+        }
+        figures.push_back({stem + "_tau_ns", format_real(tau * 1e9)});
+        figures.push_back({stem + "_settle_ns", format_real(settle * 1e9)});
+    }
+    return figures;
+}
+
+std::vector<Figure> trim(const Options& options)
+{
+    const std::string stem = options.stem("trim");
+    const auto table = measure::read_wrdata(options.get("--file"), measure::Layout::automatic, {});
+    const auto stepped = measure::read_wrdata(options.get("--step-file"), measure::Layout::automatic, {});
+    const double step = options.real("--step-current");
+    const auto pads = options.lists.find("--pad");
+    if (pads == options.lists.end())
+        throw UsageError("trim needs --pad");
+
+    // Every pad's codes, and the worst step over all of them
+    std::vector<Figure> figures;
+    std::set<std::string> names;
+    double smallest = HUGE_VAL;
+    double largest = -HUGE_VAL;
+    for (const auto& text : pads->second) {
+        const auto [name, vector] = split_item("--pad", text, 1);
+        if (!names.insert(name).second)
+            throw UsageError("pad " + name + " given twice");
+        const auto& base = table.find(vector[0]);
+        const auto ohms = measure::slope_ohms(measure::code_sweep(base, base.time.size()),
+                                              measure::code_sweep(stepped.find(vector[0]), base.time.size()), step);
+        if (ohms.size() != 16)
+            throw Error("pad " + name + ": " + std::to_string(ohms.size()) + " codes where 16 were expected");
+        for (std::size_t code = 0; code < ohms.size(); ++code)
+            figures.push_back({name + "_ohm_code" + std::to_string(code), format_real(ohms[code])});
+        const auto range = measure::step_range(ohms);
+        smallest = std::min(smallest, range.smallest);
+        largest = std::max(largest, range.largest);
+    }
+    figures.push_back({stem + "_step_min_pct", format_real(smallest)});
+    figures.push_back({stem + "_step_max_pct", format_real(largest)});
     return figures;
 }
 
@@ -263,6 +365,8 @@ std::vector<Figure> measure_command(const Options& options)
         return comparator(options);
     if (options.command == "sensor")
         return sensor(options);
+    if (options.command == "trim")
+        return trim(options);
     return replica(options);
 }
 
