@@ -15,7 +15,6 @@
 #include "common/tool.hpp"
 #include "measure/calibration.hpp"
 #include "measure/edges.hpp"
-#include "measure/settling.hpp"
 #include "measure/wrdata.hpp"
 
 namespace {
@@ -218,38 +217,6 @@ std::vector<std::vector<double>> read_table(const std::string& path, const std::
     return rows;
 }
 
-// +1 when the sensed value is positive on the low side of the target and
-// negative on the high side, -1 for the opposite, 0 for neither
-int compare_sign(const std::vector<double>& quantity, const std::vector<double>& sensed,
-                 double target)
-{
-    int plus = 0, minus = 0, below = 0, above = 0;
-    for (std::size_t k = 0; k < quantity.size(); ++k) {
-        if (quantity[k] == target || sensed[k] == 0.0)
-            continue;
-        const bool low = quantity[k] < target;
-        (low ? below : above) += 1;
-        if ((low && sensed[k] > 0) || (!low && sensed[k] < 0))
-            ++plus;
-        else
-            ++minus;
-    }
-    if (below == 0 || above == 0)
-        return 0;
-    const int total = below + above;
-    return plus == total ? 1 : minus == total ? -1 : 0;
-}
-
-int code_sign(const std::vector<double>& values)
-{
-    bool rising = true, falling = true;
-    for (std::size_t k = 1; k < values.size(); ++k) {
-        rising = rising && values[k] > values[k - 1];
-        falling = falling && values[k] < values[k - 1];
-    }
-    return rising ? 1 : falling ? -1 : 0;
-}
-
 // ------------------------------------------------------------------------------
 // Commands
 // ------------------------------------------------------------------------------
@@ -263,39 +230,26 @@ std::vector<Figure> trim(const Options& options)
     if (current == 0.0)
         throw UsageError("--step-current must not be 0");
 
-    const auto& pad = straight.find(options.get("--pad"));
-    const auto& pad_step = step.find(options.get("--pad"));
-    const auto& plus = straight.find(options.get("--plus"));
-    const auto& minus = straight.find(options.get("--minus"));
-    const auto& plus_swapped = swapped.find(options.get("--plus"));
-    const auto& minus_swapped = swapped.find(options.get("--minus"));
+    auto sweep = [](const measure::VectorTable& table, const std::string& name) {
+        return measure::code_sweep(table.find(name), trim_codes);
+    };
+    const auto ohms = measure::slope_ohms(sweep(straight, options.get("--pad")),
+                                          sweep(step, options.get("--pad")), current);
+    const auto plus = sweep(straight, options.get("--plus"));
+    const auto minus = sweep(straight, options.get("--minus"));
+    const auto plus_swapped = sweep(swapped, options.get("--plus"));
+    const auto minus_swapped = sweep(swapped, options.get("--minus"));
 
-    // Each sweep's scale is the code, one point each from 0 up
-    for (const auto* sweep : {&pad, &pad_step, &plus_swapped}) {
-        if (sweep->time.size() != trim_codes)
-            throw Error("a trim sweep holds " + std::to_string(sweep->time.size()) +
-                        " points, not 16");
-        for (int code = 0; code < trim_codes; ++code)
-            if (std::fabs(sweep->time[code] - code) > 1e-6)
-                throw Error("sweep point " + std::to_string(code) + " is not code " +
-                            std::to_string(code));
-    }
-
-    std::vector<double> ohms, sensed;
-    std::vector<std::vector<std::string>> rows;
+    std::vector<double> sensed;
+    std::vector<measure::TrimRow> rows;
     for (int code = 0; code < trim_codes; ++code) {
-        const double ohm = (pad.value[code] - pad_step.value[code]) / current;
-        if (!(ohm > 0.0))
+        if (!(ohms[code] > 0.0))
             throw Error("the pad resistance at code " + std::to_string(code) + " is not positive");
-        const double straight_mv = 1e3 * (plus.value[code] - minus.value[code]);
-        const double swapped_mv = 1e3 * (plus_swapped.value[code] - minus_swapped.value[code]);
-        ohms.push_back(ohm);
-        sensed.push_back(straight_mv);
-        rows.push_back({std::to_string(code), fixed(ohm, 3), fixed(straight_mv, 3),
-                        fixed(swapped_mv, 3)});
+        sensed.push_back(plus[code] - minus[code]);
+        rows.push_back({ohms[code], plus[code] - minus[code], plus_swapped[code] - minus_swapped[code]});
     }
-    write_table(options.get("--out"), "pad termination and replica comparator input against trim code",
-                "trim_code pad_ohm straight_mv swapped_mv", rows);
+    std::ofstream output(options.get("--out"));
+    measure::write_trim_table(output, rows);
     if (options.single.count("--termination-out")) {
         std::vector<std::vector<std::string>> model_rows;
         for (int code = 0; code < trim_codes; ++code)
@@ -303,8 +257,8 @@ std::vector<Figure> trim(const Options& options)
         write_table(options.get("--termination-out"), "single-ended pad termination against trim code",
                     "trim_code ohms", model_rows);
     }
-    return {{"term_code_sign", std::to_string(code_sign(ohms))},
-            {"term_compare_sign", std::to_string(compare_sign(ohms, sensed, 50.0))}};
+    return {{"term_code_sign", std::to_string(measure::trend_sign(ohms))},
+            {"term_compare_sign", std::to_string(measure::input_sign(ohms, sensed, 50.0))}};
 }
 
 std::vector<Figure> duty(const Options& options)
@@ -354,8 +308,8 @@ std::vector<Figure> duty(const Options& options)
     write_table(options.get("--out"),
                 "crossing duty and sensor comparator input against DCC code, " + loop,
                 "dcc_code duty_pct straight_mv swapped_mv", rows);
-    return {{loop + "_code_sign", std::to_string(code_sign(duties))},
-            {loop + "_compare_sign", std::to_string(compare_sign(duties, straight, 50.0))}};
+    return {{loop + "_code_sign", std::to_string(measure::trend_sign(duties))},
+            {loop + "_compare_sign", std::to_string(measure::input_sign(duties, straight, 50.0))}};
 }
 
 std::vector<Figure> comparators(const Options& options)
@@ -453,7 +407,8 @@ std::vector<Figure> settling(const Options& options)
         const double band = 0.25e-3 * smallest_code_step(tables.at(name));
         const auto table = measure::read_wrdata(parts[0], measure::Layout::automatic, {});
         const auto wave = measure::difference(table.find(parts[1]), table.find(parts[2]));
-        results.emplace(name, measure::step_settling(wave, parse_real("--loop", parts[3]), band));
+        results.emplace(name, measure::step_settling(wave, parse_real("--loop", parts[3]),
+                                                     wave.time.back(), band));
     }
     if (results.size() != loops.size())
         throw UsageError("settling needs term, dcc_i and dcc_q");
