@@ -63,7 +63,7 @@ xr3d   r3c  r3d  vss rppd w=0.5u l=1.37u m=4
 xr3e   r3d  rep  vss rppd w=0.5u l=1.37u m=4
 
 * ---- switches -----------------------------------------------------------------------------
-xm0    s0   t0  vcc vcc sg13_hv_pmos w=0.7u l=0.4u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u   $ a tenth of the 8.78 um LSB switch
+xm0    s0   t0  vcc vcc sg13_hv_pmos w=0.7u l=0.4u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u   $ narrowed, tracks the 8.78 um LSB switch
 xm1    s1   t1  vcc vcc sg13_hv_pmos w=1.4u l=0.4u ng=2 ad=0.238p as=0.476p pd=2.08u ps=4.16u
 xm2    s2   t2  vcc vcc sg13_hv_pmos w=2.8u l=0.4u ng=4 ad=0.476p as=0.714p pd=4.16u ps=6.24u
 xm3    s3   t3  vcc vcc sg13_hv_pmos w=5.6u l=0.4u ng=8 ad=0.952p as=1.19p pd=8.32u ps=10.4u
@@ -93,15 +93,15 @@ xrh18  rh17 rh18 vss rppd w=0.5u l=1.37u
 xrh19  rh18 rep  vss rppd w=0.5u l=1.37u           $ 16.9 kohm in all
 
 * ==============================================================================
-* Mirrors, about 0.5 mA each, so both compared nodes sit near vcc - 0.25 V
+* Mirrors, 0.53 to 0.89 mA each over the corners
 * ==============================================================================
 
-* The lv devices are 4 um long, where matching per area is best in this kit,
-* and 800 um2 each, 0.11 % sigma for the pair. The cascodes are wide, so the
-* lv drains keep their headroom at the cold corner.
-xmlr   dr   vbn vss vss sg13_lv_nmos w=240u l=4u ng=24                 $ 0.34 % at 3 sigma for the pair
+* The lv devices are 4 um long, where this kit matches best per area, and a
+* long device follows the short bias diode only loosely, so the current moves
+* with the corner. Both compared nodes sit 0.26 to 0.45 V under vcc.
+xmlr   dr   vbn vss vss sg13_lv_nmos w=240u l=4u ng=24                 $ 960 um2, 0.66 % at 3 sigma for the pair
 +      as=42.5p ad=40.8p ps=258.5u pd=248.2u
-xmcr   rep  vdd dr  vss sg13_hv_nmos w=10u l=0.5u ng=2 m=20            $ hv cascode, rep sits near vcc
+xmcr   rep  vdd dr  vss sg13_hv_nmos w=10u l=0.5u ng=2 m=20            $ wide, lv drain above 0.22 V at the cold corner
 +      as=3.4p ad=1.7p ps=21.4u pd=10.7u
 xmlx   dx   vbn vss vss sg13_lv_nmos w=240u l=4u ng=24                 $ as xmlr, for the bench resistor
 +      as=42.5p ad=40.8p ps=258.5u pd=248.2u

@@ -42,7 +42,10 @@ xwt3   t3 vss cparasitic c=5f
 * The comparator takes the replica on inp and the bench resistor on inn, as
 * the lane wires it. It rests in reset. Its swap is low at DC, and in the
 * transient it rises at 120 ns at code 0.
-xrep   rep rext t0 t1 t2 t3 vbn vdd vcc vss term_replica
+* The replica's vcc comes through its own 0 V source, which reads the
+* replica mirror's current, and the bench resistor reads the other.
+vrepi  vcc  vcc_rep 0
+xrep   rep rext t0 t1 t2 t3 vbn vdd vcc_rep vss term_replica
 rbench vcc rext 500
 xwrep  rep  vss cparasitic c=20f             $ route to the comparator
 xwrext rext vss cparasitic c=20f
@@ -76,7 +79,9 @@ set vdds = $&vddv
 dc vcode 0 15 1
 wrdata replica.dat v(xcmp.a) v(xcmp.b) v(nterm)
 let rext_drop = v(vcc) - v(rext)
+let mirror_pct = 100 * (i(vrepi) * 500 / rext_drop - 1)
 meas dc rext_drop_v find rext_drop at=8
+meas dc mirror_mismatch_pct find mirror_pct at=8
 alter vswp dc = $vdds
 dc vcode 0 15 1
 wrdata replica_swapped.dat v(xcmp.a) v(xcmp.b) v(nterm)
