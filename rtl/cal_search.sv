@@ -5,7 +5,8 @@
 // A comparator reading of 1 asks for a higher code. The search runs once with
 // the comparator inputs straight and once swapped, and the swapped readings
 // are inverted, so the comparator offset moves the two halves apart by twice
-// its size while their mean stays on the loop's own code.
+// its size while their mean stays on the loop's own code. Each half is
+// quantised, so halves twice the limit apart can read one code further.
 module cal_search #(
     parameter int WIDTH          = 6,
     parameter int SETTLE_WORDS   = 64,
@@ -61,7 +62,7 @@ module cal_search #(
 
     assign pair_mean  = WIDTH'(({1'b0, half_straight} + {1'b0, kept} + 1'b1) >> 1);
     assign difference = (half_straight > kept) ? half_straight - kept : kept - half_straight;
-    assign allowed    = {offset_limit, 1'b0};
+    assign allowed    = {offset_limit, 1'b1};
     assign pair_flag  = (half_straight == '0) || (half_straight == END_CODE) ||
                         (kept == '0) || (kept == END_CODE) ||
                         ({1'b0, difference} > allowed);

@@ -2,7 +2,10 @@
 // reg_block.sv : registers, tap presets and direct code writes
 // ==============================================================================
 
-module reg_block (
+module reg_block #(
+    parameter logic [3:0] TERM_RESET = 4'd8,
+    parameter logic [5:0] DCC_RESET  = 6'd32
+) (
     input  logic        clk,
     input  logic        rst_n,
 
@@ -59,15 +62,15 @@ module reg_block (
     localparam logic [3:0] ADDR_DCC_Q_HALVES = 4'hD;
 
     // Reset values
-    localparam logic [1:0] PRESET_RESET     = 2'd2;
-    localparam logic [3:0] TERM_RESET       = 4'd8;
-    localparam logic [5:0] DCC_RESET        = 6'd32;
+    localparam logic [1:0] PRESET_RESET = 2'd2;
 
-    // The search tolerates halves this far apart before it flags (twice the
-    // limit). The comparator's 3 sigma offset must stay under one trim step
-    // and under 2% of duty, which is 6.4 codes of 0.31% each.
+    // Offset limits in codes at the finest step of each DAC. The search
+    // flags halves more than twice the limit plus one code apart. A 3 sigma
+    // offset of one 3.5% trim step is 1.21 codes of the finest 2.9% step, so
+    // halves 3 codes apart pass at a limit of 1. A 2% duty offset is 7.14
+    // codes of the finest 0.28% step, so halves 15 codes apart pass at 7.
     localparam logic [3:0] TERM_OFFSET_RESET = 4'd1;
-    localparam logic [5:0] DCC_OFFSET_RESET  = 6'd6;
+    localparam logic [5:0] DCC_OFFSET_RESET  = 6'd7;
 
     // --------------------------------------------------------------------------
     // Tap presets

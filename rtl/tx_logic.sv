@@ -39,6 +39,10 @@ module tx_logic #(
     output logic        dcc_timeout
 );
 
+    // Trim and duty codes at reset, driven out during reset as well
+    localparam logic [3:0] TERM_RESET = 4'd8;
+    localparam logic [5:0] DCC_RESET  = 6'd32;
+
     // --------------------------------------------------------------------------
     // Comparator synchronisers
     // --------------------------------------------------------------------------
@@ -137,6 +141,8 @@ module tx_logic #(
     logic       term_load, dcc_i_load, dcc_q_load, preset_load;
     logic [2:0] step;
     logic [9:0] status;
+    logic       sequence_ready;
+    logic [1:0] ready_delay;
 
     bringup_seq u_sequencer (
         .clk, .rst_n, .word_tick,
@@ -144,8 +150,19 @@ module tx_logic #(
         .dcc_i_start, .dcc_i_done, .dcc_i_timeout_in(dcc_i_timed_out),
         .dcc_q_start, .dcc_q_done, .dcc_q_timeout_in(dcc_q_timed_out),
         .term_load, .dcc_i_load, .dcc_q_load, .preset_load, .data_enable,
-        .step, .ready, .term_timeout, .dcc_timeout
+        .step, .ready(sequence_ready), .term_timeout, .dcc_timeout
     );
+
+    // The first data word reaches ser_data two cycles after data_enable, through
+    // the generator's and the output's flops, so ready is delayed to match.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            ready_delay <= '0;
+        else
+            ready_delay <= {ready_delay[0], sequence_ready};
+    end
+
+    assign ready = ready_delay[1];
 
     assign status = {term_flagged | dcc_i_flagged | dcc_q_flagged,
                      dcc_q_compare, dcc_i_compare, term_compare,
@@ -158,7 +175,9 @@ module tx_logic #(
     logic        cmp_strobe_direct;
     logic        cmp_swap_direct;
 
-    reg_block u_registers (
+    reg_block #(
+        .TERM_RESET(TERM_RESET), .DCC_RESET(DCC_RESET)
+    ) u_registers (
         .clk, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
         .term_load, .term_mean, .dcc_i_load, .dcc_i_mean, .dcc_q_load, .dcc_q_mean,
         .preset_load,
@@ -181,9 +200,9 @@ module tx_logic #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tap_code   <= '0;
-            term_code  <= '0;
-            dcc_code_i <= '0;
-            dcc_code_q <= '0;
+            term_code  <= TERM_RESET;
+            dcc_code_i <= DCC_RESET;
+            dcc_code_q <= DCC_RESET;
             cmp_strobe <= 1'b0;
             cmp_swap   <= 1'b0;
         end else begin

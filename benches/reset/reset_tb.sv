@@ -1,13 +1,20 @@
 // ==============================================================================
-// reset_tb.sv : unknown outputs of tx_logic after reset
+// reset_tb.sv : unknown outputs of tx_logic through a whole bring-up
 // ==============================================================================
 
 module reset_tb;
 
     localparam int    OUTPUTS        = 12;
     localparam int    RESET_CYCLES   = 8;
-    localparam int    CHECKED_CYCLES = 400;
+    localparam int    CYCLE_LIMIT    = 12000;
+    localparam int    AFTER_READY    = 200;
     localparam real   HALF_PERIOD_NS = 1.6;
+
+    // Codes at which each behavioural comparator turns, and where the
+    // searches must land
+    localparam int    TERM_TURN      = 9;
+    localparam int    DCC_I_TURN     = 27;
+    localparam int    DCC_Q_TURN     = 38;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -43,6 +50,20 @@ module reset_tb;
     always #(HALF_PERIOD_NS) clk = ~clk;
 
     // ---------------------------------------------------------------------------
+    // Behavioural comparators (testbench only)
+    // ---------------------------------------------------------------------------
+
+    // Each reads 1 below its turning code, asking for a higher code, and the
+    // swap exchanges its inputs. The reading settles half a cycle after the
+    // strobe rises, as a regenerating latch's would.
+    always @(posedge cmp_strobe) begin
+        #(HALF_PERIOD_NS);
+        term_cmp  = (int'(term_code)  < TERM_TURN)  ^ cmp_swap;
+        dcc_cmp_i = (int'(dcc_code_i) < DCC_I_TURN) ^ cmp_swap;
+        dcc_cmp_q = (int'(dcc_code_q) < DCC_Q_TURN) ^ cmp_swap;
+    end
+
+    // ---------------------------------------------------------------------------
     // Output checks
     // ---------------------------------------------------------------------------
 
@@ -73,8 +94,11 @@ module reset_tb;
     endtask
 
     // ---------------------------------------------------------------------------
-    // Reset, then every cycle after it
+    // Reset, then every cycle of the bring-up and after it
     // ---------------------------------------------------------------------------
+
+    int cycles = 0;
+    int ready_cycle = -1;
 
     // The reset is asserted by a falling edge after time zero, so the
     // asynchronous reset is exercised rather than only the clocked branch.
@@ -88,12 +112,25 @@ module reset_tb;
         check_all();
         rst_n = 1'b1;
 
-        repeat (CHECKED_CYCLES) begin
+        while (cycles < CYCLE_LIMIT && (ready_cycle < 0 || cycles < ready_cycle + AFTER_READY)) begin
             @(negedge clk);
+            cycles++;
             check_all();
+            if (ready === 1'b1 && ready_cycle < 0)
+                ready_cycle = cycles;
         end
 
-        $display("checked_cycles = %0d", CHECKED_CYCLES);
+        // The sequence must have run through every loop to ready
+        if (ready_cycle < 0 || term_timeout !== 1'b0 || dcc_timeout !== 1'b0 ||
+            int'(term_code) != TERM_TURN - 1 || int'(dcc_code_i) != DCC_I_TURN - 1 ||
+            int'(dcc_code_q) != DCC_Q_TURN - 1) begin
+            $display("reset: bring-up did not finish: ready at cycle %0d, codes %0d %0d %0d, flags %b %b",
+                     ready_cycle, term_code, dcc_code_i, dcc_code_q, term_timeout, dcc_timeout);
+            $fatal(1, "reset: no whole bring-up");
+        end
+
+        $display("checked_cycles = %0d", cycles);
+        $display("ready_word_clocks = %0d", ready_cycle / 2);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish(0);
     end
