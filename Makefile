@@ -7,7 +7,7 @@ BUILD   := build
 CORNER  ?= typical
 JOBS    ?= 4
 
-.PHONY: all setup channel cpp rtl logic reset lane oppoint unit test signoff plots clean
+.PHONY: all setup channel cpp rtl logic reset logic-tables lane oppoint unit test signoff plots clean
 
 all: channel cpp rtl
 
@@ -62,10 +62,21 @@ $(BUILD)/rtl/tx_logic.synth.v: $(RTL)
 	mv $@.part $@
 
 logic: cpp
-	$(BUILD)/cpp/logic_bench benches/lane/codes.toml
+	$(BUILD)/cpp/logic_bench benches/lane/codes.toml tests/cases/logic/typical
 
 reset:
 	sh benches/reset/reset.sh
+
+# The logic's typical table set, from the calibration block benches at the
+# typical corner (generated, committed). signoff sim exits 1 while rows of
+# other benches are unmeasured, so the written tables are tested instead.
+LOGIC_TABLES_RUN := $(BUILD)/signoff/tables.sim.tables/spec/tables/typical/tables
+
+logic-tables: all
+	rm -rf $(LOGIC_TABLES_RUN)
+	-signoff sim benches/logic/tables.toml tables --corner typical --samples 0
+	$(BUILD)/cpp/lane_train --tables $(LOGIC_TABLES_RUN) > /dev/null
+	cp $(LOGIC_TABLES_RUN)/*.txt tests/cases/logic/typical/
 
 # ------------------------------------------------------------------------------
 # Main job: the transistor lane at one corner

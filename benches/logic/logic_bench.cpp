@@ -1,7 +1,8 @@
 // ==============================================================================
-// logic_bench.cpp : Verilated logic in closed loop with the calibration plant
+// logic_bench.cpp : Verilated logic closed around the table plant
 // ==============================================================================
 #include <algorithm>
+#include <cmath>
 #include <cstdint>
 #include <cstdio>
 #include <cstdlib>
@@ -9,45 +10,47 @@
 #include <fstream>
 #include <functional>
 #include <map>
-#include <memory>
 #include <regex>
 #include <string>
 #include <vector>
 
-#include "Vtx_logic.h"
+#include "lane_train/harness.hpp"
 #include "measure/prbs.hpp"
 #include "model/plant.hpp"
-#include "verilated.h"
+#include "model/tables.hpp"
 
 namespace {
+
+using logic::Bringup;
+using logic::Harness;
+using model::Loop;
+using model::TableSet;
 
 // ------------------------------------------------------------------------------
 // Settings
 // ------------------------------------------------------------------------------
 
-constexpr double clock_period_s  = 3.2e-9;     // 312.5 MHz
-constexpr int    reset_cycles    = 8;
-constexpr long   bringup_limit   = 40000;      // word clocks, the specification's
-constexpr long   run_limit       = 60000;      // word clocks before a case gives up
-constexpr int    sequencer_run   = 5;
+constexpr long bringup_limit = 40000;      // word clocks, the specification's
+constexpr long run_limit     = 60000;      // word clocks before a case gives up
 
-enum Address : unsigned {
-    address_control      = 0x0,
-    address_status       = 0x1,
-    address_term         = 0x2,
-    address_dcc          = 0x3,
-    address_tap_first    = 0x4,
-    address_offset       = 0x9,
-    address_compare      = 0xA,
-    address_term_halves  = 0xB,
-    address_dcc_i_halves = 0xC,
-    address_dcc_q_halves = 0xD,
-};
+// Offset limits at reset, and the comparator budgets they are sized for
+constexpr int    term_offset_limit = 1;
+constexpr int    dcc_offset_limit  = 7;
+constexpr double trim_budget_share = 0.035;     // one nominal trim step
+constexpr double duty_budget_pct   = 2.0;
 
-constexpr int term_offset_limit = 1;
-constexpr int dcc_offset_limit  = 6;
+// DAC steps over the corners and codes
+constexpr double finest_trim_step   = 0.029;
+constexpr double coarsest_trim_step = 0.041;
+constexpr double finest_duty_step   = 0.28;     // % a code
+constexpr double coarsest_duty_step = 0.44;
 
-const char* const tap_names[5] = {"m1", "mh", "zero", "ph", "p1"};
+const Loop loops[3] = {Loop::term, Loop::dcc_i, Loop::dcc_q};
+
+int width(Loop loop) { return loop == Loop::term ? 4 : 6; }
+int end_code(Loop loop) { return (1 << width(loop)) - 1; }
+int offset_limit(Loop loop) { return loop == Loop::term ? term_offset_limit : dcc_offset_limit; }
+std::string name(Loop loop) { return model::loop_name(loop); }
 
 // ------------------------------------------------------------------------------
 // Tally of checks
@@ -83,6 +86,10 @@ public:
                   std::to_string(tolerance));
     }
 
+    // A condition that makes the case exercise its rule, so a case that no
+    // longer does fails instead of passing quietly
+    void premise(bool holds, const std::string& what) { check(holds, "premise_" + what); }
+
     const std::string& name() const { return name_; }
 
 private:
@@ -91,7 +98,7 @@ private:
 };
 
 // ------------------------------------------------------------------------------
-// Reference search on the settled plant
+// Reference search on the settled tables
 // ------------------------------------------------------------------------------
 
 struct Search {
@@ -101,17 +108,19 @@ struct Search {
     bool flagged = false;
 };
 
-Search reference_search(int width, const std::function<int(int, bool)>& reading, int offset_limit)
+Search reference(const TableSet& tables, Loop loop, int limit = -1, int stuck = -1)
 {
-    const int end_code = (1 << width) - 1;
+    if (limit < 0)
+        limit = offset_limit(loop);
     int halves[2] = {0, 0};
     for (int half = 0; half < 2; ++half) {
         const bool swapped = half == 1;
         int code = 0;
-        for (int bit = width - 1; bit >= 0; --bit) {
+        for (int bit = width(loop) - 1; bit >= 0; --bit) {
             const int trial = code | (1 << bit);
-            const int raise = reading(trial, swapped) ^ (swapped ? 1 : 0);
-            if (raise)
+            const int reading = stuck >= 0 ? stuck
+                              : model::input_mv(tables, loop, trial, swapped) > model::trip_mv(tables, loop);
+            if (reading ^ (swapped ? 1 : 0))
                 code = trial;
         }
         halves[half] = code;
@@ -121,440 +130,442 @@ Search reference_search(int width, const std::function<int(int, bool)>& reading,
     search.straight = halves[0];
     search.swapped = halves[1];
     search.mean = (halves[0] + halves[1] + 1) / 2;
-    const bool at_end = halves[0] == 0 || halves[0] == end_code || halves[1] == 0 ||
-                        halves[1] == end_code;
-    search.flagged = at_end || std::abs(halves[0] - halves[1]) > 2 * offset_limit;
+    const auto at_end = [&](int code) { return code == 0 || code == end_code(loop); };
+    search.flagged = at_end(halves[0]) || at_end(halves[1]) ||
+                     std::abs(halves[0] - halves[1]) > 2 * limit + 1;
     return search;
 }
 
-Search term_reference(const model::TerminationLoop& loop)
+// ------------------------------------------------------------------------------
+// Offsets and DAC steps, as edits of the tables
+// ------------------------------------------------------------------------------
+
+// Comparator offset as the input change from 50 ohm to 50 (1 - share) ohm.
+// The straight half then turns at 50 (1 - share) ohm and the swapped half
+// as far the other way.
+double trim_offset_mv(const TableSet& tables, double share)
 {
-    return reference_search(
-        4,
-        [&](int code, bool swapped) {
-            return model::compare(loop.comparator, model::replica_input_v(loop, code), swapped);
-        },
-        term_offset_limit);
+    return model::input_for_ohm_mv(tables, 50.0 * (1.0 - share)) - model::input_for_ohm_mv(tables, 50.0);
 }
 
-Search duty_reference(const model::DutyLoop& loop)
+// Comparator offset as the input change from 50 % to 50 % less percent. The
+// straight half then turns at 50 % less percent.
+double duty_offset_mv(const TableSet& tables, Loop loop, double percent)
 {
-    return reference_search(
-        6,
-        [&](int code, bool swapped) {
-            return model::compare(loop.comparator, model::sensor_input_v(loop, code), swapped);
-        },
-        dcc_offset_limit);
+    return model::input_for_duty_mv(tables, loop, 50.0 - percent) -
+           model::input_for_duty_mv(tables, loop, 50.0);
 }
 
-// ------------------------------------------------------------------------------
-// Harness: one Verilated top and its plant
-// ------------------------------------------------------------------------------
-
-struct Outcome {
-    bool finished = false;
-    bool ready = false;
-    bool term_timeout = false;
-    bool dcc_timeout = false;
-    long bringup_words = -1;
-    long words = 0;
-    int term_code = 0;
-    int dcc_code_i = 0;
-    int dcc_code_q = 0;
-    std::uint32_t tap_code = 0;
-    Search term;
-    Search dcc_i;
-    Search dcc_q;
-};
-
-class Harness {
-public:
-    explicit Harness(const model::Plant& plant)
-        : context_(std::make_unique<VerilatedContext>()),
-          top_(std::make_unique<Vtx_logic>(context_.get())),
-          plant_(plant)
-    {
-        top_->rst_n = 0;
-        top_->clk = 0;
-        top_->tx_data = 0;
-        top_->reg_addr = address_status;
-        top_->reg_wdata = 0;
-        top_->reg_we = 0;
-        top_->term_cmp = 0;
-        top_->dcc_cmp_i = 0;
-        top_->dcc_cmp_q = 0;
-        top_->eval();
-    }
-
-    ~Harness() { top_->final(); }
-
-    Vtx_logic& top() { return *top_; }
-
-    // One clk period: comparator readings in, rising edge, plant settles
-    void cycle()
-    {
-        top_->term_cmp = readings_.term_cmp;
-        top_->dcc_cmp_i = readings_.dcc_cmp_i;
-        top_->dcc_cmp_q = readings_.dcc_cmp_q;
-        top_->clk = 0;
-        top_->eval();
-        top_->clk = 1;
-        top_->eval();
-
-        if (top_->word_clk && !last_word_clk_) {
-            ++words_;
-            if (host_)
-                top_->tx_data = host_(words_);
-        }
-        last_word_clk_ = top_->word_clk;
-        if (recording_)
-            stream_.push_back(top_->ser_data);
-
-        model::PlantControls controls;
-        controls.term_code = top_->term_code;
-        controls.dcc_code_i = top_->dcc_code_i;
-        controls.dcc_code_q = top_->dcc_code_q;
-        controls.strobe = top_->cmp_strobe;
-        controls.swap = top_->cmp_swap;
-        readings_ = plant_.step(controls);
-    }
-
-    void reset()
-    {
-        top_->rst_n = 0;
-        for (int k = 0; k < reset_cycles; ++k)
-            cycle();
-        top_->rst_n = 1;
-        words_ = 0;
-    }
-
-    void write(unsigned address, unsigned value)
-    {
-        top_->reg_addr = address;
-        top_->reg_wdata = value;
-        top_->reg_we = 1;
-        cycle();
-        top_->reg_we = 0;
-        top_->reg_addr = address_status;
-    }
-
-    unsigned read(unsigned address)
-    {
-        top_->reg_addr = address;
-        cycle();
-        const unsigned value = top_->reg_rdata;
-        top_->reg_addr = address_status;
-        return value;
-    }
-
-    // Bring-up from reset release until the sequencer runs or the limit
-    Outcome bring_up()
-    {
-        Outcome outcome;
-        top_->reg_addr = address_status;
-        while (words_ < run_limit) {
-            cycle();
-            if (top_->ready && outcome.bringup_words < 0)
-                outcome.bringup_words = words_;
-            if (((top_->reg_rdata >> 3) & 7) == sequencer_run) {
-                outcome.finished = true;
-                break;
-            }
-        }
-        for (int k = 0; k < 4; ++k)
-            cycle();
-
-        outcome.words = words_;
-        outcome.ready = top_->ready;
-        outcome.term_timeout = top_->term_timeout;
-        outcome.dcc_timeout = top_->dcc_timeout;
-        outcome.term_code = top_->term_code;
-        outcome.dcc_code_i = top_->dcc_code_i;
-        outcome.dcc_code_q = top_->dcc_code_q;
-        outcome.tap_code = top_->tap_code;
-
-        const unsigned term_halves = read(address_term_halves);
-        outcome.term.straight = term_halves & 0xF;
-        outcome.term.swapped = (term_halves >> 4) & 0xF;
-        const unsigned i_halves = read(address_dcc_i_halves);
-        outcome.dcc_i.straight = i_halves & 0x3F;
-        outcome.dcc_i.swapped = (i_halves >> 8) & 0x3F;
-        const unsigned q_halves = read(address_dcc_q_halves);
-        outcome.dcc_q.straight = q_halves & 0x3F;
-        outcome.dcc_q.swapped = (q_halves >> 8) & 0x3F;
-        return outcome;
-    }
-
-    void host(std::function<std::uint64_t(long)> words) { host_ = std::move(words); }
-    void record(bool on) { recording_ = on; }
-    const std::vector<std::uint32_t>& stream() const { return stream_; }
-
-private:
-    std::unique_ptr<VerilatedContext> context_;
-    std::unique_ptr<Vtx_logic> top_;
-    model::Plant plant_;
-    model::PlantReadings readings_;
-    long words_ = 0;
-    bool last_word_clk_ = false;
-    bool recording_ = false;
-    std::function<std::uint64_t(long)> host_;
-    std::vector<std::uint32_t> stream_;
-};
-
-// ------------------------------------------------------------------------------
-// Plants
-// ------------------------------------------------------------------------------
-
-struct PlantSetup {
-    model::TerminationLoop termination;
-    model::DutyLoop duty_i;
-    model::DutyLoop duty_q;
-
-    model::Plant plant() const { return model::Plant(termination, duty_i, duty_q, clock_period_s); }
-};
-
-// Duty of the bench clock whose 50% point falls at the given code
-double duty_for_code(const model::DutyLoop& loop, double code)
+TableSet with_offset(const TableSet& tables, Loop loop, double amount)
 {
-    return 0.5 - loop.duty_per_code * (code - loop.balanced_code);
+    const double offset = loop == Loop::term ? trim_offset_mv(tables, amount)
+                                             : duty_offset_mv(tables, loop, amount);
+    return model::offset_trip(tables, loop, offset);
 }
 
-PlantSetup typical_plant()
+TableSet zero_offsets(const TableSet& tables)
 {
-    PlantSetup setup;
-    setup.termination.rppd_spread = 0.013;
-    setup.termination.comparator.offset_v = model::trim_offset_v(setup.termination, 0.4);
-    setup.duty_i.input_duty = 0.4488;
-    setup.duty_i.comparator.offset_v = model::duty_offset_v(setup.duty_i, 3.0);
-    setup.duty_q.input_duty = 0.4512;
-    setup.duty_q.comparator.offset_v = model::duty_offset_v(setup.duty_q, -2.5);
-    return setup;
+    TableSet zeroed = tables;
+    for (Loop loop : loops)
+        zeroed = model::offset_trip(zeroed, loop, -model::trip_mv(zeroed, loop));
+    return zeroed;
+}
+
+// Duty step a code over eight codes around the best code
+double duty_step(const TableSet& tables, Loop loop)
+{
+    const auto& rows = loop == Loop::dcc_i ? tables.duty_i : tables.duty_q;
+    const int centre = std::clamp(model::best_code(tables, loop), 4, 59);
+    return (model::duty_at(rows, centre + 4).duty_pct - model::duty_at(rows, centre - 4).duty_pct) / 8.0;
+}
+
+// Trim step at the best code, as a share of the resistance
+double trim_step(const TableSet& tables)
+{
+    const int centre = std::clamp(model::best_code(tables, Loop::term), 0, 14);
+    return model::trim_at(tables, centre + 1).pad_ohm / model::trim_at(tables, centre).pad_ohm - 1.0;
+}
+
+TableSet with_steps(const TableSet& tables, double trim_share, double duty_pct)
+{
+    TableSet edited = model::stretch_trim(tables, std::log1p(trim_share) / std::log1p(trim_step(tables)));
+    for (Loop loop : {Loop::dcc_i, Loop::dcc_q})
+        edited = model::stretch_duty(edited, loop, duty_pct / duty_step(edited, loop));
+    return edited;
 }
 
 // ------------------------------------------------------------------------------
 // Bring-up checks
 // ------------------------------------------------------------------------------
 
+enum class Landing { exact, within_one, none };
+
 struct Expect {
     bool ready = true;
     bool term_timeout = false;
     bool dcc_timeout = false;
+    Landing landing = Landing::within_one;
 };
 
-void check_search(Case& test, const Search& got, const Search& want, int applied,
-                  const std::string& loop)
+model::Plant plant(const TableSet& tables, model::Stuck stuck = {})
 {
-    test.equal(got.straight, want.straight, loop + "_straight_half");
-    test.equal(got.swapped, want.swapped, loop + "_swapped_half");
-    test.equal(applied, want.mean, loop + "_mean_applied");
+    return model::Plant(tables, logic::clock_period_ns, stuck);
 }
 
-Outcome check_bring_up(Case& test, const PlantSetup& setup, const Expect& expect)
+int stuck_level(const model::Stuck& stuck, Loop loop)
 {
-    Harness harness(setup.plant());
-    harness.reset();
-    const Outcome outcome = harness.bring_up();
+    return loop == Loop::term ? stuck.term : loop == Loop::dcc_i ? stuck.dcc_i : stuck.dcc_q;
+}
 
-    const Search term = term_reference(setup.termination);
-    const Search dcc_i = duty_reference(setup.duty_i);
-    const Search dcc_q = duty_reference(setup.duty_q);
+void check_result(Case& test, const TableSet& tables, const Bringup& result, const Expect& expect,
+                  const model::Stuck& stuck = {})
+{
+    test.check(result.finished, "sequence_finished",
+               "sequencer still busy after " + std::to_string(result.words) + " word clocks");
+    test.equal(result.ready, expect.ready, "ready");
+    test.equal(result.term_timeout, expect.term_timeout, "term_timeout");
+    test.equal(result.dcc_timeout, expect.dcc_timeout, "dcc_timeout");
 
-    test.check(outcome.finished, "sequence_finished",
-               "sequencer still busy after " + std::to_string(outcome.words) + " word clocks");
-    test.equal(outcome.ready, expect.ready, "ready");
-    test.equal(outcome.term_timeout, expect.term_timeout, "term_timeout");
-    test.equal(outcome.dcc_timeout, expect.dcc_timeout, "dcc_timeout");
-    test.equal(outcome.term_timeout, term.flagged, "term_flag_rule");
-    test.equal(outcome.dcc_timeout, dcc_i.flagged || dcc_q.flagged, "dcc_flag_rule");
+    bool dcc_flagged = false;
+    for (Loop loop : loops) {
+        const Search want = reference(tables, loop, -1, stuck_level(stuck, loop));
+        const auto& halves = result.halves(loop);
+        test.equal(halves.straight, want.straight, name(loop) + "_straight_half");
+        test.equal(halves.swapped, want.swapped, name(loop) + "_swapped_half");
+        test.equal(result.code(loop), want.mean, name(loop) + "_mean_applied");
+        if (loop == Loop::term)
+            test.equal(result.term_timeout, want.flagged, "term_flag_rule");
+        else
+            dcc_flagged = dcc_flagged || want.flagged;
 
-    check_search(test, outcome.term, term, outcome.term_code, "term");
-    check_search(test, outcome.dcc_i, dcc_i, outcome.dcc_code_i, "dcc_i");
-    check_search(test, outcome.dcc_q, dcc_q, outcome.dcc_code_q, "dcc_q");
-
-    if (expect.ready) {
-        test.within(outcome.term_code, model::best_trim_code(setup.termination), 1,
-                    "term_code_near_best");
-        test.within(outcome.dcc_code_i, model::best_duty_code(setup.duty_i), 1,
-                    "dcc_code_i_near_best");
-        test.within(outcome.dcc_code_q, model::best_duty_code(setup.duty_q), 1,
-                    "dcc_code_q_near_best");
-        test.check(outcome.bringup_words > 0 && outcome.bringup_words <= bringup_limit,
-                   "bringup_within_limit",
-                   std::to_string(outcome.bringup_words) + " word clocks");
-    } else {
-        test.check(outcome.bringup_words < 0, "ready_never_asserted");
+        const int best = model::best_code(tables, loop);
+        if (expect.landing == Landing::exact)
+            test.equal(result.code(loop), best, name(loop) + "_best_code");
+        else if (expect.landing == Landing::within_one)
+            test.within(result.code(loop), best, 1, name(loop) + "_near_best_code");
     }
+    test.equal(result.dcc_timeout, dcc_flagged, "dcc_flag_rule");
 
-    std::printf("  %s: term %d, dcc_i %d, dcc_q %d, halves %d/%d %d/%d %d/%d, "
+    if (expect.ready)
+        test.check(result.bringup_words > 0 && result.bringup_words <= bringup_limit, "bringup_within_limit",
+                   std::to_string(result.bringup_words) + " word clocks");
+    else
+        test.check(result.bringup_words < 0, "ready_never_asserted");
+
+    std::printf("  %s: term %d, dcc_i %d, dcc_q %d (best %d, %d, %d), halves %d/%d %d/%d %d/%d, "
                 "%ld word clocks to the end of the sequence\n",
-                test.name().c_str(), outcome.term_code, outcome.dcc_code_i, outcome.dcc_code_q,
-                outcome.term.straight, outcome.term.swapped, outcome.dcc_i.straight,
-                outcome.dcc_i.swapped, outcome.dcc_q.straight, outcome.dcc_q.swapped,
-                outcome.words);
-    return outcome;
+                test.name().c_str(), result.term_code, result.dcc_code_i, result.dcc_code_q,
+                model::best_code(tables, Loop::term), model::best_code(tables, Loop::dcc_i),
+                model::best_code(tables, Loop::dcc_q), result.term.straight, result.term.swapped,
+                result.dcc_i.straight, result.dcc_i.swapped, result.dcc_q.straight, result.dcc_q.swapped,
+                result.words);
 }
 
-// Premise of a case on the reference search, so a case that no longer
-// exercises its rule fails instead of passing quietly
-void premise(Case& test, bool holds, const std::string& what)
+Bringup check_bring_up(Case& test, const TableSet& tables, const Expect& expect, model::Stuck stuck = {})
 {
-    test.check(holds, "premise_" + what);
+    Harness harness(plant(tables, stuck));
+    harness.reset();
+    const Bringup result = harness.bring_up(run_limit);
+    check_result(test, tables, result, expect, stuck);
+    return result;
 }
-
-bool at_end(int code, int width) { return code == 0 || code == (1 << width) - 1; }
 
 // ------------------------------------------------------------------------------
 // Cases: bring-up and calibration
 // ------------------------------------------------------------------------------
 
-void case_bringup_typical(Case& test)
+long typical_bringup = -1;
+
+void case_bringup_typical(Case& test, const TableSet& typical)
 {
-    const Outcome outcome = check_bring_up(test, typical_plant(), Expect{});
-    std::printf("bringup_word_clocks = %ld\n", outcome.bringup_words);
+    const Bringup result = check_bring_up(test, typical, Expect{true, false, false, Landing::exact});
+    typical_bringup = result.bringup_words;
+    std::printf("bringup_word_clocks = %ld\n", result.bringup_words);
 }
 
-void case_bringup_high_rppd(Case& test)
+// With no comparator offset a half lands on the best code itself
+void case_best_code_zero_offset(Case& test, const TableSet& typical)
 {
-    PlantSetup setup;
-    setup.termination.rppd_spread = 0.097;
-    setup.termination.comparator.offset_v = model::trim_offset_v(setup.termination, -0.6);
-    setup.duty_i.input_duty = 0.4305;
-    setup.duty_i.comparator.offset_v = model::duty_offset_v(setup.duty_i, 5.0);
-    setup.duty_q.input_duty = 0.4695;
-    setup.duty_q.comparator.offset_v = model::duty_offset_v(setup.duty_q, -4.2);
-    check_bring_up(test, setup, Expect{});
+    check_bring_up(test, zero_offsets(typical), Expect{true, false, false, Landing::exact});
 }
 
-void case_bringup_low_rppd(Case& test)
+// Offsets at the edge of each budget, of both signs, leave the loops unflagged
+void case_offsets_in_budget(Case& test, const TableSet& typical)
 {
-    PlantSetup setup;
-    setup.termination.rppd_spread = -0.088;
-    setup.termination.comparator.offset_v = model::trim_offset_v(setup.termination, 0.7);
-    setup.duty_i.input_duty = 0.4618;
-    setup.duty_q.input_duty = 0.4387;
-    setup.duty_q.comparator.offset_v = model::duty_offset_v(setup.duty_q, 5.5);
-    check_bring_up(test, setup, Expect{});
+    TableSet tables = with_offset(typical, Loop::term, trim_budget_share);
+    tables = with_offset(tables, Loop::dcc_i, duty_budget_pct);
+    tables = with_offset(tables, Loop::dcc_q, -duty_budget_pct);
+    for (Loop loop : loops)
+        test.premise(std::abs(reference(tables, loop).straight - reference(tables, loop).swapped) >= 1,
+                     name(loop) + "_halves_apart");
+    check_bring_up(test, tables, Expect{});
 }
 
-void case_stuck_term_comparator(Case& test)
+// DAC steps at their finest and coarsest, with every offset at its budget
+void case_dac_step(Case& test, const TableSet& typical, double trim_share, double duty_pct)
 {
-    PlantSetup setup = typical_plant();
-    setup.termination.comparator.stuck_at = 1;
-    check_bring_up(test, setup, Expect{false, true, false});
+    TableSet tables = with_steps(typical, trim_share, duty_pct);
+    test.check(std::fabs(trim_step(tables) - trim_share) < 1e-6, "trim_step_edited",
+               std::to_string(trim_step(tables)));
+    for (Loop loop : {Loop::dcc_i, Loop::dcc_q})
+        test.check(std::fabs(duty_step(tables, loop) - duty_pct) < 1e-6, name(loop) + "_step_edited",
+                   std::to_string(duty_step(tables, loop)));
+
+    tables = with_offset(tables, Loop::term, -trim_budget_share);
+    tables = with_offset(tables, Loop::dcc_i, duty_budget_pct);
+    tables = with_offset(tables, Loop::dcc_q, -duty_budget_pct);
+
+    // At the finest step the budget moves the halves nearly the whole limit apart
+    const bool finest = duty_pct < 0.3;
+    for (Loop loop : loops) {
+        const Search search = reference(tables, loop);
+        const int apart = std::abs(search.straight - search.swapped);
+        const int least = finest ? 2 * offset_limit(loop) : 1;
+        test.premise(apart >= least, name(loop) + "_halves_" + std::to_string(apart) + "_apart");
+    }
+    check_bring_up(test, tables, Expect{});
 }
 
-void case_stuck_dcc_comparator(Case& test)
+// Duty far beyond the DAC's range, short on I and long on Q
+void case_duty_far_beyond_range(Case& test, const TableSet& typical)
 {
-    PlantSetup setup = typical_plant();
-    setup.duty_q.comparator.stuck_at = 0;
-    check_bring_up(test, setup, Expect{false, false, true});
+    const double top = model::duty_at(typical.duty_i, 63).duty_pct;
+    const double bottom = model::duty_at(typical.duty_q, 0).duty_pct;
+    TableSet tables = model::shift_duty(typical, Loop::dcc_i, 45.0 - top);
+    tables = model::shift_duty(tables, Loop::dcc_q, 55.0 - bottom);
+    const Bringup result = check_bring_up(test, tables, Expect{false, false, true, Landing::none});
+    test.equal(result.dcc_code_i, 63, "dcc_i_at_top");
+    test.equal(result.dcc_code_q, 0, "dcc_q_at_bottom");
 }
 
-void case_duty_beyond_reach(Case& test)
+// The first edit on a grid of count points whose reference search holds a
+// premise, so the case does not hang on one table's exact figures
+bool first_edit(int count, const std::function<TableSet(int)>& edit,
+                const std::function<bool(const TableSet&)>& holds, TableSet& found)
 {
-    PlantSetup setup = typical_plant();
-    setup.duty_i.input_duty = 0.30;
-    const Outcome outcome = check_bring_up(test, setup, Expect{false, false, true});
-    test.equal(outcome.dcc_code_i, 63, "dcc_code_i_at_top");
+    for (int k = 0; k < count; ++k) {
+        TableSet tables = edit(k);
+        if (holds(tables)) {
+            found = std::move(tables);
+            return true;
+        }
+    }
+    return false;
 }
 
-void case_duty_beyond_reach_low(Case& test)
+// Exactly one half at the top code, the mean short of it, and the halves
+// close enough that only the end rule can flag
+bool one_half_at_top(const TableSet& tables, Loop loop)
 {
-    PlantSetup setup = typical_plant();
-    setup.duty_q.input_duty = 0.56;
-    const Outcome outcome = check_bring_up(test, setup, Expect{false, false, true});
-    test.equal(outcome.dcc_code_q, 0, "dcc_code_q_at_bottom");
+    const Search search = reference(tables, loop);
+    const int top = end_code(loop);
+    return (search.straight == top) != (search.swapped == top) && search.straight != 0 &&
+           search.swapped != 0 && search.mean < top &&
+           std::abs(search.straight - search.swapped) <= 2 * offset_limit(loop) + 1;
 }
 
-// An offset of 11 codes pins the straight half at 63 while the loop's own
-// code is 52: the mean must still be applied, and the flag raised.
-void case_offset_near_end_flagged(Case& test)
+// Just beyond reach, with an offset inside the budget: the duty at 50 % lies
+// 0.1 to 1 code above the top, the offset 10 to 100 % of the budget.
+void case_duty_just_beyond_reach(Case& test, const TableSet& typical)
 {
-    PlantSetup setup = typical_plant();
-    setup.duty_i.input_duty = duty_for_code(setup.duty_i, 52.3);
-    setup.duty_i.comparator.offset_v = model::duty_offset_v(setup.duty_i, 11.0);
-    const Search reference = duty_reference(setup.duty_i);
-    premise(test, reference.straight == 63 && !at_end(reference.swapped, 6), "one_half_clipped");
-
-    const Outcome outcome = check_bring_up(test, setup, Expect{false, false, true});
-    test.within(outcome.dcc_code_i, model::best_duty_code(setup.duty_i), 1,
-                "dcc_code_i_near_best");
+    const double top = model::duty_at(typical.duty_i, 63).duty_pct;
+    const double step = duty_step(typical, Loop::dcc_i);
+    TableSet tables;
+    const bool found = first_edit(
+        100,
+        [&](int k) {
+            const TableSet shifted =
+                model::shift_duty(typical, Loop::dcc_i, 50.0 - top - 0.1 * (k / 10 + 1) * step);
+            return with_offset(shifted, Loop::dcc_i, 0.1 * (k % 10 + 1) * duty_budget_pct);
+        },
+        [](const TableSet& edited) { return one_half_at_top(edited, Loop::dcc_i); }, tables);
+    test.premise(found, "one_half_at_top_mean_short_halves_close");
+    if (found)
+        check_bring_up(test, tables, Expect{false, false, true, Landing::none});
 }
 
-void case_offset_near_end_clear(Case& test)
+// Termination beyond the trim range, low and high
+void case_termination_beyond_range(Case& test, const TableSet& typical, bool low)
 {
-    PlantSetup setup = typical_plant();
-    setup.duty_i.input_duty = duty_for_code(setup.duty_i, 52.3);
-    setup.duty_i.comparator.offset_v = model::duty_offset_v(setup.duty_i, -4.0);
-    const Search reference = duty_reference(setup.duty_i);
-    premise(test, std::max(reference.straight, reference.swapped) >= 55, "half_near_end");
-    check_bring_up(test, setup, Expect{});
+    const double factor = low ? 45.0 / model::trim_at(typical, 15).pad_ohm
+                              : 55.0 / model::trim_at(typical, 0).pad_ohm;
+    const TableSet tables = model::scale_trim(typical, factor);
+    const Bringup result = check_bring_up(test, tables, Expect{false, true, false, Landing::none});
+    test.equal(result.term_code, low ? 15 : 0, "term_at_end");
 }
 
-// Second review, case 2: the halves sit close together and their mean short
-// of the end code, so only the rule on either half can raise the flag.
-void case_review2_half_at_top(Case& test)
+// A trim half at the top with the mean short of it: 50 ohm lies 1.5 codes
+// inside to 1 code beyond the top, the offset 10 to 100 % of the budget.
+void case_trim_half_at_end(Case& test, const TableSet& typical)
 {
-    PlantSetup setup = typical_plant();
-    setup.duty_i.input_duty = duty_for_code(setup.duty_i, 64.4);
-    setup.duty_i.comparator.offset_v = model::duty_offset_v(setup.duty_i, 2.5);
-    const Search reference = duty_reference(setup.duty_i);
-    premise(test, reference.straight == 63 && reference.mean < 63, "mean_short_of_end");
-    premise(test, std::abs(reference.straight - reference.swapped) <= 2 * dcc_offset_limit,
-            "halves_close");
-    check_bring_up(test, setup, Expect{false, false, true});
+    const double last = model::trim_at(typical, 15).pad_ohm;
+    const double step = model::trim_at(typical, 15).pad_ohm / model::trim_at(typical, 14).pad_ohm;
+    TableSet tables;
+    const bool found = first_edit(
+        250,
+        [&](int k) {
+            const double beyond = -1.5 + 0.1 * (k / 10);
+            const TableSet scaled = model::scale_trim(typical, 50.0 / (last * std::pow(step, beyond)));
+            return with_offset(scaled, Loop::term, -0.1 * (k % 10 + 1) * trim_budget_share);
+        },
+        [](const TableSet& edited) { return one_half_at_top(edited, Loop::term); }, tables);
+    test.premise(found, "one_half_at_top_mean_short_halves_close");
+    if (found)
+        check_bring_up(test, tables, Expect{false, true, false, Landing::none});
 }
 
-void case_review2_half_at_bottom(Case& test)
+void case_stuck(Case& test, const TableSet& typical, int level)
 {
-    PlantSetup setup = typical_plant();
-    setup.duty_q.input_duty = duty_for_code(setup.duty_q, -0.4);
-    setup.duty_q.comparator.offset_v = model::duty_offset_v(setup.duty_q, -2.5);
-    const Search reference = duty_reference(setup.duty_q);
-    premise(test, reference.straight == 0 && reference.mean > 0, "mean_short_of_end");
-    premise(test, std::abs(reference.straight - reference.swapped) <= 2 * dcc_offset_limit,
-            "halves_close");
-    check_bring_up(test, setup, Expect{false, false, true});
+    const model::Stuck stuck{level, level, level};
+    Harness harness(plant(typical, stuck));
+    int strobes[6] = {0, 0, 0, 0, 0, 0};
+    bool last_strobe = false;
+    harness.observe([&](const Harness& h) {
+        if (h.top().cmp_strobe && !last_strobe && h.step() < 6)
+            ++strobes[h.step()];
+        last_strobe = h.top().cmp_strobe;
+    });
+    harness.reset();
+    const Bringup result = harness.bring_up(run_limit);
+    check_result(test, typical, result, Expect{false, true, true, Landing::none}, stuck);
+
+    // The time-outs allow three whole attempts, each two halves of one
+    // decision a bit
+    test.check(strobes[1] / 8 >= 3, "term_three_attempts", std::to_string(strobes[1]) + " strobes");
+    test.check(strobes[2] / 12 >= 3, "dcc_i_three_attempts", std::to_string(strobes[2]) + " strobes");
+    test.check(strobes[3] / 12 >= 3, "dcc_q_three_attempts", std::to_string(strobes[3]) + " strobes");
 }
 
-void case_review2_trim_at_top(Case& test)
+// Reset in the middle of the I duty search: the outputs return to their
+// reset values, and the next bring-up runs whole.
+void case_reset_mid_calibration(Case& test, const TableSet& typical)
 {
-    PlantSetup setup = typical_plant();
-    setup.termination.rppd_spread = 0.154;
-    setup.termination.comparator.offset_v = model::trim_offset_v(setup.termination, -1.4);
-    const Search reference = term_reference(setup.termination);
-    premise(test, reference.swapped == 15 && reference.mean < 15, "mean_short_of_end");
-    premise(test, std::abs(reference.straight - reference.swapped) <= 2 * term_offset_limit,
-            "halves_close");
-    check_bring_up(test, setup, Expect{false, true, false});
+    Harness harness(plant(typical));
+    harness.reset();
+    while (harness.step() != 2 && harness.words() < run_limit)
+        harness.cycle();
+    for (int k = 0; k < 800; ++k)
+        harness.cycle();
+    test.equal(harness.step(), 2, "reset_during_dcc_i");
+
+    auto& top = harness.top();
+    top.rst_n = 0;
+    top.eval();
+    test.equal(top.term_code, 8, "reset_term_code");
+    test.equal(top.dcc_code_i, 32, "reset_dcc_code_i");
+    test.equal(top.dcc_code_q, 32, "reset_dcc_code_q");
+    test.equal(top.cmp_strobe, 0, "reset_strobe");
+    test.equal(top.cmp_swap, 0, "reset_swap");
+    test.equal(top.ready, 0, "reset_ready");
+    test.equal(top.ser_data, 0, "reset_ser_data");
+    test.equal(top.tap_code, 0, "reset_tap_code");
+
+    harness.reset();
+    const Bringup result = harness.bring_up(run_limit);
+    check_result(test, typical, result, Expect{true, false, false, Landing::exact});
+    test.equal(result.bringup_words, typical_bringup, "bringup_as_from_power_up");
 }
 
-void case_offset_difference(Case& test)
+// The wait from a code or swap change to the strobe, against the settling
+// time that the block runs measured
+void case_settle_wait(Case& test, const TableSet& typical)
 {
-    PlantSetup setup = typical_plant();
-    setup.duty_i.input_duty = duty_for_code(setup.duty_i, 30.3);
-    setup.duty_i.comparator.offset_v = model::duty_offset_v(setup.duty_i, 8.0);
-    setup.termination.comparator.offset_v = model::trim_offset_v(setup.termination, 1.8);
-    const Search duty_search = duty_reference(setup.duty_i);
-    const Search trim_search = term_reference(setup.termination);
-    premise(test, !at_end(duty_search.straight, 6) && !at_end(duty_search.swapped, 6) &&
-                      std::abs(duty_search.straight - duty_search.swapped) > 2 * dcc_offset_limit,
-            "duty_halves_apart");
-    premise(test, !at_end(trim_search.straight, 4) && !at_end(trim_search.swapped, 4) &&
-                      std::abs(trim_search.straight - trim_search.swapped) > 2 * term_offset_limit,
-            "trim_halves_apart");
-    check_bring_up(test, setup, Expect{false, true, true});
+    Harness harness(plant(typical));
+    long last_change[4] = {0, 0, 0, 0};
+    long shortest[4] = {-1, -1, -1, -1};
+    int codes[4] = {-1, -1, -1, -1};
+    int swap = -1;
+    bool last_strobe = false;
+    harness.observe([&](const Harness& h) {
+        const auto& top = h.top();
+        const int step = h.step();
+        const int now[4] = {0, top.term_code, top.dcc_code_i, top.dcc_code_q};
+        for (int loop = 1; loop <= 3; ++loop) {
+            if (now[loop] != codes[loop] || top.cmp_swap != swap)
+                last_change[loop] = h.cycles();
+            codes[loop] = now[loop];
+        }
+        swap = top.cmp_swap;
+        if (top.cmp_strobe && !last_strobe && step >= 1 && step <= 3) {
+            const long wait = h.cycles() - last_change[step];
+            if (shortest[step] < 0 || wait < shortest[step])
+                shortest[step] = wait;
+        }
+        last_strobe = top.cmp_strobe;
+    });
+    harness.reset();
+    const Bringup result = harness.bring_up(run_limit);
+    test.check(result.ready, "ready");
+
+    for (Loop loop : loops) {
+        const int index = loop == Loop::term ? 1 : loop == Loop::dcc_i ? 2 : 3;
+        const double wait_ns = shortest[index] * logic::clock_period_ns;
+        const double settle_ns = model::settling(typical, loop).settle_ns;
+        std::printf("%s_settle_wait_ns = %.1f\n", name(loop).c_str(), wait_ns);
+        std::printf("  %s: table settle_ns %.2f\n", name(loop).c_str(), settle_ns);
+        test.check(shortest[index] > 0 && wait_ns >= settle_ns, name(loop) + "_wait_covers_settling",
+                   "wait " + std::to_string(wait_ns) + " ns, settling " + std::to_string(settle_ns) + " ns");
+    }
 }
 
-// Halves exactly twice the limit apart pass, and one code more is flagged
-void case_offset_limit_edge(Case& test, double offset_codes, int difference, bool flagged)
+// Halves exactly 2 L + 1 apart pass, and one code more is flagged. Offsets
+// up to 4 % of duty give every difference up to about 25 codes, on a grid
+// fine enough that the two halves seldom move at the same point.
+void case_offset_limit_edge(Case& test, const TableSet& typical, int difference, bool flagged)
 {
-    PlantSetup setup = typical_plant();
-    setup.duty_i.input_duty = duty_for_code(setup.duty_i, 30.3);
-    setup.duty_i.comparator.offset_v = model::duty_offset_v(setup.duty_i, offset_codes);
-    const Search reference = duty_reference(setup.duty_i);
-    premise(test, reference.straight - reference.swapped == difference, "difference");
-    check_bring_up(test, setup, Expect{!flagged, false, flagged});
+    TableSet tables;
+    const bool found = first_edit(
+        4000, [&](int k) { return with_offset(typical, Loop::dcc_i, 0.001 * k); },
+        [&](const TableSet& edited) {
+            const Search search = reference(edited, Loop::dcc_i);
+            return std::abs(search.straight - search.swapped) == difference && search.flagged == flagged;
+        },
+        tables);
+    test.premise(found, "difference_" + std::to_string(difference) + "_found");
+    if (!found)
+        return;
+    const Search search = reference(tables, Loop::dcc_i);
+    test.premise(search.straight != 0 && search.straight != 63 && search.swapped != 0 && search.swapped != 63,
+                 "halves_inside");
+    check_bring_up(test, tables, Expect{!flagged, false, flagged, Landing::none});
+}
+
+// Offsets beyond the budget in both loops: both flags, mean applied
+void case_offset_beyond_budget(Case& test, const TableSet& typical)
+{
+    TableSet tables = with_offset(typical, Loop::term, 2.5 * trim_budget_share);
+    tables = with_offset(tables, Loop::dcc_i, 2.5 * duty_budget_pct);
+    for (Loop loop : {Loop::term, Loop::dcc_i}) {
+        const Search search = reference(tables, loop);
+        test.premise(search.straight != 0 && search.straight != end_code(loop) && search.swapped != 0 &&
+                         search.swapped != end_code(loop) &&
+                         std::abs(search.straight - search.swapped) > 2 * offset_limit(loop) + 1,
+                     name(loop) + "_halves_apart_inside");
+    }
+    check_bring_up(test, tables, Expect{false, true, true, Landing::none});
+}
+
+// A wider duty limit written before bring-up lets halves pass that the
+// limit at reset flags
+void case_offset_register(Case& test, const TableSet& typical)
+{
+    TableSet tables;
+    const bool found = first_edit(
+        400, [&](int k) { return with_offset(typical, Loop::dcc_i, 0.01 * k); },
+        [&](const TableSet& edited) {
+            return reference(edited, Loop::dcc_i).flagged && !reference(edited, Loop::dcc_i, 9).flagged;
+        },
+        tables);
+    test.premise(found, "flagged_at_7_clear_at_9");
+    if (!found)
+        return;
+    Harness harness(plant(tables));
+    harness.reset();
+    harness.write(logic::address_offset, (9u << 8) | static_cast<unsigned>(term_offset_limit));
+    const Bringup result = harness.bring_up(run_limit);
+    test.check(result.ready, "ready");
+    test.equal(result.dcc_timeout, 0, "dcc_timeout");
+    test.equal(result.dcc_code_i, reference(tables, Loop::dcc_i, 9).mean, "dcc_i_mean_applied");
 }
 
 // ------------------------------------------------------------------------------
@@ -576,22 +587,22 @@ std::uint64_t host_word(long index)
     return 0x0123456789ABCDEFULL ^ (static_cast<std::uint64_t>(index) * 0x9E3779B97F4A7C15ULL);
 }
 
-// Second review, case 6: tx_data[0] goes first, the lower half before the upper
-void case_gearbox_bit_order(Case& test)
+// tx_data[0] goes first, the lower half before the upper
+void case_gearbox_bit_order(Case& test, const TableSet& typical)
 {
-    Harness harness(typical_plant().plant());
+    Harness harness(plant(typical));
     harness.host(host_word);
     harness.reset();
-    harness.write(address_control, 0x2);
-    const Outcome outcome = harness.bring_up();
-    test.check(outcome.ready, "ready");
+    harness.write(logic::address_control, 0x2);
+    const Bringup result = harness.bring_up(run_limit);
+    test.check(result.ready, "ready");
 
     harness.record(true);
     for (int k = 0; k < 64; ++k)
         harness.cycle();
     const std::vector<int> line = stream_bits(harness.stream());
 
-    // Find the host word whose bits open a 32-bit boundary of the line
+    // The host word whose bits open a 32-bit boundary of the line
     constexpr int compared_words = 12;
     long first = -1;
     int lead = -1;
@@ -600,7 +611,7 @@ void case_gearbox_bit_order(Case& test)
         for (int start = 0; start + 64 <= static_cast<int>(line.size()); start += 32) {
             bool match = true;
             for (int k = 0; k < 64 && match; ++k)
-                match = line[start + k] == static_cast<int>((word >> k) & 1U);
+                match = line[static_cast<std::size_t>(start + k)] == static_cast<int>((word >> k) & 1U);
             if (match) {
                 first = index;
                 lead = start;
@@ -628,30 +639,25 @@ void case_gearbox_bit_order(Case& test)
     test.equal(errors, 0, "bit_errors");
 }
 
-void case_prbs7_sequence(Case& test)
+// PRBS7 from seed 0x7F, its first word on the line as ready rises
+void case_prbs7_sequence(Case& test, const TableSet& typical)
 {
-    Harness harness(typical_plant().plant());
+    Harness harness(plant(typical));
     harness.reset();
-    harness.record(true);
-    const Outcome outcome = harness.bring_up();
-    test.check(outcome.ready, "ready");
-    for (int k = 0; k < 16; ++k)
+    while (!harness.top().ready && harness.words() < run_limit)
         harness.cycle();
+    test.check(harness.top().ready, "ready");
 
-    const std::vector<std::uint32_t>& words = harness.stream();
-    std::size_t first = 0;
-    while (first < words.size() && words[first] == 0)
-        ++first;
-    test.check(first < words.size(), "sequence_started");
-    if (first >= words.size())
-        return;
-
-    std::vector<std::uint32_t> sent(words.begin() + static_cast<long>(first), words.end());
-    const std::vector<int> bits = stream_bits(sent);
-    const std::vector<int> reference = measure::prbs7(0x7F, bits.size());
+    std::vector<std::uint32_t> words{harness.top().ser_data};
+    for (int k = 0; k < 15; ++k) {
+        harness.cycle();
+        words.push_back(harness.top().ser_data);
+    }
+    const std::vector<int> bits = stream_bits(words);
+    const std::vector<int> want = measure::prbs7(0x7F, bits.size());
     int errors = 0;
     for (std::size_t k = 0; k < bits.size(); ++k)
-        errors += bits[k] != reference[k];
+        errors += bits[k] != want[k];
     test.check(bits.size() >= 254, "bits_compared", std::to_string(bits.size()));
     test.equal(errors, 0, "bit_errors");
 }
@@ -683,129 +689,109 @@ std::map<std::string, std::vector<int>> read_presets(const std::string& path)
         } else if (!current.empty() && std::regex_match(line, match, entry)) {
             int tap = -1;
             for (int k = 0; k < 5; ++k)
-                if (match[1] == tap_names[k])
+                if (match[1] == logic::tap_names[k])
                     tap = k;
             const int magnitude = std::stoi(match[3]);
             if (tap < 0 || magnitude > 15)
                 throw measure::Error(path + ": bad preset line: " + line);
-            presets[current][tap] = (std::stoi(match[2]) << 4) | magnitude;
+            presets[current][static_cast<std::size_t>(tap)] = (std::stoi(match[2]) << 4) | magnitude;
         }
     }
-    for (const auto& [name, codes] : presets)
+    for (const auto& [preset, codes] : presets)
         for (int code : codes)
             if (code < 0)
-                throw measure::Error(path + ": preset " + name + " misses a tap");
+                throw measure::Error(path + ": preset " + preset + " misses a tap");
     return presets;
 }
 
-void case_presets(Case& test, const std::string& codes_path)
+void case_presets(Case& test, const TableSet& typical, const std::string& codes_path)
 {
     const auto presets = read_presets(codes_path);
-    const char* const order[4] = {"none", "centre_first", "centre_and_edge", "edge_first"};
 
-    Harness harness(typical_plant().plant());
+    Harness harness(plant(typical));
     harness.reset();
     for (int select = 0; select < 4; ++select) {
-        const auto found = presets.find(order[select]);
-        test.check(found != presets.end(), std::string("preset_") + order[select] + "_in_file");
+        const std::string preset = logic::preset_names[select];
+        const auto found = presets.find(preset);
+        test.check(found != presets.end(), "preset_" + preset + "_in_file");
         if (found == presets.end())
             continue;
-        harness.write(address_control, 0x4 | 0x8 | static_cast<unsigned>(select));
+        harness.write(logic::address_control, 0x4 | 0x8 | static_cast<unsigned>(select));
         harness.cycle();
         for (int tap = 0; tap < 5; ++tap) {
             const int got = static_cast<int>((harness.top().tap_code >> (5 * tap)) & 0x1F);
-            test.equal(got, found->second[tap],
-                       std::string("preset_") + order[select] + "_" + tap_names[tap]);
+            test.equal(got, found->second[static_cast<std::size_t>(tap)],
+                       "preset_" + preset + "_" + logic::tap_names[tap]);
         }
     }
 
     // The sequencer loads the selected preset at bring-up
-    Harness loaded(typical_plant().plant());
+    Harness loaded(plant(typical));
     loaded.reset();
-    loaded.write(address_control, 0x4 | 3);
-    const Outcome outcome = loaded.bring_up();
+    loaded.write(logic::address_control, 0x4 | 3);
+    const Bringup result = loaded.bring_up(run_limit);
     for (int tap = 0; tap < 5; ++tap) {
-        const int got = static_cast<int>((outcome.tap_code >> (5 * tap)) & 0x1F);
-        test.equal(got, presets.at("edge_first")[tap],
-                   std::string("bringup_edge_first_") + tap_names[tap]);
+        const int got = static_cast<int>((result.tap_code >> (5 * tap)) & 0x1F);
+        test.equal(got, presets.at("edge_first")[static_cast<std::size_t>(tap)],
+                   std::string("bringup_edge_first_") + logic::tap_names[tap]);
     }
 }
 
-void case_direct_writes(Case& test)
+void case_direct_writes(Case& test, const TableSet& typical)
 {
-    Harness harness(typical_plant().plant());
+    Harness harness(plant(typical));
     harness.reset();
-    const Outcome outcome = harness.bring_up();
-    test.check(outcome.ready, "ready");
+    const Bringup result = harness.bring_up(run_limit);
+    test.check(result.ready, "ready");
 
     // Tap codes
     const unsigned taps[5] = {0x11, 0x03, 0x0A, 0x1C, 0x16};
-    for (int tap = 0; tap < 5; ++tap)
-        harness.write(address_tap_first + static_cast<unsigned>(tap), taps[tap]);
+    for (unsigned tap = 0; tap < 5; ++tap)
+        harness.write(logic::address_tap_first + tap, taps[tap]);
     harness.cycle();
-    for (int tap = 0; tap < 5; ++tap) {
+    for (unsigned tap = 0; tap < 5; ++tap) {
         test.equal((harness.top().tap_code >> (5 * tap)) & 0x1F, taps[tap],
-                   std::string("tap_") + tap_names[tap]);
-        test.equal(harness.read(address_tap_first + static_cast<unsigned>(tap)), taps[tap],
-                   std::string("tap_") + tap_names[tap] + "_read");
+                   std::string("tap_") + logic::tap_names[tap]);
+        test.equal(harness.read(logic::address_tap_first + tap), taps[tap],
+                   std::string("tap_") + logic::tap_names[tap] + "_read");
     }
 
     // Trim and duty codes
-    harness.write(address_term, 0x5);
-    harness.write(address_dcc, (41u << 8) | 17u);
+    harness.write(logic::address_term, 0x5);
+    harness.write(logic::address_dcc, (41u << 8) | 17u);
     harness.cycle();
     test.equal(harness.top().term_code, 5, "term_code");
     test.equal(harness.top().dcc_code_i, 17, "dcc_code_i");
     test.equal(harness.top().dcc_code_q, 41, "dcc_code_q");
-    test.equal(harness.read(address_dcc), (41u << 8) | 17u, "dcc_read");
+    test.equal(harness.read(logic::address_dcc), (41u << 8) | 17u, "dcc_read");
 
     // Comparator strobe and swap, held apart to catch a crossed pair
-    harness.write(address_compare, 0x1);
+    harness.write(logic::address_compare, 0x1);
     harness.cycle();
     test.equal(harness.top().cmp_strobe, 1, "strobe_high");
     test.equal(harness.top().cmp_swap, 0, "swap_low");
-    harness.write(address_compare, 0x2);
+    harness.write(logic::address_compare, 0x2);
     harness.cycle();
     test.equal(harness.top().cmp_strobe, 0, "strobe_low");
     test.equal(harness.top().cmp_swap, 1, "swap_high");
 
     // Offset limits
-    test.equal(harness.read(address_offset), (dcc_offset_limit << 8) | term_offset_limit,
+    test.equal(harness.read(logic::address_offset), (dcc_offset_limit << 8) | term_offset_limit,
                "offset_reset_value");
-    harness.write(address_offset, (9u << 8) | 2u);
-    test.equal(harness.read(address_offset), (9u << 8) | 2u, "offset_written");
-    test.equal(harness.read(address_status) & 7u, 1u, "status_ready");
-}
-
-// ------------------------------------------------------------------------------
-// Cases the sequencer's offset register controls
-// ------------------------------------------------------------------------------
-
-// A wider offset limit written before bring-up lets the same halves pass
-void case_offset_register(Case& test)
-{
-    PlantSetup setup = typical_plant();
-    setup.duty_i.input_duty = duty_for_code(setup.duty_i, 30.3);
-    setup.duty_i.comparator.offset_v = model::duty_offset_v(setup.duty_i, 8.0);
-    Harness harness(setup.plant());
-    harness.reset();
-    harness.write(address_offset, (9u << 8) | static_cast<unsigned>(term_offset_limit));
-    const Outcome outcome = harness.bring_up();
-    test.check(outcome.ready, "ready");
-    test.equal(outcome.dcc_timeout, 0, "dcc_timeout");
-    test.within(outcome.dcc_code_i, model::best_duty_code(setup.duty_i), 1,
-                "dcc_code_i_near_best");
+    harness.write(logic::address_offset, (9u << 8) | 2u);
+    test.equal(harness.read(logic::address_offset), (9u << 8) | 2u, "offset_written");
+    test.equal(harness.read(logic::address_status) & 7u, 1u, "status_ready");
 }
 
 // ------------------------------------------------------------------------------
 // Runner
 // ------------------------------------------------------------------------------
 
-void run(Tally& tally, const std::string& name, const std::function<void(Case&)>& body)
+void run(Tally& tally, const std::string& case_name, const std::function<void(Case&)>& body)
 {
     ++tally.cases;
-    std::printf("case %s\n", name.c_str());
-    Case test(tally, name);
+    std::printf("case %s\n", case_name.c_str());
+    Case test(tally, case_name);
     try {
         body(test);
     } catch (const std::exception& error) {
@@ -817,36 +803,49 @@ void run(Tally& tally, const std::string& name, const std::function<void(Case&)>
 
 int main(int argc, char** argv)
 {
-    if (argc != 2) {
-        std::fprintf(stderr, "usage: logic_bench CODES_TOML\n");
+    if (argc != 3) {
+        std::fprintf(stderr, "usage: logic_bench CODES_TOML TABLES_DIR\n");
         return 2;
     }
     const std::string codes_path = argv[1];
     Verilated::commandArgs(1, argv);
 
+    TableSet typical;
+    try {
+        typical = model::read_tables(argv[2]);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "logic_bench: %s\n", error.what());
+        return 1;
+    }
+    const TableSet& t = typical;
+
     Tally tally;
-    run(tally, "bringup_typical", case_bringup_typical);
-    run(tally, "bringup_high_rppd", case_bringup_high_rppd);
-    run(tally, "bringup_low_rppd", case_bringup_low_rppd);
-    run(tally, "stuck_term_comparator", case_stuck_term_comparator);
-    run(tally, "stuck_dcc_comparator", case_stuck_dcc_comparator);
-    run(tally, "duty_beyond_reach", case_duty_beyond_reach);
-    run(tally, "duty_beyond_reach_low", case_duty_beyond_reach_low);
-    run(tally, "offset_near_end_flagged", case_offset_near_end_flagged);
-    run(tally, "offset_near_end_clear", case_offset_near_end_clear);
-    run(tally, "review2_half_at_top", case_review2_half_at_top);
-    run(tally, "review2_half_at_bottom", case_review2_half_at_bottom);
-    run(tally, "review2_trim_at_top", case_review2_trim_at_top);
-    run(tally, "offset_difference", case_offset_difference);
+    run(tally, "bringup_typical", [&](Case& c) { case_bringup_typical(c, t); });
+    run(tally, "best_code_zero_offset", [&](Case& c) { case_best_code_zero_offset(c, t); });
+    run(tally, "offsets_in_budget", [&](Case& c) { case_offsets_in_budget(c, t); });
+    run(tally, "finest_dac_step",
+        [&](Case& c) { case_dac_step(c, t, finest_trim_step, finest_duty_step); });
+    run(tally, "coarsest_dac_step",
+        [&](Case& c) { case_dac_step(c, t, coarsest_trim_step, coarsest_duty_step); });
+    run(tally, "duty_far_beyond_range", [&](Case& c) { case_duty_far_beyond_range(c, t); });
+    run(tally, "duty_just_beyond_reach", [&](Case& c) { case_duty_just_beyond_reach(c, t); });
+    run(tally, "termination_below_range", [&](Case& c) { case_termination_beyond_range(c, t, true); });
+    run(tally, "termination_above_range", [&](Case& c) { case_termination_beyond_range(c, t, false); });
+    run(tally, "trim_half_at_end", [&](Case& c) { case_trim_half_at_end(c, t); });
+    run(tally, "comparators_stuck_at_0", [&](Case& c) { case_stuck(c, t, 0); });
+    run(tally, "comparators_stuck_at_1", [&](Case& c) { case_stuck(c, t, 1); });
+    run(tally, "reset_mid_calibration", [&](Case& c) { case_reset_mid_calibration(c, t); });
+    run(tally, "settle_wait", [&](Case& c) { case_settle_wait(c, t); });
     run(tally, "offset_limit_edge_clear",
-        [](Case& test) { case_offset_limit_edge(test, 6.0, 2 * dcc_offset_limit, false); });
+        [&](Case& c) { case_offset_limit_edge(c, t, 2 * dcc_offset_limit + 1, false); });
     run(tally, "offset_limit_edge_flagged",
-        [](Case& test) { case_offset_limit_edge(test, 6.5, 2 * dcc_offset_limit + 1, true); });
-    run(tally, "offset_register", case_offset_register);
-    run(tally, "gearbox_bit_order", case_gearbox_bit_order);
-    run(tally, "prbs7_sequence", case_prbs7_sequence);
-    run(tally, "presets", [&](Case& test) { case_presets(test, codes_path); });
-    run(tally, "direct_writes", case_direct_writes);
+        [&](Case& c) { case_offset_limit_edge(c, t, 2 * dcc_offset_limit + 2, true); });
+    run(tally, "offset_beyond_budget", [&](Case& c) { case_offset_beyond_budget(c, t); });
+    run(tally, "offset_register", [&](Case& c) { case_offset_register(c, t); });
+    run(tally, "gearbox_bit_order", [&](Case& c) { case_gearbox_bit_order(c, t); });
+    run(tally, "prbs7_sequence", [&](Case& c) { case_prbs7_sequence(c, t); });
+    run(tally, "presets", [&](Case& c) { case_presets(c, t, codes_path); });
+    run(tally, "direct_writes", [&](Case& c) { case_direct_writes(c, t); });
 
     std::printf("failures = %d\n", tally.failures);
     std::printf("cases = %d\n", tally.cases);
