@@ -13,9 +13,9 @@ fail on it (3 failures of 22 cases, model).
 The comparator input of the I sensor still reads +0.54 mV at code 30
 (`duty_i.txt`), so it crosses zero near 50.4 % duty, between codes 30 and
 31. Read from the rows around 50 %, the settled sensor's residual is
-+1.5 mV (+0.40 % of duty) on I and +1.2 mV (+0.29 %) on Q. The search keeps
-the last code that reads 1, so a residual of a third of a step or more moves
-the landing code past the best one. The sensor in these tables is the
++1.5 mV on I and +1.2 mV on Q, so the I input crosses zero 0.40 % of duty
+above 50 % and the Q input 0.29 % above. The search keeps the last code
+that reads 1, which for I is code 30. The sensor in these tables is the
 two-pole RC filter without the limiting stage and without the half-step
 offset that the plan puts in the sensed path, so the logic cannot land on
 the best code from it.
@@ -24,9 +24,9 @@ The same runs show that the sensor settles more slowly than its bench
 assumes. After a full-scale code step it settles to a quarter of the
 smallest one-code step (0.32 mV) in 72.9 ns, with a first-order time
 constant of 10.5 ns (`settling.txt`). `duty_sensor_tb` reads each code over
-24 to 30 ns from a balanced start, which leaves the far codes unsettled, so
-its residuals (-0.14 % and -0.06 %) are not those of the settled sensor. The
-table runs read each code over 95 to 100 ns instead.
+24 to 30 ns from a balanced start, which leaves the far codes unsettled, and
+its straight-line fit puts the zero crossings at 50.14 % (I) and 50.06 %
+(Q). The table runs read each code over 95 to 100 ns instead.
 
 ## Fix
 
