@@ -231,7 +231,7 @@ following table.
 | `bringup_typical` | typical set | `ready`, every loop on its best code, bring-up printed |
 | `best_code_zero_offset` | trips at 0 mV | every loop on its best code |
 | `offsets_in_budget` | offsets +3.5 % trim, +2 % and -2 % duty | `ready`, within one code of best |
-| `finest_dac_step`, `coarsest_dac_step` | steps 2.9 % and 0.28 %, or 4.1 % and 0.44 %, offsets at their budgets | `ready`, halves up to 2 L + 1 apart at the finest step |
+| `finest_dac_step`, `coarsest_dac_step` | steps 2.9 % and 0.28 %, or 4.1 % and 0.44 %, offsets at their budgets | `ready`, within one code of best, halves at least twice the limit apart at the finest step |
 | `duty_far_beyond_range` | I 5 % short at code 63, Q 5 % long at code 0 | `dcc_timeout`, codes 63 and 0 |
 | `duty_just_beyond_reach` | 50 % just above code 63, offset inside the budget | one half at 63, the other short of it, flagged |
 | `termination_below_range`, `termination_above_range` | 45 ohm at code 15, 55 ohm at code 0 | `term_timeout`, code at the end |
