@@ -19,12 +19,15 @@ MODEL = BUILD / "cpp" / "lane_model"
 # Duty table
 # ------------------------------------------------------------------------------
 
-# DCC codes of the duty table, both pairs stepped together inside one run.
-# Each code is held for HOLD in each swap state, and measured over the last
-# WINDOW of it, a whole number of clock periods.
+# DCC codes of the duty table, both pairs stepped together inside one run,
+# up with the swap low and down again with it high. A code settles in about
+# 0.4 ns and the swap in about 1.2 ns (duty deck at typical, schematic), so
+# each code is held for HOLD, the first after the swap for SWAP_HOLD more,
+# and measured over the last WINDOW, a whole number of clock periods.
 DUTY_CODES = (0, 16, 32, 48, 63)
 DUTY_START = 0.6e-9
 HOLD = 0.8e-9
+SWAP_HOLD = 1.2e-9
 WINDOW = 2 * CLOCK_PERIOD
 SWITCH_EDGE = 50e-12
 
@@ -167,14 +170,16 @@ def static_code_bits(codes):
 
 
 def duty_schedule():
-    schedule = []
+    """Start times of (code, swap) states, the measured windows and the
+    stop time."""
+    states = [(code, 0) for code in DUTY_CODES] + [(code, 1) for code in reversed(DUTY_CODES)]
+    schedule, windows = [], []
     t = DUTY_START
-    windows = []
-    for code in DUTY_CODES:
-        for swap in (0, 1):
-            schedule.append((t if schedule else 0.0, code, swap))
-            windows.append((code, swap, t + HOLD - WINDOW, t + HOLD))
-            t += HOLD
+    for index, (code, swap) in enumerate(states):
+        hold = HOLD + (SWAP_HOLD if index == len(DUTY_CODES) else 0.0)
+        schedule.append((t if schedule else 0.0, code, swap))
+        windows.append((code, swap, t + hold - WINDOW, t + hold))
+        t += hold
     return schedule, windows, t
 
 
