@@ -281,7 +281,7 @@ def main():
     reset = reset_presets()
     windows, stops = training.calibration_decks(env, folder, reset["centre_and_edge"], MID_TRIM,
                                                 comparator_levels(vcc))
-    groups = [["duty"], ["trim", "settling", "comparators"]]
+    groups = [["duty"], ["trim", "settling_term", "settling_duty", "comparators"]]
     if not sample:
         spacing_deck(env, folder, "mid", "blocks spacing at the balanced duty code",
                      reset["edge_first"], {"trim": MID_TRIM, "dcc_i": BALANCED_CODE,

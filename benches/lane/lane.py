@@ -235,7 +235,7 @@ def model_half(env, folder, progress):
     levels = {"term": vcc - 0.25, "dcc_i": vcc - training.SENSOR_DROP,
               "dcc_q": vcc - training.SENSOR_DROP}
     windows, stops = training.calibration_decks(env, folder, start["taps"], start["trim"], levels)
-    run_decks(folder, [["duty"], ["trim", "settling", "comparators"]], stops, progress)
+    run_decks(folder, [["duty"], ["trim", "settling_term", "settling_duty", "comparators"]], stops, progress)
     tables, signs = training.write_tables(folder, windows)
     values, codes, presets = training.train(folder, tables)
     if not values["ready"]:

@@ -20,13 +20,14 @@ MODEL = BUILD / "cpp" / "lane_model"
 # ------------------------------------------------------------------------------
 
 # DCC codes of the duty table, both pairs stepped together inside one run,
-# up with the swap low and down again with it high. A code settles in about
-# 0.4 ns and the swap in about 1.2 ns (duty deck at typical, schematic), so
+# up with the swap low and down again with it high. The crossing duty moves
+# 0.3 ns after a code and settles 0.4 ns later, and the limiter turns about
+# 1.1 ns after the swap (duty deck at typical, schematic), so
 # each code is held for HOLD, the first after the swap for SWAP_HOLD more,
 # and measured over the last WINDOW, a whole number of clock periods.
 DUTY_CODES = (0, 16, 32, 48, 63)
 DUTY_START = 0.6e-9
-HOLD = 0.8e-9
+HOLD = 1.0e-9
 SWAP_HOLD = 1.2e-9
 WINDOW = 2 * CLOCK_PERIOD
 SWITCH_EDGE = 50e-12
@@ -229,29 +230,31 @@ SETTLING_STEP = 5e-9
 SETTLING_STOP = 400e-9
 
 
-def settling_deck(env, folder):
-    """A full-scale trim step and a swap step with the clocks held, so the
-    replica node and both sensor filters each take a step."""
+def settling_decks(env, folder):
+    """A full-scale trim step with the swap held, and a swap step with the
+    clocks and codes held, so the replica node and both sensor filters each
+    take a step of their own."""
     vcc, vdd = float(env["SIGNOFF_VCC"]), float(env["SIGNOFF_VDD"])
-    edge = f"{SETTLING_STEP:.3e} {vdd:g}"
-    body = [f"v_code code 0 pwl(0 0 {SETTLING_STEP:.3e} 0 {SETTLING_STEP + 0.1e-9:.3e} 15)"]
-    body = code_bit_sources(vdd)[1:]
-    body.insert(0, f"v_code code 0 pwl(0 0 {SETTLING_STEP:.3e} 0 {SETTLING_STEP + 0.1e-9:.3e} 15)")
-    body += static_clock_lines(vcc, 1)
-    body += calibration_body(swap=f"v_swp swp_src 0 pwl(0 0 {SETTLING_STEP:.3e} 0 "
-                                  f"{SETTLING_STEP + 0.1e-9:.3e} {vdd:g})")
-    del edge
+    edge = f"{SETTLING_STEP:.3e} 0 {SETTLING_STEP + 0.1e-9:.3e}"
     probes = " ".join(f"{a} {b}" for a, b in GATES.values())
-    control = HEAD + [f"save {probes}", f"tran 0.1n {SETTLING_STOP:.4e} 0 0.5n",
-                      f"wrdata settling.dat {probes}", "rusage all"]
-    (folder / "settling.sp").write_text(small_deck(env, "calibration settling", body, control))
+    control = HEAD + [f"save {probes}", f"tran 0.1n {SETTLING_STOP:.4e} 0 0.5n"]
+    code = code_bit_sources(vdd)[1:]
+    held = [f"v_code code 0 0"] + code
+    stepped = [f"v_code code 0 pwl(0 0 {edge} 15)"] + code
+    for name, body in (
+            ("settling_term", stepped + static_clock_lines(vcc, 1) + calibration_body()),
+            ("settling_duty", held + static_clock_lines(vcc, 1) +
+             calibration_body(swap=f"v_swp swp_src 0 pwl(0 0 {edge} {vdd:g})"))):
+        (folder / f"{name}.sp").write_text(small_deck(
+            env, f"calibration {name.replace('_', ' ')}", body,
+            control + [f"wrdata {name}.dat {probes}", "rusage all"]))
 
 
 def calibration_decks(env, folder, taps, trim, levels):
     trim_deck(env, folder)
     windows, stop = duty_deck(env, folder, taps, trim)
     comparator_deck(env, folder, levels)
-    settling_deck(env, folder)
+    settling_decks(env, folder)
     return windows, {"duty": stop}
 
 
@@ -294,7 +297,8 @@ def write_tables(folder, windows):
                  "--table", f"dcc_i={tables / 'duty_i.txt'}",
                  "--table", f"dcc_q={tables / 'duty_q.txt'}"]
     for name, (a, b) in GATES.items():
-        arguments += ["--loop", f"{name}={folder / 'settling.dat'},{a},{b},{SETTLING_STEP:.4e}"]
+        record = folder / ("settling_term.dat" if name == "term" else "settling_duty.dat")
+        arguments += ["--loop", f"{name}={record},{a},{b},{SETTLING_STEP:.4e}"]
     found.update(tool(TABLES, arguments))
     return tables, found
 
