@@ -14,7 +14,8 @@ compute. Two command-line tools wrap them for the benches: `lane_measure` for
 the far-end bits, the eye and the energy, and `lane_figures` for the timing
 and level figures. A third, `prbs_bits`, prints the sent bits, and
 `calibration_figures` serves the block benches of the termination replica,
-the duty sensors and the comparator.
+the duty sensors and the comparator. `pad_figures` reads the return loss and
+the pad node from AC sweeps of the tap array.
 
 The library is split into the headers below.
 
@@ -32,6 +33,7 @@ The library is split into the headers below.
 | `runlog.hpp` | `read_run_times(path) -> RunTimes`, `parse_run_times(istream, source)`, `cpu_seconds_per_bit(times, bits)` |
 | `printout.hpp` | `read_figure(path, name)`, `parse_figure(istream, source, name)`, `read_device_values(path, parameter)`, `parse_device_values(istream, source, parameter)`, `pick(values, Pick)` |
 | `ghost.hpp` | `ghost_current(collector, taps) -> Ghost` |
+| `reflection.hpp` | `read_ac_wrdata(path) -> AcTable`, `parse_ac_wrdata(istream, source)`, `reflection(plus, minus, drive)`, `differential_port(frequency, plus, minus, drive, reference, top) -> PortReading` |
 | `calibration.hpp` | `comparator_decisions(...)`, `trip_point(decisions, begin, end)`, `triangle_trips(...) -> Triangle`, `duty_percent(crossings, begin, end)`, `mean_value(wave, begin, end)`, `fit_line(x, y) -> Line`, `search_code(difference, threshold)`, `nearest(values, target)` |
 
 ## 2 Conventions
@@ -202,6 +204,31 @@ falling crossing or two of them fails, and so does a sensor whose output
 falls as the duty rises. The replica sweeps must hold each code from 0 up,
 one point each, in a power of two.
 
+### 3.4 Pad node
+
+The figures of `pad_figures` are defined below, where STEM is the name given
+by `--name` and LABEL the label of a `--run`. The port drives the pads from
+a differential source of `--drive` volts behind `--reference` ohm, half on
+each side, so the reflection is S11dd = 2 (plus - minus) / drive - 1 and the
+differential impedance of the pads is reference (1 + S11dd) / (1 - S11dd).
+
+| Figure | Unit | Definition |
+|---|---|---|
+| `STEM_LABEL_return_loss_db`, `STEM_LABEL_return_loss_hz` | dB, Hz | lowest -20 log10 abs(S11dd) over the sweep up to `--top`, and its frequency |
+| `STEM_LABEL_pad_ff` | fF | 2 Im(Y) / (2 pi top) of the differential admittance Y at `--top`, the capacitance of each pad |
+| `STEM_LABEL_ohm` | ohm | 1 / Re(Y) at the lowest frequency |
+| `STEM_return_loss_db`, `STEM_return_loss_worst` | dB, run | lowest of the runs, and the number of its run counted from 1 in the order given, the first of equal values |
+| `STEM_pad_ff`, `STEM_pad_worst` | fF, run | largest of the runs, and its run as above |
+
+The AC file is wrdata with `set wr_singlescale` and `set wr_vecnames`: a
+header `frequency NAME NAME ...` that names every vector twice, for its real
+and imaginary columns, then one row a frequency. A header of another form,
+a row with a missing or extra column or a word that is not a number, a
+frequency that does not rise and a missing vector fail. So do a reflection
+above 1 in magnitude, which a passive port cannot give and which the pads
+swapped or a wrong drive produce, open or shorted pads, and a sweep with no
+point at `--top`.
+
 ## 4 Command-line tools
 
 ### 4.1 lane_measure
@@ -353,6 +380,14 @@ its header. The commands and their options are listed below.
 | `sensor` | `--run CODE=PATH` (repeated), `--clock-p`, `--clock-n`, `--out-p`, `--out-n` (vectors), `--after S` |
 | `replica` | `--file PATH`, `--step-file PATH` (two DC sweeps over the code), `--replica`, `--reference`, `--termination` (vectors), `--step-current A`, `--target OHM` |
 
+### 4.5 pad_figures
+
+`pad_figures --run LABEL=PATH ...` prints the figures of section 3.4, as
+`lane_figures` does and with its exit status. The other options are
+`--plus` and `--minus` (vectors, `v(pad_p)` and `v(pad_n)` by default),
+`--drive` (1 V), `--reference` (100 ohm), `--top` (5e9 Hz) and `--name`
+(`pad`).
+
 ## 5 Build and tests
 
 The library, the tool and the tests are built and run from the top of the
@@ -377,4 +412,5 @@ folder of its own, so no output of an earlier run can pass it.
 | `prbs_tool` | `prbs_bits` bits and garbled arguments |
 | `calibration_figures` | decisions, trips, hysteresis and the slowest strobe of synthetic comparator strobes with known trips of either sign, the slowest strobe first and last, duty of 45 and 55 % clocks, averages and line fits, the replica search with and without a threshold and clipped at both ends, the nearest value in both orders, and strobes, segments, periods, fits and searches that must fail |
 | `lane_report` | the lane report on synthetic run folders, every figure it prints, and that a failed run leaves no eye and prints nothing |
+| `pad_figures` | return loss, pad capacitance and resistance of synthetic pads (400 and 425 fF matched, 120 ohm, a 2 V drive, a lower top), the worst reflection first and last, the pads swapped, half the drive, open and shorted pads, no point at the top, unequal and empty vectors, the AC reader on good and garbled tables, and the tool with the larger node first and last, a missing, garbled or swapped file and usage errors |
 | `lane_job` | `make lane` with a stand-in `signoff`, which must stop when the run failed or wrote no eye, even with an old eye on disk |
