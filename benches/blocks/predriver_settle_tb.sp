@@ -29,13 +29,17 @@ rsi_n  si_n cki_n 50
 rsq_p  sq_p ckq_p 50
 rsq_n  sq_n ckq_n 50
 
-* ---- duty code 51 through level shifters --------------------------------------
-vdc0   dc0 0 {vdd}
-vdc1   dc1 0 {vdd}
-vdc2   dc2 0 0
-vdc3   dc3 0 0
-vdc4   dc4 0 {vdd}
-vdc5   dc5 0 {vdd}
+* ---- duty code of the corner through level shifters ---------------------------
+* The lane's duty codes (typical 31, slow 29, fast 32, cold 33), picked by
+* temperature and CMOS rail as in tap_array_tb.
+.func duty_code(t) {t > 100 ? 29 : t < -20 ? (vdd > 1.2 ? 32 : 33) : 31}
+.func duty_bit(t, weight) {floor(duty_code(t) / weight) - 2 * floor(duty_code(t) / (2 * weight))}
+bdc0   dc0 0 v = {vdd} * duty_bit(temper, 1)
+bdc1   dc1 0 v = {vdd} * duty_bit(temper, 2)
+bdc2   dc2 0 v = {vdd} * duty_bit(temper, 4)
+bdc3   dc3 0 v = {vdd} * duty_bit(temper, 8)
+bdc4   dc4 0 v = {vdd} * duty_bit(temper, 16)
+bdc5   dc5 0 v = {vdd} * duty_bit(temper, 32)
 xlu0   dc0 dh0 dh0_b vdd vcc vss level_up
 xlu1   dc1 dh1 dh1_b vdd vcc vss level_up
 xlu2   dc2 dh2 dh2_b vdd vcc vss level_up
@@ -170,90 +174,113 @@ xwyopp1  yop_p1 vss cparasitic c=3f         $ 20 um of route
 xwyonp1  yon_p1 vss cparasitic c=3f         $ 20 um of route
 xwtp1   tail_p1 vss cparasitic c=2f          $ 10 um of route
 
+* At -40 C the Newton start from zero returns NaN in the npn13G2 models, and
+* at the fast corner no fallback recovers. The operating point starts from a
+* stored point of this bench at the cold corner, and the fast corner also
+* needs a small shunt on every node. The point is left out at 125 C, where
+* every start falls back to gmin stepping and the nodesets only slow it.
+.option rshunt=1e9
+.param start_point = 1
+.if (start_point == 1)
+.include benches/blocks/predriver_settle_nodeset.sp
+.endif
+
 .control
 set num_threads=1
 option interp
+if $temp > 100
+  alterparam start_point = 0
+  reset
+end
 tran 1p 3.0n 0 1p
 meas tran ipd avg i(vvccp) from=1.0n to=2.6n
 let ima = -ipd * 1000
 echo "predriver_current_ma = $&ima"
 
-* ---- settling margin of every even predriver ------------------------------------
+* ---- settling margin of every predriver ----------------------------------------
 * The settled level is half the peak-to-peak output. A transition counts as
 * settled where it passes 90 % of its step (0.8 of the settled level past
 * zero), and its selecting edge is the first rising crossing of the tap's
-* ck_p after 50 ps ahead of the output's own zero crossing. The predriver's
-* own part is timed from the zero crossing of its latch input.
+* ck_p (ck_n for the odd column) after 50 ps ahead of the output's own zero
+* crossing. The predriver's own part is timed from the zero crossing of its
+* latch input.
 let worst = 100
-let tap = 0
-foreach tn m1 mh 0 ph p1
-  let vy = v(yep_$tn) - v(yen_$tn)
-  let vck = v(ki_n) - v(ki_p)
-  let vin = v(em2_p) - v(em2_n)
-  if tap = 1
-    let vck = v(kq_n) - v(kq_p)
-    let vin = v(em1_p) - v(em1_n)
-  end
-  if tap = 2
-    let vck = v(ki_p) - v(ki_n)
-    let vin = v(e0_p) - v(e0_n)
-  end
-  if tap = 3
-    let vck = v(kq_p) - v(kq_n)
-    let vin = v(ep1_p) - v(ep1_n)
-  end
-  if tap = 4
-    let vin = v(ep2_p) - v(ep2_n)
-  end
-  meas tran vmax max vy from=1.0n to=3.0n
-  meas tran vmin min vy from=1.0n to=3.0n
-  let level = (vmax - vmin) / 2
-  let up = 0.8 * level
-  let down = -0.8 * level
-  let margin = 100
-  let lead = 100
-  let delay = 0
-  let k = 1
-  while k <= 2
-    meas tran tz when vy=0 rise=$&k from=1.0n
-    meas tran t90 when vy=$&up rise=1 from=$&tz
-    let tfrom = tz - 50p
-    meas tran tsel when vck=0 rise=1 from=$&tfrom
-    let tfrom = tz - 60p
-    meas tran tin when vin=0 rise=1 from=$&tfrom
-    if (tsel - t90) * 1e12 < margin
-      let margin = (tsel - t90) * 1e12
+let column = 0
+foreach col e o
+  let tap = 0
+  foreach tn m1 mh 0 ph p1
+    let vy = v(y{$col}p_$tn) - v(y{$col}n_$tn)
+    let vck = v(ki_n) - v(ki_p)
+    let vin = v({$col}m2_p) - v({$col}m2_n)
+    if tap = 1
+      let vck = v(kq_n) - v(kq_p)
+      let vin = v({$col}m1_p) - v({$col}m1_n)
     end
-    if (tsel - tin) * 1e12 < lead
-      let lead = (tsel - tin) * 1e12
+    if tap = 2
+      let vck = v(ki_p) - v(ki_n)
+      let vin = v({$col}0_p) - v({$col}0_n)
     end
-    if (t90 - tin) * 1e12 > delay
-      let delay = (t90 - tin) * 1e12
+    if tap = 3
+      let vck = v(kq_p) - v(kq_n)
+      let vin = v({$col}p1_p) - v({$col}p1_n)
     end
-    meas tran tz when vy=0 fall=$&k from=1.0n
-    meas tran t90 when vy=$&down fall=1 from=$&tz
-    let tfrom = tz - 50p
-    meas tran tsel when vck=0 rise=1 from=$&tfrom
-    let tfrom = tz - 60p
-    meas tran tin when vin=0 fall=1 from=$&tfrom
-    if (tsel - t90) * 1e12 < margin
-      let margin = (tsel - t90) * 1e12
+    if tap = 4
+      let vin = v({$col}p2_p) - v({$col}p2_n)
     end
-    if (tsel - tin) * 1e12 < lead
-      let lead = (tsel - tin) * 1e12
+    if column = 1
+      let vck = -vck
     end
-    if (t90 - tin) * 1e12 > delay
-      let delay = (t90 - tin) * 1e12
+    meas tran vmax max vy from=1.0n to=2.8n
+    meas tran vmin min vy from=1.0n to=2.8n
+    let level = (vmax - vmin) / 2
+    let up = 0.8 * level
+    let down = -0.8 * level
+    let margin = 100
+    let lead = 100
+    let delay = 0
+    let k = 1
+    while k <= 2
+      meas tran tz when vy=0 rise=$&k from=1.0n
+      meas tran t90 when vy=$&up rise=1 from=$&tz
+      let tfrom = tz - 50p
+      meas tran tsel when vck=0 rise=1 from=$&tfrom
+      let tfrom = tz - 60p
+      meas tran tin when vin=0 rise=1 from=$&tfrom
+      if (tsel - t90) * 1e12 < margin
+        let margin = (tsel - t90) * 1e12
+      end
+      if (tsel - tin) * 1e12 < lead
+        let lead = (tsel - tin) * 1e12
+      end
+      if (t90 - tin) * 1e12 > delay
+        let delay = (t90 - tin) * 1e12
+      end
+      meas tran tz when vy=0 fall=$&k from=1.0n
+      meas tran t90 when vy=$&down fall=1 from=$&tz
+      let tfrom = tz - 50p
+      meas tran tsel when vck=0 rise=1 from=$&tfrom
+      let tfrom = tz - 60p
+      meas tran tin when vin=0 fall=1 from=$&tfrom
+      if (tsel - t90) * 1e12 < margin
+        let margin = (tsel - t90) * 1e12
+      end
+      if (tsel - tin) * 1e12 < lead
+        let lead = (tsel - tin) * 1e12
+      end
+      if (t90 - tin) * 1e12 > delay
+        let delay = (t90 - tin) * 1e12
+      end
+      let k = k + 1
     end
-    let k = k + 1
+    echo "settle_margin_ps_{$col}_$tn = $&margin"
+    echo "latch_lead_ps_{$col}_$tn = $&lead"
+    echo "predriver_delay90_ps_{$col}_$tn = $&delay"
+    if margin < worst
+      let worst = margin
+    end
+    let tap = tap + 1
   end
-  echo "settle_margin_ps_$tn = $&margin"
-  echo "latch_lead_ps_$tn = $&lead"
-  echo "predriver_delay90_ps_$tn = $&delay"
-  if margin < worst
-    let worst = margin
-  end
-  let tap = tap + 1
+  let column = column + 1
 end
 echo "settle_margin_ps = $&worst"
 

@@ -37,12 +37,16 @@ POINTS = {
         ("tap_dac_nodeset_low.sp", "codes 1, both streams high",
          ["alter vden dc = 0"] + codes([1] * 5)),
     ],
+    "predriver_settle_tb": [
+        ("predriver_settle_nodeset.sp", "codes 15, positive signs, data at time zero", []),
+    ],
 }
 STORED = {name for points in POINTS.values() for name, _, _ in points}
 
 # tap_dac_tb finds no plain operating point even at the cold corner, so a
-# first point of its own is seeded by the tap cell bench's.
-FALLBACK = {"tap_dac_tb": "tap_cell_nodeset.sp"}
+# first point of its own is seeded by the tap cell bench's, and so is the
+# predriver bench's, which shares most of its nets.
+FALLBACK = {"tap_dac_tb": "tap_cell_nodeset.sp", "predriver_settle_tb": "tap_cell_nodeset.sp"}
 
 
 class NodesetError(Exception):
