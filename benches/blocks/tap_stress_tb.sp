@@ -1,7 +1,7 @@
-tap_stress_tb : predriver junction voltages and current, both signs and data states
+tap_stress_tb : predriver and tap cell junction voltages and current, both signs and data states
 
 * ==============================================================================
-* tap_stress_tb.sp : largest predriver Vce over signs and data
+* tap_stress_tb.sp : largest predriver and tap Vce over signs and data
 * ==============================================================================
 
 vvcc   vcc  0 {vcc}
@@ -92,11 +92,12 @@ op
 let vddv = v(vdd)
 set vdds = $&vddv
 setplot const
-let acc = vector(6)
+let acc = vector(7)
 let acc = acc * 0
 let acc[1] = -10
 let acc[4] = 1000
 set worst = none
+set tapworst = none
 foreach sign 1 0
   if $sign = 1
     alter vsgn dc = 0
@@ -219,6 +220,25 @@ foreach sign 1 0
     end
     let statemax = acc[5]
     echo "predriver_vce_max_v_sign{$sign}_data{$data} = $&statemax"
+
+* ---- tap cells ----------------------------------------------------------------
+    foreach tn m1 mh 0 ph p1
+      let vce = vector(6)
+      let vce[0] = v(xc{$tn}.even) - v(tail_{$tn})
+      let vce[1] = v(xc{$tn}.odd) - v(tail_{$tn})
+      let vce[2] = v(pad_n) - v(xc{$tn}.even)
+      let vce[3] = v(pad_p) - v(xc{$tn}.even)
+      let vce[4] = v(pad_n) - v(xc{$tn}.odd)
+      let vce[5] = v(pad_p) - v(xc{$tn}.odd)
+      let k = 0
+      foreach dev xqce xqco xqep xqen xqop xqon
+        if vce[k] > acc[6]
+          let acc[6] = vce[k]
+          set tapworst = xc{$tn}.{$dev}
+        end
+        let k = k + 1
+      end
+    end
   end
 end
 let vcemax = acc[0]
@@ -232,6 +252,9 @@ echo "predriver_veb_max_v = $&vebmax"
 echo "predriver_lv_drain_max_v = $&lvmax"
 echo "predriver_current_ma = $&imax"
 echo "predriver_current_min_ma = $&imin"
+let tapmax = acc[6]
+echo "tap_vce_max_v = $&tapmax"
+echo "tap_vce_max_device: $tapworst"
 .endc
 
 .end
