@@ -7,17 +7,22 @@
 
 .subckt tap_cell e_p e_n o_p o_n ck_p ck_n pad_p pad_n tail vbn vcc vss nx=1 alive=0.008
 
+* Every data pair hangs its collectors on the pads, so the data pairs run at
+* 2 mA per emitter to keep the pad node under 400 fF with every tap at full
+* scale on one pad. The 1 mA taps keep one emitter.
+.param nd = {max(1, floor(nx / 2))}
+
 * ---- clock pair ---------------------------------------------------------------
 xqce   even ck_p tail vss npn13G2 Nx={nx}    $ full tap current, 1 mA per Nx
 xqco   odd  ck_n tail vss npn13G2 Nx={nx}    $ full tap current, 1 mA per Nx
 
 * ---- even data pair -----------------------------------------------------------
-xqep   pad_n e_p even vss npn13G2 Nx={nx}    $ 1 mA per Nx at full scale, peak fT density
-xqen   pad_p e_n even vss npn13G2 Nx={nx}    $ 1 mA per Nx at full scale
+xqep   pad_n e_p even vss npn13G2 Nx={nd}    $ 2 mA per Nx above the 1 mA taps, near peak fT at 125 C
+xqen   pad_p e_n even vss npn13G2 Nx={nd}    $ 2 mA per Nx at full scale
 
 * ---- odd data pair ------------------------------------------------------------
-xqop   pad_n o_p odd  vss npn13G2 Nx={nx}    $ 1 mA per Nx at full scale
-xqon   pad_p o_n odd  vss npn13G2 Nx={nx}    $ 1 mA per Nx at full scale
+xqop   pad_n o_p odd  vss npn13G2 Nx={nd}    $ 2 mA per Nx at full scale
+xqon   pad_p o_n odd  vss npn13G2 Nx={nd}    $ 2 mA per Nx at full scale
 
 * ---- keep-alive ---------------------------------------------------------------
 * A small sink on each column emitter holds a deselected column near its
