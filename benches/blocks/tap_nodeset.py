@@ -37,6 +37,9 @@ POINTS = {
         ("tap_dac_nodeset_low.sp", "codes 1, both streams high",
          ["alter vden dc = 0"] + codes([1] * 5)),
     ],
+    "tap_pad_tb": [
+        ("tap_pad_nodeset.sp", "codes 15, trim code 0, I and Q high, data high", []),
+    ],
     "predriver_settle_tb": [
         ("predriver_settle_nodeset.sp", "codes 15, positive signs, data at time zero", []),
     ],

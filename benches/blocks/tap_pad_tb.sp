@@ -167,8 +167,20 @@ itn    ntn 0 dc 10m
 * Off DAC bits and the buffers' duty branches leave nodes with no DC path.
 .option rshunt=1e9
 
+* At -40 C a solve from zero can end in NaN in the npn13G2 models, so every
+* solve starts from a stored point of this bench at the cold corner. At
+* 125 C every start falls back to gmin stepping, and the point is left out.
+.param start_point = 1
+.if (start_point == 1)
+.include benches/blocks/tap_pad_nodeset.sp
+.endif
+
 .control
 set num_threads=1
+if $temp > 100
+  alterparam start_point = 0
+  reset
+end
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
