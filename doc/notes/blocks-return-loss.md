@@ -18,6 +18,14 @@ With each corner's own trim code from the codes file it reads as below.
 | fast | 13 | 12.16 |
 | cold | 4 | 11.09 |
 
-The slow corner keeps 0.6 dB of margin. Its pad node is above the 385 fF
-budgeted in the architecture (section 6), so the figure rests on the trim
-bringing the real part back to 50 ohm.
+The preset puts 11 and 7 mA on the two pads, which is not the worst state
+the driver can hold. With every tap at full scale and one sign, 20 mA flow
+through one pad and its data transistors' collector-base junctions sit
+0.4 V forward. `tap_pad_tb` measures the tap array in that state, with the
+clocks from the clock buffers held high, low and at their crossing, and
+reads 10.05 dB (424.0 fF) at the slow corner with the tap cells of these
+runs, under the 10.5 dB that the 400 fF budget gives. With the data pairs
+at 2 mA per emitter it reads 11.02 dB (374.7 fF). The state, the figures
+at every corner and the change are in the note "tap array: pad node in the
+worst static state". The blocks bench must set the same state for its
+`return_loss` row.
