@@ -3,7 +3,7 @@
 * ==============================================================================
 
 * units is the whole current in 100 uA (10, 10, 40, 20, 10 for the five taps).
-* Output high is vcc - 0.35 V and low vcc - 0.55 V, and sign high passes the
+* Output high is vcc - 0.35 V and low vcc - 0.59 V, and sign high passes the
 * data straight.
 *
 * A cascode sits between the selector and the loads. Without it the selector
@@ -30,17 +30,19 @@ xqx2   c_n a_n tail_x vss npn13G2 Nx={units/10}             $ crossed pair, same
 * ---- cascode ------------------------------------------------------------------
 * Bases 0.2 V below vcc put the selector collectors one Vbe lower, so the
 * selector Vce is about Vbe - 0.2 V, and both the selector and the cascode
-* keep their Vbc near 0.35 V.
+* keep their Vbc at 0.4 V or less.
 xqcp   y_p cb c_p vss npn13G2 Nx={units/10}                 $ 0.7 mA per Nx
 xqcn   y_n cb c_n vss npn13G2 Nx={units/10}                 $ as xqcp
 
 * ---- loads --------------------------------------------------------------------
 * The shared resistor drops vcc by 0.35 V at every sign, tapped at 0.2 V for
-* the cascode bases, and each load gives the 0.2 V swing.
+* the cascode bases, and each load gives the 0.24 V swing. The tap data pairs
+* run at 2 mA per emitter, and their emitter resistance takes about 40 mV of
+* the swing at the wcs corners, so 0.2 V left 3 % of the tap on the wrong pad.
 xrcm1  vcc cb  vss rppd w={units*0.2u} l=1.91u              $ 282 ohm at units 10, 0.2 V at 0.71 mA
 xrcm2  cb  top vss rppd w={units*0.2u} l=1.36u              $ 211 ohm at units 10, the other 0.15 V
-xrlp   top y_p vss rppd w={units*0.2u} l=1.97u              $ 290 ohm at units 10, 0.2 V at 0.69 mA
-xrln   top y_n vss rppd w={units*0.2u} l=1.97u              $ as xrlp
+xrlp   top y_p vss rppd w={units*0.2u} l=2.36u              $ 348 ohm at units 10, 0.24 V at 0.69 mA
+xrln   top y_n vss rppd w={units*0.2u} l=2.36u              $ as xrlp
 
 * ---- tail ---------------------------------------------------------------------
 * One mirror feeds whichever pair the sign selects through an sg13_hv switch.
