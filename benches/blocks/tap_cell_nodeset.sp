@@ -13,17 +13,17 @@
 .nodeset v(ckq_n)=2.27493
 .nodeset v(ckq_p)=2.075
 .nodeset v(dh0)=2.37498
-.nodeset v(dh0_b)=3.5902e-12
-.nodeset v(dh1)=3.5901e-12
+.nodeset v(dh0_b)=3.59015e-12
+.nodeset v(dh1)=3.59021e-12
 .nodeset v(dh1_b)=2.37498
-.nodeset v(dh2)=3.59009e-12
+.nodeset v(dh2)=3.5902e-12
 .nodeset v(dh2_b)=2.37498
-.nodeset v(dh3)=3.59019e-12
+.nodeset v(dh3)=3.59015e-12
 .nodeset v(dh3_b)=2.37498
-.nodeset v(dh4)=3.5902e-12
+.nodeset v(dh4)=3.59016e-12
 .nodeset v(dh4_b)=2.37498
 .nodeset v(dh5)=2.37498
-.nodeset v(dh5_b)=3.59019e-12
+.nodeset v(dh5_b)=3.59014e-12
 .nodeset v(e0_n)=2.0764
 .nodeset v(e0_p)=2.37495
 .nodeset v(e_n)=2.075
@@ -41,11 +41,11 @@
 .nodeset v(ki_p)=1.10212
 .nodeset v(kq_n)=1.30855
 .nodeset v(kq_p)=1.10212
-.nodeset v(neg0)=3.59026e-12
-.nodeset v(negm1)=3.59014e-12
-.nodeset v(negmh)=3.59014e-12
-.nodeset v(negp1)=3.59016e-12
-.nodeset v(negph)=3.59013e-12
+.nodeset v(neg0)=3.59022e-12
+.nodeset v(negm1)=3.59025e-12
+.nodeset v(negmh)=3.59025e-12
+.nodeset v(negp1)=3.59011e-12
+.nodeset v(negph)=3.59024e-12
 .nodeset v(o0_n)=2.37397
 .nodeset v(o0_p)=2.0764
 .nodeset v(o_n)=2.37477
@@ -58,26 +58,26 @@
 .nodeset v(op1_p)=2.07642
 .nodeset v(op2_n)=2.37498
 .nodeset v(op2_p)=2.07643
-.nodeset v(p0_n)=2.24322
-.nodeset v(p0_p)=2.0081
-.nodeset v(pm1_n)=2.3385
-.nodeset v(pm1_p)=2.36196
-.nodeset v(pmh_n)=2.3385
-.nodeset v(pmh_p)=2.36196
+.nodeset v(p0_n)=2.24338
+.nodeset v(p0_p)=2.00852
+.nodeset v(pm1_n)=2.33849
+.nodeset v(pm1_p)=2.36197
+.nodeset v(pmh_n)=2.33849
+.nodeset v(pmh_p)=2.36197
 .nodeset v(pos0)=2.37498
 .nodeset v(posm1)=2.37498
 .nodeset v(posmh)=2.37498
 .nodeset v(posp1)=2.37498
 .nodeset v(posph)=2.37498
-.nodeset v(pp1_n)=2.30192
-.nodeset v(pp1_p)=2.34885
-.nodeset v(pph_n)=2.29594
-.nodeset v(pph_p)=2.15505
-.nodeset v(t0)=0.371932
-.nodeset v(tm1)=0.370458
-.nodeset v(tmh)=0.370426
-.nodeset v(tp1)=0.370854
-.nodeset v(tph)=0.371523
+.nodeset v(pp1_n)=2.30198
+.nodeset v(pp1_p)=2.34887
+.nodeset v(pph_n)=2.29604
+.nodeset v(pph_p)=2.15528
+.nodeset v(t0)=0.371452
+.nodeset v(tm1)=0.370454
+.nodeset v(tmh)=0.370421
+.nodeset v(tp1)=0.370454
+.nodeset v(tph)=0.371071
 .nodeset v(vbn)=0.505976
 .nodeset v(xbufi.dc0)=1.32662
 .nodeset v(xbufi.dc1)=1.31924
@@ -131,35 +131,35 @@
 .nodeset v(xbufq.top2)=2.24786
 .nodeset v(xbufq.tp)=0.434491
 .nodeset v(xbufq.vbc)=1.50147
-.nodeset v(xc0.even)=1.23443
-.nodeset v(xc0.ke)=0.229625
-.nodeset v(xc0.ko)=0.126283
-.nodeset v(xc0.odd)=1.09831
-.nodeset v(xcm1.even)=1.09628
-.nodeset v(xcm1.ke)=0.174275
-.nodeset v(xcm1.ko)=0.285565
-.nodeset v(xcm1.odd)=1.23589
-.nodeset v(xcmh.even)=1.09621
-.nodeset v(xcmh.ke)=0.174219
-.nodeset v(xcmh.ko)=0.285621
-.nodeset v(xcmh.odd)=1.23596
-.nodeset v(xcp1.even)=1.0954
-.nodeset v(xcp1.ke)=0.172263
-.nodeset v(xcp1.ko)=0.281647
-.nodeset v(xcp1.odd)=1.23339
-.nodeset v(xcph.even)=1.23045
-.nodeset v(xcph.ke)=0.244766
-.nodeset v(xcph.ko)=0.140726
-.nodeset v(xcph.odd)=1.0958
+.nodeset v(xc0.even)=1.21967
+.nodeset v(xc0.ke)=0.218086
+.nodeset v(xc0.ko)=0.0945353
+.nodeset v(xc0.odd)=1.04959
+.nodeset v(xcm1.even)=1.09556
+.nodeset v(xcm1.ke)=0.173711
+.nodeset v(xcm1.ko)=0.28506
+.nodeset v(xcm1.odd)=1.23527
+.nodeset v(xcmh.even)=1.09549
+.nodeset v(xcmh.ke)=0.173654
+.nodeset v(xcmh.ko)=0.285117
+.nodeset v(xcmh.odd)=1.23534
+.nodeset v(xcp1.even)=1.04764
+.nodeset v(xcp1.ke)=0.135552
+.nodeset v(xcp1.ko)=0.269828
+.nodeset v(xcp1.odd)=1.21861
+.nodeset v(xcph.even)=1.21565
+.nodeset v(xcph.ke)=0.233095
+.nodeset v(xcph.ko)=0.10716
+.nodeset v(xcph.odd)=1.04747
 .nodeset v(xd0.b0n)=2.36055e-09
 .nodeset v(xd0.b1n)=2.36055e-09
 .nodeset v(xd0.b2n)=2.36055e-09
 .nodeset v(xd0.b3n)=2.36055e-09
 .nodeset v(xd0.bias)=0.423538
-.nodeset v(xd0.d0)=0.090091
-.nodeset v(xd0.d1)=0.090091
-.nodeset v(xd0.d2)=0.090091
-.nodeset v(xd0.d3)=0.0900909
+.nodeset v(xd0.d0)=0.0900676
+.nodeset v(xd0.d1)=0.0900676
+.nodeset v(xd0.d2)=0.0900676
+.nodeset v(xd0.d3)=0.0900675
 .nodeset v(xd0.g0)=0.725873
 .nodeset v(xd0.g1)=0.725873
 .nodeset v(xd0.g2)=0.725872
@@ -172,10 +172,10 @@
 .nodeset v(xdm1.b2n)=2.36055e-09
 .nodeset v(xdm1.b3n)=2.36055e-09
 .nodeset v(xdm1.bias)=0.423538
-.nodeset v(xdm1.d0)=0.0900193
-.nodeset v(xdm1.d1)=0.0900194
-.nodeset v(xdm1.d2)=0.0900194
-.nodeset v(xdm1.d3)=0.0900194
+.nodeset v(xdm1.d0)=0.0900191
+.nodeset v(xdm1.d1)=0.0900192
+.nodeset v(xdm1.d2)=0.0900192
+.nodeset v(xdm1.d3)=0.0900192
 .nodeset v(xdm1.g0)=0.725873
 .nodeset v(xdm1.g1)=0.725873
 .nodeset v(xdm1.g2)=0.725873
@@ -188,10 +188,10 @@
 .nodeset v(xdmh.b2n)=2.36055e-09
 .nodeset v(xdmh.b3n)=2.36055e-09
 .nodeset v(xdmh.bias)=0.423538
-.nodeset v(xdmh.d0)=0.0900177
-.nodeset v(xdmh.d1)=0.0900178
-.nodeset v(xdmh.d2)=0.0900178
-.nodeset v(xdmh.d3)=0.0900178
+.nodeset v(xdmh.d0)=0.0900175
+.nodeset v(xdmh.d1)=0.0900175
+.nodeset v(xdmh.d2)=0.0900175
+.nodeset v(xdmh.d3)=0.0900175
 .nodeset v(xdmh.g0)=0.725873
 .nodeset v(xdmh.g1)=0.725873
 .nodeset v(xdmh.g2)=0.725873
@@ -204,10 +204,10 @@
 .nodeset v(xdp1.b2n)=2.36055e-09
 .nodeset v(xdp1.b3n)=2.36055e-09
 .nodeset v(xdp1.bias)=0.423538
-.nodeset v(xdp1.d0)=0.0900387
-.nodeset v(xdp1.d1)=0.0900387
-.nodeset v(xdp1.d2)=0.0900387
-.nodeset v(xdp1.d3)=0.0900387
+.nodeset v(xdp1.d0)=0.0900191
+.nodeset v(xdp1.d1)=0.0900191
+.nodeset v(xdp1.d2)=0.0900191
+.nodeset v(xdp1.d3)=0.0900191
 .nodeset v(xdp1.g0)=0.725873
 .nodeset v(xdp1.g1)=0.725873
 .nodeset v(xdp1.g2)=0.725873
@@ -220,10 +220,10 @@
 .nodeset v(xdph.b2n)=2.36055e-09
 .nodeset v(xdph.b3n)=2.36055e-09
 .nodeset v(xdph.bias)=0.423538
-.nodeset v(xdph.d0)=0.0900712
-.nodeset v(xdph.d1)=0.0900712
-.nodeset v(xdph.d2)=0.0900712
-.nodeset v(xdph.d3)=0.0900712
+.nodeset v(xdph.d0)=0.0900491
+.nodeset v(xdph.d1)=0.0900491
+.nodeset v(xdph.d2)=0.0900491
+.nodeset v(xdph.d3)=0.090049
 .nodeset v(xdph.g0)=0.725873
 .nodeset v(xdph.g1)=0.725873
 .nodeset v(xdph.g2)=0.725873
@@ -232,235 +232,235 @@
 .nodeset v(xdph.pref)=0.519112
 .nodeset v(xdph.vcas)=0.725881
 .nodeset v(xle1.hld)=1.40823
-.nodeset v(xle1.tail)=0.347667
+.nodeset v(xle1.tail)=0.347668
 .nodeset v(xle1.trk)=1.62034
 .nodeset v(xle2.hld)=1.61986
-.nodeset v(xle2.tail)=0.347698
+.nodeset v(xle2.tail)=0.3477
 .nodeset v(xle2.trk)=1.40823
 .nodeset v(xle3.hld)=1.62029
-.nodeset v(xle3.tail)=0.347673
+.nodeset v(xle3.tail)=0.347674
 .nodeset v(xle3.trk)=1.40871
 .nodeset v(xle4.hld)=1.4087
-.nodeset v(xle4.tail)=0.347704
+.nodeset v(xle4.tail)=0.347706
 .nodeset v(xle4.trk)=1.62032
 .nodeset v(xle5.hld)=1.40871
-.nodeset v(xle5.tail)=0.347673
+.nodeset v(xle5.tail)=0.347674
 .nodeset v(xle5.trk)=1.61983
 .nodeset v(xlo1.hld)=1.62033
-.nodeset v(xlo1.tail)=0.347677
+.nodeset v(xlo1.tail)=0.347678
 .nodeset v(xlo1.trk)=1.40899
 .nodeset v(xlo2.hld)=1.40871
-.nodeset v(xlo2.tail)=0.347704
+.nodeset v(xlo2.tail)=0.347706
 .nodeset v(xlo2.trk)=1.62036
 .nodeset v(xlo3.hld)=1.40819
-.nodeset v(xlo3.tail)=0.347667
+.nodeset v(xlo3.tail)=0.347668
 .nodeset v(xlo3.trk)=1.61983
 .nodeset v(xlo4.hld)=1.61985
-.nodeset v(xlo4.tail)=0.347698
+.nodeset v(xlo4.tail)=0.3477
 .nodeset v(xlo4.trk)=1.40819
 .nodeset v(xlo5.hld)=1.62033
-.nodeset v(xlo5.tail)=0.347673
+.nodeset v(xlo5.tail)=0.347674
 .nodeset v(xlo5.trk)=1.4087
 .nodeset v(xlu0.in_b)=1.38166e-09
 .nodeset v(xlu0.node)=2.37485
-.nodeset v(xlu0.node_b)=2.67646e-12
+.nodeset v(xlu0.node_b)=2.6765e-12
 .nodeset v(xlu1.in_b)=1.13999
-.nodeset v(xlu1.node)=2.67647e-12
+.nodeset v(xlu1.node)=2.67652e-12
 .nodeset v(xlu1.node_b)=2.37485
 .nodeset v(xlu2.in_b)=1.13999
-.nodeset v(xlu2.node)=2.6765e-12
+.nodeset v(xlu2.node)=2.67655e-12
 .nodeset v(xlu2.node_b)=2.37485
 .nodeset v(xlu3.in_b)=1.13999
-.nodeset v(xlu3.node)=2.67639e-12
+.nodeset v(xlu3.node)=2.67662e-12
 .nodeset v(xlu3.node_b)=2.37485
 .nodeset v(xlu4.in_b)=1.13999
-.nodeset v(xlu4.node)=2.67639e-12
+.nodeset v(xlu4.node)=2.67662e-12
 .nodeset v(xlu4.node_b)=2.37485
 .nodeset v(xlu5.in_b)=1.38166e-09
 .nodeset v(xlu5.node)=2.37485
-.nodeset v(xlu5.node_b)=2.67638e-12
+.nodeset v(xlu5.node_b)=2.67659e-12
 .nodeset v(xpe0.a_n)=1.18783
 .nodeset v(xpe0.a_p)=1.478
-.nodeset v(xpe0.c_n)=1.26392
+.nodeset v(xpe0.c_n)=1.2637
 .nodeset v(xpe0.c_p)=1.37118
 .nodeset v(xpe0.cb)=2.18282
-.nodeset v(xpe0.mid)=0.531329
-.nodeset v(xpe0.tail_s)=0.559826
+.nodeset v(xpe0.mid)=0.531328
+.nodeset v(xpe0.tail_s)=0.559824
 .nodeset v(xpe0.tail_x)=0.66635
 .nodeset v(xpe0.top)=2.03947
 .nodeset v(xpem1.a_n)=1.22287
 .nodeset v(xpem1.a_p)=1.5149
-.nodeset v(xpem1.c_n)=1.25986
+.nodeset v(xpem1.c_n)=1.25966
 .nodeset v(xpem1.c_p)=1.36685
 .nodeset v(xpem1.cb)=2.17997
-.nodeset v(xpem1.mid)=0.565149
-.nodeset v(xpem1.tail_s)=0.59521
+.nodeset v(xpem1.mid)=0.565148
+.nodeset v(xpem1.tail_s)=0.595209
 .nodeset v(xpem1.tail_x)=0.70177
 .nodeset v(xpem1.top)=2.03447
 .nodeset v(xpemh.a_n)=1.22286
 .nodeset v(xpemh.a_p)=1.51538
-.nodeset v(xpemh.c_n)=1.25981
+.nodeset v(xpemh.c_n)=1.25961
 .nodeset v(xpemh.c_p)=1.3668
 .nodeset v(xpemh.cb)=2.17993
-.nodeset v(xpemh.mid)=0.565596
-.nodeset v(xpemh.tail_s)=0.595678
+.nodeset v(xpemh.mid)=0.565595
+.nodeset v(xpemh.tail_s)=0.595677
 .nodeset v(xpemh.tail_x)=0.702237
 .nodeset v(xpemh.top)=2.0344
 .nodeset v(xpep1.a_n)=1.22287
 .nodeset v(xpep1.a_p)=1.51538
-.nodeset v(xpep1.c_n)=1.25938
-.nodeset v(xpep1.c_p)=1.36637
-.nodeset v(xpep1.cb)=2.17951
-.nodeset v(xpep1.mid)=0.565594
-.nodeset v(xpep1.tail_s)=0.595677
+.nodeset v(xpep1.c_n)=1.2589
+.nodeset v(xpep1.c_p)=1.36609
+.nodeset v(xpep1.cb)=2.17922
+.nodeset v(xpep1.mid)=0.565592
+.nodeset v(xpep1.tail_s)=0.595674
 .nodeset v(xpep1.tail_x)=0.702238
-.nodeset v(xpep1.top)=2.03366
+.nodeset v(xpep1.top)=2.03316
 .nodeset v(xpeph.a_n)=1.20666
 .nodeset v(xpeph.a_p)=1.4982
-.nodeset v(xpeph.c_n)=1.26178
+.nodeset v(xpeph.c_n)=1.26158
 .nodeset v(xpeph.c_p)=1.36896
 .nodeset v(xpeph.cb)=2.18134
-.nodeset v(xpeph.mid)=0.54987
-.nodeset v(xpeph.tail_s)=0.579207
+.nodeset v(xpeph.mid)=0.549869
+.nodeset v(xpeph.tail_s)=0.579205
 .nodeset v(xpeph.tail_x)=0.68581
 .nodeset v(xpeph.top)=2.03687
 .nodeset v(xpo0.a_n)=1.47705
 .nodeset v(xpo0.a_p)=1.18783
-.nodeset v(xpo0.c_n)=1.37025
-.nodeset v(xpo0.c_p)=1.26298
-.nodeset v(xpo0.cb)=2.18187
-.nodeset v(xpo0.mid)=0.530435
-.nodeset v(xpo0.tail_s)=0.558892
+.nodeset v(xpo0.c_n)=1.36991
+.nodeset v(xpo0.c_p)=1.26242
+.nodeset v(xpo0.cb)=2.18153
+.nodeset v(xpo0.mid)=0.530432
+.nodeset v(xpo0.tail_s)=0.558889
 .nodeset v(xpo0.tail_x)=0.665427
-.nodeset v(xpo0.top)=2.03781
+.nodeset v(xpo0.top)=2.03721
 .nodeset v(xpom1.a_n)=1.51586
 .nodeset v(xpom1.a_p)=1.22287
 .nodeset v(xpom1.c_n)=1.36716
-.nodeset v(xpom1.c_p)=1.26017
+.nodeset v(xpom1.c_p)=1.25998
 .nodeset v(xpom1.cb)=2.18031
-.nodeset v(xpom1.mid)=0.566045
-.nodeset v(xpom1.tail_s)=0.596149
+.nodeset v(xpom1.mid)=0.566044
+.nodeset v(xpom1.tail_s)=0.596148
 .nodeset v(xpom1.tail_x)=0.702704
 .nodeset v(xpom1.top)=2.03505
 .nodeset v(xpomh.a_n)=1.51538
 .nodeset v(xpomh.a_p)=1.22286
 .nodeset v(xpomh.c_n)=1.36721
-.nodeset v(xpomh.c_p)=1.26022
+.nodeset v(xpomh.c_p)=1.26003
 .nodeset v(xpomh.cb)=2.18035
-.nodeset v(xpomh.mid)=0.565598
-.nodeset v(xpomh.tail_s)=0.595681
+.nodeset v(xpomh.mid)=0.565597
+.nodeset v(xpomh.tail_s)=0.59568
 .nodeset v(xpomh.tail_x)=0.702237
 .nodeset v(xpomh.top)=2.03512
 .nodeset v(xpop1.a_n)=1.51586
 .nodeset v(xpop1.a_p)=1.22287
 .nodeset v(xpop1.c_n)=1.36715
-.nodeset v(xpop1.c_p)=1.26017
+.nodeset v(xpop1.c_p)=1.25998
 .nodeset v(xpop1.cb)=2.1803
-.nodeset v(xpop1.mid)=0.566045
-.nodeset v(xpop1.tail_s)=0.59615
+.nodeset v(xpop1.mid)=0.566044
+.nodeset v(xpop1.tail_s)=0.596149
 .nodeset v(xpop1.tail_x)=0.702704
 .nodeset v(xpop1.top)=2.03505
 .nodeset v(xpoph.a_n)=1.4982
 .nodeset v(xpoph.a_p)=1.20666
-.nodeset v(xpoph.c_n)=1.3677
-.nodeset v(xpoph.c_p)=1.26052
-.nodeset v(xpoph.cb)=2.18008
-.nodeset v(xpoph.mid)=0.549863
-.nodeset v(xpoph.tail_s)=0.579199
-.nodeset v(xpoph.tail_x)=0.68581
-.nodeset v(xpoph.top)=2.03468
+.nodeset v(xpoph.c_n)=1.36728
+.nodeset v(xpoph.c_p)=1.25989
+.nodeset v(xpoph.cb)=2.17966
+.nodeset v(xpoph.mid)=0.549859
+.nodeset v(xpoph.tail_s)=0.579195
+.nodeset v(xpoph.tail_x)=0.685809
+.nodeset v(xpoph.top)=2.03393
 .nodeset v(xs0.in_b)=1.13999
-.nodeset v(xs0.node)=2.67639e-12
+.nodeset v(xs0.node)=2.67662e-12
 .nodeset v(xs0.node_b)=2.37485
 .nodeset v(xsm1.in_b)=1.13999
-.nodeset v(xsm1.node)=2.67639e-12
+.nodeset v(xsm1.node)=2.67662e-12
 .nodeset v(xsm1.node_b)=2.37485
 .nodeset v(xsmh.in_b)=1.13999
-.nodeset v(xsmh.node)=2.67639e-12
+.nodeset v(xsmh.node)=2.67662e-12
 .nodeset v(xsmh.node_b)=2.37485
 .nodeset v(xsp1.in_b)=1.13999
-.nodeset v(xsp1.node)=2.67649e-12
+.nodeset v(xsp1.node)=2.67654e-12
 .nodeset v(xsp1.node_b)=2.37485
 .nodeset v(xsph.in_b)=1.13999
-.nodeset v(xsph.node)=2.67639e-12
+.nodeset v(xsph.node)=2.67662e-12
 .nodeset v(xsph.node_b)=2.37485
 .nodeset v(xt0.g0)=2.3748
 .nodeset v(xt0.g1)=0
 .nodeset v(xt0.g2)=0
 .nodeset v(xt0.g3)=2.3748
-.nodeset v(xt0.s0n)=2.24321
-.nodeset v(xt0.s0p)=2.0081
-.nodeset v(xt0.s1n)=2.30973
-.nodeset v(xt0.s1p)=2.18966
-.nodeset v(xt0.s2n)=2.30982
-.nodeset v(xt0.s2p)=2.18993
-.nodeset v(xt0.s3n)=2.24322
-.nodeset v(xt0.s3p)=2.0081
+.nodeset v(xt0.s0n)=2.24338
+.nodeset v(xt0.s0p)=2.00852
+.nodeset v(xt0.s1n)=2.30981
+.nodeset v(xt0.s1p)=2.18988
+.nodeset v(xt0.s2n)=2.3099
+.nodeset v(xt0.s2p)=2.19015
+.nodeset v(xt0.s3n)=2.24338
+.nodeset v(xt0.s3p)=2.00852
 .nodeset v(xtm1.g0)=2.3748
 .nodeset v(xtm1.g1)=0
 .nodeset v(xtm1.g2)=0
 .nodeset v(xtm1.g3)=2.3748
-.nodeset v(xtm1.s0n)=2.3385
-.nodeset v(xtm1.s0p)=2.36195
-.nodeset v(xtm1.s1n)=2.35704
+.nodeset v(xtm1.s0n)=2.33849
+.nodeset v(xtm1.s0p)=2.36196
+.nodeset v(xtm1.s1n)=2.35703
 .nodeset v(xtm1.s1p)=2.36859
 .nodeset v(xtm1.s2n)=2.35706
 .nodeset v(xtm1.s2p)=2.3686
-.nodeset v(xtm1.s3n)=2.3385
-.nodeset v(xtm1.s3p)=2.36196
+.nodeset v(xtm1.s3n)=2.33849
+.nodeset v(xtm1.s3p)=2.36197
 .nodeset v(xtmh.g0)=2.3748
 .nodeset v(xtmh.g1)=0
 .nodeset v(xtmh.g2)=0
 .nodeset v(xtmh.g3)=2.3748
-.nodeset v(xtmh.s0n)=2.3385
-.nodeset v(xtmh.s0p)=2.36195
-.nodeset v(xtmh.s1n)=2.35704
+.nodeset v(xtmh.s0n)=2.33849
+.nodeset v(xtmh.s0p)=2.36196
+.nodeset v(xtmh.s1n)=2.35703
 .nodeset v(xtmh.s1p)=2.36859
 .nodeset v(xtmh.s2n)=2.35706
 .nodeset v(xtmh.s2p)=2.3686
-.nodeset v(xtmh.s3n)=2.3385
-.nodeset v(xtmh.s3p)=2.36196
+.nodeset v(xtmh.s3n)=2.33849
+.nodeset v(xtmh.s3p)=2.36197
 .nodeset v(xtp1.g0)=2.3748
 .nodeset v(xtp1.g1)=0
 .nodeset v(xtp1.g2)=0
 .nodeset v(xtp1.g3)=2.3748
-.nodeset v(xtp1.s0n)=2.30191
-.nodeset v(xtp1.s0p)=2.34884
-.nodeset v(xtp1.s1n)=2.33895
-.nodeset v(xtp1.s1p)=2.36213
-.nodeset v(xtp1.s2n)=2.339
-.nodeset v(xtp1.s2p)=2.36215
-.nodeset v(xtp1.s3n)=2.30192
-.nodeset v(xtp1.s3p)=2.34884
+.nodeset v(xtp1.s0n)=2.30197
+.nodeset v(xtp1.s0p)=2.34886
+.nodeset v(xtp1.s1n)=2.33897
+.nodeset v(xtp1.s1p)=2.36215
+.nodeset v(xtp1.s2n)=2.33903
+.nodeset v(xtp1.s2p)=2.36217
+.nodeset v(xtp1.s3n)=2.30198
+.nodeset v(xtp1.s3p)=2.34887
 .nodeset v(xtph.g0)=2.3748
 .nodeset v(xtph.g1)=0
 .nodeset v(xtph.g2)=0
 .nodeset v(xtph.g3)=2.3748
-.nodeset v(xtph.s0n)=2.29594
-.nodeset v(xtph.s0p)=2.15504
-.nodeset v(xtph.s1n)=2.33598
-.nodeset v(xtph.s1p)=2.26533
-.nodeset v(xtph.s2n)=2.33604
-.nodeset v(xtph.s2p)=2.26549
-.nodeset v(xtph.s3n)=2.29594
-.nodeset v(xtph.s3p)=2.15505
-.nodeset v(yen_0)=1.84564
-.nodeset v(yen_m1)=1.83837
-.nodeset v(yen_mh)=1.83826
-.nodeset v(yen_p1)=1.83753
-.nodeset v(yen_ph)=1.84163
-.nodeset v(yep_0)=2.03608
-.nodeset v(yep_m1)=2.03042
-.nodeset v(yep_mh)=2.03035
-.nodeset v(yep_p1)=2.02918
-.nodeset v(yep_ph)=2.03336
-.nodeset v(yon_0)=2.03336
-.nodeset v(yon_m1)=2.03143
-.nodeset v(yon_mh)=2.0315
-.nodeset v(yon_p1)=2.03142
-.nodeset v(yon_ph)=2.02988
-.nodeset v(yop_0)=1.84405
-.nodeset v(yop_m1)=1.83888
-.nodeset v(yop_mh)=1.83899
-.nodeset v(yop_p1)=1.83888
-.nodeset v(yop_ph)=1.83944
+.nodeset v(xtph.s0n)=2.29603
+.nodeset v(xtph.s0p)=2.15527
+.nodeset v(xtph.s1n)=2.33603
+.nodeset v(xtph.s1p)=2.26545
+.nodeset v(xtph.s2n)=2.33609
+.nodeset v(xtph.s2p)=2.26561
+.nodeset v(xtph.s3n)=2.29604
+.nodeset v(xtph.s3p)=2.15528
+.nodeset v(yen_0)=1.81179
+.nodeset v(yen_m1)=1.80415
+.nodeset v(yen_mh)=1.80403
+.nodeset v(yen_p1)=1.80279
+.nodeset v(yen_ph)=1.80755
+.nodeset v(yep_0)=2.03549
+.nodeset v(yep_m1)=2.02971
+.nodeset v(yep_mh)=2.02964
+.nodeset v(yep_p1)=2.02755
+.nodeset v(yep_ph)=2.03275
+.nodeset v(yon_0)=2.03158
+.nodeset v(yon_m1)=2.03079
+.nodeset v(yon_mh)=2.03087
+.nodeset v(yon_p1)=2.03079
+.nodeset v(yon_ph)=2.02778
+.nodeset v(yop_0)=1.80962
+.nodeset v(yop_m1)=1.80464
+.nodeset v(yop_mh)=1.80475
+.nodeset v(yop_p1)=1.80464
+.nodeset v(yop_ph)=1.80461

@@ -6,24 +6,24 @@
 *   signoff sim benches/blocks/tap_nodeset.toml tap_dac_nodeset --corner cold
 *   cp build/signoff/tap_nodeset.sim.tap_dac_nodeset/spec/tap_dac_nodeset/cold/tap_dac_nodeset*.sp benches/blocks/
 * State: codes 1, both streams high.
-* Seeded from tap_dac_nodeset.sp. Delete the stored file first for a
+* Seeded from tap_dac_nodeset_low.sp. Delete the stored file first for a
 * start from the next seed.
 .nodeset v(cki_n)=2.27493
 .nodeset v(cki_p)=2.075
 .nodeset v(ckq_n)=2.27493
 .nodeset v(ckq_p)=2.075
 .nodeset v(dh0)=2.37498
-.nodeset v(dh0_b)=3.59016e-12
+.nodeset v(dh0_b)=3.59017e-12
 .nodeset v(dh1)=2.37498
-.nodeset v(dh1_b)=3.59014e-12
-.nodeset v(dh2)=3.59017e-12
+.nodeset v(dh1_b)=3.59031e-12
+.nodeset v(dh2)=3.59019e-12
 .nodeset v(dh2_b)=2.37498
-.nodeset v(dh3)=3.59017e-12
+.nodeset v(dh3)=3.59019e-12
 .nodeset v(dh3_b)=2.37498
 .nodeset v(dh4)=2.37498
-.nodeset v(dh4_b)=3.59016e-12
+.nodeset v(dh4_b)=3.59017e-12
 .nodeset v(dh5)=2.37498
-.nodeset v(dh5_b)=3.59016e-12
+.nodeset v(dh5_b)=3.59017e-12
 .nodeset v(e0_n)=2.07637
 .nodeset v(e0_p)=2.37492
 .nodeset v(e_n)=2.075
@@ -41,11 +41,11 @@
 .nodeset v(ki_p)=1.10225
 .nodeset v(kq_n)=1.30872
 .nodeset v(kq_p)=1.10225
-.nodeset v(neg0)=3.59017e-12
-.nodeset v(negm1)=3.59017e-12
-.nodeset v(negmh)=3.59018e-12
-.nodeset v(negp1)=3.59017e-12
-.nodeset v(negph)=3.59017e-12
+.nodeset v(neg0)=3.59019e-12
+.nodeset v(negm1)=3.59019e-12
+.nodeset v(negmh)=3.5902e-12
+.nodeset v(negp1)=3.59019e-12
+.nodeset v(negph)=3.59019e-12
 .nodeset v(o0_n)=2.37394
 .nodeset v(o0_p)=2.07637
 .nodeset v(o_n)=2.075
@@ -58,8 +58,8 @@
 .nodeset v(op1_p)=2.07638
 .nodeset v(op2_n)=2.37498
 .nodeset v(op2_p)=2.07642
-.nodeset v(p0_n)=2.36291
-.nodeset v(p0_p)=2.34713
+.nodeset v(p0_n)=2.36295
+.nodeset v(p0_p)=2.34716
 .nodeset v(pm1_n)=2.37218
 .nodeset v(pm1_p)=2.37401
 .nodeset v(pmh_n)=2.3723
@@ -69,15 +69,15 @@
 .nodeset v(posmh)=2.37498
 .nodeset v(posp1)=2.37498
 .nodeset v(posph)=2.37498
-.nodeset v(pp1_n)=2.36954
+.nodeset v(pp1_n)=2.36955
 .nodeset v(pp1_p)=2.3727
-.nodeset v(pph_n)=2.36761
-.nodeset v(pph_p)=2.35814
-.nodeset v(t0)=0.460024
-.nodeset v(tm1)=0.459892
+.nodeset v(pph_n)=2.36763
+.nodeset v(pph_p)=2.35816
+.nodeset v(t0)=0.460008
+.nodeset v(tm1)=0.459891
 .nodeset v(tmh)=0.459716
-.nodeset v(tp1)=0.459927
-.nodeset v(tph)=0.459814
+.nodeset v(tp1)=0.459913
+.nodeset v(tph)=0.459799
 .nodeset v(vbn)=0.505971
 .nodeset v(xbufi.dc0)=1.32601
 .nodeset v(xbufi.dc1)=1.32602
@@ -131,39 +131,39 @@
 .nodeset v(xbufq.top2)=2.24789
 .nodeset v(xbufq.tp)=0.4345
 .nodeset v(xbufq.vbc)=1.50147
-.nodeset v(xc0.even)=1.23723
-.nodeset v(xc0.ke)=0.23182
-.nodeset v(xc0.ko)=0.193222
-.nodeset v(xc0.odd)=1.18768
-.nodeset v(xcm1.even)=1.18128
-.nodeset v(xcm1.ke)=0.241772
-.nodeset v(xcm1.ko)=0.286302
-.nodeset v(xcm1.odd)=1.2368
-.nodeset v(xcmh.even)=1.18121
-.nodeset v(xcmh.ke)=0.241715
-.nodeset v(xcmh.ko)=0.286377
-.nodeset v(xcmh.odd)=1.2369
-.nodeset v(xcp1.even)=1.18098
-.nodeset v(xcp1.ke)=0.239834
-.nodeset v(xcp1.ko)=0.282288
-.nodeset v(xcp1.odd)=1.23418
-.nodeset v(xcph.even)=1.23258
-.nodeset v(xcph.ke)=0.246446
-.nodeset v(xcph.ko)=0.208223
-.nodeset v(xcph.odd)=1.18396
+.nodeset v(xc0.even)=1.22251
+.nodeset v(xc0.ke)=0.220313
+.nodeset v(xc0.ko)=0.180089
+.nodeset v(xc0.odd)=1.17066
+.nodeset v(xcm1.even)=1.18064
+.nodeset v(xcm1.ke)=0.241263
+.nodeset v(xcm1.ko)=0.285798
+.nodeset v(xcm1.odd)=1.23618
+.nodeset v(xcmh.even)=1.18057
+.nodeset v(xcmh.ke)=0.241206
+.nodeset v(xcmh.ko)=0.285872
+.nodeset v(xcmh.odd)=1.23627
+.nodeset v(xcp1.even)=1.16383
+.nodeset v(xcp1.ke)=0.226207
+.nodeset v(xcp1.ko)=0.270492
+.nodeset v(xcp1.odd)=1.21943
+.nodeset v(xcph.even)=1.21781
+.nodeset v(xcph.ke)=0.234804
+.nodeset v(xcph.ko)=0.19488
+.nodeset v(xcph.odd)=1.16687
 .nodeset v(xd0.b0n)=2.36071e-09
 .nodeset v(xd0.b1n)=1.14
 .nodeset v(xd0.b2n)=1.14
 .nodeset v(xd0.b3n)=1.14
 .nodeset v(xd0.bias)=0.423531
-.nodeset v(xd0.d0)=0.0942275
+.nodeset v(xd0.d0)=0.0942267
 .nodeset v(xd0.d1)=1.40208e-09
 .nodeset v(xd0.d2)=1.4021e-09
 .nodeset v(xd0.d3)=1.40211e-09
 .nodeset v(xd0.g0)=0.725906
-.nodeset v(xd0.g1)=1.9461e-09
-.nodeset v(xd0.g2)=2.4049e-09
-.nodeset v(xd0.g3)=3.32248e-09
+.nodeset v(xd0.g1)=1.94606e-09
+.nodeset v(xd0.g2)=2.40481e-09
+.nodeset v(xd0.g3)=3.32231e-09
 .nodeset v(xd0.ndio)=0.0925866
 .nodeset v(xd0.pref)=0.519118
 .nodeset v(xd0.vcas)=0.725914
@@ -178,7 +178,7 @@
 .nodeset v(xdm1.d3)=1.40202e-09
 .nodeset v(xdm1.g0)=0.725906
 .nodeset v(xdm1.g1)=1.53315e-09
-.nodeset v(xdm1.g2)=1.579e-09
+.nodeset v(xdm1.g2)=1.57899e-09
 .nodeset v(xdm1.g3)=1.67068e-09
 .nodeset v(xdm1.ndio)=0.0925863
 .nodeset v(xdm1.pref)=0.519118
@@ -188,7 +188,7 @@
 .nodeset v(xdmh.b2n)=1.14
 .nodeset v(xdmh.b3n)=1.14
 .nodeset v(xdmh.bias)=0.423531
-.nodeset v(xdmh.d0)=0.0942134
+.nodeset v(xdmh.d0)=0.0942133
 .nodeset v(xdmh.d1)=1.40172e-09
 .nodeset v(xdmh.d2)=1.40191e-09
 .nodeset v(xdmh.d3)=1.40201e-09
@@ -204,14 +204,14 @@
 .nodeset v(xdp1.b2n)=1.14
 .nodeset v(xdp1.b3n)=1.14
 .nodeset v(xdp1.bias)=0.423531
-.nodeset v(xdp1.d0)=0.0942228
+.nodeset v(xdp1.d0)=0.0942222
 .nodeset v(xdp1.d1)=1.40192e-09
 .nodeset v(xdp1.d2)=1.40202e-09
-.nodeset v(xdp1.d3)=1.40207e-09
+.nodeset v(xdp1.d3)=1.40206e-09
 .nodeset v(xdp1.g0)=0.725906
 .nodeset v(xdp1.g1)=1.57901e-09
-.nodeset v(xdp1.g2)=1.67072e-09
-.nodeset v(xdp1.g3)=1.85413e-09
+.nodeset v(xdp1.g2)=1.6707e-09
+.nodeset v(xdp1.g3)=1.8541e-09
 .nodeset v(xdp1.ndio)=0.0925863
 .nodeset v(xdp1.pref)=0.519118
 .nodeset v(xdp1.vcas)=0.725914
@@ -220,14 +220,14 @@
 .nodeset v(xdph.b2n)=1.14
 .nodeset v(xdph.b3n)=1.14
 .nodeset v(xdph.bias)=0.423531
-.nodeset v(xdph.d0)=0.094218
+.nodeset v(xdph.d0)=0.0942173
 .nodeset v(xdph.d1)=1.40204e-09
 .nodeset v(xdph.d2)=1.40208e-09
 .nodeset v(xdph.d3)=1.40209e-09
 .nodeset v(xdph.g0)=0.725906
-.nodeset v(xdph.g1)=1.76224e-09
-.nodeset v(xdph.g2)=2.03717e-09
-.nodeset v(xdph.g3)=2.58702e-09
+.nodeset v(xdph.g1)=1.76221e-09
+.nodeset v(xdph.g2)=2.03711e-09
+.nodeset v(xdph.g3)=2.58692e-09
 .nodeset v(xdph.ndio)=0.0925864
 .nodeset v(xdph.pref)=0.519118
 .nodeset v(xdph.vcas)=0.725914
@@ -263,110 +263,110 @@
 .nodeset v(xlo5.trk)=1.40868
 .nodeset v(xlu0.in_b)=1.38166e-09
 .nodeset v(xlu0.node)=2.37485
-.nodeset v(xlu0.node_b)=2.67655e-12
+.nodeset v(xlu0.node_b)=2.6765e-12
 .nodeset v(xlu1.in_b)=1.38166e-09
 .nodeset v(xlu1.node)=2.37485
-.nodeset v(xlu1.node_b)=2.67655e-12
+.nodeset v(xlu1.node_b)=2.6765e-12
 .nodeset v(xlu2.in_b)=1.13999
-.nodeset v(xlu2.node)=2.67652e-12
+.nodeset v(xlu2.node)=2.67662e-12
 .nodeset v(xlu2.node_b)=2.37485
 .nodeset v(xlu3.in_b)=1.13999
-.nodeset v(xlu3.node)=2.67653e-12
+.nodeset v(xlu3.node)=2.67663e-12
 .nodeset v(xlu3.node_b)=2.37485
 .nodeset v(xlu4.in_b)=1.38166e-09
 .nodeset v(xlu4.node)=2.37485
-.nodeset v(xlu4.node_b)=2.67655e-12
+.nodeset v(xlu4.node_b)=2.6765e-12
 .nodeset v(xlu5.in_b)=1.38166e-09
 .nodeset v(xlu5.node)=2.37485
-.nodeset v(xlu5.node_b)=2.67655e-12
+.nodeset v(xlu5.node_b)=2.6765e-12
 .nodeset v(xpe0.a_n)=1.17476
 .nodeset v(xpe0.a_p)=1.46319
-.nodeset v(xpe0.c_n)=1.26557
+.nodeset v(xpe0.c_n)=1.26535
 .nodeset v(xpe0.c_p)=1.37288
 .nodeset v(xpe0.cb)=2.18403
-.nodeset v(xpe0.mid)=0.517682
-.nodeset v(xpe0.tail_s)=0.545584
+.nodeset v(xpe0.mid)=0.517681
+.nodeset v(xpe0.tail_s)=0.545582
 .nodeset v(xpe0.tail_x)=0.652033
 .nodeset v(xpe0.top)=2.04158
 .nodeset v(xpem1.a_n)=1.22286
 .nodeset v(xpem1.a_p)=1.5149
-.nodeset v(xpem1.c_n)=1.26026
+.nodeset v(xpem1.c_n)=1.26007
 .nodeset v(xpem1.c_p)=1.36725
 .nodeset v(xpem1.cb)=2.18038
-.nodeset v(xpem1.mid)=0.565155
-.nodeset v(xpem1.tail_s)=0.595215
+.nodeset v(xpem1.mid)=0.565154
+.nodeset v(xpem1.tail_s)=0.595214
 .nodeset v(xpem1.tail_x)=0.70177
 .nodeset v(xpem1.top)=2.03517
 .nodeset v(xpemh.a_n)=1.22283
 .nodeset v(xpemh.a_p)=1.51538
-.nodeset v(xpemh.c_n)=1.26021
+.nodeset v(xpemh.c_n)=1.26002
 .nodeset v(xpemh.c_p)=1.3672
 .nodeset v(xpemh.cb)=2.18034
-.nodeset v(xpemh.mid)=0.565602
-.nodeset v(xpemh.tail_s)=0.595683
+.nodeset v(xpemh.mid)=0.565601
+.nodeset v(xpemh.tail_s)=0.595682
 .nodeset v(xpemh.tail_x)=0.702237
 .nodeset v(xpemh.top)=2.0351
 .nodeset v(xpep1.a_n)=1.22286
 .nodeset v(xpep1.a_p)=1.51538
-.nodeset v(xpep1.c_n)=1.26019
+.nodeset v(xpep1.c_n)=1.26
 .nodeset v(xpep1.c_p)=1.36718
 .nodeset v(xpep1.cb)=2.18031
-.nodeset v(xpep1.mid)=0.565603
-.nodeset v(xpep1.tail_s)=0.595684
+.nodeset v(xpep1.mid)=0.565601
+.nodeset v(xpep1.tail_s)=0.595683
 .nodeset v(xpep1.tail_x)=0.702238
 .nodeset v(xpep1.top)=2.03506
 .nodeset v(xpeph.a_n)=1.19604
 .nodeset v(xpeph.a_p)=1.48668
-.nodeset v(xpeph.c_n)=1.26299
+.nodeset v(xpeph.c_n)=1.26278
 .nodeset v(xpeph.c_p)=1.37022
 .nodeset v(xpeph.cb)=2.18217
-.nodeset v(xpeph.mid)=0.539304
-.nodeset v(xpeph.tail_s)=0.568155
+.nodeset v(xpeph.mid)=0.539303
+.nodeset v(xpeph.tail_s)=0.568154
 .nodeset v(xpeph.tail_x)=0.674721
 .nodeset v(xpeph.top)=2.03834
 .nodeset v(xpo0.a_n)=1.46224
 .nodeset v(xpo0.a_p)=1.17476
 .nodeset v(xpo0.c_n)=1.37296
-.nodeset v(xpo0.c_p)=1.26564
+.nodeset v(xpo0.c_p)=1.26542
 .nodeset v(xpo0.cb)=2.18407
-.nodeset v(xpo0.mid)=0.516799
-.nodeset v(xpo0.tail_s)=0.544663
+.nodeset v(xpo0.mid)=0.516797
+.nodeset v(xpo0.tail_s)=0.544661
 .nodeset v(xpo0.tail_x)=0.651117
 .nodeset v(xpo0.top)=2.04166
 .nodeset v(xpom1.a_n)=1.22286
 .nodeset v(xpom1.a_p)=1.51586
-.nodeset v(xpom1.c_n)=1.26019
+.nodeset v(xpom1.c_n)=1.25999
 .nodeset v(xpom1.c_p)=1.36717
 .nodeset v(xpom1.cb)=2.18032
-.nodeset v(xpom1.mid)=0.566049
-.nodeset v(xpom1.tail_s)=0.596152
+.nodeset v(xpom1.mid)=0.566048
+.nodeset v(xpom1.tail_s)=0.596151
 .nodeset v(xpom1.tail_x)=0.702704
 .nodeset v(xpom1.top)=2.03507
 .nodeset v(xpomh.a_n)=1.51524
 .nodeset v(xpomh.a_p)=1.22297
 .nodeset v(xpomh.c_n)=1.36724
-.nodeset v(xpomh.c_p)=1.26025
+.nodeset v(xpomh.c_p)=1.26006
 .nodeset v(xpomh.cb)=2.18037
-.nodeset v(xpomh.mid)=0.565473
-.nodeset v(xpomh.tail_s)=0.595548
+.nodeset v(xpomh.mid)=0.565471
+.nodeset v(xpomh.tail_s)=0.595546
 .nodeset v(xpomh.tail_x)=0.702102
 .nodeset v(xpomh.top)=2.03516
 .nodeset v(xpop1.a_n)=1.51586
 .nodeset v(xpop1.a_p)=1.22286
 .nodeset v(xpop1.c_n)=1.36717
-.nodeset v(xpop1.c_p)=1.26018
+.nodeset v(xpop1.c_p)=1.25999
 .nodeset v(xpop1.cb)=2.18031
-.nodeset v(xpop1.mid)=0.56605
-.nodeset v(xpop1.tail_s)=0.596153
+.nodeset v(xpop1.mid)=0.566049
+.nodeset v(xpop1.tail_s)=0.596152
 .nodeset v(xpop1.tail_x)=0.702704
 .nodeset v(xpop1.top)=2.03507
 .nodeset v(xpoph.a_n)=1.48668
 .nodeset v(xpoph.a_p)=1.19604
 .nodeset v(xpoph.c_n)=1.37018
-.nodeset v(xpoph.c_p)=1.26295
+.nodeset v(xpoph.c_p)=1.26274
 .nodeset v(xpoph.cb)=2.18213
-.nodeset v(xpoph.mid)=0.539304
-.nodeset v(xpoph.tail_s)=0.568155
+.nodeset v(xpoph.mid)=0.539302
+.nodeset v(xpoph.tail_s)=0.568153
 .nodeset v(xpoph.tail_x)=0.674721
 .nodeset v(xpoph.top)=2.03826
 .nodeset v(xq0.b0n)=2.3605e-09
@@ -450,32 +450,32 @@
 .nodeset v(xqph.pref)=0.519118
 .nodeset v(xqph.vcas)=0.72587
 .nodeset v(xs0.in_b)=1.13999
-.nodeset v(xs0.node)=2.67652e-12
+.nodeset v(xs0.node)=2.67662e-12
 .nodeset v(xs0.node_b)=2.37485
 .nodeset v(xsm1.in_b)=1.13999
-.nodeset v(xsm1.node)=2.67652e-12
+.nodeset v(xsm1.node)=2.67662e-12
 .nodeset v(xsm1.node_b)=2.37485
 .nodeset v(xsmh.in_b)=1.13999
-.nodeset v(xsmh.node)=2.67653e-12
+.nodeset v(xsmh.node)=2.67663e-12
 .nodeset v(xsmh.node_b)=2.37485
 .nodeset v(xsp1.in_b)=1.13999
-.nodeset v(xsp1.node)=2.67653e-12
+.nodeset v(xsp1.node)=2.67663e-12
 .nodeset v(xsp1.node_b)=2.37485
 .nodeset v(xsph.in_b)=1.13999
-.nodeset v(xsph.node)=2.67652e-12
+.nodeset v(xsph.node)=2.67662e-12
 .nodeset v(xsph.node_b)=2.37485
 .nodeset v(xt0.g0)=2.3748
 .nodeset v(xt0.g1)=0
 .nodeset v(xt0.g2)=0
 .nodeset v(xt0.g3)=2.3748
-.nodeset v(xt0.s0n)=2.36291
-.nodeset v(xt0.s0p)=2.34712
-.nodeset v(xt0.s1n)=2.36906
-.nodeset v(xt0.s1p)=2.36129
-.nodeset v(xt0.s2n)=2.36907
-.nodeset v(xt0.s2p)=2.36131
-.nodeset v(xt0.s3n)=2.36291
-.nodeset v(xt0.s3p)=2.34713
+.nodeset v(xt0.s0n)=2.36294
+.nodeset v(xt0.s0p)=2.34716
+.nodeset v(xt0.s1n)=2.36907
+.nodeset v(xt0.s1p)=2.3613
+.nodeset v(xt0.s2n)=2.36908
+.nodeset v(xt0.s2p)=2.36132
+.nodeset v(xt0.s3n)=2.36294
+.nodeset v(xt0.s3p)=2.34716
 .nodeset v(xtm1.g0)=2.3748
 .nodeset v(xtm1.g1)=0
 .nodeset v(xtm1.g2)=0
@@ -504,8 +504,8 @@
 .nodeset v(xtp1.g1)=0
 .nodeset v(xtp1.g2)=0
 .nodeset v(xtp1.g3)=2.3748
-.nodeset v(xtp1.s0n)=2.36953
-.nodeset v(xtp1.s0p)=2.37269
+.nodeset v(xtp1.s0n)=2.36954
+.nodeset v(xtp1.s0p)=2.3727
 .nodeset v(xtp1.s1n)=2.37232
 .nodeset v(xtp1.s1p)=2.37387
 .nodeset v(xtp1.s2n)=2.37232
@@ -516,31 +516,31 @@
 .nodeset v(xtph.g1)=0
 .nodeset v(xtph.g2)=0
 .nodeset v(xtph.g3)=2.3748
-.nodeset v(xtph.s0n)=2.36761
-.nodeset v(xtph.s0p)=2.35814
-.nodeset v(xtph.s1n)=2.37137
-.nodeset v(xtph.s1p)=2.36671
+.nodeset v(xtph.s0n)=2.36763
+.nodeset v(xtph.s0p)=2.35816
+.nodeset v(xtph.s1n)=2.37138
+.nodeset v(xtph.s1p)=2.36672
 .nodeset v(xtph.s2n)=2.37138
-.nodeset v(xtph.s2p)=2.36672
-.nodeset v(xtph.s3n)=2.36761
-.nodeset v(xtph.s3p)=2.35814
-.nodeset v(yen_0)=1.8489
-.nodeset v(yen_m1)=1.83909
-.nodeset v(yen_mh)=1.83898
-.nodeset v(yen_p1)=1.83894
-.nodeset v(yen_ph)=1.84389
-.nodeset v(yep_0)=2.03827
-.nodeset v(yep_m1)=2.03153
-.nodeset v(yep_mh)=2.03146
-.nodeset v(yep_p1)=2.03139
-.nodeset v(yep_ph)=2.0349
-.nodeset v(yon_0)=2.03832
-.nodeset v(yon_m1)=1.83891
-.nodeset v(yon_mh)=2.03154
-.nodeset v(yon_p1)=2.03144
-.nodeset v(yon_ph)=2.03478
-.nodeset v(yop_0)=1.84906
-.nodeset v(yop_m1)=2.03144
-.nodeset v(yop_mh)=1.83905
-.nodeset v(yop_p1)=1.83891
-.nodeset v(yop_ph)=1.84381
+.nodeset v(xtph.s2p)=2.36673
+.nodeset v(xtph.s3n)=2.36763
+.nodeset v(xtph.s3p)=2.35816
+.nodeset v(yen_0)=1.81525
+.nodeset v(yen_m1)=1.80486
+.nodeset v(yen_mh)=1.80475
+.nodeset v(yen_p1)=1.80471
+.nodeset v(yen_ph)=1.80993
+.nodeset v(yep_0)=2.03769
+.nodeset v(yep_m1)=2.03089
+.nodeset v(yep_mh)=2.03082
+.nodeset v(yep_p1)=2.03075
+.nodeset v(yep_ph)=2.0343
+.nodeset v(yon_0)=2.03773
+.nodeset v(yon_m1)=1.80467
+.nodeset v(yon_mh)=2.03091
+.nodeset v(yon_p1)=2.03081
+.nodeset v(yon_ph)=2.03417
+.nodeset v(yop_0)=1.81542
+.nodeset v(yop_m1)=2.03081
+.nodeset v(yop_mh)=1.80482
+.nodeset v(yop_p1)=1.80467
+.nodeset v(yop_ph)=1.80985

@@ -6,24 +6,24 @@
 *   signoff sim benches/blocks/tap_nodeset.toml tap_pad_nodeset --corner cold
 *   cp build/signoff/tap_nodeset.sim.tap_pad_nodeset/spec/tap_pad_nodeset/cold/tap_pad_nodeset*.sp benches/blocks/
 * State: codes 15, trim code 0, I and Q high, data high.
-* Seeded from zero. Delete the stored file first for a
+* Seeded from tap_pad_nodeset.sp. Delete the stored file first for a
 * start from the next seed.
 .nodeset v(cki_n)=2.075
 .nodeset v(cki_p)=2.27493
 .nodeset v(ckq_n)=2.075
 .nodeset v(ckq_p)=2.27493
 .nodeset v(dh0)=2.37498
-.nodeset v(dh0_b)=3.59012e-12
-.nodeset v(dh1)=3.59021e-12
+.nodeset v(dh0_b)=3.59019e-12
+.nodeset v(dh1)=3.59013e-12
 .nodeset v(dh1_b)=2.37498
-.nodeset v(dh2)=3.59021e-12
+.nodeset v(dh2)=3.59013e-12
 .nodeset v(dh2_b)=2.37498
-.nodeset v(dh3)=3.59017e-12
+.nodeset v(dh3)=3.59025e-12
 .nodeset v(dh3_b)=2.37498
-.nodeset v(dh4)=3.59025e-12
+.nodeset v(dh4)=3.59017e-12
 .nodeset v(dh4_b)=2.37498
 .nodeset v(dh5)=2.37498
-.nodeset v(dh5_b)=3.59013e-12
+.nodeset v(dh5_b)=3.5902e-12
 .nodeset v(e0_n)=2.07496
 .nodeset v(e0_p)=2.37495
 .nodeset v(em1_n)=2.07499
@@ -39,11 +39,11 @@
 .nodeset v(ki_p)=1.30887
 .nodeset v(kq_n)=1.10192
 .nodeset v(kq_p)=1.30902
-.nodeset v(neg0)=3.59015e-12
-.nodeset v(negm1)=3.59024e-12
-.nodeset v(negmh)=3.59016e-12
-.nodeset v(negp1)=3.59016e-12
-.nodeset v(negph)=3.5901e-12
+.nodeset v(neg0)=3.59023e-12
+.nodeset v(negm1)=3.59016e-12
+.nodeset v(negmh)=3.59024e-12
+.nodeset v(negp1)=3.59024e-12
+.nodeset v(negph)=3.59018e-12
 .nodeset v(ntn)=1.92496
 .nodeset v(ntp)=1.92496
 .nodeset v(o0_n)=2.07496
@@ -56,23 +56,23 @@
 .nodeset v(op1_p)=2.37498
 .nodeset v(op2_n)=2.07499
 .nodeset v(op2_p)=2.37499
-.nodeset v(pad_n)=1.74578
-.nodeset v(pad_p)=2.17915
-.nodeset v(port_c)=1.96247
-.nodeset v(port_n)=1.96247
-.nodeset v(port_p)=1.96247
+.nodeset v(pad_n)=1.74484
+.nodeset v(pad_p)=2.18007
+.nodeset v(port_c)=1.96246
+.nodeset v(port_n)=1.96246
+.nodeset v(port_p)=1.96246
 .nodeset v(pos0)=2.37498
 .nodeset v(posm1)=2.37498
 .nodeset v(posmh)=2.37498
 .nodeset v(posp1)=2.37498
 .nodeset v(posph)=2.37498
-.nodeset v(trim0)=3.5902e-12
+.nodeset v(trim0)=3.59021e-12
 .nodeset v(trim0_b)=2.37499
-.nodeset v(trim1)=3.5901e-12
+.nodeset v(trim1)=3.59027e-12
 .nodeset v(trim1_b)=2.37499
-.nodeset v(trim2)=3.59013e-12
+.nodeset v(trim2)=3.5903e-12
 .nodeset v(trim2_b)=2.37499
-.nodeset v(trim3)=3.59008e-12
+.nodeset v(trim3)=3.59025e-12
 .nodeset v(trim3_b)=2.37499
 .nodeset v(vbn)=0.505987
 .nodeset v(xbufi.dc0)=1.31768
@@ -127,40 +127,40 @@
 .nodeset v(xbufq.top2)=2.24778
 .nodeset v(xbufq.tp)=0.438619
 .nodeset v(xbufq.vbc)=1.50147
-.nodeset v(xdut.tail_0)=0.371694
-.nodeset v(xdut.tail_m1)=0.3707
-.nodeset v(xdut.tail_mh)=0.370849
-.nodeset v(xdut.tail_p1)=0.37067
-.nodeset v(xdut.tail_ph)=0.371477
-.nodeset v(xdut.xc_0.even)=1.04592
-.nodeset v(xdut.xc_0.ke)=0.0923676
-.nodeset v(xdut.xc_0.ko)=0.218398
-.nodeset v(xdut.xc_0.odd)=1.22008
-.nodeset v(xdut.xc_m1.even)=1.23577
-.nodeset v(xdut.xc_m1.ke)=0.285455
-.nodeset v(xdut.xc_m1.ko)=0.170455
-.nodeset v(xdut.xc_m1.odd)=1.09143
-.nodeset v(xdut.xc_mh.even)=1.23578
-.nodeset v(xdut.xc_mh.ke)=0.28546
-.nodeset v(xdut.xc_mh.ko)=0.170454
-.nodeset v(xdut.xc_mh.odd)=1.09143
-.nodeset v(xdut.xc_p1.even)=1.21907
-.nodeset v(xdut.xc_p1.ke)=0.270185
-.nodeset v(xdut.xc_p1.ko)=0.130079
-.nodeset v(xdut.xc_p1.odd)=1.04033
-.nodeset v(xdut.xc_ph.even)=1.04183
-.nodeset v(xdut.xc_ph.ke)=0.103546
-.nodeset v(xdut.xc_ph.ko)=0.23336
-.nodeset v(xdut.xc_ph.odd)=1.216
+.nodeset v(xdut.tail_0)=0.371683
+.nodeset v(xdut.tail_m1)=0.370695
+.nodeset v(xdut.tail_mh)=0.370843
+.nodeset v(xdut.tail_p1)=0.370662
+.nodeset v(xdut.tail_ph)=0.371466
+.nodeset v(xdut.xc_0.even)=1.04488
+.nodeset v(xdut.xc_0.ke)=0.0917588
+.nodeset v(xdut.xc_0.ko)=0.217939
+.nodeset v(xdut.xc_0.odd)=1.2195
+.nodeset v(xdut.xc_m1.even)=1.23514
+.nodeset v(xdut.xc_m1.ke)=0.28495
+.nodeset v(xdut.xc_m1.ko)=0.169883
+.nodeset v(xdut.xc_m1.odd)=1.0907
+.nodeset v(xdut.xc_mh.even)=1.23515
+.nodeset v(xdut.xc_mh.ke)=0.284955
+.nodeset v(xdut.xc_mh.ko)=0.169882
+.nodeset v(xdut.xc_mh.odd)=1.0907
+.nodeset v(xdut.xc_p1.even)=1.21844
+.nodeset v(xdut.xc_p1.ke)=0.269683
+.nodeset v(xdut.xc_p1.ko)=0.129315
+.nodeset v(xdut.xc_p1.odd)=1.0393
+.nodeset v(xdut.xc_ph.even)=1.04072
+.nodeset v(xdut.xc_ph.ke)=0.102847
+.nodeset v(xdut.xc_ph.ko)=0.232881
+.nodeset v(xdut.xc_ph.odd)=1.2154
 .nodeset v(xdut.xd_0.b0n)=2.36067e-09
 .nodeset v(xdut.xd_0.b1n)=2.36067e-09
 .nodeset v(xdut.xd_0.b2n)=2.36067e-09
 .nodeset v(xdut.xd_0.b3n)=2.36067e-09
 .nodeset v(xdut.xd_0.bias)=0.423542
-.nodeset v(xdut.xd_0.d0)=0.0900926
-.nodeset v(xdut.xd_0.d1)=0.0900926
-.nodeset v(xdut.xd_0.d2)=0.0900926
-.nodeset v(xdut.xd_0.d3)=0.0900925
+.nodeset v(xdut.xd_0.d0)=0.0900921
+.nodeset v(xdut.xd_0.d1)=0.0900921
+.nodeset v(xdut.xd_0.d2)=0.0900921
+.nodeset v(xdut.xd_0.d3)=0.090092
 .nodeset v(xdut.xd_0.g0)=0.725896
 .nodeset v(xdut.xd_0.g1)=0.725896
 .nodeset v(xdut.xd_0.g2)=0.725896
@@ -173,10 +173,10 @@
 .nodeset v(xdut.xd_m1.b2n)=2.36067e-09
 .nodeset v(xdut.xd_m1.b3n)=2.36067e-09
 .nodeset v(xdut.xd_m1.bias)=0.423542
-.nodeset v(xdut.xd_m1.d0)=0.0900443
-.nodeset v(xdut.xd_m1.d1)=0.0900444
-.nodeset v(xdut.xd_m1.d2)=0.0900444
-.nodeset v(xdut.xd_m1.d3)=0.0900444
+.nodeset v(xdut.xd_m1.d0)=0.0900441
+.nodeset v(xdut.xd_m1.d1)=0.0900441
+.nodeset v(xdut.xd_m1.d2)=0.0900441
+.nodeset v(xdut.xd_m1.d3)=0.0900441
 .nodeset v(xdut.xd_m1.g0)=0.725897
 .nodeset v(xdut.xd_m1.g1)=0.725897
 .nodeset v(xdut.xd_m1.g2)=0.725897
@@ -189,10 +189,10 @@
 .nodeset v(xdut.xd_mh.b2n)=2.36067e-09
 .nodeset v(xdut.xd_mh.b3n)=2.36067e-09
 .nodeset v(xdut.xd_mh.bias)=0.423542
-.nodeset v(xdut.xd_mh.d0)=0.0900516
-.nodeset v(xdut.xd_mh.d1)=0.0900516
-.nodeset v(xdut.xd_mh.d2)=0.0900517
-.nodeset v(xdut.xd_mh.d3)=0.0900517
+.nodeset v(xdut.xd_mh.d0)=0.0900513
+.nodeset v(xdut.xd_mh.d1)=0.0900514
+.nodeset v(xdut.xd_mh.d2)=0.0900514
+.nodeset v(xdut.xd_mh.d3)=0.0900514
 .nodeset v(xdut.xd_mh.g0)=0.725897
 .nodeset v(xdut.xd_mh.g1)=0.725897
 .nodeset v(xdut.xd_mh.g2)=0.725897
@@ -205,10 +205,10 @@
 .nodeset v(xdut.xd_p1.b2n)=2.36067e-09
 .nodeset v(xdut.xd_p1.b3n)=2.36067e-09
 .nodeset v(xdut.xd_p1.bias)=0.423542
-.nodeset v(xdut.xd_p1.d0)=0.0900429
-.nodeset v(xdut.xd_p1.d1)=0.0900429
-.nodeset v(xdut.xd_p1.d2)=0.0900429
-.nodeset v(xdut.xd_p1.d3)=0.0900429
+.nodeset v(xdut.xd_p1.d0)=0.0900424
+.nodeset v(xdut.xd_p1.d1)=0.0900425
+.nodeset v(xdut.xd_p1.d2)=0.0900425
+.nodeset v(xdut.xd_p1.d3)=0.0900424
 .nodeset v(xdut.xd_p1.g0)=0.725897
 .nodeset v(xdut.xd_p1.g1)=0.725897
 .nodeset v(xdut.xd_p1.g2)=0.725897
@@ -221,10 +221,10 @@
 .nodeset v(xdut.xd_ph.b2n)=2.36067e-09
 .nodeset v(xdut.xd_ph.b3n)=2.36067e-09
 .nodeset v(xdut.xd_ph.bias)=0.423542
-.nodeset v(xdut.xd_ph.d0)=0.0900822
-.nodeset v(xdut.xd_ph.d1)=0.0900822
-.nodeset v(xdut.xd_ph.d2)=0.0900821
-.nodeset v(xdut.xd_ph.d3)=0.0900821
+.nodeset v(xdut.xd_ph.d0)=0.0900816
+.nodeset v(xdut.xd_ph.d1)=0.0900816
+.nodeset v(xdut.xd_ph.d2)=0.0900816
+.nodeset v(xdut.xd_ph.d3)=0.0900816
 .nodeset v(xdut.xd_ph.g0)=0.725897
 .nodeset v(xdut.xd_ph.g1)=0.725897
 .nodeset v(xdut.xd_ph.g2)=0.725896
@@ -234,170 +234,170 @@
 .nodeset v(xdut.xd_ph.vcas)=0.725905
 .nodeset v(xdut.xpe_0.a_n)=1.18643
 .nodeset v(xdut.xpe_0.a_p)=1.47801
-.nodeset v(xdut.xpe_0.c_n)=1.26258
+.nodeset v(xdut.xpe_0.c_n)=1.26236
 .nodeset v(xdut.xpe_0.c_p)=1.36985
 .nodeset v(xdut.xpe_0.cb)=2.1815
-.nodeset v(xdut.xpe_0.mid)=0.531321
-.nodeset v(xdut.xpe_0.tail_s)=0.55982
+.nodeset v(xdut.xpe_0.mid)=0.531319
+.nodeset v(xdut.xpe_0.tail_s)=0.559819
 .nodeset v(xdut.xpe_0.tail_x)=0.666358
 .nodeset v(xdut.xpe_0.top)=2.03716
 .nodeset v(xdut.xpe_m1.a_n)=1.22145
 .nodeset v(xdut.xpe_m1.a_p)=1.51586
-.nodeset v(xdut.xpe_m1.c_n)=1.26014
+.nodeset v(xdut.xpe_m1.c_n)=1.25995
 .nodeset v(xdut.xpe_m1.c_p)=1.36713
 .nodeset v(xdut.xpe_m1.cb)=2.18028
-.nodeset v(xdut.xpe_m1.mid)=0.566041
-.nodeset v(xdut.xpe_m1.tail_s)=0.59615
+.nodeset v(xdut.xpe_m1.mid)=0.56604
+.nodeset v(xdut.xpe_m1.tail_s)=0.596148
 .nodeset v(xdut.xpe_m1.tail_x)=0.70271
 .nodeset v(xdut.xpe_m1.top)=2.03501
 .nodeset v(xdut.xpe_mh.a_n)=1.22145
 .nodeset v(xdut.xpe_mh.a_p)=1.51586
-.nodeset v(xdut.xpe_mh.c_n)=1.26014
+.nodeset v(xdut.xpe_mh.c_n)=1.25995
 .nodeset v(xdut.xpe_mh.c_p)=1.36713
 .nodeset v(xdut.xpe_mh.cb)=2.18028
-.nodeset v(xdut.xpe_mh.mid)=0.566041
-.nodeset v(xdut.xpe_mh.tail_s)=0.59615
+.nodeset v(xdut.xpe_mh.mid)=0.56604
+.nodeset v(xdut.xpe_mh.tail_s)=0.596148
 .nodeset v(xdut.xpe_mh.tail_x)=0.70271
 .nodeset v(xdut.xpe_mh.top)=2.03501
 .nodeset v(xdut.xpe_p1.a_n)=1.22145
 .nodeset v(xdut.xpe_p1.a_p)=1.51586
-.nodeset v(xdut.xpe_p1.c_n)=1.26014
+.nodeset v(xdut.xpe_p1.c_n)=1.25995
 .nodeset v(xdut.xpe_p1.c_p)=1.36713
 .nodeset v(xdut.xpe_p1.cb)=2.18028
-.nodeset v(xdut.xpe_p1.mid)=0.566041
-.nodeset v(xdut.xpe_p1.tail_s)=0.59615
+.nodeset v(xdut.xpe_p1.mid)=0.56604
+.nodeset v(xdut.xpe_p1.tail_s)=0.596148
 .nodeset v(xdut.xpe_p1.tail_x)=0.70271
 .nodeset v(xdut.xpe_p1.top)=2.03501
 .nodeset v(xdut.xpe_ph.a_n)=1.20525
 .nodeset v(xdut.xpe_ph.a_p)=1.49868
-.nodeset v(xdut.xpe_ph.c_n)=1.26015
+.nodeset v(xdut.xpe_ph.c_n)=1.25994
 .nodeset v(xdut.xpe_ph.c_p)=1.36733
-.nodeset v(xdut.xpe_ph.cb)=2.17973
-.nodeset v(xdut.xpe_ph.mid)=0.550305
-.nodeset v(xdut.xpe_ph.tail_s)=0.579665
+.nodeset v(xdut.xpe_ph.cb)=2.17972
+.nodeset v(xdut.xpe_ph.mid)=0.550304
+.nodeset v(xdut.xpe_ph.tail_s)=0.579664
 .nodeset v(xdut.xpe_ph.tail_x)=0.686281
-.nodeset v(xdut.xpe_ph.top)=2.03406
+.nodeset v(xdut.xpe_ph.top)=2.03405
 .nodeset v(xdut.xpo_0.a_n)=1.18643
 .nodeset v(xdut.xpo_0.a_p)=1.47801
-.nodeset v(xdut.xpo_0.c_n)=1.26389
+.nodeset v(xdut.xpo_0.c_n)=1.26367
 .nodeset v(xdut.xpo_0.c_p)=1.37115
 .nodeset v(xdut.xpo_0.cb)=2.1828
-.nodeset v(xdut.xpo_0.mid)=0.531328
-.nodeset v(xdut.xpo_0.tail_s)=0.559828
+.nodeset v(xdut.xpo_0.mid)=0.531327
+.nodeset v(xdut.xpo_0.tail_s)=0.559827
 .nodeset v(xdut.xpo_0.tail_x)=0.666359
 .nodeset v(xdut.xpo_0.top)=2.03943
 .nodeset v(xdut.xpo_m1.a_n)=1.22145
 .nodeset v(xdut.xpo_m1.a_p)=1.51586
-.nodeset v(xdut.xpo_m1.c_n)=1.25975
+.nodeset v(xdut.xpo_m1.c_n)=1.25956
 .nodeset v(xdut.xpo_m1.c_p)=1.36674
 .nodeset v(xdut.xpo_m1.cb)=2.17989
-.nodeset v(xdut.xpo_m1.mid)=0.566039
-.nodeset v(xdut.xpo_m1.tail_s)=0.596147
+.nodeset v(xdut.xpo_m1.mid)=0.566038
+.nodeset v(xdut.xpo_m1.tail_s)=0.596146
 .nodeset v(xdut.xpo_m1.tail_x)=0.70271
 .nodeset v(xdut.xpo_m1.top)=2.03432
 .nodeset v(xdut.xpo_mh.a_n)=1.22145
 .nodeset v(xdut.xpo_mh.a_p)=1.51586
-.nodeset v(xdut.xpo_mh.c_n)=1.25975
+.nodeset v(xdut.xpo_mh.c_n)=1.25956
 .nodeset v(xdut.xpo_mh.c_p)=1.36674
 .nodeset v(xdut.xpo_mh.cb)=2.17989
-.nodeset v(xdut.xpo_mh.mid)=0.566039
-.nodeset v(xdut.xpo_mh.tail_s)=0.596147
+.nodeset v(xdut.xpo_mh.mid)=0.566038
+.nodeset v(xdut.xpo_mh.tail_s)=0.596146
 .nodeset v(xdut.xpo_mh.tail_x)=0.70271
 .nodeset v(xdut.xpo_mh.top)=2.03432
 .nodeset v(xdut.xpo_p1.a_n)=1.22145
 .nodeset v(xdut.xpo_p1.a_p)=1.51586
-.nodeset v(xdut.xpo_p1.c_n)=1.25912
+.nodeset v(xdut.xpo_p1.c_n)=1.25893
 .nodeset v(xdut.xpo_p1.c_p)=1.36612
 .nodeset v(xdut.xpo_p1.cb)=2.17927
-.nodeset v(xdut.xpo_p1.mid)=0.566036
-.nodeset v(xdut.xpo_p1.tail_s)=0.596144
+.nodeset v(xdut.xpo_p1.mid)=0.566035
+.nodeset v(xdut.xpo_p1.tail_s)=0.596143
 .nodeset v(xdut.xpo_p1.tail_x)=0.702709
 .nodeset v(xdut.xpo_p1.top)=2.03324
 .nodeset v(xdut.xpo_ph.a_n)=1.20525
 .nodeset v(xdut.xpo_ph.a_p)=1.49868
-.nodeset v(xdut.xpo_ph.c_n)=1.2617
+.nodeset v(xdut.xpo_ph.c_n)=1.2615
 .nodeset v(xdut.xpo_ph.c_p)=1.36888
 .nodeset v(xdut.xpo_ph.cb)=2.18127
-.nodeset v(xdut.xpo_ph.mid)=0.550314
-.nodeset v(xdut.xpo_ph.tail_s)=0.579674
+.nodeset v(xdut.xpo_ph.mid)=0.550312
+.nodeset v(xdut.xpo_ph.tail_s)=0.579673
 .nodeset v(xdut.xpo_ph.tail_x)=0.686281
 .nodeset v(xdut.xpo_ph.top)=2.03676
-.nodeset v(xdut.xterm.g0)=3.5899e-12
-.nodeset v(xdut.xterm.g1)=3.5898e-12
-.nodeset v(xdut.xterm.g2)=3.58982e-12
-.nodeset v(xdut.xterm.g3)=3.58977e-12
-.nodeset v(xdut.xterm.s0n)=2.0464
-.nodeset v(xdut.xterm.s0p)=2.27726
-.nodeset v(xdut.xterm.s1n)=2.04734
-.nodeset v(xdut.xterm.s1p)=2.27754
-.nodeset v(xdut.xterm.s2n)=2.04782
-.nodeset v(xdut.xterm.s2p)=2.27767
-.nodeset v(xdut.xterm.s3n)=2.04806
-.nodeset v(xdut.xterm.s3p)=2.27774
-.nodeset v(xdut.yen_0)=1.8433
-.nodeset v(xdut.yen_m1)=1.83881
-.nodeset v(xdut.yen_mh)=1.83881
-.nodeset v(xdut.yen_p1)=1.83881
-.nodeset v(xdut.yen_ph)=1.83876
-.nodeset v(xdut.yep_0)=2.03244
-.nodeset v(xdut.yep_m1)=2.03138
-.nodeset v(xdut.yep_mh)=2.03138
-.nodeset v(xdut.yep_p1)=2.03138
-.nodeset v(xdut.yep_ph)=2.02896
-.nodeset v(xdut.yon_0)=1.84558
-.nodeset v(xdut.yon_m1)=1.83813
-.nodeset v(xdut.yon_mh)=1.83813
-.nodeset v(xdut.yon_p1)=1.83704
-.nodeset v(xdut.yon_ph)=1.84146
-.nodeset v(xdut.yop_0)=2.03604
-.nodeset v(xdut.yop_m1)=2.03029
-.nodeset v(xdut.yop_mh)=2.03029
-.nodeset v(xdut.yop_p1)=2.02857
-.nodeset v(xdut.yop_ph)=2.03325
+.nodeset v(xdut.xterm.g0)=3.58991e-12
+.nodeset v(xdut.xterm.g1)=3.58996e-12
+.nodeset v(xdut.xterm.g2)=3.58999e-12
+.nodeset v(xdut.xterm.g3)=3.58994e-12
+.nodeset v(xdut.xterm.s0n)=2.04587
+.nodeset v(xdut.xterm.s0p)=2.27772
+.nodeset v(xdut.xterm.s1n)=2.04681
+.nodeset v(xdut.xterm.s1p)=2.278
+.nodeset v(xdut.xterm.s2n)=2.04729
+.nodeset v(xdut.xterm.s2p)=2.27814
+.nodeset v(xdut.xterm.s3n)=2.04753
+.nodeset v(xdut.xterm.s3p)=2.27821
+.nodeset v(xdut.yen_0)=1.80945
+.nodeset v(xdut.yen_m1)=1.80457
+.nodeset v(xdut.yen_mh)=1.80457
+.nodeset v(xdut.yen_p1)=1.80457
+.nodeset v(xdut.yen_ph)=1.80465
+.nodeset v(xdut.yep_0)=2.03161
+.nodeset v(xdut.yep_m1)=2.03075
+.nodeset v(xdut.yep_mh)=2.03075
+.nodeset v(xdut.yep_p1)=2.03075
+.nodeset v(xdut.yep_ph)=2.02806
+.nodeset v(xdut.yon_0)=1.81172
+.nodeset v(xdut.yon_m1)=1.80388
+.nodeset v(xdut.yon_mh)=1.80388
+.nodeset v(xdut.yon_p1)=1.80279
+.nodeset v(xdut.yon_ph)=1.80736
+.nodeset v(xdut.yop_0)=2.03545
+.nodeset v(xdut.yop_m1)=2.02959
+.nodeset v(xdut.yop_mh)=2.02959
+.nodeset v(xdut.yop_p1)=2.02775
+.nodeset v(xdut.yop_ph)=2.03263
 .nodeset v(xlt0.in_b)=1.13999
-.nodeset v(xlt0.node)=2.67655e-12
+.nodeset v(xlt0.node)=2.67653e-12
 .nodeset v(xlt0.node_b)=2.37485
 .nodeset v(xlt1.in_b)=1.13999
-.nodeset v(xlt1.node)=2.67656e-12
+.nodeset v(xlt1.node)=2.67654e-12
 .nodeset v(xlt1.node_b)=2.37485
 .nodeset v(xlt2.in_b)=1.13999
-.nodeset v(xlt2.node)=2.67646e-12
+.nodeset v(xlt2.node)=2.67644e-12
 .nodeset v(xlt2.node_b)=2.37485
 .nodeset v(xlt3.in_b)=1.13999
-.nodeset v(xlt3.node)=2.67647e-12
+.nodeset v(xlt3.node)=2.67645e-12
 .nodeset v(xlt3.node_b)=2.37485
 .nodeset v(xlu0.in_b)=1.38166e-09
 .nodeset v(xlu0.node)=2.37485
-.nodeset v(xlu0.node_b)=2.67652e-12
+.nodeset v(xlu0.node_b)=2.67654e-12
 .nodeset v(xlu1.in_b)=1.13999
-.nodeset v(xlu1.node)=2.67645e-12
+.nodeset v(xlu1.node)=2.6766e-12
 .nodeset v(xlu1.node_b)=2.37485
 .nodeset v(xlu2.in_b)=1.13999
-.nodeset v(xlu2.node)=2.67643e-12
+.nodeset v(xlu2.node)=2.67658e-12
 .nodeset v(xlu2.node_b)=2.37485
 .nodeset v(xlu3.in_b)=1.13999
-.nodeset v(xlu3.node)=2.67643e-12
+.nodeset v(xlu3.node)=2.67658e-12
 .nodeset v(xlu3.node_b)=2.37485
 .nodeset v(xlu4.in_b)=1.13999
-.nodeset v(xlu4.node)=2.6765e-12
+.nodeset v(xlu4.node)=2.67648e-12
 .nodeset v(xlu4.node_b)=2.37485
 .nodeset v(xlu5.in_b)=1.38166e-09
 .nodeset v(xlu5.node)=2.37485
-.nodeset v(xlu5.node_b)=2.6764e-12
+.nodeset v(xlu5.node_b)=2.6766e-12
 .nodeset v(xs0.in_b)=1.13999
-.nodeset v(xs0.node)=2.67649e-12
+.nodeset v(xs0.node)=2.67647e-12
 .nodeset v(xs0.node_b)=2.37485
 .nodeset v(xsm1.in_b)=1.13999
-.nodeset v(xsm1.node)=2.67647e-12
+.nodeset v(xsm1.node)=2.67645e-12
 .nodeset v(xsm1.node_b)=2.37485
 .nodeset v(xsmh.in_b)=1.13999
-.nodeset v(xsmh.node)=2.67643e-12
+.nodeset v(xsmh.node)=2.67658e-12
 .nodeset v(xsmh.node_b)=2.37485
 .nodeset v(xsp1.in_b)=1.13999
-.nodeset v(xsp1.node)=2.67657e-12
+.nodeset v(xsp1.node)=2.67655e-12
 .nodeset v(xsp1.node_b)=2.37485
 .nodeset v(xsph.in_b)=1.13999
-.nodeset v(xsph.node)=2.67649e-12
+.nodeset v(xsph.node)=2.67647e-12
 .nodeset v(xsph.node_b)=2.37485
 .nodeset v(xtcopy.g0)=0
 .nodeset v(xtcopy.g1)=0
