@@ -5,6 +5,9 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <sstream>
 #include <string>
 
 namespace measure {
@@ -216,6 +219,305 @@ Line fit_line(const std::vector<double>& x, const std::vector<double>& y)
         throw Error("fit: every x is the same");
     const double slope = sxy / sxx;
     return {slope, mean_y - slope * mean_x};
+}
+
+// ------------------------------------------------------------------------------
+// Duty sweep
+// ------------------------------------------------------------------------------
+
+namespace {
+
+// Words of a line with a # comment removed; empty for a blank line.
+std::vector<std::string> words_of(const std::string& line)
+{
+    std::istringstream stream(line.substr(0, line.find('#')));
+    std::vector<std::string> words;
+    for (std::string word; stream >> word;)
+        words.push_back(word);
+    return words;
+}
+
+double finite_number(const std::string& text, const std::string& where)
+{
+    std::size_t used = 0;
+    double value = 0.0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != text.size() || !std::isfinite(value))
+        throw Error(where + ": '" + text + "' is not a finite number");
+    return value;
+}
+
+int whole_number(const std::string& text, const std::string& where)
+{
+    const double value = finite_number(text, where);
+    if (value != std::floor(value) || std::fabs(value) > 1e6)
+        throw Error(where + ": '" + text + "' is not a whole number");
+    return static_cast<int>(value);
+}
+
+// Rows of a header-and-columns file: the header must match exactly.
+std::vector<std::vector<std::string>> table_rows(std::istream& input, const std::string& source,
+                                                 const std::vector<std::string>& header)
+{
+    std::vector<std::vector<std::string>> rows;
+    bool seen_header = false;
+    std::string line;
+    for (std::size_t number = 1; std::getline(input, line); ++number) {
+        const auto words = words_of(line);
+        if (words.empty())
+            continue;
+        const std::string where = source + ":" + std::to_string(number);
+        if (!seen_header) {
+            if (words != header)
+                throw Error(where + ": the header is not the expected one");
+            seen_header = true;
+            continue;
+        }
+        if (words.size() != header.size())
+            throw Error(where + ": " + std::to_string(words.size()) + " columns, not " +
+                        std::to_string(header.size()));
+        rows.push_back(words);
+        rows.back().push_back(where);
+    }
+    if (!seen_header)
+        throw Error(source + ": no header");
+    if (rows.empty())
+        throw Error(source + ": no rows");
+    return rows;
+}
+
+const int duty_code_count = 64;
+
+}  // namespace
+
+std::vector<Segment> parse_schedule(std::istream& input, const std::string& source)
+{
+    const auto rows = table_rows(input, source, {"segment", "code", "swap", "begin_ns", "end_ns"});
+    std::vector<Segment> segments;
+    for (const auto& row : rows) {
+        const std::string& where = row.back();
+        if (whole_number(row[0], where) != static_cast<int>(segments.size()))
+            throw Error(where + ": segment index out of order");
+        Segment segment{whole_number(row[1], where), whole_number(row[2], where),
+                        finite_number(row[3], where) * 1e-9, finite_number(row[4], where) * 1e-9};
+        if (segment.code < 0 || segment.code >= duty_code_count)
+            throw Error(where + ": code " + row[1] + " out of range");
+        if (segment.swap != 0 && segment.swap != 1)
+            throw Error(where + ": swap must be 0 or 1");
+        if (!(segment.end > segment.begin))
+            throw Error(where + ": the segment ends before it begins");
+        if (!segments.empty() && std::fabs(segment.begin - segments.back().end) > 1e-15)
+            throw Error(where + ": the segment does not start where the last one ended");
+        segments.push_back(segment);
+    }
+    return segments;
+}
+
+std::vector<Segment> read_schedule(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw Error("cannot open schedule " + path);
+    return parse_schedule(input, path);
+}
+
+std::vector<Period> whole_periods(const Edges& crossings, double begin, double end)
+{
+    std::vector<Period> periods;
+    for (std::size_t k = 0; k + 1 < crossings.rising.size(); ++k) {
+        const double rise = crossings.rising[k];
+        const double next = crossings.rising[k + 1];
+        if (rise < begin || next > end)
+            continue;
+        const auto fall = std::upper_bound(crossings.falling.begin(), crossings.falling.end(), rise);
+        if (fall == crossings.falling.end() || *fall >= next)
+            throw Error("period from " + number(rise) + " s has no falling crossing");
+        if (std::next(fall) != crossings.falling.end() && *std::next(fall) < next)
+            throw Error("period from " + number(rise) + " s has two falling crossings");
+        periods.push_back({rise, *fall, next});
+    }
+    if (periods.empty())
+        throw Error("no whole period from " + number(begin) + " to " + number(end) + " s");
+    return periods;
+}
+
+double column(const DutyRow& row, DutyColumn which)
+{
+    switch (which) {
+    case DutyColumn::duty:
+        return row.duty_pct;
+    case DutyColumn::straight:
+        return row.straight_mv;
+    case DutyColumn::swapped:
+        return row.swapped_mv;
+    }
+    throw Error("unknown duty column");
+}
+
+void check_duty_rows(const std::vector<DutyRow>& rows)
+{
+    if (rows.size() < 2)
+        throw Error("duty table: fewer than two rows");
+    for (std::size_t k = 0; k < rows.size(); ++k) {
+        const auto& row = rows[k];
+        if (row.code < 0 || row.code >= duty_code_count)
+            throw Error("duty table: code " + std::to_string(row.code) + " out of range");
+        if (!std::isfinite(row.duty_pct) || !std::isfinite(row.straight_mv) || !std::isfinite(row.swapped_mv))
+            throw Error("duty table: code " + std::to_string(row.code) + " holds a value that is not a number");
+        if (k > 0 && row.code <= rows[k - 1].code)
+            throw Error("duty table: code " + std::to_string(row.code) + " out of ascending order or repeated");
+    }
+}
+
+double interpolate(const std::vector<DutyRow>& rows, DutyColumn which, double code)
+{
+    check_duty_rows(rows);
+    if (!(code >= rows.front().code && code <= rows.back().code))
+        throw Error("duty table: code " + number(code) + " outside the rows");
+    for (std::size_t k = 1; k < rows.size(); ++k) {
+        if (code > rows[k].code)
+            continue;
+        const double share = (code - rows[k - 1].code) / (rows[k].code - rows[k - 1].code);
+        return column(rows[k - 1], which) + share * (column(rows[k], which) - column(rows[k - 1], which));
+    }
+    return column(rows.back(), which);
+}
+
+double crossing_code(const std::vector<DutyRow>& rows, DutyColumn which, double level)
+{
+    check_duty_rows(rows);
+    std::size_t crossings = 0;
+    double found = 0.0;
+    for (std::size_t k = 1; k < rows.size(); ++k) {
+        const double below = column(rows[k - 1], which) - level;
+        const double above = column(rows[k], which) - level;
+        if ((below < 0.0) == (above < 0.0))
+            continue;
+        ++crossings;
+        found = rows[k - 1].code + below / (below - above) * (rows[k].code - rows[k - 1].code);
+    }
+    if (crossings != 1)
+        throw Error("duty table: the column crosses " + number(level) + " " + std::to_string(crossings) +
+                    " times, not once");
+    return found;
+}
+
+Landing duty_landing(const std::vector<DutyRow>& rows, double trip_mv)
+{
+    check_duty_rows(rows);
+    if (rows.front().code != 0 || rows.back().code != duty_code_count - 1)
+        throw Error("duty table: the rows must span codes 0 to 63");
+    std::vector<double> straight;
+    std::vector<double> swapped;
+    for (int code = 0; code < duty_code_count; ++code) {
+        straight.push_back(interpolate(rows, DutyColumn::straight, code));
+        swapped.push_back(-interpolate(rows, DutyColumn::swapped, code));
+    }
+    Landing landing{};
+    landing.straight = search_code(straight, trip_mv);
+    landing.swapped = search_code(swapped, -trip_mv);
+    landing.mean = (landing.straight + landing.swapped + 1) / 2;
+    return landing;
+}
+
+void write_duty_table(std::ostream& output, const std::vector<DutyRow>& rows)
+{
+    check_duty_rows(rows);
+    output << "dcc_code duty_pct straight_mv swapped_mv\n";
+    char line[128];
+    for (const auto& row : rows) {
+        std::snprintf(line, sizeof line, "%d %.4f %.4f %.4f\n", row.code, row.duty_pct, row.straight_mv,
+                      row.swapped_mv);
+        output << line;
+    }
+}
+
+std::vector<DutyRow> parse_duty_table(std::istream& input, const std::string& source)
+{
+    std::vector<DutyRow> rows;
+    for (const auto& row : table_rows(input, source, {"dcc_code", "duty_pct", "straight_mv", "swapped_mv"})) {
+        const std::string& where = row.back();
+        rows.push_back({whole_number(row[0], where), finite_number(row[1], where), finite_number(row[2], where),
+                        finite_number(row[3], where)});
+    }
+    check_duty_rows(rows);
+    if (rows.front().code != 0 || rows.back().code != duty_code_count - 1)
+        throw Error(source + ": the rows must include codes 0 and 63");
+    return rows;
+}
+
+// ------------------------------------------------------------------------------
+// Settling
+// ------------------------------------------------------------------------------
+
+double settle_time(const Waveform& wave, double begin, double end, double final_value, double tolerance)
+{
+    check_waveform(wave, "settling vector");
+    if (!(end > begin) || !covers(wave, begin) || !covers(wave, end))
+        throw Error("settling window from " + number(begin) + " to " + number(end) + " s is outside the record");
+    if (!(tolerance > 0.0))
+        throw Error("settling tolerance must be positive");
+    if (std::fabs(value_at(wave, end) - final_value) > tolerance)
+        throw Error("not settled by " + number(end) + " s");
+    double last = begin;
+    for (std::size_t k = 0; k < wave.time.size(); ++k) {
+        const double t = wave.time[k];
+        if (t < begin || t > end)
+            continue;
+        if (std::fabs(wave.value[k] - final_value) > tolerance)
+            last = t;
+    }
+    return last - begin;
+}
+
+double time_constant(const Waveform& wave, double begin, double end, double final_value, double upper,
+                     double lower)
+{
+    check_waveform(wave, "settling vector");
+    if (!(upper > lower && lower > 0.0))
+        throw Error("time constant: the fit band is empty");
+    std::vector<double> times;
+    std::vector<double> logs;
+    bool entered = false;
+    for (std::size_t k = 0; k < wave.time.size(); ++k) {
+        const double t = wave.time[k];
+        if (t < begin || t > end)
+            continue;
+        const double error = std::fabs(wave.value[k] - final_value);
+        if (error < upper)
+            entered = true;
+        if (!entered || error <= lower || error >= upper)
+            continue;
+        times.push_back(t);
+        logs.push_back(std::log(error));
+    }
+    if (times.size() < 10)
+        throw Error("time constant: fewer than ten samples in the fit band");
+    const Line line = fit_line(times, logs);
+    if (!(line.slope < 0.0))
+        throw Error("time constant: the error does not decay");
+    return -1.0 / line.slope;
+}
+
+double hold_time(const std::vector<double>& times, const std::vector<double>& values, double start,
+                 double final_value, double tolerance)
+{
+    if (times.size() != values.size() || times.empty())
+        throw Error("hold time: times and values differ in count or are empty");
+    if (!(tolerance > 0.0))
+        throw Error("hold time: tolerance must be positive");
+    double hold = 0.0;
+    for (std::size_t k = 0; k < times.size(); ++k) {
+        if (!std::isfinite(values[k]) || !std::isfinite(times[k]))
+            throw Error("hold time: a value is not a number");
+        if (std::fabs(values[k] - final_value) > tolerance)
+            hold = std::max(hold, times[k] - start);
+    }
+    return hold;
 }
 
 // ------------------------------------------------------------------------------

@@ -4,6 +4,9 @@
 #pragma once
 
 #include <cstddef>
+#include <istream>
+#include <ostream>
+#include <string>
 #include <vector>
 
 #include "measure/edges.hpp"
@@ -67,6 +70,91 @@ struct Line {
 
 // Least squares over at least two distinct x.
 Line fit_line(const std::vector<double>& x, const std::vector<double>& y);
+
+// ------------------------------------------------------------------------------
+// Duty sweep
+// ------------------------------------------------------------------------------
+
+// One held code and swap state of a sweep, times in seconds. A schedule file
+// has the header `segment code swap begin_ns end_ns`, rows in time order
+// with indices from 0, codes 0 to 63, swap 0 or 1 and no gap or overlap.
+struct Segment {
+    int code;
+    int swap;
+    double begin;
+    double end;
+};
+
+std::vector<Segment> parse_schedule(std::istream& input, const std::string& source);
+std::vector<Segment> read_schedule(const std::string& path);
+
+// A whole clock period: rising crossing, falling crossing, next rising one.
+struct Period {
+    double rise;
+    double fall;
+    double next;
+    double duty_percent() const { return 100.0 * (fall - rise) / (next - rise); }
+};
+
+// Every whole period inside [begin, end]. A period with no falling crossing,
+// or two, fails.
+std::vector<Period> whole_periods(const Edges& crossings, double begin, double end);
+
+// A row of the duty table: crossing duty and comparator input at one code.
+struct DutyRow {
+    int code;
+    double duty_pct;
+    double straight_mv;
+    double swapped_mv;
+};
+
+enum class DutyColumn { duty, straight, swapped };
+
+double column(const DutyRow& row, DutyColumn which);
+
+// Rows must be in ascending code order with no code repeated.
+void check_duty_rows(const std::vector<DutyRow>& rows);
+
+// The column at a code, linear between rows, inside the rows' code range.
+double interpolate(const std::vector<DutyRow>& rows, DutyColumn which, double code);
+
+// Fractional code at which the column, linear between rows, crosses level.
+// It must cross exactly once.
+double crossing_code(const std::vector<DutyRow>& rows, DutyColumn which, double level);
+
+// Both half-searches of the sequencer on a linear table with rows at codes 0
+// and 63, against a comparator trip. The swapped half's readings are inverted
+// as the logic does, and the mean rounds up as the logic's does.
+struct Landing {
+    std::size_t straight;
+    std::size_t swapped;
+    std::size_t mean;
+};
+
+Landing duty_landing(const std::vector<DutyRow>& rows, double trip_mv);
+
+// The duty table file: header `dcc_code duty_pct straight_mv swapped_mv`.
+void write_duty_table(std::ostream& output, const std::vector<DutyRow>& rows);
+std::vector<DutyRow> parse_duty_table(std::istream& input, const std::string& source);
+
+// ------------------------------------------------------------------------------
+// Settling
+// ------------------------------------------------------------------------------
+
+// Time from begin to the last sample in [begin, end] that lies more than
+// tolerance from final_value. The wave must lie inside the tolerance at end.
+double settle_time(const Waveform& wave, double begin, double end, double final_value, double tolerance);
+
+// First-order time constant of the approach to final_value: a least-squares
+// line through ln|v - final_value| over the samples, from the first one under
+// upper on, that lie between lower and upper.
+double time_constant(const Waveform& wave, double begin, double end, double final_value, double upper,
+                     double lower);
+
+// Time from start to the end of the last sample, of values taken at the
+// given times, that lies more than tolerance from final_value; 0 when none.
+double hold_time(const std::vector<double>& times, const std::vector<double>& values, double start,
+                 double final_value, double tolerance);
 
 // ------------------------------------------------------------------------------
 // Termination replica

@@ -1,7 +1,9 @@
 // ==============================================================================
 // main.cpp : calibration_figures, figures of the calibration blocks
 // ==============================================================================
+#include <algorithm>
 #include <cmath>
+#include <fstream>
 #include <map>
 #include <set>
 #include <string>
@@ -29,6 +31,10 @@ const char* const usage_text =
     "  sensor     --run CODE=PATH ... --clock-p V --clock-n V --out-p V --out-n V --after S\n"
     "  replica    --file PATH --step-file PATH --replica V --reference V --termination V\n"
     "             --step-current A --target OHM\n"
+    "  duty       --file PATH --schedule PATH --clock-p V --clock-n V --limiter-p V --limiter-n V\n"
+    "             --window S [--table PATH] [--subset NAME=CODE,CODE,... ...]\n"
+    "  settle     --file PATH --schedule PATH --clock-p V --clock-n V --limiter-p V --limiter-n V\n"
+    "             --out-p V --out-n V --window S --final S --steps INDEX,INDEX,...\n"
     "common: [--name STEM]\n";
 
 // ------------------------------------------------------------------------------
@@ -41,9 +47,13 @@ const std::map<std::string, std::set<std::string>> allowed{
     {"sensor", {"--run", "--clock-p", "--clock-n", "--out-p", "--out-n", "--after", "--name"}},
     {"replica", {"--file", "--step-file", "--replica", "--reference", "--termination", "--step-current",
                  "--target", "--name"}},
+    {"duty", {"--file", "--schedule", "--clock-p", "--clock-n", "--limiter-p", "--limiter-n", "--window",
+              "--table", "--subset", "--name"}},
+    {"settle", {"--file", "--schedule", "--clock-p", "--clock-n", "--limiter-p", "--limiter-n", "--out-p",
+                "--out-n", "--window", "--final", "--steps", "--name"}},
 };
 
-const std::set<std::string> repeated{"--triangle", "--swap", "--run"};
+const std::set<std::string> repeated{"--triangle", "--swap", "--run", "--subset"};
 
 struct Options {
     std::string command;
@@ -257,12 +267,300 @@ std::vector<Figure> replica(const Options& options)
     return figures;
 }
 
+// ------------------------------------------------------------------------------
+// Duty sweep and settling
+// ------------------------------------------------------------------------------
+
+// Crossing duty and limiter average over the whole periods of one window.
+struct Held {
+    double duty_pct;
+    double limiter_mv;
+};
+
+Held held(const measure::Edges& crossings, const measure::Waveform& limiter, double begin, double end)
+{
+    const auto periods = measure::whole_periods(crossings, begin, end);
+    double duty = 0.0;
+    for (const auto& period : periods)
+        duty += period.duty_percent() / static_cast<double>(periods.size());
+    const double mean = measure::mean_value(limiter, periods.front().rise, periods.back().next);
+    return {duty, mean * 1e3};
+}
+
+struct Sweep {
+    measure::Edges crossings;
+    measure::Waveform limiter;
+    std::vector<measure::Segment> segments;
+};
+
+Sweep load_sweep(const Options& options, const measure::VectorTable& table)
+{
+    Sweep sweep;
+    sweep.crossings = measure::find_edges(table.find(options.get("--clock-p")), table.find(options.get("--clock-n")));
+    sweep.limiter = measure::difference(table.find(options.get("--limiter-p")), table.find(options.get("--limiter-n")));
+    sweep.segments = measure::read_schedule(options.get("--schedule"));
+    return sweep;
+}
+
+// The last segment of each code and swap state gives that row's reading.
+std::vector<measure::DutyRow> duty_rows(const Sweep& sweep, double window, double& duty_spread)
+{
+    std::map<int, std::map<int, Held>> readings;
+    for (const auto& segment : sweep.segments)
+        readings[segment.code][segment.swap] =
+            held(sweep.crossings, sweep.limiter, std::max(segment.begin, segment.end - window), segment.end);
+    std::vector<measure::DutyRow> rows;
+    duty_spread = 0.0;
+    for (const auto& [code, states] : readings) {
+        if (states.size() != 2)
+            throw Error("code " + std::to_string(code) + " is not held in both swap states");
+        const Held& straight = states.at(0);
+        const Held& swapped = states.at(1);
+        duty_spread = std::max(duty_spread, std::fabs(straight.duty_pct - swapped.duty_pct));
+        rows.push_back({code, straight.duty_pct, straight.limiter_mv, swapped.limiter_mv});
+    }
+    return rows;
+}
+
+// Smallest change a code between neighbouring rows, in a column's own unit.
+double smallest_step(const std::vector<measure::DutyRow>& rows, measure::DutyColumn which)
+{
+    double smallest = 0.0;
+    for (std::size_t k = 1; k < rows.size(); ++k) {
+        const double step = std::fabs(measure::column(rows[k], which) - measure::column(rows[k - 1], which)) /
+                            (rows[k].code - rows[k - 1].code);
+        if (k == 1 || step < smallest)
+            smallest = step;
+    }
+    if (!(smallest > 0.0))
+        throw Error("two neighbouring rows read the same");
+    return smallest;
+}
+
+std::vector<int> code_list(const std::string& option, const std::string& text)
+{
+    std::vector<int> codes;
+    std::size_t from = 0;
+    while (from <= text.size()) {
+        const auto comma = text.find(',', from);
+        const std::string part = text.substr(from, comma == std::string::npos ? std::string::npos : comma - from);
+        const double value = parse_real(option, part);
+        if (value != std::floor(value) || value < 0 || value > 1e6)
+            throw UsageError(option + ": '" + part + "' is not a whole number");
+        codes.push_back(static_cast<int>(value));
+        if (comma == std::string::npos)
+            break;
+        from = comma + 1;
+    }
+    return codes;
+}
+
+std::vector<Figure> duty(const Options& options)
+{
+    const std::string stem = options.stem("duty");
+    const double window = options.real("--window");
+    if (!(window > 0.0))
+        throw UsageError("--window must be positive");
+    const auto table = measure::read_wrdata(options.get("--file"), measure::Layout::automatic, {});
+    const Sweep sweep = load_sweep(options, table);
+    double duty_spread = 0.0;
+    const auto rows = duty_rows(sweep, window, duty_spread);
+
+    std::vector<Figure> figures;
+    std::vector<double> duties;
+    std::vector<double> straights;
+    std::vector<double> swappeds;
+    for (const auto& row : rows) {
+        const std::string code = std::to_string(row.code);
+        figures.push_back({stem + "_duty_pct_code" + code, format_real(row.duty_pct)});
+        figures.push_back({stem + "_straight_mv_code" + code, format_real(row.straight_mv)});
+        figures.push_back({stem + "_swapped_mv_code" + code, format_real(row.swapped_mv)});
+        duties.push_back(row.duty_pct);
+        straights.push_back(row.straight_mv);
+        swappeds.push_back(row.swapped_mv);
+    }
+    figures.push_back({stem + "_duty_swap_spread_pct", format_real(duty_spread)});
+
+    // Sign: out_p - out_n positive under 50 % with swap low is +1.
+    const double slope_straight = measure::fit_line(duties, straights).slope;
+    const double slope_swapped = measure::fit_line(duties, swappeds).slope;
+    int sign = 0;
+    if (slope_straight < 0.0 && slope_swapped > 0.0)
+        sign = 1;
+    else if (slope_straight > 0.0 && slope_swapped < 0.0)
+        sign = -1;
+    figures.push_back({stem + "_sign", std::to_string(sign)});
+    figures.push_back({stem + "_slope_straight_mv_per_pct", format_real(slope_straight)});
+    figures.push_back({stem + "_slope_swapped_mv_per_pct", format_real(slope_swapped)});
+
+    // Landing of both halves with a comparator that trips at 0 mV
+    const auto landing = measure::duty_landing(rows, 0.0);
+    const auto at_mean = std::find_if(rows.begin(), rows.end(),
+                                      [&](const auto& row) { return row.code == static_cast<int>(landing.mean); });
+    if (at_mean == rows.end())
+        throw Error("the mean code " + std::to_string(landing.mean) + " was not simulated");
+    const double crossing = measure::crossing_code(rows, measure::DutyColumn::duty, 50.0);
+    std::vector<double> interpolated;
+    for (int code = 0; code < 64; ++code)
+        interpolated.push_back(measure::interpolate(rows, measure::DutyColumn::duty, code));
+    const std::size_t best = measure::nearest(interpolated, 50.0);
+    const double lsb = measure::interpolate(rows, measure::DutyColumn::duty, std::ceil(crossing)) -
+                       measure::interpolate(rows, measure::DutyColumn::duty, std::floor(crossing));
+    figures.push_back({stem + "_code_straight", std::to_string(landing.straight)});
+    figures.push_back({stem + "_code_swapped", std::to_string(landing.swapped)});
+    figures.push_back({stem + "_code_mean", std::to_string(landing.mean)});
+    figures.push_back({stem + "_duty_at_mean_pct", format_real(at_mean->duty_pct)});
+    figures.push_back({stem + "_duty_error_pct", format_real(at_mean->duty_pct - 50.0)});
+    figures.push_back({stem + "_code_50pct", format_real(crossing)});
+    figures.push_back({stem + "_code_best", std::to_string(best)});
+    figures.push_back({stem + "_lsb_pct", format_real(lsb)});
+
+    // Where each output crosses 0 V, in duty
+    const double zero_straight = measure::interpolate(
+        rows, measure::DutyColumn::duty, measure::crossing_code(rows, measure::DutyColumn::straight, 0.0));
+    const double zero_swapped = measure::interpolate(
+        rows, measure::DutyColumn::duty, measure::crossing_code(rows, measure::DutyColumn::swapped, 0.0));
+    figures.push_back({stem + "_residual_pct", format_real(zero_straight - 50.0)});
+    figures.push_back({stem + "_residual_swapped_pct", format_real(zero_swapped - 50.0)});
+
+    // A linear table on fewer codes, against every swept code
+    const auto subsets = options.lists.find("--subset");
+    if (subsets != options.lists.end()) {
+        for (const auto& text : subsets->second) {
+            const auto equals = text.find('=');
+            if (equals == std::string::npos || equals == 0)
+                throw UsageError("--subset '" + text + "' is not NAME=CODE,CODE,...");
+            const std::string name = text.substr(0, equals);
+            std::vector<measure::DutyRow> chosen;
+            for (int code : code_list("--subset", text.substr(equals + 1))) {
+                const auto found = std::find_if(rows.begin(), rows.end(),
+                                                [&](const auto& row) { return row.code == code; });
+                if (found == rows.end())
+                    throw UsageError("--subset " + name + ": code " + std::to_string(code) + " was not swept");
+                chosen.push_back(*found);
+            }
+            double error = 0.0;
+            for (auto which : {measure::DutyColumn::duty, measure::DutyColumn::straight, measure::DutyColumn::swapped}) {
+                const double level = which == measure::DutyColumn::duty ? 50.0 : 0.0;
+                error = std::max(error, std::fabs(measure::crossing_code(chosen, which, level) -
+                                                  measure::crossing_code(rows, which, level)));
+            }
+            figures.push_back({stem + "_subset_" + name + "_error_code", format_real(error)});
+            figures.push_back({stem + "_subset_" + name + "_code_mean",
+                               std::to_string(measure::duty_landing(chosen, 0.0).mean)});
+        }
+    }
+
+    // Hold needed after each change of code or swap: every whole period after
+    // it within a tenth of one code's step of the segment's final reading.
+    const double duty_tolerance = 0.1 * smallest_step(rows, measure::DutyColumn::duty);
+    const double limiter_tolerance = 0.1 * smallest_step(rows, measure::DutyColumn::straight);
+    double hold_code_duty = 0.0;
+    double hold_code_limiter = 0.0;
+    double hold_swap_limiter = 0.0;
+    for (std::size_t k = 1; k < sweep.segments.size(); ++k) {
+        const auto& segment = sweep.segments[k];
+        const auto& before = sweep.segments[k - 1];
+        if (segment.code == before.code && segment.swap == before.swap)
+            continue;
+        const Held final = held(sweep.crossings, sweep.limiter, segment.end - window, segment.end);
+        std::vector<double> ends;
+        std::vector<double> duties_held;
+        std::vector<double> limiters_held;
+        for (const auto& period : measure::whole_periods(sweep.crossings, segment.begin, segment.end)) {
+            ends.push_back(period.next);
+            duties_held.push_back(period.duty_percent());
+            limiters_held.push_back(measure::mean_value(sweep.limiter, period.rise, period.next) * 1e3);
+        }
+        const double duty_hold = measure::hold_time(ends, duties_held, segment.begin, final.duty_pct, duty_tolerance);
+        const double limiter_hold =
+            measure::hold_time(ends, limiters_held, segment.begin, final.limiter_mv, limiter_tolerance);
+        if (segment.code != before.code) {
+            hold_code_duty = std::max(hold_code_duty, duty_hold);
+            hold_code_limiter = std::max(hold_code_limiter, limiter_hold);
+        } else {
+            hold_swap_limiter = std::max(hold_swap_limiter, limiter_hold);
+        }
+    }
+    figures.push_back({stem + "_hold_code_duty_ns", format_real(hold_code_duty * 1e9)});
+    figures.push_back({stem + "_hold_code_limiter_ns", format_real(hold_code_limiter * 1e9)});
+    figures.push_back({stem + "_hold_swap_limiter_ns", format_real(hold_swap_limiter * 1e9)});
+
+    if (options.single.count("--table")) {
+        std::ofstream output(options.get("--table"));
+        if (!output)
+            throw Error("cannot write " + options.get("--table"));
+        output << "# Crossing duty and comparator input against the DCC code, from the\n"
+                  "# limiter average over whole clock periods (calibration_figures duty).\n";
+        measure::write_duty_table(output, rows);
+        if (!output)
+            throw Error("cannot write " + options.get("--table"));
+    }
+    return figures;
+}
+
+std::vector<Figure> settle(const Options& options)
+{
+    const std::string stem = options.stem("settle");
+    const double window = options.real("--window");
+    const double final_span = options.real("--final");
+    if (!(window > 0.0) || !(final_span > 0.0))
+        throw UsageError("--window and --final must be positive");
+    const auto table = measure::read_wrdata(options.get("--file"), measure::Layout::automatic, {});
+    const Sweep sweep = load_sweep(options, table);
+    const auto output = measure::difference(table.find(options.get("--out-p")), table.find(options.get("--out-n")));
+
+    // The coarse rows give the smallest one-code step of the comparator input.
+    double duty_spread = 0.0;
+    const auto rows = duty_rows(sweep, window, duty_spread);
+    const double tolerance = 0.25 * smallest_step(rows, measure::DutyColumn::straight) * 1e-3;
+
+    std::vector<Figure> figures;
+    figures.push_back({stem + "_tolerance_mv", format_real(tolerance * 1e3)});
+    double settle_worst = 0.0;
+    double tau_worst = 0.0;
+    double difference_worst = 0.0;
+    for (int index : code_list("--steps", options.get("--steps"))) {
+        if (index < 1 || index >= static_cast<int>(sweep.segments.size()))
+            throw UsageError("--steps: segment " + std::to_string(index) + " has no segment before it");
+        const auto& segment = sweep.segments[static_cast<std::size_t>(index)];
+        if (segment.end - segment.begin <= final_span)
+            throw UsageError("--steps: segment " + std::to_string(index) + " is shorter than --final");
+        const double final_value = measure::mean_value(output, segment.end - final_span, segment.end);
+        const double start = measure::value_at(output, segment.begin);
+        const double settle_time = measure::settle_time(output, segment.begin, segment.end, final_value, tolerance);
+        const double tau = measure::time_constant(output, segment.begin, segment.end, final_value,
+                                                  0.3 * std::fabs(start - final_value), 4.0 * tolerance);
+        const Held stand_in = held(sweep.crossings, sweep.limiter, segment.end - window, segment.end);
+        const double difference_mv = stand_in.limiter_mv - final_value * 1e3;
+        const std::string name = stem + "_step" + std::to_string(index);
+        figures.push_back({name + "_step_mv", format_real((final_value - start) * 1e3)});
+        figures.push_back({name + "_final_mv", format_real(final_value * 1e3)});
+        figures.push_back({name + "_settle_ns", format_real(settle_time * 1e9)});
+        figures.push_back({name + "_tau_ns", format_real(tau * 1e9)});
+        figures.push_back({name + "_limiter_mv", format_real(stand_in.limiter_mv)});
+        figures.push_back({name + "_limiter_less_output_mv", format_real(difference_mv)});
+        settle_worst = std::max(settle_worst, settle_time);
+        tau_worst = std::max(tau_worst, tau);
+        if (std::fabs(difference_mv) > std::fabs(difference_worst))
+            difference_worst = difference_mv;
+    }
+    figures.push_back({stem + "_settle_ns", format_real(settle_worst * 1e9)});
+    figures.push_back({stem + "_tau_ns", format_real(tau_worst * 1e9)});
+    figures.push_back({stem + "_limiter_less_output_mv", format_real(difference_worst)});
+    return figures;
+}
+
 std::vector<Figure> measure_command(const Options& options)
 {
     if (options.command == "comparator")
         return comparator(options);
     if (options.command == "sensor")
         return sensor(options);
+    if (options.command == "duty")
+        return duty(options);
+    if (options.command == "settle")
+        return settle(options);
     return replica(options);
 }
 
