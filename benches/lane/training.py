@@ -33,10 +33,10 @@ WINDOW = 2 * CLOCK_PERIOD
 SWITCH_EDGE = 50e-12
 
 # Limiter outputs of each sensor, the filter's input, in the order of the
-# outputs they feed (out_p takes b_n). The filter carries no DC current, so
+# outputs they feed. The filter carries no DC current, so
 # their average over whole clock periods is the settled comparator input.
-LIMITED = {"i": ("v(xcal.xsen_i.b_n)", "v(xcal.xsen_i.b_p)"),
-           "q": ("v(xcal.xsen_q.b_n)", "v(xcal.xsen_q.b_p)")}
+LIMITED = {"i": ("v(xcal.xsen_i.l_p)", "v(xcal.xsen_i.l_n)"),
+           "q": ("v(xcal.xsen_q.l_p)", "v(xcal.xsen_q.l_n)")}
 
 # Common mode of each sensor's output below vcc, where the duty comparators
 # are characterised
