@@ -12,8 +12,8 @@ import training
 from runner import Progress, figures, run_decks, tool
 from settings import (BALANCED_CODE, CHANNEL, CLOCK_PERIOD, FIGURES, ROOT, TAP_FULL_SCALE_MA,
                       TAPS, UI, BenchError)
-from sources import environment, spiceinit
-from stage import (CHANNEL_LOAD, HEAD, LINE, SELECT, SHORT, SPACING_AFTER, SPACING_BITS,
+from sources import environment, spiceinit, static_codes
+from stage import (CHANNEL_LOAD, FIRST_SETTING, HEAD, LINE, SELECT, SHORT, SPACING_AFTER, SPACING_BITS,
                    bench_clocks, crossing_clocks, data_sources, data_time, held_data, hbt_pairs,
                    output_deck, set_taps, spacing_deck)
 
@@ -32,6 +32,7 @@ MID_CODE_TAPS = ("mh", "zero")
 # Worst static state for the return loss: every tap at full scale with one
 # sign, so the whole 20 mA flows through one pad, in both data states.
 FULL_SCALE = (15, 15, 15, 15, 15)
+PAD_FIGURES = ROOT / "build" / "cpp" / "pad_figures"
 
 # The spacing at the balanced duty code is taken before the loops run, at
 # the middle trim code, which does not move the tap edges.
@@ -52,34 +53,90 @@ def reset_presets():
             for name, taps in codes["presets"].items()}
 
 
-def pad_decks(env, folder, codes):
-    """Return loss in the worst static state, and in state one the ghost
-    current with every tap at code 0. The bench clocks are held at their
-    crossing, so every chain latch passes the data state; at a clock level
-    a latch holding could keep either state in the operating point."""
+# Copies of the chain latches, every one at the same state, as a long run of
+# equal bits leaves them. Latches held by a static clock can keep either
+# state in an operating point, so the levels come from sources behind the
+# latch's 100 ohm and its hop of wire.
+COPIES = [f"{column}{k}" for column in "eo" for k in ("m2", "m1", "0", "p1", "p2")]
+
+# Clock states of the return-loss runs: the bench inputs held high, low and
+# at their crossing. Held high or low the columns' junctions give the largest
+# pad node (note "tap array: pad node in the worst static state").
+CLOCK_STATES = (("high", 0.1, 0.3), ("low", 0.3, 0.1), ("cross", 0.2, 0.2))
+
+
+def pad_deck(env, folder, codes):
+    """Return loss of the tap array in the worst static state: every tap at
+    full scale with one sign, so 20 mA flow through one pad, in both data
+    states and each held clock state, at the trim and duty codes found. A
+    last operating point with every tap at code 0 and the clocks at their
+    crossing gives the ghost current of the deselected columns."""
     vcc, vdd = float(env["SIGNOFF_VCC"]), float(env["SIGNOFF_VDD"])
-    port = ["r_port_p pad_p port_p 50", "r_port_n pad_n port_n 50",
-            "v_port_p port_p port_c dc 0 ac 0.5", "v_port_n port_n port_c dc 0 ac -0.5"]
-    names = []
-    for state, high in (("one", True), ("zero", False)):
-        control = HEAD + ["ac dec 40 10meg 5g",
-                          "let s11 = 2 * (v(pad_p) - v(pad_n)) - 1",
-                          "let rl = -db(s11)",
-                          f"meas ac return_loss_{state} min rl from=10meg to=5g",
-                          f"echo return_loss_db_{state} = $&return_loss_{state}"]
-        if high:
-            control += set_taps(vdd, (0, 0, 0, 0, 0))
-            control += ["op"]
-            for tap in TAPS:
-                cell = f"q.xtaps.xc_{SHORT[tap]}"
-                for device in ("xqep", "xqen", "xqop", "xqon"):
-                    control.append(f"print @{cell}.{device}.qnpn13g2[ic]")
-        control += ["rusage all"]
-        (folder / f"pad_{state}.sp").write_text(output_deck(
-            env, f"blocks pad, every tap at full scale, data state {state}", crossing_clocks(vcc),
-            held_data(vcc, high), dict(codes, taps=list(FULL_SCALE)), port, control))
-        names.append(f"pad_{state}")
-    return names
+    code = dict(codes, taps=list(FULL_SCALE))
+    lines = [f"* blocks pad node, worst static state, {env['SIGNOFF_CORNER']} corner",
+             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+             f".include {ROOT / 'spice' / 'tap_array.sp'}", "",
+             "v_vcc vcc 0 {vcc}", "v_vdd vdd 0 {vdd}", "i_ref vcc iref 100u",
+             "r_ref vcc iref 1meg", "xbias iref vbn 0 bias", "xw_vbn vbn 0 cparasitic c=200f", ""]
+
+    # Held bench clocks into both buffers, with the lane's spine and loads
+    for pair in ("i", "q"):
+        for side in ("p", "n"):
+            lines += [f"v_ck{pair}_{side} ck{pair}_{side}_src 0 {vcc - 0.2:.4f}",
+                      f"r_ck{pair}_{side} ck{pair}_{side}_src ck{pair}_{side} 50"]
+    lines += static_codes(f"{vdd:g}", code)
+    for phase, short in (("i", "ci"), ("q", "cq")):
+        bits = " ".join(f"d{short}{b}" for b in range(6))
+        inverted = " ".join(f"d{short}{b}_b" for b in range(6))
+        for b in range(6):
+            lines.append(f"xls_{short}{b} dcc{phase}{b} d{short}{b} d{short}{b}_b vdd vcc 0 level_up")
+        lines += [f"xbuf_{phase} ck{phase}_p ck{phase}_n k{phase}_p k{phase}_n {bits}",
+                  f"+ {inverted} vbn vcc 0 clock_buffer"]
+    lines += ["xdiv_5 ki_p ki_n d1i_p d1i_n d1q_p d1q_n vbn vcc 0 cml_div2",
+              "xqdum_p vcc kq_p dum 0 npn13G2 Nx=2", "xqdum_n vcc kq_n dum 0 npn13G2 Nx=2",
+              "xmdum dum vbn 0 0 sg13_lv_nmos w=20u l=0.5u ng=4 as=6.8p ad=3.4p ps=42.7u pd=21.4u"]
+    lines += [f"xw_k{p}_{s} k{p}_{s} 0 cparasitic c=60f" for p in "iq" for s in "pn"]
+
+    # Copies at one state
+    lines += ["v_dat dat 0 1", f"b_dp sd_p 0 v = {vcc - 0.3:.4f} + 0.3 * v(dat)",
+              f"b_dn sd_n 0 v = {vcc:.4f} - 0.3 * v(dat)"]
+    for copy in COPIES:
+        for side in ("p", "n"):
+            lines += [f"r_{copy}_{side} sd_{side} {copy}_{side} 100",
+                      f"xw_{copy}_{side} {copy}_{side} 0 cparasitic c=20f"]
+
+    # Tap array as in lane_tx, and the port
+    sign = " ".join(f"pos_{t} neg_{t}" for t in TAPS)
+    for tap in TAPS:
+        lines.append(f"xls_{tap} tap_{tap}_4 neg_{tap} pos_{tap} vdd vcc 0 level_up")
+    for b in range(4):
+        lines.append(f"xls_t{b} term{b} trim{b} trim{b}_b vdd vcc 0 level_up")
+    copies = " ".join(f"{c}_p {c}_n" for c in COPIES)
+    magnitudes = " ".join(f"tap_{t}_{b}" for t in TAPS for b in range(4))
+    lines += [f"xtaps {copies}", "+ ki_p ki_n kq_p kq_n pad_p pad_n", f"+ {sign}",
+              f"+ {magnitudes}", "+ trim0 trim1 trim2 trim3 vbn vdd vcc 0 tap_array",
+              "r_port_p pad_p port_p 50", "r_port_n pad_n port_n 50",
+              "v_port_p port_p port_c dc 0 ac 0.5", "v_port_n port_n port_c dc 0 ac -0.5", ""]
+
+    control = HEAD[:]
+    for name, high, low in CLOCK_STATES:
+        for pair in ("i", "q"):
+            control += [f"alter v_ck{pair}_p dc={vcc - high:.4f}",
+                        f"alter v_ck{pair}_n dc={vcc - low:.4f}"]
+        for state, level in (("one", 1), ("zero", 0)):
+            control += [f"alter v_dat dc={level}", "ac lin 50 100meg 5g",
+                        f"wrdata pad_{name}_{state}.dat v(pad_p) v(pad_n)", "destroy all"]
+    control += set_taps(vdd, (0, 0, 0, 0, 0)) + ["alter v_dat dc=1", "op"]
+    for tap in TAPS:
+        cell = f"q.xtaps.xc_{SHORT[tap]}"
+        for device in ("xqep", "xqen", "xqop", "xqon"):
+            control.append(f"print @{cell}.{device}.qnpn13g2[ic]")
+    control += ["rusage all"]
+    options = (".options method=gear reltol=1e-4 klu " +
+               FIRST_SETTING.get(env["SIGNOFF_CORNER"], FIRST_SETTING["typical"]))
+    (folder / "pad.sp").write_text("\n".join(lines + [options, ".control"] + control +
+                                             [".endc", ".end"]) + "\n")
+    return "pad"
 
 
 def deemphasis_deck(env, folder, codes):
@@ -176,12 +233,18 @@ def vce_figure(folder, labels):
 
 
 def pad_figures(folder, log):
-    found = {}
-    for state in ("one", "zero"):
-        name = f"return_loss_db_{state}"
-        found.update(worst(name, "lowest", [(name, folder / f"pad_{state}.log")])[0])
+    arguments = ["--name", "return_loss"]
+    for name, _, _ in CLOCK_STATES:
+        for state in ("one", "zero"):
+            arguments += ["--run", f"{name}_{state}={folder / f'pad_{name}_{state}.dat'}"]
+    values = tool(PAD_FIGURES, arguments)
+    runs = [f"{name}_{state}" for name, _, _ in CLOCK_STATES for state in ("one", "zero")]
+    found = {"return_loss_db": values["return_loss_return_loss_db"],
+             "pad_node_ff": values["return_loss_pad_ff"]}
+    log.append(f"worst return loss with the clocks {runs[int(values['return_loss_return_loss_worst']) - 1]}"
+               f", largest pad node with {runs[int(values['return_loss_pad_worst']) - 1]}")
 
-    arguments = ["ghost", "--log", folder / "pad_one.log", "--name", "ghost_current"]
+    arguments = ["ghost", "--log", folder / "pad.log", "--name", "ghost_current"]
     for tap in TAPS:
         arguments += ["--tap", f"{SHORT[tap]}={TAP_FULL_SCALE_MA[tap] * 1e-3:g}"]
     ghost = figures(arguments)
@@ -193,9 +256,6 @@ def pad_figures(folder, log):
     found["ghost_current_pct"] = ghost["ghost_current_pct"]
     tap, column = columns[int(ghost["ghost_current_worst"]) - 1]
     log.append(f"largest ghost current: tap and column {tap} {column}")
-    found.update(worst("return_loss_db", "lowest",
-                       [(f"return_loss_db_{state}", folder / f"pad_{state}.log")
-                        for state in ("one", "zero")])[0])
     return found
 
 
@@ -314,7 +374,7 @@ def main():
                                   presets[name], codes))
     groups = [[names[0]], [names[1]]]
     if not sample:
-        groups[1] += pad_decks(env, folder, codes)
+        groups[1].append(pad_deck(env, folder, codes))
         groups.append([deemphasis_deck(env, folder, codes)])
     run_decks(folder, groups, None, progress)
 
