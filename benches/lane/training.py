@@ -35,17 +35,18 @@ SWITCH_EDGE = 50e-12
 # Limiter outputs of each sensor, the filter's input, in the order of the
 # outputs they feed. The filter carries no DC current, so
 # their average over whole clock periods is the settled comparator input.
-LIMITED = {"i": ("v(xcal.xsen_i.l_p)", "v(xcal.xsen_i.l_n)"),
-           "q": ("v(xcal.xsen_q.l_p)", "v(xcal.xsen_q.l_n)")}
+LIMITED = {"i": ("v(xcal.xduty_i.xsen.l_p)", "v(xcal.xduty_i.xsen.l_n)"),
+           "q": ("v(xcal.xduty_q.xsen.l_p)", "v(xcal.xduty_q.xsen.l_n)")}
 
 # Common mode of each sensor's output below vcc, where the duty comparators
 # are characterised
 SENSOR_DROP = 0.25
 
-# Comparator preamp gates, after every swap switch
-GATES = {"term": ("v(xcal.xcmp_t.a)", "v(xcal.xcmp_t.b)"),
-         "dcc_i": ("v(xcal.xcmp_i.a)", "v(xcal.xcmp_i.b)"),
-         "dcc_q": ("v(xcal.xcmp_q.a)", "v(xcal.xcmp_q.b)")}
+# Comparator preamp gates, after every swap switch, in the loops of the
+# calibration decks
+GATES = {"term": ("v(xterm.xcmp.a)", "v(xterm.xcmp.b)"),
+         "dcc_i": ("v(xduty_i.xcmp.a)", "v(xduty_i.xcmp.b)"),
+         "dcc_q": ("v(xduty_q.xcmp.a)", "v(xduty_q.xcmp.b)")}
 
 # ------------------------------------------------------------------------------
 # Comparator trips
@@ -116,20 +117,30 @@ def code_bit_sources(vdd):
     return lines
 
 
-def calibration_body(strobe="v_stb stb_src 0 0", swap="v_swp swp_src 0 0"):
-    return [strobe, "r_stb stb_src cmp_strobe 1k", swap, "r_swp swp_src cmp_swap 1k",
-            "r_rext vcc rext 500",
-            "xcal ki_p ki_n kq_p kq_n trim0 trim1 trim2 trim3 rext",
-            "+ cmp_strobe cmp_swap term_cmp dcc_cmp_i dcc_cmp_q vbn vdd vcc 0 calibration",
-            "c_term_cmp term_cmp 0 5f", "c_dcc_cmp_i dcc_cmp_i 0 5f", "c_dcc_cmp_q dcc_cmp_q 0 5f"]
+def strobe_and_swap(swap="v_swp swp_src 0 0"):
+    """The logic's strobe, held low, and swap into their level shifters."""
+    return ["v_stb stb_src 0 0", "r_stb stb_src cmp_strobe 1k", swap, "r_swp swp_src cmp_swap 1k",
+            "xls_stb cmp_strobe stb stb_b vdd vcc 0 level_up",
+            "xls_swp cmp_swap swp swp_b vdd vcc 0 level_up",
+            "xw_stb stb 0 cparasitic c=20f", "xw_swp swp 0 cparasitic c=20f",
+            "xw_swp_b swp_b 0 cparasitic c=20f"]
+
+
+TERM_LOOP = ["r_rext vcc rext 500",
+             "xterm trim0 trim1 trim2 trim3 rext swp swp_b stb term_cmp vbn vdd vcc 0 term_loop",
+             "c_term_cmp term_cmp 0 5f"]
+
+DUTY_LOOPS = ["xduty_i ki_p ki_n swp swp_b stb dcc_cmp_i vbn vdd vcc 0 duty_loop",
+              "xduty_q kq_p kq_n swp swp_b stb dcc_cmp_q vbn vdd vcc 0 duty_loop",
+              "c_dcc_cmp_i dcc_cmp_i 0 5f", "c_dcc_cmp_q dcc_cmp_q 0 5f"]
 
 
 def trim_deck(env, folder):
     """Termination and replica at every trim code, DC, with the swap low and
     high; a 1 mA step at one pad gives the termination's slope."""
     vcc, vdd = float(env["SIGNOFF_VCC"]), float(env["SIGNOFF_VDD"])
-    body = code_bit_sources(vdd) + static_clock_lines(vcc, 1) + calibration_body()
-    body += ["xterm pad_p pad_n trim0 trim1 trim2 trim3 vcc 0 termination",
+    body = code_bit_sources(vdd) + strobe_and_swap() + TERM_LOOP
+    body += ["xtermination pad_p pad_n trim0 trim1 trim2 trim3 vcc 0 termination",
              "i_pad_p pad_p 0 dc 10m", "i_pad_n pad_n 0 dc 10m"]
     probes = f"v(pad_p) {GATES['term'][0]} {GATES['term'][1]}"
     control = HEAD + [
@@ -236,18 +247,17 @@ def settling_decks(env, folder):
     take a step of their own."""
     vcc, vdd = float(env["SIGNOFF_VCC"]), float(env["SIGNOFF_VDD"])
     edge = f"{SETTLING_STEP:.3e} 0 {SETTLING_STEP + 0.1e-9:.3e}"
-    probes = " ".join(f"{a} {b}" for a, b in GATES.values())
-    control = HEAD + [f"save {probes}", f"tran 0.1n {SETTLING_STOP:.4e} 0 0.5n"]
-    code = code_bit_sources(vdd)[1:]
-    held = [f"v_code code 0 0"] + code
-    stepped = [f"v_code code 0 pwl(0 0 {edge} 15)"] + code
+    probes = {"settling_term": " ".join(GATES["term"]),
+              "settling_duty": " ".join(GATES["dcc_i"] + GATES["dcc_q"])}
+    control = HEAD + [f"tran 0.1n {SETTLING_STOP:.4e} 0 0.5n"]
+    stepped = [f"v_code code 0 pwl(0 0 {edge} 15)"] + code_bit_sources(vdd)[1:]
     for name, body in (
-            ("settling_term", stepped + static_clock_lines(vcc, 1) + calibration_body()),
-            ("settling_duty", held + static_clock_lines(vcc, 1) +
-             calibration_body(swap=f"v_swp swp_src 0 pwl(0 0 {edge} {vdd:g})"))):
+            ("settling_term", stepped + strobe_and_swap() + TERM_LOOP),
+            ("settling_duty", static_clock_lines(vcc, 1) +
+             strobe_and_swap(f"v_swp swp_src 0 pwl(0 0 {edge} {vdd:g})") + DUTY_LOOPS)):
         (folder / f"{name}.sp").write_text(small_deck(
             env, f"calibration {name.replace('_', ' ')}", body,
-            control + [f"wrdata {name}.dat {probes}", "rusage all"]))
+            control + [f"wrdata {name}.dat {probes[name]}", "rusage all"]))
 
 
 def calibration_decks(env, folder, taps, trim, levels):
@@ -362,7 +372,8 @@ def pulse_decks(env, folder, label, taps):
         tool(MODEL_INPUTS, ["drive", "--base", folder / f"{label}_base.dat",
                             "--flipped", folder / f"{label}_{tap}.dat", "--pad-p", "v(pad_p)",
                             "--pad-n", "v(pad_n)", "--step", f"{PULSE_STEP:g}",
-                            "--out", folder / f"{name}.inc"])
+                            "--after", f"{SPACING_AFTER:g}", "--ui", f"{UI:g}",
+                            "--bits", str(SPACING_BITS.count(1)), "--out", folder / f"{name}.inc"])
         body = [f".include {folder / (name + '.inc')}",
                 "x_channel drive_p drive_n rx_p rx_n agg_p agg_n agg_far_p agg_far_n 0 channel",
                 "r_agg_p agg_p 0 50", "r_agg_n agg_n 0 50"]
@@ -412,11 +423,12 @@ def model_inputs(env, folder, label, taps, codes):
         name = f"pulse_{label}_{tap}"
         tool(MODEL_INPUTS, ["pulse", "--file", folder / f"{name}.dat", "--far-p", "v(rx_p)",
                             "--far-n", "v(rx_n)", "--drive-p", "v(drive_p)",
-                            "--drive-n", "v(drive_n)", "--bits", "3", "--ui", f"{UI:g}",
+                            "--drive-n", "v(drive_n)", "--record", "step", "--ui", f"{UI:g}",
                             "--step", f"{PULSE_STEP:g}", "--out", folder / f"{tap}.pulse"])
         pulses[f"{tap}@{abs(value)}"] = folder / f"{tap}.pulse"
     tool(MODEL_INPUTS, ["pulse", "--file", folder / "aggressor.dat", "--far-p", "v(rx_p)",
-                        "--far-n", "v(rx_n)", "--launch", f"{AGGRESSOR_LAUNCH:g}", "--bits", "1",
+                        "--far-n", "v(rx_n)", "--launch", f"{AGGRESSOR_LAUNCH:g}",
+                        "--record", "pulse", "--bits", "1",
                         "--ui", f"{UI:g}", "--step", f"{PULSE_STEP:g}",
                         "--out", folder / "aggressor.pulse"])
     return {"edges": edges, "pulses": pulses, "aggressor": folder / "aggressor.pulse"}
