@@ -15,7 +15,7 @@ from settings import (BALANCED_CODE, CHANNEL, CLOCK_PERIOD, FIGURES, ROOT, TAP_F
 from sources import environment, spiceinit, static_codes
 from stage import (CHANNEL_LOAD, FIRST_SETTING, HEAD, LINE, SELECT, SHORT, SPACING_AFTER, SPACING_BITS,
                    bench_clocks, crossing_clocks, data_sources, data_time, held_data, hbt_pairs,
-                   output_deck, set_taps, spacing_deck)
+                   output_deck, set_taps, spacing_decks)
 
 # Largest de-emphasis whose settled level keeps the main tap's sign: every
 # other tap at full scale against the main tap sums to its 10 mA, so the
@@ -343,10 +343,9 @@ def main():
                                                 comparator_levels(vcc))
     groups = [["duty"], ["trim", "settling_term", "settling_duty", "comparators"]]
     if not sample:
-        spacing_deck(env, folder, "mid", "blocks spacing at the balanced duty code",
-                     reset["edge_first"], {"trim": MID_TRIM, "dcc_i": BALANCED_CODE,
-                                           "dcc_q": BALANCED_CODE}, MID_CODE_TAPS, LINE)
-        groups.append(["spacing_mid"])
+        groups.append(spacing_decks(env, folder, "mid", "blocks spacing at the balanced duty code",
+                                    reset["edge_first"], {"trim": MID_TRIM, "dcc_i": BALANCED_CODE,
+                                                          "dcc_q": BALANCED_CODE}, MID_CODE_TAPS))
     run_decks(folder, groups, stops, progress)
     tables, signs = training.write_tables(folder, windows)
     found.update(signs)
@@ -370,9 +369,9 @@ def main():
     # Transistors at the codes found
     names = []
     for name, label in PRESET_LABELS.items():
-        names.append(spacing_deck(env, folder, label, f"blocks spacing, {name} preset",
-                                  presets[name], codes))
-    groups = [[names[0]], [names[1]]]
+        names += spacing_decks(env, folder, label, f"blocks spacing, {name} preset",
+                               presets[name], codes)
+    groups = [names[0::3], names[1::3], names[2::3]]
     if not sample:
         groups[1].append(pad_deck(env, folder, codes))
         groups.append([deemphasis_deck(env, folder, codes)])

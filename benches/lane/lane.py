@@ -18,7 +18,7 @@ from settings import (BALANCED_CODE, CHANNEL, COMPARED_BITS, ENERGY_BITS, ENERGY
 from sources import (aggressor_pwl, clock_sources, environment, prbs7, prbs_words, pwl_text,
                      read_words, spiceinit, static_codes, tap_weights, word_source,
                      write_state_file)
-from stage import spacing_deck
+from stage import spacing_decks
 
 PARENTS = ["cmos_tree", "cml_serializer", "latch_chain", "tap_array", "calibration", "lane_tx"]
 
@@ -244,8 +244,8 @@ def model_half(env, folder, progress):
                          "lane has no trained codes to run")
     taps = presets["centre_and_edge"]
     codes = dict(codes, taps=taps)
-    spacing_deck(env, folder, "cae", "lane model half, spacing run", taps, codes)
-    run_decks(folder, [["spacing_cae"]], None, progress)
+    names = spacing_decks(env, folder, "cae", "lane model half, spacing run", taps, codes)
+    run_decks(folder, [names[0::2], names[1::2]], None, progress)
     inputs = training.model_inputs(env, folder, "cae", taps, codes)
     return values, signs, codes, tables, inputs
 

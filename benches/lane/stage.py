@@ -173,35 +173,36 @@ def hbt_pairs():
     return pairs
 
 
-def tran_runs(vdd, label, taps, stop, flips=TAPS):
-    """Control lines of one spacing run at the taps' own signs, then one with
-    the sign of each flipped tap reversed in turn."""
-    probes = " ".join(timing_probes())
-    lines = [f"save {probes}"]
-    lines += set_taps(vdd, taps)
-    lines += [f"tran 1p {stop:.4e} 0 {SPACING_STEP:.0e}",
-              f"let vd_{label}_base = v(pad_p) - v(pad_n)",
-              f"wrdata {label}_base.dat vd_{label}_base {probes}",
-              "destroy all"]
+def spacing_runs(taps, flips=TAPS):
+    """The runs of one spacing measurement: every tap at its own sign, then
+    each flipped tap's sign reversed alone, as (label, taps) pairs."""
+    runs = [("base", list(taps))]
     for tap, value in zip(TAPS, taps):
-        if value == 0 or tap not in flips:
-            continue
-        flipped = [(-v if t == tap else v) for t, v in zip(TAPS, taps)]
-        lines += set_taps(vdd, flipped)
-        lines += [f"tran 1p {stop:.4e} 0 {SPACING_STEP:.0e}",
-                  f"let vd_{label}_{tap} = v(pad_p) - v(pad_n)",
-                  f"wrdata {label}_{tap}.dat vd_{label}_{tap} v(pad_p) v(pad_n)",
-                  "destroy all"]
-    return lines
+        if value != 0 and tap in flips:
+            runs.append((tap, [(-v if t == tap else v) for t, v in zip(TAPS, taps)]))
+    return runs
 
 
 HEAD = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
 
 
-def spacing_deck(env, folder, label, title, taps, codes, flips=TAPS, load=LINE):
-    vcc, vdd = float(env["SIGNOFF_VCC"]), float(env["SIGNOFF_VDD"])
-    control = HEAD + tran_runs(vdd, label, taps, SPACING_STOP, flips) + ["rusage all"]
-    (folder / f"spacing_{label}.sp").write_text(output_deck(
-        env, title, bench_clocks(vcc, SPACING_STOP), data_sources(vcc, SPACING_BITS),
-        dict(codes, taps=list(taps)), load, control))
-    return f"spacing_{label}"
+def spacing_decks(env, folder, label, title, taps, codes, flips=TAPS, load=LINE):
+    """One deck a run, so a run whose operating point fails is tried again
+    with the next setting alone. The base run keeps every timing probe, the
+    flipped runs the pads."""
+    vcc = float(env["SIGNOFF_VCC"])
+    probes = " ".join(timing_probes())
+    names = []
+    for run, run_taps in spacing_runs(taps, flips):
+        vector = f"vd_{label}_{run}"
+        saved = probes if run == "base" else "v(pad_p) v(pad_n)"
+        control = HEAD + [f"save {saved}",
+                          f"tran 1p {SPACING_STOP:.4e} 0 {SPACING_STEP:.0e}",
+                          f"let {vector} = v(pad_p) - v(pad_n)",
+                          f"wrdata {label}_{run}.dat {vector} {saved}", "rusage all"]
+        name = f"spacing_{label}_{run}"
+        (folder / f"{name}.sp").write_text(output_deck(
+            env, f"{title}, run {run}", bench_clocks(vcc, SPACING_STOP),
+            data_sources(vcc, SPACING_BITS), dict(codes, taps=list(run_taps)), load, control))
+        names.append(name)
+    return names
