@@ -50,8 +50,11 @@ def pwl_source(name, node, points):
 def bench_clocks(vcc, stop):
     # pwl(time) carries its last slope on, and the clocks end on a falling
     # edge up to a period before their stop time, so they run a period past
-    # the end of the run.
-    return clock_sources(vcc, stop + CLOCK_PERIOD)
+    # the end of the run. They start at their crossing, so every HBT's
+    # operating point is near the temperature it runs at: its self-heating
+    # settles over 5 to 7 ns (note "Duty sensor: limited copy and rounding
+    # offset").
+    return clock_sources(vcc, stop + CLOCK_PERIOD, start_mid=True)
 
 
 def crossing_clocks(vcc):
