@@ -20,15 +20,16 @@ MODEL = BUILD / "cpp" / "lane_model"
 # ------------------------------------------------------------------------------
 
 # DCC codes of the duty table, both pairs stepped together inside one run,
-# up with the swap low and down again with it high. The crossing duty moves
-# 0.3 ns after a code and settles 0.4 ns later, and the limiter turns about
-# 1.1 ns after the swap (duty deck at typical, schematic), so
-# each code is held for HOLD, the first after the swap for SWAP_HOLD more,
-# and measured over the last WINDOW, a whole number of clock periods.
-DUTY_CODES = (0, 16, 32, 48, 63)
-DUTY_START = 0.6e-9
-HOLD = 1.0e-9
-SWAP_HOLD = 1.2e-9
+# each held straight and then swapped. level_up takes about 0.7 ns to turn
+# the swap, and a step of bit 5 leaves the duty 0.05 % off for about 1.8 ns
+# at the cold corner, so each state is held for 2.4 ns (2.2 ns swapped) and
+# measured over its last WINDOW, a whole number of clock periods, and the
+# codes at and above 32 are reached from above, so that bit 5 does not move
+# next to them (note "Duty sensor: limited copy and rounding offset").
+DUTY_CODES = (0, 16, 63, 48, 32)
+DUTY_START = 0.1e-9
+STRAIGHT_HOLD = 2.4e-9
+SWAPPED_HOLD = 2.2e-9
 WINDOW = 2 * CLOCK_PERIOD
 SWITCH_EDGE = 50e-12
 
@@ -184,14 +185,13 @@ def static_code_bits(codes):
 def duty_schedule():
     """Start times of (code, swap) states, the measured windows and the
     stop time."""
-    states = [(code, 0) for code in DUTY_CODES] + [(code, 1) for code in reversed(DUTY_CODES)]
     schedule, windows = [], []
     t = DUTY_START
-    for index, (code, swap) in enumerate(states):
-        hold = HOLD + (SWAP_HOLD if index == len(DUTY_CODES) else 0.0)
-        schedule.append((t if schedule else 0.0, code, swap))
-        windows.append((code, swap, t + hold - WINDOW, t + hold))
-        t += hold
+    for code in DUTY_CODES:
+        for swap, hold in ((0, STRAIGHT_HOLD), (1, SWAPPED_HOLD)):
+            schedule.append((t if schedule else 0.0, code, swap))
+            windows.append((code, swap, t + hold - WINDOW, t + hold))
+            t += hold
     return schedule, windows, t
 
 
