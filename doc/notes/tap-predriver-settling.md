@@ -53,35 +53,40 @@ up to 3.0 ns left one 90 % point unfound.
 
 The next table gives the main and +0.5 UI columns (settled ahead of the
 selecting edge) before and after the tap cell's data pairs went to 2 mA per
-emitter (note "tap array: pad node in the worst static state"). Each figure
+emitter with a 0.24 V predriver swing (note "tap array: pad node in the
+worst static state"). Each figure
 comes from one run of `signoff sim benches/blocks/output.toml
 predriver_settle_tb --corner CORNER` (schematic).
 
 | Corner | Design | Main, even | Main, odd | +0.5 UI, even | +0.5 UI, odd | Worst column |
 |---|---|---|---|---|---|---|
 | typical | before | 20.6 ps | 12.8 ps | 15.8 ps | 19.9 ps | 12.8 ps (main, odd) |
-| typical | after | 24.1 ps | 19.2 ps | 20.0 ps | 24.3 ps | 19.2 ps (main, odd) |
+| typical | after | 23.4 ps | 18.4 ps | 19.1 ps | 23.4 ps | 18.4 ps (main, odd) |
 | slow | before | 12.5 ps | 1.8 ps | 3.5 ps | 7.2 ps | 1.8 ps (main, odd) |
-| slow | after | 17.1 ps | 10.6 ps | 10.9 ps | 14.9 ps | 10.6 ps (main, odd) |
+| slow | after | 16.0 ps | 9.5 ps | 9.5 ps | 13.5 ps | 9.5 ps (+0.5 UI, even) |
 | fast | before | 26.7 ps | 21.9 ps | 23.1 ps | 27.3 ps | 21.9 ps (main, odd) |
-| fast | after | 29.9 ps | 26.2 ps | 26.7 ps | 30.2 ps | 26.2 ps (main, odd) |
+| fast | after | 29.3 ps | 25.6 ps | 26.0 ps | 29.5 ps | 25.6 ps (main, odd) |
 | cold | before | 13.5 ps | 6.7 ps | 9.3 ps | 11.3 ps | 6.7 ps (main, odd) |
-| cold | after | 18.2 ps | 12.3 ps | 14.5 ps | 17.0 ps | 12.3 ps (main, odd) |
+| cold | after | 17.3 ps | 11.4 ps | 13.4 ps | 15.8 ps | 11.4 ps (main, odd) |
 
 The latch crossing of these columns leads its selecting edge by 38.7 to
-46.0 ps in every run and is not moved by the change. The predriver's own delay to 90 % at the
-slow corner falls from 30.6 and 39.1 ps to 26.2 and 29.9 ps (main, even and
-odd) and from 35.2 and 35.0 ps to 27.7 and 27.3 ps (+0.5 UI), because the
-data pairs it drives have half the emitters.
+46.0 ps in every run and is not moved by the change. The predriver's own
+delay to 90 % at the slow corner falls from 30.6 and 39.1 ps to 27.3 and
+31.0 ps (main, even and odd) and from 35.2 and 35.0 ps to 29.2 and 28.8 ps
+(+0.5 UI), because the data pairs it drives have half the emitters. The
+0.24 V swing gives back about 1 ps of that against the 0.2 V swing of the
+first trial (note "tap array: pad node in the worst static state",
+attempt 1), which settled the latest column 10.6 ps ahead.
 
 At the slow corner the main tap's data are not late, as they were at code
 51 (-18.4 ps), but settle 12.5 ps (even) and 1.8 ps (odd) ahead of their
-edges before the change, and 17.1 and 10.6 ps after it. The odd column is
-the later one at every corner, with a predriver delay 3 to 9 ps longer than
-the even one on its pattern. After the change five columns still miss
-15 ps at the slow corner: main odd 10.6 ps, +0.5 UI even 10.9 ps, -0.5 UI
-odd 13.6 ps, -1 UI even 14.6 ps and +0.5 UI odd 14.9 ps. The 1 mA taps did
-not change and were already under 15 ps at this code. The limit stays unmet.
+edges before the change, and 16.0 and 9.5 ps after it. The odd column of
+the main tap is the later one at every corner, with a predriver delay 3 to
+9 ps longer than the even one on its pattern. After the change five columns
+still miss 15 ps at the slow corner: +0.5 UI even 9.5 ps, main odd 9.5 ps,
+-0.5 UI odd 12.5 ps, +0.5 UI odd 13.5 ps and -1 UI even 13.6 ps, and the
+1 mA taps were under 15 ps before the change as well (-0.5 UI odd 13.6 ps,
+-1 UI even 14.5 ps). The limit stays unmet.
 
 The predriver current (15.6 mA at slow) and the largest predriver Vce while
 switching (1.10, 1.18, 1.24 and 1.21 V at slow, typical, fast and cold) are
