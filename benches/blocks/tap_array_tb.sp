@@ -172,8 +172,20 @@ rfar   pad_p pad_n 100
 * the operating point at the fast corner needs a small shunt on every node.
 .option rshunt=1e9
 
+* At -40 C the solve from zero found no operating point, so every solve
+* starts from a stored point of this bench at the cold corner. At 125 C
+* every start falls back to gmin stepping, and the point is left out.
+.param start_point = 1
+.if (start_point == 1)
+.include benches/blocks/tap_array_nodeset.sp
+.endif
+
 .control
 set num_threads=1
+if $temp > 100
+  alterparam start_point = 0
+  reset
+end
 op
 let vddv = v(vdd)
 let vccv = v(vcc)

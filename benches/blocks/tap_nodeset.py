@@ -37,6 +37,9 @@ POINTS = {
         ("tap_dac_nodeset_low.sp", "codes 1, both streams high",
          ["alter vden dc = 0"] + codes([1] * 5)),
     ],
+    "tap_array_tb": [
+        ("tap_array_nodeset.sp", "codes 15, positive signs, trim code 9, data at time zero", []),
+    ],
     "tap_pad_tb": [
         ("tap_pad_nodeset.sp", "codes 15, trim code 0, I and Q high, data high", []),
     ],
@@ -48,8 +51,10 @@ STORED = {name for points in POINTS.values() for name, _, _ in points}
 
 # tap_dac_tb finds no plain operating point even at the cold corner, so a
 # first point of its own is seeded by the tap cell bench's, and so is the
-# predriver bench's, which shares most of its nets.
-FALLBACK = {"tap_dac_tb": "tap_cell_nodeset.sp", "predriver_settle_tb": "tap_cell_nodeset.sp"}
+# predriver bench's, which shares most of its nets. The array bench is
+# seeded by the pad bench, which holds the same tap_array instance.
+FALLBACK = {"tap_dac_tb": "tap_cell_nodeset.sp", "predriver_settle_tb": "tap_cell_nodeset.sp",
+            "tap_array_tb": "tap_pad_nodeset.sp"}
 
 
 class NodesetError(Exception):
