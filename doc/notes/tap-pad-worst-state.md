@@ -126,9 +126,15 @@ corner. "Before" is the design ahead of this change at the same duty code.
 | fast | after | 0.773 % | 6.25 to 6.98 ps | 8.89 ps | 2.64 ps | 48.09 to 52.16 ps | 16.0 ps | 0.652 V |
 | cold | before | 0.769 % | 8.79 to 10.17 ps | 12.59 ps | 3.78 ps | 47.58 to 53.09 ps | 21.4 ps | 0.338 V |
 | cold | after | 0.763 % | 8.79 to 9.53 ps | 12.51 ps | 3.71 ps | 47.01 to 53.02 ps | 21.4 ps | 0.338 V |
+| cold_high | after | 0.776 % | 8.66 to 9.40 ps | 11.99 ps | 3.33 ps | 47.41 to 52.72 ps | 20.5 ps | 0.579 V |
+| fast_hot_low | after | 0.789 % | 7.51 to 8.21 ps | 10.25 ps | 2.75 ps | 47.96 to 52.14 ps | 15.9 ps | 0.673 V |
+| fast_mos_slow_rc | after | 0.773 % | 7.79 to 8.49 ps | 10.75 ps | 2.96 ps | 47.74 to 52.38 ps | 17.7 ps | 0.598 V |
+| slow_mos_fast_rc | after | 0.810 % | 8.21 to 8.93 ps | 11.86 ps | 3.64 ps | 47.07 to 52.84 ps | 19.8 ps | 0.588 V |
 
 The typical and fast rows before the change are those of the note "Tap
-benches: duty code of the corner". At slow and cold every tap at every code
+benches: duty code of the corner". The crossed corners were run before only
+at duty code 51 (note "Tap benches: stored operating point at -40 C"), so
+they have no row before. At slow and cold every tap at every code
 is faster or within 0.01 ps of its delay before, the ghost tap and the DAC
 drain are unchanged, and the spread over the presets' codes is 0.01 to 0.07
 ps smaller. The narrowest spacing at the ideal clock is 0.5 to 0.7 ps
