@@ -16,30 +16,33 @@ BITS = 6
 # A segment is (code, swap, length in ns). Each code is held straight and then
 # swapped, so the filters hover near their balanced state and the limiter
 # average stands for the settled sensor (note "Duty sensor: limited copy and
-# rounding offset", section 3). The first code alternates for 24 ns while the
-# HBTs reach their temperatures, and the codes then rise in small steps so the
-# thermal tail after each step stays small.
-HOLD_NS = 2.0
+# rounding offset", section 4). The first code alternates for 28 ns while the
+# HBTs reach their temperatures. The codes then rise in small steps to 31,
+# jump to 63 and fall back to 32, so that bit 5 never toggles next to the
+# landing codes: its DAC branch takes over 2 ns to settle at the cold corner.
+STRAIGHT_NS = 2.4
+SWAPPED_NS = 2.2
 SETTLE_PAIRS = 6
-SWEEP_CODES = [0, 8, 16] + list(range(23, 39)) + [40, 48, 56, 63]
-COARSE_CODES = [0, 16, 32, 48, 63]
+SWEEP_CODES = [0, 8, 16] + list(range(23, 32)) + [63, 56, 48, 40] + list(range(38, 31, -1))
+COARSE_CODES = [0, 16, 63, 48, 32]
 STEP_NS = 120.0
 
 
-def interleaved(codes, hold):
-    segments = [(codes[0], swap, hold) for _ in range(SETTLE_PAIRS) for swap in (0, 1)]
+def interleaved(codes):
+    segments = [(codes[0], swap, length) for _ in range(SETTLE_PAIRS)
+                for swap, length in ((0, STRAIGHT_NS), (1, SWAPPED_NS))]
     for code in codes[1:]:
-        segments += [(code, 0, hold), (code, 1, hold)]
+        segments += [(code, 0, STRAIGHT_NS), (code, 1, SWAPPED_NS)]
     return segments
 
 
 SCHEDULES = {
     "duty_sensor_sweep": (
         "DCC code sweep of duty_sensor_tb",
-        interleaved(SWEEP_CODES, HOLD_NS)),
+        interleaved(SWEEP_CODES)),
     "duty_settle_sweep": (
         "coarse sweep and full-scale steps of duty_settle_tb",
-        interleaved(COARSE_CODES, HOLD_NS)
+        interleaved(COARSE_CODES)
         + [(0, 0, STEP_NS), (63, 0, STEP_NS), (63, 1, STEP_NS)]),
 }
 

@@ -5,41 +5,40 @@
 * Generated, do not edit. Written by benches/blocks/duty_schedule.py, which
 * also writes the segment table duty_sensor_sweep.txt.
 
-vcode0 code0_s 0 pwl(0.000n 0 32.000n 0 32.050n {vdd} 36.000n {vdd} 36.050n 0 40.000n 0
-+ 40.050n {vdd} 44.000n {vdd} 44.050n 0 48.000n 0 48.050n {vdd} 52.000n {vdd}
-+ 52.050n 0 56.000n 0 56.050n {vdd} 60.000n {vdd} 60.050n 0 64.000n 0
-+ 64.050n {vdd} 68.000n {vdd} 68.050n 0 72.000n 0 72.050n {vdd} 76.000n {vdd}
-+ 76.050n 0 80.000n 0 80.050n {vdd} 84.000n {vdd} 84.050n 0 88.000n 0
-+ 88.050n {vdd} 92.000n {vdd} 92.050n 0 108.000n 0 108.050n {vdd})
-vcode1 code1_s 0 pwl(0.000n 0 32.000n 0 32.050n {vdd} 36.000n {vdd} 36.050n 0 44.000n 0
-+ 44.050n {vdd} 52.000n {vdd} 52.050n 0 60.000n 0 60.050n {vdd} 68.000n {vdd}
-+ 68.050n 0 76.000n 0 76.050n {vdd} 84.000n {vdd} 84.050n 0 92.000n 0
-+ 92.050n {vdd} 96.000n {vdd} 96.050n 0 108.000n 0 108.050n {vdd})
-vcode2 code2_s 0 pwl(0.000n 0 32.000n 0 32.050n {vdd} 36.000n {vdd} 36.050n 0 52.000n 0
-+ 52.050n {vdd} 68.000n {vdd} 68.050n 0 84.000n 0 84.050n {vdd} 96.000n {vdd}
-+ 96.050n 0 108.000n 0 108.050n {vdd})
-vcode3 code3_s 0 pwl(0.000n 0 24.000n 0 24.050n {vdd} 28.000n {vdd} 28.050n 0 36.000n 0
-+ 36.050n {vdd} 68.000n {vdd} 68.050n 0 96.000n 0 96.050n {vdd} 100.000n {vdd}
-+ 100.050n 0 104.000n 0 104.050n {vdd})
-vcode4 code4_s 0 pwl(0.000n 0 28.000n 0 28.050n {vdd} 68.000n {vdd} 68.050n 0 100.000n 0
-+ 100.050n {vdd})
-vcode5 code5_s 0 pwl(0.000n 0 68.000n 0 68.050n {vdd})
-vswap swap_s 0 pwl(0.000n 0 2.000n 0 2.050n {vdd} 4.000n {vdd} 4.050n 0 6.000n 0
-+ 6.050n {vdd} 8.000n {vdd} 8.050n 0 10.000n 0 10.050n {vdd} 12.000n {vdd}
-+ 12.050n 0 14.000n 0 14.050n {vdd} 16.000n {vdd} 16.050n 0 18.000n 0
-+ 18.050n {vdd} 20.000n {vdd} 20.050n 0 22.000n 0 22.050n {vdd} 24.000n {vdd}
-+ 24.050n 0 26.000n 0 26.050n {vdd} 28.000n {vdd} 28.050n 0 30.000n 0
-+ 30.050n {vdd} 32.000n {vdd} 32.050n 0 34.000n 0 34.050n {vdd} 36.000n {vdd}
-+ 36.050n 0 38.000n 0 38.050n {vdd} 40.000n {vdd} 40.050n 0 42.000n 0
-+ 42.050n {vdd} 44.000n {vdd} 44.050n 0 46.000n 0 46.050n {vdd} 48.000n {vdd}
-+ 48.050n 0 50.000n 0 50.050n {vdd} 52.000n {vdd} 52.050n 0 54.000n 0
-+ 54.050n {vdd} 56.000n {vdd} 56.050n 0 58.000n 0 58.050n {vdd} 60.000n {vdd}
-+ 60.050n 0 62.000n 0 62.050n {vdd} 64.000n {vdd} 64.050n 0 66.000n 0
-+ 66.050n {vdd} 68.000n {vdd} 68.050n 0 70.000n 0 70.050n {vdd} 72.000n {vdd}
-+ 72.050n 0 74.000n 0 74.050n {vdd} 76.000n {vdd} 76.050n 0 78.000n 0
-+ 78.050n {vdd} 80.000n {vdd} 80.050n 0 82.000n 0 82.050n {vdd} 84.000n {vdd}
-+ 84.050n 0 86.000n 0 86.050n {vdd} 88.000n {vdd} 88.050n 0 90.000n 0
-+ 90.050n {vdd} 92.000n {vdd} 92.050n 0 94.000n 0 94.050n {vdd} 96.000n {vdd}
-+ 96.050n 0 98.000n 0 98.050n {vdd} 100.000n {vdd} 100.050n 0 102.000n 0
-+ 102.050n {vdd} 104.000n {vdd} 104.050n 0 106.000n 0 106.050n {vdd} 108.000n {vdd}
-+ 108.050n 0 110.000n 0 110.050n {vdd})
+vcode0 code0_s 0 pwl(0.000n 0 36.800n 0 36.850n {vdd} 41.400n {vdd} 41.450n 0 46.000n 0
++ 46.050n {vdd} 50.600n {vdd} 50.650n 0 55.200n 0 55.250n {vdd} 59.800n {vdd}
++ 59.850n 0 64.400n 0 64.450n {vdd} 69.000n {vdd} 69.050n 0 73.600n 0
++ 73.650n {vdd} 82.800n {vdd} 82.850n 0 101.200n 0 101.250n {vdd} 105.800n {vdd}
++ 105.850n 0 110.400n 0 110.450n {vdd} 115.000n {vdd} 115.050n 0 119.600n 0
++ 119.650n {vdd} 124.200n {vdd} 124.250n 0)
+vcode1 code1_s 0 pwl(0.000n 0 36.800n 0 36.850n {vdd} 41.400n {vdd} 41.450n 0 50.600n 0
++ 50.650n {vdd} 59.800n {vdd} 59.850n 0 69.000n 0 69.050n {vdd} 82.800n {vdd}
++ 82.850n 0 96.600n 0 96.650n {vdd} 101.200n {vdd} 101.250n 0 110.400n 0
++ 110.450n {vdd} 119.600n {vdd} 119.650n 0)
+vcode2 code2_s 0 pwl(0.000n 0 36.800n 0 36.850n {vdd} 41.400n {vdd} 41.450n 0 59.800n 0
++ 59.850n {vdd} 82.800n {vdd} 82.850n 0 96.600n 0 96.650n {vdd} 110.400n {vdd}
++ 110.450n 0)
+vcode3 code3_s 0 pwl(0.000n 0 27.600n 0 27.650n {vdd} 32.200n {vdd} 32.250n 0 41.400n 0
++ 41.450n {vdd} 87.400n {vdd} 87.450n 0 92.000n 0 92.050n {vdd} 96.600n {vdd}
++ 96.650n 0)
+vcode4 code4_s 0 pwl(0.000n 0 32.200n 0 32.250n {vdd} 92.000n {vdd} 92.050n 0)
+vcode5 code5_s 0 pwl(0.000n 0 78.200n 0 78.250n {vdd})
+vswap swap_s 0 pwl(0.000n 0 2.400n 0 2.450n {vdd} 4.600n {vdd} 4.650n 0 7.000n 0
++ 7.050n {vdd} 9.200n {vdd} 9.250n 0 11.600n 0 11.650n {vdd} 13.800n {vdd}
++ 13.850n 0 16.200n 0 16.250n {vdd} 18.400n {vdd} 18.450n 0 20.800n 0
++ 20.850n {vdd} 23.000n {vdd} 23.050n 0 25.400n 0 25.450n {vdd} 27.600n {vdd}
++ 27.650n 0 30.000n 0 30.050n {vdd} 32.200n {vdd} 32.250n 0 34.600n 0
++ 34.650n {vdd} 36.800n {vdd} 36.850n 0 39.200n 0 39.250n {vdd} 41.400n {vdd}
++ 41.450n 0 43.800n 0 43.850n {vdd} 46.000n {vdd} 46.050n 0 48.400n 0
++ 48.450n {vdd} 50.600n {vdd} 50.650n 0 53.000n 0 53.050n {vdd} 55.200n {vdd}
++ 55.250n 0 57.600n 0 57.650n {vdd} 59.800n {vdd} 59.850n 0 62.200n 0
++ 62.250n {vdd} 64.400n {vdd} 64.450n 0 66.800n 0 66.850n {vdd} 69.000n {vdd}
++ 69.050n 0 71.400n 0 71.450n {vdd} 73.600n {vdd} 73.650n 0 76.000n 0
++ 76.050n {vdd} 78.200n {vdd} 78.250n 0 80.600n 0 80.650n {vdd} 82.800n {vdd}
++ 82.850n 0 85.200n 0 85.250n {vdd} 87.400n {vdd} 87.450n 0 89.800n 0
++ 89.850n {vdd} 92.000n {vdd} 92.050n 0 94.400n 0 94.450n {vdd} 96.600n {vdd}
++ 96.650n 0 99.000n 0 99.050n {vdd} 101.200n {vdd} 101.250n 0 103.600n 0
++ 103.650n {vdd} 105.800n {vdd} 105.850n 0 108.200n 0 108.250n {vdd} 110.400n {vdd}
++ 110.450n 0 112.800n 0 112.850n {vdd} 115.000n {vdd} 115.050n 0 117.400n 0
++ 117.450n {vdd} 119.600n {vdd} 119.650n 0 122.000n 0 122.050n {vdd} 124.200n {vdd}
++ 124.250n 0 126.600n 0 126.650n {vdd})

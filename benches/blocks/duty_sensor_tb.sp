@@ -143,7 +143,7 @@ set wr_vecnames
 option numdgt=7
 save v(ki_p) v(ki_n) v(kq_p) v(kq_n) v(xsi.l_p) v(xsi.l_n) v(xsq.l_p) v(xsq.l_n)
 +    v(si_p) v(si_n) v(sq_p) v(sq_n)
-tran 2p 112n
+tran 2p 128.8n
 wrdata sweep.dat v(ki_p) v(ki_n) v(kq_p) v(kq_n) v(xsi.l_p) v(xsi.l_n) v(xsq.l_p) v(xsq.l_n)
 +    v(si_p) v(si_n) v(sq_p) v(sq_n)
 .endc

@@ -5,23 +5,23 @@
 * Generated, do not edit. Written by benches/blocks/duty_schedule.py, which
 * also writes the segment table duty_settle_sweep.txt.
 
-vcode0 code0_s 0 pwl(0.000n 0 36.000n 0 36.050n {vdd} 40.000n {vdd} 40.050n 0 160.000n 0
-+ 160.050n {vdd})
-vcode1 code1_s 0 pwl(0.000n 0 36.000n 0 36.050n {vdd} 40.000n {vdd} 40.050n 0 160.000n 0
-+ 160.050n {vdd})
-vcode2 code2_s 0 pwl(0.000n 0 36.000n 0 36.050n {vdd} 40.000n {vdd} 40.050n 0 160.000n 0
-+ 160.050n {vdd})
-vcode3 code3_s 0 pwl(0.000n 0 36.000n 0 36.050n {vdd} 40.000n {vdd} 40.050n 0 160.000n 0
-+ 160.050n {vdd})
-vcode4 code4_s 0 pwl(0.000n 0 24.000n 0 24.050n {vdd} 28.000n {vdd} 28.050n 0 32.000n 0
-+ 32.050n {vdd} 40.000n {vdd} 40.050n 0 160.000n 0 160.050n {vdd})
-vcode5 code5_s 0 pwl(0.000n 0 28.000n 0 28.050n {vdd} 40.000n {vdd} 40.050n 0 160.000n 0
-+ 160.050n {vdd})
-vswap swap_s 0 pwl(0.000n 0 2.000n 0 2.050n {vdd} 4.000n {vdd} 4.050n 0 6.000n 0
-+ 6.050n {vdd} 8.000n {vdd} 8.050n 0 10.000n 0 10.050n {vdd} 12.000n {vdd}
-+ 12.050n 0 14.000n 0 14.050n {vdd} 16.000n {vdd} 16.050n 0 18.000n 0
-+ 18.050n {vdd} 20.000n {vdd} 20.050n 0 22.000n 0 22.050n {vdd} 24.000n {vdd}
-+ 24.050n 0 26.000n 0 26.050n {vdd} 28.000n {vdd} 28.050n 0 30.000n 0
-+ 30.050n {vdd} 32.000n {vdd} 32.050n 0 34.000n 0 34.050n {vdd} 36.000n {vdd}
-+ 36.050n 0 38.000n 0 38.050n {vdd} 40.000n {vdd} 40.050n 0 280.000n 0
-+ 280.050n {vdd})
+vcode0 code0_s 0 pwl(0.000n 0 32.200n 0 32.250n {vdd} 36.800n {vdd} 36.850n 0 166.000n 0
++ 166.050n {vdd})
+vcode1 code1_s 0 pwl(0.000n 0 32.200n 0 32.250n {vdd} 36.800n {vdd} 36.850n 0 166.000n 0
++ 166.050n {vdd})
+vcode2 code2_s 0 pwl(0.000n 0 32.200n 0 32.250n {vdd} 36.800n {vdd} 36.850n 0 166.000n 0
++ 166.050n {vdd})
+vcode3 code3_s 0 pwl(0.000n 0 32.200n 0 32.250n {vdd} 36.800n {vdd} 36.850n 0 166.000n 0
++ 166.050n {vdd})
+vcode4 code4_s 0 pwl(0.000n 0 27.600n 0 27.650n {vdd} 41.400n {vdd} 41.450n 0 166.000n 0
++ 166.050n {vdd})
+vcode5 code5_s 0 pwl(0.000n 0 32.200n 0 32.250n {vdd} 46.000n {vdd} 46.050n 0 166.000n 0
++ 166.050n {vdd})
+vswap swap_s 0 pwl(0.000n 0 2.400n 0 2.450n {vdd} 4.600n {vdd} 4.650n 0 7.000n 0
++ 7.050n {vdd} 9.200n {vdd} 9.250n 0 11.600n 0 11.650n {vdd} 13.800n {vdd}
++ 13.850n 0 16.200n 0 16.250n {vdd} 18.400n {vdd} 18.450n 0 20.800n 0
++ 20.850n {vdd} 23.000n {vdd} 23.050n 0 25.400n 0 25.450n {vdd} 27.600n {vdd}
++ 27.650n 0 30.000n 0 30.050n {vdd} 32.200n {vdd} 32.250n 0 34.600n 0
++ 34.650n {vdd} 36.800n {vdd} 36.850n 0 39.200n 0 39.250n {vdd} 41.400n {vdd}
++ 41.450n 0 43.800n 0 43.850n {vdd} 46.000n {vdd} 46.050n 0 286.000n 0
++ 286.050n {vdd})
