@@ -27,9 +27,11 @@ xlswp  swp swap swap_b vdd vcc vss level_up
 * ---- inputs ----------------------------------------------------------------------
 * Each window holds 6 strobes of settling, then a triangle from -8 mV to +8 mV
 * and back, 32 strobes a side. The first two windows sit at the replica's
-* level, the last two at the filtered clocks' level. Each input is fed as from
-* the duty sensor's second pole.
-.param cmr={vcc-0.25} cmd={vcc-1.05}
+* level, the last two at the duty sensor's output level (its limiter loads'
+* mean, vcc - 0.33 V). Each input is fed through 10 kohm and 0.1 pF. The duty
+* sensor's filter is slower (20 kohm, 0.1 pF, 5 kohm), which only adds input
+* lag, and the mean of the rising and falling trips removes that.
+.param cmr={vcc-0.25} cmd={vcc-0.33}
 vcm    cm_s 0 pwl(0 {cmr}  460.8n {cmr}  461.3n {cmd})
 vdif   dif  0 pwl(0n -8m  19.2n -8m  121.6n 8m  224n -8m
 +                 230.4n -8m  249.6n -8m  352n 8m  454.4n -8m

@@ -88,3 +88,10 @@ of 1 % moves the reading by about 0.25 % of duty, which is the failure the
 design review of the architecture rejected (finding R3). The swap would have
 to move ahead of the pair, and the comparator's own swap then goes, so the
 comparator and the clock loads change with it.
+
+## 5 Fix
+
+Each sensor now reads a limited copy of its pair, with the swap ahead of the
+limiter, as section 4 describes. The design, its residual and the half-code
+offset that rounds the search are in note "Duty sensor: limited copy and
+rounding offset".
