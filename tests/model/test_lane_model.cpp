@@ -91,6 +91,14 @@ int main(int argc, char** argv)
         runner.near(out.figure("bits_compared"), 254, 0, "bits compared as asked");
         runner.near(out.figure("bit_errors"), 0, 0, "no errors");
 
+        // A start-up set to match a transistor run's window changes which
+        // bits are compared, never the eye of a channel this short
+        const Outcome set = run_tool(tool, inputs(folder) + codes + " --aggressors 0 --bits 254" +
+                                               " --startup 30");
+        runner.check(set.status == 0, "start-up set runs", "status " + std::to_string(set.status));
+        runner.near(set.figure("startup_bits"), 30, 0, "start-up bits as asked");
+        runner.near(set.figure("eye_height_mv"), 200.0, 1e-3, "same eye with start-up set");
+
         // Crossings fall 1/3 or 1/2 UI after the peak, so the slicer sits
         // 0 to 1/6 UI before it and the open region runs from 1/2 UI before
         // the peak to 1/3 UI after it.
@@ -177,6 +185,7 @@ int main(int argc, char** argv)
             runner.check(out.status == status && out.figures.empty(), name,
                          "status " + std::to_string(out.status));
         };
+        expect("start-up under 16 bits", inputs(folder) + codes + quiet + " --startup 15", 2);
         expect("missing pulse file",
                inputs(folder) + " --pulse ph=" + quoted(folder + "/none.txt") + codes + quiet, 1);
         expect("garbled edge table",

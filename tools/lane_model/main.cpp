@@ -34,7 +34,7 @@ const char* const usage_text =
     "                  --edges PATH --termination PATH\n"
     "                  [--aggressor PATH] [--aggressors N] [--aggressor-offset UI]\n"
     "                  --tap TAP=SIGN,MAGNITUDE (all five) --dcc-i N --dcc-q N --trim N\n"
-    "                  [--ui S] [--seed N] [--bits N] [--points N]\n"
+    "                  [--ui S] [--seed N] [--startup N] [--bits N] [--points N]\n"
     "                  [--eye-csv PATH] [--bathtub-csv PATH] [--wave PATH]\n";
 
 // Seeds of the first and second aggressor. The first is the lane bench's own
@@ -63,6 +63,7 @@ struct Options {
     double ui = 100e-12;
     unsigned seed = 0x7F;
     std::size_t bits = 4 * 127;
+    std::optional<std::size_t> startup;   // bits sent ahead of the compared ones
     int points = 64;
     std::string eye_csv;
     std::string bathtub_csv;
@@ -173,6 +174,8 @@ Options parse_arguments(int argc, char** argv)
             if (seed < 1 || seed > 127)
                 throw UsageError(option + ": must be 1 to 127");
             options.seed = static_cast<unsigned>(seed);
+        } else if (option == "--startup") {
+            options.startup = static_cast<std::size_t>(parse_bounded(option, value(), 16, 100000));
         } else if (option == "--bits") {
             options.bits = static_cast<std::size_t>(parse_bounded(option, value(), 16, 1000000));
         } else if (option == "--points") {
@@ -247,14 +250,17 @@ std::vector<Figure> run_model(const Options& options)
 
     // ---- far end ----
     // Start-up covers the longest pulse record, so every compared bit sees
-    // the whole channel memory.
+    // the whole channel memory, unless the caller sets it to match a
+    // transistor run's window (at least 16 bits, 1.6 ns of history).
     double memory = 0.0;
     for (const auto& pulses : inputs.pulses)
         for (const auto& entry : pulses)
             memory = std::max(memory, entry.second.wave.time.back());
     if (inputs.aggressor)
         memory = std::max(memory, inputs.aggressor->wave.time.back());
-    const std::size_t startup = static_cast<std::size_t>(std::ceil(memory / options.ui)) + 4;
+    const std::size_t startup = options.startup
+        ? *options.startup
+        : static_cast<std::size_t>(std::ceil(memory / options.ui)) + 4;
     const std::vector<int> sent = measure::prbs7(options.seed, startup + options.bits);
     const model::FarEnd far = model::far_end(inputs, options.codes, sent, link);
 
