@@ -67,16 +67,19 @@ logic: cpp
 reset:
 	sh benches/reset/reset.sh
 
-# The logic's typical table set, from the calibration block benches at the
-# typical corner (generated, committed). signoff sim exits 1 while rows of
-# other benches are unmeasured, so the written tables are tested instead.
-LOGIC_TABLES_RUN := $(BUILD)/signoff/tables.sim.tables/spec/tables/typical/tables
+# The logic's typical table set, as the blocks bench writes it at the typical
+# corner (generated, committed). signoff sim exits 1 while rows of other
+# benches are unmeasured, so the written tables are tested instead.
+LOGIC_TABLES_RUN := $(BUILD)/signoff/lane.sim.blocks/spec/blocks/typical/tables
+LOGIC_TABLES := trim duty_i duty_q comparators settling
 
 logic-tables: all
 	rm -rf $(LOGIC_TABLES_RUN)
-	-signoff sim benches/logic/tables.toml tables --corner typical --samples 0
+	-signoff sim signoff/lane.toml blocks --corner typical --samples 0
 	$(BUILD)/cpp/lane_train --tables $(LOGIC_TABLES_RUN) > /dev/null
-	cp $(LOGIC_TABLES_RUN)/*.txt tests/cases/logic/typical/
+	for table in $(LOGIC_TABLES); do \
+	    { echo "# copied by make logic-tables from the blocks bench, schematic, typical corner, no mismatch"; \
+	      cat $(LOGIC_TABLES_RUN)/$$table.txt; } > tests/cases/logic/typical/$$table.txt; done
 
 # ------------------------------------------------------------------------------
 # Main job: the transistor lane at one corner

@@ -68,9 +68,12 @@ module reg_block #(
     // flags halves more than twice the limit plus one code apart. A 3 sigma
     // offset of one 3.5% trim step is 1.21 codes of the finest 2.9% step, so
     // halves 3 codes apart pass at a limit of 1. A 2% duty offset is 7.14
-    // codes of the finest 0.28% step, so halves 15 codes apart pass at 7.
+    // codes of the finest 0.28% step on the straight half. The duty sensor
+    // reads the swapped half with about 12% less gain (blocks bench table,
+    // typical), so the same offset moves that half 8.1 codes, and the halves
+    // lie up to 15.2 codes apart, 16.2 once quantised: they pass at 8.
     localparam logic [3:0] TERM_OFFSET_RESET = 4'd1;
-    localparam logic [5:0] DCC_OFFSET_RESET  = 6'd7;
+    localparam logic [5:0] DCC_OFFSET_RESET  = 6'd8;
 
     // --------------------------------------------------------------------------
     // Tap presets

@@ -6,7 +6,6 @@
 import os
 import pathlib
 import resource
-import tomllib
 
 import training
 from runner import Progress, figures, run_decks, tool
@@ -36,7 +35,7 @@ PAD_FIGURES = ROOT / "build" / "cpp" / "pad_figures"
 
 # The spacing at the balanced duty code is taken before the loops run, at
 # the middle trim code, which does not move the tap edges.
-MID_TRIM = 7
+MID_TRIM = training.CALIBRATION_TRIM
 
 PRESET_LABELS = {"centre_and_edge": "cae", "edge_first": "ef"}
 
@@ -44,14 +43,6 @@ PRESET_LABELS = {"centre_and_edge": "cae", "edge_first": "ef"}
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-
-def reset_presets():
-    """Tap codes of the register block's presets as the lane's code file
-    lists them, used only before the logic has run."""
-    codes = tomllib.loads((ROOT / "benches" / "lane" / "codes.toml").read_text())
-    return {name: [-m if s else m for s, m in (taps[tap] for tap in TAPS)]
-            for name, taps in codes["presets"].items()}
-
 
 # Copies of the chain latches, every one at the same state, as a long run of
 # equal bits leaves them. Latches held by a static clock can keep either
@@ -316,13 +307,6 @@ def smallest_code_figures(folder, presets):
 # Bench
 # ------------------------------------------------------------------------------
 
-def comparator_levels(vcc):
-    """Input levels of the comparators: the replica's and rext's node, and
-    the sensor outputs' common mode."""
-    return {"term": vcc - 0.25, "dcc_i": vcc - training.SENSOR_DROP,
-            "dcc_q": vcc - training.SENSOR_DROP}
-
-
 def main():
     env = environment()
     folder = pathlib.Path(env["SIGNOFF_DIR"])
@@ -337,21 +321,16 @@ def main():
     log = []
     found = {}
 
-    # Calibration tables, with the uncorrected spacing beside them
-    reset = reset_presets()
-    windows, stops = training.calibration_decks(env, folder, reset["centre_and_edge"], MID_TRIM,
-                                                comparator_levels(vcc))
-    groups = [["duty"], ["trim", "settling_term", "settling_duty", "comparators"]]
+    # Calibration tables, with the uncorrected spacing beside them, and the
+    # logic on the model
+    reset = training.reset_presets()
+    more = []
     if not sample:
-        groups.append(spacing_decks(env, folder, "mid", "blocks spacing at the balanced duty code",
-                                    reset["edge_first"], {"trim": MID_TRIM, "dcc_i": BALANCED_CODE,
-                                                          "dcc_q": BALANCED_CODE}, MID_CODE_TAPS))
-    run_decks(folder, groups, stops, progress)
-    tables, signs = training.write_tables(folder, windows)
+        more.append(spacing_decks(env, folder, "mid", "blocks spacing at the balanced duty code",
+                                  reset["edge_first"], {"trim": MID_TRIM, "dcc_i": BALANCED_CODE,
+                                                        "dcc_q": BALANCED_CODE}, MID_CODE_TAPS))
+    tables, signs, values, codes, presets = training.calibrate(env, folder, progress, more)
     found.update(signs)
-
-    # The logic on the model
-    values, codes, presets = training.train(folder, tables)
     found["bringup_word_clocks"] = values["bringup_word_clocks"]
     found["termination_error_pct"] = values["termination_error_pct"]
     for name in ("ready", "term_code", "dcc_code_i", "dcc_code_q", "term_timeout", "dcc_timeout"):

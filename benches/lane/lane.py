@@ -230,14 +230,7 @@ def stored_point(env):
 def model_half(env, folder, progress):
     """Calibration tables, the logic on them, and the model's inputs from a
     spacing run at the codes it found."""
-    vcc = float(env["SIGNOFF_VCC"])
-    start = stored_codes(env["SIGNOFF_CORNER"])
-    levels = {"term": vcc - 0.25, "dcc_i": vcc - training.SENSOR_DROP,
-              "dcc_q": vcc - training.SENSOR_DROP}
-    windows, stops = training.calibration_decks(env, folder, start["taps"], start["trim"], levels)
-    run_decks(folder, [["duty"], ["trim", "settling_term", "settling_duty", "comparators"]], stops, progress)
-    tables, signs = training.write_tables(folder, windows)
-    values, codes, presets = training.train(folder, tables)
+    tables, signs, values, codes, presets = training.calibrate(env, folder, progress)
     if not values["ready"]:
         raise BenchError(f"the logic flagged a calibration loop at this corner (trim "
                          f"{codes['trim']}, duty {codes['dcc_i']} and {codes['dcc_q']}), so the "

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import tomllib
 
 from runner import run_decks, tool
 from settings import (BUILD, CHANNEL, CLOCK_PERIOD, ROOT, TAPS, TAP_DELAY_UI, UI, BenchError)
@@ -23,10 +24,14 @@ MODEL = BUILD / "cpp" / "lane_model"
 # each held straight and then swapped. level_up takes about 0.7 ns to turn
 # the swap, and a step of bit 5 leaves the duty 0.05 % off for about 1.8 ns
 # at the cold corner, so each state is held for 2.4 ns (2.2 ns swapped) and
-# measured over its last WINDOW, a whole number of clock periods, and the
-# codes at and above 32 are reached from above, so that bit 5 does not move
-# next to them (note "Duty sensor: limited copy and rounding offset").
-DUTY_CODES = (0, 16, 63, 48, 32)
+# measured over its last WINDOW, a whole number of clock periods, and code
+# 32 is reached from above, so that bit 5 does not move next to it (note
+# "Duty sensor: limited copy and rounding offset"). Code 0 and every single
+# bit are measured, and calibration_tables writes every other code from the
+# bits' steps: a table at codes 0, 16, 32, 48 and 63, linear between them,
+# put code 29 at 50.13 % where the transistors gave 50.54 % (note "Duty
+# table: every code from its bits").
+DUTY_CODES = (0, 1, 2, 4, 8, 16, 63, 32)
 DUTY_START = 0.1e-9
 STRAIGHT_HOLD = 2.4e-9
 SWAPPED_HOLD = 2.2e-9
@@ -40,8 +45,16 @@ LIMITED = {"i": ("v(xcal.xduty_i.xsen.l_p)", "v(xcal.xduty_i.xsen.l_n)"),
            "q": ("v(xcal.xduty_q.xsen.l_p)", "v(xcal.xduty_q.xsen.l_n)")}
 
 # Common mode of each sensor's output below vcc, where the duty comparators
-# are characterised
-SENSOR_DROP = 0.25
+# are characterised: the mean of its limiter loads, vcc - 0.33 V (vcc - 0.34
+# V at the cold corner; note "Duty sensor: limited copy and rounding
+# offset"). The replica and rext sit 0.25 V below vcc.
+SENSOR_DROP = 0.33
+REPLICA_DROP = 0.25
+
+# The calibration decks hold the taps at the centre-and-edge preset, as the
+# register block loads it before the logic has run, and the trim at the
+# middle code, which does not move the tap edges.
+CALIBRATION_TRIM = 7
 
 # Comparator preamp gates, after every swap switch, in the loops of the
 # calibration decks
@@ -318,6 +331,35 @@ def write_tables(folder, windows):
 # ------------------------------------------------------------------------------
 
 PRESET_NAMES = ("none", "centre_first", "centre_and_edge", "edge_first")
+
+
+def reset_presets():
+    """Tap codes of the register block's presets as the lane's code file
+    lists them, used only before the logic has run."""
+    codes = tomllib.loads((ROOT / "benches" / "lane" / "codes.toml").read_text())
+    return {name: [-m if s else m for s, m in (taps[tap] for tap in TAPS)]
+            for name, taps in codes["presets"].items()}
+
+
+def comparator_levels(vcc):
+    """Input levels of the comparators: the replica's and rext's node, and
+    the sensor outputs' common mode."""
+    return {"term": vcc - REPLICA_DROP, "dcc_i": vcc - SENSOR_DROP,
+            "dcc_q": vcc - SENSOR_DROP}
+
+
+def calibrate(env, folder, progress, more=()):
+    """The calibration decks, side by side with the groups in more, their
+    tables, and the logic run on them: one routine for the blocks and the
+    lane bench, so both find their codes from the same simulations."""
+    windows, stops = calibration_decks(env, folder, reset_presets()["centre_and_edge"],
+                                       CALIBRATION_TRIM,
+                                       comparator_levels(float(env["SIGNOFF_VCC"])))
+    groups = [["duty"], ["trim", "settling_term", "settling_duty", "comparators"]] + list(more)
+    run_decks(folder, groups, stops, progress)
+    tables, signs = write_tables(folder, windows)
+    values, codes, presets = train(folder, tables)
+    return tables, signs, values, codes, presets
 
 
 def train(folder, tables):

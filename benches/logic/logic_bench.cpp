@@ -35,7 +35,7 @@ constexpr long run_limit     = 60000;      // word clocks before a case gives up
 
 // Offset limits at reset, and the comparator budgets they are sized for
 constexpr int    term_offset_limit = 1;
-constexpr int    dcc_offset_limit  = 7;
+constexpr int    dcc_offset_limit  = 8;
 constexpr double trim_budget_share = 0.035;     // one nominal trim step
 constexpr double duty_budget_pct   = 2.0;
 
@@ -315,14 +315,26 @@ void case_dac_step(Case& test, const TableSet& typical, double trim_share, doubl
     tables = with_offset(tables, Loop::dcc_i, duty_budget_pct);
     tables = with_offset(tables, Loop::dcc_q, -duty_budget_pct);
 
-    // At the finest step the budget moves the halves nearly the whole limit apart
+    // At the finest step the budget moves the halves of the termination, and
+    // of the duty pair whose offset meets the sensor's weaker half, at least
+    // twice the limit apart; the other duty pair's offset meets its stronger
+    // half and falls short of that.
     const bool finest = duty_pct < 0.3;
+    int widest_duty = 0;
     for (Loop loop : loops) {
         const Search search = reference(tables, loop);
         const int apart = std::abs(search.straight - search.swapped);
-        const int least = finest ? 2 * offset_limit(loop) : 1;
-        test.premise(apart >= least, name(loop) + "_halves_" + std::to_string(apart) + "_apart");
+        const std::string label = name(loop) + "_halves_" + std::to_string(apart) + "_apart";
+        if (loop == Loop::term)
+            test.premise(apart >= (finest ? 2 * offset_limit(loop) : 1), label);
+        else
+            test.premise(apart >= 1, label);
+        if (loop != Loop::term)
+            widest_duty = std::max(widest_duty, apart);
     }
+    if (finest)
+        test.premise(widest_duty >= 2 * dcc_offset_limit,
+                     "dcc_widest_halves_" + std::to_string(widest_duty) + "_apart");
     check_bring_up(test, tables, Expect{});
 }
 
@@ -549,23 +561,27 @@ void case_offset_beyond_budget(Case& test, const TableSet& typical)
 // limit at reset flags
 void case_offset_register(Case& test, const TableSet& typical)
 {
+    const int written_limit = dcc_offset_limit + 2;
     TableSet tables;
     const bool found = first_edit(
         400, [&](int k) { return with_offset(typical, Loop::dcc_i, 0.01 * k); },
         [&](const TableSet& edited) {
-            return reference(edited, Loop::dcc_i).flagged && !reference(edited, Loop::dcc_i, 9).flagged;
+            return reference(edited, Loop::dcc_i).flagged &&
+                   !reference(edited, Loop::dcc_i, written_limit).flagged;
         },
         tables);
-    test.premise(found, "flagged_at_7_clear_at_9");
+    test.premise(found, "flagged_at_reset_limit_clear_at_written");
     if (!found)
         return;
     Harness harness(plant(tables));
     harness.reset();
-    harness.write(logic::address_offset, (9u << 8) | static_cast<unsigned>(term_offset_limit));
+    harness.write(logic::address_offset,
+                  (static_cast<unsigned>(written_limit) << 8) | static_cast<unsigned>(term_offset_limit));
     const Bringup result = harness.bring_up(run_limit);
     test.check(result.ready, "ready");
     test.equal(result.dcc_timeout, 0, "dcc_timeout");
-    test.equal(result.dcc_code_i, reference(tables, Loop::dcc_i, 9).mean, "dcc_i_mean_applied");
+    test.equal(result.dcc_code_i, reference(tables, Loop::dcc_i, written_limit).mean,
+               "dcc_i_mean_applied");
 }
 
 // ------------------------------------------------------------------------------

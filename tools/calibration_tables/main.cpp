@@ -295,21 +295,43 @@ std::vector<Figure> duty(const Options& options)
         throw UsageError("duty needs windows at codes 0 and 63");
 
     std::vector<double> duties, straight;
-    std::vector<std::vector<std::string>> rows;
+    std::vector<measure::DutyRow> measured;
     for (const auto& [code, point] : points) {
         if (!point.seen[0] || !point.seen[1])
             throw UsageError("code " + std::to_string(code) + " needs a window in each swap state");
         const double mean_duty = 0.5 * (point.duty[0] + point.duty[1]);
         duties.push_back(mean_duty);
         straight.push_back(point.mv[0]);
-        rows.push_back({std::to_string(code), fixed(mean_duty, 4), fixed(point.mv[0], 3),
-                        fixed(point.mv[1], 3)});
+        measured.push_back({code, mean_duty, point.mv[0], point.mv[1]});
     }
+
+    // With code 0 and every single bit measured, every code is written from
+    // the bits' steps, so the plant sees the DAC's own step errors
+    bool binary = true;
+    for (int bit = 1; bit < dcc_codes; bit <<= 1)
+        binary = binary && points.count(bit);
+    const auto written = binary ? measure::expand_binary(measured) : measured;
+    std::vector<std::vector<std::string>> rows;
+    for (const auto& row : written)
+        rows.push_back({std::to_string(row.code), fixed(row.duty_pct, 4), fixed(row.straight_mv, 3),
+                        fixed(row.swapped_mv, 3)});
     write_table(options.get("--out"),
-                "crossing duty and sensor comparator input against DCC code, " + loop,
+                "crossing duty and sensor comparator input against DCC code, " + loop +
+                    (binary ? ", codes not measured from the single bits' steps" : ""),
                 "dcc_code duty_pct straight_mv swapped_mv", rows);
-    return {{loop + "_code_sign", std::to_string(measure::trend_sign(duties))},
-            {loop + "_compare_sign", std::to_string(measure::input_sign(duties, straight, 50.0))}};
+    std::vector<Figure> figures = {
+        {loop + "_code_sign", std::to_string(measure::trend_sign(duties))},
+        {loop + "_compare_sign", std::to_string(measure::input_sign(duties, straight, 50.0))}};
+    if (binary) {
+        // How far the top code lies from the sum of its bits' steps
+        double sum = measured.front().duty_pct;
+        for (const auto& row : measured)
+            if (row.code > 0 && (row.code & (row.code - 1)) == 0)
+                sum += row.duty_pct - measured.front().duty_pct;
+        figures.push_back({loop + "_top_code_residual_pct",
+                           format_real(measured.back().duty_pct - sum)});
+    }
+    return figures;
 }
 
 std::vector<Figure> comparators(const Options& options)

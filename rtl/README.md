@@ -76,7 +76,7 @@ next `clk` edge. Reset values are given in decimal.
 | 0x2 | TERM | 3:0 trim code | RW | 8 |
 | 0x3 | DCC | 5:0 I code, 13:8 Q code | RW | 32, 32 |
 | 0x4 to 0x8 | TAP_M1, TAP_MH, TAP_ZERO, TAP_PH, TAP_P1 | 4:0 tap code | RW | 0 |
-| 0x9 | OFFSET | 3:0 trim offset limit, 13:8 duty offset limit, in codes | RW | 1, 7 |
+| 0x9 | OFFSET | 3:0 trim offset limit, 13:8 duty offset limit, in codes | RW | 1, 8 |
 | 0xA | COMPARE | 0 strobe, 1 swap, driven out while no search runs | RW | 0 |
 | 0xB | TERM_HALVES | 3:0 straight half, 7:4 swapped half | RO | |
 | 0xC | DCC_I_HALVES | 5:0 straight half, 13:8 swapped half | RO | |
@@ -152,12 +152,17 @@ the following table.
 | Loop | Allowed offset, 3 sigma | Finest step | Offset in codes | Halves apart, at most | Limit at reset |
 |---|---|---|---|---|---|
 | Termination | one trim step, 3.5 % nominal | 2.9 % | 1.21 | 3 | 1 |
-| Duty-cycle correction | 2 % of duty | 0.28 % | 7.14 | 15 | 7 |
+| Duty-cycle correction | 2 % of duty | 0.28 % | 7.14 straight, 8.06 swapped | 17 | 8 |
 
-With these limits a pair flags once the halves are 4 trim codes or 16 duty
-codes apart. The trim step figures are those planned for the larger step
-(2.9 to 4.1 % over codes and corners) and are to be replaced by the
-termination bench's own.
+The duty sensor reads its swapped half with about 12 % less gain than its
+straight half (6.0 against 6.75 mV a % of duty between codes 16 and 32 in
+the blocks bench's typical table, schematic), so an offset of 2 % of duty on
+the straight half is 2.26 % on the swapped one. The halves then lie up to
+15.2 codes apart, 16.2 once each is quantised, and the limit is 8. With
+these limits a pair flags once the halves are 4 trim codes or 18 duty codes
+apart. The trim step figures are those planned for the larger step (2.9 to
+4.1 % over codes and corners); the trim bench measured 2.63 to 3.76 % at
+typical (schematic).
 
 ## 7 Calibration table set and plant
 
@@ -185,10 +190,12 @@ after a code or swap change. The best code of a loop is the code whose
 `pad_ohm` is nearest 50 ohm, or whose interpolated `duty_pct` is nearest
 50 %.
 
-The typical set under `tests/cases/logic/typical/` is provisional. It is
-written by `make logic-tables`, which runs the calibration block benches'
-circuits at the typical corner (`benches/logic/tables.py`, schematic, no
-mismatch) and `lane_tables`, until the blocks bench writes the set itself.
+The typical set under `tests/cases/logic/typical/` is the one that the
+blocks bench writes at the typical corner (schematic, no mismatch), copied
+by `make logic-tables`, which runs `signoff sim signoff/lane.toml blocks
+--corner typical --samples 0` and adds a first line saying so. The lane and
+blocks benches write their own set at each corner in their run folder, and
+never read this one.
 
 ## 8 Verification
 
@@ -203,7 +210,7 @@ runs the loop and tool tests.
 | Reset test | `sh benches/reset/reset.sh` | `unknown_outputs = 0` after a whole bring-up |
 | Logic bench | `build/cpp/logic_bench benches/lane/codes.toml tests/cases/logic/typical` | `failures = 0` |
 | Loop signs | ctest `logic_loop_*` | each loop lands on the best code of the typical set, and misses it with its DAC reversed or its comparator inputs exchanged |
-| Tables | ctest `model_tables`, `model_plant`, `lane_tables_tool` | known answers, and every garbled input fails |
+| Tables | ctest `model_tables`, `model_plant`, `calibration_tables` | known answers, and every garbled input fails |
 | Training tool | ctest `lane_train_tool` | known codes, flags, trace and PRBS7 words |
 
 The reset test asserts reset by a falling edge after time zero, drives every
@@ -239,9 +246,9 @@ following table.
 | `comparators_stuck_at_0`, `comparators_stuck_at_1` | every comparator stuck | both flags, at least three whole attempts a loop |
 | `reset_mid_calibration` | reset during the I duty search | reset values on the outputs, then a whole bring-up of the same length |
 | `settle_wait` | typical set | the wait from a code or swap change to the strobe covers the set's `settle_ns` |
-| `offset_limit_edge_clear`, `offset_limit_edge_flagged` | halves 15 and 16 codes apart | flagged only at 16 |
+| `offset_limit_edge_clear`, `offset_limit_edge_flagged` | halves 17 and 18 codes apart | flagged only at 18 |
 | `offset_beyond_budget` | offsets of 2.5 budgets | both flags, mean applied |
-| `offset_register` | duty limit written as 9 | halves flagged at 7 pass |
+| `offset_register` | duty limit written as 10 | halves flagged at 8 pass |
 | `gearbox_bit_order` | host words | line order `tx_data[0]` to `[63]`, lower half first |
 | `prbs7_sequence` | | PRBS7 from seed 0x7F from the word at which `ready` rises |
 | `presets` | | the four presets equal the lane's code file |
