@@ -96,10 +96,12 @@ block stands in `signoff/pending`.
 ## 2 Getting started
 
 Two commands do all the set-up on a fresh machine and run the work. The
-first runs the main job, the lane at the typical corner: it prints the bits
-compared, the bit errors and the far-end eye while showing how far the
-simulation has got, and writes the eye plot to `build/eye_typical.png`. The
-second installs what the tests use and passes them.
+first runs the main job, the lane at the typical corner (`CORNER=slow` and
+so on select another). It shows the bench's progress on the terminal, with
+the codes that the logic found and the simulated time of the long runs, then
+prints the bits compared, the bit errors and the far-end eye, and writes the
+eye plot to `build/eye_typical.png`. The second installs what the tests use
+and runs them.
 
 ```
 make setup lane
@@ -109,19 +111,36 @@ bash .ci/run
 `bash .ci/run` calls `make test`, which builds everything from source, runs
 the unit tests, runs `signoff run` on every configuration in `signoff/` and
 prints the pending list. `make oppoint` regenerates the stored operating
-points of the lane, one a corner (`benches/lane/oppoint/`), which must be
-done whenever a net of the lane is renamed or a code in
-`benches/lane/codes.toml` changes.
+points of the lane, one a corner (`benches/lane/oppoint/`). It must be run
+whenever a net of the lane is renamed or a code at which the points are
+solved changes (section 4.3). `make logic-tables` copies the typical table
+set of the blocks bench into the logic bench's cases (section 6).
 
 ## 3 Sign-off
 
 The project needs the sign-off command `signoff`, installed on the machine,
 as are ngspice, Verilator, Icarus Verilog and Yosys with `read_slang`, which
-`.ci/run` looks for and does not install. `signoff` runs the benches at the typical, slow, fast and cold corners and holds
-each figure to the specification's limits in `signoff/lane.limits.toml`.
-Only a run whose last line is SIGNOFF PASS is signed off. A run that ends
-SIGNOFF OPEN has failed only on items in `signoff/pending`, each listed with
-its reason.
+`.ci/run` looks for and does not install. `signoff` runs the benches of
+`signoff/lane.toml` and holds each figure to the specification's limits in
+`signoff/lane.limits.toml` and to the project's own rows. Only a run whose
+last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has
+failed only on items in `signoff/pending`, each listed with its reason.
+
+The `lane`, `blocks` (section 4) and `trim` benches run at the typical,
+slow, fast and cold corners, and the blocks bench also on the mismatch
+samples. The `logic` and `reset` benches (section 6) have no transistor
+corner. The trim bench sweeps the termination over its 16 codes at DC with
+10 mA in each pad, and prints the smallest and largest step in pad
+resistance between adjacent codes. The project's own rows are
+`first_latch_margin` (lane), `trim_step_positive` and `trim_step_max`
+(trim), and `landed_duty_error_i` and `landed_duty_error_q` (blocks). Each
+planted fault must fail the row given in the following table.
+
+| Fault | Change | Row that must fail |
+|---|---|---|
+| `logic_flag_mean` | a search pair is flagged only when its mean sits at an end code | `logic_failures` |
+| `duty_sensor_polarity` | each duty sensor's filter is fed from the other limiter side, which reverses its sign | `bringup` |
+| `termination_swapped_legs` | the bit 1 and bit 2 trim resistors are exchanged in both pads | `trim_step_positive` |
 
 CI runs `signoff run signoff/lane.toml`, which ends SIGNOFF OPEN while
 items stand in `signoff/pending`. The whole of `.ci/run` took 42 minutes
@@ -143,84 +162,121 @@ each.
 
 ## 4 Lane and blocks benches
 
+Both benches start with the same calibration routine (`training.calibrate`
+in `benches/lane/training.py`), which finds the codes of both from the same
+simulations. At the corner it runs transistor decks of the
+calibration blocks: a duty table on the output stage with both duty
+sensors (DCC code 0, every single bit and 63, with the swap low and high),
+trim DC decks on the termination and replica, a ramp deck on the three
+comparators, and settling decks of the replica and the sensors.
+`build/cpp/calibration_tables` writes the table set from these runs into
+`tables/` in the run folder (format in `rtl/README.md`, section 7) and
+prints the sign that each loop shows. `build/cpp/lane_train` then brings
+the Verilated logic up on a plant built from those tables and prints the
+codes it applied, the flags and the bring-up time (`rtl/README.md`,
+section 9).
+
 ### 4.1 Lane bench
 
-The lane bench (`benches/lane/lane.py lane`, command bench `lane` in
-`signoff/lane.toml`) simulates the whole transmitter on transistors at one
-corner, through pads, channel and aggressor, to the bench receiver. Every
-block of the data path is a transistor leaf under `spice/`, listed in the
-configuration so that `signoff` supplies its schematic, models and corner.
-The parents (`cmos_tree`, `cml_serializer`, `latch_chain`, `tap_array` and
-`lane_tx`) only wire leaves and add estimated wire loads, and the deck
-includes them. Every figure is computed by the tested C++ tools
-`lane_measure` and `lane_figures` (`src/measure`).
+The lane bench (`benches/lane/lane.py lane`) simulates the whole transmitter
+on transistors at one corner, through pads, channel and aggressor, to the
+bench receiver. Every block is a transistor leaf under `spice/`, listed in
+the configuration so that `signoff` supplies its schematic, models and
+corner. The parents (`cmos_tree`, `cml_serializer`, `latch_chain`,
+`tap_array`, `calibration` and `lane_tx`) only wire leaves and add estimated
+wire loads, and the deck includes them. The lane's figures are computed by
+the tested C++ tools `lane_measure` and `lane_figures` (`src/measure`), and
+the model's by `model_inputs` and `lane_model` (`src/model`).
 
-The bench sources are as follows.
+After calibration a spacing run of the output stage at the codes found
+gives the model's inputs (tap edges and pulses). A flagged loop stops the
+bench, because it leaves no trained codes to run. The lane run then takes
+the taps (centre-and-edge preset), trim and duty codes that the logic found,
+with the comparator strobe and swap held low. Its other sources are as
+follows.
 
 | Source | Form |
 |---|---|
-| Data | 32-bit PRBS7 words, `ser_data[0]` sent first, launched 250 ps after each rising edge of the lane's own word clock by a bench register, 60 ps edges, 200 ohm source |
+| Data | the 127 `ser_data` words that `lane_train` recorded from the Verilated logic from `ready` on, looped, `ser_data[0]` sent first, launched 250 ps after each rising edge of the lane's own word clock by a bench register, 60 ps edges, 200 ohm source |
 | Clock | I/Ib and Q/Qb at 5 GHz, two complementary pairs with 45% crossing duty, Q 50 ps behind I, 20 ps edges, 50 ohm per side, as behavioural `pwl(time)` sources |
-| Reference | 100 uA into `iref`, 1 Mohm source resistance |
+| Reference | 100 uA into `iref`, 1 Mohm source resistance, and 500 ohm from vcc to `rext` |
 | Aggressor | another PRBS7 phase through the same five taps and swing, 50 ohm per side, into the channel's aggressor pair |
-| Receiver | 100 ohm differential termination at the far end; the slicer samples at the eye centre |
+| Receiver | 100 ohm differential termination at the far end, with the slicer sampling at the eye centre |
 
 The lane run starts Newton from the stored operating point of its corner,
-which is the solution at the same codes, and the bench stops when `vbn`
-sits more than 1 mV from the reference diode at that start (it prints both).
-At slow, where the device models give NaN at 125 C and Newton does not
-converge even from the solution, the run goes on to gmin stepping from the
-stored point, which takes a few CPU minutes. Reset is released at 1 ns.
-The first 48 bits on the line are not compared, because the channel's pulse
-response stays above 0.5% of its peak for 31 UI, and the next 256 bits are.
-A second run with every tap at full scale and both duty DACs at the
-balanced code 12, where they add no correction, gives the energy per bit
-(clock buffers included) and the uncorrected spacing of the clock
-crossings. Its codes start at the preset's and move to these values at
-0.2 ns, during reset, so that it also starts Newton from the stored point,
-because Newton started at other codes gave NaN at typical. The two runs
-take one ngspice thread each. Besides the bits and
+solved at the codes of section 4.3, and every code bit that differs moves to
+its found value at 0.2 ns, during reset. At slow, where the device models
+give NaN at 125 C and Newton does not converge even from the stored point,
+the run goes on to gmin stepping, which takes a few CPU minutes. The bench
+stops when the means of `vbn` over the first and the last nanosecond of the
+first 20 ns differ by more than 1 mV. Reset is released at 1 ns, and the
+run covers the corner's latency allowance (`benches/lane/settings.py`), so a
+lane that slips further leaves bits uncompared. The first 48 bits on the
+line are not compared, because the channel's pulse response stays above
+0.5% of its peak for 31 UI, and the next 256 bits are compared with PRBS7
+from seed 0x7F.
+
+At typical only, a second run with every tap at full scale and both duty
+DACs at the balanced code 12, where they add no correction, gives the energy
+per bit (clock buffers included) and the uncorrected spacing of the clock
+crossings. The two runs take one ngspice thread each. Besides the bits and
 the eye the bench prints the launch capture and 2.5 GHz retime setup and
-hold, the 4:2 and first-latch margins, the I-to-Q skew, the smallest DAC
-drain at the clock crossings, the data lead at each tap, and
-`cpu_seconds_per_bit`, the process CPU time of the lane run over its
-simulated bit times.
+hold, the 4:2 and first-latch margins, the clock-crossing spacing, the
+I-to-Q skew, the smallest DAC drain at the clock crossings, the data lead at
+each tap, `cpu_seconds_per_bit` (the process CPU time of the lane run over
+its simulated bit times), the codes found and the loop signs. The model then
+runs on the same window, its aggressor aligned to the lane's, and the bench
+prints `model_height_error_pct` and `model_width_error_pct`.
 
 ### 4.2 Blocks bench
 
 The blocks bench (`benches/lane/lane.py blocks`) runs short simulations of
-the output half of the lane at the corner: both clock buffers with the
-5 GHz divider, both latch chains, the tap array, termination and pads, fed
-by bench E and O streams through 100 ohm. It prints the return loss at the
-pad in both static data states (the worse as `return_loss_db`), the
-de-emphasis range on the far-end waveform at the setting -5, -15, +15, -15,
--15 (the largest excursion in the UI after a transition over the level one
-bit before the run ends), the tap spacing at each tap's own pad edge at the
-fixed duty codes and at the balanced code, the I-to-Q skew, the smallest
-DAC drain, the data lead, the largest HBT Vce and the ghost current of a
-deselected column. A 9 ns boundary run of the lane without its channel, on
-the lane's own words and started from the lane's stored point, gives the
-launch capture and 2.5 GHz retime setup and hold and the 4:2 and first-latch
-margins. The spacing rows of the specification are judged after the
-duty-cycle loop, which is not built, so the bench prints its spacing under
-other names and the rows stay pending.
+the output half of the lane at the corner: both clock buffers with the 5 GHz
+divider, both latch chains, the tap array, termination, pads and calibration
+blocks, fed by bench E and O streams through 100 ohm. Beside calibration it
+runs the uncorrected tap spacing, at the balanced duty code and the middle
+trim code. At the codes found it then runs the spacing of the
+centre-and-edge and edge-first presets (each tap's edge taken where the base
+run crosses the run with that tap's sign reversed), the pad decks in the
+worst static state (every tap at full scale with one sign, the clock inputs
+held high, low and at their crossing, both data states), the de-emphasis
+range on the far-end waveform at the setting -5, -15, +15, -15, -15, and the
+model's eye with two aggressors. It prints the spacing (`tap_spacing_min_ps`
+and `tap_spacing_max_ps` over both presets), the landed crossing duty of
+each pair, the I-to-Q skew, the smallest DAC drain, the data lead, the
+largest HBT Vce, the worst return loss (`return_loss_db`), the ghost current
+of a deselected column, the bring-up time and the termination error of the
+logic's run.
+
+A flagged loop ends the bench after calibration with `bringup_word_clocks`
+at the run limit of 60,000, and the later rows are left unmeasured. A
+mismatch sample (`SIGNOFF_SEED` set) runs only what the mismatch rows need,
+the calibration and the spacing of both presets. The bench has no boundary
+run, and the launch and handover margins come from the lane bench.
 
 ### 4.3 Codes
 
-The codes are fixed per corner in `benches/lane/codes.toml`, with the run
-that chose each, until the logic finds them on the model.
+The logic finds the termination trim and both duty codes in every run of
+the lane and blocks benches. `benches/lane/codes.toml` holds the codes in
+the following table.
 
-| Code | Value | Origin |
+| Code | Value | Use |
 |---|---|---|
-| Taps -1, -0.5, 0, +0.5, +1 | -9, +15, +15, -11, -15 (of 15) | centre-and-edge preset, the widest peak-distortion eye of the analytic channel with its aggressor (`channel/choose_preset.py`) |
-| Termination trim | 8, 2, 13, 4 at typical, slow, fast, cold | the code nearest 50 ohm in `term_tb` at each corner |
-| Duty correction, I and Q | 31, 29, 32, 33 at typical, slow, fast, cold | the code giving 50% from the bench's 45% in `clock_buffer_tb` at each corner |
+| Tap presets | none, centre-first, centre-and-edge, edge-first | register presets of the logic, the widest peak-distortion eyes of the analytic channel with its aggressor (`channel/choose_preset.py`) |
+| Termination trim | 9, 4, 12, 6 at typical, slow, fast, cold | stored operating point, the code nearest 50 ohm in `term_tb` |
+| Duty correction, I and Q | 31, 29, 32, 33 at typical, slow, fast, cold | stored operating point, the code giving 50% from the bench's 45% in `clock_buffer_tb` |
+
+The per-corner codes stay because the stored operating points (`make
+oppoint`) are solved at them, with the centre-and-edge preset. The whole
+lane finds no operating point from zero, and Newton started from a stored
+point at other codes gave NaN at typical, so the lane deck starts at these
+codes and switches to the codes found during reset (section 4.1).
 
 ## 5 Ports of the lane
 
-The top subcircuit `lane_tx` has the ports in the following table. Codes
-are static CMOS levels; `lane_tx` shifts the tap signs, trim and duty codes
-to vcc internally.
+The top subcircuit `lane_tx` has the ports in the following table. Codes,
+strobe and swap are static CMOS levels, which `lane_tx` shifts to vcc
+internally.
 
 | Port | Width | Direction | Use |
 |---|---|---|---|
@@ -232,6 +288,9 @@ to vcc internally.
 | `tap_T_0` to `tap_T_4` for T in m1, mh, zero, ph, p1 | 25 | in | tap code per tap, bit 4 the sign (1 is negative), bits 0 to 3 the magnitude |
 | `term0` to `term3` | 4 | in | termination trim, a higher code raises the resistance |
 | `dcci0` to `dcci5`, `dccq0` to `dccq5` | 12 | in | duty codes of the I and Q clock buffers, a higher code raises the duty |
+| `rext` | 1 | in | 500 ohm bench resistor to vcc, the reference of the termination loop |
+| `cmp_strobe`, `cmp_swap` | 2 | in | comparator clock and input swap from the logic, shared by the three comparators |
+| `term_cmp`, `dcc_cmp_i`, `dcc_cmp_q` | 3 | out | comparator outputs to the logic at vdd levels, 1 asking for a higher code |
 | `iref` | 1 | in | 100 uA reference current |
 | `vdd`, `vcc`, `vss` | 3 | supply | 1.2 V, 2.5 V, ground |
 
@@ -245,24 +304,28 @@ sequencer with the termination and duty-cycle searches and their time-outs.
 Its ports, registers, sequence and flag rules are given in `rtl/README.md`.
 `make all` lints it with Verilator and synthesises it with Yosys.
 
-Two benches of `signoff/lane.toml` check it, with no transistor corner. The
-`logic` bench closes both calibration loops of the Verilated logic around a
-C++ plant with nominal values (`src/model/plant.hpp`) and runs 20 cases,
-among them a clean bring-up (1,794 word clocks), a stuck comparator, a duty
-error beyond reach, offsets near the end of range, the flag rule at an end
-code, the gearbox's bit order and the PRBS7 sequence. The `reset` bench
-runs the logic in Icarus and counts the outputs that are unknown after
-reset. A planted fault (`tests/faults/logic_swapped_half.patch`, which
-leaves the swapped half out of the mean) must fail the logic bench. The
-plant is not yet fed from block simulations, and the lane still runs the
-fixed codes of section 4.3.
+In the lane and blocks benches the same Verilated logic finds the codes,
+through `lane_train` on the table set of the bench's own corner (section 4).
+Two benches of `signoff/lane.toml` check the logic with no transistor
+corner. The `logic` bench closes both calibration loops of the Verilated
+logic around the table plant (`src/model/plant.hpp`) built from the typical
+set in `tests/cases/logic/typical/`, which is the set that the blocks bench
+writes at the typical corner, copied by `make logic-tables`. It runs 22
+cases, among them a clean bring-up, stuck comparators, duty and termination
+errors beyond reach, offsets at and beyond their budget, the flag rule at an
+end code, a reset during calibration, the gearbox's bit order, the PRBS7
+sequence and the presets against `benches/lane/codes.toml` (listed in
+`rtl/README.md`, section 8). The `reset` bench runs the logic in Icarus and
+counts the outputs that are unknown after reset. The planted fault
+`tests/faults/logic_flag_mean.patch` must fail the logic bench.
 
 ## 7 Blocks
 
 Every leaf block is one subcircuit file under `spice/`, with the reason for
 each size beside its device. The following table lists the leaves. The last
-three are the calibration blocks, which have their own benches and are not
-yet in the lane or the blocks bench.
+three are the calibration blocks, which the lane places in its `calibration`
+parent and which both lane benches simulate in their calibration decks
+(section 4).
 
 | Block | Function | Rail |
 |---|---|---|
