@@ -317,7 +317,6 @@ def model_agreement(folder, lane_figures, inputs, codes, termination):
                    aggressors=0, extra=window)
     offset = tool(training.MODEL_INPUTS, ["offset", "--lane", folder / "lane.figures",
                                           "--model", folder / "model_quiet.figures",
-                                          "--edges", inputs["edges"],
                                           "--start", f"{RESET_RELEASE:.4e}", "--ui", f"{UI:g}",
                                           "--out", "-"])["aggressor_offset_ui"]
     found = training.model(inputs, codes["taps"], codes, termination,

@@ -481,9 +481,11 @@ def model(inputs, taps, codes, termination, stem, aggressors=1, offset=0.0, extr
     for key, path in inputs["pulses"].items():
         arguments += ["--pulse", f"{key}={path}"]
     arguments += ["--pulse-trim", codes["trim"], "--edges", inputs["edges"],
-                  "--termination", termination, "--aggressor", inputs["aggressor"],
+                  "--termination", termination,
                   "--dcc-i", codes["dcc_i"], "--dcc-q", codes["dcc_q"], "--trim", codes["trim"],
-                  "--aggressors", aggressors, "--aggressor-offset", f"{offset:.6f}"]
+                  "--aggressors", aggressors]
+    if aggressors:
+        arguments += ["--aggressor", inputs["aggressor"], "--aggressor-offset", f"{offset:.6f}"]
     for tap, value in zip(TAPS, taps):
         arguments += ["--tap", f"{tap}={1 if value < 0 else 0},{abs(value)}"]
     return tool(MODEL, arguments + list(extra), stem)

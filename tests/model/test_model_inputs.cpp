@@ -216,14 +216,12 @@ void comparison_cases(Runner& runner, const std::string& tool, const std::string
     write_text(folder + "/closed.figures",
                "latency_ui = 60\nslicer_phase_ui = 0.5\neye_height_mv = 0\neye_width_ui = 0\n");
     write_text(folder + "/garbled.figures", "latency_ui = 60\nslicer phase\n");
-    write_text(folder + "/edges.txt",
-               "tap dcc_code even_ps odd_ps\nzero 31 12.0 110.0\nph 31 60.0 160.0\n");
 
-    // 1 ns + 60.5 UI against 10.3 UI, less the main tap's 12 ps: -60.32 UI
-    const std::string offset = "offset --model " + quoted(folder + "/model.figures") + " --edges " +
-                               quoted(folder + "/edges.txt") + " --start 1e-9 --ui 1e-10 --out -";
+    // 10.3 UI against 1 ns + 60.5 UI: -60.2 UI, whatever the main tap's edge
+    const std::string offset = "offset --model " + quoted(folder + "/model.figures") +
+                               " --start 1e-9 --ui 1e-10 --out -";
     Outcome outcome = run_tool(tool, offset + " --lane " + quoted(folder + "/lane.figures"));
-    runner.near(outcome.figure("aggressor_offset_ui"), -60.32, 1e-6, "offset: lane against model");
+    runner.near(outcome.figure("aggressor_offset_ui"), -60.2, 1e-6, "offset: lane against model");
     runner.check(run_tool(tool, offset + " --lane " + quoted(folder + "/garbled.figures")).status == 1,
                  "offset: a garbled figure file fails");
 

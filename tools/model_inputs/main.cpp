@@ -30,7 +30,7 @@ const char* const usage_text =
     "         --ui S --bits N\n"
     "  pulse  --file PATH --far-p V --far-n V (--drive-p V --drive-n V | --launch S)\n"
     "         --record step|pulse [--bits N] --ui S --step S\n"
-    "  offset --lane PATH --model PATH --edges PATH --start S --ui S (--out -)\n"
+    "  offset --lane PATH --model PATH --start S --ui S (--out -)\n"
     "  agreement --lane PATH --model PATH (--out -)\n";
 
 // Shares of the pulse's peak within which it must settle
@@ -45,7 +45,7 @@ const std::map<std::string, std::set<std::string>> allowed{
                "--out"}},
     {"pulse", {"--file", "--far-p", "--far-n", "--drive-p", "--drive-n", "--launch", "--record",
                "--bits", "--ui", "--step", "--out"}},
-    {"offset", {"--lane", "--model", "--edges", "--start", "--ui", "--out"}},
+    {"offset", {"--lane", "--model", "--start", "--ui", "--out"}},
     {"agreement", {"--lane", "--model", "--out"}},
 };
 
@@ -339,9 +339,9 @@ double figure(const std::map<std::string, double>& figures, const std::string& n
 // Aggressor offset that puts the model's aggressor where the lane's was.
 // The lane's aggressor starts its bit k on the main tap at k UI from the
 // run's time 0, and the lane samples the victim's bit 0 at start +
-// (latency + phase) UI; the model samples it at (latency + phase) UI of its
-// own time, and starts aggressor bit k at the main tap's even edge plus
-// (k + offset) UI.
+// (latency + phase) UI. The model counts both its sample and its aggressor
+// from the main tap's even edge e: it samples bit 0 at e + (latency + phase)
+// UI and starts aggressor bit k at e + (k + offset) UI, so e drops out.
 std::vector<Figure> offset(const Options& options)
 {
     const auto lane = read_figures(options.get("--lane"));
@@ -352,13 +352,7 @@ std::vector<Figure> offset(const Options& options)
                                              figure(lane, "slicer_phase_ui", options.get("--lane")));
     const double model_sample = ui * (figure(model, "latency_ui", options.get("--model")) +
                                       figure(model, "slicer_phase_ui", options.get("--model")));
-    const auto table = model::read_edge_table(options.get("--edges"));
-    const auto& rows = table.rows[model::tap_index("zero")];
-    if (rows.empty())
-        throw Error(options.get("--edges") + " holds no row of the main tap");
-    const double shift = lane_sample - model_sample;
-    const double result = (-shift - rows.front().even) / ui;
-    return {{"aggressor_offset_ui", format_real(result)}};
+    return {{"aggressor_offset_ui", format_real((model_sample - lane_sample) / ui)}};
 }
 
 // |model - transistors| / transistors on eye height and width

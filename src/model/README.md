@@ -327,12 +327,13 @@ name given, are listed below with the figures the bench prints.
 
 `model_eye_height_two_aggressors_mv` is the stretch row of the eye with two
 aggressors. In the lane bench, `model_inputs offset` returns the offset below
-from the lane's figures, the quiet run's figures and the edge table, with S
-the lane's slicer start, L and P the latency and slicer phase, and e_zero the
-first even edge of tap zero.
+from the lane's figures and the quiet run's figures, with S the lane's slicer
+start, L and P the latency and slicer phase, and T the UI. The model counts
+its sample and its aggressor from the same even edge of tap zero, so that
+edge drops out.
 
 ```
-offset = [ (L_model + P_model) T - S - (L_lane + P_lane) T - e_zero ] / T
+offset = [ (L_model + P_model) T - S - (L_lane + P_lane) T ] / T
 ```
 
 `model_inputs agreement` prints the model's eye height and width and their
