@@ -447,6 +447,8 @@ void write_tables(const TableSet& tables, const std::string& folder, const std::
                           row.straight_mv, row.swapped_mv);
             *duty << buffer;
         }
+        if (!duty->flush())
+            throw Error(folder + ": table write failed");
     }
 
     auto trips = open("comparators.txt");

@@ -219,10 +219,13 @@ one point each, in a power of two.
 
 ### 3.4 Model inputs
 
-The commands `edge-table`, `pulse` and `aggressor` of `lane_figures` write the
+The commands `edge-table`, `pulse` and `aggressor` of `lane_figures` write
 inputs of the link model in the formats of its README (Link model signal
 path, section 3) and print the figures below, where STEM is the name given by
-`--name` and TAP a tap.
+`--name` and TAP a tap. The blocks and lane benches call `edge-table`. They
+make the pulses and the aggressor record with `model_inputs` from the spacing
+runs instead (Link model signal path, section 3), so `pulse` and `aggressor`
+are run by their tests only.
 
 | Figure | Unit | Definition |
 |---|---|---|
