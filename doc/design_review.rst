@@ -46,27 +46,27 @@ The first review found thirteen faults, listed in the following table.
      - ``level_up`` on every control crossing to vcc, and an sg13_hv
        comparator on vcc.
      - The lane's trim, sign and duty codes pass through ``level_up``.
-       Termination at codes 0 and 15 is printed by ``term_tb`` at every
-       corner, and ``term_replica_tb`` runs the search on ``term_replica``
-       at its sg13_hv comparator level and reads the termination at the
-       code found (block benches). ``termination_error`` in the blocks
-       bench is pending.
+       ``termination_error`` in the blocks bench at every corner: the
+       trim table of the corner's replica and comparator, the logic's
+       search on it, and the pad termination at the code found, with
+       ``term_code_sign`` and ``term_compare_sign`` printed. The trim
+       bench prints the pad resistance at all 16 codes.
    * - R3
      - A sensor divider ahead of the offset swap: 0.26% of ratio mismatch
        is 0.5% of duty, 3.9 ps of spacing at 3 sigma.
      - Loses margin
      - No divider. The RC filter carries no DC current and the swap
        switches sit ahead of the comparator on vcc.
-     - ``duty_sensor_tb`` at every corner (block bench);
-       ``tap_spacing_*_mismatch`` (pending).
+     - ``tap_spacing_*_mismatch`` over 8 samples at typical, with each
+       sample's own duty sensors, comparators and duty table.
    * - R4
      - A clipped half-search loaded the mid code and left 40/60 ps spacing.
      - Blocks the mismatch rows
      - The mean of both halves is always applied, with a flag on a large
        difference or an end code; duty range +/-10%; trim step 2.5%.
-     - The ``logic`` bench's cases ``offset_near_end_flagged``,
-       ``offset_near_end_clear``, ``stuck_term_comparator`` and
-       ``stuck_dcc_comparator``; the mismatch rows (pending).
+     - The ``logic`` bench's cases ``duty_just_beyond_reach``,
+       ``trim_half_at_end``, ``comparators_stuck_at_0`` and
+       ``comparators_stuck_at_1``, and the mismatch rows over 8 samples.
    * - R5
      - The tap DAC drain was budgeted with the clock high. At the crossing
        it fell to 0.04 V at the cold corner.
@@ -113,9 +113,11 @@ The first review found thirteen faults, listed in the following table.
      - Blocks the model fault
      - Bring-up counts to ``ready`` with no flag raised, and a flagged
        loop leaves ``ready`` low.
-     - The ``logic`` bench's cases ``stuck_term_comparator``,
-       ``duty_beyond_reach`` and ``duty_beyond_reach_low``; a planted
-       circuit fault on ``bringup`` (pending ``fault_duty_sensor``).
+     - The ``logic`` bench's cases ``duty_far_beyond_range`` and
+       ``comparators_stuck_at_0``, and the planted circuit fault
+       ``duty_sensor_polarity`` (each sensor's filter fed from the other
+       limiter output), which must fail ``bringup`` and
+       ``tap_spacing_min`` at every corner.
    * - R11
      - The CPU budget left out the planted faults, and 100 start-up bits
        were too few.
@@ -171,8 +173,8 @@ table with its outcome.
      - Held for the plan. The rule is now: the flag is raised when either
        half of a search ends at an end code, as well as on a large
        difference or an end-code mean. Built in ``cal_search``.
-     - The ``logic`` bench's cases ``review2_half_at_top``,
-       ``review2_half_at_bottom`` and ``review2_trim_at_top``.
+     - The ``logic`` bench's cases ``duty_just_beyond_reach`` and
+       ``trim_half_at_end``.
    * - 3
      - The eye rows can pass on schematic leaves while the drawn block's
        parasitics close the eye, since no step puts the extracted block
@@ -213,9 +215,10 @@ table with its outcome.
        first, and the lower half of ``tx_data`` before the upper. The lane
        bench sends its words bit 0 first and compares the line with that
        serial order.
-     - The lane at every corner, and the ``logic`` bench's case
-       ``gearbox_bit_order``; words recorded from the Verilated logic are
-       pending (``review2_case6``).
+     - The lane at every corner, driven by the ``ser_data`` words that
+       ``lane_train`` records from the Verilated logic after ``ready``,
+       and the ``logic`` bench's cases ``gearbox_bit_order`` and
+       ``prbs7_sequence``.
 
 1.3 Findings of the review of the first lane
 --------------------------------------------
@@ -380,3 +383,173 @@ findings are listed in the following table.
      - The bench runs one operating point per ngspice run, and its cost is
        printed.
      - ``cpu_seconds_per_bit`` and the CI time in the README.
+
+1.5 Findings of the review of the corners and the logic
+-------------------------------------------------------
+
+The lane at four corners, its blocks bench, the logic with its bench and
+plant, and the link model were reviewed after they landed, by reading, by
+single-line mutations of the RTL in a copy, and by a clean clone's CI. The
+findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Return loss was judged with the clocks at their crossing and the
+       centre-and-edge preset, a state that only mirrors itself (10.55 dB
+       at slow). Every tap at full scale with one sign gave 450.7 fF,
+       9.55 dB.
+     - Hides a miss of ``return_loss``
+     - Data pairs at 2 mA an emitter and a lower pre-driver swing, and the
+       blocks bench measures every tap at full scale with one sign, the
+       clocks held high, low and at the crossing, both data states, the
+       worst reported (note "tap array: pad node in the worst static
+       state").
+     - ``return_loss`` at every corner, in that state.
+   * - V2
+     - The slicer phase was picked from the bits it then judged.
+     - Loses margin
+     - One rule in the measurement library for the lane and the model:
+       sample half a UI after the mean data crossing, margins printed at
+       that phase (note "Slicer phase taken from the bits it judged").
+     - The PRBS and eye rows; ctest ``measure_routines`` with a narrow eye
+       off the edge-recovered centre.
+   * - V3
+     - The logic bench's plant disagreed with the circuits in the sign of
+       both loops.
+     - Blocks ``bringup``, spacing and termination
+     - One sign table for logic, plant and circuits. Every calibration
+       table prints the signs it shows, and the plant is built from the
+       tables that the corner's block simulations write.
+     - ``*_code_sign`` and ``*_compare_sign`` printed by the blocks and lane
+       benches at every corner; ctest ``logic_loop_*``, which fail on a
+       copy of the tables with a DAC reversed or comparator inputs
+       exchanged.
+   * - V4
+     - The RC duty sensor read the clock's time average, 50.84 % at fast.
+     - Loses most of the spacing margin
+     - A limited copy of each pair, with the input swap ahead of the
+       limiter (note "Duty sensor: limited copy and rounding offset").
+     - ``tap_spacing_*`` after correction at every corner and over 8
+       samples, and ``landed_duty_error_i`` and ``landed_duty_error_q``
+       (project rows).
+   * - V5
+     - Termination targets two to three codes from an end at slow and
+       fast, and mirrors behind the swap.
+     - Blocks the termination mismatch row
+     - A 3.3 % trim step, the replica's mirrors sized for 1 %, a half-step
+       reference leg, and offset limits sized for each DAC's finest step.
+     - ``termination_error`` at every corner and over 8 samples; the trim
+       bench's rows ``trim_step_positive`` and ``trim_step_max``; the
+       ``logic`` bench's cases ``finest_dac_step`` and
+       ``coarsest_dac_step``.
+   * - V6
+     - A search half lands a whole step low, hidden by the bench's
+       tolerance of one code.
+     - Loses termination budget
+     - The half-step reference leg rounds the search, and a case with
+       zero offset requires the exact code.
+     - The ``logic`` bench's case ``best_code_zero_offset``.
+   * - V7
+     - The latency allowance was 8 ns at every corner, and vbn was checked
+       at a DC solution.
+     - Checks that could not fail
+     - A per-corner allowance from the measured latency with a margin, and
+       vbn checked for drift over the first 20 ns.
+     - The lane bench at every corner (``vbn_drift_mv``).
+   * - V8
+     - ``predriver_settle_tb`` ran duty code 51 at every corner, and two
+       pending reasons cited figures in no file.
+     - Stale figures
+     - Rerun at each corner's duty code (note "tap_predriver: main and +0.5 UI data settle late at the slow corner"), and
+       every pending reason cites a run or note.
+     - ``predriver_settle_tb`` at every corner (block bench).
+   * - V9
+     - The blocks bench's boundary run, the energy run at four corners and
+       decks that failed their first convergence setting cost CI time.
+     - Loses CI time
+     - The boundary run dropped, the energy at typical only, each deck
+       started with the setting that converges at its corner, the lane
+       bench listed first.
+     - The CI time and CPU minutes in the README.
+   * - V10
+     - The logic bench lacked a reset in mid calibration, a termination
+       beyond range and a settle time checked against the sensor, and the
+       reset test ended inside the first search.
+     - Missing cases
+     - Those cases, and a reset test through a whole bring-up.
+     - The ``logic`` bench (22 cases) and the ``reset`` bench.
+   * - V11
+     - The model's README described inputs that no bench wrote.
+     - Misleads
+     - The README names the writer and the bench run of every input.
+     - The model half of the blocks and lane benches.
+   * - V12
+     - The main job printed nothing for 27 minutes and ended with make's
+       "Error 1 (ignored)".
+     - Misleads
+     - Progress on the terminal, and no error line after a good run.
+     - ctest ``lane_job``.
+
+1.6 Findings of the review of the plan changed after the corners
+-----------------------------------------------------------------
+
+The plan as changed after the review of section 1.5 was reviewed once more
+by reading and arithmetic. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - One code low from the search and the limiter's residual made 0.72 %
+       of duty against 0.5 %.
+     - Loses spacing margin
+     - The search rounds to the nearest code through an offset in the
+       sensor that follows the clock through the swap (a half-LSB offset
+       in the DAC would not round, because it moves the applied and the
+       sensed duty alike; note "Duty sensor: limited copy and rounding
+       offset").
+     - ``landed_duty_error_i`` and ``landed_duty_error_q`` and the spacing
+       rows at every corner.
+   * - P2
+     - The pad node measured 450.7 fF in the worst state, over the 400 fF
+       budget.
+     - Blocks ``return_loss`` at slow
+     - Fewer emitters at a higher current density and a lower pre-driver
+       swing in the tap cells.
+     - ``return_loss`` in the worst state at every corner.
+   * - P3
+     - The trim step is not uniform, and the flag's difference rule
+       ignored quantisation.
+     - Flags good parts
+     - The flag rule is twice the limit plus one code, and the trim bench
+       holds every step positive and under 4.5 %.
+     - The trim bench's rows, ``termination_error`` and its samples, and
+       the ``logic`` bench's cases ``offset_limit_edge_clear`` and
+       ``offset_limit_edge_flagged``.
+   * - P4
+     - A circuit fault planted in the drawn block's schematic cannot move
+       a row.
+     - The second fault catches nothing
+     - Two trim legs exchanged in ``termination``, a patch aimed at the
+       trim bench's row.
+     - The fault ``termination_swapped_legs`` at every corner.
+   * - P5
+     - The CPU table was short.
+     - Loses CI time
+     - The table rebuilt from measured runs, ``minutes`` from measured
+       time.
+     - The CI time and CPU minutes in the README.

@@ -130,6 +130,28 @@ def pad_deck(env, folder, codes):
     return "pad"
 
 
+# The crossing duty at the codes found is read after the HBTs' self-heating
+# has settled. A run from its operating point reads the duty 0.3 to 0.4 %
+# high for its first nanoseconds and settles with a time constant of about
+# 8 ns (note "Duty at the found codes: self-heating after the operating
+# point"), so the spacing runs cannot give it.
+LANDED_STOP = 20e-9
+LANDED_WINDOW = 1e-9
+
+
+def landed_deck(env, folder, codes, taps):
+    """The output stage at the codes found, data held as during the search,
+    run until the clock buffers' self-heating has settled."""
+    vcc = float(env["SIGNOFF_VCC"])
+    probes = "v(ki_p) v(ki_n) v(kq_p) v(kq_n)"
+    control = HEAD + [f"save {probes}", f"tran 1p {LANDED_STOP:.4e} 0 4p",
+                      f"wrdata landed.dat {probes}", "rusage all"]
+    (folder / "landed.sp").write_text(output_deck(
+        env, "blocks crossing duty at the codes found", bench_clocks(vcc, LANDED_STOP),
+        held_data(vcc, True), dict(codes, taps=list(taps)), LINE, control))
+    return "landed"
+
+
 def deemphasis_deck(env, folder, codes):
     vcc, vdd = float(env["SIGNOFF_VCC"]), float(env["SIGNOFF_VDD"])
     stop = data_time(len(DEEMPHASIS_BITS) - 2) + FAR_END_ALLOWANCE
@@ -200,11 +222,6 @@ def tap_figures(folder, label):
     found.update(figures(["lead", "--file", base] + clock_edges + data_edges + window + leads +
                          ["--period", f"{CLOCK_PERIOD}", "--name", "data_lead"]))
 
-    # Crossing duty of each pair at the codes the loops applied
-    found.update(tool(training.TABLES, ["crossing", "--file", base,
-                                        "--pair", "i=v(ki_p),v(ki_n)",
-                                        "--pair", "q=v(kq_p),v(kq_n)",
-                                        "--after", f"{SPACING_AFTER}", "--out", "-"]))
     return found
 
 
@@ -354,6 +371,7 @@ def main():
     if not sample:
         groups[1].append(pad_deck(env, folder, codes))
         groups.append([deemphasis_deck(env, folder, codes)])
+        groups.append([landed_deck(env, folder, codes, presets["centre_and_edge"])])
     run_decks(folder, groups, None, progress)
 
     _, gaps = spacing_figures(folder, "cae", presets["centre_and_edge"], "cae")
@@ -369,6 +387,11 @@ def main():
         finish(folder, log, found)
         return
 
+    found.update(tool(training.TABLES, ["crossing", "--file", folder / "landed.dat",
+                                        "--pair", "i=v(ki_p),v(ki_n)",
+                                        "--pair", "q=v(kq_p),v(kq_n)",
+                                        "--after", f"{LANDED_STOP - LANDED_WINDOW:.4e}",
+                                        "--out", "-"]))
     found.update(smallest_code_figures(folder, {n: presets[n] for n in PRESET_LABELS}))
     balanced, _ = spacing_figures(folder, "mid", reset["edge_first"],
                                   "tap_spacing_balanced_code", MID_CODE_TAPS)

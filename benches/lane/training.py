@@ -251,6 +251,11 @@ def comparator_deck(env, folder, levels):
 
 
 SETTLING_STEP = 5e-9
+
+# Limiter outputs of each sensor in the settling deck, whose step against
+# the comparator gates' gives the filter's sign
+SETTLING_LIMITED = {"i": ("v(xduty_i.xsen.l_p)", "v(xduty_i.xsen.l_n)"),
+                    "q": ("v(xduty_q.xsen.l_p)", "v(xduty_q.xsen.l_n)")}
 SETTLING_STOP = 400e-9
 
 
@@ -261,7 +266,8 @@ def settling_decks(env, folder):
     vcc, vdd = float(env["SIGNOFF_VCC"]), float(env["SIGNOFF_VDD"])
     edge = f"{SETTLING_STEP:.3e} 0 {SETTLING_STEP + 0.1e-9:.3e}"
     probes = {"settling_term": " ".join(GATES["term"]),
-              "settling_duty": " ".join(GATES["dcc_i"] + GATES["dcc_q"])}
+              "settling_duty": " ".join(GATES["dcc_i"] + GATES["dcc_q"] + SETTLING_LIMITED["i"] +
+                                        SETTLING_LIMITED["q"])}
     control = HEAD + [f"tran 0.1n {SETTLING_STOP:.4e} 0 0.5n"]
     stepped = [f"v_code code 0 pwl(0 0 {edge} 15)"] + code_bit_sources(vdd)[1:]
     for name, body in (
@@ -301,6 +307,8 @@ def write_tables(folder, windows):
         arguments = ["duty", "--file", folder / "duty.dat", "--clock-p", f"v(k{pair}_p)",
                      "--clock-n", f"v(k{pair}_n)", "--plus", LIMITED[pair][0],
                      "--minus", LIMITED[pair][1], "--name", f"dcc_{pair}",
+                     "--path", ",".join([str(folder / "settling_duty.dat"), *SETTLING_LIMITED[pair],
+                                         *GATES[f"dcc_{pair}"], f"{SETTLING_STEP:.4e}"]),
                      "--out", tables / f"duty_{pair}.txt"]
         for code, swap, begin, end in windows:
             arguments += ["--window", f"{code},{swap},{begin:.6e},{end:.6e}"]

@@ -170,11 +170,31 @@ void write_duty(const std::string& path, const std::vector<Window>& windows)
     write_wrdata(path, {"v(kp)", "v(kn)", "v(sp)", "v(sn)"}, time, {clock_p, clock_n, plus, minus});
 }
 
-std::string duty_arguments(const std::string& folder, const std::vector<Window>& windows,
-                           bool drop_swap = false)
+// A swap step at 5 ns: the limiter flips by 0.6 V, and the gates follow it
+// through a first-order filter with the given gain
+void write_path(const std::string& path, double gain)
 {
+    std::vector<double> time, limiter_p, limiter_n, gate_a, gate_b;
+    for (double t = 0; t <= 100 * ns + 1e-15; t += 0.1 * ns) {
+        const double level = t < 5 * ns ? 0.3 : -0.3;
+        const double filtered = t < 5 * ns ? 0.3 : 0.3 - 0.6 * (1.0 - std::exp(-(t - 5 * ns) / (5 * ns)));
+        time.push_back(t);
+        limiter_p.push_back(2.2 + level / 2);
+        limiter_n.push_back(2.2 - level / 2);
+        gate_a.push_back(2.2 + gain * filtered / 2);
+        gate_b.push_back(2.2 - gain * filtered / 2);
+    }
+    write_wrdata(path, {"v(lp)", "v(ln)", "v(ga)", "v(gb)"}, time,
+                 {limiter_p, limiter_n, gate_a, gate_b});
+}
+
+std::string duty_arguments(const std::string& folder, const std::vector<Window>& windows,
+                           bool drop_swap = false, double gain = 1.0)
+{
+    write_path(folder + "/path.dat", gain);
     std::string arguments = "duty --file " + quoted(folder + "/duty.dat") +
                             " --clock-p 'v(kp)' --clock-n 'v(kn)' --plus 'v(sp)' --minus 'v(sn)'"
+                            " --path " + quoted(folder + "/path.dat,v(lp),v(ln),v(ga),v(gb),5e-9") +
                             " --name dcc_i --out " + quoted(folder + "/duty_i.txt");
     for (const auto& window : windows) {
         if (drop_swap && window.code == 32 && window.swap == 1)
@@ -216,6 +236,23 @@ void duty_cases(Runner& runner, const std::string& tool, const std::string& work
                                     " --pair " + quoted("i=v(kp),v(kn)") + " --pair " + quoted("i=v(kp),v(kn)") + " --after 0 --out -")
                          .status == 2,
                  "crossing: a pair named twice is refused");
+
+    // A filter fed from the wrong sides reverses the comparator's input
+    folder = fresh_folder(work, "duty_reversed_filter");
+    windows = duty_windows(true);
+    write_duty(folder + "/duty.dat", windows);
+    outcome = run_tool(tool, duty_arguments(folder, windows, false, -0.98));
+    runner.check(outcome.status == 0, "duty reversed: run passes");
+    const auto reversed = table_rows(folder + "/duty_i.txt");
+    if (reversed.size() == 4)
+        runner.near(cell(reversed, 1, 2), -10.0, 1e-3, "duty reversed: code 0 straight input negated");
+    runner.near(outcome.figure("dcc_i_filter_gain"), -0.98, 0.01, "duty reversed: gain printed");
+    runner.near(outcome.figure("dcc_i_compare_sign"), -1, 0, "duty reversed: compare sign -1");
+
+    folder = fresh_folder(work, "duty_open_filter");
+    write_duty(folder + "/duty.dat", windows);
+    runner.check(run_tool(tool, duty_arguments(folder, windows, false, 0.0)).status == 1,
+                 "duty: gates that do not follow the limiter fail");
 
     // Code 0 and every single bit: every code written, from the bits' steps
     folder = fresh_folder(work, "duty_binary");

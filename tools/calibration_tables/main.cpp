@@ -30,7 +30,7 @@ const char* const usage_text =
     "  trim        --straight PATH --swapped PATH --step PATH --pad V --plus V --minus V\n"
     "              --step-current A [--termination-out PATH]\n"
     "  duty        --file PATH --clock-p V --clock-n V --plus V --minus V\n"
-    "              --window CODE,SWAP,BEGIN,END ... [--name LOOP]\n"
+    "              --window CODE,SWAP,BEGIN,END ... --path PATH,P,N,A,B,STEP [--name LOOP]\n"
     "  comparators --file PATH --clock V --clock-threshold V --logic-threshold V\n"
     "              --triangle BEGIN,PEAK,END --comparator NAME=SET,RESET,PLUS,MINUS ...\n"
     "  settling    --loop NAME=PATH,PLUS,MINUS,STEP ... --table NAME=PATH ...\n"
@@ -48,7 +48,7 @@ const std::map<std::string, std::set<std::string>> allowed{
     {"trim", {"--straight", "--swapped", "--step", "--pad", "--plus", "--minus", "--step-current",
               "--termination-out", "--out"}},
     {"duty", {"--file", "--clock-p", "--clock-n", "--plus", "--minus", "--window", "--name",
-              "--out"}},
+              "--path", "--out"}},
     {"comparators", {"--file", "--clock", "--clock-threshold", "--logic-threshold", "--triangle",
                      "--comparator", "--out"}},
     {"settling", {"--loop", "--table", "--out"}},
@@ -294,6 +294,28 @@ std::vector<Figure> duty(const Options& options)
     if (!points.count(0) || !points.count(dcc_codes - 1))
         throw UsageError("duty needs windows at codes 0 and 63");
 
+    // The table reads the limiter outputs, which settle within a hold, and
+    // takes the comparator input as their mean through the filter. The
+    // filter's own sign comes from a swap step at a static clock: the step
+    // at the comparator's gates over the step at the limiter.
+    const auto path = split("--path", options.get("--path"), ',', 6);
+    const auto step_record = measure::read_wrdata(path[0], measure::Layout::automatic, {});
+    const double step = parse_real("--path", path[5]);
+    const auto limiter = measure::difference(step_record.find(path[1]), step_record.find(path[2]));
+    const auto gates = measure::difference(step_record.find(path[3]), step_record.find(path[4]));
+    const double last = limiter.time.back();
+    if (!(step > 0.0 && step < 0.9 * last))
+        throw UsageError("--path: the step at " + path[5] + " s leaves no settled record after it");
+    auto change = [&](const measure::Waveform& wave) {
+        return measure::mean_value(wave, last - 0.1 * (last - step), last) -
+               measure::mean_value(wave, 0.5 * step, 0.9 * step);
+    };
+    const double gain = change(gates) / change(limiter);
+    if (!(std::fabs(gain) > 0.5 && std::fabs(gain) < 1.5))
+        throw Error(path[0] + ": the gates follow the limiter's swap step with a gain of " +
+                    format_real(gain) + ", not +1 or -1");
+    const double sign = gain > 0.0 ? 1.0 : -1.0;
+
     std::vector<double> duties, straight;
     std::vector<measure::DutyRow> measured;
     for (const auto& [code, point] : points) {
@@ -301,8 +323,8 @@ std::vector<Figure> duty(const Options& options)
             throw UsageError("code " + std::to_string(code) + " needs a window in each swap state");
         const double mean_duty = 0.5 * (point.duty[0] + point.duty[1]);
         duties.push_back(mean_duty);
-        straight.push_back(point.mv[0]);
-        measured.push_back({code, mean_duty, point.mv[0], point.mv[1]});
+        straight.push_back(sign * point.mv[0]);
+        measured.push_back({code, mean_duty, sign * point.mv[0], sign * point.mv[1]});
     }
 
     // With code 0 and every single bit measured, every code is written from
@@ -320,6 +342,7 @@ std::vector<Figure> duty(const Options& options)
                     (binary ? ", codes not measured from the single bits' steps" : ""),
                 "dcc_code duty_pct straight_mv swapped_mv", rows);
     std::vector<Figure> figures = {
+        {loop + "_filter_gain", format_real(gain)},
         {loop + "_code_sign", std::to_string(measure::trend_sign(duties))},
         {loop + "_compare_sign", std::to_string(measure::input_sign(duties, straight, 50.0))}};
     if (binary) {
