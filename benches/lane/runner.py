@@ -85,7 +85,16 @@ def failed(folder, name, status):
 
 
 def run_group(folder, names, stops, progress, errors):
+    """An entry may be (name, writer): writer() writes the deck just before
+    it runs, from what the group's earlier decks left."""
     for name in names:
+        if isinstance(name, tuple):
+            name, writer = name
+            try:
+                writer()
+            except BenchError as error:
+                errors.append(str(error))
+                return
         deck = folder / (name + ".sp")
         setting = first_setting(deck.read_text())
         while True:

@@ -44,13 +44,6 @@ SWITCH_EDGE = 50e-12
 LIMITED = {"i": ("v(xcal.xduty_i.xsen.l_p)", "v(xcal.xduty_i.xsen.l_n)"),
            "q": ("v(xcal.xduty_q.xsen.l_p)", "v(xcal.xduty_q.xsen.l_n)")}
 
-# Common mode of each sensor's output below vcc, where the duty comparators
-# are characterised: the mean of its limiter loads, vcc - 0.33 V (vcc - 0.34
-# V at the cold corner; note "Duty sensor: limited copy and rounding
-# offset"). The replica and rext sit 0.25 V below vcc.
-SENSOR_DROP = 0.33
-REPLICA_DROP = 0.25
-
 # The calibration decks hold the taps at the centre-and-edge preset, as the
 # register block loads it before the logic has run, and the trim at the
 # middle code, which does not move the tap edges.
@@ -68,11 +61,17 @@ GATES = {"term": ("v(xterm.xcmp.a)", "v(xterm.xcmp.b)"),
 
 # Each input is ramped from -8 to +8 mV and back in 0.5 mV steps, one a
 # strobe, around the level its loop holds it at. The trip is taken midway
-# between strobes, so it is known to 0.25 mV.
-STROBE_PERIOD = 3.2e-9
+# between strobes, so it is known to 0.25 mV. The strobe is high for one
+# word clock, as the logic holds it, because level_up cannot pull the three
+# comparators' clock down within a 1.6 ns low phase at the slow corner, and
+# each step comes 2 ns after a rising strobe, so that the inputs settle
+# through their sources before the next one.
+STROBE_PERIOD = 12.8e-9
+STROBE_HIGH = 6.35e-9
+STROBE_DELAY = 0.2e-9
 RAMP_STEP = 0.5e-3
 RAMP_SPAN = 8e-3
-RAMP_START = 16e-9
+RAMP_START = STROBE_DELAY + 3 * STROBE_PERIOD + 2e-9
 
 
 def ramp_points(level):
@@ -225,7 +224,8 @@ def comparator_deck(env, folder, levels):
     """The three comparators of the loops, each input ramped about its level
     through the source its loop gives it."""
     vcc, vdd = float(env["SIGNOFF_VCC"]), float(env["SIGNOFF_VDD"])
-    body = ["v_stb stb_src 0 pulse(0 {vdd} 0.2n 50p 50p 1.55n 3.2n)".replace("{vdd}", f"{vdd:g}"),
+    body = [f"v_stb stb_src 0 pulse(0 {vdd:g} {STROBE_DELAY:.3e} 50p 50p {STROBE_HIGH:.3e} "
+            f"{STROBE_PERIOD:.3e})",
             "r_stb stb_src stb 1k", "xls_stb stb clk clk_b vdd vcc 0 level_up",
             "xw_clk clk 0 cparasitic c=20f"]
     stop = 0.0
@@ -279,12 +279,40 @@ def settling_decks(env, folder):
             control + [f"wrdata {name}.dat {probes[name]}", "rusage all"]))
 
 
-def calibration_decks(env, folder, taps, trim, levels):
+def read_columns(path):
+    """Columns of a single-scale wrdata file by vector name."""
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    rows = [[float(value) for value in line.split()] for line in lines[1:] if line.strip()]
+    if not rows or any(len(row) != len(names) for row in rows):
+        raise BenchError(f"{path.name} is not a single-scale wrdata file")
+    return {name: [row[k] for row in rows] for k, name in enumerate(names)}
+
+
+def measured_levels(folder):
+    """Input levels of the comparators where their loops hold them: rext's
+    node in the trim run, and each duty comparator's gates before the swap
+    step of the settling run."""
+    trim = read_columns(folder / "trim_straight.dat")
+    duty = read_columns(folder / "settling_duty.dat")
+    before = [k for k, t in enumerate(duty["time"]) if t < SETTLING_STEP]
+    levels = {"term": sum(trim[GATES["term"][1]]) / len(trim[GATES["term"][1]])}
+    for loop in ("dcc_i", "dcc_q"):
+        a, b = GATES[loop]
+        levels[loop] = sum(duty[a][k] + duty[b][k] for k in before) / (2 * len(before))
+    return levels
+
+
+def calibration_decks(env, folder, taps, trim):
+    """The calibration decks in two groups. The comparator deck is written
+    once the trim and settling runs have given the levels its inputs sit
+    at."""
     trim_deck(env, folder)
     windows, stop = duty_deck(env, folder, taps, trim)
-    comparator_deck(env, folder, levels)
     settling_decks(env, folder)
-    return windows, {"duty": stop}
+    comparators = ("comparators", lambda: comparator_deck(env, folder, measured_levels(folder)))
+    groups = [["duty"], ["trim", "settling_term", "settling_duty", comparators]]
+    return windows, {"duty": stop}, groups
 
 
 # ------------------------------------------------------------------------------
@@ -349,22 +377,13 @@ def reset_presets():
             for name, taps in codes["presets"].items()}
 
 
-def comparator_levels(vcc):
-    """Input levels of the comparators: the replica's and rext's node, and
-    the sensor outputs' common mode."""
-    return {"term": vcc - REPLICA_DROP, "dcc_i": vcc - SENSOR_DROP,
-            "dcc_q": vcc - SENSOR_DROP}
-
-
 def calibrate(env, folder, progress, more=()):
     """The calibration decks, side by side with the groups in more, their
     tables, and the logic run on them: one routine for the blocks and the
     lane bench, so both find their codes from the same simulations."""
-    windows, stops = calibration_decks(env, folder, reset_presets()["centre_and_edge"],
-                                       CALIBRATION_TRIM,
-                                       comparator_levels(float(env["SIGNOFF_VCC"])))
-    groups = [["duty"], ["trim", "settling_term", "settling_duty", "comparators"]] + list(more)
-    run_decks(folder, groups, stops, progress)
+    windows, stops, groups = calibration_decks(env, folder, reset_presets()["centre_and_edge"],
+                                               CALIBRATION_TRIM)
+    run_decks(folder, groups + list(more), stops, progress)
     tables, signs = write_tables(folder, windows)
     values, codes, presets = train(folder, tables)
     return tables, signs, values, codes, presets
