@@ -140,6 +140,7 @@ planted fault must fail the row given in the following table.
 |---|---|---|
 | `logic_flag_mean` | a search pair is flagged only when its mean sits at an end code | `logic_failures` |
 | `duty_sensor_polarity` | each duty sensor's filter is fed from the other limiter side, which reverses its sign | `bringup` |
+| `duty_sensor_polarity_spacing` | the same patch | `tap_spacing_min` |
 | `termination_swapped_legs` | the bit 1 and bit 2 trim resistors are exchanged in both pads | `trim_step_positive` |
 
 CI runs `signoff run signoff/lane.toml`, which ends SIGNOFF OPEN while
@@ -201,7 +202,7 @@ follows.
 | Clock | I/Ib and Q/Qb at 5 GHz, two complementary pairs with 45% crossing duty, Q 50 ps behind I, 20 ps edges, 50 ohm per side, as behavioural `pwl(time)` sources |
 | Reference | 100 uA into `iref`, 1 Mohm source resistance, and 500 ohm from vcc to `rext` |
 | Aggressor | another PRBS7 phase through the same five taps and swing, 50 ohm per side, into the channel's aggressor pair |
-| Receiver | 100 ohm differential termination at the far end, with the slicer sampling at the eye centre |
+| Receiver | 100 ohm differential termination at the far end, with the slicer sampling half a UI after the mean data crossing |
 
 The lane run starts Newton from the stored operating point of its corner,
 solved at the codes of section 4.3, and every code bit that differs moves to
@@ -240,8 +241,10 @@ centre-and-edge and edge-first presets (each tap's edge taken where the base
 run crosses the run with that tap's sign reversed), the pad decks in the
 worst static state (every tap at full scale with one sign, the clock inputs
 held high, low and at their crossing, both data states), the de-emphasis
-range on the far-end waveform at the setting -5, -15, +15, -15, -15, and the
-model's eye with two aggressors. It prints the spacing (`tap_spacing_min_ps`
+range on the far-end waveform at the setting -5, -15, +15, -15, -15, a 20 ns
+run at the codes found with the data held, whose last nanosecond gives the
+crossing duty of each pair once self-heating has settled, and the model's
+eye with two aggressors. It prints the spacing (`tap_spacing_min_ps`
 and `tap_spacing_max_ps` over both presets), the landed crossing duty of
 each pair, the I-to-Q skew, the smallest DAC drain, the data lead, the
 largest HBT Vce, the worst return loss (`return_loss_db`), the ghost current
