@@ -24,14 +24,10 @@ MODEL = BUILD / "cpp" / "lane_model"
 # each held straight and then swapped. level_up takes about 0.7 ns to turn
 # the swap, and a step of bit 5 leaves the duty 0.05 % off for about 1.8 ns
 # at the cold corner, so each state is held for 2.4 ns (2.2 ns swapped) and
-# measured over its last WINDOW, a whole number of clock periods, and code
-# 32 is reached from above, so that bit 5 does not move next to it (note
-# "Duty sensor: limited copy and rounding offset"). Code 0 and every single
-# bit are measured, and calibration_tables writes every other code from the
-# bits' steps: a table at codes 0, 16, 32, 48 and 63, linear between them,
-# put code 29 at 50.13 % where the transistors gave 50.54 % (note "Duty
-# table: every code from its bits").
-DUTY_CODES = (0, 1, 2, 4, 8, 16, 63, 32)
+# measured over its last WINDOW, a whole number of clock periods, and the
+# codes at and above 32 are reached from above, so that bit 5 does not move
+# next to them (note "Duty sensor: limited copy and rounding offset").
+DUTY_CODES = (0, 16, 63, 48, 32)
 DUTY_START = 0.1e-9
 STRAIGHT_HOLD = 2.4e-9
 SWAPPED_HOLD = 2.2e-9

@@ -7,10 +7,8 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
-#include <map>
 #include <sstream>
 #include <string>
-#include <utility>
 
 namespace measure {
 
@@ -387,69 +385,6 @@ double interpolate(const std::vector<DutyRow>& rows, DutyColumn which, double co
         return column(rows[k - 1], which) + share * (column(rows[k], which) - column(rows[k - 1], which));
     }
     return column(rows.back(), which);
-}
-
-namespace {
-
-// Linear in x between the points, and along the end segments beyond them
-double piecewise(const std::vector<std::pair<double, double>>& points, double x)
-{
-    std::size_t k = 1;
-    while (k + 1 < points.size() && x > points[k].first)
-        ++k;
-    const auto& [x0, y0] = points[k - 1];
-    const auto& [x1, y1] = points[k];
-    return y0 + (x - x0) / (x1 - x0) * (y1 - y0);
-}
-
-} // namespace
-
-std::vector<DutyRow> expand_binary(const std::vector<DutyRow>& measured)
-{
-    check_duty_rows(measured);
-    std::map<int, DutyRow> rows;
-    for (const DutyRow& row : measured)
-        rows[row.code] = row;
-    for (int code : {0, 1, 2, 4, 8, 16, 32, duty_code_count - 1})
-        if (!rows.count(code))
-            throw Error("duty table: binary expansion needs a row at code " + std::to_string(code));
-
-    // Superposed duty of each code, from the single bits' steps
-    auto superposed = [&](int code) {
-        double duty = rows[0].duty_pct;
-        for (int bit = 1; bit < duty_code_count; bit <<= 1)
-            if (code & bit)
-                duty += rows[bit].duty_pct - rows[0].duty_pct;
-        return duty;
-    };
-
-    // Residuals of the measured codes, and their inputs, each in duty order
-    std::vector<std::pair<double, double>> residual, straight, swapped;
-    for (const auto& [code, row] : rows) {
-        residual.push_back({superposed(code), row.duty_pct - superposed(code)});
-        straight.push_back({row.duty_pct, row.straight_mv});
-        swapped.push_back({row.duty_pct, row.swapped_mv});
-    }
-    auto by_x = [](const auto& a, const auto& b) { return a.first < b.first; };
-    for (auto* points : {&residual, &straight, &swapped}) {
-        std::sort(points->begin(), points->end(), by_x);
-        for (std::size_t k = 1; k < points->size(); ++k)
-            if (!((*points)[k].first > (*points)[k - 1].first))
-                throw Error("duty table: two measured codes at the same duty, " +
-                            number((*points)[k].first) + " %");
-    }
-
-    std::vector<DutyRow> expanded;
-    for (int code = 0; code < duty_code_count; ++code) {
-        if (rows.count(code)) {
-            expanded.push_back(rows[code]);
-            continue;
-        }
-        const double sum = superposed(code);
-        const double duty = sum + piecewise(residual, sum);
-        expanded.push_back({code, duty, piecewise(straight, duty), piecewise(swapped, duty)});
-    }
-    return expanded;
 }
 
 double crossing_code(const std::vector<DutyRow>& rows, DutyColumn which, double level)

@@ -118,17 +118,6 @@ void check_duty_rows(const std::vector<DutyRow>& rows);
 // The column at a code, linear between rows, inside the rows' code range.
 double interpolate(const std::vector<DutyRow>& rows, DutyColumn which, double code);
 
-// Every code of the binary DCC DAC from rows measured at code 0, at each
-// single bit (1, 2, 4, 8, 16 and 32) and at any other codes, among them 63.
-// The duty at a code is the sum of its bits' steps from code 0 (their
-// superposition), plus a correction for the curvature that the other
-// measured codes show: their residuals against the superposition, linear in
-// the superposed duty between measured codes. The comparator inputs follow
-// the duty, linear between the measured rows in duty order. Measured codes
-// keep their measured rows. Fails without a row at code 0, at a single bit
-// or at code 63, or with two measured rows at the same duty.
-std::vector<DutyRow> expand_binary(const std::vector<DutyRow>& measured);
-
 // Fractional code at which the column, linear between rows, crosses level.
 // It must cross exactly once.
 double crossing_code(const std::vector<DutyRow>& rows, DutyColumn which, double level);

@@ -254,21 +254,6 @@ void duty_cases(Runner& runner, const std::string& tool, const std::string& work
     runner.check(run_tool(tool, duty_arguments(folder, windows, false, 0.0)).status == 1,
                  "duty: gates that do not follow the limiter fail");
 
-    // Code 0 and every single bit: every code written, from the bits' steps
-    folder = fresh_folder(work, "duty_binary");
-    windows = duty_windows(std::vector<int>{0, 1, 2, 4, 8, 16, 32, 63});
-    write_duty(folder + "/duty.dat", windows);
-    outcome = run_tool(tool, duty_arguments(folder, windows));
-    runner.check(outcome.status == 0, "duty binary: run passes");
-    const auto every = table_rows(folder + "/duty_i.txt");
-    runner.check(every.size() == 65, "duty binary: header and 64 rows");
-    if (every.size() == 65) {
-        runner.near(cell(every, 30, 0), 29, 0, "duty binary: row of code 29");
-        runner.near(cell(every, 30, 1), 40.0 + 20.0 * 29 / 63.0, 0.6, "duty binary: code 29 duty");
-    }
-    runner.near(outcome.figure("dcc_i_top_code_residual_pct"), 0.0, 0.6,
-                "duty binary: a linear DAC leaves no residual at the top");
-
     folder = fresh_folder(work, "duty_no_top");
     windows = duty_windows(false);
     write_duty(folder + "/duty.dat", windows);

@@ -94,68 +94,6 @@ void test_schedule(Runner& runner)
 }
 
 // ------------------------------------------------------------------------------
-// Binary expansion
-// ------------------------------------------------------------------------------
-
-// A DAC whose bit 0 to 4 steps are 0.40, 0.75, 1.45, 2.9 and 5.6 % and whose
-// bit 5 step is 11 %, read by a sensor of -6 mV a % from 50 %
-std::vector<DutyRow> binary_rows(double top_residual)
-{
-    const double steps[] = {0.40, 0.75, 1.45, 2.9, 5.6, 11.0};
-    auto duty = [&](int code) {
-        double value = 40.0;
-        for (int bit = 0; bit < 6; ++bit)
-            if (code & (1 << bit))
-                value += steps[bit];
-        return value;
-    };
-    std::vector<DutyRow> rows;
-    for (int code : {0, 1, 2, 4, 8, 16, 32, 63}) {
-        const double d = duty(code) + (code == 63 ? top_residual : 0.0);
-        rows.push_back({code, d, -6.0 * (d - 50.0), 6.0 * (d - 50.0) + 1.0});
-    }
-    return rows;
-}
-
-void test_binary(Runner& runner)
-{
-    runner.run("superposed codes", [&] {
-        const auto rows = expand_binary(binary_rows(0.0));
-        runner.check(rows.size() == 64 && rows.front().code == 0 && rows.back().code == 63,
-                     "every code, in order");
-        // code 29 = 16 + 8 + 4 + 1, code 31 its bits 0 to 4
-        runner.near(rows[29].duty_pct, 40.0 + 5.6 + 2.9 + 1.45 + 0.40, 1e-9, "code 29 from its bits");
-        runner.near(rows[31].duty_pct, 40.0 + 11.1, 1e-9, "code 31 above code 32's 51 %");
-        runner.near(rows[29].straight_mv, -6.0 * (rows[29].duty_pct - 50.0), 1e-9,
-                    "straight input follows the duty");
-        runner.near(rows[29].swapped_mv, 6.0 * (rows[29].duty_pct - 50.0) + 1.0, 1e-9,
-                    "swapped input follows the duty");
-    });
-    runner.run("top code's residual", [&] {
-        const auto rows = expand_binary(binary_rows(-0.6));
-        runner.near(rows[63].duty_pct, 40.0 + 22.1 - 0.6, 1e-9, "code 63 as measured");
-        runner.near(rows[15].duty_pct, 40.0 + 5.5, 1e-9, "codes under code 32's duty keep their sum");
-        // code 31 sums to 51.1 %, just above code 32's 51 %, so it takes a
-        // little of the residual
-        runner.near(rows[31].duty_pct, 51.1 - 0.6 * 0.1 / 11.1, 1e-9, "code 31 by its sum's place");
-        // code 48 sums to 56.6 %, halfway from code 32's 51 % to code 63's
-        // sum of 62.1 % less the 0.3 % of the residual there
-        runner.near(rows[48].duty_pct, 56.6 - 0.6 * (56.6 - 51.0) / (62.1 - 51.0), 1e-9,
-                    "residual shared out in the superposed duty");
-    });
-    runner.fails("no row at bit 3", [&] {
-        auto rows = binary_rows(0.0);
-        rows.erase(rows.begin() + 4);
-        expand_binary(rows);
-    });
-    runner.fails("two codes at one duty", [&] {
-        auto rows = binary_rows(0.0);
-        rows[2].duty_pct = rows[1].duty_pct;
-        expand_binary(rows);
-    });
-}
-
-// ------------------------------------------------------------------------------
 // Table, crossings and landing
 // ------------------------------------------------------------------------------
 
@@ -391,7 +329,6 @@ int main(int argc, char** argv)
     Runner runner;
     test_schedule(runner);
     test_table(runner);
-    test_binary(runner);
     test_settling(runner);
     if (argc < 3) {
         runner.check(false, "tool and work folder given");

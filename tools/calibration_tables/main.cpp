@@ -327,33 +327,17 @@ std::vector<Figure> duty(const Options& options)
         measured.push_back({code, mean_duty, sign * point.mv[0], sign * point.mv[1]});
     }
 
-    // With code 0 and every single bit measured, every code is written from
-    // the bits' steps, so the plant sees the DAC's own step errors
-    bool binary = true;
-    for (int bit = 1; bit < dcc_codes; bit <<= 1)
-        binary = binary && points.count(bit);
-    const auto written = binary ? measure::expand_binary(measured) : measured;
     std::vector<std::vector<std::string>> rows;
-    for (const auto& row : written)
+    for (const auto& row : measured)
         rows.push_back({std::to_string(row.code), fixed(row.duty_pct, 4), fixed(row.straight_mv, 3),
                         fixed(row.swapped_mv, 3)});
     write_table(options.get("--out"),
-                "crossing duty and sensor comparator input against DCC code, " + loop +
-                    (binary ? ", codes not measured from the single bits' steps" : ""),
+                "crossing duty and sensor comparator input against DCC code, " + loop,
                 "dcc_code duty_pct straight_mv swapped_mv", rows);
     std::vector<Figure> figures = {
         {loop + "_filter_gain", format_real(gain)},
         {loop + "_code_sign", std::to_string(measure::trend_sign(duties))},
         {loop + "_compare_sign", std::to_string(measure::input_sign(duties, straight, 50.0))}};
-    if (binary) {
-        // How far the top code lies from the sum of its bits' steps
-        double sum = measured.front().duty_pct;
-        for (const auto& row : measured)
-            if (row.code > 0 && (row.code & (row.code - 1)) == 0)
-                sum += row.duty_pct - measured.front().duty_pct;
-        figures.push_back({loop + "_top_code_residual_pct",
-                           format_real(measured.back().duty_pct - sum)});
-    }
     return figures;
 }
 

@@ -167,7 +167,7 @@ Both benches start with the same calibration routine (`training.calibrate`
 in `benches/lane/training.py`), which finds the codes of both from the same
 simulations. At the corner it runs transistor decks of the
 calibration blocks: a duty table on the output stage with both duty
-sensors (DCC code 0, every single bit and 63, with the swap low and high),
+sensors (DCC codes 0, 16, 63, 48 and 32, with the swap low and high),
 trim DC decks on the termination and replica, a ramp deck on the three
 comparators, and settling decks of the replica and the sensors.
 `build/cpp/calibration_tables` writes the table set from these runs into

@@ -369,11 +369,11 @@ below. A `#` starts a comment, and the first line left is the header.
 `calibration_tables` writes the set from the decks of section 3.1. The trim
 rows come from DC sweeps of the 16 codes with the swap low and high, and
 `pad_ohm` is the p pad's slope for a 1 mA step of its current. The duty deck
-steps both clock pairs through codes 0, 1, 2, 4, 8, 16, 63 and 32 in one run,
-each held straight and then swapped, and a row's duty is the mean of its two
-windows. `expand_binary` (`src/measure/calibration.*`) writes every other code
-from the single bits' steps, corrected by the residual of code 63, with the
-inputs linear in duty between measured rows. A trip is the mean of the trips
+steps both clock pairs through codes 0, 16, 63, 48 and 32 in one run, each
+held straight and then swapped, and a row's duty is the mean of its two
+windows. The inputs are the mean of each sensor's limiter outputs over those
+windows, times the sign of the sensor's filter, which a swap step at a
+static clock gives in the settling run. A trip is the mean of the trips
 on a rising and a falling ramp, and `tau_ns` and `settle_ns` come from a
 full-scale trim step or a swap step.
 

@@ -11,5 +11,4 @@ comparator's preamp, after its swap switches. The duty tables' inputs are
 the mean of each sensor's limiter outputs over whole clock periods, to which
 its filter settles, with the swap ahead of the limiter. Both are wired as
 the lane wires them, so that each comparator reads 1 when its loop asks for
-a higher code. The duty tables hold every code: code 0 and each single bit are
-measured, and the other codes are written from the bits' steps.
+a higher code.
