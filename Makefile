@@ -131,8 +131,13 @@ test: unit signoff
 # Committed plots (need matplotlib)
 # ------------------------------------------------------------------------------
 
+# The training trace is the logic on the plant of the committed typical
+# table set (section 6 of the README), so it needs no simulation.
 plots: all
 	$(PYTHON) channel/plot_channel.py channel/channel.toml doc/img/channel_loss.png
+	$(BUILD)/cpp/lane_train --tables tests/cases/logic/typical --trace $(BUILD)/training_typical.csv > /dev/null
+	$(PYTHON) benches/lane/plot_training.py $(BUILD)/training_typical.csv doc/img/training_typical.png \
+	    "bring-up on the typical table set (model)"
 
 clean:
 	rm -rf $(BUILD)
