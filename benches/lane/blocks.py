@@ -56,6 +56,11 @@ COPIES = [f"{column}{k}" for column in "eo" for k in ("m2", "m1", "0", "p1", "p2
 CLOCK_STATES = (("high", 0.1, 0.3), ("low", 0.3, 0.1), ("cross", 0.2, 0.2))
 
 
+# The pad deck's operating points at slow failed with gmin 1e-9 and 1e-10,
+# and converged without gmin.
+PAD_SETTING = {"slow": "rshunt=1e9"}
+
+
 def pad_deck(env, folder, codes):
     """Return loss of the tap array in the worst static state: every tap at
     full scale with one sign, so 20 mA flow through one pad, in both data
@@ -123,8 +128,8 @@ def pad_deck(env, folder, codes):
         for device in ("xqep", "xqen", "xqop", "xqon"):
             control.append(f"print @{cell}.{device}.qnpn13g2[ic]")
     control += ["rusage all"]
-    options = (".options method=gear reltol=1e-4 klu " +
-               FIRST_SETTING.get(env["SIGNOFF_CORNER"], FIRST_SETTING["typical"]))
+    options = ".options method=gear reltol=1e-4 klu " + PAD_SETTING.get(
+        env["SIGNOFF_CORNER"], FIRST_SETTING.get(env["SIGNOFF_CORNER"], FIRST_SETTING["typical"]))
     (folder / "pad.sp").write_text("\n".join(lines + [options, ".control"] + control +
                                              [".endc", ".end"]) + "\n")
     return "pad"

@@ -2,6 +2,7 @@
 # stage.py : output-stage decks of the lane benches
 # ==============================================================================
 
+import os
 import string
 
 from settings import CHANNEL, CLOCK_PERIOD, CLOCK_START, ROOT, TAPS, UI
@@ -37,6 +38,15 @@ SPACING_STEP = 4e-12
 # convergence settings by corner"), and falls back on the others.
 FIRST_SETTING = {"typical": "rshunt=1e9 gmin=1e-10", "slow": "rshunt=1e9 gmin=1e-9",
                  "fast": "rshunt=1e9 gmin=1e-10", "cold": "rshunt=1e9 gmin=1e-10"}
+SAMPLE_SETTING = "rshunt=1e9"
+
+
+def first_setting(env):
+    """Mismatch samples at typical failed gmin=1e-10 in most of their
+    spacing runs, and converged without gmin."""
+    if os.environ.get("SIGNOFF_SEED"):
+        return SAMPLE_SETTING
+    return FIRST_SETTING.get(env["SIGNOFF_CORNER"], FIRST_SETTING["typical"])
 
 
 # ------------------------------------------------------------------------------
@@ -134,7 +144,7 @@ def output_deck(env, title, clocks, data, codes, load, control):
         extra_includes=f".include {CHANNEL}" if channel else "",
         clocks="\n".join(clocks), data="\n".join(data), codes="\n".join(code_lines),
         load="\n".join(load), control="\n".join(control),
-        convergence=FIRST_SETTING.get(env["SIGNOFF_CORNER"], FIRST_SETTING["typical"]))
+        convergence=first_setting(env))
 
 
 def timing_probes():
