@@ -129,7 +129,8 @@ def deck(env, codes, start, aggressor, stop, state_file, probes, outputs, nodese
             f"tran 1p {stop:.4e} 0 4p",
             "rusage all",
         ]
-        lines += bias_drift_check()
+        if stop >= VBN_DRIFT_WINDOW:
+            lines += bias_drift_check()
         lines += [
             "set wr_singlescale",
             "set wr_vecnames",
@@ -145,16 +146,18 @@ def deck(env, codes, start, aggressor, stop, state_file, probes, outputs, nodese
 def bias_drift_check():
     # The tails mirror vbn, so a start where vbn has not settled is not the
     # lane's operating point; a settled start keeps its mean over the first
-    # and the last nanosecond of the window within the limit.
+    # and the last nanosecond of the window within the limit. Only the lane
+    # run is long enough to hold the window; the energy run starts from the
+    # same point.
     first = (0.0, 1e-9)
     last = (VBN_DRIFT_WINDOW - 1e-9, VBN_DRIFT_WINDOW)
     return [
         f"meas tran vbn_first avg v(x_tx.vbn) from={first[0]:.3e} to={first[1]:.3e}",
         f"meas tran vbn_last avg v(x_tx.vbn) from={last[0]:.3e} to={last[1]:.3e}",
-        "let vbn_drift = abs(vbn_last - vbn_first)",
+        "let vbn_drift = 1000 * abs(vbn_last - vbn_first)",
         'echo "vbn_start_v = $&vbn_first"',
         'echo "vbn_drift_mv = $&vbn_drift"',
-        f"if vbn_drift > {VBN_DRIFT_LIMIT:g}",
+        f"if vbn_drift > {1e3 * VBN_DRIFT_LIMIT:g}",
         f'  echo "lane bench: vbn drifts more than {1e3 * VBN_DRIFT_LIMIT:g} mV over the first '
         f'{1e9 * VBN_DRIFT_WINDOW:g} ns"',
         "  quit 3",
@@ -279,9 +282,11 @@ def lane_run(env, folder, codes, progress):
                  nodeset))
         names.append("energy")
     run_decks(folder, [[name] for name in names], stop, progress)
-    for line in (folder / "lane.log").read_text(errors="replace").splitlines():
-        if line.startswith(("vbn_start_v = ", "vbn_drift_mv = ")):
-            print(line)
+    checked = [line for line in (folder / "lane.log").read_text(errors="replace").splitlines()
+               if line.startswith(("vbn_start_v = ", "vbn_drift_mv = "))]
+    if len(checked) != 2:
+        raise BenchError("the lane run printed no vbn drift check")
+    print("\n".join(checked))
     return allowance
 
 

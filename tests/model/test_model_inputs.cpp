@@ -212,7 +212,8 @@ void comparison_cases(Runner& runner, const std::string& tool, const std::string
     write_text(folder + "/lane.figures",
                "latency_ui = 60\nslicer_phase_ui = 0.5\neye_height_mv = 100\neye_width_ui = 0.8\n");
     write_text(folder + "/model.figures",
-               "latency_ui = 10\nslicer_phase_ui = 0.3\neye_height_mv = 110\neye_width_ui = 0.72\n");
+               "latency_ui = 10\nslicer_phase_ui = 0.3\neye_height_mv = 110\neye_width_ui = 0.72\n"
+               "ber_centre_estimate = 2.97e-656\n");
     write_text(folder + "/closed.figures",
                "latency_ui = 60\nslicer_phase_ui = 0.5\neye_height_mv = 0\neye_width_ui = 0\n");
     write_text(folder + "/garbled.figures", "latency_ui = 60\nslicer phase\n");

@@ -311,29 +311,31 @@ std::vector<Figure> pulse(const Options& options)
 }
 
 // name = value lines of a tool's output
-std::map<std::string, double> read_figures(const std::string& path)
+// Values stay text until asked for, because lane_model prints error-rate
+// estimates such as 2.97e-656 that no double holds.
+std::map<std::string, std::string> read_figures(const std::string& path)
 {
     std::ifstream input(path);
     if (!input)
         throw Error("cannot read " + path);
-    std::map<std::string, double> figures;
+    std::map<std::string, std::string> figures;
     std::string line;
     while (std::getline(input, line)) {
         const auto equals = line.find(" = ");
         if (equals == std::string::npos)
             throw Error(path + ": unparsed line '" + line + "'");
-        figures[line.substr(0, equals)] = parse_real(path, line.substr(equals + 3));
+        figures[line.substr(0, equals)] = line.substr(equals + 3);
     }
     return figures;
 }
 
-double figure(const std::map<std::string, double>& figures, const std::string& name,
+double figure(const std::map<std::string, std::string>& figures, const std::string& name,
               const std::string& path)
 {
     const auto found = figures.find(name);
     if (found == figures.end())
         throw Error(path + " holds no " + name);
-    return found->second;
+    return parse_real(path + ": " + name, found->second);
 }
 
 // Aggressor offset that puts the model's aggressor where the lane's was.
