@@ -96,21 +96,24 @@ def run_group(folder, names, stops, progress, errors):
                 errors.append(str(error))
                 return
         deck = folder / (name + ".sp")
-        setting = first_setting(deck.read_text())
+        first = first_setting(deck.read_text())
+        # The deck's own setting first, then every other one once, in order
+        order = [] if first is None else CONVERGENCE[first:] + CONVERGENCE[:first]
+        attempt = 0
         while True:
             status = run_one(folder, name, stops.get(name), progress)
             if not failed(folder, name, status):
                 break
             log = (folder / (name + ".log")).read_text(errors="replace")
-            if setting is None or setting + 1 == len(CONVERGENCE) or not UNCONVERGED.search(log):
+            if attempt + 1 >= len(order) or not UNCONVERGED.search(log):
                 errors.append(f"ngspice {name}.sp failed, see {name}.log")
                 return
+            setting = CONVERGENCE.index(order[attempt])
             (folder / (name + ".log")).rename(folder / f"{name}.failed{setting}.log")
             text = deck.read_text()
-            deck.write_text(text.replace(f"klu {CONVERGENCE[setting]}\n",
-                                         f"klu {CONVERGENCE[setting + 1]}\n"))
-            setting += 1
-            progress.note(f"{name}: run again with {CONVERGENCE[setting]}")
+            deck.write_text(text.replace(f"klu {order[attempt]}\n", f"klu {order[attempt + 1]}\n"))
+            attempt += 1
+            progress.note(f"{name}: run again with {order[attempt]}")
 
 
 def run_decks(folder, groups, stops=None, progress=None):

@@ -96,7 +96,33 @@ its zero crossing in place.
 
 ## 4 Results
 
-RESULTS_PLACEHOLDER
+The blocks bench closes both duty loops through the Verilated logic on the
+table that its own duty deck writes at each corner, and reads the crossing
+duty at the codes found. The table below gives those runs (schematic, no
+mismatch, `signoff sim`, the commit named in each row). The typical, slow and
+fast rows read the duty on a 20 ns run at the found codes; the cold row,
+made before that run existed, reads it on the 1.05 ns spacing run, which
+reads 0.3 to 0.4 % high (note "Duty at the found codes: self-heating after
+the operating point").
+
+| Corner | Commit | Halves I, Q | Codes I, Q | Crossing duty I, Q |
+|---|---|---|---|---|
+| typical | ef72eac | 29/28, 29/28 | 29, 29 | 50.11 %, 50.09 % |
+| slow | 86a90b9 | 27/27, 27/27 | 27, 27 | 50.11 %, 50.05 % |
+| fast | 86a90b9 | 29/28, 28/28 | 29, 28 | 49.93 %, 49.53 % |
+| cold | 6a4ea2b | 30/30, 30/30 | 30, 30 | 50.30 %, 50.23 % (spacing run) |
+
+Every pair lands within 0.5 % of 50 %. The fast corner's Q pair lands
+0.47 % short, because its straight half reads zero almost exactly at code 29
+(-0.02 mV), so both halves keep code 28: the rounding offset is smallest
+where the limiter's residual is largest, as section 2 expects.
+
+Over eight mismatch samples at typical (blocks bench on commit 86a90b9,
+seeds of `signoff sim --samples 8`) the loops land the I pair on codes 22 to
+40. Sample 8 lands at code 40, where its straight half reads zero near
+51.3 % and its swapped half near 50.4 % of duty (its duty table), so an
+offset of about 0.85 % of duty follows the clock through the swap. Its tap
+spacing is 43.1 to 56.4 ps, outside the mismatch rows.
 
 ## 5 Attempts
 
