@@ -23,10 +23,15 @@ slow.
 | cold, no mismatch | none | first |
 | slow, no mismatch | the pad deck | no gmin |
 | fast, no mismatch | none | first |
-| typical, samples 1 to 8 | 42 attempts in five samples: every spacing run of samples 1, 2 and 4, the centre-and-edge spacing of sample 5, the duty deck and one spacing run of samples 3 and 5 | no gmin, except the centre-and-edge spacing of sample 1 (rshunt 1e7 with gmin 1e-9) |
+| typical, samples 1 to 8 | 42 attempts in five samples: every spacing run of samples 1, 2 and 4, the centre-and-edge spacing of sample 5, the duty deck and one spacing run of samples 3 and 5 | no gmin, except the centre-and-edge spacing of sample 1 (rshunt 1e7 with gmin 1e-9) and its edge-first base run, which failed every setting after gmin 1e-10 |
+
+The runner tried only the settings after a deck's first one, so sample 1's
+edge-first base run failed the bench, although a copy of it with gmin 1e-9
+converged (outside the bench).
 
 ## Fix
 
-Mismatch samples start every output-stage deck without gmin, and the pad
-deck at slow starts without gmin. The corners keep their first settings,
-which converged in every deck.
+A failing deck now tries every other setting once, in the list's order from
+its own. Mismatch samples start every output-stage deck without gmin, and
+the pad deck at slow starts without gmin. The corners keep their first
+settings, which converged in every deck.
