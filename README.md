@@ -349,7 +349,7 @@ parent and which both lane benches simulate in their calibration decks
 | `termination` | rppd 50 ohm per side with a 4-bit sg13_hv PMOS trim | vcc |
 | `pad` | ESD diodes of the kit and pad metal, 200 fF in all | vcc |
 | `term_replica` | the termination at a tenth of the width beside a 500 ohm bench resistor, for the trim search | vcc |
-| `duty_sensor` | RC filter on one clock pair with no DC current in its resistors | vcc |
+| `duty_sensor` | input swap, two-stage limiter and two-pole RC filter on one clock pair, no DC current in its resistors | vcc |
 | `comparator` | clocked sg13_hv comparator with sg13_hv input swap, output shifted to vdd | both |
 
 The signal levels between blocks are given in the following table.
@@ -380,7 +380,7 @@ CI. The results are given in the following table (schematic).
 |---|---|---|
 | `clock_buffer_tb`, `clock_dac_tb` | all four | duty corrected at codes 27 to 35, DAC monotonic, CK high 1.50 to 1.59 V, DAC drain at least 0.558 V |
 | `tap_stress_tb` | all four | largest pre-driver Vce 1.035 to 1.195 V |
-| `term_tb` | all four | pad node 365.3 to 410.0 fF, over the 385 fF budget at `fast_hot_low` (410.0 fF) and `slow_mos_fast_rc` (385.2 fF), pending `pad_capacitance`; return loss 10.32 to 11.14 dB |
+| `term_tb` | all four | with the tap cells before their worst-state change, pad node 365.3 to 410.0 fF and return loss 10.32 to 11.14 dB; `tap_pad_tb` with the present cells is in note "tap array: pad node in the worst static state" |
 | `tap_cell_tb` | all four (`slow_mos_fast_rc` before its delay pairing was corrected) | ghost tap at most 0.815 %, DAC drain at least 0.566 V, spacing at the ideal clock 47.8 to 53.0 ps, spread over the presets' codes 2.5 to 3.7 ps against 1.5 ps (pending `review2_case1`) |
 | `tap_dac_tb` | all four | settled current within 0.59 % over the drain range, DAC drain at least 0.567 V |
 | `clock_load_tb` | none | `signoff sim` refuses its deck, which uses no `{vdd}` while the corners set it (pending `clock_load_bench`) |
