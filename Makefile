@@ -94,10 +94,11 @@ lane: all
 
 # The lane starts from the stored point of its corner. Each point is found
 # from the typical point, which is written first, because the whole lane
-# finds no point from zero: by the pseudo-transient, and at slow, where that
-# gives NaN, by gmin stepping (a few CPU minutes).
+# finds no point from zero. At slow the lane itself runs gmin stepping from
+# the typical point, because stepping from a stored slow point failed, so no
+# slow point is stored.
 OPPOINT_RUN := $(BUILD)/signoff/oppoint.sim.oppoint/spec/oppoint
-OPPOINT_CORNERS := typical fast cold slow
+OPPOINT_CORNERS := typical fast cold
 
 oppoint: all
 	set -e; for corner in $(OPPOINT_CORNERS); do \

@@ -13,7 +13,7 @@ from report import finish_eye, probe_nodes, report
 from runner import Progress, run_decks, tool
 from settings import (BALANCED_CODE, CHANNEL, COMPARED_BITS, ENERGY_BITS, ENERGY_START,
                       FIGURES, GMIN_STEPPING_AT, LATENCY_ALLOWANCE_UI, MEASURE, OPPOINTS,
-                      OPTRAN_STOP, PRBS, RESET_RELEASE, ROOT, STARTUP_BITS, TAPS, UI,
+                      OPTRAN_STOP, PRBS, RESET_RELEASE, ROOT, SEEDED_FROM, STARTUP_BITS, TAPS, UI,
                       VBN_DRIFT_LIMIT, VBN_DRIFT_WINDOW, BenchError)
 from sources import (aggressor_pwl, clock_sources, environment, prbs7, prbs_words, pwl_text,
                      read_words, spiceinit, static_codes, tap_weights, word_source,
@@ -223,7 +223,8 @@ def lane_probes():
 
 
 def stored_point(env):
-    nodeset = OPPOINTS / f"{env['SIGNOFF_CORNER']}.nodeset"
+    corner = env["SIGNOFF_CORNER"]
+    nodeset = OPPOINTS / f"{SEEDED_FROM.get(corner, corner)}.nodeset"
     if not nodeset.exists():
         raise BenchError(f"no stored operating point at the {env['SIGNOFF_CORNER']} corner "
                          f"({nodeset.name}); make oppoint writes one where it finds the point")

@@ -29,8 +29,12 @@ CLOCK_DUTY = 0.45                # crossing duty of I against Ib, Q against Qb
 RESET_RELEASE = 1e-9             # five clock periods; the bias has settled at t = 0
 OPTRAN_STOP = 1.5e-6             # pseudo-transient settling of vbn, measured at slow
 # At 125 C the pseudo-transient gives NaN and Newton does not converge, even
-# from the stored point; gmin stepping down to 1e-9 gets through.
+# from the stored point; gmin stepping down to 1e-9 gets through. At slow
+# that stepping fails from the slow point itself and converges from the
+# typical one, as make oppoint finds it (note "Lane: slow operating point
+# seeded from the typical point").
 GMIN_STEPPING_AT = ("slow",)
+SEEDED_FROM = {"slow": "typical"}
 COMPARED_BITS = 256              # at least 254 compared bits
 
 # The channel's pulse response stays above 0.5% of its peak for 31 UI after
