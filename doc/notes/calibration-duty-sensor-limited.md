@@ -121,8 +121,11 @@ Over eight mismatch samples at typical (blocks bench on commit 86a90b9,
 seeds of `signoff sim --samples 8`) the loops land the I pair on codes 22 to
 40. Sample 8 lands at code 40, where its straight half reads zero near
 51.3 % and its swapped half near 50.4 % of duty (its duty table), so an
-offset of about 0.85 % of duty follows the clock through the swap. Its tap
-spacing is 43.1 to 56.4 ps, outside the mismatch rows.
+offset of about 0.85 % of duty follows the clock through the swap. In the
+CI run on commit f80c12d, with the table at five codes, the same sample
+lands at code 40 with a tap spacing of 43.86 to 55.90 ps, under the 44 ps
+of `tap_spacing_min_mismatch`, and the other seven samples lie within 44.68
+to 53.79 ps.
 
 ## 5 Attempts
 
