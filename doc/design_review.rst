@@ -116,8 +116,10 @@ The first review found thirteen faults, listed in the following table.
      - The ``logic`` bench's cases ``duty_far_beyond_range`` and
        ``comparators_stuck_at_0``, and the planted circuit fault
        ``duty_sensor_polarity`` (each sensor's filter fed from the other
-       limiter output), which must fail ``bringup`` and
-       ``tap_spacing_min`` at every corner.
+       limiter output), which must fail ``bringup`` at every corner. Its
+       flagged run ends before the spacing runs, so the spacing rows are
+       left unmeasured too (blocks bench at typical with the patch applied,
+       on commit ef72eac).
    * - R11
      - The CPU budget left out the planted faults, and 100 start-up bits
        were too few.

@@ -139,8 +139,7 @@ planted fault must fail the row given in the following table.
 | Fault | Change | Row that must fail |
 |---|---|---|
 | `logic_flag_mean` | a search pair is flagged only when its mean sits at an end code | `logic_failures` |
-| `duty_sensor_polarity` | each duty sensor's filter is fed from the other limiter side, which reverses its sign | `bringup` |
-| `duty_sensor_polarity_spacing` | the same patch | `tap_spacing_min` |
+| `duty_sensor_polarity` | each duty sensor's filter is fed from the other limiter side, which reverses its sign | `bringup` (its run leaves the spacing rows unmeasured too) |
 | `termination_swapped_legs` | the bit 1 and bit 2 trim resistors are exchanged in both pads | `trim_step_positive` |
 
 CI runs `signoff run signoff/lane.toml`, which ends SIGNOFF OPEN while
