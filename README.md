@@ -21,62 +21,80 @@ I/Ib, Q/Qb 5 GHz (bench) -> clock buffers (DCC DAC) -> chains and taps
 
 ## 1 Results
 
-Every figure below is from transistor schematics in ngspice (no layout is
-drawn or extracted yet), except the channel figures, which are the channel
-model's own. Each names the run that made it. The lane runs fixed codes per
-corner, chosen by block sweeps (section 4.3), because the logic is not yet
-run on a model fed from the block simulations.
+Every transistor figure below is from schematics in ngspice (no layout is
+drawn or extracted yet), and every model figure is from the link model fed
+by those simulations at the same corner. Each table names the run that made
+it. The logic finds the termination and duty codes at each corner on the
+tables of that corner's own calibration decks, and the lane runs on those
+codes and on `ser_data` words recorded from the Verilated logic.
 
-The figures in the first table come from one run of `.ci/run` on a clean
-clone of commit 06b43ea (lane bench, schematic, 256 compared bits after 48
-start-up bits), at every corner.
-
-| Figure | Typical | Slow | Fast | Cold | Limit |
-|---|---|---|---|---|---|
-| PRBS7 bits compared | 256 | 256 | 256 | 256 | at least 254 |
-| Bit errors, aggressor switching | 0 | 0 | 0 | 0 | 0 |
-| Far-end eye height (mV) | 105.7 | 85.7 | 124.0 | 92.6 | at least 50 at slow, drawn block extracted |
-| Far-end eye width (UI) | 0.786 | 0.815 | 0.780 | 0.783 | at least 0.6 at slow, drawn block extracted |
-| Latency, reset release to far end (UI) | 63 | 81 | 63 | 61 |  |
-| Energy, every tap at full scale (pJ/bit) | 36.2 | 32.7 | 40.4 | 30.4 | at most 60 at typical |
-| vbn and reference diode at the start (V) | 0.44237, 0.44244 | 0.46659, 0.46666 | 0.41307, 0.41313 | 0.50743, 0.50750 | within 1 mV |
-| Launch capture, setup and hold (ps) | 448, 268 | 140, 529 | 664, 76 | 82, 598 | at least 60 each |
-| 2.5 GHz retime, setup and hold (ps) | 270, 127 | 262, 135 | 277, 119 | 267, 129 | at least 40 each |
-| 4:2 input margin (ps) | 90.1 | 86.7 | 91.1 | 88.0 | at least 40 |
-| First chain latch margin (ps) | 25.2 | 18.4 | 30.7 | 21.2 | at least 10 (project row) |
-| Clock-crossing spacing at the fixed duty codes (ps) | 49.0 to 52.5 | 48.6 to 53.1 | 48.7 to 52.6 | 48.9 to 52.6 |  |
-| Clock-crossing spacing at the balanced code 12 (ps) | 38.0 to 63.4 | 37.8 to 64.4 | 38.2 to 62.9 | 37.6 to 64.4 | about 40 and 60 |
-| I-to-Q skew (ps) | -0.79 | -1.12 | -0.58 | -0.87 |  |
-| Smallest tap DAC drain at the clock crossings (V) | 0.589 | 0.580 | 0.644 | 0.329 | above 0.15 |
-| Shortest data lead at a tap's selecting edge (ps) | 30.1 | 24.3 | 34.8 | 26.7 |  |
-| CPU seconds a simulated bit | 4.26 | 4.20 | 5.41 | 5.24 | at most 4 asked |
-
-The blocks bench figures come from the same run (blocks bench, schematic).
-Its launch and handover margins come from its boundary run, the lane without
-its channel. Its capture hold is 38 ps (slow) and 44 ps (cold) shorter than
-the lane's, and its other margins lie within 11 ps of the lane's.
+The typical, fast and cold columns of the first table come from the CI run
+on a clean clone of commit f80c12d (lane bench, 256 compared bits after 48
+start-up bits). In that run the lane failed its operating point at slow (note
+"Lane: slow operating point seeded from the typical point"); the slow column
+comes from `signoff sim signoff/lane.toml lane --corner slow` on commit
+SLOW_COMMIT, after the fix.
 
 | Figure | Typical | Slow | Fast | Cold | Limit |
 |---|---|---|---|---|---|
-| Return loss at the pad, worse data state (dB) | 11.48 | 10.55 | 12.14 | 11.06 | at least 10 |
-| De-emphasis range at the far end (dB) | 15.92 | 15.80 | 15.98 | 16.36 | at least 10 |
-| Tap-edge spacing at the fixed duty codes (ps) | 46.8 to 52.6 | 46.5 to 52.4 | 47.4 to 52.5 | 46.6 to 52.6 | 44 to 56 after correction (loop not built) |
-| Tap-edge spacing at the balanced code 12 (ps) | 33.3 to 62.2 | 32.3 to 62.2 | 34.2 to 62.3 | 32.3 to 63.0 |  |
+| Codes found: trim, duty I, duty Q | 9, 29, 29 | SLOW_codes | 12, 29, 29 | 6, 30, 30 |  |
+| Bring-up, reset release to `ready` (word clocks, model) | 1,795 | SLOW_bringup_word_clocks | 1,795 | 1,795 | at most 40,000 |
+| PRBS7 bits compared | 256 | SLOW_bits_compared | 256 | 256 | at least 254 |
+| Bit errors, aggressor switching | 0 | SLOW_bit_errors | 0 | 0 | 0 |
+| Far-end eye height, transistors (mV) | 111.0 | SLOW_eye_height_mv | 128.1 | 93.3 | at least 50 at slow, drawn block extracted |
+| Far-end eye height, model (mV) | 100.2 | SLOW_model_eye_height_mv | 115.3 | 83.6 |  |
+| Model height error (%) | 9.7 | SLOW_model_height_error_pct | 10.0 | 10.4 | at most 20 |
+| Far-end eye width, transistors (UI) | 0.780 | SLOW_eye_width_ui | 0.770 | 0.821 | at least 0.6 at slow, drawn block extracted |
+| Far-end eye width, model (UI) | 0.811 | SLOW_model_eye_width_ui | 0.798 | 0.830 |  |
+| Model width error (%) | 4.0 | SLOW_model_width_error_pct | 3.6 | 1.1 | at most 20 |
+| Height margin at the slicer phase (mV) | 50.5 | SLOW_margin_height_mv | 58.8 | 44.9 |  |
+| Latency, reset release to far end (UI) | 65 | SLOW_latency_ui | 65 | 71 |  |
+| Energy, every tap at full scale (pJ/bit) | 37.7 | | | | at most 60 at typical |
+| vbn at the start (V), drift over 20 ns (mV) | 0.44324, 0.11 | SLOW_vbn | 0.41427, 0.05 | 0.50823, 0.04 | drift within 1 |
+| Launch capture, setup and hold (ps) | 448, 268 | SLOW_capture | 664, 76 | 81, 600 | at least 60 each |
+| 2.5 GHz retime, setup and hold (ps) | 269, 128 | SLOW_retime | 275, 121 | 265, 131 | at least 40 each |
+| 4:2 input margin (ps) | 88.3 | SLOW_mux42_margin_ps | 89.9 | 87.1 | at least 40 |
+| First chain latch margin (ps) | 25.1 | SLOW_first_latch_margin_ps | 30.8 | 21.2 | at least 10 (project row) |
+| Clock-crossing spacing at the codes found (ps) | 48.9 to 51.8 | SLOW_clock_spacing | 48.8 to 52.0 | 48.8 to 52.4 |  |
+| Smallest tap DAC drain at the clock crossings (V) | 0.591 | SLOW_dac_drain_min_v | 0.648 | 0.331 | above 0.15 |
+| Shortest data lead at a tap's selecting edge (ps) | 30.9 | SLOW_data_lead_min_ps | 35.2 | 27.8 |  |
+| CPU seconds a simulated bit | 5.80 | SLOW_cpu_seconds_per_bit | 7.57 | 7.61 | at most 4 asked |
+
+The blocks bench figures come from the same CI run on commit f80c12d, at
+every corner (schematic, except the model eye). Spacing is taken at each
+tap's own pad edge, worst over the codes of the centre-and-edge and
+edge-first presets, 1.05 ns after the runs' operating point; the crossing
+duty at the codes found is read on a 20 ns run.
+
+| Figure | Typical | Slow | Fast | Cold | Limit |
+|---|---|---|---|---|---|
+| Codes found: trim, duty I, duty Q | 9, 29, 29 | 4, 27, 27 | 12, 29, 29 | 6, 30, 30 |  |
+| Duty search halves, I and Q (straight/swapped) | 29/28, 29/28 | 27/26, 27/26 | 30/28, 30/28 | 31/29, 31/29 |  |
+| Bring-up (word clocks, model) | 1,795 | 1,795 | 1,795 | 1,795 | at most 40,000 |
+| Termination after calibration (ohm, error %) | 50.52, 1.04 | 50.42, 0.85 | 50.07, 0.13 | 50.50, 0.99 | within 8 % |
+| Crossing duty at the codes found, I and Q (%) | 50.11, 50.09 | 50.11, 50.05 | 49.93, 49.85 | 49.87, 49.82 | within 0.5 of 50 (project rows) |
+| Tap-edge spacing after correction (ps) | 45.58 to 52.93 | 45.58 to 52.77 | 46.13 to 52.72 | 45.99 to 52.67 | 44 to 56 |
+| Tap-edge spacing at the balanced code 12 (ps) | 36.1 to 59.2 | 35.0 to 59.4 | 37.1 to 59.0 | 35.5 to 60.0 | about 40 and 60 |
+| Return loss, worst static state (dB) | 12.40 | 11.41 | 13.17 | 12.08 | at least 10 |
+| Pad node in that state (fF) | 314.7 | 356.4 | 287.4 | 327.5 | within 400 |
+| De-emphasis range at the far end (dB) | 14.37 | 14.88 | 14.48 | 13.79 | at least 10 |
+| Model eye with two aggressors, height (mV) and width (UI) | 114.3, 0.642 | 103.1, 0.618 | 124.8, 0.666 | 104.2, 0.624 | at least 30 mV (stretch) |
 | Largest HBT Vce, pre-drivers and taps (V) | 1.18 | 1.11 | 1.23 | 1.22 | at most 1.4 |
-| Ghost current of a deselected column (% of full scale) | 0.81 | 0.76 | 0.87 | 0.69 | at most 1 |
-| Smallest DAC drain at the crossings (V) | 0.598 | 0.583 | 0.658 | 0.336 | above 0.15 |
-| I-to-Q skew (ps) | -0.83 | -1.13 | -0.66 | -0.92 |  |
-| Launch capture, setup and hold (ps) | 447, 271 | 151, 491 | 667, 76 | 83, 554 | at least 60 each |
-| 2.5 GHz retime, setup and hold (ps) | 269, 129 | 261, 138 | 277, 122 | 267, 131 | at least 40 each |
-| 4:2 input margin (ps) | 89.0 | 86.6 | 91.3 | 88.3 | at least 40 |
-| First chain latch margin (ps) | 25.0 | 18.4 | 30.6 | 21.1 | at least 10 (project row) |
-| CPU seconds of the bench | 1004 | 850 | 962 | 895 |  |
+| Ghost current of a deselected column (% of full scale) | 0.80 | 0.76 | 0.86 | 0.69 | at most 1 |
+| I-to-Q skew (ps) | -0.92 | -1.30 | -0.71 | -1.03 |  |
+| CPU seconds of the bench | 1,455 | 1,462 | 1,656 | 1,510 |  |
 
-The stored operating points were written again in this revision, with fewer
-nodes. At typical and fast the lane now starts with its 5 GHz divider in the
-other of its two states, so the data reach the far end 2 UI earlier against
-the fixed aggressor, and the typical eye is 105.7 mV high where the CI run
-on commit 2a18dbd gave 112.6 mV (fast 124.0 against 127.7 mV).
+Over the eight mismatch samples at typical in the same run, the termination
+lands 0.99 to 2.14 % from 50 ohm (limit 8 %), and the tap spacing lies
+within 44.68 to 53.79 ps in seven samples. Sample 8 lands its I duty loop
+on code 40 and reads 43.86 to 55.90 ps, under the 44 ps of
+`tap_spacing_min_mismatch`, which stands in `signoff/pending` with its
+cause. Every planted fault was caught in that run. The duty sensor's
+reversed polarity raised the bring-up to 60,000 word clocks and left the
+spacing unmeasured at every corner (that run still held a second entry of
+the fault on `tap_spacing_min`), the exchanged trim legs gave a step of
+-4.43 % at fast, and the flag rule on the mean alone failed 36 checks of the
+logic bench.
 
 The channel figures are the channel model's own.
 
@@ -86,11 +104,13 @@ The channel figures are the channel model's own.
 | Channel FEXT at 5 GHz | -26.07 dB | -26 dB | `tests/test_channel.py` |
 
 The channel's loss and crosstalk against frequency are plotted in
-`doc/img/channel_loss.png`, and the far-end eyes of the lane at each corner
-in `doc/img/eye_typical.png`, `doc/img/eye_slow.png`, `doc/img/eye_fast.png`
-and `doc/img/eye_cold.png` (the CI run above, schematic). The specification
-holds the eye at the slow corner with the drawn block extracted. No block
-is drawn yet, so the eye rows are met on the schematic only, and the drawn
+`doc/img/channel_loss.png`, the far-end eyes of the lane in
+`doc/img/eye_typical.png`, `doc/img/eye_fast.png` and `doc/img/eye_cold.png`
+(the CI run above) and `doc/img/eye_slow.png` (the slow run above), all
+schematic, and the logic's bring-up on the typical table set in
+`doc/img/training_typical.png` (model, `make plots`). The specification
+holds the eye at the slow corner with the drawn block extracted. No block is
+drawn yet, so the eye rows are met on the schematic only, and the drawn
 block stands in `signoff/pending`.
 
 ## 2 Getting started
@@ -143,22 +163,20 @@ planted fault must fail the row given in the following table.
 | `termination_swapped_legs` | the bit 1 and bit 2 trim resistors are exchanged in both pads | `trim_step_positive` |
 
 CI runs `signoff run signoff/lane.toml`, which ends SIGNOFF OPEN while
-items stand in `signoff/pending`. The whole of `.ci/run` took 42 minutes
-(209 CPU minutes) on a clean clone of commit 5cd59fe with an empty HOME, on
-an 8-core machine of this kind with no other simulation running, and gave
-the same bits, errors and eyes as the run on 06b43ea of section 1. Most of
-the time is the lane at four corners side by side, two ngspice runs each,
-with the blocks bench at four corners beside them for the first 20 minutes.
-The lane run cost 3.72, 3.64, 4.93 and 4.59 CPU seconds a simulated bit at
-typical, slow, fast and cold, operating point included, so fast and cold
-stay above the 4 asked (pending `lane_cpu`). The earlier run on 06b43ea,
-which block simulations outside CI shared for its first 30 minutes, took
-58 minutes (248 CPU minutes) and 4.26, 4.20, 5.41 and 5.24 s a bit. The
-PRBS rows at every corner, the eye rows at slow (on the schematic), the
-energy, the first-latch margin, the return loss, the de-emphasis range, the
-logic bench, the reset test and the planted logic fault are met; the rest
-of the specification is listed in `signoff/pending` with the reason for
-each.
+items stand in `signoff/pending`. The whole of `.ci/run` took 93 minutes
+(502 CPU minutes, 499.6 user and 2.8 system) on a clean clone of commit
+f80c12d with an empty HOME, on an 8-core machine of this kind. For about 15
+minutes of it three single-thread operating-point runs of the slow lane deck
+ran beside it, outside CI. It ended SIGNOFF FAIL, because the lane failed
+its operating point at slow, which is fixed since (section 1); every other
+row was met or stood in `signoff/pending`. The spec checks took 77 minutes,
+with the lane at four corners, the blocks bench at four corners and its
+eight samples side by side, and the lane at cold and fast took 76 minutes
+each. The planted faults took 12.5 minutes after them. The lane cost 5.80,
+7.57 and 7.61 CPU seconds a simulated bit at typical, fast and cold under
+that load (pending `lane_cpu`). The slow lane now adds its gmin stepping
+from the typical point (SLOW_STEPPING), and the second fault entry on the
+duty sensor is dropped, so CI is not yet timed at this revision.
 
 ## 4 Lane and blocks benches
 
