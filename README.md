@@ -131,7 +131,7 @@ bash .ci/run
 `bash .ci/run` calls `make test`, which builds everything from source, runs
 the unit tests, runs `signoff run` on every configuration in `signoff/` and
 prints the pending list. `make oppoint` regenerates the stored operating
-points of the lane, one a corner (`benches/lane/oppoint/`). It must be run
+points of the lane at typical, fast and cold (`benches/lane/oppoint/`). It must be run
 whenever a net of the lane is renamed or a code at which the points are
 solved changes (section 4.3). `make logic-tables` copies the typical table
 set of the blocks bench into the logic bench's cases (section 6).
@@ -224,8 +224,9 @@ follows.
 The lane run starts Newton from the stored operating point of its corner,
 solved at the codes of section 4.3, and every code bit that differs moves to
 its found value at 0.2 ns, during reset. At slow, where the device models
-give NaN at 125 C and Newton does not converge even from the stored point,
-the run goes on to gmin stepping, which takes a few CPU minutes. The bench
+give NaN at 125 C, the run starts from the typical point and steps gmin
+down to 1e-9, as `make oppoint` found that point (note "Lane: slow operating
+point seeded from the typical point"). The bench
 stops when the means of `vbn` over the first and the last nanosecond of the
 first 20 ns differ by more than 1 mV. Reset is released at 1 ns, and the
 run covers the corner's latency allowance (`benches/lane/settings.py`), so a
@@ -287,7 +288,8 @@ the following table.
 | Duty correction, I and Q | 31, 29, 32, 33 at typical, slow, fast, cold | stored operating point, the code giving 50% from the bench's 45% in `clock_buffer_tb` |
 
 The per-corner codes stay because the stored operating points (`make
-oppoint`) are solved at them, with the centre-and-edge preset. The whole
+oppoint`) are solved at them, with the centre-and-edge preset, and the slow
+run solves its point at the slow codes from the typical one. The whole
 lane finds no operating point from zero, and Newton started from a stored
 point at other codes gave NaN at typical, so the lane deck starts at these
 codes and switches to the codes found during reset (section 4.1).
