@@ -33,32 +33,32 @@ on a clean clone of commit f80c12d (lane bench, 256 compared bits after 48
 start-up bits). In that run the lane failed its operating point at slow (note
 "Lane: slow operating point seeded from the typical point"); the slow column
 comes from `signoff sim signoff/lane.toml lane --corner slow` on commit
-SLOW_COMMIT, after the fix.
+6925d82, after the fix.
 
 | Figure | Typical | Slow | Fast | Cold | Limit |
 |---|---|---|---|---|---|
-| Codes found: trim, duty I, duty Q | 9, 29, 29 | SLOW_codes | 12, 29, 29 | 6, 30, 30 |  |
-| Bring-up, reset release to `ready` (word clocks, model) | 1,795 | SLOW_bringup_word_clocks | 1,795 | 1,795 | at most 40,000 |
-| PRBS7 bits compared | 256 | SLOW_bits_compared | 256 | 256 | at least 254 |
-| Bit errors, aggressor switching | 0 | SLOW_bit_errors | 0 | 0 | 0 |
-| Far-end eye height, transistors (mV) | 111.0 | SLOW_eye_height_mv | 128.1 | 93.3 | at least 50 at slow, drawn block extracted |
-| Far-end eye height, model (mV) | 100.2 | SLOW_model_eye_height_mv | 115.3 | 83.6 |  |
-| Model height error (%) | 9.7 | SLOW_model_height_error_pct | 10.0 | 10.4 | at most 20 |
-| Far-end eye width, transistors (UI) | 0.780 | SLOW_eye_width_ui | 0.770 | 0.821 | at least 0.6 at slow, drawn block extracted |
-| Far-end eye width, model (UI) | 0.811 | SLOW_model_eye_width_ui | 0.798 | 0.830 |  |
-| Model width error (%) | 4.0 | SLOW_model_width_error_pct | 3.6 | 1.1 | at most 20 |
-| Height margin at the slicer phase (mV) | 50.5 | SLOW_margin_height_mv | 58.8 | 44.9 |  |
-| Latency, reset release to far end (UI) | 65 | SLOW_latency_ui | 65 | 71 |  |
+| Codes found: trim, duty I, duty Q | 9, 29, 29 | 4, 27, 27 | 12, 29, 29 | 6, 30, 30 |  |
+| Bring-up, reset release to `ready` (word clocks, model) | 1,795 | 1,795 | 1,795 | 1,795 | at most 40,000 |
+| PRBS7 bits compared | 256 | 256 | 256 | 256 | at least 254 |
+| Bit errors, aggressor switching | 0 | 0 | 0 | 0 | 0 |
+| Far-end eye height, transistors (mV) | 111.0 | 84.7 | 128.1 | 93.3 | at least 50 at slow, drawn block extracted |
+| Far-end eye height, model (mV) | 100.2 | 77.9 | 115.3 | 83.6 |  |
+| Model height error (%) | 9.7 | 8.1 | 10.0 | 10.4 | at most 20 |
+| Far-end eye width, transistors (UI) | 0.780 | 0.807 | 0.770 | 0.821 | at least 0.6 at slow, drawn block extracted |
+| Far-end eye width, model (UI) | 0.811 | 0.790 | 0.798 | 0.830 |  |
+| Model width error (%) | 4.0 | 2.2 | 3.6 | 1.1 | at most 20 |
+| Height margin at the slicer phase (mV) | 50.5 | 41.2 | 58.8 | 44.9 |  |
+| Latency, reset release to far end (UI) | 65 | 59 | 65 | 71 |  |
 | Energy, every tap at full scale (pJ/bit) | 37.7 | | | | at most 60 at typical |
-| vbn at the start (V), drift over 20 ns (mV) | 0.44324, 0.11 | SLOW_vbn | 0.41427, 0.05 | 0.50823, 0.04 | drift within 1 |
-| Launch capture, setup and hold (ps) | 448, 268 | SLOW_capture | 664, 76 | 81, 600 | at least 60 each |
-| 2.5 GHz retime, setup and hold (ps) | 269, 128 | SLOW_retime | 275, 121 | 265, 131 | at least 40 each |
-| 4:2 input margin (ps) | 88.3 | SLOW_mux42_margin_ps | 89.9 | 87.1 | at least 40 |
-| First chain latch margin (ps) | 25.1 | SLOW_first_latch_margin_ps | 30.8 | 21.2 | at least 10 (project row) |
-| Clock-crossing spacing at the codes found (ps) | 48.9 to 51.8 | SLOW_clock_spacing | 48.8 to 52.0 | 48.8 to 52.4 |  |
-| Smallest tap DAC drain at the clock crossings (V) | 0.591 | SLOW_dac_drain_min_v | 0.648 | 0.331 | above 0.15 |
-| Shortest data lead at a tap's selecting edge (ps) | 30.9 | SLOW_data_lead_min_ps | 35.2 | 27.8 |  |
-| CPU seconds a simulated bit | 5.80 | SLOW_cpu_seconds_per_bit | 7.57 | 7.61 | at most 4 asked |
+| vbn at the start (V), drift over 20 ns (mV) | 0.44324, 0.11 | 0.46705, 0.07 | 0.41427, 0.05 | 0.50823, 0.04 | drift within 1 |
+| Launch capture, setup and hold (ps) | 448, 268 | 141, 546 | 664, 76 | 81, 600 | at least 60 each |
+| 2.5 GHz retime, setup and hold (ps) | 269, 128 | 260, 136 | 275, 121 | 265, 131 | at least 40 each |
+| 4:2 input margin (ps) | 88.3 | 85.6 | 89.9 | 87.1 | at least 40 |
+| First chain latch margin (ps) | 25.1 | 18.3 | 30.8 | 21.2 | at least 10 (project row) |
+| Clock-crossing spacing at the codes found (ps) | 48.9 to 51.8 | 48.5 to 52.1 | 48.8 to 52.0 | 48.8 to 52.4 |  |
+| Smallest tap DAC drain at the clock crossings (V) | 0.591 | 0.578 | 0.648 | 0.331 | above 0.15 |
+| Shortest data lead at a tap's selecting edge (ps) | 30.9 | 25.1 | 35.2 | 27.8 |  |
+| CPU seconds a simulated bit | 5.80 | 4.77 | 7.57 | 7.61 | at most 4 asked |
 
 The blocks bench figures come from the same CI run on commit f80c12d, at
 every corner (schematic, except the model eye). Spacing is taken at each
@@ -175,8 +175,10 @@ eight samples side by side, and the lane at cold and fast took 76 minutes
 each. The planted faults took 12.5 minutes after them. The lane cost 5.80,
 7.57 and 7.61 CPU seconds a simulated bit at typical, fast and cold under
 that load (pending `lane_cpu`). The slow lane now adds its gmin stepping
-from the typical point (SLOW_STEPPING), and the second fault entry on the
-duty sensor is dropped, so CI is not yet timed at this revision.
+from the typical point: its check on commit 6925d82, with the end of that
+CI run beside it for its first half, cost 1,987 CPU seconds (4.77 a bit)
+and took 44 minutes. The second fault entry on the duty sensor is dropped.
+CI is not yet timed at this revision.
 
 ## 4 Lane and blocks benches
 
