@@ -10,6 +10,7 @@
 #include <utility>
 #include <vector>
 
+#include "common/commands.hpp"
 #include "common/tool.hpp"
 #include "measure/calibration.hpp"
 #include "measure/edges.hpp"
@@ -58,51 +59,19 @@ const std::map<std::string, std::set<std::string>> allowed{
 
 const std::set<std::string> repeated{"--triangle", "--swap", "--run", "--settle", "--pad", "--subset"};
 
-struct Options {
-    std::string command;
-    std::map<std::string, std::string> single;
-    std::map<std::string, std::vector<std::string>> lists;
+using Options = tool::CommandOptions;
 
-    const std::string& get(const std::string& option) const
-    {
-        const auto found = single.find(option);
-        if (found == single.end())
-            throw UsageError(command + " needs " + option);
-        return found->second;
-    }
-
-    double real(const std::string& option) const { return parse_real(option, get(option)); }
-
-    std::string stem(const std::string& fallback) const
-    {
-        const auto found = single.find("--name");
-        return found == single.end() ? fallback : found->second;
-    }
-};
+// Figures are named after --name, or the command's own stem
+std::string figure_stem(const Options& options, const std::string& fallback)
+{
+    return options.has("--name") ? options.get("--name") : fallback;
+}
 
 Options parse(int argc, char** argv)
 {
-    if (argc < 2)
-        throw UsageError("no command");
-    Options options;
-    options.command = argv[1];
-    const auto known = allowed.find(options.command);
-    if (known == allowed.end())
-        throw UsageError("unknown command '" + options.command + "'");
-    for (int k = 2; k < argc; k += 2) {
-        const std::string option = argv[k];
-        if (!known->second.count(option))
-            throw UsageError(option + " does not apply to " + options.command);
-        if (k + 1 >= argc)
-            throw UsageError(option + " needs a value");
-        const std::string value = argv[k + 1];
-        if (repeated.count(option))
-            options.lists[option].push_back(value);
-        else if (!options.single.emplace(option, value).second)
-            throw UsageError(option + " given twice");
-    }
+    Options options = tool::parse_command(argc, argv, allowed, repeated);
     if (options.single.count("--name")) {
-        const std::string& stem = options.single["--name"];
+        const std::string& stem = options.get("--name");
         for (char c : stem)
             if (!(std::isalnum(static_cast<unsigned char>(c)) || c == '_'))
                 throw UsageError("--name '" + stem + "' holds other than letters, digits and _");
@@ -142,7 +111,7 @@ std::string millivolts(double volts) { return format_real(volts * 1e3); }
 
 std::vector<Figure> comparator(const Options& options)
 {
-    const std::string stem = options.stem("comparator");
+    const std::string stem = figure_stem(options, "comparator");
     const auto table = measure::read_wrdata(options.get("--file"), measure::Layout::automatic, {});
     const double overdrive = options.single.count("--overdrive") ? options.real("--overdrive") : 1e-3;
     const auto decisions = measure::comparator_decisions(
@@ -193,7 +162,7 @@ std::vector<Figure> comparator(const Options& options)
 
 std::vector<Figure> sensor(const Options& options)
 {
-    const std::string stem = options.stem("sensor");
+    const std::string stem = figure_stem(options, "sensor");
     const auto runs = options.lists.find("--run");
     if (runs == options.lists.end())
         throw UsageError("sensor needs --run");
@@ -230,7 +199,7 @@ std::vector<Figure> sensor(const Options& options)
 
 std::vector<Figure> replica(const Options& options)
 {
-    const std::string stem = options.stem("replica");
+    const std::string stem = figure_stem(options, "replica");
     const auto table = measure::read_wrdata(options.get("--file"), measure::Layout::automatic, {});
     const auto stepped = measure::read_wrdata(options.get("--step-file"), measure::Layout::automatic, {});
     const auto swapped_table = measure::read_wrdata(options.get("--swap-file"), measure::Layout::automatic, {});
@@ -335,7 +304,7 @@ std::vector<Figure> replica(const Options& options)
 
 std::vector<Figure> trim(const Options& options)
 {
-    const std::string stem = options.stem("trim");
+    const std::string stem = figure_stem(options, "trim");
     const auto table = measure::read_wrdata(options.get("--file"), measure::Layout::automatic, {});
     const auto stepped = measure::read_wrdata(options.get("--step-file"), measure::Layout::automatic, {});
     const double step = options.real("--step-current");
@@ -458,7 +427,7 @@ std::vector<int> code_list(const std::string& option, const std::string& text)
 
 std::vector<Figure> duty(const Options& options)
 {
-    const std::string stem = options.stem("duty");
+    const std::string stem = figure_stem(options, "duty");
     const double window = options.real("--window");
     if (!(window > 0.0))
         throw UsageError("--window must be positive");
@@ -602,7 +571,7 @@ std::vector<Figure> duty(const Options& options)
 
 std::vector<Figure> settle(const Options& options)
 {
-    const std::string stem = options.stem("settle");
+    const std::string stem = figure_stem(options, "settle");
     const double window = options.real("--window");
     const double final_span = options.real("--final");
     if (!(window > 0.0) || !(final_span > 0.0))

@@ -12,6 +12,7 @@
 #include <utility>
 #include <vector>
 
+#include "common/commands.hpp"
 #include "common/tool.hpp"
 #include "measure/calibration.hpp"
 #include "measure/edges.hpp"
@@ -57,51 +58,11 @@ const std::map<std::string, std::set<std::string>> allowed{
 
 const std::set<std::string> repeated{"--window", "--comparator", "--loop", "--table", "--pair"};
 
-struct Options {
-    std::string command;
-    std::map<std::string, std::string> single;
-    std::map<std::string, std::vector<std::string>> lists;
-
-    const std::string& get(const std::string& option) const
-    {
-        const auto found = single.find(option);
-        if (found == single.end())
-            throw UsageError(command + " needs " + option);
-        return found->second;
-    }
-
-    double real(const std::string& option) const { return parse_real(option, get(option)); }
-
-    const std::vector<std::string>& list(const std::string& option) const
-    {
-        const auto found = lists.find(option);
-        if (found == lists.end())
-            throw UsageError(command + " needs " + option);
-        return found->second;
-    }
-};
+using Options = tool::CommandOptions;
 
 Options parse(int argc, char** argv)
 {
-    if (argc < 2)
-        throw UsageError("no command");
-    Options options;
-    options.command = argv[1];
-    const auto known = allowed.find(options.command);
-    if (known == allowed.end())
-        throw UsageError("unknown command '" + options.command + "'");
-    for (int k = 2; k < argc; k += 2) {
-        const std::string option = argv[k];
-        if (!known->second.count(option))
-            throw UsageError(option + " does not apply to " + options.command);
-        if (k + 1 >= argc)
-            throw UsageError(option + " needs a value");
-        const std::string value = argv[k + 1];
-        if (repeated.count(option))
-            options.lists[option].push_back(value);
-        else if (!options.single.emplace(option, value).second)
-            throw UsageError(option + " given twice");
-    }
+    Options options = tool::parse_command(argc, argv, allowed, repeated);
     options.get("--out");
     return options;
 }

@@ -10,6 +10,7 @@
 #include <string>
 #include <vector>
 
+#include "common/commands.hpp"
 #include "common/tool.hpp"
 #include "measure/waveform.hpp"
 #include "measure/wrdata.hpp"
@@ -49,47 +50,11 @@ const std::map<std::string, std::set<std::string>> allowed{
     {"agreement", {"--lane", "--model", "--out"}},
 };
 
-struct Options {
-    std::string command;
-    std::map<std::string, std::string> values;
-
-    bool has(const std::string& option) const { return values.count(option) != 0; }
-
-    const std::string& get(const std::string& option) const
-    {
-        const auto found = values.find(option);
-        if (found == values.end())
-            throw UsageError(command + " needs " + option);
-        return found->second;
-    }
-
-    double positive(const std::string& option) const
-    {
-        const double value = parse_real(option, get(option));
-        if (!(value > 0.0))
-            throw UsageError(option + " must be positive");
-        return value;
-    }
-};
+using Options = tool::CommandOptions;
 
 Options parse(int argc, char** argv)
 {
-    if (argc < 2)
-        throw UsageError("no command");
-    Options options;
-    options.command = argv[1];
-    const auto known = allowed.find(options.command);
-    if (known == allowed.end())
-        throw UsageError("unknown command '" + options.command + "'");
-    for (int k = 2; k < argc; k += 2) {
-        const std::string option = argv[k];
-        if (!known->second.count(option))
-            throw UsageError(option + " does not apply to " + options.command);
-        if (k + 1 >= argc)
-            throw UsageError(option + " needs a value");
-        if (!options.values.emplace(option, argv[k + 1]).second)
-            throw UsageError(option + " given twice");
-    }
+    Options options = tool::parse_command(argc, argv, allowed, {});
     options.get("--out");
     return options;
 }
