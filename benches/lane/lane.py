@@ -13,7 +13,8 @@ from report import finish_eye, probe_nodes, report
 from runner import Progress, run_decks, tool
 from settings import (BALANCED_CODE, CHANNEL, COMPARED_BITS, ENERGY_BITS, ENERGY_START,
                       FIGURES, GMIN_STEPPING_AT, LATENCY_ALLOWANCE_UI, MEASURE, OPPOINTS,
-                      OPTRAN_STOP, PRBS, RESET_RELEASE, ROOT, SEEDED_FROM, STARTUP_BITS, TAPS, UI,
+                      OPTRAN_STOP, PRBS, RESET_RELEASE, ROOT, SEEDED_FROM, STARTUP_BITS, TAPS,
+                      TRAILING_BITS, UI,
                       VBN_DRIFT_LIMIT, VBN_DRIFT_WINDOW, BenchError)
 from sources import (aggressor_pwl, clock_sources, environment, prbs7, prbs_words, pwl_text,
                      read_words, spiceinit, static_codes, tap_weights, word_source,
@@ -261,7 +262,7 @@ def lane_run(env, folder, codes, progress):
         allowance = LATENCY_ALLOWANCE_UI[corner] * UI
     except KeyError as error:
         raise BenchError(f"no latency allowance for the {corner} corner") from error
-    stop = {"lane": RESET_RELEASE + allowance + (STARTUP_BITS + COMPARED_BITS + 10) * UI}
+    stop = {"lane": RESET_RELEASE + allowance + (STARTUP_BITS + COMPARED_BITS + TRAILING_BITS) * UI}
     aggressor = aggressor_pwl(prbs7(127, seed=AGGRESSOR_SEED), tap_weights(codes["taps"]), vcc,
                               stop["lane"])
     (folder / "lane.sp").write_text(

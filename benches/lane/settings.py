@@ -38,14 +38,17 @@ SEEDED_FROM = {"slow": "typical"}
 COMPARED_BITS = 256              # at least 254 compared bits
 
 # The channel's pulse response stays above 0.5% of its peak for 31 UI after
-# it, so the first 48 bits on the line still carry the reset level in their
-# ISI and are not compared.
-STARTUP_BITS = 48
+# it, so the first 36 bits on the line still carry the reset level in their
+# ISI and are not compared. After the last compared bit the run goes on for
+# the slicer phase and one bit more.
+STARTUP_BITS = 36
+TRAILING_BITS = 2
 
 # Reset release to the far end's first bit, as measured in the lane at each
-# corner (63, 81, 63 and 61 UI in the CI run on commit 5cd59fe) with 12 UI of
-# margin, so a lane that slips by more leaves bits uncompared and fails.
-LATENCY_ALLOWANCE_UI = {"typical": 75, "slow": 93, "fast": 75, "cold": 73}
+# corner on the codes the logic finds (65, 59, 65 and 71 UI: typical, fast
+# and cold in the CI run on commit f80c12d, slow on commit 6925d82) with 12 UI
+# of margin, so a lane that slips by more leaves bits uncompared and fails.
+LATENCY_ALLOWANCE_UI = {"typical": 77, "slow": 71, "fast": 77, "cold": 83}
 
 # The bias must have settled at the start of the run: vbn moves less than
 # this between the first and the last nanosecond of the window.

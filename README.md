@@ -232,10 +232,10 @@ point seeded from the typical point"). The bench
 stops when the means of `vbn` over the first and the last nanosecond of the
 first 20 ns differ by more than 1 mV. Reset is released at 1 ns, and the
 run covers the corner's latency allowance (`benches/lane/settings.py`), so a
-lane that slips further leaves bits uncompared. The first 48 bits on the
+lane that slips further leaves bits uncompared. The first 36 bits on the
 line are not compared, because the channel's pulse response stays above
 0.5% of its peak for 31 UI, and the next 256 bits are compared with PRBS7
-from seed 0x7F.
+from seed 0x7F. The run ends two bits after the last compared one.
 
 At typical only, a second run with every tap at full scale and both duty
 DACs at the balanced code 12, where they add no correction, gives the energy
