@@ -125,7 +125,7 @@ The first review found thirteen faults, listed in the following table.
        were too few.
      - Loses the 30 minute aim
      - Circuit faults on blocks rows. The start-up now covers the channel's
-       memory only (48 bits), since the operating point is settled.
+       memory only (36 bits), since the operating point is settled.
      - CI time and ``cpu_seconds_per_bit`` recorded in the README.
    * - R12
      - Energy was taken at the preset codes.
