@@ -178,7 +178,14 @@ that load (pending `lane_cpu`). The slow lane now adds its gmin stepping
 from the typical point: its check on commit 6925d82, with the end of that
 CI run beside it for its first half, cost 1,987 CPU seconds (4.77 a bit)
 and took 44 minutes. The second fault entry on the duty sensor is dropped.
-CI is not yet timed at this revision.
+Because that CI run took more than an hour, the lane run was then shortened
+by 2 to 10 % a corner (36 start-up bits for the channel's 31 UI of memory,
+two trailing bits, allowances from the latencies on the found codes). On
+commit a2b7b54 the typical lane, run beside the cold one, took 34 minutes and
+1,709 CPU seconds in its transient (4.48 a bit), with the same bits, errors
+and eye within 0.4 mV of the CI run. CI has not been run again after these
+changes, so its time at this revision is not measured; from the runs above
+it is expected near the 93 minutes of the run on f80c12d.
 
 ## 4 Lane and blocks benches
 
