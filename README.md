@@ -183,7 +183,9 @@ by 2 to 10 % a corner (36 start-up bits for the channel's 31 UI of memory,
 two trailing bits, allowances from the latencies on the found codes). On
 commit a2b7b54 the typical lane, run beside the cold one, took 34 minutes and
 1,709 CPU seconds in its transient (4.48 a bit), with the same bits, errors
-and eye within 0.4 mV of the CI run. CI has not been run again after these
+and eye within 0.4 mV of the CI run, and the cold lane beside it took
+44 minutes (2,225 CPU seconds in its transient, 5.75 a bit, 0 errors, eye 93.4 mV
+and 0.821 UI). CI has not been run again after these
 changes, so its time at this revision is not measured; from the runs above
 it is expected near the 93 minutes of the run on f80c12d.
 
