@@ -7,7 +7,7 @@ BUILD   := build
 CORNER  ?= typical
 JOBS    ?= 4
 
-.PHONY: all setup channel cpp rtl logic reset logic-tables lane oppoint unit test signoff plots clean
+.PHONY: all setup channel cpp rtl logic reset logic-tables lane oppoint trial unit test signoff plots clean
 
 all: channel cpp rtl
 
@@ -110,8 +110,23 @@ oppoint: all
 	done
 
 # ------------------------------------------------------------------------------
+# Layout trial of the kit's devices
+# ------------------------------------------------------------------------------
+
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+trial: $(BUILD)/layout/trial.gds
+
+$(BUILD)/layout/trial.gds: layout/trial.py
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/trial.py -rd output=$@
+
+# ------------------------------------------------------------------------------
 # Tests: unit tests, then sign-off of every configuration
 # ------------------------------------------------------------------------------
+
+# The layout trial is left out, because its GDS is built only by make trial
+# and its configuration has no specification row.
 
 unit: all
 	ctest --test-dir $(BUILD)/cpp --output-on-failure
@@ -119,7 +134,7 @@ unit: all
 
 signoff: all
 	@set -e; for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
+		case $$config in *.limits.toml|signoff/trial.toml) continue ;; esac; \
 		echo "signoff run $$config"; \
 		signoff run $$config; \
 	done
