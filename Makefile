@@ -125,16 +125,13 @@ $(BUILD)/layout/trial.gds: layout/trial.py
 # Tests: unit tests, then sign-off of every configuration
 # ------------------------------------------------------------------------------
 
-# The layout trial is left out, because its GDS is built only by make trial
-# and its configuration has no specification row.
-
 unit: all
 	ctest --test-dir $(BUILD)/cpp --output-on-failure
 	$(PYTHON) tests/test_channel.py $(BUILD)/channel-test
 
 signoff: all
 	@set -e; for config in signoff/*.toml; do \
-		case $$config in *.limits.toml|signoff/trial.toml) continue ;; esac; \
+		case $$config in *.limits.toml) continue ;; esac; \
 		echo "signoff run $$config"; \
 		signoff run $$config; \
 	done

@@ -129,10 +129,10 @@ bash .ci/run
 ```
 
 `bash .ci/run` calls `make test`, which builds everything from source, runs
-the unit tests, runs `signoff run` on every configuration in `signoff/` but
-the layout trial's and prints the pending list. The layout trial
-(`make trial`, note "Layout trial: npn13G2, hv switch and rppd") is run by
-hand. `make oppoint` regenerates the stored operating
+the unit tests, runs `signoff run` on every configuration in `signoff/` and
+prints the pending list. The layout trial (`make trial`, then `signoff run
+layout/trial.toml`, note "Layout trial: npn13G2, hv switch and rppd") is run
+by hand and is not in CI. `make oppoint` regenerates the stored operating
 points of the lane at typical, fast and cold (`benches/lane/oppoint/`). It must be run
 whenever a net of the lane is renamed or a code at which the points are
 solved changes (section 4.3). `make logic-tables` copies the typical table

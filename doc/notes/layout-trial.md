@@ -6,7 +6,7 @@ switch (w = 2 um, l = 0.45 um, ng = 2) in its emitter. A ptap1 of 1 um by
 1 um ties the substrate to vss. `layout/trial.py` draws it with klayout.db
 (`make trial`, which runs `klayout -zz -r layout/trial.py` with KLAYOUT_PATH
 set to the kit's klayout folder), `layout/trial.sp` is its schematic and
-`signoff/trial.toml` its configuration of kind `analog` (drc, lvs, pex with
+`layout/trial.toml` its configuration of kind `analog` (drc, lvs, pex with
 capacitance only). The script also runs under $PYTHON_EXE when the kit's
 python folders are on PYTHONPATH and `sg13g2_pycell_lib` is imported first
 to register the PCell library SG13_dev, and it then writes the same GDS.
@@ -25,8 +25,8 @@ cell, as listed below.
 ## 1 Runs
 
 Two layouts of the npn were checked with the same schematic (`Nx=2`). Run A
-is `make trial` followed by `signoff run signoff/trial.toml` and
-`signoff extract signoff/trial.toml trial`. Run B replaces the build with
+is `make trial` followed by `signoff run layout/trial.toml` and
+`signoff extract layout/trial.toml trial`. Run B replaces the build with
 `klayout -zz -r layout/trial.py -rd output=build/layout/trial.gds -rd npn=pcell`
 and repeats the two signoff commands.
 
@@ -35,12 +35,14 @@ and repeats the two signoff commands.
 | A | two fixed `npn13G2` cells, 6.7 um pitch | no violation | 3 devices and 5 ports match | 5.384 fF | 201.54 um2 |
 | B | kit PCell `npn13G2`, Nx = 2 | no violation | 3 devices and 5 ports match | 5.130 fF | 165.82 um2 |
 
-Both runs end in SIGNOFF FAIL, and only because of the spec check ("the
+The configuration stood in `signoff/` during these runs and was then moved
+to `layout/` unchanged, so that `make signoff` does not reach it. Both runs
+end in SIGNOFF FAIL, and only because of the spec check ("the
 configuration has no [[spec]] row"). Kind `analog` needs at least one row,
-and the trial has no specification, so it is left out of `make signoff`
+and the trial has no specification, so it is not run in CI
 (its GDS is not built by `make all` either). The DRC check is live: a
-0.04 um Metal1 sliver added to the GDS by hand gave M1.a, M1.b and M1.d
-errors (`signoff run signoff/trial.toml --only drc`).
+0.04 um Metal1 sliver added to the GDS after it was built gave M1.a, M1.b and M1.d
+errors (`signoff run layout/trial.toml --only drc`).
 
 ## 2 npn13G2 cell
 
@@ -55,7 +57,7 @@ between the emitters put them in parallel.
 
 The kit's KLayout PCell `npn13G2` passed drc and lvs as well, at Nx = 2
 (run B) and at Nx = 1, 4 and 8 (Nx edited in a copy of the script and in the
-schematic, `signoff run signoff/trial.toml --only drc,lvs`). It places the
+schematic, `signoff run layout/trial.toml --only drc,lvs`). It places the
 emitters 1.85 um apart in one base, so two emitters take 8.55 um by 7.11 um
 against 13.4 um by 7.11 um for two fixed cells. The refusal described in the
 drawn-layouts help of signoff concerns Magic's npn generators, in the
@@ -73,7 +75,7 @@ the model's Nx stands for.
 
 LVS compares the total emitter count, Nx times m, after parallel devices are
 merged. The schematic line of the two-emitter device was varied against
-layout A (`signoff run signoff/trial.toml --only lvs`, then `signoff extract`).
+layout A (`signoff run layout/trial.toml --only lvs`, then `signoff extract`).
 
 | Schematic | lvs | Extracted device |
 |---|---|---|
