@@ -146,7 +146,16 @@ The netlist loads and solves in ngspice with the kit's typical libraries
 (a hand-written operating-point deck, vcc = 2.5 V, in = 1.4 V, en = 2.5 V).
 It gave out = 2.227 V, emit = 0.586 V and 0.468 mA from vcc.
 
-## 6 Not covered
+## 6 Wire estimates in the schematic
+
+A `cparasitic` of 5 fF from out to vss was added to a copy of the schematic
+and `signoff run layout/trial.toml --only lvs` was run against the same
+layout. It failed with "the schematic holds ideal elements, which can't be
+drawn", although the kit's netgen setup lists `cparasitic` among the classes
+it ignores. A drawn leaf's schematic therefore carries no wire estimate, and
+the nets inside it get their wiring only from the extraction.
+
+## 7 Not covered
 
 Rotated or mirrored npn cells, bent rppd, pmosHV and extraction with
 resistance were not tried.
