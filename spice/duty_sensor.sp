@@ -11,16 +11,34 @@
 * Two input pairs run all the time, one straight and one crossed. Cascodes
 * steer the straight pair to the shared loads and the crossed pair to cm1
 * while swap is low, and the other way round while it is high, so the tails
-* and vbn never see the swap. Every device whose base is on ck_p has a 4.5 %
-* shorter emitter, about 1 mV of offset at 27 C. Both pairs then read the
+* and vbn never see the swap. Every device whose base is on ck_p has a 9 %
+* shorter emitter, about 2 mV of offset at 27 C. Both pairs then read the
 * crossing late by the same amount in either state, so the mean of the two
 * search halves keeps that offset. With the limiter's own residual it moves
 * the landing up by about half a DCC code, so the search rounds to the nearest
 * code (note "Duty sensor: limited copy and rounding offset").
-xqsp   x1   ck_p es   vss npn13G2l Nx=1 le=1.0u           $ straight, offset device, 0.12 um2
-xqsn   x2   ck_n es   vss npn13G2l Nx=1 le=1.045u         $ straight
-xqxp   x3   ck_p ex   vss npn13G2l Nx=1 le=1.0u           $ crossed, offset device
-xqxn   x4   ck_n ex   vss npn13G2l Nx=1 le=1.045u         $ crossed
+*
+* Each input device is four Nx=1 devices in parallel. The kit's models give
+* every instance its own 10 % area mismatch whatever its size, and the mean of
+* the two halves keeps half the difference between the straight and the
+* crossed pair, so only separate instances bring it down (note "Duty sensor:
+* mismatch that follows the clock").
+xqsp1  x1   ck_p es   vss npn13G2l Nx=1 le=1.0u     $ straight, offset device, 0.12 um2
+xqsp2  x1   ck_p es   vss npn13G2l Nx=1 le=1.0u     $ as above
+xqsp3  x1   ck_p es   vss npn13G2l Nx=1 le=1.0u     $ as above
+xqsp4  x1   ck_p es   vss npn13G2l Nx=1 le=1.0u     $ as above
+xqsn1  x2   ck_n es   vss npn13G2l Nx=1 le=1.10u    $ straight
+xqsn2  x2   ck_n es   vss npn13G2l Nx=1 le=1.10u    $ as above
+xqsn3  x2   ck_n es   vss npn13G2l Nx=1 le=1.10u    $ as above
+xqsn4  x2   ck_n es   vss npn13G2l Nx=1 le=1.10u    $ as above
+xqxp1  x3   ck_p ex   vss npn13G2l Nx=1 le=1.0u     $ crossed, offset device, 0.12 um2
+xqxp2  x3   ck_p ex   vss npn13G2l Nx=1 le=1.0u     $ as above
+xqxp3  x3   ck_p ex   vss npn13G2l Nx=1 le=1.0u     $ as above
+xqxp4  x3   ck_p ex   vss npn13G2l Nx=1 le=1.0u     $ as above
+xqxn1  x4   ck_n ex   vss npn13G2l Nx=1 le=1.10u    $ crossed
+xqxn2  x4   ck_n ex   vss npn13G2l Nx=1 le=1.10u    $ as above
+xqxn3  x4   ck_n ex   vss npn13G2l Nx=1 le=1.10u    $ as above
+xqxn4  x4   ck_n ex   vss npn13G2l Nx=1 le=1.10u    $ as above
 xmts   es   vbn  vss  vss sg13_lv_nmos w=10u l=0.5u ng=2 m=5
 +      as=3.4p ad=1.7p ps=21.4u pd=10.7u                  $ 0.5 mA, five vbn units, under 0.3 V at the cold corner
 xmtx   ex   vbn  vss  vss sg13_lv_nmos w=10u l=0.5u ng=2 m=5
