@@ -1,0 +1,89 @@
+# Duty sensor: mismatch that follows the clock
+
+The duty loop takes the mean of a straight and a swapped search half, so an
+offset that changes sign with the swap cancels, and an offset that follows
+the clock through the swap stays. In the CI run on commit f80c12d, sample 8
+of the blocks bench at typical landed its I pair on code 40 and left a tap
+spacing of 43.86 ps against the 44 ps of `tap_spacing_min_mismatch`. Its
+duty table puts the zero of the straight half at 51.65 % and that of the
+swapped half at 50.36 %, so 1.00 % of crossing duty follows the clock, where
+the nominal typical corner has 0.11 %. Every figure in this note is
+schematic.
+
+## 1 Method
+
+Each run below is the duty deck of a blocks run folder of that CI run (the
+deck that writes the duty table), run again with ngspice in a copy of the
+folder, with the same header and seed. The duty table is then written by
+`calibration_tables duty` with the bench's windows, and the zero of each half
+is interpolated between the two codes on either side of it. The common part
+is the mean of the two zeros and the swapped part half their difference.
+
+The kit draws one area factor for every HBT instance, agauss(1, 0.1), so
+every npn13G2 and npn13G2l has 10 % (one sigma) of area mismatch whatever its
+size, about 2.5 mV of Vbe at 27 C. In sample 8 the I sensor's straight pair
+has areas 0.987 (ck_p) and 1.141 (ck_n), 3.7 mV apart, and its crossed pair
+1.065 and 1.076, 0.3 mV apart. A deck that sets a device's area back to 1
+with `alter` before the transient keeps every other draw of the sample.
+
+## 2 Where the offset comes from
+
+The table gives the common part of the I pair of sample 8 with groups of
+devices set back to their nominal area, and two runs with the bench clock's
+duty moved so that the loop lands 11 codes away from where it would.
+
+| Run | Changed | Common part |
+|---|---|---|
+| as in CI | nothing | 51.00 % |
+| E1 | sensor input devices at area 1 | 50.75 % |
+| E2 | sensor cascodes at area 1 | 50.96 % |
+| E3 | limiter at area 1 | 51.02 % |
+| E4 | every HBT of the sensor at area 1 | 50.73 % |
+| E5 | E4, and the sensor's MOS at zero delvto and unit factuo | 50.73 % |
+| E6 | E4, and the I clock buffer's HBTs at area 1 | 50.09 % |
+| shifted, nominal | bench clock 7 ps shorter, no mismatch | 50.09 % (50.12 % unshifted) |
+| shifted, E4 | E4 with the bench clock 7 ps longer | 50.66 % |
+
+Two causes add up. The straight and the crossed pair are separate devices,
+so half the difference of their offsets follows the clock (E1, 0.25 %). The
+rest goes when the clock buffer's own HBTs are nominal (E6), but not when the
+bench clock moves the loop to another code, so it is the shape of the
+mismatched clock edges, not the DCC code, that the sensor reads off the
+crossing. At the buffer outputs the two sides cross near their bottom on one
+edge and near their top on the other (1.28 V and 1.49 V at code 32, typical),
+so the sensor's input pair meets the two crossings at different levels.
+Lifting the sensor's loads and cascode bases by 0.3 V, so that its input
+devices no longer run with a forward collector junction, left E4 at 50.76 %.
+
+## 3 Attempt 1: four input devices a side
+
+Each input device became four Nx = 1 devices in parallel, so each side of
+each pair averages four area draws. The duty decks of all eight samples and
+of the four corners were run again with this sensor (first with the ck_n
+emitters 4.5 % longer as before). The common part of the eight samples
+(I and Q) fell within 49.78 % to 50.05 % against 49.49 % to 51.00 % before,
+and the nominal typical corner read 49.93 %. Sample 8, whose clock buffer
+keeps its draws (its I pair reads 36.28 % at code 0 against 36.42 %), reads
+50.00 % on I, so the part that E6 traced to the clock edges went as well.
+These runs do not show why.
+
+The four devices a side run at a quarter of the current density, and the
+common part of every corner moved down by 0.1 to 0.2 %. A longer ck_n
+emitter moves it back, by less at the cold corner than at the slow one, as
+the table shows.
+
+| Corner | Before | Four a side, 4.5 % | Four a side, 10 % |
+|---|---|---|---|
+| typical | 50.12 %, 50.09 % | 49.93 %, 49.93 % | 49.99 %, 49.98 % |
+| slow | 50.20 %, 50.18 % | 49.98 %, 49.97 % | 50.15 %, 50.14 % |
+| fast | 50.04 %, 49.99 % | 49.96 %, 49.91 % | 49.97 %, 49.92 % |
+| cold | 50.06 %, 50.03 % | 49.92 %, 49.91 % | 49.95 %, 49.93 % |
+
+The sensor now has four devices a side with the ck_n emitters at 1.10 um
+against 1.0 um. Each clock line carries eight input bases in place of two,
+about 24 fF more at the model's zero-bias junction capacitances. The runs that
+judge the change are listed in section 4.
+
+## 4 Runs of the change
+
+Not yet run.
