@@ -86,4 +86,33 @@ judge the change are listed in section 4.
 
 ## 4 Runs of the change
 
-Not yet run.
+The blocks bench was run on the sources of commit 49f748a with `signoff sim signoff/lane.toml blocks --corner
+typical --samples 8` and `--corner fast --samples 0`, after the stored
+operating points were written again. The table gives the figures that the
+duty loop sets.
+
+| Figure | Before (CI run on f80c12d) | After |
+|---|---|---|
+| Codes found at typical, I and Q | 29, 29 | 28, 28 |
+| Crossing duty at the codes found, typical | 50.11 %, 50.09 % | 49.83 %, 49.79 % |
+| Crossing duty at the codes found, fast | 49.93 %, 49.85 % | 49.98 %, 49.93 % |
+| Tap spacing at typical | 45.58 to 52.93 ps | 46.23 to 52.26 ps |
+| Tap spacing at fast | 46.13 to 52.72 ps | 46.14 to 52.82 ps |
+| Common part over the eight samples, I and Q | 49.49 % to 51.00 % | 49.83 % to 50.09 % |
+| Sample 8: I code, tap spacing | 40, 43.86 ps | 38, 47.15 ps |
+| Smallest tap spacing over the samples | 43.86 ps (sample 8) | 43.59 ps (sample 1) |
+
+The sensor's part is gone, and `tap_spacing_min_mismatch` is still missed,
+now by sample 1. The twelve new HBT instances come ahead of the tap array in
+the netlist, so every tap device of a sample now draws other areas, and
+sample 1 is a new realisation of the taps. Its I and Q loops land at 49.74 %
+and 50.02 % (duty table, interpolated), and the short gap is between the
+-1 UI and -0.5 UI taps of the centre-and-edge preset, 43.59 ps and 46.49 ps
+for the two columns against 48.40 ps and 48.53 ps at the nominal corner, so
+the -0.5 UI tap's edges come 2 to 5 ps early. The spacing decks of that
+sample were run again with groups of devices set back to their nominal area
+(`alter`, as in section 1). With the six HBTs of the -0.5 UI tap cell at
+area 1 the gap is 47.85 ps to 48.06 ps, and with the HBTs of its two
+pre-drivers at area 1 it is 46.66 ps to 49.12 ps. The miss now comes from the
+1 mA tap cell's own devices, each a single instance with the kit's 10 %
+area mismatch, and not from the duty loop.
