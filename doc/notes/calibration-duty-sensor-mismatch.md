@@ -112,7 +112,19 @@ for the two columns against 48.40 ps and 48.53 ps at the nominal corner, so
 the -0.5 UI tap's edges come 2 to 5 ps early. The spacing decks of that
 sample were run again with groups of devices set back to their nominal area
 (`alter`, as in section 1). With the six HBTs of the -0.5 UI tap cell at
-area 1 the gap is 47.85 ps to 48.06 ps, and with the HBTs of its two
-pre-drivers at area 1 it is 46.66 ps to 49.12 ps. The miss now comes from the
-1 mA tap cell's own devices, each a single instance with the kit's 10 %
-area mismatch, and not from the duty loop.
+area 1 the gap is 47.85 ps to 48.06 ps. The table splits that cell's
+devices and adds its pre-drivers (each run a convergence setting of the
+bench's list where the first one failed).
+
+| Set to area 1 in the -0.5 UI tap | Gap -1 UI to -0.5 UI |
+|---|---|
+| nothing (as in the run) | 43.59 ps to 46.49 ps |
+| the six HBTs of its tap cell | 47.85 ps to 48.06 ps |
+| its clock pair (xqce, xqco) | 47.73 ps to 48.24 ps |
+| its two data pairs | 46.64 ps to 49.12 ps |
+| the HBTs of its two pre-drivers | 46.66 ps to 49.12 ps |
+| nominal corner, no mismatch | 48.40 ps to 48.53 ps |
+
+The miss now comes from the clock pair of a 1 mA tap cell, two single Nx = 1
+instances each with the kit's 10 % area mismatch, and not from the duty
+loop.
