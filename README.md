@@ -28,39 +28,35 @@ it. The logic finds the termination and duty codes at each corner on the
 tables of that corner's own calibration decks, and the lane runs on those
 codes and on `ser_data` words recorded from the Verilated logic.
 
-The typical, fast and cold columns of the first table come from the CI run
-on a clean clone of commit f80c12d (lane bench, 256 compared bits after 48
-start-up bits). In that run the lane failed its operating point at slow (note
-"Lane: slow operating point seeded from the typical point"); the slow column
-comes from `signoff sim signoff/lane.toml lane --corner slow` on commit
-6925d82, after the fix.
+The first table comes from the CI run on a clean clone of commit a22f4ba
+(lane bench at the four corners, 256 compared bits after 36 start-up bits).
 
 | Figure | Typical | Slow | Fast | Cold | Limit |
 |---|---|---|---|---|---|
-| Codes found: trim, duty I, duty Q | 9, 29, 29 | 4, 27, 27 | 12, 29, 29 | 6, 30, 30 |  |
+| Codes found: trim, duty I, duty Q | 9, 28, 28 | 4, 27, 27 | 12, 29, 29 | 6, 30, 30 |  |
 | Bring-up, reset release to `ready` (word clocks, model) | 1,795 | 1,795 | 1,795 | 1,795 | at most 40,000 |
 | PRBS7 bits compared | 256 | 256 | 256 | 256 | at least 254 |
 | Bit errors, aggressor switching | 0 | 0 | 0 | 0 | 0 |
-| Far-end eye height, transistors (mV) | 111.0 | 84.7 | 128.1 | 93.3 | at least 50 at slow, drawn block extracted |
-| Far-end eye height, model (mV) | 100.2 | 77.9 | 115.3 | 83.6 |  |
-| Model height error (%) | 9.7 | 8.1 | 10.0 | 10.4 | at most 20 |
-| Far-end eye width, transistors (UI) | 0.780 | 0.807 | 0.770 | 0.821 | at least 0.6 at slow, drawn block extracted |
-| Far-end eye width, model (UI) | 0.811 | 0.790 | 0.798 | 0.830 |  |
-| Model width error (%) | 4.0 | 2.2 | 3.6 | 1.1 | at most 20 |
-| Height margin at the slicer phase (mV) | 50.5 | 41.2 | 58.8 | 44.9 |  |
-| Latency, reset release to far end (UI) | 65 | 59 | 65 | 71 |  |
+| Far-end eye height, transistors (mV) | 110.0 | 89.5 | 127.5 | 93.1 | at least 50 at slow, drawn block extracted |
+| Far-end eye height, model (mV) | 98.9 | 73.1 | 114.6 | 82.7 |  |
+| Model height error (%) | 10.1 | 18.3 | 10.1 | 11.2 | at most 20 |
+| Far-end eye width, transistors (UI) | 0.776 | 0.831 | 0.772 | 0.825 | at least 0.6 at slow, drawn block extracted |
+| Far-end eye width, model (UI) | 0.816 | 0.772 | 0.800 | 0.814 |  |
+| Model width error (%) | 5.2 | 7.1 | 3.7 | 1.3 | at most 20 |
+| Height margin at the slicer phase (mV) | 49.9 | 44.1 | 58.5 | 44.7 |  |
+| Latency, reset release to far end (UI) | 65 | 58 | 65 | 71 |  |
 | Energy, every tap at full scale (pJ/bit) | 37.7 | | | | at most 60 at typical |
-| vbn at the start (V), drift over 20 ns (mV) | 0.44324, 0.11 | 0.46705, 0.07 | 0.41427, 0.05 | 0.50823, 0.04 | drift within 1 |
+| vbn at the start (V), drift over 20 ns (mV) | 0.44326, 0.09 | 0.46731, 0.14 | 0.41426, 0.06 | 0.50822, 0.04 | drift within 1 |
 | Launch capture, setup and hold (ps) | 448, 268 | 141, 546 | 664, 76 | 81, 600 | at least 60 each |
-| 2.5 GHz retime, setup and hold (ps) | 269, 128 | 260, 136 | 275, 121 | 265, 131 | at least 40 each |
-| 4:2 input margin (ps) | 88.3 | 85.6 | 89.9 | 87.1 | at least 40 |
-| First chain latch margin (ps) | 25.1 | 18.3 | 30.8 | 21.2 | at least 10 (project row) |
-| Clock-crossing spacing at the codes found (ps) | 48.9 to 51.8 | 48.5 to 52.1 | 48.8 to 52.0 | 48.8 to 52.4 |  |
-| Smallest tap DAC drain at the clock crossings (V) | 0.591 | 0.578 | 0.648 | 0.331 | above 0.15 |
-| Shortest data lead at a tap's selecting edge (ps) | 30.9 | 25.1 | 35.2 | 27.8 |  |
-| CPU seconds a simulated bit | 5.80 | 4.77 | 7.57 | 7.61 | at most 4 asked |
+| 2.5 GHz retime, setup and hold (ps) | 268, 129 | 260, 137 | 275, 121 | 265, 131 | at least 40 each |
+| 4:2 input margin (ps) | 87.6 | 86.0 | 89.9 | 87.1 | at least 40 |
+| First chain latch margin (ps) | 25.2 | 18.6 | 30.7 | 21.3 | at least 10 (project row) |
+| Clock-crossing spacing at the codes found (ps) | 49.0 to 52.5 | 48.5 to 52.2 | 48.9 to 51.8 | 48.8 to 52.4 |  |
+| Smallest tap DAC drain at the clock crossings (V) | 0.590 | 0.577 | 0.647 | 0.329 | above 0.15 |
+| Shortest data lead at a tap's selecting edge (ps) | 30.9 | 25.0 | 35.3 | 27.9 |  |
+| CPU seconds a simulated bit | 3.75 | 4.07 | 4.87 | 4.64 | at most 4 asked |
 
-The blocks bench figures come from the same CI run on commit f80c12d, at
+The blocks bench figures come from the same CI run on commit a22f4ba, at
 every corner (schematic, except the model eye). Spacing is taken at each
 tap's own pad edge, worst over the codes of the centre-and-edge and
 edge-first presets, 1.05 ns after the runs' operating point; the crossing
@@ -68,33 +64,36 @@ duty at the codes found is read on a 20 ns run.
 
 | Figure | Typical | Slow | Fast | Cold | Limit |
 |---|---|---|---|---|---|
-| Codes found: trim, duty I, duty Q | 9, 29, 29 | 4, 27, 27 | 12, 29, 29 | 6, 30, 30 |  |
-| Duty search halves, I and Q (straight/swapped) | 29/28, 29/28 | 27/26, 27/26 | 30/28, 30/28 | 31/29, 31/29 |  |
+| Codes found: trim, duty I, duty Q | 9, 28, 28 | 4, 27, 27 | 12, 29, 29 | 6, 30, 30 |  |
+| Duty search halves, I and Q (straight/swapped) | 29/27, 29/27 | 27/27, 27/27 | 29/29, 29/29 | 31/29, 31/29 |  |
 | Bring-up (word clocks, model) | 1,795 | 1,795 | 1,795 | 1,795 | at most 40,000 |
 | Termination after calibration (ohm, error %) | 50.52, 1.04 | 50.42, 0.85 | 50.07, 0.13 | 50.50, 0.99 | within 8 % |
-| Crossing duty at the codes found, I and Q (%) | 50.11, 50.09 | 50.11, 50.05 | 49.93, 49.85 | 49.87, 49.82 | within 0.5 of 50 (project rows) |
-| Tap-edge spacing after correction (ps) | 45.58 to 52.93 | 45.58 to 52.77 | 46.13 to 52.72 | 45.99 to 52.67 | 44 to 56 |
-| Tap-edge spacing at the balanced code 12 (ps) | 36.1 to 59.2 | 35.0 to 59.4 | 37.1 to 59.0 | 35.5 to 60.0 | about 40 and 60 |
+| Crossing duty at the codes found, I and Q (%) | 49.83, 49.79 | 50.18, 50.13 | 49.98, 49.93 | 49.91, 49.87 | within 0.5 of 50 (project rows) |
+| Tap-edge spacing after correction (ps) | 46.23 to 52.26 | 45.42 to 52.88 | 46.14 to 52.82 | 45.96 to 52.73 | 44 to 56 |
+| Tap-edge spacing at the balanced code 12 (ps) | 36.1 to 59.2 | 35.1 to 59.3 | 37.1 to 59.0 | 35.5 to 60.0 | about 40 and 60 |
 | Return loss, worst static state (dB) | 12.40 | 11.41 | 13.17 | 12.08 | at least 10 |
 | Pad node in that state (fF) | 314.7 | 356.4 | 287.4 | 327.5 | within 400 |
-| De-emphasis range at the far end (dB) | 14.37 | 14.88 | 14.48 | 13.79 | at least 10 |
-| Model eye with two aggressors, height (mV) and width (UI) | 114.3, 0.642 | 103.1, 0.618 | 124.8, 0.666 | 104.2, 0.624 | at least 30 mV (stretch) |
+| De-emphasis range at the far end (dB) | 14.32 | 14.91 | 14.49 | 13.82 | at least 10 |
+| Model eye with two aggressors, height (mV) and width (UI) | 115.6, 0.648 | 103.0, 0.611 | 125.0, 0.665 | 105.3, 0.622 | at least 30 mV (stretch) |
 | Largest HBT Vce, pre-drivers and taps (V) | 1.18 | 1.11 | 1.23 | 1.22 | at most 1.4 |
 | Ghost current of a deselected column (% of full scale) | 0.80 | 0.76 | 0.86 | 0.69 | at most 1 |
-| I-to-Q skew (ps) | -0.92 | -1.30 | -0.71 | -1.03 |  |
-| CPU seconds of the bench | 1,455 | 1,462 | 1,656 | 1,510 |  |
+| I-to-Q skew (ps) | -0.91 | -1.30 | -0.70 | -1.04 |  |
+| CPU seconds of the bench | 1,219 | 1,172 | 1,571 | 1,313 |  |
 
 Over the eight mismatch samples at typical in the same run, the termination
 lands 0.99 to 2.14 % from 50 ohm (limit 8 %), and the tap spacing lies
-within 44.68 to 53.79 ps in seven samples. Sample 8 lands its I duty loop
-on code 40 and reads 43.86 to 55.90 ps, under the 44 ps of
-`tap_spacing_min_mismatch`, which stands in `signoff/pending` with its
-cause. Every planted fault was caught in that run. The duty sensor's
-reversed polarity raised the bring-up to 60,000 word clocks and left the
-spacing unmeasured at every corner (that run still held a second entry of
-the fault on `tap_spacing_min`), the exchanged trim legs gave a step of
--4.43 % at fast, and the flag rule on the mean alone failed 36 checks of the
-logic bench.
+within 44.83 to 53.30 ps in seven samples. Sample 1 reads 43.59 to
+55.27 ps, under the 44 ps of `tap_spacing_min_mismatch`, which stands in
+`signoff/pending`: the -0.5 UI tap's edges come 2 to 5 ps early, set by
+that 1 mA tap's clock pair, two single instances with the kit's 10 % area
+mismatch each (note "Duty sensor: mismatch that follows the clock"). The
+duty sensor now has four input devices a side, and the duty offset that
+used to follow the clock through the swap (sample 8 at 43.86 ps in the CI
+run on commit f80c12d) is gone. Every planted fault was caught in that run.
+The duty sensor's reversed polarity raised the bring-up to 60,000 word
+clocks at every corner, the exchanged trim legs gave a step of -4.43 % at
+fast, and the flag rule on the mean alone failed 36 checks of the logic
+bench.
 
 The channel figures are the channel model's own.
 
@@ -105,9 +104,8 @@ The channel figures are the channel model's own.
 
 The channel's loss and crosstalk against frequency are plotted in
 `doc/img/channel_loss.png`, the far-end eyes of the lane in
-`doc/img/eye_typical.png`, `doc/img/eye_fast.png` and `doc/img/eye_cold.png`
-(the CI run above) and `doc/img/eye_slow.png` (the slow run above), all
-schematic, and the logic's bring-up on the typical table set in
+`doc/img/eye_typical.png`, `doc/img/eye_slow.png`, `doc/img/eye_fast.png`
+and `doc/img/eye_cold.png` (the CI run above, schematic), and the logic's bring-up on the typical table set in
 `doc/img/training_typical.png` (model, `make plots`). The specification
 holds the eye at the slow corner with the drawn block extracted. No block is
 drawn yet, so the eye rows are met on the schematic only, and the drawn
@@ -165,31 +163,16 @@ planted fault must fail the row given in the following table.
 | `termination_swapped_legs` | the bit 1 and bit 2 trim resistors are exchanged in both pads | `trim_step_positive` |
 
 CI runs `signoff run signoff/lane.toml`, which ends SIGNOFF OPEN while
-items stand in `signoff/pending`. The whole of `.ci/run` took 93 minutes
-(502 CPU minutes, 499.6 user and 2.8 system) on a clean clone of commit
-f80c12d with an empty HOME, on an 8-core machine of this kind. For about 15
-minutes of it three single-thread operating-point runs of the slow lane deck
-ran beside it, outside CI. It ended SIGNOFF FAIL, because the lane failed
-its operating point at slow, which is fixed since (section 1); every other
-row was met or stood in `signoff/pending`. The spec checks took 77 minutes,
-with the lane at four corners, the blocks bench at four corners and its
-eight samples side by side, and the lane at cold and fast took 76 minutes
-each. The planted faults took 12.5 minutes after them. The lane cost 5.80,
-7.57 and 7.61 CPU seconds a simulated bit at typical, fast and cold under
-that load (pending `lane_cpu`). The slow lane now adds its gmin stepping
-from the typical point: its check on commit 6925d82, with the end of that
-CI run beside it for its first half, cost 1,987 CPU seconds (4.77 a bit)
-and took 44 minutes. The second fault entry on the duty sensor is dropped.
-Because that CI run took more than an hour, the lane run was then shortened
-by 2 to 10 % a corner (36 start-up bits for the channel's 31 UI of memory,
-two trailing bits, allowances from the latencies on the found codes). On
-commit a2b7b54 the typical lane, run beside the cold one, took 34 minutes and
-1,709 CPU seconds in its transient (4.48 a bit), with the same bits, errors
-and eye within 0.4 mV of the CI run, and the cold lane beside it took
-44 minutes (2,225 CPU seconds in its transient, 5.75 a bit, 0 errors, eye 93.4 mV
-and 0.821 UI). CI has not been run again after these
-changes, so its time at this revision is not measured; from the runs above
-it is expected near the 93 minutes of the run on f80c12d.
+items stand in `signoff/pending`. The whole of `.ci/run` took 67 minutes
+(377 CPU minutes, 375.4 user and 2.0 system) on a clean clone of commit
+a22f4ba with an empty HOME, on an 8-core machine of this kind (for about
+ten minutes of it up to three single-thread spacing decks ran beside it,
+outside CI), and ended SIGNOFF OPEN with every row met or standing in `signoff/pending`. The spec
+checks took 53 minutes, with the lane at four corners and the blocks bench
+at four corners side by side, and the blocks bench's eight samples after the
+blocks corners. The planted faults took 9.6 minutes after them. The lane
+cost 3.75, 4.07, 4.87 and 4.64 CPU seconds a simulated bit at typical, slow,
+fast and cold (pending `lane_cpu`).
 
 ## 4 Lane and blocks benches
 
