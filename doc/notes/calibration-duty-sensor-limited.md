@@ -30,7 +30,7 @@ asks for a higher DCC code. The sizes are listed below.
 
 | Part | Size | Reason |
 |---|---|---|
-| Input pairs | npn13G2l, le 1.0 um on ck_p, 1.045 um on ck_n | small load on the clock, the length difference is the rounding offset |
+| Input pairs | four npn13G2l in parallel a side, le 1.0 um on ck_p, 1.10 um on ck_n (1.045 um until the four-device change) | small load on the clock, the length difference is the rounding offset, four instances average the kit's per-instance mismatch |
 | Input tails | lv nmos, five vbn units, 0.5 mA each | no cascode, the emitters sit near 0.25 V at the cold corner |
 | Steering cascodes | npn13G2 Nx = 1, bases g1 and g2 | keep Miller capacitance off the clock and the input Vce under 1 V |
 | Cascode bases | vcc - 0.37 V on, vcc - 0.62 V off, rppd divider of 120 uA, hv pmos switches | input Vbc about +0.25 V, under 0.1 % leaks the wrong way |
@@ -126,6 +126,11 @@ CI run on commit f80c12d, with the table at five codes, the same sample
 lands at code 40 with a tap spacing of 43.86 to 55.90 ps, under the 44 ps
 of `tap_spacing_min_mismatch`, and the other seven samples lie within 44.68
 to 53.79 ps.
+
+The figures of this section are of the sensor with one input device a side.
+Each input device is now four in parallel, which takes that offset away
+(note "Duty sensor: mismatch that follows the clock", which gives the new
+landing at every corner).
 
 ## 5 Attempts
 
