@@ -438,7 +438,10 @@ findings are listed in the following table.
      - The RC duty sensor read the clock's time average, 50.84 % at fast.
      - Loses most of the spacing margin
      - A limited copy of each pair, with the input swap ahead of the
-       limiter (note "Duty sensor: limited copy and rounding offset").
+       limiter (note "Duty sensor: limited copy and rounding offset"), and
+       four input devices a side, so that the straight and crossed pairs
+       average the kit's per-instance mismatch (note "Duty sensor:
+       mismatch that follows the clock").
      - ``tap_spacing_*`` after correction at every corner and over 8
        samples, and ``landed_duty_error_i`` and ``landed_duty_error_q``
        (project rows).
