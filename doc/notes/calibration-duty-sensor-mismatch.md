@@ -128,3 +128,23 @@ bench's list where the first one failed).
 The miss now comes from the clock pair of a 1 mA tap cell, two single Nx = 1
 instances each with the kit's 10 % area mismatch, and not from the duty
 loop.
+
+## 5 Attempt 2: two instances in each tap's clock pair
+
+Each side of every tap cell's clock pair became two instances of half the
+emitters (Nx = max(1, nx/2)), so that the -1 UI and -0.5 UI taps run
+0.5 mA per emitter at full scale. The change was tried on a branch and not
+kept. The blocks bench was run on it with `signoff sim signoff/lane.toml
+blocks --corner typical --samples 8` (stored points of 49f748a, whose nets
+are unchanged), and the table compares it with section 4.
+
+| Figure | Section 4 | Attempt 2 |
+|---|---|---|
+| Nominal typical, smallest spacing | 46.23 ps | 44.12 ps (-0.5 UI tap at code 5) |
+| Nominal typical, -1 UI to -0.5 UI gap | 48.40 ps to 48.53 ps | 47.86 ps to 47.97 ps |
+| Smallest spacing over the samples | 43.59 ps to 47.51 ps | 42.88 ps to 45.43 ps |
+| Samples under 44 ps | 1 | 4 |
+
+The spread over the samples narrowed from 3.9 ps to 2.6 ps, but the 1 mA
+taps switch later at half the current density, and the nominal spacing lost
+2.1 ps, more than the spread gained.
