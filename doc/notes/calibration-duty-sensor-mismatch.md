@@ -148,3 +148,33 @@ are unchanged), and the table compares it with section 4.
 The spread over the samples narrowed from 3.9 ps to 2.6 ps, but the 1 mA
 taps switch later at half the current density, and the nominal spacing lost
 2.1 ps, more than the spread gained.
+
+## 6 Attempt 3: every pair of the 1 mA taps as two instances
+
+On top of attempt 2, the -1 UI and -0.5 UI taps took a cell of their own in
+which the even and odd data pairs are two Nx = 1 instances a side as well,
+each at 0.5 mA at full scale. The change was tried on a branch and not kept,
+and was run as attempt 2 was.
+
+| Figure | Section 4 | Attempt 2 | Attempt 3 |
+|---|---|---|---|
+| Nominal typical, smallest spacing | 46.23 ps | 44.12 ps | 43.29 ps |
+| Nominal typical, return loss | 12.40 dB | 12.39 dB | 12.09 dB |
+| Smallest spacing over the samples | 43.59 ps to 47.51 ps | 42.88 ps to 45.43 ps | 41.56 ps to 44.40 ps |
+| Samples under 44 ps | 1 | 4 | 7 |
+
+Halving the current density of the 1 mA taps' data pairs delays their edges
+further, so the nominal -0.5 UI tap misses 44 ps without mismatch.
+
+## 7 Where the row stands
+
+Three attempts are recorded. The first, kept, removed the duty sensor's part
+of the offset. The other two averaged the 1 mA taps' clock and data pairs
+over more instances, which the kit's per-instance mismatch rewards, but only
+at half the current density, which moves those taps' edges by more than the
+mismatch does. `tap_spacing_min_mismatch` stays in `signoff/pending` with
+its best figure, 43.59 ps (sample 1, CI run on commit a22f4ba). A 1 mA tap
+whose clock pair can be split without lowering its density would need two
+Nx = 1 devices at 0.5 mA each to switch as fast as one at 1 mA, which the
+kit's npn13G2 does not do, or a larger tap current for the two outer taps,
+which changes the FIR weights.
