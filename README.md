@@ -84,7 +84,7 @@ Over the eight mismatch samples at typical in the same run, the termination
 lands 0.99 to 2.14 % from 50 ohm (limit 8 %), and the tap spacing lies
 within 44.83 to 53.30 ps in seven samples. Sample 1 reads 43.59 to
 55.27 ps, under the 44 ps of `tap_spacing_min_mismatch`, which stands in
-`signoff/pending`: the -0.5 UI tap's edges come 2 to 5 ps early, set by
+`signoff/pending` after three recorded attempts: the -0.5 UI tap's edges come 2 to 5 ps early, set by
 that 1 mA tap's clock pair, two single instances with the kit's 10 % area
 mismatch each (note "Duty sensor: mismatch that follows the clock"). The
 duty sensor now has four input devices a side, and the duty offset that

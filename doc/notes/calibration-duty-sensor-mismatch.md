@@ -175,6 +175,6 @@ at half the current density, which moves those taps' edges by more than the
 mismatch does. `tap_spacing_min_mismatch` stays in `signoff/pending` with
 its best figure, 43.59 ps (sample 1, CI run on commit a22f4ba). A 1 mA tap
 whose clock pair can be split without lowering its density would need two
-Nx = 1 devices at 0.5 mA each to switch as fast as one at 1 mA, which the
-kit's npn13G2 does not do, or a larger tap current for the two outer taps,
-which changes the FIR weights.
+Nx = 1 devices at 0.5 mA each to switch as fast as one at 1 mA, which
+attempts 2 and 3 show the kit's npn13G2 does not do, or a larger tap
+current for the two outer taps, which changes the FIR weights.
