@@ -14,9 +14,10 @@
 * and vbn never see the swap. Every device whose base is on ck_p has a 9 %
 * shorter emitter, about 2 mV of offset at 27 C. Both pairs then read the
 * crossing late by the same amount in either state, so the mean of the two
-* search halves keeps that offset. With the limiter's own residual it moves
-* the landing up by about half a DCC code, so the search rounds to the nearest
-* code (note "Duty sensor: limited copy and rounding offset").
+* search halves keeps that offset. It makes up for the slower input devices
+* below, and the loops land 0.2 % under to 0.2 % over 50 % at the four
+* corners, not on the nearest code (notes "Duty sensor: limited copy and
+* rounding offset" and "Duty sensor: mismatch that follows the clock").
 *
 * Each input device is four Nx=1 devices in parallel. The kit's models give
 * every instance its own 10 % area mismatch whatever its size, and the mean of
