@@ -172,7 +172,10 @@ checks took 53 minutes, with the lane at four corners and the blocks bench
 at four corners side by side, and the blocks bench's eight samples after the
 blocks corners. The planted faults took 9.6 minutes after them. The lane
 cost 3.75, 4.07, 4.87 and 4.64 CPU seconds a simulated bit at typical, slow,
-fast and cold (pending `lane_cpu`).
+fast and cold (pending `lane_cpu`). The commits after a22f4ba change
+documents, notes, pending reasons and one comment in `spice/duty_sensor.sp`,
+and `.ci/run` has not been run on them. At 67 minutes the run is over an
+hour, and the lane's cost has not been cut since (pending `lane_cpu`).
 
 ## 4 Lane and blocks benches
 
