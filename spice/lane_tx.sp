@@ -93,15 +93,10 @@ xser    l0_p l0_n l1_p l1_n l2_p l2_n l3_p l3_n l4_p l4_n l5_p l5_n l6_p l6_n l7
 +       r0_p r0_n r1_p r1_n r2_p r2_n r3_p r3_n
 +       e_p e_n o_p o_n vbn vcc vss cml_serializer
 
-* ---- latch chains: even Q, Ib, Qb, I, Q and odd Qb, I, Q, Ib, Qb ----------------
-xeven   e_p e_n kq_p kq_n ki_n ki_p kq_n kq_p ki_p ki_n kq_p kq_n
-+       em2_p em2_n em1_p em1_n e0_p e0_n ep1_p ep1_n ep2_p ep2_n vbn vcc vss latch_chain
-xodd    o_p o_n kq_n kq_p ki_p ki_n kq_p kq_n ki_n ki_p kq_n kq_p
-+       om2_p om2_n om1_p om1_n o0_p o0_n op1_p op1_n op2_p op2_n vbn vcc vss latch_chain
-
-* ---- taps, termination and pads -------------------------------------------------
-xtaps   em2_p em2_n em1_p em1_n e0_p e0_n ep1_p ep1_n ep2_p ep2_n
-+       om2_p om2_n om1_p om1_n o0_p o0_n op1_p op1_n op2_p op2_n
+* ---- latch chains, taps, termination and pads --------------------------------------
+* The latch chains (even Q, Ib, Qb, I, Q and odd Qb, I, Q, Ib, Qb) are in the
+* drawn block tap_edge, inside tap_array.
+xtaps   e_p e_n o_p o_n
 +       ki_p ki_n kq_p kq_n pad_p pad_n
 +       pos_m1 neg_m1 pos_mh neg_mh pos_zero neg_zero pos_ph neg_ph pos_p1 neg_p1
 +       tap_m1_0 tap_m1_1 tap_m1_2 tap_m1_3

@@ -6,8 +6,7 @@
 * between the two pads, each predriver pair above its cell and each DAC below.
 * Metal 3 and 4 at 0.15 fF/um with neighbours gives the values below.
 
-.subckt tap_array em2_p em2_n em1_p em1_n e0_p e0_n ep1_p ep1_n ep2_p ep2_n
-+ om2_p om2_n om1_p om1_n o0_p o0_n op1_p op1_n op2_p op2_n
+.subckt tap_array e_p e_n o_p o_n
 + cki_p cki_n ckq_p ckq_n pad_p pad_n
 + s_m1 s_m1_b s_mh s_mh_b s_0 s_0_b s_ph s_ph_b s_p1 s_p1_b
 + m_m1_0 m_m1_1 m_m1_2 m_m1_3 m_mh_0 m_mh_1 m_mh_2 m_mh_3
@@ -15,11 +14,22 @@
 + m_p1_0 m_p1_1 m_p1_2 m_p1_3 t0 t1 t2 t3 vbn vdd vcc vss
 
 * ==============================================================================
+* Drawn block: both latch chains and the main tap
+* ==============================================================================
+
+* tap_edge holds the two latch chains, the main tap's pre-drivers and its
+* column pair, and hands the other copies out to the pre-drivers below.
+xedge   e_p e_n o_p o_n cki_p cki_n ckq_p ckq_n
++       em2_p em2_n em1_p em1_n ep1_p ep1_n ep2_p ep2_n
++       om2_p om2_n om1_p om1_n op1_p op1_n op2_p op2_n
++       s_0 s_0_b pad_p pad_n tail_0 vbn vcc vss tap_edge
+
+* ==============================================================================
 * Predrivers
 * ==============================================================================
 
 * units is each pre-driver's whole current in 100 uA: 1, 1, 4, 2 and 1 mA a
-* column, 18 mA in all. At this budget the main and +0.5 UI data settle late at
+* column, 18 mA in all; the main tap's two (4 mA) are in tap_edge. At this budget the main and +0.5 UI data settle late at
 * the slow corner (note "tap_predriver: main and +0.5 UI data settle late at
 * the slow corner").
 
@@ -27,8 +37,6 @@ xpe_m1  em2_p em2_n yep_m1 yen_m1 s_m1 s_m1_b vbn vcc vss tap_predriver units=10
 xpo_m1  om2_p om2_n yop_m1 yon_m1 s_m1 s_m1_b vbn vcc vss tap_predriver units=10
 xpe_mh  em1_p em1_n yep_mh yen_mh s_mh s_mh_b vbn vcc vss tap_predriver units=10
 xpo_mh  om1_p om1_n yop_mh yon_mh s_mh s_mh_b vbn vcc vss tap_predriver units=10
-xpe_0   e0_p  e0_n  yep_0  yen_0  s_0  s_0_b  vbn vcc vss tap_predriver units=40
-xpo_0   o0_p  o0_n  yop_0  yon_0  s_0  s_0_b  vbn vcc vss tap_predriver units=40
 xpe_ph  ep1_p ep1_n yep_ph yen_ph s_ph s_ph_b vbn vcc vss tap_predriver units=20
 xpo_ph  op1_p op1_n yop_ph yon_ph s_ph s_ph_b vbn vcc vss tap_predriver units=20
 xpe_p1  ep2_p ep2_n yep_p1 yen_p1 s_p1 s_p1_b vbn vcc vss tap_predriver units=10
@@ -38,11 +46,10 @@ xpo_p1  op2_p op2_n yop_p1 yon_p1 s_p1 s_p1_b vbn vcc vss tap_predriver units=10
 * Tap cells and DACs
 * ==============================================================================
 
-* Taps -1 and +1 take Ib as ck_p, tap -0.5 takes Qb, tap 0 I and tap +0.5 Q,
-* so each even copy is selected while its latch holds.
+* Taps -1 and +1 take Ib as ck_p, tap -0.5 takes Qb, tap 0 I (in tap_edge)
+* and tap +0.5 Q, so each even copy is selected while its latch holds.
 xc_m1   yep_m1 yen_m1 yop_m1 yon_m1 cki_n cki_p pad_p pad_n tail_m1 vbn vcc vss tap_cell nx=1
 xc_mh   yep_mh yen_mh yop_mh yon_mh ckq_n ckq_p pad_p pad_n tail_mh vbn vcc vss tap_cell nx=1
-xc_0    yep_0  yen_0  yop_0  yon_0  cki_p cki_n pad_p pad_n tail_0  vbn vcc vss tap_cell nx=10
 xc_ph   yep_ph yen_ph yop_ph yon_ph ckq_p ckq_n pad_p pad_n tail_ph vbn vcc vss tap_cell nx=6
 xc_p1   yep_p1 yen_p1 yop_p1 yon_p1 cki_n cki_p pad_p pad_n tail_p1 vbn vcc vss tap_cell nx=2
 
@@ -65,26 +72,26 @@ xpad_n  pad_n vcc vss pad
 * ==============================================================================
 
 * ---- latch chain to predrivers -----------------------------------------------
-xw_em2p em2_p vss cparasitic c=8f            $ 50 um of route
-xw_em2n em2_n vss cparasitic c=8f            $ 50 um of route
-xw_em1p em1_p vss cparasitic c=8f            $ 50 um of route
-xw_em1n em1_n vss cparasitic c=8f            $ 50 um of route
-xw_e0p  e0_p  vss cparasitic c=8f            $ 50 um of route
-xw_e0n  e0_n  vss cparasitic c=8f            $ 50 um of route
-xw_ep1p ep1_p vss cparasitic c=8f            $ 50 um of route
-xw_ep1n ep1_n vss cparasitic c=8f            $ 50 um of route
-xw_ep2p ep2_p vss cparasitic c=8f            $ 50 um of route
-xw_ep2n ep2_n vss cparasitic c=8f            $ 50 um of route
-xw_om2p om2_p vss cparasitic c=8f            $ 50 um of route
-xw_om2n om2_n vss cparasitic c=8f            $ 50 um of route
-xw_om1p om1_p vss cparasitic c=8f            $ 50 um of route
-xw_om1n om1_n vss cparasitic c=8f            $ 50 um of route
-xw_o0p  o0_p  vss cparasitic c=8f            $ 50 um of route
-xw_o0n  o0_n  vss cparasitic c=8f            $ 50 um of route
-xw_op1p op1_p vss cparasitic c=8f            $ 50 um of route
-xw_op1n op1_n vss cparasitic c=8f            $ 50 um of route
-xw_op2p op2_p vss cparasitic c=8f            $ 50 um of route
-xw_op2n op2_n vss cparasitic c=8f            $ 50 um of route
+* Each copy that leaves the drawn block keeps the chain's 20 fF hop estimate
+* and 50 um of route (8 fF) to its pre-driver. The main tap's copies e0 and
+* o0 and its pre-driver outputs are inside tap_edge, whose extraction gives
+* their wiring.
+xw_em2p em2_p vss cparasitic c=28f            $ chain hop and 50 um of route
+xw_em2n em2_n vss cparasitic c=28f            $ chain hop and 50 um of route
+xw_em1p em1_p vss cparasitic c=28f            $ chain hop and 50 um of route
+xw_em1n em1_n vss cparasitic c=28f            $ chain hop and 50 um of route
+xw_ep1p ep1_p vss cparasitic c=28f            $ chain hop and 50 um of route
+xw_ep1n ep1_n vss cparasitic c=28f            $ chain hop and 50 um of route
+xw_ep2p ep2_p vss cparasitic c=28f            $ chain hop and 50 um of route
+xw_ep2n ep2_n vss cparasitic c=28f            $ chain hop and 50 um of route
+xw_om2p om2_p vss cparasitic c=28f            $ chain hop and 50 um of route
+xw_om2n om2_n vss cparasitic c=28f            $ chain hop and 50 um of route
+xw_om1p om1_p vss cparasitic c=28f            $ chain hop and 50 um of route
+xw_om1n om1_n vss cparasitic c=28f            $ chain hop and 50 um of route
+xw_op1p op1_p vss cparasitic c=28f            $ chain hop and 50 um of route
+xw_op1n op1_n vss cparasitic c=28f            $ chain hop and 50 um of route
+xw_op2p op2_p vss cparasitic c=28f            $ chain hop and 50 um of route
+xw_op2n op2_n vss cparasitic c=28f            $ chain hop and 50 um of route
 
 * ---- predrivers to tap bases -------------------------------------------------
 xw_yem1p yep_m1 vss cparasitic c=3f          $ 20 um of route
@@ -95,10 +102,6 @@ xw_yemhp yep_mh vss cparasitic c=3f          $ 20 um of route
 xw_yemhn yen_mh vss cparasitic c=3f          $ 20 um of route
 xw_yomhp yop_mh vss cparasitic c=3f          $ 20 um of route
 xw_yomhn yon_mh vss cparasitic c=3f          $ 20 um of route
-xw_ye0p  yep_0  vss cparasitic c=3f          $ 20 um of route
-xw_ye0n  yen_0  vss cparasitic c=3f          $ 20 um of route
-xw_yo0p  yop_0  vss cparasitic c=3f          $ 20 um of route
-xw_yo0n  yon_0  vss cparasitic c=3f          $ 20 um of route
 xw_yephp yep_ph vss cparasitic c=3f          $ 20 um of route
 xw_yephn yen_ph vss cparasitic c=3f          $ 20 um of route
 xw_yophp yop_ph vss cparasitic c=3f          $ 20 um of route

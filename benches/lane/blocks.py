@@ -10,7 +10,7 @@ import resource
 import training
 from runner import Progress, figures, run_decks, tool
 from settings import (BALANCED_CODE, CHANNEL, CLOCK_PERIOD, FIGURES, ROOT, TAP_FULL_SCALE_MA,
-                      TAPS, UI, BenchError)
+                      TAPS, UI, BenchError, tap_cell, tap_net)
 from sources import environment, spiceinit, static_codes
 from stage import (CHANNEL_LOAD, FIRST_SETTING, HEAD, LINE, SELECT, SHORT, SPACING_AFTER, SPACING_BITS,
                    bench_clocks, crossing_clocks, data_sources, data_time, held_data, hbt_pairs,
@@ -46,8 +46,7 @@ PRESET_LABELS = {"centre_and_edge": "cae", "edge_first": "ef"}
 
 # Copies of the chain latches, every one at the same state, as a long run of
 # equal bits leaves them. Latches held by a static clock can keep either
-# state in an operating point, so the levels come from sources behind the
-# latch's 100 ohm and its hop of wire.
+# state in an operating point, so each copy is given its state as a nodeset.
 COPIES = [f"{column}{k}" for column in "eo" for k in ("m2", "m1", "0", "p1", "p2")]
 
 # Clock states of the return-loss runs: the bench inputs held high, low and
@@ -61,12 +60,13 @@ CLOCK_STATES = (("high", 0.1, 0.3), ("low", 0.3, 0.1), ("cross", 0.2, 0.2))
 PAD_SETTING = {"slow": "rshunt=1e9"}
 
 
-def pad_deck(env, folder, codes):
+def pad_deck(env, folder, codes, state, level):
     """Return loss of the tap array in the worst static state: every tap at
-    full scale with one sign, so 20 mA flow through one pad, in both data
-    states and each held clock state, at the trim and duty codes found. A
-    last operating point with every tap at code 0 and the clocks at their
-    crossing gives the ghost current of the deselected columns."""
+    full scale with one sign, so 20 mA flow through one pad, in one data
+    state (one deck a state) and each held clock state, at the trim and duty
+    codes found. In the deck of state one, a last operating point with every
+    tap at code 0 and the clocks at their crossing gives the ghost current of
+    the deselected columns."""
     vcc, vdd = float(env["SIGNOFF_VCC"]), float(env["SIGNOFF_VDD"])
     code = dict(codes, taps=list(FULL_SCALE))
     lines = [f"* blocks pad node, worst static state, {env['SIGNOFF_CORNER']} corner",
@@ -93,13 +93,19 @@ def pad_deck(env, folder, codes):
               "xmdum dum vbn 0 0 sg13_lv_nmos w=20u l=0.5u ng=4 as=6.8p ad=3.4p ps=42.7u pd=21.4u"]
     lines += [f"xw_k{p}_{s} k{p}_{s} 0 cparasitic c=60f" for p in "iq" for s in "pn"]
 
-    # Copies at one state
-    lines += ["v_dat dat 0 1", f"b_dp sd_p 0 v = {vcc - 0.3:.4f} + 0.3 * v(dat)",
+    # Streams at one state into both chains, through the serializer's
+    # 100 ohm and its route estimate. Held latches keep either state in an
+    # operating point, so every copy is given its state as a nodeset.
+    lines += [f"v_dat dat 0 {level}", f"b_dp sd_p 0 v = {vcc - 0.3:.4f} + 0.3 * v(dat)",
               f"b_dn sd_n 0 v = {vcc:.4f} - 0.3 * v(dat)"]
-    for copy in COPIES:
+    for stream in ("e", "o"):
         for side in ("p", "n"):
-            lines += [f"r_{copy}_{side} sd_{side} {copy}_{side} 100",
-                      f"xw_{copy}_{side} {copy}_{side} 0 cparasitic c=20f"]
+            lines += [f"r_{stream}_{side} sd_{side} {stream}_{side} 100",
+                      f"xw_{stream}_{side} {stream}_{side} 0 cparasitic c=30f"]
+    high, low = vcc - 0.3 * (1 - level), vcc - 0.3 * level
+    for copy in COPIES:
+        net = f"xtaps.xedge.{copy}" if copy in ("e0", "o0") else f"xtaps.{copy}"
+        lines += [f".nodeset v({net}_p)={high:.4f} v({net}_n)={low:.4f}"]
 
     # Tap array as in lane_tx, and the port
     sign = " ".join(f"pos_{t} neg_{t}" for t in TAPS)
@@ -107,9 +113,8 @@ def pad_deck(env, folder, codes):
         lines.append(f"xls_{tap} tap_{tap}_4 neg_{tap} pos_{tap} vdd vcc 0 level_up")
     for b in range(4):
         lines.append(f"xls_t{b} term{b} trim{b} trim{b}_b vdd vcc 0 level_up")
-    copies = " ".join(f"{c}_p {c}_n" for c in COPIES)
     magnitudes = " ".join(f"tap_{t}_{b}" for t in TAPS for b in range(4))
-    lines += [f"xtaps {copies}", "+ ki_p ki_n kq_p kq_n pad_p pad_n", f"+ {sign}",
+    lines += ["xtaps e_p e_n o_p o_n", "+ ki_p ki_n kq_p kq_n pad_p pad_n", f"+ {sign}",
               f"+ {magnitudes}", "+ trim0 trim1 trim2 trim3 vbn vdd vcc 0 tap_array",
               "r_port_p pad_p port_p 50", "r_port_n pad_n port_n 50",
               "v_port_p port_p port_c dc 0 ac 0.5", "v_port_n port_n port_c dc 0 ac -0.5", ""]
@@ -119,20 +124,20 @@ def pad_deck(env, folder, codes):
         for pair in ("i", "q"):
             control += [f"alter v_ck{pair}_p dc={vcc - high:.4f}",
                         f"alter v_ck{pair}_n dc={vcc - low:.4f}"]
-        for state, level in (("one", 1), ("zero", 0)):
-            control += [f"alter v_dat dc={level}", "ac lin 50 100meg 5g",
-                        f"wrdata pad_{name}_{state}.dat v(pad_p) v(pad_n)", "destroy all"]
-    control += set_taps(vdd, (0, 0, 0, 0, 0)) + ["alter v_dat dc=1", "op"]
-    for tap in TAPS:
-        cell = f"q.xtaps.xc_{SHORT[tap]}"
-        for device in ("xqep", "xqen", "xqop", "xqon"):
-            control.append(f"print @{cell}.{device}.qnpn13g2[ic]")
+        control += ["ac lin 50 100meg 5g", f"wrdata pad_{name}_{state}.dat v(pad_p) v(pad_n)",
+                    "destroy all"]
+    if state == "one":
+        control += set_taps(vdd, (0, 0, 0, 0, 0)) + ["op"]
+        for tap in TAPS:
+            cell = tap_cell(SHORT[tap])
+            for device in ("xqep", "xqen", "xqop", "xqon"):
+                control.append(f"print @q.{cell}.{device}.qnpn13g2[ic]")
     control += ["rusage all"]
     options = ".options method=gear reltol=1e-4 klu " + PAD_SETTING.get(
         env["SIGNOFF_CORNER"], FIRST_SETTING.get(env["SIGNOFF_CORNER"], FIRST_SETTING["typical"]))
-    (folder / "pad.sp").write_text("\n".join(lines + [options, ".control"] + control +
-                                             [".endc", ".end"]) + "\n")
-    return "pad"
+    (folder / f"pad_{state}.sp").write_text("\n".join(lines + [options, ".control"] + control +
+                                                      [".endc", ".end"]) + "\n")
+    return f"pad_{state}"
 
 
 # The crossing duty at the codes found is read after the HBTs' self-heating
@@ -211,7 +216,7 @@ def tap_figures(folder, label):
     at = []
     for tap in TAPS:
         clock, _ = SELECT[tap]
-        at += ["--at", f"v(xtaps.tail_{SHORT[tap]})@{clock}"]
+        at += ["--at", f"v({tap_net(SHORT[tap], 'tail')})@{clock}"]
     found.update(figures(["minimum", "--file", base] + clock_edges + window + at +
                          ["--name", "dac_drain"]))
 
@@ -222,7 +227,8 @@ def tap_figures(folder, label):
         clock, even = SELECT[tap]
         odd = "+" if even == "-" else "-"
         for column, edge in (("e", even), ("o", odd)):
-            data_edges += ["--edges", f"y{column}_{s}=v(xtaps.y{column}p_{s}),v(xtaps.y{column}n_{s})"]
+            data_edges += ["--edges", f"y{column}_{s}=v({tap_net(s, f'y{column}p')}),"
+                                      f"v({tap_net(s, f'y{column}n')})"]
             leads += ["--lead", f"y{column}_{s}@{clock}{edge}"]
     found.update(figures(["lead", "--file", base] + clock_edges + data_edges + window + leads +
                          ["--period", f"{CLOCK_PERIOD}", "--name", "data_lead"]))
@@ -257,9 +263,10 @@ def pad_figures(folder, log):
     log.append(f"worst return loss with the clocks {runs[int(values['return_loss_return_loss_worst']) - 1]}"
                f", largest pad node with {runs[int(values['return_loss_pad_worst']) - 1]}")
 
-    arguments = ["ghost", "--log", folder / "pad.log", "--name", "ghost_current"]
+    arguments = ["ghost", "--log", folder / "pad_one.log", "--name", "ghost_current"]
     for tap in TAPS:
-        arguments += ["--tap", f"{SHORT[tap]}={TAP_FULL_SCALE_MA[tap] * 1e-3:g}"]
+        cell = "@xedge" if SHORT[tap] == "0" else ""
+        arguments += ["--tap", f"{SHORT[tap]}={TAP_FULL_SCALE_MA[tap] * 1e-3:g}{cell}"]
     ghost = figures(arguments)
     columns = [(tap, column) for tap in TAPS for column in "eo"]
     for tap, column in columns:
@@ -374,7 +381,8 @@ def main():
                                presets[name], codes)
     groups = [names[0::3], names[1::3], names[2::3]]
     if not sample:
-        groups[1].append(pad_deck(env, folder, codes))
+        groups[1].append(pad_deck(env, folder, codes, "one", 1))
+        groups[2].append(pad_deck(env, folder, codes, "zero", 0))
         groups.append([deemphasis_deck(env, folder, codes)])
         groups.append([landed_deck(env, folder, codes, presets["centre_and_edge"])])
     run_decks(folder, groups, None, progress)

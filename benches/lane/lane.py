@@ -15,13 +15,13 @@ from settings import (BALANCED_CODE, CHANNEL, COMPARED_BITS, ENERGY_BITS, ENERGY
                       FIGURES, GMIN_STEPPING_AT, LATENCY_ALLOWANCE_UI, MEASURE, OPPOINTS,
                       OPTRAN_STOP, PRBS, RESET_RELEASE, ROOT, SEEDED_FROM, STARTUP_BITS, TAPS,
                       TRAILING_BITS, UI,
-                      VBN_DRIFT_LIMIT, VBN_DRIFT_WINDOW, BenchError)
+                      VBN_DRIFT_LIMIT, VBN_DRIFT_WINDOW, BenchError, tap_net)
 from sources import (aggressor_pwl, clock_sources, environment, prbs7, prbs_words, pwl_text,
                      read_words, spiceinit, static_codes, tap_weights, word_source,
                      write_state_file)
 from stage import spacing_decks
 
-PARENTS = ["cmos_tree", "cml_serializer", "latch_chain", "tap_array", "calibration", "lane_tx"]
+PARENTS = ["cmos_tree", "cml_serializer", "tap_array", "calibration", "lane_tx"]
 
 # The victim sends PRBS7 from seed 0x7F, the aggressor from 0x35.
 VICTIM_SEED = 0x7F
@@ -217,9 +217,9 @@ def lane_probes():
     probes += [p for p in probe_nodes() if p not in probes]
     for tap in TAPS:
         short = "0" if tap == "zero" else tap
-        probes.append(f"v(x_tx.xtaps.tail_{short})")
+        probes.append(f"v(x_tx.{tap_net(short, 'tail')})")
         for column in "eo":
-            probes += [f"v(x_tx.xtaps.y{column}{s}_{short})" for s in "pn"]
+            probes += [f"v(x_tx.{tap_net(short, f'y{column}{s}')})" for s in "pn"]
     return probes
 
 

@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 from settings import (BenchError, CLOCK_PERIOD, COMPARED_BITS, ENERGY_BITS, ENERGY_START,
-                      FIGURES, LATENCY_WINDOW, MEASURE, RESET_RELEASE, STARTUP_BITS, TAPS, UI)
+                      FIGURES, LATENCY_WINDOW, MEASURE, RESET_RELEASE, STARTUP_BITS, TAPS, UI, tap_net)
 
 # ------------------------------------------------------------------------------
 # CML-to-CML handovers
@@ -70,7 +70,7 @@ EDGE = {"rising": "+", "falling": "-", "both": ""}
 
 
 def tap_node(tap, name):
-    return f"x_tx.xtaps.{name}_{'0' if tap == 'zero' else tap}"
+    return f"x_tx.{tap_net('0' if tap == 'zero' else tap, name)}"
 
 
 # ------------------------------------------------------------------------------

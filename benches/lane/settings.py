@@ -63,3 +63,34 @@ TAPS = ["m1", "mh", "zero", "ph", "p1"]
 TAP_DELAY_UI = {"m1": -1.0, "mh": -0.5, "zero": 0.0, "ph": 0.5, "p1": 1.0}
 TAP_FULL_SCALE_MA = {"m1": 1, "mh": 1, "zero": 10, "ph": 6, "p1": 2}
 TERMINATION = 50.0
+
+
+# ------------------------------------------------------------------------------
+# Tap nets and devices below tap_array
+# ------------------------------------------------------------------------------
+
+# The main tap (short name 0) is drawn: its pre-drivers and column pair sit
+# flat in the block tap_edge (instance xedge), whose nets and devices keep
+# one name in the schematic and in the extracted netlist. Its DAC output
+# tail_0 stays in tap_array.
+DRAWN = "xtaps.xedge"
+
+
+def tap_net(short, name):
+    """A tap's net: tail, or a pre-driver output such as yep."""
+    if short == "0" and name != "tail":
+        return f"{DRAWN}.{name}"
+    return f"xtaps.{name}_{short}"
+
+
+def tap_cell(short):
+    """The instance holding a tap's column pair (nodes even, odd; xqce ..)."""
+    return DRAWN if short == "0" else f"xtaps.xc_{short}"
+
+
+def predriver_node(short, column, node):
+    return f"{DRAWN}.p{column}_{node}" if short == "0" else f"xtaps.xp{column}_{short}.{node}"
+
+
+def predriver_device(short, column, device):
+    return f"{DRAWN}.xp{column}_{device[1:]}" if short == "0" else f"xtaps.xp{column}_{short}.{device}"

@@ -5,7 +5,8 @@
 import os
 import string
 
-from settings import CHANNEL, CLOCK_PERIOD, CLOCK_START, ROOT, TAPS, UI
+from settings import (CHANNEL, CLOCK_PERIOD, CLOCK_START, ROOT, TAPS, UI, predriver_device,
+                      predriver_node, tap_cell, tap_net)
 from sources import clock_sources, pwl_text, static_codes
 
 DECKS = ROOT / "benches" / "lane" / "decks"
@@ -151,11 +152,11 @@ def timing_probes():
     probes = ["v(ki_p)", "v(ki_n)", "v(kq_p)", "v(kq_n)", "v(vcc)", "v(pad_p)", "v(pad_n)"]
     for tap in TAPS:
         s = SHORT[tap]
-        probes.append(f"v(xtaps.tail_{s})")
-        probes += [f"v(xtaps.xc_{s}.{node})" for node in ("even", "odd")]
+        probes.append(f"v({tap_net(s, 'tail')})")
+        probes += [f"v({tap_cell(s)}.{node})" for node in ("even", "odd")]
         for column in "eo":
-            probes += [f"v(xtaps.y{column}{side}_{s})" for side in "pn"]
-            probes += [f"v(xtaps.xp{column}_{s}.{node})"
+            probes += [f"v({tap_net(s, f'y{column}{side}')})" for side in "pn"]
+            probes += [f"v({predriver_node(s, column, node)})"
                        for node in ("a_p", "a_n", "c_p", "c_n", "tail_s", "tail_x")]
     return probes
 
@@ -165,24 +166,32 @@ def hbt_pairs():
     pairs = []
     for tap in TAPS:
         s = SHORT[tap]
-        cell = f"xtaps.xc_{s}"
-        pairs += [(f"{cell}.xqce", f"v({cell}.even)", f"v(xtaps.tail_{s})"),
-                  (f"{cell}.xqco", f"v({cell}.odd)", f"v(xtaps.tail_{s})"),
+        cell = tap_cell(s)
+        tail = f"v({tap_net(s, 'tail')})"
+        pairs += [(f"{cell}.xqce", f"v({cell}.even)", tail),
+                  (f"{cell}.xqco", f"v({cell}.odd)", tail),
                   (f"{cell}.xqep", "v(pad_n)", f"v({cell}.even)"),
                   (f"{cell}.xqen", "v(pad_p)", f"v({cell}.even)"),
                   (f"{cell}.xqop", "v(pad_n)", f"v({cell}.odd)"),
                   (f"{cell}.xqon", "v(pad_p)", f"v({cell}.odd)")]
         for column in "eo":
-            pre = f"xtaps.xp{column}_{s}"
-            y = f"v(xtaps.y{column}%s_{s})"
-            pairs += [(f"{pre}.xqfp", "v(vcc)", f"v({pre}.a_p)"),
-                      (f"{pre}.xqfn", "v(vcc)", f"v({pre}.a_n)"),
-                      (f"{pre}.xqs1", f"v({pre}.c_n)", f"v({pre}.tail_s)"),
-                      (f"{pre}.xqs2", f"v({pre}.c_p)", f"v({pre}.tail_s)"),
-                      (f"{pre}.xqx1", f"v({pre}.c_p)", f"v({pre}.tail_x)"),
-                      (f"{pre}.xqx2", f"v({pre}.c_n)", f"v({pre}.tail_x)"),
-                      (f"{pre}.xqcp", y % "p", f"v({pre}.c_p)"),
-                      (f"{pre}.xqcn", y % "n", f"v({pre}.c_n)")]
+            def node(name):
+                return f"v({predriver_node(s, column, name)})"
+
+            def y(side):
+                return f"v({tap_net(s, f'y{column}{side}')})"
+
+            def device(name):
+                return predriver_device(s, column, name)
+
+            pairs += [(device("xqfp"), "v(vcc)", node("a_p")),
+                      (device("xqfn"), "v(vcc)", node("a_n")),
+                      (device("xqs1"), node("c_n"), node("tail_s")),
+                      (device("xqs2"), node("c_p"), node("tail_s")),
+                      (device("xqx1"), node("c_p"), node("tail_x")),
+                      (device("xqx2"), node("c_n"), node("tail_x")),
+                      (device("xqcp"), y("p"), node("c_p")),
+                      (device("xqcn"), y("n"), node("c_n"))]
     return pairs
 
 

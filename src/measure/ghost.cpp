@@ -25,12 +25,11 @@ std::vector<std::string> components(const std::string& path)
     }
 }
 
-// Collector current of the one device whose path holds xc_TAP followed by
-// DEVICE.
+// Collector current of the one device whose path holds the tap's cell
+// followed by DEVICE.
 double pair_current(const std::map<std::string, double>& collector, const std::string& tap,
-                    const std::string& device)
+                    const std::string& cell, const std::string& device)
 {
-    const std::string cell = "xc_" + tap;
     const std::string* found = nullptr;
     double current = 0.0;
     for (const auto& [path, value] : collector) {
@@ -67,8 +66,9 @@ Ghost ghost_current(const std::map<std::string, double>& collector,
             throw Error("tap " + tap.tap + ": full scale must be positive");
         for (const char column : {'e', 'o'}) {
             const std::string pair = std::string("xq") + column;
-            const double steered =
-                std::fabs(pair_current(collector, tap.tap, pair + "p") - pair_current(collector, tap.tap, pair + "n"));
+            const std::string cell = tap.cell.empty() ? "xc_" + tap.tap : tap.cell;
+            const double steered = std::fabs(pair_current(collector, tap.tap, cell, pair + "p") -
+                                             pair_current(collector, tap.tap, cell, pair + "n"));
             ghost.columns.push_back({tap.tap, column, steered, 100.0 * steered / tap.full_scale});
             if (ghost.columns.back().percent > ghost.columns[ghost.worst].percent)
                 ghost.worst = ghost.columns.size() - 1;

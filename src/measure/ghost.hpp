@@ -10,8 +10,9 @@
 
 namespace measure {
 
-// A tap cell instance xc_TAP holds one output pair a column, xqCOLUMNp and
-// xqCOLUMNn for COLUMN e and o. With the tap at code 0 and equal data in both
+// A tap cell instance xc_TAP (or the instance named in cell, such as the
+// drawn block that holds the main tap) holds one output pair a column,
+// xqCOLUMNp and xqCOLUMNn for COLUMN e and o. With the tap at code 0 and equal data in both
 // columns, the current a column steers to the pads is |Ip - In| of its pair,
 // taken from the collector currents keyed by device path (each pair device
 // found exactly once), and its share is that current over the tap's full
@@ -19,6 +20,7 @@ namespace measure {
 struct TapScale {
     std::string tap;
     double full_scale;    // A
+    std::string cell;     // instance holding the pairs; empty for xc_TAP
 };
 
 struct ColumnGhost {

@@ -559,6 +559,19 @@ void test_ghost(Runner& runner)
                      "worst is 0 o", std::to_string(ghost.worst));
     });
 
+    runner.run("ghost current of a tap in a named cell", [&] {
+        std::map<std::string, double> drawn;
+        drawn["q.xtaps.xedge.xqep.qnpn13g2"] = 60e-6;
+        drawn["q.xtaps.xedge.xqen.qnpn13g2"] = 10e-6;
+        drawn["q.xtaps.xedge.xqop.qnpn13g2"] = 10e-6;
+        drawn["q.xtaps.xedge.xqon.qnpn13g2"] = 70e-6;
+        const Ghost ghost = ghost_current(drawn, {{"0", 10e-3, "xedge"}});
+        runner.near(ghost.columns[0].percent, 0.5, 1e-9, "50 uA of 10 mA in xedge");
+        runner.near(ghost.columns[1].percent, 0.6, 1e-9, "60 uA of 10 mA in xedge");
+    });
+    runner.fails("ghost of a tap whose named cell is not in the log",
+                 [&] { ghost_current(currents, {{"0", 10e-3, "xedge"}}); });
+
     runner.fails("ghost with a pair device missing", [&] {
         std::map<std::string, double> missing = currents;
         missing.erase("q.xtaps.xc_0.xqon.qnpn13g2");

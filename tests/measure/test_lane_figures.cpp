@@ -255,6 +255,16 @@ int main(int argc, char** argv)
     const Outcome ghost_swapped = run_tool(tool, "ghost" + log_option + " --tap ph=1e-3 --tap m1=1e-3");
     runner.near(ghost_swapped.figure("ghost_pct"), 3.0, 1e-9, "ph e at 1 mA full scale is the worst");
     runner.near(ghost_swapped.figure("ghost_worst"), 1, 0, "ph e is the first column given");
+    {
+        std::ofstream log(printed + "/pad_drawn.log");
+        log << "@q.xtaps.xedge.xqep.qnpn13g2[ic] = 6.0e-05\n@q.xtaps.xedge.xqen.qnpn13g2[ic] = 1.0e-05\n"
+            << "@q.xtaps.xedge.xqop.qnpn13g2[ic] = 1.0e-05\n@q.xtaps.xedge.xqon.qnpn13g2[ic] = 7.0e-05\n";
+    }
+    const Outcome ghost_drawn = run_tool(tool, "ghost --log " + quoted(printed + "/pad_drawn.log") +
+                                                   " --tap 0=10e-3@xedge");
+    runner.near(ghost_drawn.figure("ghost_pct"), 0.6, 1e-9, "main tap read from the cell named after @");
+    const Outcome ghost_badcell = run_tool(tool, "ghost" + log_option + " --tap 0=10e-3@x.edge");
+    runner.check(ghost_badcell.status != 0, "a cell name that is not a label fails");
     const Outcome ghost_last = run_tool(tool, "ghost" + log_option + " --tap m1=1e-3 --tap 0=1e-3");
     runner.near(ghost_last.figure("ghost_pct"), 6.0, 1e-9, "0 o at 1 mA full scale is the worst");
     runner.near(ghost_last.figure("ghost_worst"), 4, 0, "0 o is the last column given");

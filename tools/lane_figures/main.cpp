@@ -43,7 +43,7 @@ const char* const usage_text =
     "             [--ui S] [--start S] [--phase UI] [--statistic mean|worst]\n"
     "  difference --pair LABEL=POSITIVE,NEGATIVE ...\n"
     "  cpu        --log PATH --bits N | --stop S [--ui S]\n"
-    "  ghost      --log PATH --tap LABEL=AMPS ...\n"
+    "  ghost      --log PATH --tap LABEL=AMPS[@CELL] ...\n"
     "  worst      --figure NAME=PATH ... --pick lowest|highest\n"
     "  edge-table --edges TAP=BASE,FLIPPED ... --pattern BITS --dcc-i N --dcc-q N [--ui S]\n"
     "             --output PATH | --append PATH\n"
@@ -568,8 +568,11 @@ std::vector<Figure> ghost_figures(const Options& options)
         throw UsageError("ghost needs --log");
     std::vector<measure::TapScale> taps;
     for (const auto& text : items(options, "--tap")) {
-        const auto [name, amps] = split_once("--tap", text, '=');
-        taps.push_back({label("--tap", name), parse_positive("--tap", amps)});
+        const auto [name, value] = split_once("--tap", text, '=');
+        const auto at = value.find('@');
+        const std::string amps = value.substr(0, at);
+        const std::string cell = at == std::string::npos ? "" : label("--tap", value.substr(at + 1));
+        taps.push_back({label("--tap", name), parse_positive("--tap", amps), cell});
     }
     const measure::Ghost ghost = measure::ghost_current(measure::read_device_values(*log, "ic"), taps);
 

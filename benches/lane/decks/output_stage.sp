@@ -5,7 +5,6 @@
 
 .include ${header}
 .include ${netlist}
-.include ${root}/spice/latch_chain.sp
 .include ${root}/spice/tap_array.sp
 .include ${root}/spice/calibration.sp
 ${extra_includes}
@@ -80,12 +79,6 @@ xw_e_n e_n 0 cparasitic c=30f
 xw_o_p o_p 0 cparasitic c=30f
 xw_o_n o_n 0 cparasitic c=30f
 
-* ---- latch chains: even Q, Ib, Qb, I, Q and odd Qb, I, Q, Ib, Qb --------------
-xeven   e_p e_n kq_p kq_n ki_n ki_p kq_n kq_p ki_p ki_n kq_p kq_n
-+       em2_p em2_n em1_p em1_n e0_p e0_n ep1_p ep1_n ep2_p ep2_n vbn vcc 0 latch_chain
-xodd    o_p o_n kq_n kq_p ki_p ki_n kq_p kq_n ki_n ki_p kq_n kq_p
-+       om2_p om2_n om1_p om1_n o0_p o0_n op1_p op1_n op2_p op2_n vbn vcc 0 latch_chain
-
 * ---- calibration blocks, as in lane_tx ----------------------------------------
 r_rext  vcc rext 500
 xcal    ki_p ki_n kq_p kq_n trim0 trim1 trim2 trim3 rext
@@ -94,9 +87,8 @@ c_term_cmp  term_cmp  0 5f
 c_dcc_cmp_i dcc_cmp_i 0 5f
 c_dcc_cmp_q dcc_cmp_q 0 5f
 
-* ---- taps, termination and pads ----------------------------------------------
-xtaps   em2_p em2_n em1_p em1_n e0_p e0_n ep1_p ep1_n ep2_p ep2_n
-+       om2_p om2_n om1_p om1_n o0_p o0_n op1_p op1_n op2_p op2_n
+* ---- latch chains (in the drawn block), taps, termination and pads ----------
+xtaps   e_p e_n o_p o_n
 +       ki_p ki_n kq_p kq_n pad_p pad_n
 +       pos_m1 neg_m1 pos_mh neg_mh pos_zero neg_zero pos_ph neg_ph pos_p1 neg_p1
 +       tap_m1_0 tap_m1_1 tap_m1_2 tap_m1_3
