@@ -5,6 +5,7 @@
 
 import os
 import pathlib
+import re
 import resource
 
 import training
@@ -46,8 +47,34 @@ PRESET_LABELS = {"centre_and_edge": "cae", "edge_first": "ef"}
 
 # Copies of the chain latches, every one at the same state, as a long run of
 # equal bits leaves them. Latches held by a static clock can keep either
-# state in an operating point, so each copy is given its state as a nodeset.
+# state in an operating point, and nodesets at the copies' levels made the
+# first one fail, so each held state is solved from the one before and every
+# copy's level is read back and checked.
 COPIES = [f"{column}{k}" for column in "eo" for k in ("m2", "m1", "0", "p1", "p2")]
+COPY_SWING = 0.2
+
+
+def copy_net(copy):
+    return f"xtaps.xedge.{copy}" if copy in ("e0", "o0") else f"xtaps.{copy}"
+
+
+def check_copies(log_path, level):
+    """Every copy at the streams' state in every held clock state, read from
+    the printed copy_NAME values of a pad deck's log."""
+    values = {}
+    for line in log_path.read_text(errors="replace").splitlines():
+        match = re.match(r"\s*copy_(\w+)\s*=\s*(\S+)", line)
+        if match:
+            values.setdefault(match.group(1), []).append(float(match.group(2)))
+    sign = 1 if level else -1
+    for copy in COPIES:
+        found = values.get(copy, [])
+        if len(found) != len(CLOCK_STATES):
+            raise BenchError(f"{log_path.name}: {len(found)} levels of copy {copy}, "
+                             f"{len(CLOCK_STATES)} expected")
+        if any(not sign * value > COPY_SWING for value in found):
+            raise BenchError(f"{log_path.name}: copy {copy} is not held at the streams' state "
+                             f"({', '.join(f'{v:.3f}' for v in found)} V)")
 
 # Clock states of the return-loss runs: the bench inputs held high, low and
 # at their crossing. Held high or low the columns' junctions give the largest
@@ -94,18 +121,13 @@ def pad_deck(env, folder, codes, state, level):
     lines += [f"xw_k{p}_{s} k{p}_{s} 0 cparasitic c=60f" for p in "iq" for s in "pn"]
 
     # Streams at one state into both chains, through the serializer's
-    # 100 ohm and its route estimate. Held latches keep either state in an
-    # operating point, so every copy is given its state as a nodeset.
+    # 100 ohm and its route estimate
     lines += [f"v_dat dat 0 {level}", f"b_dp sd_p 0 v = {vcc - 0.3:.4f} + 0.3 * v(dat)",
               f"b_dn sd_n 0 v = {vcc:.4f} - 0.3 * v(dat)"]
     for stream in ("e", "o"):
         for side in ("p", "n"):
             lines += [f"r_{stream}_{side} sd_{side} {stream}_{side} 100",
                       f"xw_{stream}_{side} {stream}_{side} 0 cparasitic c=30f"]
-    high, low = vcc - 0.3 * (1 - level), vcc - 0.3 * level
-    for copy in COPIES:
-        net = f"xtaps.xedge.{copy}" if copy in ("e0", "o0") else f"xtaps.{copy}"
-        lines += [f".nodeset v({net}_p)={high:.4f} v({net}_n)={low:.4f}"]
 
     # Tap array as in lane_tx, and the port
     sign = " ".join(f"pos_{t} neg_{t}" for t in TAPS)
@@ -124,7 +146,11 @@ def pad_deck(env, folder, codes, state, level):
         for pair in ("i", "q"):
             control += [f"alter v_ck{pair}_p dc={vcc - high:.4f}",
                         f"alter v_ck{pair}_n dc={vcc - low:.4f}"]
-        control += ["ac lin 50 100meg 5g", f"wrdata pad_{name}_{state}.dat v(pad_p) v(pad_n)",
+        control += ["op"] + [f"let copy_{copy} = v({copy_net(copy)}_p) - v({copy_net(copy)}_n)"
+                             for copy in COPIES]
+        control += [f"echo copies with the clocks {name}",
+                    "print " + " ".join(f"copy_{copy}" for copy in COPIES), "destroy all",
+                    "ac lin 50 100meg 5g", f"wrdata pad_{name}_{state}.dat v(pad_p) v(pad_n)",
                     "destroy all"]
     if state == "one":
         control += set_taps(vdd, (0, 0, 0, 0, 0)) + ["op"]
@@ -252,6 +278,8 @@ def vce_figure(folder, labels):
 
 
 def pad_figures(folder, log):
+    for state, level in (("one", 1), ("zero", 0)):
+        check_copies(folder / f"pad_{state}.log", level)
     arguments = ["--name", "return_loss"]
     for name, _, _ in CLOCK_STATES:
         for state in ("one", "zero"):

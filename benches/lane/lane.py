@@ -370,10 +370,13 @@ if __name__ == "__main__":
         if sys.argv[1:] == ["blocks"]:
             import blocks
             blocks.main()
+        elif sys.argv[1:] == ["edges"]:
+            import edges
+            edges.main()
         elif sys.argv[1:] in (["lane"], ["oppoint"]):
             main(sys.argv[1])
         else:
-            raise BenchError("usage: lane.py lane|blocks|oppoint")
+            raise BenchError("usage: lane.py lane|blocks|edges|oppoint")
     except BenchError as error:
         print(f"lane bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -120,9 +120,9 @@ def pwl_text(points):
 # Clocks
 # ------------------------------------------------------------------------------
 
-def clock_points(delay, high, low, stop, inverted=False, start_mid=False):
-    # Corners of one 45% crossing-duty pair side, from the first crossing at
-    # delay. A start at mid level puts both sides at the crossing for the
+def clock_points(delay, high, low, stop, inverted=False, start_mid=False, duty=CLOCK_DUTY):
+    # Corners of one pair side at its crossing duty (45% unless given), from
+    # the first crossing at delay. A start at mid level puts both sides at the crossing for the
     # operating point.
     points = [(0.0, (high + low) / 2 if start_mid else (high if inverted else low))]
     period = 0
@@ -132,7 +132,7 @@ def clock_points(delay, high, low, stop, inverted=False, start_mid=False):
             # the first edge leaves the crossing level
             points.append((start, points[0][1]))
             points.append((start + CLOCK_EDGE, low if inverted else high))
-            fall = start + CLOCK_DUTY * CLOCK_PERIOD
+            fall = start + duty * CLOCK_PERIOD
             points += [(fall, low if inverted else high), (fall + CLOCK_EDGE, high if inverted else low)]
             period += 1
             continue
@@ -140,20 +140,20 @@ def clock_points(delay, high, low, stop, inverted=False, start_mid=False):
             # pwl(time) carries its last slope on, so the source ends flat
             points.append((start, points[-1][1]))
             return points
-        fall = start + CLOCK_DUTY * CLOCK_PERIOD
+        fall = start + duty * CLOCK_PERIOD
         for corner, level in ((start, low), (start + CLOCK_EDGE, high),
                               (fall, high), (fall + CLOCK_EDGE, low)):
             points.append((corner, (high + low - level) if inverted else level))
         period += 1
 
 
-def clock_sources(vcc, stop, start_mid=False):
+def clock_sources(vcc, stop, start_mid=False, duty=CLOCK_DUTY):
     # Behavioural sources with pwl(time) set no breakpoints, unlike pulse
     # sources, whose every corner cuts the time step to a tenth.
     lines = []
     for name, delay in (("i", CLOCK_START), ("q", CLOCK_START + CLOCK_PERIOD / 4)):
         for side, inverted in (("p", False), ("n", True)):
-            points = clock_points(delay, vcc - 0.1, vcc - 0.3, stop, inverted, start_mid)
+            points = clock_points(delay, vcc - 0.1, vcc - 0.3, stop, inverted, start_mid, duty)
             lines.append(f"b_ck{name}_{side} ck{name}_{side}_src 0 v = pwl(time, "
                          f"{pwl_text(points)})")
             lines.append(f"r_ck{name}_{side} ck{name}_{side}_src ck{name}_{side} 50")

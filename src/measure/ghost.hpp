@@ -20,7 +20,7 @@ namespace measure {
 struct TapScale {
     std::string tap;
     double full_scale;    // A
-    std::string cell;     // instance holding the pairs; empty for xc_TAP
+    std::string cell{};   // instance holding the pairs; empty for xc_TAP
 };
 
 struct ColumnGhost {

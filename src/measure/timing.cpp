@@ -164,6 +164,58 @@ double quadrature_skew(const std::vector<double>& first, const std::vector<doubl
     return sum / static_cast<double>(gaps.size()) - period / 4.0;
 }
 
+ColumnDelays column_delays(const std::vector<double>& rising, const std::vector<double>& falling,
+                           const std::vector<double>& pad, double nominal, EdgeWindow window)
+{
+    check_window(window);
+    if (!std::isfinite(nominal))
+        throw Error("nominal delay must be finite");
+    const Reference even_reference(rising, "rising clock");
+    const Reference odd_reference(falling, "falling clock");
+    check_edges(pad, "pad");
+    const double interval = (rising.back() - rising.front()) / static_cast<double>(rising.size() - 1);
+
+    const auto nearest = [](const std::vector<double>& edges, double target) {
+        std::size_t k = first_after(edges, target);
+        if (k == edges.size() || (k > 0 && target - edges[k - 1] <= edges[k] - target))
+            --k;
+        return edges[k];
+    };
+
+    double even_sum = 0.0;
+    double odd_sum = 0.0;
+    ColumnDelays delays{0.0, 0.0, 0, 0};
+    for (double t : pad) {
+        if (!inside(window, t))
+            continue;
+        const double target = t - nominal;
+        if (!even_reference.covers(target) || !odd_reference.covers(target)) {
+            even_reference.left_out(target);
+            odd_reference.left_out(target);
+            continue;
+        }
+        const double even_edge = nearest(rising, target);
+        const double odd_edge = nearest(falling, target);
+        const bool even = std::fabs(target - even_edge) <= std::fabs(target - odd_edge);
+        const double edge = even ? even_edge : odd_edge;
+        if (std::fabs(target - edge) > interval / 8.0)
+            throw Error("pad edge at " + picoseconds(t) + " is more than an eighth of a period from " +
+                        "its selecting edge less the nominal delay");
+        if (even) {
+            even_sum += t - edge;
+            ++delays.even_count;
+        } else {
+            odd_sum += t - edge;
+            ++delays.odd_count;
+        }
+    }
+    if (delays.even_count == 0 || delays.odd_count == 0)
+        throw Error("a column has no pad edge inside the window");
+    delays.even = even_sum / static_cast<double>(delays.even_count);
+    delays.odd = odd_sum / static_cast<double>(delays.odd_count);
+    return delays;
+}
+
 // ------------------------------------------------------------------------------
 // Handover and latch margins
 // ------------------------------------------------------------------------------

@@ -43,6 +43,22 @@ Spread spacing(const std::vector<double>& first, const std::vector<double>& seco
 double quadrature_skew(const std::vector<double>& first, const std::vector<double>& second,
                        double period, EdgeWindow window);
 
+// Delay of each column from its selecting clock edge to the pad edge it
+// causes. Each pad edge is paired with the selecting edge (rising for the
+// even column, falling for the odd) nearest to it less nominal, which must
+// lie within an eighth of the clock period (a quarter of the time between
+// selections), so a pad edge that is not caused by a selection fails. Clock edges without a pad edge (equal bits)
+// give none. Each column needs at least one pad edge in the window.
+struct ColumnDelays {
+    double even;    // mean, s
+    double odd;
+    std::size_t even_count;
+    std::size_t odd_count;
+};
+
+ColumnDelays column_delays(const std::vector<double>& rising, const std::vector<double>& falling,
+                           const std::vector<double>& pad, double nominal, EdgeWindow window);
+
 // Setup runs from a data edge to the next capture edge, hold from a capture
 // edge to the next data edge. Both are the smallest over the data edges.
 struct Handover {

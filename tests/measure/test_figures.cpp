@@ -144,6 +144,49 @@ void test_spacing(Runner& runner)
     });
 }
 
+void test_columns(Runner& runner)
+{
+    // clock period 200 ps: rising at 1000 + 200k ps, falling 100 ps later
+    const std::vector<double> rising = ticks(1000 * ps, 20);
+    const std::vector<double> falling = ticks(1100 * ps, 20);
+    const EdgeWindow all = whole_record();
+
+    // even column 30 ps, odd 32 ps, with selections that leave no pad edge
+    std::vector<double> pad;
+    for (std::size_t k = 0; k < 19; ++k) {
+        if (k % 3 != 1)
+            pad.push_back(rising[k] + 30 * ps);
+        if (k % 4 != 2)
+            pad.push_back(falling[k] + 32 * ps);
+    }
+    runner.run("column delays from each selecting edge", [&] {
+        const ColumnDelays delays = column_delays(rising, falling, pad, 30 * ps, all);
+        runner.near(delays.even / ps, 30.0, 1e-9, "even column 30 ps");
+        runner.near(delays.odd / ps, 32.0, 1e-9, "odd column 32 ps");
+        runner.check(delays.even_count == 13 && delays.odd_count == 14, "edges counted a column",
+                     std::to_string(delays.even_count) + " " + std::to_string(delays.odd_count));
+    });
+    runner.run("column delays, uneven edges average", [&] {
+        std::vector<double> uneven = pad;
+        uneven[0] += 2 * ps;    // even edges of k = 0 and 2
+        uneven[3] -= 2 * ps;
+        const ColumnDelays delays = column_delays(rising, falling, uneven, 30 * ps, all);
+        runner.near(delays.even / ps, 30.0, 1e-9, "even mean kept");
+    });
+    runner.fails("pad edge between selecting edges", [&] {
+        std::vector<double> stray = pad;
+        stray.insert(stray.begin() + 3, stray[2] + 50 * ps);
+        column_delays(rising, falling, stray, 30 * ps, all);
+    });
+    runner.fails("odd column without pad edges", [&] {
+        column_delays(rising, falling, ticks(1030 * ps, 19), 30 * ps, all);
+    });
+    runner.fails("one clock edge", [&] { column_delays({1e-9}, falling, pad, 30 * ps, all); });
+    runner.fails("nominal that is not a number", [&] {
+        column_delays(rising, falling, pad, std::nan(""), all);
+    });
+}
+
 void test_skew(Runner& runner)
 {
     const std::vector<double> i_rising = ticks(1000 * ps, 20);
@@ -604,6 +647,7 @@ int main(int argc, char** argv)
     Runner runner;
     test_spacing(runner);
     test_skew(runner);
+    test_columns(runner);
     test_handover(runner);
     test_latch_margin(runner);
     test_data_lead(runner);

@@ -16,7 +16,7 @@ CASES = ROOT / "tests" / "cases" / "measure"
 sys.path.insert(0, str(ROOT / "benches" / "lane"))
 
 import report  # noqa: E402
-from settings import BenchError, COMPARED_BITS, RESET_RELEASE, TAPS, UI  # noqa: E402
+from settings import BenchError, COMPARED_BITS, RESET_RELEASE, TAPS, UI, tap_net  # noqa: E402
 
 PS = 1e-12
 STEP = 5 * PS
@@ -135,10 +135,10 @@ def write_run(folder, sent, leads=None):
         for column, select in (("e", rising), ("o", falling)):
             lead = leads.get((tap, column), 45)
             wave = trapezoid(times, [t - lead * PS for t in select])
-            vectors[f"v(x_tx.xtaps.y{column}p_{short})"] = [0.9 + 0.2 * v for v in wave]
-            vectors[f"v(x_tx.xtaps.y{column}n_{short})"] = [0.9 - 0.2 * v for v in wave]
+            vectors[f"v(x_tx.{tap_net(short, f'y{column}p')})"] = [0.9 + 0.2 * v for v in wave]
+            vectors[f"v(x_tx.{tap_net(short, f'y{column}n')})"] = [0.9 - 0.2 * v for v in wave]
         dip = 20155 * PS if tap == "ph" else None
-        vectors[f"v(x_tx.xtaps.tail_{short})"] = [
+        vectors[f"v(x_tx.{tap_net(short, 'tail')})"] = [
             0.5 if dip is None or abs(t - dip) >= 50 * PS else 0.3 + 0.2 * abs(t - dip) / (50 * PS)
             for t in times]
     write_wrdata(folder / "lane.dat", times, vectors)

@@ -39,6 +39,7 @@ const char* const usage_text =
     "  margin     --latch STREAM@CLOSING,OPENING ...\n"
     "  minimum    --at VECTOR@EDGES ...\n"
     "  lead       --lead DATA@SELECT ... --period S\n"
+    "  columns    --even RISING --odd FALLING --pad EDGES --nominal S\n"
     "  deemphasis --signal NAME [--minus NAME] --run T,T ... | --bit-run K,K ... [--peak-window S]\n"
     "             [--ui S] [--start S] [--phase UI] [--statistic mean|worst]\n"
     "  difference --pair LABEL=POSITIVE,NEGATIVE ...\n"
@@ -81,6 +82,7 @@ const std::map<std::string, Command> commands{
     {"margin", {"latch_margin", {"--latch"}, true, true}},
     {"minimum", {"minimum", {"--at"}, true, true}},
     {"lead", {"data_lead", {"--lead", "--period"}, true, true}},
+    {"columns", {"column", {"--even", "--odd", "--pad", "--nominal"}, true, true}},
     {"deemphasis", {"deemphasis",
                     {"--signal", "--minus", "--run", "--bit-run", "--peak-window", "--ui", "--start", "--phase",
                      "--statistic"},
@@ -457,6 +459,21 @@ std::vector<Figure> timing_figures(const Options& options)
             lowest = std::min(lowest, measure::minimum_at(sources.vector(text.substr(0, at)), times));
         }
         figures.push_back({stem + "_min_v", format_real(lowest)});
+    } else if (options.command == "columns") {
+        const auto even = options.single("--even");
+        const auto odd = options.single("--odd");
+        const auto pad = options.single("--pad");
+        const auto nominal = options.single("--nominal");
+        if (!even || !odd || !pad || !nominal)
+            throw UsageError("columns needs --even, --odd, --pad and --nominal");
+        const measure::ColumnDelays delays =
+            measure::column_delays(sources.edges(*even), sources.edges(*odd), sources.edges(*pad),
+                                   parse_real("--nominal", *nominal), window);
+        figures.push_back({stem + "_even_ps", picoseconds(delays.even)});
+        figures.push_back({stem + "_odd_ps", picoseconds(delays.odd)});
+        figures.push_back({stem + "_skew_ps", picoseconds(std::fabs(delays.even - delays.odd))});
+        figures.push_back({stem + "_even_edges", std::to_string(delays.even_count)});
+        figures.push_back({stem + "_odd_edges", std::to_string(delays.odd_count)});
     } else if (options.command == "lead") {
         const double period = required_positive(options, "--period");
         double lead = INFINITY;
