@@ -7,9 +7,9 @@ BUILD   := build
 CORNER  ?= typical
 JOBS    ?= 4
 
-.PHONY: all setup channel cpp rtl logic reset logic-tables lane oppoint trial unit test signoff plots clean
+.PHONY: all setup channel cpp rtl layout logic reset logic-tables lane oppoint trial unit test signoff plots clean
 
-all: channel cpp rtl
+all: channel cpp rtl layout
 
 # ------------------------------------------------------------------------------
 # Packages the build and the plots use
@@ -120,6 +120,16 @@ trial: $(BUILD)/layout/trial.gds
 $(BUILD)/layout/trial.gds: layout/trial.py
 	@mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/trial.py -rd output=$@
+
+# ------------------------------------------------------------------------------
+# Drawn block tap_edge
+# ------------------------------------------------------------------------------
+
+layout: $(BUILD)/layout/tap_edge.gds
+
+$(BUILD)/layout/tap_edge.gds: layout/tap_edge.py $(wildcard layout/parts/*.py)
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/tap_edge.py -rd output=$@
 
 # ------------------------------------------------------------------------------
 # Tests: unit tests, then sign-off of every configuration

@@ -11,7 +11,7 @@ import resource
 import training
 from runner import Progress, figures, run_decks, tool
 from settings import (BALANCED_CODE, CHANNEL, CLOCK_PERIOD, FIGURES, ROOT, TAP_FULL_SCALE_MA,
-                      TAPS, UI, BenchError, tap_cell, tap_net)
+                      TAPS, UI, BenchError, require_extracted, tap_cell, tap_net)
 from sources import environment, spiceinit, static_codes
 from stage import (CHANNEL_LOAD, FIRST_SETTING, HEAD, LINE, SELECT, SHORT, SPACING_AFTER, SPACING_BITS,
                    bench_clocks, crossing_clocks, data_sources, data_time, held_data, hbt_pairs,
@@ -372,6 +372,7 @@ def main():
                    training.MODEL_INPUTS):
         if not needed.exists():
             raise BenchError(f"{needed} is missing: run make all first")
+    require_extracted(env["SIGNOFF_NETLIST"])
     spiceinit(folder)
     progress = Progress(folder)
     vcc = float(env["SIGNOFF_VCC"])

@@ -6,7 +6,8 @@ import pathlib
 import tomllib
 
 from runner import Progress, figures, run_decks
-from settings import CLOCK_PERIOD, CLOCK_START, FIGURES, PRBS, ROOT, UI, BenchError
+from settings import (CLOCK_PERIOD, CLOCK_START, FIGURES, PRBS, ROOT, UI, BenchError,
+                      require_extracted)
 from sources import clock_sources, environment, prbs7, pwl_text, spiceinit
 
 # ------------------------------------------------------------------------------
@@ -156,6 +157,7 @@ def main():
     for needed in (FIGURES, PRBS):
         if not needed.exists():
             raise BenchError(f"{needed} is missing: run make all first")
+    require_extracted(env["SIGNOFF_NETLIST"])
     spiceinit(folder)
     progress = Progress(folder)
     run_decks(folder, [[edges_deck(env, folder)]], None, progress)

@@ -15,7 +15,8 @@ from settings import (BALANCED_CODE, CHANNEL, COMPARED_BITS, ENERGY_BITS, ENERGY
                       FIGURES, GMIN_STEPPING_AT, LATENCY_ALLOWANCE_UI, MEASURE, OPPOINTS,
                       OPTRAN_STOP, PRBS, RESET_RELEASE, ROOT, SEEDED_FROM, STARTUP_BITS, TAPS,
                       TRAILING_BITS, UI,
-                      VBN_DRIFT_LIMIT, VBN_DRIFT_WINDOW, BenchError, tap_net)
+                      VBN_DRIFT_LIMIT, VBN_DRIFT_WINDOW, BenchError, require_extracted,
+                      tap_net)
 from sources import (aggressor_pwl, clock_sources, environment, prbs7, prbs_words, pwl_text,
                      read_words, spiceinit, static_codes, tap_weights, word_source,
                      write_state_file)
@@ -344,6 +345,7 @@ def main(mode):
                    training.MODEL, training.MODEL_INPUTS):
         if not needed.exists():
             raise BenchError(f"{needed} is missing: run make all first")
+    require_extracted(env["SIGNOFF_NETLIST"])
     spiceinit(folder)
     if mode == "oppoint":
         operating_point(env, folder)

@@ -94,3 +94,21 @@ def predriver_node(short, column, node):
 
 def predriver_device(short, column, device):
     return f"{DRAWN}.xp{column}_{device[1:]}" if short == "0" else f"xtaps.xp{column}_{short}.{device}"
+
+
+def require_extracted(netlist, cell="tap_edge"):
+    """Stop unless the cells file holds the drawn block as extracted, with
+    its wiring capacitors, rather than its schematic."""
+    text = pathlib.Path(netlist).read_text(errors="replace").splitlines()
+    start = next((k for k, line in enumerate(text)
+                  if line.lower().split()[:2] == [".subckt", cell]), None)
+    if start is None:
+        raise BenchError(f"{netlist} holds no {cell}")
+    body = []
+    for line in text[start + 1:]:
+        if line.lower().startswith(".ends"):
+            break
+        body.append(line)
+    if not any(line[:2].lower() == "cw" for line in body):
+        raise BenchError(f"{cell} in {netlist} is its schematic, not its extracted netlist: "
+                         f"build the layout (make layout) and give the cell its layout key")
