@@ -161,6 +161,8 @@ plots: all
 	$(BUILD)/cpp/lane_train --tables tests/cases/logic/typical --trace $(BUILD)/training_typical.csv > /dev/null
 	$(PYTHON) benches/lane/plot_training.py $(BUILD)/training_typical.csv doc/img/training_typical.png \
 	    "bring-up on the typical table set (model)"
+	$(PYTHON_EXE) layout/plot_layout.py $(BUILD)/layout/tap_edge.gds doc/img/tap_edge_layout.png \
+	    $(KIT_KLAYOUT)/tech/sg13g2.lyp
 
 clean:
 	rm -rf $(BUILD)

@@ -182,11 +182,13 @@ table with its outcome.
        parasitics close the eye, since no step puts the extracted block
        into the lane.
      - Blocks the eye rows' meaning
-     - Held. The drawn block will be one subcircuit holding both latch
-       chains, the pre-drivers of one tap and that tap's column pair, and
-       the lane bench will instantiate its extracted netlist and fail
-       without it.
-     - Pending ``review2_case3`` and ``drawn_block``.
+     - Fixed. The drawn block ``tap_edge`` holds both latch chains and
+       the main tap's pre-drivers and column pair. ``signoff/lane.toml``
+       gives it its layout key, so the lane, blocks and stored-point runs
+       simulate its extracted netlist, and each stops when the cells file
+       holds its schematic instead.
+     - The lane bench at slow on the extracted block (``eye_height``,
+       ``eye_width``), and the test ``bench_guards``.
    * - 4
      - Both 4:2 muxes on one 2.5 GHz phase change E and O together, while
        the first chain latches need E within -50 to +50 ps and O within

@@ -81,9 +81,11 @@ XCd2   d1i_n vss cparasitic c=20f                        $ 100 um to retimers an
 XCd3   d1q_p vss cparasitic c=20f                        $ 100 um to retimers and divider
 XCd4   d1q_n vss cparasitic c=20f                        $ 100 um to retimers and divider
 
-* ---- latch chains, even Q, Ib, Qb, I, Q and odd Qb, I, Q, Ib, Qb -------------
-* The chains take static data through the serialiser's 100 ohm. Their clock
-* pairs switch the full tail either way, which is the load the buffers see.
+* ---- streams into the latch chains -------------------------------------------
+* The latch chains (even Q, Ib, Qb, I, Q and odd Qb, I, Q, Ib, Qb) sit in the
+* drawn block inside tap_array and take static data through the serialiser's
+* 100 ohm. Their clock pairs switch the full tail either way, which is the
+* load the buffers see.
 Vep    ep_s 0 {vcc}
 Ven    en_s 0 {vcc-0.3}
 Vop    op_s 0 {vcc-0.3}
@@ -92,10 +94,6 @@ Rep    ep_s e_p 100
 Ren    en_s e_n 100
 Rop    op_s o_p 100
 Ron    on_s o_n 100
-Xeven  e_p e_n kq_p kq_n ki_n ki_p kq_n kq_p ki_p ki_n kq_p kq_n
-+      em2_p em2_n em1_p em1_n e0_p e0_n ep1_p ep1_n ep2_p ep2_n vbn vcc vss latch_chain
-Xodd   o_p o_n kq_n kq_p ki_p ki_n kq_p kq_n ki_n ki_p kq_n kq_p
-+      om2_p om2_n om1_p om1_n o0_p o0_n op1_p op1_n op2_p op2_n vbn vcc vss latch_chain
 
 * ---- taps at the centre-and-edge preset, termination code 9 ------------------
 Vsm1   s_m1    0 0
@@ -111,8 +109,7 @@ Vsp1b  s_p1_b  0 {vcc}
 Vmhi   m_hi    0 {vdd}
 Vmlo   m_lo    0 0
 Vthi   t_hi    0 {vcc}
-Xtaps  em2_p em2_n em1_p em1_n e0_p e0_n ep1_p ep1_n ep2_p ep2_n
-+      om2_p om2_n om1_p om1_n o0_p o0_n op1_p op1_n op2_p op2_n
+Xtaps  e_p e_n o_p o_n
 +      ki_p ki_n kq_p kq_n pad_p pad_n
 +      s_m1 s_m1_b s_mh s_mh_b s_0 s_0_b s_ph s_ph_b s_p1 s_p1_b
 +      m_hi m_lo  m_lo m_hi

@@ -137,10 +137,40 @@ Xser   l0_p l0_n l1_p l1_n l2_p l2_n l3_p l3_n l4_p l4_n l5_p l5_n l6_p l6_n l7_
 +      e_p e_n o_p o_n vbn vcc_ser vss cml_serializer
 
 * ---- latch chains: even on Q, Ib, Qb, I, Q and odd on Qb, I, Q, Ib, Qb -------
-Xche   e_p e_n kq_p kq_n ki_n ki_p kq_n kq_p ki_p ki_n kq_p kq_n
-+      e1_p e1_n e2_p e2_n e3_p e3_n e4_p e4_n e5_p e5_n vbn vcc vss latch_chain
-Xcho   o_p o_n kq_n kq_p ki_p ki_n kq_p kq_n ki_n ki_p kq_n kq_p
-+      o1_p o1_n o2_p o2_n o3_p o3_n o4_p o4_n o5_p o5_n vbn vcc vss latch_chain
+* tap_edge holds the lane's chains flat, as latches of cml_latch units=30.
+* The same ten latches load the serializer and the clocks here, without the
+* main tap, whose pads, tail and signs this bench does not have. Each copy
+* keeps the chain's 20 fF hop estimate.
+Xle1   e_p e_n     kq_p kq_n e1_p e1_n vbn vcc vss cml_latch units=30
+Xle2   e1_p e1_n   ki_n ki_p e2_p e2_n vbn vcc vss cml_latch units=30
+Xle3   e2_p e2_n   kq_n kq_p e3_p e3_n vbn vcc vss cml_latch units=30
+Xle4   e3_p e3_n   ki_p ki_n e4_p e4_n vbn vcc vss cml_latch units=30
+Xle5   e4_p e4_n   kq_p kq_n e5_p e5_n vbn vcc vss cml_latch units=30
+Xlo1   o_p o_n     kq_n kq_p o1_p o1_n vbn vcc vss cml_latch units=30
+Xlo2   o1_p o1_n   ki_p ki_n o2_p o2_n vbn vcc vss cml_latch units=30
+Xlo3   o2_p o2_n   kq_p kq_n o3_p o3_n vbn vcc vss cml_latch units=30
+Xlo4   o3_p o3_n   ki_n ki_p o4_p o4_n vbn vcc vss cml_latch units=30
+Xlo5   o4_p o4_n   kq_n kq_p o5_p o5_n vbn vcc vss cml_latch units=30
+XWe1p  e1_p vss cparasitic c=20f
+XWe1n  e1_n vss cparasitic c=20f
+XWe2p  e2_p vss cparasitic c=20f
+XWe2n  e2_n vss cparasitic c=20f
+XWe3p  e3_p vss cparasitic c=20f
+XWe3n  e3_n vss cparasitic c=20f
+XWe4p  e4_p vss cparasitic c=20f
+XWe4n  e4_n vss cparasitic c=20f
+XWe5p  e5_p vss cparasitic c=20f
+XWe5n  e5_n vss cparasitic c=20f
+XWo1p  o1_p vss cparasitic c=20f
+XWo1n  o1_n vss cparasitic c=20f
+XWo2p  o2_p vss cparasitic c=20f
+XWo2n  o2_n vss cparasitic c=20f
+XWo3p  o3_p vss cparasitic c=20f
+XWo3n  o3_n vss cparasitic c=20f
+XWo4p  o4_p vss cparasitic c=20f
+XWo4n  o4_n vss cparasitic c=20f
+XWo5p  o5_p vss cparasitic c=20f
+XWo5n  o5_n vss cparasitic c=20f
 
 * ---- predriver inputs, Nx 1, 1, 4, 2, 1 with 1 mA per Nx ---------------------
 XQe1a  vcc e1_p ne1 vss npn13G2 Nx=1

@@ -62,8 +62,9 @@ xcd2   d1i_n vss cparasitic c=20f
 xcd3   d1q_p vss cparasitic c=20f
 xcd4   d1q_n vss cparasitic c=20f
 
-* ---- latch chains, even Q, Ib, Qb, I, Q and odd Qb, I, Q, Ib, Qb -------------
-* Static data through the serialiser's 100 ohm, as in clock_buffer_tb.
+* ---- streams into the latch chains -------------------------------------------
+* Static data through the serialiser's 100 ohm into the chains inside
+* tap_array, as in clock_buffer_tb.
 vep    ep_s 0 {vcc}
 ven    en_s 0 {vcc-0.3}
 vop    op_s 0 {vcc-0.3}
@@ -72,10 +73,6 @@ rep    ep_s e_p 100
 ren    en_s e_n 100
 rop    op_s o_p 100
 ron    on_s o_n 100
-xeven  e_p e_n kq_p kq_n ki_n ki_p kq_n kq_p ki_p ki_n kq_p kq_n
-+      em2_p em2_n em1_p em1_n e0_p e0_n ep1_p ep1_n ep2_p ep2_n vbn vcc vss latch_chain
-xodd   o_p o_n kq_n kq_p ki_p ki_n kq_p kq_n ki_n ki_p kq_n kq_p
-+      om2_p om2_n om1_p om1_n o0_p o0_n op1_p op1_n op2_p op2_n vbn vcc vss latch_chain
 
 * ---- taps at the centre-and-edge preset, termination code 9 ------------------
 vsm1   s_m1    0 0
@@ -91,8 +88,7 @@ vsp1b  s_p1_b  0 {vcc}
 vmhi   m_hi    0 {vdd}
 vmlo   m_lo    0 0
 vthi   t_hi    0 {vcc}
-xtaps  em2_p em2_n em1_p em1_n e0_p e0_n ep1_p ep1_n ep2_p ep2_n
-+      om2_p om2_n om1_p om1_n o0_p o0_n op1_p op1_n op2_p op2_n
+xtaps  e_p e_n o_p o_n
 +      ki_p ki_n kq_p kq_n pad_p pad_n
 +      s_m1 s_m1_b s_mh s_mh_b s_0 s_0_b s_ph s_ph_b s_p1 s_p1_b
 +      m_hi m_lo  m_lo m_hi

@@ -24,18 +24,18 @@
 .nodeset v(dh4_b)=2.37498
 .nodeset v(dh5)=2.37498
 .nodeset v(dh5_b)=3.59013e-12
-.nodeset v(e0_n)=2.22609
-.nodeset v(e0_p)=2.2254
+.nodeset v(xdut.xedge.e0_n)=2.22609
+.nodeset v(xdut.xedge.e0_p)=2.2254
 .nodeset v(e_n)=2.075
 .nodeset v(e_p)=2.375
-.nodeset v(em1_n)=2.22568
-.nodeset v(em1_p)=2.22546
-.nodeset v(em2_n)=2.2254
-.nodeset v(em2_p)=2.22533
-.nodeset v(ep1_n)=2.07649
-.nodeset v(ep1_p)=2.37441
-.nodeset v(ep2_n)=2.07643
-.nodeset v(ep2_p)=2.37449
+.nodeset v(xdut.em1_n)=2.22568
+.nodeset v(xdut.em1_p)=2.22546
+.nodeset v(xdut.em2_n)=2.2254
+.nodeset v(xdut.em2_p)=2.22533
+.nodeset v(xdut.ep1_n)=2.07649
+.nodeset v(xdut.ep1_p)=2.37441
+.nodeset v(xdut.ep2_n)=2.07643
+.nodeset v(xdut.ep2_p)=2.37449
 .nodeset v(iref)=0.506012
 .nodeset v(ki_n)=1.30859
 .nodeset v(ki_p)=1.10212
@@ -46,18 +46,18 @@
 .nodeset v(negmh)=3.59017e-12
 .nodeset v(negp1)=3.59017e-12
 .nodeset v(negph)=3.59027e-12
-.nodeset v(o0_n)=2.22533
-.nodeset v(o0_p)=2.22533
+.nodeset v(xdut.xedge.o0_n)=2.22533
+.nodeset v(xdut.xedge.o0_p)=2.22533
 .nodeset v(o_n)=2.37477
 .nodeset v(o_p)=2.075
-.nodeset v(om1_n)=2.22553
-.nodeset v(om1_p)=2.2256
-.nodeset v(om2_n)=2.37498
-.nodeset v(om2_p)=2.07643
-.nodeset v(op1_n)=2.22556
-.nodeset v(op1_p)=2.22556
-.nodeset v(op2_n)=2.22577
-.nodeset v(op2_p)=2.22577
+.nodeset v(xdut.om1_n)=2.22553
+.nodeset v(xdut.om1_p)=2.2256
+.nodeset v(xdut.om2_n)=2.37498
+.nodeset v(xdut.om2_p)=2.07643
+.nodeset v(xdut.op1_n)=2.22556
+.nodeset v(xdut.op1_p)=2.22556
+.nodeset v(xdut.op2_n)=2.22577
+.nodeset v(xdut.op2_p)=2.22577
 .nodeset v(pad_n)=1.85245
 .nodeset v(pad_p)=1.89895
 .nodeset v(pos0)=2.37498
@@ -123,10 +123,10 @@
 .nodeset v(xdut.tail_mh)=0.369962
 .nodeset v(xdut.tail_p1)=0.370403
 .nodeset v(xdut.tail_ph)=0.370686
-.nodeset v(xdut.xc_0.even)=1.14822
-.nodeset v(xdut.xc_0.ke)=0.162951
-.nodeset v(xdut.xc_0.ko)=0.0732157
-.nodeset v(xdut.xc_0.odd)=1.01051
+.nodeset v(xdut.xedge.even)=1.14822
+.nodeset v(xdut.xedge.ke)=0.162951
+.nodeset v(xdut.xedge.ko)=0.0732157
+.nodeset v(xdut.xedge.odd)=1.01051
 .nodeset v(xdut.xc_m1.even)=1.0363
 .nodeset v(xdut.xc_m1.ke)=0.127954
 .nodeset v(xdut.xc_m1.ko)=0.284985
@@ -223,15 +223,15 @@
 .nodeset v(xdut.xd_ph.ndio)=0.0925553
 .nodeset v(xdut.xd_ph.pref)=0.519112
 .nodeset v(xdut.xd_ph.vcas)=0.725881
-.nodeset v(xdut.xpe_0.a_n)=1.33325
-.nodeset v(xdut.xpe_0.a_p)=1.33258
-.nodeset v(xdut.xpe_0.c_n)=1.30329
-.nodeset v(xdut.xpe_0.c_p)=1.30262
-.nodeset v(xdut.xpe_0.cb)=2.19356
-.nodeset v(xdut.xpe_0.mid)=0.419297
-.nodeset v(xdut.xpe_0.tail_s)=0.443452
-.nodeset v(xdut.xpe_0.tail_x)=0.539893
-.nodeset v(xdut.xpe_0.top)=2.05821
+.nodeset v(xdut.xedge.pe_a_n)=1.33325
+.nodeset v(xdut.xedge.pe_a_p)=1.33258
+.nodeset v(xdut.xedge.pe_c_n)=1.30329
+.nodeset v(xdut.xedge.pe_c_p)=1.30262
+.nodeset v(xdut.xedge.pe_cb)=2.19356
+.nodeset v(xdut.xedge.pe_mid)=0.419297
+.nodeset v(xdut.xedge.pe_tail_s)=0.443452
+.nodeset v(xdut.xedge.pe_tail_x)=0.539893
+.nodeset v(xdut.xedge.pe_top)=2.05821
 .nodeset v(xdut.xpe_m1.a_n)=1.36896
 .nodeset v(xdut.xpe_m1.a_p)=1.36889
 .nodeset v(xdut.xpe_m1.c_n)=1.29905
@@ -268,15 +268,15 @@
 .nodeset v(xdut.xpe_ph.tail_s)=0.579136
 .nodeset v(xdut.xpe_ph.tail_x)=0.685741
 .nodeset v(xdut.xpe_ph.top)=2.03688
-.nodeset v(xdut.xpo_0.a_n)=1.33252
-.nodeset v(xdut.xpo_0.a_p)=1.33252
-.nodeset v(xdut.xpo_0.c_n)=1.30197
-.nodeset v(xdut.xpo_0.c_p)=1.30197
-.nodeset v(xdut.xpo_0.cb)=2.19258
-.nodeset v(xdut.xpo_0.mid)=0.418915
-.nodeset v(xdut.xpo_0.tail_s)=0.443057
-.nodeset v(xdut.xpo_0.tail_x)=0.539507
-.nodeset v(xdut.xpo_0.top)=2.05649
+.nodeset v(xdut.xedge.po_a_n)=1.33252
+.nodeset v(xdut.xedge.po_a_p)=1.33252
+.nodeset v(xdut.xedge.po_c_n)=1.30197
+.nodeset v(xdut.xedge.po_c_p)=1.30197
+.nodeset v(xdut.xedge.po_cb)=2.19258
+.nodeset v(xdut.xedge.po_mid)=0.418915
+.nodeset v(xdut.xedge.po_tail_s)=0.443057
+.nodeset v(xdut.xedge.po_tail_x)=0.539507
+.nodeset v(xdut.xedge.po_top)=2.05649
 .nodeset v(xdut.xpo_m1.a_n)=1.51586
 .nodeset v(xdut.xpo_m1.a_p)=1.22286
 .nodeset v(xdut.xpo_m1.c_n)=1.36716
@@ -325,56 +325,56 @@
 .nodeset v(xdut.xterm.s2p)=2.1321
 .nodeset v(xdut.xterm.s3n)=1.85245
 .nodeset v(xdut.xterm.s3p)=1.89895
-.nodeset v(xdut.yen_0)=1.94995
+.nodeset v(xdut.xedge.yen)=1.94995
 .nodeset v(xdut.yen_m1)=1.94179
 .nodeset v(xdut.yen_mh)=1.94199
 .nodeset v(xdut.yen_p1)=1.80294
 .nodeset v(xdut.yen_ph)=1.80756
-.nodeset v(xdut.yep_0)=1.94773
+.nodeset v(xdut.xedge.yep)=1.94773
 .nodeset v(xdut.yep_m1)=1.94156
 .nodeset v(xdut.yep_mh)=1.94128
 .nodeset v(xdut.yep_p1)=2.0278
 .nodeset v(xdut.yep_ph)=2.03276
-.nodeset v(xdut.yon_0)=1.94652
+.nodeset v(xdut.xedge.yon)=1.94652
 .nodeset v(xdut.yon_m1)=2.03079
 .nodeset v(xdut.yon_mh)=1.94234
 .nodeset v(xdut.yon_p1)=1.94241
 .nodeset v(xdut.yon_ph)=1.94219
-.nodeset v(xdut.yop_0)=1.94653
+.nodeset v(xdut.xedge.yop)=1.94653
 .nodeset v(xdut.yop_m1)=1.80464
 .nodeset v(xdut.yop_mh)=1.94257
 .nodeset v(xdut.yop_p1)=1.9424
 .nodeset v(xdut.yop_ph)=1.9422
-.nodeset v(xle1.hld)=1.30301
-.nodeset v(xle1.tail)=0.346395
-.nodeset v(xle1.trk)=1.61909
-.nodeset v(xle2.hld)=1.48383
-.nodeset v(xle2.tail)=0.346426
-.nodeset v(xle2.trk)=1.30301
-.nodeset v(xle3.hld)=1.48398
-.nodeset v(xle3.tail)=0.346397
-.nodeset v(xle3.trk)=1.30321
-.nodeset v(xle4.hld)=1.40863
-.nodeset v(xle4.tail)=0.34771
-.nodeset v(xle4.trk)=1.48529
-.nodeset v(xle5.hld)=1.40871
-.nodeset v(xle5.tail)=0.347681
-.nodeset v(xle5.trk)=1.61976
-.nodeset v(xlo1.hld)=1.62034
-.nodeset v(xlo1.tail)=0.347684
-.nodeset v(xlo1.trk)=1.40899
-.nodeset v(xlo2.hld)=1.30321
-.nodeset v(xlo2.tail)=0.346428
-.nodeset v(xlo2.trk)=1.6191
-.nodeset v(xlo3.hld)=1.30297
-.nodeset v(xlo3.tail)=0.346394
-.nodeset v(xlo3.trk)=1.4838
-.nodeset v(xlo4.hld)=1.48382
-.nodeset v(xlo4.tail)=0.346425
-.nodeset v(xlo4.trk)=1.30297
-.nodeset v(xlo5.hld)=1.48401
-.nodeset v(xlo5.tail)=0.346397
-.nodeset v(xlo5.trk)=1.3032
+.nodeset v(xdut.xedge.le1_hld)=1.30301
+.nodeset v(xdut.xedge.le1_tail)=0.346395
+.nodeset v(xdut.xedge.le1_trk)=1.61909
+.nodeset v(xdut.xedge.le2_hld)=1.48383
+.nodeset v(xdut.xedge.le2_tail)=0.346426
+.nodeset v(xdut.xedge.le2_trk)=1.30301
+.nodeset v(xdut.xedge.le3_hld)=1.48398
+.nodeset v(xdut.xedge.le3_tail)=0.346397
+.nodeset v(xdut.xedge.le3_trk)=1.30321
+.nodeset v(xdut.xedge.le4_hld)=1.40863
+.nodeset v(xdut.xedge.le4_tail)=0.34771
+.nodeset v(xdut.xedge.le4_trk)=1.48529
+.nodeset v(xdut.xedge.le5_hld)=1.40871
+.nodeset v(xdut.xedge.le5_tail)=0.347681
+.nodeset v(xdut.xedge.le5_trk)=1.61976
+.nodeset v(xdut.xedge.lo1_hld)=1.62034
+.nodeset v(xdut.xedge.lo1_tail)=0.347684
+.nodeset v(xdut.xedge.lo1_trk)=1.40899
+.nodeset v(xdut.xedge.lo2_hld)=1.30321
+.nodeset v(xdut.xedge.lo2_tail)=0.346428
+.nodeset v(xdut.xedge.lo2_trk)=1.6191
+.nodeset v(xdut.xedge.lo3_hld)=1.30297
+.nodeset v(xdut.xedge.lo3_tail)=0.346394
+.nodeset v(xdut.xedge.lo3_trk)=1.4838
+.nodeset v(xdut.xedge.lo4_hld)=1.48382
+.nodeset v(xdut.xedge.lo4_tail)=0.346425
+.nodeset v(xdut.xedge.lo4_trk)=1.30297
+.nodeset v(xdut.xedge.lo5_hld)=1.48401
+.nodeset v(xdut.xedge.lo5_tail)=0.346397
+.nodeset v(xdut.xedge.lo5_trk)=1.3032
 .nodeset v(xlu0.in_b)=1.38166e-09
 .nodeset v(xlu0.node)=2.37485
 .nodeset v(xlu0.node_b)=2.67663e-12

@@ -66,9 +66,10 @@ xwkqn  kq_n vss cparasitic c=60f             $ lane clock spine
 * ==============================================================================
 
 * ---- E and O streams ----------------------------------------------------------
-* Serial pattern 1111 0000 1010 0110. E moves in the middle of Q low and O in
-* the middle of Q high, where the first latch of each chain holds. With den
-* low both streams sit at the level of dlev, so both columns carry equal data.
+* Serial pattern 1111 0000 1010 0110. The streams enter the latch chains in
+* tap_array's drawn block. E moves in the middle of Q low and O in the middle
+* of Q high, where the first latch of each chain holds. With den low both
+* streams sit at the level of dlev, so both columns carry equal data.
 vden   den  0 1
 vdlev  dlev 0 1
 bbe    be 0 v = v(den) * pwl(time, 0, 1, 530e-12, 1, 550e-12, 0, 930e-12, 0, 950e-12, 1,
@@ -85,39 +86,6 @@ rse_p  se_p e_p 50
 rse_n  se_n e_n 50
 rso_p  so_p o_p 50
 rso_n  so_n o_n 50
-
-* ---- latch chains, even Q Ib Qb I Q and odd Qb I Q Ib Qb -----------------------
-xle1   e_p   e_n   kq_p kq_n em2_p em2_n vbn vcc vss cml_latch units=30
-xle2   em2_p em2_n ki_n ki_p em1_p em1_n vbn vcc vss cml_latch units=30
-xle3   em1_p em1_n kq_n kq_p e0_p  e0_n  vbn vcc vss cml_latch units=30
-xle4   e0_p  e0_n  ki_p ki_n ep1_p ep1_n vbn vcc vss cml_latch units=30
-xle5   ep1_p ep1_n kq_p kq_n ep2_p ep2_n vbn vcc vss cml_latch units=30
-xlo1   o_p   o_n   kq_n kq_p om2_p om2_n vbn vcc vss cml_latch units=30
-xlo2   om2_p om2_n ki_p ki_n om1_p om1_n vbn vcc vss cml_latch units=30
-xlo3   om1_p om1_n kq_p kq_n o0_p  o0_n  vbn vcc vss cml_latch units=30
-xlo4   o0_p  o0_n  ki_n ki_p op1_p op1_n vbn vcc vss cml_latch units=30
-xlo5   op1_p op1_n kq_n kq_p op2_p op2_n vbn vcc vss cml_latch units=30
-xwem2p  em2_p vss cparasitic c=20f            $ chain hop
-xwem2n  em2_n vss cparasitic c=20f            $ chain hop
-xwem1p  em1_p vss cparasitic c=20f            $ chain hop
-xwem1n  em1_n vss cparasitic c=20f            $ chain hop
-xwe0p   e0_p  vss cparasitic c=20f            $ chain hop
-xwe0n   e0_n  vss cparasitic c=20f            $ chain hop
-xwep1p  ep1_p vss cparasitic c=20f            $ chain hop
-xwep1n  ep1_n vss cparasitic c=20f            $ chain hop
-xwep2p  ep2_p vss cparasitic c=20f            $ chain hop
-xwep2n  ep2_n vss cparasitic c=20f            $ chain hop
-xwom2p  om2_p vss cparasitic c=20f            $ chain hop
-xwom2n  om2_n vss cparasitic c=20f            $ chain hop
-xwom1p  om1_p vss cparasitic c=20f            $ chain hop
-xwom1n  om1_n vss cparasitic c=20f            $ chain hop
-xwo0p   o0_p  vss cparasitic c=20f            $ chain hop
-xwo0n   o0_n  vss cparasitic c=20f            $ chain hop
-xwop1p  op1_p vss cparasitic c=20f            $ chain hop
-xwop1n  op1_n vss cparasitic c=20f            $ chain hop
-xwop2p  op2_p vss cparasitic c=20f            $ chain hop
-xwop2n  op2_n vss cparasitic c=20f            $ chain hop
-
 
 * ==============================================================================
 * Tap array
@@ -157,8 +125,7 @@ vbp1_2  bp1_2 0 {vdd}
 vbp1_3  bp1_3 0 {vdd}
 
 * ---- device under test --------------------------------------------------------
-xdut   em2_p em2_n em1_p em1_n e0_p e0_n ep1_p ep1_n ep2_p ep2_n
-+      om2_p om2_n om1_p om1_n o0_p o0_n op1_p op1_n op2_p op2_n
+xdut   e_p e_n o_p o_n
 +      ki_p ki_n kq_p kq_n pad_p pad_n
 +      posm1 negm1 posmh negmh pos0 neg0 posph negph posp1 negp1
 +      bm1_0 bm1_1 bm1_2 bm1_3 bmh_0 bmh_1 bmh_2 bmh_3 b0_0 b0_1 b0_2 b0_3
@@ -321,7 +288,11 @@ foreach preset full ce ef cf
       if tap = 3
         let vsel = vckq
       end
-      let vy = v(xdut.yep_$tp) - v(xdut.yen_$tp)
+      if tap = 2
+        let vy = v(xdut.xedge.yep) - v(xdut.xedge.yen)
+      else
+        let vy = v(xdut.yep_$tp) - v(xdut.yen_$tp)
+      end
       let vy2 = vy * vy
       let marginmin = 1
       let k = 1

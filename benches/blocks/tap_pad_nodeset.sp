@@ -24,16 +24,16 @@
 .nodeset v(dh4_b)=2.37498
 .nodeset v(dh5)=2.37498
 .nodeset v(dh5_b)=3.5902e-12
-.nodeset v(e0_n)=2.07496
-.nodeset v(e0_p)=2.37495
-.nodeset v(em1_n)=2.07499
-.nodeset v(em1_p)=2.37499
-.nodeset v(em2_n)=2.07499
-.nodeset v(em2_p)=2.37499
-.nodeset v(ep1_n)=2.07498
-.nodeset v(ep1_p)=2.37498
-.nodeset v(ep2_n)=2.07499
-.nodeset v(ep2_p)=2.37499
+.nodeset v(xdut.xedge.e0_n)=2.07496
+.nodeset v(xdut.xedge.e0_p)=2.37495
+.nodeset v(xdut.em1_n)=2.07499
+.nodeset v(xdut.em1_p)=2.37499
+.nodeset v(xdut.em2_n)=2.07499
+.nodeset v(xdut.em2_p)=2.37499
+.nodeset v(xdut.ep1_n)=2.07498
+.nodeset v(xdut.ep1_p)=2.37498
+.nodeset v(xdut.ep2_n)=2.07499
+.nodeset v(xdut.ep2_p)=2.37499
 .nodeset v(iref)=0.506017
 .nodeset v(ki_n)=1.10191
 .nodeset v(ki_p)=1.30887
@@ -46,16 +46,16 @@
 .nodeset v(negph)=3.59018e-12
 .nodeset v(ntn)=1.92496
 .nodeset v(ntp)=1.92496
-.nodeset v(o0_n)=2.07496
-.nodeset v(o0_p)=2.37495
-.nodeset v(om1_n)=2.07499
-.nodeset v(om1_p)=2.37499
-.nodeset v(om2_n)=2.07499
-.nodeset v(om2_p)=2.37499
-.nodeset v(op1_n)=2.07498
-.nodeset v(op1_p)=2.37498
-.nodeset v(op2_n)=2.07499
-.nodeset v(op2_p)=2.37499
+.nodeset v(xdut.xedge.o0_n)=2.07496
+.nodeset v(xdut.xedge.o0_p)=2.37495
+.nodeset v(xdut.om1_n)=2.07499
+.nodeset v(xdut.om1_p)=2.37499
+.nodeset v(xdut.om2_n)=2.07499
+.nodeset v(xdut.om2_p)=2.37499
+.nodeset v(xdut.op1_n)=2.07498
+.nodeset v(xdut.op1_p)=2.37498
+.nodeset v(xdut.op2_n)=2.07499
+.nodeset v(xdut.op2_p)=2.37499
 .nodeset v(pad_n)=1.74484
 .nodeset v(pad_p)=2.18007
 .nodeset v(port_c)=1.96246
@@ -132,10 +132,10 @@
 .nodeset v(xdut.tail_mh)=0.370843
 .nodeset v(xdut.tail_p1)=0.370662
 .nodeset v(xdut.tail_ph)=0.371466
-.nodeset v(xdut.xc_0.even)=1.04488
-.nodeset v(xdut.xc_0.ke)=0.0917588
-.nodeset v(xdut.xc_0.ko)=0.217939
-.nodeset v(xdut.xc_0.odd)=1.2195
+.nodeset v(xdut.xedge.even)=1.04488
+.nodeset v(xdut.xedge.ke)=0.0917588
+.nodeset v(xdut.xedge.ko)=0.217939
+.nodeset v(xdut.xedge.odd)=1.2195
 .nodeset v(xdut.xc_m1.even)=1.23514
 .nodeset v(xdut.xc_m1.ke)=0.28495
 .nodeset v(xdut.xc_m1.ko)=0.169883
@@ -232,15 +232,15 @@
 .nodeset v(xdut.xd_ph.ndio)=0.0925689
 .nodeset v(xdut.xd_ph.pref)=0.5191
 .nodeset v(xdut.xd_ph.vcas)=0.725905
-.nodeset v(xdut.xpe_0.a_n)=1.18643
-.nodeset v(xdut.xpe_0.a_p)=1.47801
-.nodeset v(xdut.xpe_0.c_n)=1.26236
-.nodeset v(xdut.xpe_0.c_p)=1.36985
-.nodeset v(xdut.xpe_0.cb)=2.1815
-.nodeset v(xdut.xpe_0.mid)=0.531319
-.nodeset v(xdut.xpe_0.tail_s)=0.559819
-.nodeset v(xdut.xpe_0.tail_x)=0.666358
-.nodeset v(xdut.xpe_0.top)=2.03716
+.nodeset v(xdut.xedge.pe_a_n)=1.18643
+.nodeset v(xdut.xedge.pe_a_p)=1.47801
+.nodeset v(xdut.xedge.pe_c_n)=1.26236
+.nodeset v(xdut.xedge.pe_c_p)=1.36985
+.nodeset v(xdut.xedge.pe_cb)=2.1815
+.nodeset v(xdut.xedge.pe_mid)=0.531319
+.nodeset v(xdut.xedge.pe_tail_s)=0.559819
+.nodeset v(xdut.xedge.pe_tail_x)=0.666358
+.nodeset v(xdut.xedge.pe_top)=2.03716
 .nodeset v(xdut.xpe_m1.a_n)=1.22145
 .nodeset v(xdut.xpe_m1.a_p)=1.51586
 .nodeset v(xdut.xpe_m1.c_n)=1.25995
@@ -277,15 +277,15 @@
 .nodeset v(xdut.xpe_ph.tail_s)=0.579664
 .nodeset v(xdut.xpe_ph.tail_x)=0.686281
 .nodeset v(xdut.xpe_ph.top)=2.03405
-.nodeset v(xdut.xpo_0.a_n)=1.18643
-.nodeset v(xdut.xpo_0.a_p)=1.47801
-.nodeset v(xdut.xpo_0.c_n)=1.26367
-.nodeset v(xdut.xpo_0.c_p)=1.37115
-.nodeset v(xdut.xpo_0.cb)=2.1828
-.nodeset v(xdut.xpo_0.mid)=0.531327
-.nodeset v(xdut.xpo_0.tail_s)=0.559827
-.nodeset v(xdut.xpo_0.tail_x)=0.666359
-.nodeset v(xdut.xpo_0.top)=2.03943
+.nodeset v(xdut.xedge.po_a_n)=1.18643
+.nodeset v(xdut.xedge.po_a_p)=1.47801
+.nodeset v(xdut.xedge.po_c_n)=1.26367
+.nodeset v(xdut.xedge.po_c_p)=1.37115
+.nodeset v(xdut.xedge.po_cb)=2.1828
+.nodeset v(xdut.xedge.po_mid)=0.531327
+.nodeset v(xdut.xedge.po_tail_s)=0.559827
+.nodeset v(xdut.xedge.po_tail_x)=0.666359
+.nodeset v(xdut.xedge.po_top)=2.03943
 .nodeset v(xdut.xpo_m1.a_n)=1.22145
 .nodeset v(xdut.xpo_m1.a_p)=1.51586
 .nodeset v(xdut.xpo_m1.c_n)=1.25956
@@ -334,22 +334,22 @@
 .nodeset v(xdut.xterm.s2p)=2.27814
 .nodeset v(xdut.xterm.s3n)=2.04753
 .nodeset v(xdut.xterm.s3p)=2.27821
-.nodeset v(xdut.yen_0)=1.80945
+.nodeset v(xdut.xedge.yen)=1.80945
 .nodeset v(xdut.yen_m1)=1.80457
 .nodeset v(xdut.yen_mh)=1.80457
 .nodeset v(xdut.yen_p1)=1.80457
 .nodeset v(xdut.yen_ph)=1.80465
-.nodeset v(xdut.yep_0)=2.03161
+.nodeset v(xdut.xedge.yep)=2.03161
 .nodeset v(xdut.yep_m1)=2.03075
 .nodeset v(xdut.yep_mh)=2.03075
 .nodeset v(xdut.yep_p1)=2.03075
 .nodeset v(xdut.yep_ph)=2.02806
-.nodeset v(xdut.yon_0)=1.81172
+.nodeset v(xdut.xedge.yon)=1.81172
 .nodeset v(xdut.yon_m1)=1.80388
 .nodeset v(xdut.yon_mh)=1.80388
 .nodeset v(xdut.yon_p1)=1.80279
 .nodeset v(xdut.yon_ph)=1.80736
-.nodeset v(xdut.yop_0)=2.03545
+.nodeset v(xdut.xedge.yop)=2.03545
 .nodeset v(xdut.yop_m1)=2.02959
 .nodeset v(xdut.yop_mh)=2.02959
 .nodeset v(xdut.yop_p1)=2.02775

@@ -61,53 +61,18 @@ xwkqn  kq_n vss cparasitic c=60f             $ lane clock spine
 * Data, held
 * ==============================================================================
 
-* A chain latch output is vcc high and vcc - 0.3 V low behind its 100 ohm
-* loads. Latches held by a static clock can keep either state in an operating
-* point, so the levels come from sources. Every copy E(k) and O(k) takes the
-* same state, as a long run of equal bits leaves them.
+* Both streams take one state, vcc and vcc - 0.3 V behind the serialiser's
+* 100 ohm, and the chains inside tap_array carry it to every copy E(k) and
+* O(k), as a long run of equal bits leaves them. Latches held by a static
+* clock can keep either state in an operating point, so each point reads
+* every copy back and prints the smallest level in the streams' direction.
 vdat   dat   0 1
 bdp    sd_p  0 v = {vcc} - 0.3 + 0.3 * v(dat)
 bdn    sd_n  0 v = {vcc} - 0.3 * v(dat)
-rem2p  sd_p em2_p 100
-rem2n  sd_n em2_n 100
-rem1p  sd_p em1_p 100
-rem1n  sd_n em1_n 100
-re0p   sd_p e0_p  100
-re0n   sd_n e0_n  100
-rep1p  sd_p ep1_p 100
-rep1n  sd_n ep1_n 100
-rep2p  sd_p ep2_p 100
-rep2n  sd_n ep2_n 100
-rom2p  sd_p om2_p 100
-rom2n  sd_n om2_n 100
-rom1p  sd_p om1_p 100
-rom1n  sd_n om1_n 100
-ro0p   sd_p o0_p  100
-ro0n   sd_n o0_n  100
-rop1p  sd_p op1_p 100
-rop1n  sd_n op1_n 100
-rop2p  sd_p op2_p 100
-rop2n  sd_n op2_n 100
-xwem2p em2_p vss cparasitic c=20f            $ chain hop
-xwem2n em2_n vss cparasitic c=20f            $ chain hop
-xwem1p em1_p vss cparasitic c=20f            $ chain hop
-xwem1n em1_n vss cparasitic c=20f            $ chain hop
-xwe0p  e0_p  vss cparasitic c=20f            $ chain hop
-xwe0n  e0_n  vss cparasitic c=20f            $ chain hop
-xwep1p ep1_p vss cparasitic c=20f            $ chain hop
-xwep1n ep1_n vss cparasitic c=20f            $ chain hop
-xwep2p ep2_p vss cparasitic c=20f            $ chain hop
-xwep2n ep2_n vss cparasitic c=20f            $ chain hop
-xwom2p om2_p vss cparasitic c=20f            $ chain hop
-xwom2n om2_n vss cparasitic c=20f            $ chain hop
-xwom1p om1_p vss cparasitic c=20f            $ chain hop
-xwom1n om1_n vss cparasitic c=20f            $ chain hop
-xwo0p  o0_p  vss cparasitic c=20f            $ chain hop
-xwo0n  o0_n  vss cparasitic c=20f            $ chain hop
-xwop1p op1_p vss cparasitic c=20f            $ chain hop
-xwop1n op1_n vss cparasitic c=20f            $ chain hop
-xwop2p op2_p vss cparasitic c=20f            $ chain hop
-xwop2n op2_n vss cparasitic c=20f            $ chain hop
+rep    sd_p  e_p 100
+ren    sd_n  e_n 100
+rop    sd_p  o_p 100
+ron    sd_n  o_n 100
 
 * ==============================================================================
 * Tap array
@@ -132,8 +97,7 @@ xlt2   tr2 trim2 trim2_b vdd vcc vss level_up
 xlt3   tr3 trim3 trim3_b vdd vcc vss level_up
 
 * ---- device under test --------------------------------------------------------
-xdut   em2_p em2_n em1_p em1_n e0_p e0_n ep1_p ep1_n ep2_p ep2_n
-+      om2_p om2_n om1_p om1_n o0_p o0_n op1_p op1_n op2_p op2_n
+xdut   e_p e_n o_p o_n
 +      ki_p ki_n kq_p kq_n pad_p pad_n
 +      posm1 negm1 posmh negmh pos0 neg0 posph negph posp1 negp1
 +      vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
@@ -249,8 +213,16 @@ foreach clock 0 1 2
     op
     let vp = v(pad_p)
     let vn = v(pad_n)
-    let vbe = v(xdut.yep_0)
-    let vbn = v(xdut.yen_0)
+    let vbe = v(xdut.xedge.yep)
+    let vbn = v(xdut.xedge.yen)
+    let held = 1
+    foreach copy em2 em1 xedge.e0 ep1 ep2 om2 om1 xedge.o0 op1 op2
+      let level = (v(xdut.{$copy}_p) - v(xdut.{$copy}_n)) * (2 * $data - 1)
+      if level < held
+        let held = level
+      end
+    end
+    echo "copy_held_v_{$cname}_{$dname} = $&held"
     echo "pad_p_v_{$cname}_{$dname} = $&vp"
     echo "pad_n_v_{$cname}_{$dname} = $&vn"
     echo "main_base_p_v_{$cname}_{$dname} = $&vbe"

@@ -199,9 +199,12 @@ The lane bench (`benches/lane/lane.py lane`) simulates the whole transmitter
 on transistors at one corner, through pads, channel and aggressor, to the
 bench receiver. Every block is a transistor leaf under `spice/`, listed in
 the configuration so that `signoff` supplies its schematic, models and
-corner. The parents (`cmos_tree`, `cml_serializer`, `latch_chain`,
-`tap_array`, `calibration` and `lane_tx`) only wire leaves and add estimated
-wire loads, and the deck includes them. The lane's figures are computed by
+corner. The drawn block `tap_edge` (both latch chains and the main tap, section
+7.1) is the one leaf with a layout key, so `signoff` supplies its extracted
+netlist, and the lane, blocks and stored-point runs stop when the cells
+file holds its schematic instead. The parents (`cmos_tree`,
+`cml_serializer`, `tap_array`, `calibration` and `lane_tx`) only wire
+leaves and add estimated wire loads, and the deck includes them. The lane's figures are computed by
 the tested C++ tools `lane_measure` and `lane_figures` (`src/measure`), and
 the model's by `model_inputs` and `lane_model` (`src/model`).
 
