@@ -139,7 +139,7 @@ set of the blocks bench into the logic bench's cases (section 6).
 ## 3 Sign-off
 
 The project needs the sign-off command `signoff`, installed on the machine,
-as are ngspice, Verilator, Icarus Verilog and Yosys with `read_slang`, which
+as are ngspice, Verilator, Icarus Verilog, Yosys with `read_slang` and KLayout, which
 `.ci/run` looks for and does not install. `signoff` runs the benches of
 `signoff/lane.toml` and holds each figure to the specification's limits in
 `signoff/lane.limits.toml` and to the project's own rows. Only a run whose
@@ -161,6 +161,15 @@ planted fault must fail the row given in the following table.
 | `logic_flag_mean` | a search pair is flagged only when its mean sits at an end code | `logic_failures` |
 | `duty_sensor_polarity` | each duty sensor's filter is fed from the other limiter side, which reverses its sign | `bringup` (its run leaves the spacing rows unmeasured too) |
 | `termination_swapped_legs` | the bit 1 and bit 2 trim resistors are exchanged in both pads | `trim_step_positive` |
+| `layout_open_data_via` (`signoff/tap_edge.toml`) | the via from each pre-driver's y_p jog into the column pair is left out of the layout script | `lvs` of `tap_edge` |
+
+The drawn block has its own configuration, `signoff/tap_edge.toml` of kind
+`analog`, which includes the locked `signoff/tap_edge.limits.toml`. It
+builds on `make layout` (the GDS in `build/layout/`, never committed) and
+runs drc, lvs and pex (capacitance only) on `tap_edge`, and its bench
+`edges` on the extracted block at the four corners (section 7.1). Its rows
+are `column_skew` (locked) and the project's `column_lead_even` and
+`column_lead_odd`.
 
 CI runs `signoff run signoff/lane.toml`, which ends SIGNOFF OPEN while
 items stand in `signoff/pending`. The whole of `.ci/run` took 67 minutes
@@ -367,6 +376,7 @@ parent and which both lane benches simulate in their calibration decks
 | `tap_predriver` | sign select, cascode and level shift into one tap column | vcc |
 | `tap_dac` | 4-bit magnitude NMOS current DAC with cascoded cells, scaled per tap | vdd codes |
 | `tap_cell` | two HBT columns (even, odd) on one clock pair, the final 2:1, with a 0.8% keep-alive | vcc |
+| `tap_edge` | the drawn block: both latch chains, the main tap's pre-drivers and its column pair, flat (section 7.1) | vcc |
 | `termination` | rppd 50 ohm per side with a 4-bit sg13_hv PMOS trim | vcc |
 | `pad` | ESD diodes of the kit and pad metal, 200 fF in all | vcc |
 | `term_replica` | the termination at a tenth of the width beside a 500 ohm bench resistor, for the trim search | vcc |

@@ -40,3 +40,47 @@ state. The deck now prints every copy's level in every held clock state and
 the bench stops unless each copy sits at the streams' state by more than
 0.2 V. One deck is written a data state, because a copy held by its latch
 keeps the state of the deck before it.
+
+## 4 Layout
+
+`layout/tap_edge.py` draws the block from three parts under
+`layout/parts/` (one latch, one pre-driver and the column pair), each
+checked alone with drc and lvs before the top cell was drawn. The odd half
+is the mirror image of the even half about the block's centre line: the
+column pair in the middle, the pre-drivers beside it and the latch rows
+above them, with the four clock trunks on Metal5 above the latches. The
+block measures 438 um by 121.25 um.
+
+| Part | Size | Wiring (pex) | Note |
+|---|---|---|---|
+| latch | 34.2 um by 32.9 um | 87.5 fF | tail as one PCell of 30 fingers of 10 um |
+| pre-driver | 51.0 um by 59.45 um | 277.5 fF | bleeds as six 18.33 um pieces, because a bent rppd simulated 8 % short |
+| column pair | 48.7 um by 26.33 um | 67.0 fF | xqce and xqco as one Nx=10 PCell each |
+
+Each npn13G2 is one PCell of its schematic Nx, so the extraction keeps its
+name and the pad deck's collector-current probes of the main tap still
+read `xqep` .. `xqon`. The MOS and rppd devices lose their names (each
+finger becomes a device), and no bench probes them.
+
+The extraction of the whole block (`signoff run signoff/tap_edge.toml`,
+pex with capacitance only) gives the following wiring on the nets that set
+the main tap's edges, summed over each net's capacitors.
+
+| Net | Even | Odd |
+|---|---|---|
+| e0_p, e0_n (o0) | 28.9, 29.5 fF | 28.9, 29.5 fF |
+| yep, yen (yop, yon) | 7.5 fF each | 7.5 fF each |
+| column emitter even (odd) | 15.0 fF | 15.0 fF |
+| cki_p (cki_n) | 53.8 fF | 54.2 fF |
+
+The chain's hop to the main pre-driver had been estimated at 28 fF, and the
+extraction gives 29 fF. The two clock nets differ by 0.5 fF, all of it on
+the trunks, after the trunks were reordered to ckq_p, cki_p, cki_n, ckq_n
+at 2.5 um pitch (the first order gave 79.9 against 65.4 fF).
+
+The pads leave the column pair on 10 um Metal4 straps, 64 um long, to the
+block's upper edge, and they cross the clock trunks on the way. pad_p
+carries 23.8 fF and pad_n 38.3 fF (pad_n has two straps), and the crossing
+couples 4.6 fF of clock onto pad_p and 10.2 fF onto pad_n. These straps use
+most of the 40 fF that the architecture gives the bus wiring and straps of
+all five taps, so the worst-state return loss is run with them in place.
