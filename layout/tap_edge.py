@@ -61,9 +61,6 @@ D_N_Y        = 20700
 LATCH_VCC    = 30900
 
 # wide nets, 1 um per mA on Metal4 and Metal5
-PAD_HALF     = 5000
-PAD_SPACE    = 800      # pad_n over its pins, to 1 um above the column pair
-PAD_APART    = 2000     # pad_n from pad_p above that
 TAIL_HALF    = 5000
 STRAP        = 10000
 LATCH_VSS_BAND = 15000
@@ -295,20 +292,17 @@ def draw_tap_edge(layout):
     # Pads and tail
     # --------------------------------------------------------------------------
 
+    # The pads are ported on the column pair's own pins: a strap to the
+    # block's edge put 17 and 32 fF more on pad_p and pad_n and crossed the
+    # clock trunks, and the pad bus across the tap row is tap_array's.
     pad_p = col["pad_p"][0]
-    middle.box(METAL4, -PAD_HALF, pad_p.bottom, PAD_HALF, top)
     middle.land(VIA3, pad_p)
-    shared.append((METAL4, "pad_p", 0, top - WIRE))
+    shared.append((METAL4, "pad_p", 0, pad_p.center().y))
 
     pad_n = col["pad_n"][0] if col["pad_n"][0].left < 0 else col["pad_n"][1]
-    inner = -PAD_HALF - PAD_SPACE
-    apart = -PAD_HALF - PAD_APART
-    bend = columns_y + columns.bbox().height() + 1000
-    half.box(METAL4, inner - 2 * PAD_HALF, pad_n.bottom, inner, bend)
-    half.box(METAL4, apart - 2 * PAD_HALF, pad_n.bottom, apart, top)
-    half.land(VIA3, pya.Box(pad_n.left, pad_n.bottom, min(pad_n.right, inner), pad_n.top))
-    shared.append((METAL4, "pad_n", apart - PAD_HALF, top - WIRE))
-    shared.append((METAL4, "pad_n", -apart + PAD_HALF, top - WIRE))
+    half.land(VIA3, pad_n)
+    shared.append((METAL4, "pad_n", pad_n.center().x, pad_n.center().y))
+    shared.append((METAL4, "pad_n", -pad_n.center().x, pad_n.center().y))
 
     tail = col["tail"][0]
     middle.box(METAL4, -TAIL_HALF, 0, TAIL_HALF, tail.top)

@@ -78,9 +78,12 @@ extraction gives 29 fF. The two clock nets differ by 0.5 fF, all of it on
 the trunks, after the trunks were reordered to ckq_p, cki_p, cki_n, ckq_n
 at 2.5 um pitch (the first order gave 79.9 against 65.4 fF).
 
-The pads leave the column pair on 10 um Metal4 straps, 64 um long, to the
-block's upper edge, and they cross the clock trunks on the way. pad_p
-carries 23.8 fF and pad_n 38.3 fF (pad_n has two straps), and the crossing
-couples 4.6 fF of clock onto pad_p and 10.2 fF onto pad_n. These straps use
-most of the 40 fF that the architecture gives the bus wiring and straps of
-all five taps, so the worst-state return loss is run with them in place.
+The pads are ported on the column pair's own pins, and carry 7.4 fF
+(pad_p) and 7.0 fF (pad_n) of wiring. The first top cell took them on
+10 um Metal4 straps, 64 um long, to the block's upper edge, across the
+clock trunks. That gave 23.8 and 38.3 fF, coupled 4.6 and 10.2 fF of clock
+onto them, and took the worst-state pad node at typical from 314.7 fF
+(schematic) to 351.6 fF and the return loss from 12.40 to 11.49 dB
+(`signoff sim signoff/lane.toml blocks --corner typical --samples 0` on
+commit 302f3bc). The pad bus across the tap row stays tap_array's estimate
+(30 fF a pad).
