@@ -7,9 +7,9 @@ BUILD   := build
 CORNER  ?= typical
 JOBS    ?= 4
 
-.PHONY: all setup channel cpp rtl layout logic reset logic-tables lane oppoint trial unit test signoff plots clean
+.PHONY: all setup channel cpp rtl layout extracted logic reset logic-tables lane oppoint trial unit test signoff plots clean
 
-all: channel cpp rtl layout
+all: channel cpp rtl layout extracted
 
 # ------------------------------------------------------------------------------
 # Packages the build and the plots use
@@ -127,9 +127,17 @@ $(BUILD)/layout/trial.gds: layout/trial.py
 
 layout: $(BUILD)/layout/tap_edge.gds
 
+extracted: $(BUILD)/layout/tap_edge.spice
+
 $(BUILD)/layout/tap_edge.gds: layout/tap_edge.py $(wildcard layout/parts/*.py)
 	@mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/tap_edge.py -rd output=$@
+
+# The netlist that the lane and the block's own bench simulate: the kit's
+# extraction with each MOS's fingers as one device of m fingers.
+$(BUILD)/layout/tap_edge.spice: $(BUILD)/layout/tap_edge.gds layout/merge_fingers.py layout/extract.toml spice/tap_edge.sp
+	signoff extract layout/extract.toml tap_edge > $(BUILD)/layout/extract.log
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/tap_edge.spice $@
 
 # ------------------------------------------------------------------------------
 # Tests: unit tests, then sign-off of every configuration
