@@ -126,14 +126,17 @@ make setup lane
 bash .ci/run
 ```
 
-`bash .ci/run` calls `make test`, which builds everything from source, runs
-the unit tests, runs `signoff run` on every configuration in `signoff/` and
-prints the pending list. The layout trial (`make trial`, then `signoff run
+`bash .ci/run` calls `make test`, which builds everything from source
+(including the drawn block's GDS and its extracted netlist, `make layout
+extracted`), runs the unit tests, runs `signoff run` on every configuration
+in `signoff/` and prints the pending list. The layout trial (`make trial`, then `signoff run
 layout/trial.toml`, note "Layout trial: npn13G2, hv switch and rppd") is run
 by hand and is not in CI. `make oppoint` regenerates the stored operating
-points of the lane at typical, fast and cold (`benches/lane/oppoint/`). It must be run
-whenever a net of the lane is renamed or a code at which the points are
-solved changes (section 4.3). `make logic-tables` copies the typical table
+points of the lane at typical, fast and cold (`benches/lane/oppoint/`), on
+the extracted drawn block. It must be run whenever a net of the lane is
+renamed or a code at which the points are solved changes (section 4.3).
+`make plots` also draws `doc/img/tap_edge_layout.png` with the KLayout
+module of `$PYTHON_EXE`. `make logic-tables` copies the typical table
 set of the blocks bench into the logic bench's cases (section 6).
 
 ## 3 Sign-off
@@ -421,6 +424,40 @@ at all four crossed corners, with the capture margins at least 124 ps and
 every handover at least 50 ps (note "CMOS-to-CML boundary at 1.25 Gb/s:
 timing"). The review findings and their coverage are in
 `doc/design_review.rst`.
+
+### 7.1 Drawn block
+
+The drawn block `tap_edge` holds both latch chains, the main tap's two
+pre-drivers and the main tap's column pair with its keep-alive, which
+together set the main tap's edges. Its schematic `spice/tap_edge.sp` is
+flat, so that its nets and devices keep their names in the extracted
+netlist. `tap_array` places it as `xedge` and takes the streams E and O.
+The layout is drawn by `layout/tap_edge.py` (`make layout`, KLayout in
+batch mode with the kit's PCells) from three parts under `layout/parts/`:
+one latch, one pre-driver and the column pair. The odd half is the mirror
+image of the even half, the clock wiring to the column pair is mirrored,
+and the pads are ported on the column pair's own collector straps. The
+layout is shown in `doc/img/tap_edge_layout.png`.
+
+`make extracted` takes the kit's extraction (capacitance only) and writes
+each MOS's fingers back as one device of m fingers
+(`layout/merge_fingers.py`), which the lane, blocks and edges runs simulate.
+The kit's extraction writes every finger as a device, and cost 2.6 times
+the CPU time a time point on the edges deck with the same edges (note
+"Drawn block: tap_edge").
+
+The figures of the block alone come from `signoff run
+signoff/tap_edge.toml` on commit dee1e77 (extracted).
+
+| Figure | Value | Limit |
+|---|---|---|
+| Size | 438 um by 121.25 um | |
+| drc | no violation | zero |
+| lvs | 138 devices and 32 ports match | match |
+| Wiring, kit's extraction | 2,139 fF, of it 7.4 fF on pad_p and 7.0 fF on pad_n | |
+| Wiring on e0, yep and the even column emitter | 28.9, 7.5 and 14.8 fF (odd equal) | |
+| Column skew at typical, slow, fast and cold | 0.0005, 0.039, 0.002 and 0.015 ps | at most 2 ps |
+| Data lead of the even and odd columns, worst corner | 26.1 ps (slow) | at least 15 ps (project rows) |
 
 ## 8 References
 

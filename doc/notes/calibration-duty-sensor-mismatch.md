@@ -178,3 +178,15 @@ whose clock pair can be split without lowering its density would need two
 Nx = 1 devices at 0.5 mA each to switch as fast as one at 1 mA, which
 attempts 2 and 3 show the kit's npn13G2 does not do, or a larger tap
 current for the two outer taps, which changes the FIR weights.
+
+## 8 With the drawn block
+
+The CI run on commit dee1e77 simulated the drawn block `tap_edge` from its
+extraction, whose devices come in another order and with every MOS's
+fingers merged, so every sample drew a new set of device mismatches. Its
+eight samples at typical gave tap spacing within 44.88 to 55.78 ps (the
+narrowest sample 2, the widest sample 1), inside 44 to 56 ps, and the sign-off
+refused the pending row because nothing failed under it. The row was
+removed from `signoff/pending`. No circuit was changed for it: the -0.5 UI
+tap's clock pair is still two single instances, so another set of draws can
+miss 44 ps again, as sample 1 of the run on commit a22f4ba did.

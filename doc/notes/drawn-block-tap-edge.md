@@ -30,6 +30,27 @@ against the CI run of commit a22f4ba on the old structure.
 | return loss, worst state | 12.40 dB | 12.40 dB |
 | landed crossing duty, I and Q | 49.83 and 49.79 % | 49.83 and 49.79 % |
 
+The lane at typical was run once on this schematic
+(`signoff sim signoff/lane.toml lane --corner typical`, commit cf8887d,
+from a stored point written again with `make oppoint`). It found the same
+codes (trim 9, duty 28 and 28) and compared 256 bits with no error, as the
+CI run of a22f4ba did, but its eye differs by more than the 2 mV and 1 ps
+that were asked.
+
+| Figure | a22f4ba | tap_edge schematic |
+|---|---|---|
+| Bit errors of 256 | 0 | 0 |
+| Far-end eye height | 110.0 mV | 103.4 mV |
+| Far-end eye width | 0.776 UI | 0.786 UI (1.0 ps wider) |
+| Model eye height | 98.9 mV | 98.2 mV |
+| Latency | 65 UI | 63 UI |
+
+The difference is the 28 fF on e0 and o0 and the 3 fF on the main
+pre-driver outputs that the leaf can no longer carry, so the main tap's
+copy runs about a ps ahead of the others. The extraction puts 29 fF back
+on e0 and 7.5 fF on each pre-driver output, so the lane on the extracted
+block is the one to compare (README, section 1).
+
 ## 3 Pad decks with the chains in place
 
 The return-loss decks now drive the streams into `tap_array` and hold the
@@ -87,3 +108,42 @@ onto them, and took the worst-state pad node at typical from 314.7 fF
 (`signoff sim signoff/lane.toml blocks --corner typical --samples 0` on
 commit 302f3bc). The pad bus across the tap row stays tap_array's estimate
 (30 fF a pad).
+
+## 5 Fingers merged for simulation
+
+Magic writes every finger of a MOS as a device of its own: the block's
+20 MOS of the schematic became 482 devices (the ten latch tails alone 300),
+each a full PSP evaluation at every time step. The lane at slow on that
+netlist simulated 7.5 ns in 16 CPU minutes, about 2.4 times the cost a
+nanosecond of the schematic lane at typical running beside it.
+`layout/merge_fingers.py` writes the fingers on the same four nets with the
+same w and l back as one device of m fingers, with the drain and source
+areas averaged on each net, and `make extracted` runs it on the kit's
+extraction (`layout/extract.toml`). The lane, blocks and edges runs simulate
+that netlist, which `signoff` takes as the block's own (`extracted` key)
+after matching it with the schematic. On the edges deck at typical the
+merged netlist took 55 CPU seconds against 142 s for the kit's, and gave
+the same column delays within 0.006 ps (9.164 and 9.159 ps against 9.164
+and 9.165 ps). All wiring capacitors are kept.
+
+## 6 The block alone
+
+`signoff run signoff/tap_edge.toml` on commit dee1e77 ended SIGNOFF PASS:
+drc with no violation, lvs with 138 devices and 32 ports matched, pex, the
+planted fault `layout_open_data_via` caught by lvs, and the bench `edges`
+at the four corners on the merged extraction.
+
+| Corner | column_skew | Lead, even and odd | CPU |
+|---|---|---|---|
+| typical | 0.0005 ps | 31.1, 31.0 ps | 68 s |
+| slow | 0.039 ps | 26.1, 26.1 ps | 47 s |
+| fast | 0.002 ps | 35.5, 35.4 ps | 67 s |
+| cold | 0.015 ps | 27.7, 27.5 ps | 51 s |
+
+The limits are 2 ps on the skew (locked) and 15 ps on each lead (project
+rows). The bench clocks reach the block's ports one Vbe of the kit's HBT
+below the CML levels, through a follower at the clock buffer's 3 mA and
+50 ohm. The first run drove CML-level clocks (vcc - 0.1 to vcc - 0.3 V)
+straight onto the ports, a Vbe above the clock buffer's outputs, and the
+ports then swung only 30 to 50 mV. Mismatch is not simulated on this
+bench.
