@@ -175,7 +175,7 @@ xpe_rln pe_top yen vss rppd w=8u l=2.36u               $ as xpe_rlp
 xpe_mws pe_tail_s sign pe_mid vss sg13_hv_nmos w=180u l=0.45u ng=20 ad=30.6p as=61.2p pd=200.4u ps=400.8u  $ sign switch, about 50 mV drop
 xpe_mwx pe_tail_x sign_b pe_mid vss sg13_hv_nmos w=180u l=0.45u ng=20 ad=30.6p as=61.2p pd=200.4u ps=400.8u  $ as xpe_mws
 xpe_mt pe_mid vbn vss vss sg13_lv_nmos w=240u l=0.5u ng=48 ad=40.8p as=81.6p pd=256.4u ps=512.8u  $ 40 units of 69 uA in 5u fingers
-xpe_rbs pe_tail_s vss vss rppd w=2u l=110u                 $ bleed, about 15 uA
+xpe_rbs pe_tail_s vss vss rppd w=2u l=110u                 $ bleed, 14 kohm on the deselected tail
 xpe_rbx pe_tail_x vss vss rppd w=2u l=110u                 $ as xpe_rbs
 
 * ---- odd pre-driver: o0 to yop, yon ----
@@ -196,7 +196,7 @@ xpo_rln po_top yon vss rppd w=8u l=2.36u               $ as xpo_rlp
 xpo_mws po_tail_s sign po_mid vss sg13_hv_nmos w=180u l=0.45u ng=20 ad=30.6p as=61.2p pd=200.4u ps=400.8u  $ sign switch, about 50 mV drop
 xpo_mwx po_tail_x sign_b po_mid vss sg13_hv_nmos w=180u l=0.45u ng=20 ad=30.6p as=61.2p pd=200.4u ps=400.8u  $ as xpo_mws
 xpo_mt po_mid vbn vss vss sg13_lv_nmos w=240u l=0.5u ng=48 ad=40.8p as=81.6p pd=256.4u ps=512.8u  $ 40 units of 69 uA in 5u fingers
-xpo_rbs po_tail_s vss vss rppd w=2u l=110u                 $ bleed, about 15 uA
+xpo_rbs po_tail_s vss vss rppd w=2u l=110u                 $ bleed, 14 kohm on the deselected tail
 xpo_rbx po_tail_x vss vss rppd w=2u l=110u                 $ as xpo_rbs
 
 * ==============================================================================

@@ -21,14 +21,16 @@ I/Ib, Q/Qb 5 GHz (bench) -> clock buffers (DCC DAC) -> chains and taps
 
 ## 1 Results
 
-Every transistor figure below is from schematics in ngspice (no layout is
-drawn or extracted yet), and every model figure is from the link model fed
-by those simulations at the same corner. Each table names the run that made
+Every transistor figure below is from ngspice, on the schematic of every
+leaf except the drawn block `tap_edge` (both latch chains and the main tap,
+section 7.1), which is simulated from its extraction (capacitance only, each
+MOS's fingers merged). Every model figure is from the link model fed by
+those simulations at the same corner. Each table names the run that made
 it. The logic finds the termination and duty codes at each corner on the
 tables of that corner's own calibration decks, and the lane runs on those
 codes and on `ser_data` words recorded from the Verilated logic.
 
-The first table comes from the CI run on a clean clone of commit a22f4ba
+The first table comes from the CI run on a clean clone of commit 5f71607
 (lane bench at the four corners, 256 compared bits after 36 start-up bits).
 
 | Figure | Typical | Slow | Fast | Cold | Limit |
@@ -37,26 +39,26 @@ The first table comes from the CI run on a clean clone of commit a22f4ba
 | Bring-up, reset release to `ready` (word clocks, model) | 1,795 | 1,795 | 1,795 | 1,795 | at most 40,000 |
 | PRBS7 bits compared | 256 | 256 | 256 | 256 | at least 254 |
 | Bit errors, aggressor switching | 0 | 0 | 0 | 0 | 0 |
-| Far-end eye height, transistors (mV) | 110.0 | 89.5 | 127.5 | 93.1 | at least 50 at slow, drawn block extracted |
-| Far-end eye height, model (mV) | 98.9 | 73.1 | 114.6 | 82.7 |  |
-| Model height error (%) | 10.1 | 18.3 | 10.1 | 11.2 | at most 20 |
-| Far-end eye width, transistors (UI) | 0.776 | 0.831 | 0.772 | 0.825 | at least 0.6 at slow, drawn block extracted |
-| Far-end eye width, model (UI) | 0.816 | 0.772 | 0.800 | 0.814 |  |
-| Model width error (%) | 5.2 | 7.1 | 3.7 | 1.3 | at most 20 |
-| Height margin at the slicer phase (mV) | 49.9 | 44.1 | 58.5 | 44.7 |  |
-| Latency, reset release to far end (UI) | 65 | 58 | 65 | 71 |  |
-| Energy, every tap at full scale (pJ/bit) | 37.7 | | | | at most 60 at typical |
-| vbn at the start (V), drift over 20 ns (mV) | 0.44326, 0.09 | 0.46731, 0.14 | 0.41426, 0.06 | 0.50822, 0.04 | drift within 1 |
-| Launch capture, setup and hold (ps) | 448, 268 | 141, 546 | 664, 76 | 81, 600 | at least 60 each |
-| 2.5 GHz retime, setup and hold (ps) | 268, 129 | 260, 137 | 275, 121 | 265, 131 | at least 40 each |
-| 4:2 input margin (ps) | 87.6 | 86.0 | 89.9 | 87.1 | at least 40 |
-| First chain latch margin (ps) | 25.2 | 18.6 | 30.7 | 21.3 | at least 10 (project row) |
-| Clock-crossing spacing at the codes found (ps) | 49.0 to 52.5 | 48.5 to 52.2 | 48.9 to 51.8 | 48.8 to 52.4 |  |
-| Smallest tap DAC drain at the clock crossings (V) | 0.590 | 0.577 | 0.647 | 0.329 | above 0.15 |
-| Shortest data lead at a tap's selecting edge (ps) | 30.9 | 25.0 | 35.3 | 27.9 |  |
-| CPU seconds a simulated bit | 3.75 | 4.07 | 4.87 | 4.64 | at most 4 asked |
+| Far-end eye height, transistors (mV) | 108.4 | 80.8 | 118.9 | 85.2 | at least 50 at slow, drawn block extracted |
+| Far-end eye height, model (mV) | 95.5 | 73.8 | 111.9 | 74.7 |  |
+| Model height error (%) | 11.9 | 8.6 | 5.9 | 12.3 | at most 20 |
+| Far-end eye width, transistors (UI) | 0.788 | 0.804 | 0.791 | 0.803 | at least 0.6 at slow, drawn block extracted |
+| Far-end eye width, model (UI) | 0.817 | 0.779 | 0.812 | 0.778 |  |
+| Model width error (%) | 3.6 | 3.2 | 2.6 | 3.2 | at most 20 |
+| Height margin at the slicer phase (mV) | 48.9 | 38.9 | 55.3 | 40.2 |  |
+| Latency, reset release to far end (UI) | 65 | 60 | 63 | 59 |  |
+| Energy, every tap at full scale (pJ/bit) | 39.1 | | | | at most 60 at typical |
+| vbn at the start (V), drift over 20 ns (mV) | 0.44326, 0.08 | 0.46719, 0.06 | 0.41426, 0.11 | 0.50819, 0.02 | drift within 1 |
+| Launch capture, setup and hold (ps) | 448, 268 | 141, 546 | 664, 76 | 82, 599 | at least 60 each |
+| 2.5 GHz retime, setup and hold (ps) | 268, 128 | 260, 136 | 276, 121 | 265, 132 | at least 40 each |
+| 4:2 input margin (ps) | 87.7 | 84.8 | 90.2 | 87.4 | at least 40 |
+| First chain latch margin (ps) | 25.0 | 17.8 | 30.7 | 21.0 | at least 10 (project row) |
+| Clock-crossing spacing at the codes found (ps) | 48.7 to 52.5 | 48.0 to 52.5 | 48.8 to 51.7 | 48.6 to 52.3 |  |
+| Smallest tap DAC drain at the clock crossings (V) | 0.590 | 0.577 | 0.648 | 0.330 | above 0.15 |
+| Shortest data lead at a tap's selecting edge (ps) | 28.1 | 22.1 | 32.9 | 24.7 |  |
+| CPU seconds a simulated bit | 5.00 | 5.98 | 6.80 | 6.38 | at most 4 asked |
 
-The blocks bench figures come from the same CI run on commit a22f4ba, at
+The blocks bench figures come from the same CI run on commit 5f71607, at
 every corner (schematic, except the model eye). Spacing is taken at each
 tap's own pad edge, worst over the codes of the centre-and-edge and
 edge-first presets, 1.05 ns after the runs' operating point; the crossing
@@ -68,32 +70,47 @@ duty at the codes found is read on a 20 ns run.
 | Duty search halves, I and Q (straight/swapped) | 29/27, 29/27 | 27/27, 27/27 | 29/29, 29/29 | 31/29, 31/29 |  |
 | Bring-up (word clocks, model) | 1,795 | 1,795 | 1,795 | 1,795 | at most 40,000 |
 | Termination after calibration (ohm, error %) | 50.52, 1.04 | 50.42, 0.85 | 50.07, 0.13 | 50.50, 0.99 | within 8 % |
-| Crossing duty at the codes found, I and Q (%) | 49.83, 49.79 | 50.18, 50.13 | 49.98, 49.93 | 49.91, 49.87 | within 0.5 of 50 (project rows) |
-| Tap-edge spacing after correction (ps) | 46.23 to 52.26 | 45.42 to 52.88 | 46.14 to 52.82 | 45.96 to 52.73 | 44 to 56 |
-| Tap-edge spacing at the balanced code 12 (ps) | 36.1 to 59.2 | 35.1 to 59.3 | 37.1 to 59.0 | 35.5 to 60.0 | about 40 and 60 |
-| Return loss, worst static state (dB) | 12.40 | 11.41 | 13.17 | 12.08 | at least 10 |
-| Pad node in that state (fF) | 314.7 | 356.4 | 287.4 | 327.5 | within 400 |
-| De-emphasis range at the far end (dB) | 14.32 | 14.91 | 14.49 | 13.82 | at least 10 |
-| Model eye with two aggressors, height (mV) and width (UI) | 115.6, 0.648 | 103.0, 0.611 | 125.0, 0.665 | 105.3, 0.622 | at least 30 mV (stretch) |
-| Largest HBT Vce, pre-drivers and taps (V) | 1.18 | 1.11 | 1.23 | 1.22 | at most 1.4 |
-| Ghost current of a deselected column (% of full scale) | 0.80 | 0.76 | 0.86 | 0.69 | at most 1 |
-| I-to-Q skew (ps) | -0.91 | -1.30 | -0.70 | -1.04 |  |
-| CPU seconds of the bench | 1,219 | 1,172 | 1,571 | 1,313 |  |
+| Crossing duty at the codes found, I and Q (%) | 49.92, 49.88 | 50.25, 50.19 | 50.14, 50.12 | 49.99, 49.95 | within 0.5 of 50 (project rows) |
+| Tap-edge spacing after correction (ps) | 46.78 to 53.05 | 46.18 to 53.80 | 46.39 to 53.60 | 46.68 to 53.65 | 44 to 56 |
+| Tap-edge spacing at the balanced code 12 (ps) | 37.0 to 59.7 | 35.9 to 60.1 | 37.7 to 59.5 | 36.4 to 60.7 | about 40 and 60 |
+| Return loss, worst static state (dB) | 12.19 | 11.23 | 12.95 | 11.89 | at least 10 |
+| Pad node in that state (fF) | 322.6 | 364.6 | 295.2 | 335.4 | within 400 |
+| De-emphasis range at the far end (dB) | 14.15 | 14.81 | 14.36 | 13.69 | at least 10 |
+| Model eye with two aggressors, height (mV) and width (UI) | 116.0, 0.646 | 101.3, 0.605 | 125.5, 0.663 | 104.2, 0.612 | at least 30 mV (stretch) |
+| Largest HBT Vce, pre-drivers and taps (V) | 1.23 | 1.15 | 1.28 | 1.29 | at most 1.4 |
+| Ghost current of a deselected column (% of full scale) | 0.80 | 0.76 | 0.84 | 0.69 | at most 1 |
+| I-to-Q skew (ps) | -1.08 | -1.61 | -0.79 | -1.22 |  |
+| CPU seconds of the bench | 1,500 | 1,435 | 2,153 | 1,679 |  |
 
 Over the eight mismatch samples at typical in the same run, the termination
 lands 0.99 to 2.14 % from 50 ohm (limit 8 %), and the tap spacing lies
-within 44.83 to 53.30 ps in seven samples. Sample 1 reads 43.59 to
-55.27 ps, under the 44 ps of `tap_spacing_min_mismatch`, which stands in
-`signoff/pending` after three recorded attempts: the -0.5 UI tap's edges come 2 to 5 ps early, set by
-that 1 mA tap's clock pair, two single instances with the kit's 10 % area
-mismatch each (note "Duty sensor: mismatch that follows the clock"). The
-duty sensor now has four input devices a side, and the duty offset that
-used to follow the clock through the swap (sample 8 at 43.86 ps in the CI
-run on commit f80c12d) is gone. Every planted fault was caught in that run.
-The duty sensor's reversed polarity raised the bring-up to 60,000 word
-clocks at every corner, the exchanged trim legs gave a step of -4.43 % at
-fast, and the flag rule on the mean alone failed 36 checks of the logic
-bench.
+within 44.88 to 55.78 ps (limits 44 and 56 ps), the narrowest sample 2 and
+the widest sample 1. `tap_spacing_min_mismatch` is met in this run because
+the extracted block brought another netlist order and so another set of
+mismatch draws, not by a change to the -0.5 UI tap, whose clock pair is
+still two single instances (note "Duty sensor: mismatch that follows the
+clock", section 8). Every planted fault was caught in that run. The duty
+sensor's reversed polarity raised the bring-up to 60,000 word clocks at
+every corner, the exchanged trim legs gave a step of -4.43 % at fast, the
+flag rule on the mean alone failed 36 checks of the logic bench, and the
+via left out of the layout script failed the drawn block's lvs.
+
+The specification holds the far-end eye at the slow corner with the drawn
+block extracted. The following table gives the slow corner on the schematic
+(the CI run on commit a22f4ba, whose chains and main tap sat in
+`latch_chain` and `tap_array` with wire estimates) beside the same figures
+with `tap_edge` extracted (the CI run on commit 5f71607).
+
+| Figure at slow | Schematic, a22f4ba | Extracted tap_edge, 5f71607 | Limit |
+|---|---|---|---|
+| Bit errors of 256 | 0 | 0 | 0 |
+| Eye height, transistors (mV) | 89.5 | 80.8 | at least 50 |
+| Eye width, transistors (UI) | 0.831 | 0.804 | at least 0.6 |
+| Eye height, model (mV) | 73.1 | 73.8 |  |
+| Spacing after correction (ps) | 45.42 to 52.88 | 46.18 to 53.80 | 44 to 56 |
+| Return loss in the worst state (dB) | 11.41 | 11.23 | at least 10 |
+| Pad node in the worst state (fF) | 356.4 | 364.6 | within 400 |
+| Lane CPU seconds a simulated bit | 4.07 | 5.98 |  |
 
 The channel figures are the channel model's own.
 
@@ -105,11 +122,10 @@ The channel figures are the channel model's own.
 The channel's loss and crosstalk against frequency are plotted in
 `doc/img/channel_loss.png`, the far-end eyes of the lane in
 `doc/img/eye_typical.png`, `doc/img/eye_slow.png`, `doc/img/eye_fast.png`
-and `doc/img/eye_cold.png` (the CI run above, schematic), and the logic's bring-up on the typical table set in
-`doc/img/training_typical.png` (model, `make plots`). The specification
-holds the eye at the slow corner with the drawn block extracted. No block is
-drawn yet, so the eye rows are met on the schematic only, and the drawn
-block stands in `signoff/pending`.
+and `doc/img/eye_cold.png` (the CI run on commit 5f71607, drawn block
+extracted), the drawn block's layout in `doc/img/tap_edge_layout.png`, and
+the logic's bring-up on the typical table set in
+`doc/img/training_typical.png` (model, `make plots`).
 
 ## 2 Getting started
 
@@ -174,20 +190,24 @@ runs drc, lvs and pex (capacitance only) on `tap_edge`, and its bench
 are `column_skew` (locked) and the project's `column_lead_even` and
 `column_lead_odd`.
 
-CI runs `signoff run signoff/lane.toml`, which ends SIGNOFF OPEN while
-items stand in `signoff/pending`. The whole of `.ci/run` took 67 minutes
-(377 CPU minutes, 375.4 user and 2.0 system) on a clean clone of commit
-a22f4ba with an empty HOME, on an 8-core machine of this kind (for about
-ten minutes of it up to three single-thread spacing decks ran beside it,
-outside CI), and ended SIGNOFF OPEN with every row met or standing in `signoff/pending`. The spec
-checks took 53 minutes, with the lane at four corners and the blocks bench
-at four corners side by side, and the blocks bench's eight samples after the
-blocks corners. The planted faults took 9.6 minutes after them. The lane
-cost 3.75, 4.07, 4.87 and 4.64 CPU seconds a simulated bit at typical, slow,
-fast and cold (pending `lane_cpu`). The commits after a22f4ba change
-documents, notes, pending reasons and one comment in `spice/duty_sensor.sp`,
-and `.ci/run` has not been run on them. At 67 minutes the run is over an
-hour, and the lane's cost has not been cut since (pending `lane_cpu`).
+CI runs `signoff run` on `signoff/lane.toml`, which ends SIGNOFF OPEN while
+items stand in `signoff/pending`, and on `signoff/tap_edge.toml`. The whole
+of `.ci/run` took 89 minutes (491 CPU minutes, 488.8 user and 2.6 system)
+on a clean clone of commit 5f71607 with an empty HOME, on an 8-core machine
+of this kind, and exited 0. The lane configuration ended SIGNOFF OPEN with
+every row met except the six flow rows, which stand in `signoff/pending`,
+and the drawn block's ended SIGNOFF PASS. The spec checks of the lane
+configuration took 70 minutes, with the lane at four corners and the blocks
+bench at four corners side by side, and the blocks bench's eight samples
+after the blocks corners. Its planted faults took 12.4 minutes after them,
+and the drawn block's configuration 2.5 minutes. The lane cost 5.00, 5.98,
+6.80 and 6.38 CPU seconds a simulated bit at typical, slow, fast and cold
+(3.75 to 4.87 on the schematic block in the run on commit a22f4ba), against
+the 4 asked (pending `lane_cpu`). At 89 minutes the run is inside CI's 120
+minutes but not well inside it, and the lane's cost a bit is the lever.
+The commits after 5f71607 change documents, pending reasons, the eye plots
+and one comment in `spice/tap_edge.sp`, and `.ci/run` has not been run on
+them.
 
 ## 4 Lane and blocks benches
 
@@ -446,8 +466,8 @@ The kit's extraction writes every finger as a device, and cost 2.6 times
 the CPU time a time point on the edges deck with the same edges (note
 "Drawn block: tap_edge").
 
-The figures of the block alone come from `signoff run
-signoff/tap_edge.toml` on commit dee1e77 (extracted).
+The figures of the block alone come from the CI run on commit 5f71607
+(`signoff run signoff/tap_edge.toml`, extracted).
 
 | Figure | Value | Limit |
 |---|---|---|

@@ -147,3 +147,12 @@ below the CML levels, through a follower at the clock buffer's 3 mA and
 straight onto the ports, a Vbe above the clock buffer's outputs, and the
 ports then swung only 30 to 50 mV. Mismatch is not simulated on this
 bench.
+
+## 7 In CI
+
+The CI run on a clean clone of commit 5f71607 gave the same block figures
+as section 6, SIGNOFF PASS on `signoff/tap_edge.toml`, and on the lane at
+slow with the block extracted 0 errors of 256 bits and a far-end eye of
+80.8 mV and 0.804 UI (89.5 mV and 0.831 UI on the schematic block in the
+run on commit a22f4ba). The worst-state pad node at slow rose from 356.4
+to 364.6 fF and the return loss fell from 11.41 to 11.23 dB.
