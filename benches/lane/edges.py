@@ -9,6 +9,7 @@ from runner import Progress, figures, run_decks
 from settings import (CLOCK_PERIOD, CLOCK_START, FIGURES, PRBS, ROOT, UI, BenchError,
                       require_extracted)
 from sources import clock_sources, environment, prbs7, pwl_text, spiceinit
+from stage import first_setting
 
 # ------------------------------------------------------------------------------
 # Run
@@ -30,9 +31,6 @@ NOMINAL_DELAY = 10e-12
 # The other taps' pre-drivers on the copies, with the route estimates of
 # tap_array, and the units of each
 COPY_LOADS = {"m2": ("m1", 10), "m1": ("mh", 10), "p1": ("ph", 20), "p2": ("p1", 10)}
-
-SETTING = {"typical": "rshunt=1e9 gmin=1e-10", "slow": "rshunt=1e9 gmin=1e-9",
-           "fast": "rshunt=1e9 gmin=1e-10", "cold": "rshunt=1e9 gmin=1e-10"}
 
 
 # ------------------------------------------------------------------------------
@@ -127,7 +125,7 @@ def edges_deck(env, folder):
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"save {saved}",
                f"tran 1p {EDGES_STOP:.4e} 0 {EDGES_STEP:.0e}", f"wrdata edges.dat {saved}",
                "rusage all"]
-    options = f".options method=gear reltol=1e-4 klu {SETTING.get(corner, SETTING['typical'])}"
+    options = f".options method=gear reltol=1e-4 klu {first_setting(env)}"
     (folder / "edges.sp").write_text("\n".join(lines + [options, ".control"] + control +
                                                [".endc", ".end"]) + "\n")
     return "edges"
