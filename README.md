@@ -205,9 +205,12 @@ and the drawn block's configuration 2.5 minutes. The lane cost 5.00, 5.98,
 (3.75 to 4.87 on the schematic block in the run on commit a22f4ba), against
 the 4 asked (pending `lane_cpu`). At 89 minutes the run is inside CI's 120
 minutes but not well inside it, and the lane's cost a bit is the lever.
-The commits after 5f71607 change documents, pending reasons, the eye plots
-and one comment in `spice/tap_edge.sp`, and `.ci/run` has not been run on
-them.
+The commits after 5f71607 change documents, pending reasons, the eye plots,
+one comment in `spice/tap_edge.sp` and the source of the edges bench's
+convergence setting (the same setting, taken from `stage.py`; the edges
+bench at typical gave the same figures afterwards). `.ci/run` has not been
+run on them, and the lane's cost was not cut after this run took over an
+hour.
 
 ## 4 Lane and blocks benches
 
