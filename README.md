@@ -69,7 +69,7 @@ duty at the codes found is read on a 20 ns run.
 | Codes found: trim, duty I, duty Q | 9, 28, 28 | 4, 27, 27 | 12, 29, 29 | 6, 30, 30 |  |
 | Duty search halves, I and Q (straight/swapped) | 29/27, 29/27 | 27/27, 27/27 | 29/29, 29/29 | 31/29, 31/29 |  |
 | Bring-up (word clocks, model) | 1,795 | 1,795 | 1,795 | 1,795 | at most 40,000 |
-| Termination after calibration (ohm, error %) | 50.52, 1.04 | 50.42, 0.85 | 50.07, 0.13 | 50.50, 0.99 | within 8 % |
+| Termination after calibration, at the temperature of calibration (ohm, error %) | 50.52, 1.04 | 50.42, 0.85 | 50.07, 0.13 | 50.50, 0.99 | within 8 % |
 | Crossing duty at the codes found, I and Q (%) | 49.92, 49.88 | 50.25, 50.19 | 50.14, 50.12 | 49.99, 49.95 | within 0.5 of 50 (project rows) |
 | Tap-edge spacing after correction (ps) | 46.78 to 53.05 | 46.18 to 53.80 | 46.39 to 53.60 | 46.68 to 53.65 | 44 to 56 |
 | Tap-edge spacing at the balanced code 12 (ps) | 37.0 to 59.7 | 35.9 to 60.1 | 37.7 to 59.5 | 36.4 to 60.7 | about 40 and 60 |

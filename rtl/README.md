@@ -104,6 +104,10 @@ After reset release the sequencer waits for the bias and clocks, calibrates
 the termination, corrects the duty cycle of I and then of Q, loads the
 selected preset, waits for the tap currents, and starts the data. `ready` is
 asserted with the first data word unless a time-out flag was raised.
+The termination trim is found once, at bring-up, for the die temperature at
+that time, and is not tracked afterwards. A die that has warmed or cooled
+substantially since bring-up must be brought up again to keep the
+termination within 8 %.
 Bring-up is counted from reset release to `ready`. Every wait counts word
 clocks (6.4 ns), with the settings given in the following table.
 
