@@ -30,8 +30,10 @@ it. The logic finds the termination and duty codes at each corner on the
 tables of that corner's own calibration decks, and the lane runs on those
 codes and on `ser_data` words recorded from the Verilated logic.
 
-The first table comes from the CI run on a clean clone of commit 5f71607
+The first table comes from the CI run on a clean clone of commit 98a2d1e
 (lane bench at the four corners, 256 compared bits after 36 start-up bits).
+Every figure in it but the CPU time equals that of the CI run on commit
+5f71607, whose circuits and benches are the same.
 
 | Figure | Typical | Slow | Fast | Cold | Limit |
 |---|---|---|---|---|---|
@@ -56,9 +58,9 @@ The first table comes from the CI run on a clean clone of commit 5f71607
 | Clock-crossing spacing at the codes found (ps) | 48.7 to 52.5 | 48.0 to 52.5 | 48.8 to 51.7 | 48.6 to 52.3 |  |
 | Smallest tap DAC drain at the clock crossings (V) | 0.590 | 0.577 | 0.648 | 0.330 | above 0.15 |
 | Shortest data lead at a tap's selecting edge (ps) | 28.1 | 22.1 | 32.9 | 24.7 |  |
-| CPU seconds a simulated bit | 5.00 | 5.98 | 6.80 | 6.38 | at most 4 asked |
+| CPU seconds a simulated bit | 2.44 | 2.54 | 3.27 | 3.15 | at most 4 asked |
 
-The blocks bench figures come from the same CI run on commit 5f71607, at
+The blocks bench figures come from the same CI run on commit 98a2d1e, at
 every corner (schematic, except the model eye). Spacing is taken at each
 tap's own pad edge, worst over the codes of the centre-and-edge and
 edge-first presets, 1.05 ns after the runs' operating point; the crossing
@@ -80,7 +82,7 @@ duty at the codes found is read on a 20 ns run.
 | Largest HBT Vce, pre-drivers and taps (V) | 1.23 | 1.15 | 1.28 | 1.29 | at most 1.4 |
 | Ghost current of a deselected column (% of full scale) | 0.80 | 0.76 | 0.84 | 0.69 | at most 1 |
 | I-to-Q skew (ps) | -1.08 | -1.61 | -0.79 | -1.22 |  |
-| CPU seconds of the bench | 1,500 | 1,435 | 2,153 | 1,679 |  |
+| CPU seconds of the bench | 633 | 609 | 917 | 695 |  |
 
 Over the eight mismatch samples at typical in the same run, the termination
 lands 0.99 to 2.14 % from 50 ohm (limit 8 %), and the tap spacing lies
@@ -111,6 +113,13 @@ with `tap_edge` extracted (the CI run on commit 5f71607).
 | Return loss in the worst state (dB) | 11.41 | 11.23 | at least 10 |
 | Pad node in the worst state (fF) | 356.4 | 364.6 | within 400 |
 | Lane CPU seconds a simulated bit | 4.07 | 5.98 |  |
+
+The two CPU figures come from different machines, and the same simulations
+cost about half as much CPU time in the CI run on commit 98a2d1e (2.54 at
+slow). On one machine, the typical lane deck cut to 8 ns took 189 CPU
+seconds with the extracted block and 195 with its schematic, run side by
+side (the other blocks on their schematics, run by hand outside CI; note
+"Lane: CPU time a simulated bit").
 
 The channel figures are the channel model's own.
 
@@ -192,25 +201,26 @@ are `column_skew` (locked) and the project's `column_lead_even` and
 
 CI runs `signoff run` on `signoff/lane.toml`, which ends SIGNOFF OPEN while
 items stand in `signoff/pending`, and on `signoff/tap_edge.toml`. The whole
-of `.ci/run` took 89 minutes (491 CPU minutes, 488.8 user and 2.6 system)
-on a clean clone of commit 5f71607 with an empty HOME, on an 8-core machine
-of this kind, and exited 0. The lane configuration ended SIGNOFF OPEN with
-every row met except the six flow rows, which stand in `signoff/pending`,
-and the drawn block's ended SIGNOFF PASS. The spec checks of the lane
-configuration took 70 minutes, with the lane at four corners and the blocks
-bench at four corners side by side, and the blocks bench's eight samples
-after the blocks corners. Its planted faults took 12.4 minutes after them,
-and the drawn block's configuration 2.5 minutes. The lane cost 5.00, 5.98,
-6.80 and 6.38 CPU seconds a simulated bit at typical, slow, fast and cold
-(3.75 to 4.87 on the schematic block in the run on commit a22f4ba), against
-the 4 asked (pending `lane_cpu`). At 89 minutes the run is inside CI's 120
-minutes but not well inside it, and the lane's cost a bit is the lever.
-The commits after 5f71607 change documents, pending reasons, the eye plots,
-one comment in `spice/tap_edge.sp` and the source of the edges bench's
-convergence setting (the same setting, taken from `stage.py`; the edges
-bench at typical gave the same figures afterwards). `.ci/run` has not been
-run on them, and the lane's cost was not cut after this run took over an
-hour.
+of `.ci/run` took 40 minutes (2,396 s wall; 217 CPU minutes, 12,953 s user
+and 89 s system) on a clean clone of commit 98a2d1e with an empty HOME, on
+an 8-core machine of this kind, and exited 0. One other single-thread
+simulation, started by hand, ran beside it for its last 12 minutes. The
+lane configuration ended SIGNOFF OPEN with every row met except the six
+flow rows, which stand in `signoff/pending`, and the drawn block's ended
+SIGNOFF PASS. The spec checks of the lane configuration took 1,936 s, with
+the lane and the blocks bench at four corners and the blocks bench's eight
+samples, its planted faults 320 s, and the checks of the drawn block's
+configuration 55 s. The lane cost 2.44, 2.54, 3.27 and 3.15 CPU seconds a
+simulated bit at typical, slow, fast and cold, against the 4 asked.
+
+The CI run on commit 5f71607, with the same circuits and benches and the
+same figures, took 89 minutes and 491 CPU minutes on another machine of
+this kind, where the lane cost 5.00 to 6.80 CPU seconds a bit. The same
+simulations took about twice the CPU time there, so that machine was slower
+or busier, and a CI run can take more than twice as long as the 40 minutes
+above. Both runs are over the 30 minutes that the specification aims at.
+`lane_cpu` stays in `signoff/pending`, because the same lane met the 4 asked
+on one machine and missed it on the other, and its cost was not cut.
 
 ## 4 Lane and blocks benches
 

@@ -98,3 +98,35 @@ simulation running, the lane cost 3.72, 3.64, 4.93 and 4.59 CPU seconds a
 simulated bit at typical, slow, fast and cold, and 4.26, 4.20, 5.41 and
 5.24 in the run on 06b43ea, which block simulations shared for its first
 30 minutes. Fast and cold stay above 4, and `lane_cpu` stays pending.
+
+## The same lane on two machines, and a longer maximum step
+
+The CI run on commit 98a2d1e gave every figure of the CI run on commit
+5f71607, whose circuits and benches are the same, but the lane cost 2.44,
+2.54, 3.27 and 3.15 CPU seconds a simulated bit at typical, slow, fast and
+cold against 5.00, 5.98, 6.80 and 6.38, and the whole CI took 40 minutes
+against 89. The same simulations took about twice the CPU time on the
+machine of the earlier run, so the figure depends on the machine as much as
+on the lane. A typical lane bench run on the machine of the later run
+(`signoff sim signoff/lane.toml lane --corner typical`, commit 98a2d1e), with
+up to five other single-thread simulations beside it for part of its time,
+cost 2.15 CPU seconds a bit.
+
+The extracted drawn block does not make the lane dearer. The typical lane
+deck of that run, cut to 8 ns and run by hand side by side on one machine,
+took 189 CPU s with the extracted `tap_edge` (2,129 accepted and 68 rejected
+time points, 9,611 iterations) and 195 CPU s with its schematic (2,180, 109
+and 10,063). Removing the extraction's 56 floating nets, grounding its
+coupling capacitors or leaving out every capacitor changed the cost by under
+2 %. In a profile of a 3 ns run of the same deck, the PSP103 model of the
+kit's MOS devices took about 40 % of the time and the ngspice program
+itself, which holds the HBT model and the matrix solver, about 40 %.
+
+A longer maximum step was measured on the same 8 ns deck: 164, 164 and 166
+CPU s at 5, 6 and 8 ps against 189 at 4 ps, with more rejected points
+(151, 216 and 287). The whole typical lane at 5 ps, run by hand beside the
+CI run, took 42,841 iterations against 46,288 (7 % fewer) and gave 0 errors
+of 256, an eye of 105.35 mV and 0.777 UI against 108.43 mV and 0.788 UI at
+4 ps. A saving of 7 to 13 % for an eye 3.1 mV and 0.012 UI lower is not
+worth the change, and the 4 ps step stays. `lane_cpu` stays in
+`signoff/pending`.
